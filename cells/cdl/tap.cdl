@@ -1,0 +1,3 @@
+.SUBCKT tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

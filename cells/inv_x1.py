@@ -1,0 +1,58 @@
+from hilint.draw import (CONT, CONT_IN_POLY, M1_ENDCAP, POLY_CONT_TO_ACTIV, mos,
+                         poly_pad)
+from hilint.frame import Frame
+
+SITES = 4
+WN = 0.74
+WP = 1.12
+LENGTH = 0.13
+ACTIV_X = 0.54
+
+
+def draw(spec):
+    frame = Frame(spec, SITES)
+    cell = frame.new_drawing("inv_x1")
+    frame.draw(cell)
+
+    nmos_y = spec["devices"]["nmos_y"]
+    pmos_y = spec["devices"]["pmos_y"]
+    if WN > nmos_y[1] - nmos_y[0] or WP > pmos_y[1] - pmos_y[0]:
+        raise ValueError(f"inv_x1: Wn {WN} or Wp {WP} does not fit the template's device rows")
+
+    # DEVICES
+    # Each device sits against the middle of the cell, where its gate pad is.
+    n_low, n_high = nmos_y[1] - WN, nmos_y[1]
+    p_low, p_high = pmos_y[0], pmos_y[0] + WP
+    n_gates, n_columns, n_spans, _ = mos(cell, ACTIV_X, n_low, n_high, 1, LENGTH)
+    _, p_columns, p_spans, _ = mos(cell, ACTIV_X, p_low, p_high, 1, LENGTH)
+    gate = n_gates[0]
+
+    # GATE PADS
+    # The pads sit over the source side so that the A strap clears the Y strap.
+    half = CONT / 2
+    x_pad = 0.72
+    n_pad_y = n_high + POLY_CONT_TO_ACTIV + half
+    p_pad_y = p_low - POLY_CONT_TO_ACTIV - half
+    for y in (n_pad_y, p_pad_y):
+        pad = poly_pad(cell, x_pad, y)
+        cell.box("GatPoly", pad[2], pad[1], gate + LENGTH, pad[3])
+    cell.box("GatPoly", gate, n_high, gate + LENGTH, n_pad_y)
+    cell.box("GatPoly", gate, p_pad_y, gate + LENGTH, p_low)
+
+    # SOURCES TO RAILS
+    source, drain = n_columns
+    cell.box("Metal1", source - half, spec["rails"]["vss_y"], source + half, n_spans[-1][1] + M1_ENDCAP)
+    cell.box("Metal1", source - half, p_spans[0][0] - M1_ENDCAP, source + half, spec["rails"]["vdd_y"])
+
+    # A STRAP
+    # Kept under 0.3 um wide, so Y needs only M1.b (0.18) and not M1.e (0.22).
+    a_box = (x_pad - half - M1_ENDCAP, n_pad_y - half, drain - 0.105 - 0.21, p_pad_y + half)
+    cell.box("Metal1", *a_box)
+    cell.pin("Metal1", "A", *a_box, at=(x_pad, 2.1))
+
+    # Y STRAP
+    # 0.21 um wide so that a Via1 fits on track x = 1.2 with its enclosure.
+    y_box = (drain - 0.105, n_spans[0][0] - M1_ENDCAP, drain + 0.105, p_spans[-1][1] + M1_ENDCAP)
+    cell.box("Metal1", *y_box)
+    cell.pin("Metal1", "Y", *y_box, at=(drain, 2.1))
+    return cell

@@ -1,0 +1,56 @@
+# OWN MAP
+# Used when ihp-gdsfactory cannot be imported; the values are the kit's
+# sg13g2.map entries for the drawing, pin and text purposes we draw.
+FALLBACK = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+KIT_NAMES = {
+    "Activ": "Activdrawing",
+    "GatPoly": "GatPolydrawing",
+    "Cont": "Contdrawing",
+    "nSD": "nSDdrawing",
+    "Metal1": "Metal1drawing",
+    "Metal1.pin": "Metal1pin",
+    "Metal1.text": "Metal1text",
+    "Metal2": "Metal2drawing",
+    "Metal2.pin": "Metal2pin",
+    "Metal2.text": "Metal2text",
+    "pSD": "pSDdrawing",
+    "Via1": "Via1drawing",
+    "NWell": "NWelldrawing",
+    "prBoundary": "prBoundaryboundary",
+}
+
+
+def kit_map():
+    from ihp.tech import LAYER
+
+    layers = {}
+    for name, kit_name in KIT_NAMES.items():
+        member = getattr(LAYER, kit_name)
+        layers[name] = (member.layer, member.datatype)
+    return layers
+
+
+def load(prefer_kit=True):
+    """Return (map, source), source being 'ihp-gdsfactory' or 'fallback'."""
+    if prefer_kit:
+        try:
+            return kit_map(), "ihp-gdsfactory"
+        except ImportError:
+            pass
+    return dict(FALLBACK), "fallback"

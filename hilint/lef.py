@@ -1,0 +1,182 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from hilint import layers as layer_map
+
+ROUTING = ("Metal1", "Metal2")
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT", "T": "OUTPUT TRISTATE"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def um(value_dbu, dbu):
+    text = f"{value_dbu * dbu:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def read_pininfo(cdl_path, cell):
+    """Port order and directions from the CDL's .SUBCKT and *.PININFO lines."""
+    try:
+        text = Path(cdl_path).read_text()
+    except OSError as error:
+        raise LefError(f"{cdl_path}: cannot read: {error.strerror}") from None
+    ports = None
+    directions = {}
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+            ports = words[2:]
+            inside = True
+        elif inside and words[0].upper() == "*.PININFO":
+            for item in words[1:]:
+                match = re.fullmatch(r"([^:]+):([IOBT])", item)
+                if not match:
+                    raise LefError(f"{cdl_path}:{number}: garbled PININFO item {item!r}")
+                directions[match.group(1)] = DIRECTIONS[match.group(2)]
+        elif inside and words[0].upper() == ".ENDS":
+            break
+    if ports is None:
+        raise LefError(f"{cdl_path}: no .SUBCKT {cell}")
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise LefError(f"{cdl_path}: no PININFO direction for {', '.join(missing)}")
+    return ports, directions
+
+
+def rects(polygon):
+    for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        box = part.bbox()
+        if db.Polygon(box) != part:
+            raise LefError(f"non-rectangular metal at {box}")
+        yield box
+
+
+def cell_class(name):
+    for prefix, lef_class in CLASSES.items():
+        if name == prefix or name.startswith(prefix + "_"):
+            return lef_class
+    return "CORE"
+
+
+def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
+    layers = layers or layer_map.FALLBACK
+    if not Path(gds_path).is_file():
+        raise LefError(f"{gds_path}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{gds_path}: unreadable layout: {error}") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"{gds_path}: no cell {cell_name}")
+    dbu = layout.dbu
+
+    def index(name):
+        return layout.layer(*layers[name])
+
+    outline = db.Region(cell.begin_shapes_rec(index("prBoundary")))
+    if outline.count() != 1 or not next(outline.each()).is_box():
+        raise LefError(f"{gds_path}: {cell_name} needs one rectangular prBoundary shape")
+    box = outline.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{gds_path}: {cell_name} outline is not at the origin")
+
+    ports, directions = read_pininfo(cdl_path, cell_name)
+    pins = {port: {} for port in ports}
+    obstructions = {}
+    for layer in ROUTING:
+        metal = db.Region(cell.begin_shapes_rec(index(layer))).merged()
+        texts = db.Texts(cell.begin_shapes_rec(index(layer + ".text")))
+        owner = {}
+        for text in texts.each():
+            name = text.string
+            if name not in pins:
+                raise LefError(f"{gds_path}: label {name} on {layer} is not a port of {cell_name}")
+            point = text.trans.disp
+            hits = [n for n, polygon in enumerate(metal.each()) if polygon.inside(db.Point(point.x, point.y))]
+            if not hits:
+                raise LefError(f"{gds_path}: label {name} on {layer} lies on no metal")
+            if owner.get(hits[0], name) != name:
+                raise LefError(f"{gds_path}: labels {owner[hits[0]]} and {name} lie on one piece of {layer}")
+            owner[hits[0]] = name
+        for number, polygon in enumerate(metal.each()):
+            target = pins[owner[number]] if number in owner else obstructions
+            target.setdefault(layer, []).extend(rects(polygon))
+
+    unlabelled = [port for port in ports if not pins[port]]
+    if unlabelled:
+        raise LefError(f"{gds_path}: {cell_name} has no labelled metal for {', '.join(unlabelled)}")
+
+    lines = [
+        f"# Written by hilint.lef from {Path(gds_path).name} and {Path(cdl_path).name}; rebuilt by make.",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell_name}",
+        f"  CLASS {cell_class(cell_name)} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell_name} 0 0 ;",
+        f"  SIZE {um(box.width(), dbu)} BY {um(box.height(), dbu)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site} ;",
+    ]
+    for port in ports:
+        lines.append(f"  PIN {port}")
+        lines.append(f"    DIRECTION {directions[port]} ;")
+        if port in SUPPLIES:
+            lines.append(f"    USE {SUPPLIES[port]} ;")
+            lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines.append("    USE SIGNAL ;")
+        lines.append("    PORT")
+        lines.extend(_geometry(pins[port], dbu, "      "))
+        lines.append("    END")
+        lines.append(f"  END {port}")
+    if obstructions:
+        lines.append("  OBS")
+        lines.extend(_geometry(obstructions, dbu, "    "))
+        lines.append("  END")
+    lines.append(f"END {cell_name}")
+    lines.append("")
+    lines.append("END LIBRARY")
+    Path(out_path).write_text("\n".join(lines) + "\n")
+
+
+def _geometry(by_layer, dbu, indent):
+    lines = []
+    for layer in ROUTING:
+        boxes = sorted(by_layer.get(layer, []), key=lambda b: (b.bottom, b.left, b.top, b.right))
+        if not boxes:
+            continue
+        lines.append(f"{indent}LAYER {layer} ;")
+        for b in boxes:
+            lines.append(f"{indent}  RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;")
+    return lines
+
+
+def write_site(spec, out_path):
+    site = spec["site"]
+    lines = [
+        f"# Written by hilint.lef from {spec.path.name}; rebuilt by make.",
+        "VERSION 5.8 ;",
+        "",
+        f"SITE {site['name']}",
+        "  CLASS CORE ;",
+        f"  SYMMETRY {site.get('symmetry', 'Y')} ;",
+        f"  SIZE {site['width']:.3f} BY {spec.height:.3f} ;",
+        f"END {site['name']}",
+        "",
+        "END LIBRARY",
+    ]
+    Path(out_path).write_text("\n".join(lines) + "\n")

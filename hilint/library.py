@@ -1,0 +1,1 @@
+CELLS = ["inv_x1", "tap", "fill_x1"]

@@ -1,0 +1,3 @@
+.SUBCKT two_nets A VSS
+*.PININFO A:I VSS:B
+.ENDS

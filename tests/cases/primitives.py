@@ -1,0 +1,39 @@
+from hilint.draw import CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, mos, poly_pad
+from hilint.frame import Frame
+
+# Sizes used by the cells: (kind, W, L)
+DEVICES = [("nmos", 0.74, 0.13), ("pmos", 1.12, 0.13)]
+
+
+def draw_device(spec, kind, width, length):
+    frame = Frame(spec, 4)
+    cell = frame.new_drawing(f"prim_{kind}")
+    frame.draw(cell, pmos_psd=(kind == "pmos"))
+    row = spec["devices"][f"{kind}_y"]
+    half = CONT / 2
+    if kind == "nmos":
+        low, high = row[1] - width, row[1]
+        pad_y = high + POLY_CONT_TO_ACTIV + half
+    else:
+        low, high = row[0], row[0] + width
+        pad_y = low - POLY_CONT_TO_ACTIV - half
+    gates, columns, _, _ = mos(cell, 0.54, low, high, 1, length)
+    pad = poly_pad(cell, 0.72, pad_y)
+    gate = gates[0]
+    cell.box("GatPoly", pad[2], pad[1], gate + length, pad[3])
+    cell.box("GatPoly", gate, min(high, pad[1]), gate + length, max(low, pad[3]))
+    # pad metal reaches M1.d's area toward the middle of the cell
+    low, high = (pad_y - half, pad_y + half + 0.2) if kind == "nmos" else (pad_y - half - 0.2, pad_y + half)
+    cell.box("Metal1", 0.72 - half - M1_ENDCAP, low, 0.72 + half + M1_ENDCAP, high)
+    return cell
+
+
+def draw(spec, path):
+    import gdsfactory as gf
+
+    top = gf.Component(name="primitives")
+    for number, (kind, width, length) in enumerate(DEVICES):
+        device = draw_device(spec, kind, width, length).component
+        top.add_ref(device).move((number * 5.0, 0))
+    top.write_gds(path)
+    return path

@@ -1,0 +1,15 @@
+# A 9-track template with no ring and no floor on the height, as the kit's
+# own template will be described.
+name: ninetracks
+grid: 0.005
+outline_layer: [189, 4]
+track_pitch: 0.42
+height_tracks: 9
+site: {name: CoreSite, width: 0.48}
+vertical_tracks: {pitch: 0.48, offset: 0.24}
+rails: {layer: Metal1, width: 0.44, vss_y: 0.0, vdd_y: 3.78}
+nwell: {lower_edge_y: 1.75}
+psd: {edges_y: [-0.18, 0.18, 1.76, 3.6]}
+pins:
+  layers: [Metal1]
+  via1: {size: 0.19, enclosure: 0.01, endcap: 0.05}

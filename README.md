@@ -1,0 +1,48 @@
+# hilint
+
+hilint is a set of KLayout QA decks for SG13G2 cell libraries, and a small library of delay cells
+on which the decks are proved. The decks add what the kit's DRC and LVS decks do not check:
+template conformance, guard-ring integrity and differential symmetry. The cells are drawn with
+gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/template.md.
+
+## Commands
+
+```
+make          # set-up (Python 3.12 venv with uv) and the main job: every cell rebuilt from source
+make test     # pytest, then signoff run signoff/hilint.toml on what make has just built
+```
+
+`.ci/run` installs what it uses, runs both and prints signoff/pending.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| KLayout 0.30 (Python module and `klayout -b`) | layout, LEF writing, the kit's DRC deck |
+| gdsfactory 9.51, ihp-gdsfactory 2.0.1 (installed with --no-deps) | cell generators and the layer map |
+| ngspice 45 with the kit's models | characterisation |
+| Magic and netgen | extraction and LVS inside sign-off |
+| OpenROAD | the routed test block |
+| uv | the venv, outside the work tree (`$XDG_CACHE_HOME/hilint`, `$HOME/.cache/hilint`, or `/tmp/hilint` with an empty HOME) |
+| `signoff` | sign-off of every cell and block |
+
+Sign-off is the machine's `signoff` command, configured in signoff/hilint.toml. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list in signoff/pending, which `.ci/run` prints. That list also names every cell, deck and
+planted fault of the specification that is not built yet.
+
+Every package named in the specification is served, so no substitute is used.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| template/ | the YAML template spec |
+| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver |
+| cells/ | one generator per cell, CDL schematics in cells/cdl/ |
+| lef/ | committed LEF views, written by hilint.lef and compared with the rebuilt ones by sign-off |
+| signoff/ | sign-off configuration, the locked limits, pending |
+| tests/ | pytest; tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere |
+| doc/ | template note and design review |
+
+No GDS, DEF, SPEF, waveform or extraction output is committed.
