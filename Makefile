@@ -9,6 +9,8 @@ PY := $(VENV)/bin/python
 export UV_CACHE_DIR ?= $(VENV)-uv-cache
 export PDK_ROOT ?= /opt/pdk
 
+SOURCES := $(wildcard hilint/*.py cells/*.py cells/cdl/*.cdl template/*.yaml)
+
 .PHONY: all setup build test clean
 
 all: build
@@ -24,13 +26,16 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # LIBRARY
-build: setup
+build: build/.built
+
+build/.built: $(VENV)/.installed $(SOURCES)
 	$(PY) -m hilint.build
+	touch $@
 
 # TESTS AND SIGN-OFF
 test: build
 	$(PY) -m pytest -q -n 4 tests
-	signoff run signoff/hilint.toml
+	signoff run signoff/hilint.toml -v
 
 clean:
 	rm -rf build

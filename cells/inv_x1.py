@@ -1,4 +1,4 @@
-from hilint.draw import (CONT, CONT_IN_POLY, M1_ENDCAP, POLY_CONT_TO_ACTIV, mos,
+from hilint.draw import (CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, mos,
                          poly_pad)
 from hilint.frame import Frame
 

@@ -12,15 +12,14 @@ POLY_CONT_TO_ACTIV = 0.14  # Cnt.e
 ACTIV_CONT_TO_POLY = 0.11  # Cnt.f
 M1_ENDCAP = 0.05     # M1.c1
 GATE_ENDCAP = 0.18   # Gat.c
-POLY_TO_ACTIV = 0.07  # Gat.d
 
 _LAYERS = None
 _SOURCE = None
-_PDK_ACTIVE = False
 
 
 def layers():
-    global _LAYERS, _SOURCE, _PDK_ACTIVE
+    """The layer map, with its PDK active in gdsfactory (which otherwise reads $PDK, the kit of the shell)."""
+    global _LAYERS, _SOURCE
     if _LAYERS is None:
         _LAYERS, _SOURCE = layer_map.load()
         if _SOURCE == "ihp-gdsfactory":
@@ -28,7 +27,6 @@ def layers():
             PDK.activate()
         else:
             gf.gpdk.PDK.activate()
-        _PDK_ACTIVE = True
     return _LAYERS
 
 
@@ -37,10 +35,10 @@ def layer_source():
     return _SOURCE
 
 
-def grid_nm(value, grid_nm_step=5):
+def grid_nm(value, step_nm=5):
     nm = round(value * NM)
-    if abs(value * NM - nm) > 1e-3 or nm % grid_nm_step:
-        raise ValueError(f"{value} um is off the {grid_nm_step} nm grid")
+    if abs(value * NM - nm) > 1e-3 or nm % step_nm:
+        raise ValueError(f"{value} um is off the {step_nm} nm grid")
     return nm
 
 
@@ -53,23 +51,20 @@ class Drawing:
         self.component = gf.Component(name=name)
         self.step = round(spec["grid"] * NM)
 
-    def snap(self, value):
+    def on_grid(self, value):
+        """The value rounded to whole nm; raises where it is off the grid."""
         return grid_nm(value, self.step) / NM
 
     def box(self, layer, x0, y0, x1, y1):
-        xs = sorted((self.snap(x0), self.snap(x1)))
-        ys = sorted((self.snap(y0), self.snap(y1)))
+        xs = sorted((self.on_grid(x0), self.on_grid(x1)))
+        ys = sorted((self.on_grid(y0), self.on_grid(y1)))
         if xs[0] == xs[1] or ys[0] == ys[1]:
             raise ValueError(f"empty {layer} box at ({x0}, {y0})")
         points = [(xs[0], ys[0]), (xs[1], ys[0]), (xs[1], ys[1]), (xs[0], ys[1])]
         self.component.add_polygon(points, layer=self.layers[layer])
 
-    def polygon(self, layer, points):
-        self.component.add_polygon([(self.snap(x), self.snap(y)) for x, y in points],
-                                   layer=self.layers[layer])
-
     def label(self, layer, text, x, y):
-        self.component.add_label(text, position=(self.snap(x), self.snap(y)),
+        self.component.add_label(text, position=(self.on_grid(x), self.on_grid(y)),
                                  layer=self.layers[layer + ".text"])
 
     def pin(self, layer, name, x0, y0, x1, y1, at=None):
@@ -97,9 +92,9 @@ def contact_row(drawing, x_centre, y0, y1):
     start = y0 + round(((y1 - y0) - span) / 2 / grid - 0.5) * grid
     spans = []
     for index in range(count):
-        bottom = drawing.snap(start + index * (CONT + CONT_SPACE))
+        bottom = drawing.on_grid(start + index * (CONT + CONT_SPACE))
         drawing.box("Cont", x_centre - CONT / 2, bottom, x_centre + CONT / 2, bottom + CONT)
-        spans.append((bottom, drawing.snap(bottom + CONT)))
+        spans.append((bottom, drawing.on_grid(bottom + CONT)))
     return spans
 
 
@@ -135,13 +130,13 @@ def mos(drawing, x0, y0, y1, fingers, length):
     columns = [x0 + CONT_IN_ACTIV + CONT / 2]
     x = x0 + END_SD
     for finger in range(fingers):
-        gates.append(drawing.snap(x))
+        gates.append(drawing.on_grid(x))
         x += length
         if finger < fingers - 1:
             columns.append(x + ACTIV_CONT_TO_POLY + CONT / 2)
             x += SHARED_SD
     columns.append(x + ACTIV_CONT_TO_POLY + CONT / 2)
-    x1 = drawing.snap(x + END_SD)
+    x1 = drawing.on_grid(x + END_SD)
     drawing.box("Activ", x0, y0, x1, y1)
     for gate in gates:
         drawing.box("GatPoly", gate, y0 - GATE_ENDCAP, gate + length, y1 + GATE_ENDCAP)
@@ -150,7 +145,7 @@ def mos(drawing, x0, y0, y1, fingers, length):
         spans = contact_row(drawing, column, y0 + CONT_IN_ACTIV, y1 - CONT_IN_ACTIV)
         drawing.box("Metal1", column - CONT / 2, spans[0][0] - M1_ENDCAP,
                     column + CONT / 2, spans[-1][1] + M1_ENDCAP)
-    return gates, [drawing.snap(c) for c in columns], spans, x1
+    return gates, [drawing.on_grid(c) for c in columns], spans, x1
 
 
 def poly_pad(drawing, x_contact, y_contact):

@@ -1,4 +1,4 @@
-from hilint.draw import CONT, Drawing, contact_line
+from hilint.draw import Drawing, contact_line
 
 
 class Frame:

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The findings below are taken from the Design review of the architecture and phrased afresh. Each
+is a concrete case worked through the plan and shown to fail. The plan carries every fix, and no
+limit of the specification was eased. Rows whose test belongs to a
+part that is not built yet name that part, and the part has a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At a 2.5 V supply a direct-coupled CML stage puts 1.32 V (tail) and 1.37 V (follower
+       sink) across npn13G2 devices at the typical corner, and up to 1.56 V at the fast
+       supply, against a limit of 1.3 V under BVCEO of 1.4 V.
+     - high
+     - VCC of 3.3 V; current sources are npn13G2V (BVCEO 2.2 V) with emitter degeneration;
+       loads and output followers hang 0.7 V under VCC. Each device type has its own VCE
+       limit, 1.3 V and 2.0 V.
+     - DC bench of the CML block at every corner, highest VCE of each type. Comes with the
+       CML proof block.
+   * - R2
+     - With a fixed 1.4 V reference, a Gilbert lower segment at code 0 saturates its tail
+       (0.3 V VCE) and its off devices see 1.39 to 1.51 V.
+     - high
+     - Each code bit switches a divider that gives its segment complementary levels, so the
+       conducting base is always the high one.
+     - DC bench at codes 0 and 7 at every corner. Comes with the CML proof block.
+   * - R3
+     - No emitter follower drove the Gilbert core, so the symmetry sidecar had no
+       follower-to-core pair and the follower check would fail on an unknown name.
+     - medium
+     - Core-sized followers ahead of both upper pairs, with the supply raised to 3.3 V to
+       give them headroom.
+     - Symmetry deck follower compare and the Nx fault. Comes with the symmetry deck and the
+       CML proof block.
+   * - R4
+     - With the NMOS 0.30 um from the ptap ring, pSD that passes the ring by 0.03 um lies
+       0.27 um from the gate (pSD.j asks 0.30). The PMOS side meets the same limit through
+       pSD.i and pSD.d1, and a pSD leg beside a vertical stripe is 0.30 um wide (pSD.a asks
+       0.31).
+     - medium
+     - 0.33 um from ring to device diffusion on every side, and pSD legs 0.28 um inside the
+       boundary.
+     - signoff run signoff/hilint.toml, checks drc and abutment, on inv_x1, tap and fill_x1
+       alone and abutted in every flip. Both pass in CI.
+   * - R5
+     - A one-site cell with two 0.15 um half-stripes leaves a 0.18 um Activ slot (Act.b asks
+       0.21) and a 0.12 um pSD notch (pSD.b asks 0.31).
+     - medium
+     - A one-site cell is one solid tap column across the site.
+     - signoff drc and abutment on fill_x1 and tap, both one-site solid columns. Both pass
+       in CI. The ring deck's acceptance of a solid column comes with the guard-ring deck.
+   * - R6
+     - A height fault planted in the spec moves the deck's own reference, so the generators
+       and the deck agree on the wrong height and nothing fails.
+     - medium
+     - The fault makes one cell's generator draw one extra track, with the spec unchanged.
+     - The template.height [[fault]] entry. Comes with the template deck.
+   * - R7
+     - The datasheet compared sg13g2_dlygate4sd3_1 at the first table point with our cells
+       at the second, which flatters ours by 1.34 times.
+     - medium
+     - One point for both cells, the kit's figure read from the kit's Liberty file.
+     - Test of the datasheet writer at that point. Comes with the hold cells.
+   * - R8
+     - The kit's cells draw their outline on 189/4. A deck that looked on 189/0 would flag
+       every kit cell, and the run on sg13g2_stdcell could not tell findings from a failed
+       run.
+     - medium
+     - The outline layer is part of the spec (189/4 in template/hilint11t.yaml). The driver
+       exits 0, 1 or 2 and the report counts every rule.
+     - The spec carries the layer now. Driver tests with missing and garbled inputs come with
+       the template deck.
+   * - R9
+     - The guard rings set an area floor. A four-stage hold chain with the kit cell's device
+       sizes needs about 10 sites, 1.48 times the kit cell's 16.33 um2.
+     - medium
+     - Single long gates, the least template height that closes (11 tracks, see
+       doc/template.md), and least area for the delay as the goal.
+     - Height: signoff drc and abutment on inv_x1 at 11 tracks in CI. Area and ps per um2:
+       datasheet, with the hold cells.
+   * - S1
+     - Net length taken as merged area over one drawn width hides a mismatch when a net has
+       two widths. Two 20 um by 1.0 um nets, one with 2 um of 0.2 um wire added in series,
+       read 20.4 and 20.0 um, inside the 0.5 um tolerance, while the real difference is
+       2 um (10 %).
+     - medium
+     - sym.net.length splits each net into pieces of one width and sums each piece's area
+       over its own width. Cases with two widths in one net on each side of the tolerance.
+     - Comes with the symmetry deck (signoff/pending, unbuilt:deck:symmetry-mixed-width).
+
+Two more cases came from a second reading of the plan. S1 above held. The other did not hold in
+simulation:
+
+- The Gilbert upper pair and the output followers were said to reach 1.4 V and 1.35 V of VCE at
+  -40 C, taking VBE as 1.05 V there. bench/review/vbe_cold.sp runs a core-sized follower (Nx=2,
+  2 mA) on the high path level driving an upper device (Nx=2, 4 mA) with the idle collector at
+  VCC - 0.7 V, on ideal sources, with the kit's npn13G2 model. At -40 C it gives a VBE of 0.91 to
+  0.99 V over hbt_bcs, hbt_typ and hbt_wcs, about 0.05 V above 25 C. The worst VCE, at hbt_wcs,
+  is 1.23 V for the idle upper device and 0.30 + 0.94 = 1.24 V for the output follower, both
+  under 1.3 V. The margin is only 0.06 V, so -40 C stays a bench corner of the proof block
+  (signoff/pending, unbuilt:study:cml-vce-cold).
