@@ -19,10 +19,10 @@ all: build
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
-	command -v uv >/dev/null || python3 -m pip install --quiet --no-cache-dir uv==$(UV_VERSION)
-	uv venv --quiet --allow-existing --python $(PYTHON312) $(VENV)
-	uv pip install --quiet --python $(PY) -r requirements.txt
-	uv pip install --quiet --python $(PY) --no-deps $(IHP_GDSFACTORY)
+	python3 -m uv --version >/dev/null 2>&1 || python3 -m pip install --quiet --no-cache-dir uv==$(UV_VERSION)
+	python3 -m uv venv --quiet --allow-existing --python $(PYTHON312) $(VENV)
+	python3 -m uv pip install --quiet --python $(PY) -r requirements.txt
+	python3 -m uv pip install --quiet --python $(PY) --no-deps $(IHP_GDSFACTORY)
 	touch $@
 
 # LIBRARY

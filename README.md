@@ -41,6 +41,7 @@ Every package named in the specification is served, so no substitute is used.
 | hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver |
 | cells/ | one generator per cell, CDL schematics in cells/cdl/ |
 | lef/ | committed LEF views, written by hilint.lef and compared with the rebuilt ones by sign-off |
+| bench/ | ngspice benches; bench/review/ holds the runs behind design-review cases |
 | signoff/ | sign-off configuration, the locked limits, pending |
 | tests/ | pytest; tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere |
 | doc/ | template note and design review |
