@@ -1,5 +1,4 @@
-from hilint.draw import (CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, mos,
-                         poly_pad)
+from hilint.draw import CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, gate_pad, mos
 from hilint.frame import Frame
 
 SITES = 4
@@ -33,11 +32,8 @@ def draw(spec):
     x_pad = 0.72
     n_pad_y = n_high + POLY_CONT_TO_ACTIV + half
     p_pad_y = p_low - POLY_CONT_TO_ACTIV - half
-    for y in (n_pad_y, p_pad_y):
-        pad = poly_pad(cell, x_pad, y)
-        cell.box("GatPoly", pad[2], pad[1], gate + LENGTH, pad[3])
-    cell.box("GatPoly", gate, n_high, gate + LENGTH, n_pad_y)
-    cell.box("GatPoly", gate, p_pad_y, gate + LENGTH, p_low)
+    gate_pad(cell, gate, LENGTH, x_pad, n_pad_y, n_high)
+    gate_pad(cell, gate, LENGTH, x_pad, p_pad_y, p_low)
 
     # SOURCES TO RAILS
     source, drain = n_columns

@@ -156,3 +156,16 @@ def poly_pad(drawing, x_contact, y_contact):
            x_contact + half + CONT_IN_POLY, y_contact + half + CONT_IN_POLY)
     drawing.box("GatPoly", *pad)
     return pad
+
+
+def gate_pad(drawing, gate, length, x_contact, y_contact, edge):
+    """A poly pad beside the gate that starts at [gate, gate + length], joined to it.
+
+    edge is the y of the Activ edge that faces the pad; the gate runs from
+    there into the pad, and the pad reaches sideways to the gate.
+    """
+    pad = poly_pad(drawing, x_contact, y_contact)
+    drawing.box("GatPoly", pad[2], pad[1], gate + length, pad[3])
+    drawing.box("GatPoly", gate, min(edge, pad[1]), gate + length, max(edge, pad[3]))
+    return pad
+

@@ -1,4 +1,4 @@
-from hilint.draw import CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, mos, poly_pad
+from hilint.draw import CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, gate_pad, mos
 from hilint.frame import Frame
 
 # Sizes used by the cells: (kind, W, L)
@@ -13,15 +13,12 @@ def draw_device(spec, kind, width, length):
     half = CONT / 2
     if kind == "nmos":
         low, high = row[1] - width, row[1]
-        pad_y = high + POLY_CONT_TO_ACTIV + half
+        pad_y, edge = high + POLY_CONT_TO_ACTIV + half, high
     else:
         low, high = row[0], row[0] + width
-        pad_y = low - POLY_CONT_TO_ACTIV - half
-    gates, columns, _, _ = mos(cell, 0.54, low, high, 1, length)
-    pad = poly_pad(cell, 0.72, pad_y)
-    gate = gates[0]
-    cell.box("GatPoly", pad[2], pad[1], gate + length, pad[3])
-    cell.box("GatPoly", gate, min(high, pad[1]), gate + length, max(low, pad[3]))
+        pad_y, edge = low - POLY_CONT_TO_ACTIV - half, low
+    gates, _, _, _ = mos(cell, 0.54, low, high, 1, length)
+    gate_pad(cell, gates[0], length, 0.72, pad_y, edge)
     # pad metal reaches M1.d's area toward the middle of the cell
     low, high = (pad_y - half, pad_y + half + 0.2) if kind == "nmos" else (pad_y - half - 0.2, pad_y + half)
     cell.box("Metal1", 0.72 - half - M1_ENDCAP, low, 0.72 + half + M1_ENDCAP, high)
