@@ -1,4 +1,4 @@
-from hilint.draw import CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, gate_pad, mos
+from hilint.draw import CONT, M1_ENDCAP, gate_pad, mos
 from hilint.frame import Frame
 
 SITES = 4
@@ -30,25 +30,28 @@ def draw(spec):
     # The pads sit over the source side so that the A strap clears the Y strap.
     half = CONT / 2
     x_pad = 0.72
-    n_pad_y = n_high + POLY_CONT_TO_ACTIV + half
-    p_pad_y = p_low - POLY_CONT_TO_ACTIV - half
-    gate_pad(cell, gate, LENGTH, x_pad, n_pad_y, n_high)
-    gate_pad(cell, gate, LENGTH, x_pad, p_pad_y, p_low)
+    n_pad_y = gate_pad(cell, gate, LENGTH, x_pad, n_high, above=True)
+    p_pad_y = gate_pad(cell, gate, LENGTH, x_pad, p_low, above=False)
 
     # SOURCES TO RAILS
     source, drain = n_columns
     cell.box("Metal1", source - half, spec["rails"]["vss_y"], source + half, n_spans[-1][1] + M1_ENDCAP)
     cell.box("Metal1", source - half, p_spans[0][0] - M1_ENDCAP, source + half, spec["rails"]["vdd_y"])
 
+    # PIN GEOMETRY
+    via1 = spec["pins"]["via1"]
+    room = via1["size"] / 2 + via1["enclosure"]     # Via1 room either side of a track
+    label_y = round(5 * spec["track_pitch"], 6)     # track 5, inside both straps
+
     # A STRAP
     # Kept under 0.3 um wide, so Y needs only M1.b (0.18) and not M1.e (0.22).
-    a_box = (x_pad - half - M1_ENDCAP, n_pad_y - half, drain - 0.105 - 0.21, p_pad_y + half)
+    a_box = (x_pad - half - M1_ENDCAP, n_pad_y - half, drain - room - 0.21, p_pad_y + half)
     cell.box("Metal1", *a_box)
-    cell.pin("Metal1", "A", *a_box, at=(x_pad, 2.1))
+    cell.pin("Metal1", "A", *a_box, at=(x_pad, label_y))
 
     # Y STRAP
-    # 0.21 um wide so that a Via1 fits on track x = 1.2 with its enclosure.
-    y_box = (drain - 0.105, n_spans[0][0] - M1_ENDCAP, drain + 0.105, p_spans[-1][1] + M1_ENDCAP)
+    # Wide enough for a Via1 on track x = 1.2 with its enclosure.
+    y_box = (drain - room, n_spans[0][0] - M1_ENDCAP, drain + room, p_spans[-1][1] + M1_ENDCAP)
     cell.box("Metal1", *y_box)
-    cell.pin("Metal1", "Y", *y_box, at=(drain, 2.1))
+    cell.pin("Metal1", "Y", *y_box, at=(drain, label_y))
     return cell

@@ -158,14 +158,14 @@ def poly_pad(drawing, x_contact, y_contact):
     return pad
 
 
-def gate_pad(drawing, gate, length, x_contact, y_contact, edge):
-    """A poly pad beside the gate that starts at [gate, gate + length], joined to it.
+def gate_pad(drawing, gate, length, x_contact, edge, above):
+    """A contacted poly pad beyond the Activ edge at y = edge, joined to the gate.
 
-    edge is the y of the Activ edge that faces the pad; the gate runs from
-    there into the pad, and the pad reaches sideways to the gate.
+    The contact keeps Cnt.e from the Activ, above or below it; returns its centre y.
     """
+    offset = POLY_CONT_TO_ACTIV + CONT / 2
+    y_contact = edge + offset if above else edge - offset
     pad = poly_pad(drawing, x_contact, y_contact)
     drawing.box("GatPoly", pad[2], pad[1], gate + length, pad[3])
     drawing.box("GatPoly", gate, min(edge, pad[1]), gate + length, max(edge, pad[3]))
-    return pad
-
+    return y_contact

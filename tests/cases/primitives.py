@@ -1,4 +1,4 @@
-from hilint.draw import CONT, M1_ENDCAP, POLY_CONT_TO_ACTIV, gate_pad, mos
+from hilint.draw import CONT, M1_ENDCAP, gate_pad, mos
 from hilint.frame import Frame
 
 # Sizes used by the cells: (kind, W, L)
@@ -11,16 +11,12 @@ def draw_device(spec, kind, width, length):
     frame.draw(cell, pmos_psd=(kind == "pmos"))
     row = spec["devices"][f"{kind}_y"]
     half = CONT / 2
-    if kind == "nmos":
-        low, high = row[1] - width, row[1]
-        pad_y, edge = high + POLY_CONT_TO_ACTIV + half, high
-    else:
-        low, high = row[0], row[0] + width
-        pad_y, edge = low - POLY_CONT_TO_ACTIV - half, low
+    nmos = kind == "nmos"
+    low, high = (row[1] - width, row[1]) if nmos else (row[0], row[0] + width)
     gates, _, _, _ = mos(cell, 0.54, low, high, 1, length)
-    gate_pad(cell, gates[0], length, 0.72, pad_y, edge)
+    pad_y = gate_pad(cell, gates[0], length, 0.72, high if nmos else low, above=nmos)
     # pad metal reaches M1.d's area toward the middle of the cell
-    low, high = (pad_y - half, pad_y + half + 0.2) if kind == "nmos" else (pad_y - half - 0.2, pad_y + half)
+    low, high = (pad_y - half, pad_y + half + 0.2) if nmos else (pad_y - half - 0.2, pad_y + half)
     cell.box("Metal1", 0.72 - half - M1_ENDCAP, low, 0.72 + half + M1_ENDCAP, high)
     return cell
 
