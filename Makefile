@@ -8,33 +8,52 @@ VENV ?= $(CACHE)/hilint
 PY := $(VENV)/bin/python
 export UV_CACHE_DIR ?= $(VENV)-uv-cache
 export PDK_ROOT ?= /opt/pdk
+JOBS ?= $(shell nproc)
 
 SOURCES := $(wildcard hilint/*.py cells/*.py cells/cdl/*.cdl template/*.yaml)
+CELL_GDS = $(wildcard build/gds/*.gds)
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build test clean
+.PHONY: all setup build check stdcell test clean
 
-all: build
+all: build check stdcell
 
 # SETUP
 setup: $(VENV)/.installed
 
-$(VENV)/.installed: requirements.txt
+$(VENV)/.installed: requirements.txt pyproject.toml
 	python3 -m uv --version >/dev/null 2>&1 || python3 -m pip install --quiet --no-cache-dir uv==$(UV_VERSION)
 	python3 -m uv venv --quiet --allow-existing --python $(PYTHON312) $(VENV)
 	python3 -m uv pip install --quiet --python $(PY) -r requirements.txt
 	python3 -m uv pip install --quiet --python $(PY) --no-deps $(IHP_GDSFACTORY)
+	python3 -m uv pip install --quiet --python $(PY) --no-deps -e .
 	touch $@
 
 # LIBRARY
+# The venv is an order-only prerequisite, so a copy of the tree with newer
+# file times rebuilds the cells without reinstalling the venv.
 build: build/.built
 
-build/.built: $(VENV)/.installed $(SOURCES)
+build/.built: $(SOURCES) | $(VENV)/.installed
 	$(PY) -m hilint.build
 	touch $@
 
+# DECKS
+# Our cells must be clean. On the kit's library the decks must run to a
+# complete report (exit 0 or 1); its findings are reported, not judged.
+check: build
+	$(PY) -m hilint check --jobs $(JOBS) --out build/check/hilint $(CELL_GDS)
+
+stdcell: build
+	@mkdir -p build/check
+	status=0; $(PY) -m hilint check --spec template/sg13g2_stdcell.yaml --jobs $(JOBS) \
+		--out build/check/sg13g2_stdcell $(KIT_GDS) > build/check/sg13g2_stdcell.txt || status=$$?; \
+	grep '^rule \|^hilint check' build/check/sg13g2_stdcell.txt; \
+	test $$status -le 1
+
 # TESTS AND SIGN-OFF
 test: build
-	$(PY) -m pytest -q -n 4 tests
+	$(PY) -m pytest -q -n $(JOBS) tests
 	signoff run signoff/hilint.toml -v
 
 clean:

@@ -56,13 +56,15 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - medium
      - A one-site cell is one solid tap column across the site.
      - signoff drc and abutment on fill_x1 and tap, both one-site solid columns. Both pass
-       in CI. The ring deck's acceptance of a solid column comes with the guard-ring deck.
+       in CI. The guard-ring deck accepts a solid column as closed (case solid_column) and
+       fails one cut through by one grid step (case solid_column_slit_through).
    * - R6
      - A height fault planted in the spec moves the deck's own reference, so the generators
        and the deck agree on the wrong height and nothing fails.
      - medium
      - The fault makes one cell's generator draw one extra track, with the spec unchanged.
-     - The template.height [[fault]] entry. Comes with the template deck.
+     - The height_track [[fault]] in signoff/hilint.toml: fill_x1's generator draws one
+       more track and template.height names it. Caught by sign-off's faults check in CI.
    * - R7
      - The datasheet compared sg13g2_dlygate4sd3_1 at the first table point with our cells
        at the second, which flatters ours by 1.34 times.
@@ -76,8 +78,9 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - medium
      - The outline layer is part of the spec (189/4 in template/hilint11t.yaml). The driver
        exits 0, 1 or 2 and the report counts every rule.
-     - The spec carries the layer now. Driver tests with missing and garbled inputs come with
-       the template deck.
+     - tests/test_check.py: a missing GDS, a missing cell, garbled YAML, a spec with a missing
+       key, an unknown kit or layer, a crashed deck and a summary that misses a rule each exit 2.
+       The run on sg13g2_stdcell exits 1 in every ``make``.
    * - R9
      - The guard rings set an area floor. A four-stage hold chain with the kit cell's device
        sizes needs about 10 sites, 1.48 times the kit cell's 16.33 um2.

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hilint import layers as layer_map
+from hilint import gds, layers as layer_map
 
 ROUTING = ("Metal1", "Metal2")
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -69,13 +69,7 @@ def cell_class(name):
 
 def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
     layers = layers or layer_map.FALLBACK
-    if not Path(gds_path).is_file():
-        raise LefError(f"{gds_path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LefError(f"{gds_path}: unreadable layout: {error}") from None
+    layout = gds.read(gds_path, LefError)
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds_path}: no cell {cell_name}")

@@ -4,6 +4,12 @@ from pathlib import Path
 import yaml
 
 NM = 1000  # database units per um
+KIT = "ihp-sg13g2"
+
+# Layer names the decks can read; their GDS numbers are in decks/hilint.rb.
+RAIL_LAYERS = {"Metal1"}
+PIN_LAYERS = {"Metal1", "Metal2"}
+RING_LAYERS = {"Activ"}
 
 
 class SpecError(ValueError):
@@ -60,6 +66,7 @@ REQUIRED = [
 ]
 
 OPTIONAL = [
+    ("kit", "text"),
     ("tracks_above", "count"),
     ("site.symmetry", "text"),
     ("nwell.side_extension", "length"),
@@ -170,6 +177,19 @@ def validate(data, where="spec"):
             ring = rings[kind]
             if ring["min_width"] > ring["width"]:
                 raise SpecError(f"{where}: rings.{kind}.min_width: above width")
+
+    # KIT AND LAYERS
+    kit = data.get("kit", KIT)
+    if kit != KIT:
+        raise SpecError(f"{where}: kit: unknown kit {kit}, the decks know {KIT} only")
+    if data["rails"]["layer"] not in RAIL_LAYERS:
+        raise SpecError(f"{where}: rails.layer: unknown layer {data['rails']['layer']}")
+    for name in data["pins"]["layers"]:
+        if name not in PIN_LAYERS:
+            raise SpecError(f"{where}: pins.layers: unknown layer {name}")
+    for kind, ring in (rings or {}).items():
+        if ring["layer"] not in RING_LAYERS:
+            raise SpecError(f"{where}: rings.{kind}.layer: unknown layer {ring['layer']}")
 
     # TEMPLATE RULES
     pitch = data["track_pitch"]

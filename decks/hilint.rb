@@ -1,0 +1,162 @@
+require 'json'
+require 'yaml'
+
+module Hilint
+
+  class DeckError < StandardError; end
+
+  # SG13G2 LAYERS
+  LAYERS = {
+    'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0], 'nSD' => [7, 0],
+    'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
+    'Metal2' => [10, 0], 'Metal2.pin' => [10, 2], 'Metal2.text' => [10, 25],
+    'pSD' => [14, 0], 'Via1' => [19, 0], 'NWell' => [31, 0]
+  }.freeze
+
+  KIT = 'ihp-sg13g2'
+
+  def self.layer(name)
+    LAYERS.fetch(name) { raise DeckError, "unknown layer #{name}" }
+  end
+
+  def self.need(value, what)
+    raise DeckError, "missing parameter #{what} (-rd #{what}=...)" if value.nil? || value.to_s.empty?
+    value
+  end
+
+  # SPEC
+  # The driver validates the spec first; here a missing key still stops the run.
+  class Spec
+    attr_reader :path, :data
+
+    def initialize(path)
+      @path = path
+      begin
+        @data = YAML.safe_load(File.read(path))
+      rescue Errno::ENOENT, Errno::EACCES => e
+        raise DeckError, "#{path}: cannot read spec: #{e.message}"
+      rescue Psych::SyntaxError => e
+        raise DeckError, "#{path}: garbled YAML: #{e.message}"
+      end
+      raise DeckError, "#{path}: expected a mapping" unless @data.is_a?(Hash)
+      kit = @data.fetch('kit', KIT)
+      raise DeckError, "#{path}: kit #{kit} is not known to the hilint decks (#{KIT} only)" unless kit == KIT
+    end
+
+    def [](dotted)
+      dotted.split('.').reduce(@data) do |node, key|
+        raise DeckError, "#{@path}: #{dotted}: missing" unless node.is_a?(Hash) && node.key?(key)
+        node[key]
+      end
+    end
+
+    def key?(dotted)
+      self[dotted]
+      true
+    rescue DeckError
+      false
+    end
+  end
+
+  # CELLS
+  def self.cells(layout, wanted)
+    names = if wanted.nil? || wanted.to_s.empty?
+              layout.each_top_cell.map { |index| layout.cell(index).name }.sort
+            else
+              wanted.to_s.split(',').map(&:strip).reject(&:empty?)
+            end
+    raise DeckError, 'no cell to check' if names.empty?
+    missing = names.reject { |name| layout.cell(name) }
+    raise DeckError, "cell not found: #{missing.join(', ')}" unless missing.empty?
+    names
+  end
+
+  def self.read_layout(path)
+    raise DeckError, "#{path}: no such layout" unless File.file?(path)
+    layout = RBA::Layout.new
+    begin
+      layout.read(path)
+    rescue StandardError => e
+      raise DeckError, "#{path}: unreadable layout: #{e.message}"
+    end
+    layout
+  end
+
+  # FINDINGS
+  # Every rule of the deck is entered for every cell, so the summary shows a
+  # rule that did not run as missing and never as a zero.
+  class Findings
+    def initialize(deck, rules, gds, spec_path)
+      @deck = deck
+      @rules = rules
+      @gds = gds
+      @spec_path = spec_path
+      @cells = {}
+      @rdb = RBA::ReportDatabase.new("hilint #{deck}")
+      @rdb.top_cell_name = File.basename(gds)
+      @categories = {}
+      rules.each { |rule, text| @categories[rule] = @rdb.create_category(rule).tap { |c| c.description = text } }
+    end
+
+    def cell(name, dbu)
+      @cell = name
+      @dbu = dbu
+      @rdb_cell = @rdb.create_cell(name)
+      @cells[name] = {}
+    end
+
+    def add(rule, shapes)
+      raise DeckError, "rule #{rule} is not a rule of the #{@deck} deck" unless @categories.key?(rule)
+      entry = (@cells[@cell][rule] ||= { 'count' => 0, 'at' => [] })
+      list = shapes.respond_to?(:each) && !shapes.is_a?(RBA::Polygon) ? shapes.each.to_a : [shapes]
+      list.each do |shape|
+        box = shape.bbox
+        item = @rdb.create_item(@rdb_cell.rdb_id, @categories[rule].rdb_id)
+        item.add_value(shape_value(shape))
+        at = [box.left, box.bottom, box.right, box.top].map { |v| (v * @dbu).round(3) }
+        entry['count'] += 1
+        entry['at'] << at
+        centre = [(at[0] + at[2]) / 2.0, (at[1] + at[3]) / 2.0].map { |v| format('%.3f', v) }
+        puts "#{rule} #{@cell} at (#{centre.join(', ')}) box #{at.map { |v| format('%.3f', v) }.join(' ')}"
+      end
+    end
+
+    def pass(rule)
+      raise DeckError, "rule #{rule} is not a rule of the #{@deck} deck" unless @categories.key?(rule)
+      @cells[@cell][rule] ||= { 'count' => 0, 'at' => [] }
+    end
+
+    def not_applicable(rule, reason)
+      raise DeckError, "rule #{rule} is not a rule of the #{@deck} deck" unless @categories.key?(rule)
+      @cells[@cell][rule] = { 'count' => 0, 'at' => [], 'not_applicable' => reason }
+    end
+
+    def write(report, summary)
+      @rdb.save(report) if report && !report.empty?
+      counts = Hash.new(0)
+      @cells.each_value { |rules| rules.each { |rule, entry| counts[rule] += entry['count'] } }
+      @rules.each_key { |rule| puts "rule #{rule}: #{counts[rule]}" }
+      return unless summary && !summary.empty?
+
+      data = { 'deck' => @deck, 'gds' => @gds, 'spec' => @spec_path, 'rules' => @rules.keys, 'cells' => @cells }
+      File.write(summary, JSON.pretty_generate(data) + "\n")
+    end
+
+    private
+
+    def shape_value(shape)
+      raise DeckError, "cannot report a #{shape.class}" unless shape.respond_to?(:to_dtype)
+
+      RBA::RdbItemValue.new(shape.to_dtype(@dbu))
+    end
+  end
+
+  # GEOMETRY
+  def self.dbu_of(value, dbu)
+    (value.to_f / dbu).round
+  end
+
+  def self.box_region(left, bottom, right, top)
+    RBA::Region.new(RBA::Box.new(left, bottom, right, top))
+  end
+end

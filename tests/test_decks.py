@@ -1,0 +1,55 @@
+import importlib.util
+import os
+
+import pytest
+
+from hilint import check, spec as spec_module
+from conftest import ROOT
+
+TEMPLATE = ROOT / "template" / "hilint11t.yaml"
+CASES = ROOT / "tests" / "cases" / "decks" / "layouts.py"
+
+# Cases whose deck gives the wrong answer stay in the list, marked here with
+# the reason; they are reported as expected failures and do not fail CI.
+MISSES = {
+    "rail_wide_in_middle": "template.rail.width reads the rail at the side boundaries only; a rail "
+                           "widened inside the cell cannot be told from a strap to a source",
+}
+
+
+def layouts():
+    module_spec = importlib.util.spec_from_file_location("deck_layouts", CASES)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return module
+
+
+LAYOUTS = layouts()
+ALL = [("template", *case) for case in LAYOUTS.TEMPLATE] + [("guardring", *case) for case in LAYOUTS.GUARDRING]
+
+
+def params():
+    for deck, rule, expected, drawer in ALL:
+        marks = [pytest.mark.xfail(reason=MISSES[drawer.__name__], strict=True)] if drawer.__name__ in MISSES else []
+        yield pytest.param(deck, rule, expected, drawer, id=f"{rule}-{expected}-{drawer.__name__}", marks=marks)
+
+
+def test_every_rule_has_both_sides():
+    for deck, rules in check.RULES.items():
+        for rule in rules:
+            sides = {expected for case_deck, case_rule, expected, _ in ALL if (case_deck, case_rule) == (deck, rule)}
+            assert sides == {"fail", "pass"}, f"{rule} has cases {sorted(sides)}"
+
+
+@pytest.mark.parametrize("deck, rule, expected, drawer", list(params()))
+def test_rule_case(deck, rule, expected, drawer, tmp_path):
+    spec = spec_module.load(TEMPLATE)
+    gds = tmp_path / f"{drawer.__name__}.gds"
+    cell = drawer(spec, gds)
+    results, _counts = check.check(TEMPLATE, [gds], [cell], [deck], tmp_path / "check", jobs=1)
+    (_deck, _gds, findings, _report), = results
+    count = findings[cell][rule]["count"]
+    if expected == "fail":
+        assert count > 0, f"{rule} found nothing in {drawer.__name__}"
+    else:
+        assert count == 0, f"{rule} marked {count} places in {drawer.__name__}: {findings[cell][rule]['at']}"

@@ -64,9 +64,9 @@ side-by-side junctions in 7 rows in every flip. The same run gave these areas:
 | tap | 1 | 2.2176 |
 | fill_x1 | 1 | 2.2176 |
 
-The device generators were first run alone through the kit's run_drc.py, main and maximal rule
-sets without density, at the sizes the cells use (tests/test_primitives.py, NMOS 0.74/0.13 and
-PMOS 1.12/0.13 in the frame, each with its gate pad). It found no violation.
+The device sizes that the cells use (NMOS 0.74/0.13 and PMOS 1.12/0.13, each with its gate pad)
+are judged by sign-off's drc check on inv_x1, alone and abutted, in the same CI run. A new device
+size is tried with `signoff run signoff/hilint.toml --only drc` on the cell under work.
 
 ## Pins
 

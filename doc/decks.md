@@ -1,0 +1,108 @@
+# Template and guard-ring decks
+
+The two decks hold a cell layout to its template spec (template/*.yaml) and to two closed guard
+rings that the kit's LVS sees as taps. They are KLayout Ruby DRC scripts and can be run alone:
+
+```
+klayout -b -r decks/template.drc -rd spec=template/hilint11t.yaml -rd gds=build/gds/inv_x1.gds \
+    -rd report=inv_x1.lyrdb -rd summary=inv_x1.json
+```
+
+Without `cells=a,b` every top cell of the GDS is checked. Each deck prints every violation as rule
+name, cell and place in um, then a count for every rule. `report` is a marker database for
+KLayout's marker browser and `summary` a JSON file with the same findings.
+
+We normally run them through the driver, which validates the spec first, runs both decks over
+a number of worker processes, and refuses a run that did not finish:
+
+```
+hilint check [--spec SPEC] [--deck template|guardring] [--cell NAME] [--jobs N] [--out DIR] GDS ...
+```
+
+| exit | meaning |
+| --- | --- |
+| 0 | every rule ran on every cell and found nothing |
+| 1 | every rule ran on every cell, and there are violations |
+| 2 | the run is not complete: unreadable or invalid spec, missing GDS or cell, unknown kit or layer, no klayout, no kit LVS rule decks, a deck that crashed, or a summary that misses a rule or cell |
+
+DIR gets report.md (every rule with its count, the marker databases, every violation),
+report.json, and one folder for each deck run with its log. `make` runs the driver on every cell
+of our library, where the count must be zero, and on the kit's sg13g2_stdcell, where it must
+exit 0 or 1.
+
+## Template rules
+
+All lengths come from the spec and are compared on the layout's database grid.
+
+| rule | a violation is |
+| --- | --- |
+| template.boundary | not exactly one shape on the outline layer, or a shape that is not a rectangle with its lower left corner at the origin |
+| template.site | an outline width that is not a whole number of site widths |
+| template.height | an outline height other than height_tracks times track_pitch |
+| template.rail.position | any part of a rail band (the stated width about the stated centre line, over the outline width) that has no Metal1 |
+| template.rail.width | a rail whose Metal1, cut one grid step inside either side boundary, does not span exactly its band |
+| template.nwell.edge | a gap in NWell just above the stated lower edge within the outline width, or NWell below that edge anywhere, side extensions included |
+| template.psd.edge | a horizontal pSD edge at a y that the spec does not list |
+| template.pin.m1_track | a Metal1 pin shape that covers no track crossing with Via1 room (0.21 by 0.29 um either way round) |
+| template.pin.m2_track | a Metal2 pin shape whose centre is off the vertical tracks |
+| template.pin.label | a pin shape with no label of its layer in the top cell, or such a label on no pin shape |
+
+Rail width is read at the side boundaries because that is where a neighbour's rail must meet it.
+Inside the cell a wider rail cannot be told from a strap to a source, so it is not judged there
+(see the misses below).
+
+## Guard-ring rules
+
+The ring deck includes the kit LVS deck's layer definitions, general derivations and tap
+derivations from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks`, so its taps and
+gates are exactly the ones the kit's LVS extracts. A ring is Activ that holds no gate, or any
+Activ loop. Rings below the spec's NWell edge are ptap rings and rings above it ntap rings.
+Device diffusion is every other Activ.
+
+| rule | a violation is |
+| --- | --- |
+| ring.ptap.closed, ring.ntap.closed | no ring, a ring in more than one piece, or a ring with no hole; a ring with no hole passes only as a solid tap region in a cell without gates of that type, covering the ring band of the spec across the cell (one-site cells) |
+| ring.ptap.width, ring.ntap.width | ring narrower than min_width, or a stated ring edge (outer_y, inner_y) not wholly covered across the cell |
+| ring.ptap.space, ring.ntap.space | device diffusion closer than the stated space |
+| ring.ptap.tap, ring.ntap.tap | any part of the ring that the kit does not derive as a tap (ptap: p-Activ outside NWell, not under poly; ntap: n-Activ in NWell, not under poly) |
+| ring.ptap.contact, ring.ntap.contact | a ring with no contact that lies inside it and inside Metal1 joined to its rail (VSS for ptap, VDD for ntap) |
+| ring.device.enclosed | an NMOS gate outside the holes of the ptap ring, or a PMOS gate outside the holes of the ntap ring |
+
+A gap of one grid step leaves a ring with no hole, and the marker is put on the mouth of the gap.
+Vertical ring edges are half-stripes on the side boundaries, so a lone cell's ring is 0.15 um wide
+there and the width rule holds it to min_width.
+
+A spec with no `rings` entry (the kit's template) has no width and spacing to judge, so those four
+rules are reported as not applicable, with that reason, and never as zero.
+
+## Cases
+
+tests/cases/decks/layouts.py draws every case from our own cells or a bare frame and changes one
+feature by one grid step (5 nm). Every rule has a case that must fail it and one that must pass
+it, on either side of its limit, and tests/test_decks.py runs each through the driver in its own
+folder. Some rules have further failing cases on the other side (one step tall and one step short,
+for example).
+
+A case that the deck gets wrong stays in the list as an expected failure, with its reason, and is
+named in signoff/pending:
+
+| case | rule | why it is missed |
+| --- | --- | --- |
+| rail_wide_in_middle | template.rail.width | the rail is read at the side boundaries only |
+
+## Planted faults
+
+signoff/hilint.toml plants two patches from tests/faults/ in copies of the project, and runs
+`make check` there, which must fail and name the rule:
+
+| fault | patch | caught by |
+| --- | --- | --- |
+| ring_open | inv_x1's ptap ring cut by one grid step across its inner edge | ring.ptap.closed inv_x1 |
+| height_track | fill_x1's generator draws its outline one track taller; the spec is unchanged | template.height fill_x1 |
+
+## Run on the kit's library
+
+doc/reports/sg13g2_stdcell.md is written by `python -m hilint.stdcell_report`, which runs both
+decks on every cell of the kit's sg13g2_stdcell and then the kit's run_drc.py on the same GDS,
+and puts the counts by rule, the worst cells and the two times in one file. It takes several
+minutes and is not part of CI; `make` runs the decks part alone.
