@@ -36,12 +36,12 @@ def test_ratio_is_decks_over_kit():
 
 
 def test_markers_counted():
-    assert report.count_markers(CASES / "two_markers.lyrdb") == 2
+    assert report.count_markers(CASES / "two_markers.lyrdb.xml") == 2
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled.lyrdb", "unreadable marker database"),
-    ("no_items.lyrdb", "no items section"),
+    ("garbled.lyrdb.xml", "unreadable marker database"),
+    ("no_items.lyrdb.xml", "no items section"),
     ("nowhere.lyrdb", "unreadable marker database"),
 ])
 def test_bad_marker_database_fails(name, message):
