@@ -132,6 +132,10 @@ module Hilint
     end
 
     def write(report, summary)
+      @cells.each do |name, entries|
+        missing = @rules.keys - entries.keys
+        raise DeckError, "rules that did not run on #{name}: #{missing.join(', ')}" unless missing.empty?
+      end
       @rdb.save(report) if report && !report.empty?
       counts = Hash.new(0)
       @cells.each_value { |rules| rules.each { |rule, entry| counts[rule] += entry['count'] } }

@@ -16,6 +16,7 @@ SPEC = ROOT / "template" / "sg13g2_stdcell.yaml"
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 WORST = 10
+FINISHED_WITH_MARKERS = "Violations were detected in the layout"
 
 
 class ReportError(RuntimeError):
@@ -47,16 +48,18 @@ def ratio(ours, kit):
 
 
 def by_cell(results):
-    """Violations of each cell, summed over both decks."""
-    totals = {}
-    for _deck, _gds, findings, _report in results:
+    """Violations of each cell from each deck."""
+    counts = {}
+    for deck, _gds, findings, _report in results:
         for cell, entries in findings.items():
-            totals[cell] = totals.get(cell, 0) + sum(entry["count"] for entry in entries.values())
-    return totals
+            per_deck = counts.setdefault(cell, {name: 0 for name in check.RULES})
+            per_deck[deck] += sum(entry["count"] for entry in entries.values())
+    return counts
 
 
-def worst_cells(totals, count):
-    """The cells with most violations, most first, ties by name."""
+def worst_cells(counts, count):
+    """The cells with most violations over both decks, most first, ties by name."""
+    totals = {cell: sum(per_deck.values()) for cell, per_deck in counts.items()}
     ranked = sorted(totals.items(), key=lambda item: (-item[1], item[0]))
     return [item for item in ranked[:count] if item[1] > 0]
 
@@ -86,7 +89,9 @@ def kit_drc(gds, cells, out, jobs):
         with open(folder / "run.log", "w") as log:
             status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
         reports = list(folder.glob("*_full.lyrdb"))
-        if status != 0 or len(reports) != 1:
+        # run_drc.py also exits 1 when it finished and found violations
+        finished = status == 0 or (status == 1 and FINISHED_WITH_MARKERS in (folder / "run.log").read_text(errors="replace"))
+        if not finished or len(reports) != 1:
             raise ReportError(f"kit DRC on {cell} failed (exit {status}, {len(reports)} reports; log {folder / 'run.log'})")
         return cell, count_markers(reports[0])
 
@@ -105,15 +110,16 @@ def write(path, command, counts, totals, markers, times, jobs, cells):
         f"({len(cells)} cells), read where the kit installs it, with template/sg13g2_stdcell.yaml. "
         "That spec states the kit's own 9-track template and no guard ring, so the ring width and "
         "spacing rules have nothing to hold the kit's cells to and are reported as not applicable. "
-        "The other ring rules still ask every cell for a closed ring around its devices, which the "
-        "kit's cells do not have, so most of their findings say that.",
+        "The other ring rules still look for a closed ring around each cell's devices. The kit's "
+        "cells have plain tap stripes under their rails, so ring.*.closed and ring.device.enclosed "
+        "mark nearly every cell.",
         "",
         f"Made by `{command}` on {datetime.date.today().isoformat()}, which ran the decks and then "
         f"the kit's run_drc.py on the same GDS, {jobs} processes each.",
         "",
         "## Counts by rule",
         "",
-        "| rule | violations | cells with one or more |",
+        "| rule | violations | cells with violations |",
         "| --- | --- | --- |",
     ]
     for rule, entry in counts.items():
@@ -121,8 +127,9 @@ def write(path, command, counts, totals, markers, times, jobs, cells):
             lines.append(f"| {rule} | not applicable | |")
         else:
             lines.append(f"| {rule} | {entry['count']} | {entry['with']} |")
-    lines += ["", "## Worst cells", "", "| cell | violations |", "| --- | --- |"]
-    lines += [f"| {cell} | {total} |" for cell, total in worst_cells(totals, WORST)]
+    lines += ["", "## Worst cells", "", "| cell | template deck | guard-ring deck | total |", "| --- | --- | --- | --- |"]
+    for cell, total in worst_cells(totals, WORST):
+        lines.append(f"| {cell} | {totals[cell]['template']} | {totals[cell]['guardring']} | {total} |")
     lines += [
         "",
         "## Time against the kit's DRC",
@@ -138,8 +145,8 @@ def write(path, command, counts, totals, markers, times, jobs, cells):
         f"| kit run_drc.py | {kit.wall:.1f} | {kit.cpu:.1f} |",
         f"| ratio, decks over kit DRC | {ratio(ours.wall, kit.wall):.3f} | {ratio(ours.cpu, kit.cpu):.3f} |",
         "",
-        f"The kit's DRC found {sum(markers.values())} markers in {sum(1 for value in markers.values() if value)} "
-        "of the cells.",
+        f"Markers from the kit's DRC: {sum(markers.values())}, in "
+        f"{sum(1 for value in markers.values() if value)} of the {len(markers)} cells.",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
 

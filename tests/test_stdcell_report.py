@@ -6,26 +6,30 @@ from conftest import ROOT
 CASES = ROOT / "tests" / "cases" / "report"
 
 
-@pytest.mark.parametrize("totals", [
-    {"sg13g2_a": 3, "sg13g2_b": 7},
-    {"sg13g2_b": 7, "sg13g2_a": 3},
+def per_deck(template, guardring):
+    return {"template": template, "guardring": guardring}
+
+
+@pytest.mark.parametrize("counts", [
+    {"sg13g2_a": per_deck(3, 0), "sg13g2_b": per_deck(1, 6)},
+    {"sg13g2_b": per_deck(1, 6), "sg13g2_a": per_deck(3, 0)},
 ])
-def test_worst_cell_first_in_either_order(totals):
-    assert report.worst_cells(totals, 2) == [("sg13g2_b", 7), ("sg13g2_a", 3)]
+def test_worst_cell_first_in_either_order(counts):
+    assert report.worst_cells(counts, 2) == [("sg13g2_b", 7), ("sg13g2_a", 3)]
 
 
 def test_worst_cells_ties_by_name_and_skips_clean():
-    totals = {"c": 2, "a": 2, "b": 0, "d": 5}
-    assert report.worst_cells(totals, 10) == [("d", 5), ("a", 2), ("c", 2)]
-    assert report.worst_cells(totals, 1) == [("d", 5)]
+    counts = {"c": per_deck(2, 0), "a": per_deck(0, 2), "b": per_deck(0, 0), "d": per_deck(4, 1)}
+    assert report.worst_cells(counts, 10) == [("d", 5), ("a", 2), ("c", 2)]
+    assert report.worst_cells(counts, 1) == [("d", 5)]
 
 
-def test_by_cell_sums_both_decks():
+def test_by_cell_keeps_the_decks_apart():
     template = {"x": {"template.height": {"count": 1, "at": [[0, 0, 1, 1]]}}}
     ring = {"x": {"ring.ptap.closed": {"count": 2, "at": [[0, 0, 1, 1]] * 2}},
             "y": {"ring.ptap.closed": {"count": 0, "at": []}}}
     results = [("template", None, template, None), ("guardring", None, ring, None)]
-    assert report.by_cell(results) == {"x": 3, "y": 0}
+    assert report.by_cell(results) == {"x": per_deck(1, 2), "y": per_deck(0, 0)}
 
 
 def test_ratio_is_decks_over_kit():
@@ -47,3 +51,23 @@ def test_markers_counted():
 def test_bad_marker_database_fails(name, message):
     with pytest.raises(report.ReportError, match=message):
         report.count_markers(CASES / name)
+
+
+# KIT DRC RUNS
+# A stand-in runner is put where the kit's runner lies under a made-up PDK_ROOT.
+def stand_in(tmp_path, monkeypatch, script):
+    runner = tmp_path / "pdk" / report.KIT_DRC
+    runner.parent.mkdir(parents=True)
+    runner.symlink_to(CASES / script)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+def test_kit_drc_counts_a_finished_run(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "finished_drc.py")
+    assert report.kit_drc("any.gds", ["cell_a", "cell_b"], tmp_path / "out", 2) == {"cell_a": 2, "cell_b": 2}
+
+
+def test_kit_drc_stopped_run_fails(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "stopped_drc.py")
+    with pytest.raises(report.ReportError, match="kit DRC on cell_a failed"):
+        report.kit_drc("any.gds", ["cell_a"], tmp_path / "out", 1)

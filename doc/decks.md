@@ -106,3 +106,20 @@ doc/reports/sg13g2_stdcell.md is written by `python -m hilint.stdcell_report`, w
 decks on every cell of the kit's sg13g2_stdcell and then the kit's run_drc.py on the same GDS,
 and puts the counts by rule, the worst cells and the two times in one file. It takes several
 minutes and is not part of CI; `make` runs the decks part alone.
+
+The run of 2026-12-19 recorded there found no outline, site, height, rail or label violation on
+any of the 84 cells, so the kit's template spec describes its cells. What it did find:
+
+- template.pin.m1_track: 41 Metal1 pins in 19 cells cover no crossing of the kit's own tracks
+  (x = 0.48 k, y = 0.42 k) with room for a Via1, for example 6 in sg13g2_sdfbbp_1 and the rails
+  of the one-site sg13g2_fill_1, whose only crossings lie on its side boundaries.
+- template.nwell.edge and template.psd.edge: 14 cells, the flip-flops, latches, clock gates and
+  sg13g2_mux4_1, draw NWell or pSD edges at other heights than the rest of the library.
+- ring.*.closed and ring.device.enclosed: nearly every cell, because the kit's taps are stripes
+  under the rails and not rings. ring.*.contact marks 17 and 18 cells whose tap diffusion is
+  merged with a transistor's, so no ring is found at all.
+- ring.ptap.tap: sg13g2_fill_1 to sg13g2_fill_8 and sg13g2_antennanp have n-type Activ joined to
+  the ptap stripe, which the kit's LVS does not derive as a tap.
+
+The kit's own DRC found one marker (pSD.k in sg13g2_fill_1). On CPU time the decks took 0.073 of
+the kit DRC's time on the same cells.
