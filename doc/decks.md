@@ -116,8 +116,10 @@ any of the 84 cells, so the kit's template spec describes its cells. What it did
 - template.nwell.edge and template.psd.edge: 14 cells, the flip-flops, latches, clock gates and
   sg13g2_mux4_1, draw NWell or pSD edges at other heights than the rest of the library.
 - ring.*.closed and ring.device.enclosed: nearly every cell, because the kit's taps are stripes
-  under the rails and not rings. ring.*.contact marks 17 and 18 cells whose tap diffusion is
-  merged with a transistor's, so no ring is found at all.
+  under the rails and not rings. ring.*.contact marks 17 and 18 cells. In most of them the tap
+  diffusion is merged with a transistor's, so no ring is found at all and the whole half of the
+  cell is marked. In sg13g2_antennanp the diode diffusions, which hold no gate and lie in no
+  ring's hole, are taken as rings without a contact, which is a false finding of the deck.
 - ring.ptap.tap: sg13g2_fill_1 to sg13g2_fill_8 and sg13g2_antennanp have n-type Activ joined to
   the ptap stripe, which the kit's LVS does not derive as a tap.
 
