@@ -7,6 +7,7 @@ from hilint import check, spec as spec_module
 from conftest import ROOT
 
 TEMPLATE = ROOT / "template" / "hilint11t.yaml"
+KIT_TEMPLATE = ROOT / "template" / "sg13g2_stdcell.yaml"
 CASES = ROOT / "tests" / "cases" / "decks" / "layouts.py"
 
 # Cases whose deck gives the wrong answer stay in the list, marked here with
@@ -14,6 +15,8 @@ CASES = ROOT / "tests" / "cases" / "decks" / "layouts.py"
 MISSES = {
     "rail_wide_in_middle": "template.rail.width reads the rail at the side boundaries only; a rail "
                            "widened inside the cell cannot be told from a strap to a source",
+    "kit_antenna_diode": "a diode diffusion with no gate and no ring around it is taken for a ring, "
+                         "so the ring deck asks it for a contact to the rail",
 }
 
 
@@ -25,28 +28,31 @@ def layouts():
 
 
 LAYOUTS = layouts()
-ALL = [("template", *case) for case in LAYOUTS.TEMPLATE] + [("guardring", *case) for case in LAYOUTS.GUARDRING]
+ALL = ([("template", *case, TEMPLATE) for case in LAYOUTS.TEMPLATE]
+       + [("guardring", *case, TEMPLATE) for case in LAYOUTS.GUARDRING]
+       + [("guardring", *case, KIT_TEMPLATE) for case in LAYOUTS.KIT_TEMPLATE])
 
 
 def params():
-    for deck, rule, expected, drawer in ALL:
+    for deck, rule, expected, drawer, spec_path in ALL:
         marks = [pytest.mark.xfail(reason=MISSES[drawer.__name__], strict=True)] if drawer.__name__ in MISSES else []
-        yield pytest.param(deck, rule, expected, drawer, id=f"{rule}-{expected}-{drawer.__name__}", marks=marks)
+        yield pytest.param(deck, rule, expected, drawer, spec_path, id=f"{rule}-{expected}-{drawer.__name__}",
+                           marks=marks)
 
 
 def test_every_rule_has_both_sides():
     for deck, rules in check.RULES.items():
         for rule in rules:
-            sides = {expected for case_deck, case_rule, expected, _ in ALL if (case_deck, case_rule) == (deck, rule)}
+            sides = {expected for case_deck, case_rule, expected, _, _ in ALL if (case_deck, case_rule) == (deck, rule)}
             assert sides == {"fail", "pass"}, f"{rule} has cases {sorted(sides)}"
 
 
-@pytest.mark.parametrize("deck, rule, expected, drawer", list(params()))
-def test_rule_case(deck, rule, expected, drawer, tmp_path):
-    spec = spec_module.load(TEMPLATE)
+@pytest.mark.parametrize("deck, rule, expected, drawer, spec_path", list(params()))
+def test_rule_case(deck, rule, expected, drawer, spec_path, tmp_path):
+    spec = spec_module.load(spec_path)
     gds = tmp_path / f"{drawer.__name__}.gds"
     cell = drawer(spec, gds)
-    results, _counts = check.check(TEMPLATE, [gds], [cell], [deck], tmp_path / "check", jobs=1)
+    results, _counts = check.check(spec_path, [gds], [cell], [deck], tmp_path / "check", jobs=1)
     (_deck, _gds, findings, _report), = results
     count = findings[cell][rule]["count"]
     if expected == "fail":

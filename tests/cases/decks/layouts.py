@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from hilint.draw import NM
+from hilint.draw import NM, Drawing
 from hilint.frame import Frame
 from cells import fill_x1, inv_x1
 
@@ -371,6 +371,26 @@ def pmos_one_step_inside_ring(spec, path):
     return finish(cell, path)
 
 
+# KIT TEMPLATE
+# Drawn to template/sg13g2_stdcell.yaml: tap stripes under the rails and no ring.
+
+def kit_antenna_diode(spec, path):
+    cell = Drawing("kit_antenna_diode", spec)
+    cell.box("prBoundary", 0, 0, 1.44, 3.78)
+    for net, y in (("VSS", 0.0), ("VDD", 3.78)):
+        cell.box("Metal1", 0, y - 0.22, 1.44, y + 0.22)
+        cell.pin("Metal1", net, 0, y - 0.22, 1.44, y + 0.22, at=(0.72, y))
+        cell.box("Activ", 0, y - 0.15, 1.44, y + 0.15)
+        cell.box("Cont", 0.64, y - 0.08, 0.8, y + 0.08)
+    cell.box("pSD", -0.07, -0.18, 1.51, 0.18)
+    cell.box("NWell", -0.24, 1.75, 1.68, 4.17)
+    cell.box("Activ", 0.35, 0.49, 1.13, 1.27)
+    cell.box("Cont", 0.66, 0.8, 0.82, 0.96)
+    cell.box("Metal1", 0.61, 0.75, 0.87, 1.01)
+    cell.pin("Metal1", "A", 0.61, 0.75, 0.87, 1.01)
+    return finish(cell, path)
+
+
 # CASES
 # (rule, expected, drawer): "fail" must give the rule a marker, "pass" none.
 TEMPLATE = [
@@ -433,4 +453,8 @@ GUARDRING = [
     ("ring.ntap.contact", "pass", ntap_contact_under_rail),
     ("ring.device.enclosed", "fail", pmos_one_step_into_ring),
     ("ring.device.enclosed", "pass", pmos_one_step_inside_ring),
+]
+
+KIT_TEMPLATE = [
+    ("ring.ptap.contact", "pass", kit_antenna_diode),
 ]

@@ -78,7 +78,7 @@ rules are reported as not applicable, with that reason, and never as zero.
 ## Cases
 
 tests/cases/decks/layouts.py draws every case from our own cells or a bare frame and changes one
-feature by one grid step (5 nm). Every rule has a case that must fail it and one that must pass
+feature by one grid step (5 nm). One case is drawn to the kit's template instead. Every rule has a case that must fail it and one that must pass
 it, on either side of its limit, and tests/test_decks.py runs each through the driver in its own
 folder. Some rules have further failing cases on the other side (one step tall and one step short,
 for example).
@@ -89,6 +89,7 @@ named in signoff/pending:
 | case | rule | why it is missed |
 | --- | --- | --- |
 | rail_wide_in_middle | template.rail.width | the rail is read at the side boundaries only |
+| kit_antenna_diode | ring.ptap.contact | drawn to the kit's template: a diode with no gate and no ring around it is taken for a ring |
 
 ## Planted faults
 
