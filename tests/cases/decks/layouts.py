@@ -37,8 +37,11 @@ def named(cell, name):
 
 
 def finish(cell, path):
+    """Write the case and free its name, because one case can serve two rules in one process."""
     cell.write(path)
-    return cell.component.name
+    name = cell.component.name
+    cell.component.delete()
+    return name
 
 
 # TEMPLATE DECK
