@@ -211,7 +211,9 @@ def label_in_subcell(spec, path):
     child = gf.Component(name="label_in_subcell_child")
     child.add_label("A", position=(0.72, 2.1), layer=cell.layers["Metal1.text"])
     cell.component.add_ref(child)
-    return finish(cell, path)
+    name = finish(cell, path)
+    child.delete()
+    return name
 
 
 # GUARD-RING DECK
