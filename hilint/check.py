@@ -46,18 +46,18 @@ def top_cells(path):
 def plan(gds_files, cells, decks, jobs):
     """One deck run per deck and chunk of cells; a GDS with many cells is split over the jobs."""
     runs = []
-    for gds in gds_files:
-        tops, every = top_cells(gds)
+    for layout_path in gds_files:
+        tops, every = top_cells(layout_path)
         wanted = list(cells) if cells else tops
         missing = [name for name in wanted if name not in every]
         if missing:
-            raise CheckError(f"{gds}: cell not found: {', '.join(missing)}")
+            raise CheckError(f"{layout_path}: cell not found: {', '.join(missing)}")
         if not wanted:
-            raise CheckError(f"{gds}: no cell to check")
+            raise CheckError(f"{layout_path}: no cell to check")
         size = -(-len(wanted) // max(1, jobs))
         for deck in decks:
             for start in range(0, len(wanted), size):
-                runs.append((deck, Path(gds), wanted[start:start + size]))
+                runs.append((deck, Path(layout_path), wanted[start:start + size]))
     return runs
 
 
@@ -79,7 +79,7 @@ def needs(decks):
 
 # RUNS
 
-def run_deck(klayout, spec_path, deck, gds, cells, folder):
+def run_deck(klayout, spec_path, deck, layout_path, cells, folder):
     folder.mkdir(parents=True, exist_ok=True)
     summary = folder / "summary.json"
     report = folder / f"{deck}.lyrdb"
@@ -87,7 +87,7 @@ def run_deck(klayout, spec_path, deck, gds, cells, folder):
         stale.unlink(missing_ok=True)
     command = [
         klayout, "-b", "-r", str(DECK_DIR / f"{deck}.drc"),
-        "-rd", f"spec={spec_path}", "-rd", f"gds={gds}", "-rd", f"cells={','.join(cells)}",
+        "-rd", f"spec={spec_path}", "-rd", f"gds={layout_path}", "-rd", f"cells={','.join(cells)}",
         "-rd", f"report={report}", "-rd", f"summary={summary}",
     ]
     with open(folder / "deck.log", "w") as log:
@@ -157,8 +157,8 @@ def write_report(out, spec_path, results, counts):
         note = "; ".join(sorted(entry["not_applicable"]))
         lines.append(f"| {rule} | {entry['count']} | {entry['cells']} | {note} |")
     lines += ["", "| deck | layout | cells | markers |", "| --- | --- | --- | --- |"]
-    for deck, gds, findings, report in results:
-        lines.append(f"| {deck} | {gds} | {len(findings)} | {report} |")
+    for deck, layout_path, findings, report in results:
+        lines.append(f"| {deck} | {layout_path} | {len(findings)} | {report} |")
     lines += ["", "## Violations", ""]
     found = False
     for deck, _gds, findings, _report in results:
@@ -188,15 +188,15 @@ def check(spec_path, gds_files, cells, decks, out, jobs):
     out.mkdir(parents=True, exist_ok=True)
 
     def one(numbered):
-        number, (deck, gds, chunk) = numbered
-        folder = out / f"run{number:03d}_{deck}_{gds.stem}"
-        return deck, gds, chunk, run_deck(klayout, spec_path, deck, gds, chunk, folder)
+        number, (deck, layout_path, chunk) = numbered
+        folder = out / f"run{number:03d}_{deck}_{layout_path.stem}"
+        return deck, layout_path, chunk, run_deck(klayout, spec_path, deck, layout_path, chunk, folder)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         finished = list(pool.map(one, enumerate(runs)))
 
     results = []
-    for deck, gds, chunk, (returncode, summary, report, log) in finished:
+    for deck, layout_path, chunk, (returncode, summary, report, log) in finished:
         findings = read_summary(deck, chunk, returncode, summary, log)
         results.append((deck, gds, findings, report))
     counts = summarise(results)
