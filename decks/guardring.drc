@@ -44,7 +44,7 @@ names.each do |name|
   step = um.(grid)
   cell_box = source.cell_obj.bbox
   outline = input(*spec['outline_layer']).data
-  frame = outline.count.positive? ? outline.bbox : cell_box
+  frame = Hilint.frame(outline, cell_box)
 
   # KIT DERIVATIONS
   # The kit's own layer and tap derivations, read where the kit installs them.

@@ -160,6 +160,11 @@ module Hilint
     (value.to_f / dbu).round
   end
 
+  # The outline's box, or the cell's where there is no outline (template.boundary reports that).
+  def self.frame(outline, cell_box)
+    outline.count.positive? ? outline.bbox : cell_box
+  end
+
   def self.box_region(left, bottom, right, top)
     RBA::Region.new(RBA::Box.new(left, bottom, right, top))
   end

@@ -44,16 +44,16 @@ names.each do |name|
   um = ->(value) { Hilint.dbu_of(value, dbu) }
   findings.cell(name, dbu)
   step = um.(grid)
-  extent = source.cell_obj.bbox
+  cell_box = source.cell_obj.bbox
 
   # OUTLINE
   outline = input(*outline_layer).data
   shapes = outline.each.to_a
-  frame = outline.count.positive? ? outline.bbox : extent
+  frame = Hilint.frame(outline, cell_box)
   width = frame.width
   height = frame.height
   if shapes.size != 1
-    findings.add('template.boundary', shapes.empty? ? [extent] : shapes)
+    findings.add('template.boundary', shapes.empty? ? [cell_box] : shapes)
   elsif !shapes[0].is_box? || shapes[0].bbox.left != 0 || shapes[0].bbox.bottom != 0
     findings.add('template.boundary', shapes)
   else
@@ -86,7 +86,7 @@ names.each do |name|
     findings.add('template.rail.position', missing) unless missing.is_empty?
 
     [[0, step], [width - step, width]].each do |left, right|
-      strip = Hilint.box_region(left, extent.bottom - step, right, extent.top + step)
+      strip = Hilint.box_region(left, cell_box.bottom - step, right, cell_box.top + step)
       centre = Hilint.box_region(left, y, right, y + 1)
       piece = (metal & strip).merged.interacting(centre)
       wrong = piece ^ (band & strip)
@@ -100,7 +100,7 @@ names.each do |name|
   gap = Hilint.box_region(0, edge, width, edge + step) - nwell
   # NWell below the edge is wrong outside the boundary too, where it would
   # reach into the neighbouring cell
-  below = nwell & Hilint.box_region(extent.left - step, [extent.bottom, edge].min - step, extent.right + step, edge)
+  below = nwell & Hilint.box_region(cell_box.left - step, [cell_box.bottom, edge].min - step, cell_box.right + step, edge)
   stray = gap + below
   if stray.is_empty?
     findings.pass('template.nwell.edge')

@@ -129,19 +129,29 @@ def read_summary(deck, cells, returncode, summary, log):
 # REPORT
 
 def summarise(results):
-    """Counts by rule over all cells; a rule that is not applicable anywhere keeps its reason."""
+    """Counts by rule over all cells: violations, cells judged, cells with violations, and the
+    reasons where a rule was not applicable."""
     counts = {}
-    for deck, _gds, findings, _report in results:
+    for deck, _layout_path, findings, _report in results:
         for rule in RULES[deck]:
-            counts.setdefault(rule, {"count": 0, "cells": 0, "not_applicable": set()})
+            counts.setdefault(rule, {"count": 0, "cells": 0, "with": 0, "not_applicable": set()})
         for entries in findings.values():
             for rule, entry in entries.items():
                 counts[rule]["count"] += entry["count"]
+                counts[rule]["with"] += 1 if entry["count"] else 0
                 if "not_applicable" in entry:
                     counts[rule]["not_applicable"].add(entry["not_applicable"])
                 else:
                     counts[rule]["cells"] += 1
     return counts
+
+
+def violations(results):
+    for _deck, _layout_path, findings, _report in results:
+        for cell, entries in findings.items():
+            for rule, entry in entries.items():
+                for box in entry["at"]:
+                    yield rule, cell, box
 
 
 def write_report(out, spec_path, results, counts):
@@ -150,27 +160,20 @@ def write_report(out, spec_path, results, counts):
         "",
         f"Spec: {spec_path}",
         "",
-        "| rule | violations | cells judged | note |",
-        "| --- | --- | --- | --- |",
+        "| rule | violations | cells judged | cells with violations | note |",
+        "| --- | --- | --- | --- | --- |",
     ]
     for rule, entry in counts.items():
         note = "; ".join(sorted(entry["not_applicable"]))
-        lines.append(f"| {rule} | {entry['count']} | {entry['cells']} | {note} |")
+        lines.append(f"| {rule} | {entry['count']} | {entry['cells']} | {entry['with']} | {note} |")
     lines += ["", "| deck | layout | cells | markers |", "| --- | --- | --- | --- |"]
     for deck, layout_path, findings, report in results:
         lines.append(f"| {deck} | {layout_path} | {len(findings)} | {report} |")
     lines += ["", "## Violations", ""]
-    found = False
-    for deck, _gds, findings, _report in results:
-        for cell, entries in findings.items():
-            for rule, entry in entries.items():
-                for box in entry["at"]:
-                    found = True
-                    lines.append(f"- {rule} {cell} at {location(box)}")
-    if not found:
-        lines.append("None.")
+    found = [f"- {rule} {cell} at {location(box)}" for rule, cell, box in violations(results)]
+    lines += found or ["None."]
     (out / "report.md").write_text("\n".join(lines) + "\n")
-    data = {rule: {"count": entry["count"], "cells": entry["cells"],
+    data = {rule: {"count": entry["count"], "cells": entry["cells"], "with": entry["with"],
                    "not_applicable": sorted(entry["not_applicable"])} for rule, entry in counts.items()}
     (out / "report.json").write_text(json.dumps({"spec": str(spec_path), "rules": data}, indent=2) + "\n")
 
@@ -198,7 +201,7 @@ def check(spec_path, gds_files, cells, decks, out, jobs):
     results = []
     for deck, layout_path, chunk, (returncode, summary, report, log) in finished:
         findings = read_summary(deck, chunk, returncode, summary, log)
-        results.append((deck, gds, findings, report))
+        results.append((deck, layout_path, findings, report))
     counts = summarise(results)
     write_report(out, spec_path, results, counts)
     return results, counts
@@ -223,12 +226,9 @@ def main(argv=None):
         return BROKEN
 
     total = 0
-    for deck, _gds, findings, _report in results:
-        for cell, entries in findings.items():
-            for rule, entry in entries.items():
-                for box in entry["at"]:
-                    print(f"{rule} {cell} at {location(box)}")
-                    total += 1
+    for rule, cell, box in violations(results):
+        print(f"{rule} {cell} at {location(box)}")
+        total += 1
     for rule, entry in counts.items():
         reason = "; ".join(sorted(entry["not_applicable"]))
         print(f"rule {rule}: {entry['count']}" + (f" (not applicable: {reason})" if reason and not entry["cells"] else ""))

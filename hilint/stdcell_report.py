@@ -50,7 +50,7 @@ def ratio(ours, kit):
 def by_cell(results):
     """Violations of each cell from each deck."""
     counts = {}
-    for deck, _gds, findings, _report in results:
+    for deck, _layout_path, findings, _report in results:
         for cell, entries in findings.items():
             per_deck = counts.setdefault(cell, {name: 0 for name in check.RULES})
             per_deck[deck] += sum(entry["count"] for entry in entries.values())
@@ -165,10 +165,6 @@ def main(argv=None):
         cells, _every = check.top_cells(gds)
         with Stopwatch() as ours:
             results, counts = check.check(SPEC, [gds], [], list(check.RULES), out / "decks", args.jobs)
-        for rule in counts:
-            counts[rule]["with"] = sum(
-                1 for _deck, _gds, findings, _report in results
-                for entries in findings.values() if entries.get(rule, {}).get("count", 0))
         with Stopwatch() as kit:
             markers = kit_drc(gds, cells, out / "kit_drc", args.jobs)
     except (check.CheckError, spec_module.SpecError, ReportError) as error:

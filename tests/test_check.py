@@ -35,7 +35,9 @@ def test_clean_cell_exits_0(inverter, tmp_path, capsys):
     assert "hilint check: 0 violations" in out
     report = (tmp_path / "out" / "report.md").read_text()
     for rule in check.RULES["template"] + check.RULES["guardring"]:
-        assert f"| {rule} | 0 |" in report
+        assert f"| {rule} | 0 | 1 | 0 |" in report
+    for deck in check.RULES:
+        assert f"| {deck} | {gds} | 1 |" in report
     assert list((tmp_path / "out").glob("run*/*.lyrdb"))
 
 
@@ -47,7 +49,7 @@ def test_violation_exits_1_with_rule_and_place(tmp_path, capsys):
     status, out, _ = run(capsys, gds, "--deck", "template", "--out", tmp_path / "out")
     assert status == check.VIOLATIONS
     assert f"template.height {cell} at (0.960, 2.312) um, box 0.000 0.000 1.920 4.625" in out
-    assert "| template.height | 1 | 1 |" in (tmp_path / "out" / "report.md").read_text()
+    assert "| template.height | 1 | 1 | 1 |" in (tmp_path / "out" / "report.md").read_text()
 
 
 # INPUTS THAT MUST STOP THE RUN
