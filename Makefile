@@ -11,12 +11,14 @@ export PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 
 SOURCES := $(wildcard hilint/*.py cells/*.py cells/cdl/*.cdl template/*.yaml)
+CORNERS := tt ss
+TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build check stdcell test clean
+.PHONY: all setup build views update-views check stdcell test clean
 
-all: build check stdcell
+all: build views check stdcell
 
 # SETUP
 setup: $(VENV)/.installed
@@ -37,6 +39,27 @@ build: build/.built
 build/.built: $(SOURCES) | $(VENV)/.installed
 	$(PY) -m hilint.build
 	touch $@
+
+# VIEWS
+# Liberty at each corner from ngspice runs on the netlists that sign-off
+# extracts, and Verilog whose specify delays are read from the typical Liberty.
+views: build/.views
+
+build/.views: build/.built
+	rm -rf build/extracted build/characterise build/lib build/verilog
+	signoff extract signoff/hilint.toml
+	for corner in $(CORNERS); do \
+		$(PY) -m hilint.characterise --corner $$corner --jobs $(JOBS) || exit 1; \
+		$(PY) -m hilint.liberty build/characterise/$$corner/results.json build/lib || exit 1; \
+	done
+	$(PY) -m hilint.verilog $(TYPICAL_LIB) build/verilog
+	touch $@
+
+# Copies the rebuilt views over the committed ones, which sign-off compares.
+update-views: build/.views
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # DECKS
 # Our cells must be clean. On the kit's library the decks must run to a

@@ -5,3 +5,9 @@ FUNCTIONS = {
     "inv_x1": {"Y": "!A"},
     "buf_x4": {"X": "A"},
 }
+
+# Kit cells of the same function and drive, for the comparison report
+KIT_PEERS = {
+    "inv_x1": "sg13g2_inv_1",
+    "buf_x4": "sg13g2_buf_4",
+}

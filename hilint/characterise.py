@@ -1,0 +1,451 @@
+import argparse
+import itertools
+import json
+import re
+import subprocess
+import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from hilint import kit, lef, liberty
+from hilint.library import CELLS, FUNCTIONS, KIT_PEERS
+
+ROOT = Path(__file__).resolve().parent.parent
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8        # slew thresholds, as a share of the swing
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+DATASHEET_POINT = (1, 1)              # kit's second slew and second load index
+START = 50e-12                        # input edge starts here
+SEED = 1
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# INPUT EDGE
+
+def ramp_duration(slew):
+    """0 % to 100 % time of a straight ramp whose 20 % to 80 % time is slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def ramp(slew, vdd, rising, start=START):
+    """PWL points (s, V) of a straight ramp from one rail to the other."""
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return [(0.0, low), (start, low), (start + ramp_duration(slew), high)]
+
+
+# FUNCTIONS
+
+def evaluate(function, values):
+    """Value (0 or 1) of a Liberty function such as "!(A&B)|C" for the given pin values."""
+    expression = re.sub(r"[A-Za-z_]\w*", lambda match: f"_{match.group(0)}", function)
+    expression = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    scope = {f"_{name}": bool(value) for name, value in values.items()}
+    try:
+        return int(bool(eval(expression, {"__builtins__": {}}, scope)))
+    except Exception as error:
+        raise CharacteriseError(f"cannot evaluate function {function!r}: {error}") from None
+
+
+def arcs(functions, inputs):
+    """Each (input, output, sense, side states), where a side state sets every other input
+    so that the output follows the input."""
+    found = []
+    for output, function in functions.items():
+        for pin in inputs:
+            others = [name for name in inputs if name != pin]
+            states, senses = [], set()
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                low = evaluate(function, {**side, pin: 0})
+                high = evaluate(function, {**side, pin: 1})
+                if low != high:
+                    states.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if states:
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                found.append((pin, output, sense, states))
+    return found
+
+
+def when(values):
+    return "&".join(name if value else f"!{name}" for name, value in values.items())
+
+
+def slowest(candidates):
+    """The (state, measurement) whose delay is greatest; the first of equals."""
+    if not candidates:
+        raise CharacteriseError("no side state to choose from")
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[1]["delay"] > best[1]["delay"]:
+            best = candidate
+    return best
+
+
+# DECKS
+
+@dataclass
+class Job:
+    cell: str
+    corner: dict
+    folder: Path
+    deck: str
+    names: list
+    where: str
+
+
+def _header(cell, corner, netlist, title):
+    lines = [f"* {title}"]
+    lines += kit.model_lines(corner)
+    lines.append(f".include {netlist}")
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".option seed={SEED} method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17")
+    return lines
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def _instance(cell, ports, nodes):
+    return f"xdut {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+def transition_deck(cell, ports, corner, netlist, pin, output, side, slew, load, largest):
+    """One table point: the input rising, then falling, with the output loaded by load (F).
+
+    The kit scales a cell's load index with its drive, so the output's time
+    constant at the largest load is about the same for every cell; the window
+    after the input edge grows with the load's share of the largest.
+    """
+    vdd = corner["vdd"]
+    full = ramp_duration(slew)
+    settle = 2e-9 + 12e-9 * load / largest
+    stop = START + full + settle
+    step = min(full / 50, max(5e-12, stop / 4000))
+    end = stop - step           # last measured time, inside the simulated interval
+    nodes = {port: port.lower() for port in ports}
+    lines = _header(cell, corner, netlist, f"{cell} {pin} to {output} at {corner['name']}, slew {slew:.4g} s, load {load:.4g} F")
+    lines.append(_instance(cell, ports, nodes))
+    lines.append(f"vvdd {nodes['VDD']} 0 {vdd}")
+    lines.append(f"vvss {nodes['VSS']} 0 0")
+    for name, value in side.items():
+        lines.append(f"v{nodes[name]} {nodes[name]} 0 {vdd if value else 0}")
+    lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {_pwl(ramp(slew, vdd, True))}")
+    lines.append(f"cload {nodes[output]} 0 {load:.6g}")
+    lines.append(".control")
+    lines.append("set wr_singlescale")
+    names = []
+    for edge in ("rise", "fall"):
+        prefix = edge[0]
+        if edge == "fall":
+            points = " ".join(f"{time:.6g} {value:.6g}" for time, value in ramp(slew, vdd, False))
+            lines.append(f"alter @v{nodes[pin]}[pwl] = [ {points} ]")
+        lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+        inp, out = nodes[pin], nodes[output]
+        lines += [
+            f"meas tran {prefix}_tin when v({inp})={vdd / 2:.6g} cross=1",
+            f"meas tran {prefix}_tout when v({out})={vdd / 2:.6g} cross=1",
+            f"meas tran {prefix}_tlow when v({out})={SLEW_LOW * vdd:.6g} cross=1",
+            f"meas tran {prefix}_thigh when v({out})={SLEW_HIGH * vdd:.6g} cross=1",
+            f"meas tran {prefix}_qdd integ i(vvdd) from={START:.6g} to={end:.9g}",
+            f"meas tran {prefix}_qin integ i(v{inp}) from={START:.6g} to={end:.9g}",
+            f"meas tran {prefix}_idd find i(vvdd) at={end:.9g}",
+            f"meas tran {prefix}_vend find v({out}) at={end:.9g}",
+        ]
+        names += [f"{prefix}_{name}" for name in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "idd", "vend")]
+        lines.append("destroy all")
+    lines.append(f"echo end = {end:.9g}")
+    names.append("end")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", names
+
+
+def leakage_deck(cell, ports, corner, netlist, values):
+    vdd = corner["vdd"]
+    nodes = {port: port.lower() for port in ports}
+    lines = _header(cell, corner, netlist, f"{cell} leakage at {corner['name']}, {when(values)}")
+    lines.append(_instance(cell, ports, nodes))
+    lines.append(f"vvdd {nodes['VDD']} 0 {vdd}")
+    lines.append(f"vvss {nodes['VSS']} 0 0")
+    power = [f"{vdd} * i(vvdd)"]
+    for name, value in values.items():
+        level = vdd if value else 0
+        lines.append(f"v{nodes[name]} {nodes[name]} 0 {level}")
+        power.append(f"{level} * i(v{nodes[name]})")
+    lines.append(".control")
+    lines.append("op")
+    lines.append(f"let leak = -({' + '.join(power)})")
+    lines.append("print leak")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", ["leak"]
+
+
+# RUNS
+
+def spiceinit():
+    lines = ["set num_threads=1", f"set rndseed={SEED}"]
+    lines += [f"osdi {path}" for path in kit.osdi_files()]
+    return "\n".join(lines) + "\n"
+
+
+def parse_measures(text, names, where):
+    found = {name: float(value) for name, value in MEASURE.findall(text)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacteriseError(f"{where}: ngspice gave no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def run(job, init):
+    job.folder.mkdir(parents=True, exist_ok=True)
+    (job.folder / ".spiceinit").write_text(init)
+    (job.folder / "run.sp").write_text(job.deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=job.folder, capture_output=True, text=True)
+    except OSError as error:
+        raise CharacteriseError(f"{job.where}: cannot run ngspice: {error.strerror}") from None
+    (job.folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{job.where}: ngspice exited {result.returncode}; log {job.folder / 'run.log'}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise CharacteriseError(f"{job.where}: {errors[0]}; log {job.folder / 'run.log'}")
+    return parse_measures(result.stdout, job.names, job.where)
+
+
+def run_all(jobs, workers):
+    """Each job's measures, by index; the first failure stops the others."""
+    init = spiceinit()
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run, job, init): index for index, job in enumerate(jobs)}
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in pending:
+            future.cancel()
+        for future in done:
+            error = future.exception()
+            if error:
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise error
+            results[futures[future]] = future.result()
+    return results
+
+
+# MEASUREMENTS
+
+def edge_figures(measures, prefix, vdd, load, output_rises, where):
+    """Delay, transition, internal energy and input charge of one edge."""
+    get = {name: measures[f"{prefix}_{name}"] for name in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "idd", "vend")}
+    rail = vdd if output_rises else 0.0
+    if abs(get["vend"] - rail) > 0.01 * vdd:
+        raise CharacteriseError(f"{where}: output at {get['vend']:.4g} V, not settled at the {rail:g} V rail")
+    window = measures["end"] - START
+    supplied = -vdd * get["qdd"]
+    leakage = -vdd * get["idd"] * window
+    energy = supplied - leakage - (load * vdd * vdd if output_rises else 0.0)
+    return {
+        "delay": get["tout"] - get["tin"],
+        "transition": abs(get["thigh"] - get["tlow"]),
+        "energy": energy,
+        "charge": abs(get["qin"]),
+    }
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    directions: dict
+    netlist: Path
+    area: float
+
+
+def lef_area(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def load_cell(name, extracted, lef_dir):
+    ports, directions = lef.read_pininfo(ROOT / "cells" / "cdl" / f"{name}.cdl", name)
+    netlist = Path(extracted) / f"{name}.spice"
+    if name in FUNCTIONS and not netlist.is_file():
+        raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
+    return Cell(name, ports, directions, netlist, lef_area(Path(lef_dir) / f"{name}.lef"))
+
+
+def peer_indices(library, peer, path):
+    """Slew and load index of the kit cell's first delay table."""
+    cell = library.one("cell", peer)
+    if cell is None:
+        raise CharacteriseError(f"{path}: no kit cell {peer}")
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            group = timing.one("cell_rise")
+            if group is not None:
+                index_1, index_2, _ = liberty.table(group, path)
+                return index_1, index_2
+    raise CharacteriseError(f"{path}: kit cell {peer} has no cell_rise table")
+
+
+def characterise(cells, corner, out, workers):
+    """The results of one corner, as hilint.liberty reads them.
+
+    A cell with a kit peer of the same function and drive takes the peer's
+    slew and load index; any other cell takes the kit's delay template.
+    """
+    kit_lib = kit.stdcell_liberty(corner)
+    kit_library = liberty.parse(kit_lib)
+    template = liberty.template_indices(kit_library, DELAY_TEMPLATE, kit_lib)
+    indices = {}
+    jobs, plan = [], []
+    for cell in cells:
+        peer = KIT_PEERS.get(cell.name)
+        indices[cell.name] = peer_indices(kit_library, peer, kit_lib) if peer else template
+        if cell.name not in FUNCTIONS:
+            continue
+        index_1, index_2 = indices[cell.name]
+        inputs = [port for port in cell.ports if cell.directions[port] == "INPUT"]
+        for pin, output, sense, states in arcs(FUNCTIONS[cell.name], inputs):
+            for number, side in enumerate(states):
+                for i, slew in enumerate(index_1):
+                    for j, load in enumerate(index_2):
+                        folder = out / cell.name / f"{pin}-{output}-{number}" / f"s{i}_l{j}"
+                        deck, names = transition_deck(cell.name, cell.ports, corner, cell.netlist, pin, output,
+                                                      side, slew * 1e-9, load * 1e-12, index_2[-1] * 1e-12)
+                        where = f"{cell.name} at {corner['name']}, {pin} to {output}, side state {when(side) or 'none'}, slew {slew} ns, load {load} pF"
+                        plan.append(("arc", cell.name, pin, output, sense, number, side, i, j))
+                        jobs.append(Job(cell.name, corner, folder, deck, names, where))
+        for bits in itertools.product((0, 1), repeat=len(inputs)):
+            values = dict(zip(inputs, bits))
+            folder = out / cell.name / f"leakage-{''.join(map(str, bits))}"
+            deck, names = leakage_deck(cell.name, cell.ports, corner, cell.netlist, values)
+            plan.append(("leakage", cell.name, values))
+            jobs.append(Job(cell.name, corner, folder, deck, names, f"{cell.name} at {corner['name']}, leakage {when(values)}"))
+
+    measured = run_all(jobs, workers)
+    return collect(cells, corner, template, indices, plan, jobs, measured)
+
+
+def collect(cells, corner, template, indices, plan, jobs, measured):
+    vdd = corner["vdd"]
+    results = {
+        "library": library_name(corner),
+        "corner": {key: corner[key] for key in ("name", "process", "vdd", "temp") if key in corner},
+        "index_1": template[0],
+        "index_2": template[1],
+        "cells": {},
+    }
+    for cell in cells:
+        entry = {"area": cell.area, "pins": {}}
+        if cell.name in FUNCTIONS:
+            entry["index_1"], entry["index_2"] = indices[cell.name]
+        if cell.name.startswith("fill"):
+            entry["filler"] = True
+        if lef.cell_class(cell.name) == "CORE WELLTAP":
+            entry["tap"] = True
+        results["cells"][cell.name] = entry
+
+    # per arc and table point: every side state's rising and falling edges
+    points = {}
+    charges = {}
+    for index, item in enumerate(plan):
+        if item[0] == "leakage":
+            _, name, values = item
+            results["cells"][name].setdefault("leakage", []).append(
+                {"when": when(values), "value": measured[index]["leak"] * 1e12})
+            continue
+        _, name, pin, output, sense, number, side, i, j = item
+        function = FUNCTIONS[name][output]
+        load = indices[name][1][j] * 1e-12
+        for prefix, input_rises in (("r", True), ("f", False)):
+            output_rises = evaluate(function, {**side, pin: int(input_rises)}) == 1
+            figures = edge_figures(measured[index], prefix, vdd, load, output_rises, jobs[index].where)
+            key = (name, pin, output, sense, "rise" if output_rises else "fall")
+            points.setdefault(key, {}).setdefault((i, j), []).append((side, figures))
+            if (i, j) == DATASHEET_POINT:
+                charges.setdefault((name, pin, "rise" if input_rises else "fall"), []).append(figures["charge"])
+
+    for cell in cells:
+        entry = results["cells"][cell.name]
+        for port in cell.ports:
+            direction = cell.directions[port]
+            if port in lef.SUPPLIES:
+                continue
+            if direction == "INPUT":
+                rise = charges.get((cell.name, port, "rise"))
+                fall = charges.get((cell.name, port, "fall"))
+                if not rise or not fall:
+                    raise CharacteriseError(f"{cell.name}: input {port} drives no arc")
+                entry["pins"][port] = {
+                    "direction": "input",
+                    "rise_capacitance": sum(rise) / len(rise) / vdd * 1e12,
+                    "fall_capacitance": sum(fall) / len(fall) / vdd * 1e12,
+                }
+            else:
+                function = FUNCTIONS.get(cell.name, {}).get(port)
+                if function is None:
+                    raise CharacteriseError(f"{cell.name}: output {port} has no function in hilint.library")
+                entry["pins"][port] = {"direction": "output", "function": function}
+
+    arcs_out = {}
+    for (name, pin, output, sense, direction), table in points.items():
+        arc = arcs_out.setdefault((name, pin, output), {"related": pin, "pin": output, "sense": sense})
+        index_1, index_2 = indices[name]
+        delays = [[0.0] * len(index_2) for _ in index_1]
+        transitions = [[0.0] * len(index_2) for _ in index_1]
+        energies = [[0.0] * len(index_2) for _ in index_1]
+        for (i, j), candidates in table.items():
+            _, figures = slowest(candidates)
+            delays[i][j] = figures["delay"] * 1e9
+            transitions[i][j] = figures["transition"] * 1e9
+            energies[i][j] = figures["energy"] * 1e12
+        arc[f"cell_{direction}"] = delays
+        arc[f"{direction}_transition"] = transitions
+        arc[f"{direction}_power"] = energies
+    for (name, _, _), arc in sorted(arcs_out.items()):
+        results["cells"][name].setdefault("arcs", []).append(arc)
+    return results
+
+
+def library_name(corner):
+    return f"hilint_{corner['name']}_{kit.volts(corner['vdd'])}_{kit.degrees(corner['temp'])}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hilint-characterise")
+    parser.add_argument("--corner", required=True, help="corner name in the locked limits")
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "characterise"))
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("cells", nargs="*", default=CELLS)
+    args = parser.parse_args(argv)
+    try:
+        corner = kit.corner(args.corner)
+        cells = [load_cell(name, args.extracted, args.lef) for name in args.cells]
+        out = Path(args.out) / corner["name"]
+        results = characterise(cells, corner, out, args.jobs)
+    except (CharacteriseError, kit.KitError, lef.LefError, liberty.LibertyError) as error:
+        print(f"hilint-characterise: {error}", file=sys.stderr)
+        return 2
+    path = out / "results.json"
+    path.write_text(json.dumps(results, indent=1) + "\n")
+    print(f"hilint-characterise: {len(cells)} cells at {corner['name']}, results in {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

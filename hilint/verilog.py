@@ -1,0 +1,97 @@
+import argparse
+import sys
+from pathlib import Path
+
+from hilint import liberty
+
+GENERATOR = "hilint.verilog"
+POINT = (1, 1)      # kit's second slew and second load index, the datasheet point
+
+
+def expression(function):
+    return function.replace("!", "~")
+
+
+def path_delays(cell, path):
+    """Each (related pin, output pin, rise delay, fall delay, slew, load) at POINT of the cell's tables."""
+    found = []
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            related = timing.attributes.get("related_pin")
+            if related is None:
+                raise liberty.LibertyError(f"{path}:{timing.line}: timing group with no related_pin")
+            delays = []
+            for kind in ("cell_rise", "cell_fall"):
+                group = timing.one(kind)
+                if group is None:
+                    raise liberty.LibertyError(f"{path}:{timing.line}: timing group with no {kind}")
+                index_1, index_2, rows = liberty.table(group, path)
+                if len(rows) <= POINT[0] or len(rows[0]) <= POINT[1]:
+                    raise liberty.LibertyError(f"{path}:{group.line}: {kind} has no entry {POINT}")
+                delays.append(rows[POINT[0]][POINT[1]])
+            found.append((related, pin.args[0], *delays, index_1[POINT[0]], index_2[POINT[1]]))
+    return found
+
+
+def render(cell, path):
+    name = cell.args[0]
+    pins = [(pin.args[0], pin.attributes.get("direction"), pin) for pin in cell.all("pin")]
+    for pin_name, direction, pin in pins:
+        if direction not in ("input", "output"):
+            raise liberty.LibertyError(f"{path}:{pin.line}: pin {pin_name} of {name} has direction {direction}")
+    delays = path_delays(cell, path)
+    lines = [f"// Written by {GENERATOR} from {Path(path).name}; rebuilt by make."]
+    for related, output, _, _, slew, load in delays:
+        lines.append(f"// {related} to {output}: cell_rise and cell_fall at slew {slew * 1000:g} ps, load {load * 1000:g} fF.")
+    lines += [
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {name} ({', '.join(pin_name for pin_name, _, _ in pins)});",
+    ]
+    for pin_name, direction, _ in pins:
+        lines.append(f"  {direction} {pin_name};")
+    for pin_name, direction, pin in pins:
+        if direction == "output":
+            function = pin.attributes.get("function")
+            if function is None:
+                raise liberty.LibertyError(f"{path}:{pin.line}: output {pin_name} of {name} has no function")
+            lines.append(f"  assign {pin_name} = {expression(function)};")
+    lines.append("  specify")
+    for related, output, rise, fall, _, _ in delays:
+        lines.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines.append("  endspecify")
+    lines.append("endmodule")
+    lines.append("`endcelldefine")
+    return "\n".join(lines) + "\n"
+
+
+def write(lib_path, out_dir):
+    library = liberty.parse(lib_path)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in library.all("cell"):
+        target = out_dir / f"{cell.args[0]}.v"
+        target.write_text(render(cell, lib_path))
+        written.append(target)
+    if not written:
+        raise liberty.LibertyError(f"{lib_path}: no cell")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hilint-verilog")
+    parser.add_argument("lib", help="Liberty file whose tables give the delays")
+    parser.add_argument("out", help="folder for CELL.v")
+    args = parser.parse_args(argv)
+    try:
+        written = write(args.lib, args.out)
+    except liberty.LibertyError as error:
+        print(f"hilint-verilog: {error}", file=sys.stderr)
+        return 2
+    print(f"hilint-verilog: wrote {len(written)} modules to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,233 @@
+import re
+import subprocess
+
+import pytest
+
+from hilint import characterise, kit, liberty, verilog
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "characterise"
+TYPICAL = ROOT / "lib" / "hilint_tt_1p20V_25C.lib"
+
+
+# INPUT RAMP
+
+def crossing(points, level):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level}")
+
+
+def test_ramp_duration_by_hand():
+    # 20 % to 80 % is 0.6 of the swing: 96.6 ps / 0.6 = 161 ps
+    assert characterise.ramp_duration(96.6e-12) == pytest.approx(161e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_twenty_to_eighty_is_the_slew(rising):
+    for slew in (18.6e-12, 96.6e-12, 2507.4e-12):
+        points = characterise.ramp(slew, 1.2, rising)
+        low, high = crossing(points, 0.24), crossing(points, 0.96)
+        assert abs(high - low) == pytest.approx(slew, rel=1e-9)
+        assert points[-1][0] - points[1][0] == pytest.approx(slew / 0.6, rel=1e-9)
+
+
+def test_ramp_in_ngspice(tmp_path):
+    points = characterise.ramp(96.6e-12, 1.2, True)
+    deck = "\n".join([
+        "* ramp",
+        f"vin in 0 {characterise._pwl(points)}",
+        "rin in 0 1k",
+        ".control",
+        "tran 0.1p 400p",
+        "meas tran low when v(in)=0.24 rise=1",
+        "meas tran high when v(in)=0.96 rise=1",
+        "let slew = high - low",
+        "print slew",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "ramp.sp").write_text(deck + "\n")
+    result = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    slew = float(re.search(r"slew\s*=\s*(\S+)", result.stdout).group(1))
+    assert slew == pytest.approx(96.6e-12, abs=0.1e-12)
+
+
+# FUNCTIONS AND SIDE STATES
+
+def test_arcs_of_nand2():
+    found = characterise.arcs({"Y": "!(A&B)"}, ["A", "B"])
+    assert found == [("A", "Y", "negative_unate", [{"B": 1}]), ("B", "Y", "negative_unate", [{"A": 1}])]
+
+
+def test_arcs_of_xor_are_non_unate():
+    (pin, output, sense, states), _ = characterise.arcs({"X": "A^B"}, ["A", "B"])
+    assert (pin, sense, states) == ("A", "non_unate", [{"B": 0}, {"B": 1}])
+
+
+def test_garbled_function_fails():
+    with pytest.raises(characterise.CharacteriseError, match="cannot evaluate function"):
+        characterise.evaluate("A&", {"A": 1})
+
+
+def test_slowest_side_state_in_both_orders():
+    fast = ({"B": 0}, {"delay": 10e-12})
+    slow = ({"B": 1}, {"delay": 12e-12})
+    assert characterise.slowest([fast, slow]) is slow
+    assert characterise.slowest([slow, fast]) is slow
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.slowest([])
+
+
+# MEASURES
+
+def measures(prefix="r", vend=1.2):
+    return {
+        f"{prefix}_tin": 130e-12, f"{prefix}_tout": 250e-12, f"{prefix}_tlow": 200e-12, f"{prefix}_thigh": 300e-12,
+        f"{prefix}_qdd": -40e-15, f"{prefix}_qin": -4e-15, f"{prefix}_idd": -1e-9, f"{prefix}_vend": vend,
+        "end": 1e-9 + characterise.START,
+    }
+
+
+def test_edge_figures_by_hand():
+    # supplied 1.2 V x 40 fC = 48 fJ, leakage 1.2 V x 1 nA x 1 ns = 1.2e-18 J,
+    # load 20 fF x 1.44 V2 = 28.8 fJ, so 48 - 0.0012 - 28.8 = 19.1988 fJ
+    figures = characterise.edge_figures(measures(), "r", 1.2, 20e-15, True, "case")
+    assert figures["delay"] == pytest.approx(120e-12)
+    assert figures["transition"] == pytest.approx(100e-12)
+    assert figures["energy"] == pytest.approx(19.1988e-15)
+    assert figures["charge"] == pytest.approx(4e-15)
+
+
+def test_falling_output_keeps_the_load_energy():
+    figures = characterise.edge_figures(measures(vend=0.0), "r", 1.2, 20e-15, False, "case")
+    assert figures["energy"] == pytest.approx(47.9988e-15)
+
+
+def test_unsettled_output_fails():
+    with pytest.raises(characterise.CharacteriseError, match="case: output at 1.18 V, not settled"):
+        characterise.edge_figures(measures(vend=1.18), "r", 1.2, 20e-15, True, "case")
+
+
+def test_settled_just_inside_the_limit():
+    characterise.edge_figures(measures(vend=1.1881), "r", 1.2, 20e-15, True, "case")
+
+
+def test_missing_measure_names_the_point():
+    text = "r_tin = 1e-10\n"
+    with pytest.raises(characterise.CharacteriseError, match="inv_x1 at tt, slew 0.0966: ngspice gave no r_tout"):
+        characterise.parse_measures(text, ["r_tin", "r_tout"], "inv_x1 at tt, slew 0.0966")
+
+
+def test_failed_run_stops_with_cell_corner_and_point(tmp_path):
+    cell = characterise.Cell("inv_x1", ["A", "Y", "VDD", "VSS"],
+                             {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
+                             CASES / "broken_inv_x1.spice", 1.0)
+    with pytest.raises(characterise.CharacteriseError,
+                       match=r"inv_x1 at tt, A to Y, side state none, slew [0-9.]+ ns, load [0-9.]+ pF: "):
+        characterise.characterise([cell], kit.corner("tt"), tmp_path, 2)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no extracted netlist"):
+        characterise.load_cell("inv_x1", tmp_path, ROOT / "lef")
+
+
+# LIBERTY WRITER
+
+def test_missing_results_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="nothing.json: cannot read"):
+        liberty.write(tmp_path / "nothing.json", tmp_path)
+
+
+def test_garbled_results_name_the_line(tmp_path):
+    with pytest.raises(liberty.LibertyError, match=r"garbled_results.json:6: Expecting ',' delimiter"):
+        liberty.write(CASES / "garbled_results.json", tmp_path)
+
+
+def test_results_without_cells_fail(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no_cells.json: no 'cells'"):
+        liberty.write(CASES / "no_cells.json", tmp_path)
+
+
+def test_cell_leakage_is_the_mean_of_the_states(tmp_path):
+    path = liberty.write(CASES / "leakage_two_states.json", tmp_path)
+    library = liberty.parse(path)
+    cell = library.one("cell", "fill_two")
+    assert float(cell.attributes["cell_leakage_power"]) == 20.0
+    assert path.name == "nokit_leakage.lib"
+
+
+# LIBERTY READER
+
+def test_garbled_liberty_names_the_line():
+    with pytest.raises(liberty.LibertyError, match=r"garbled.lib:8: 'capacitance' where ';' belongs"):
+        liberty.parse(CASES / "garbled.lib")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="none.lib: cannot read"):
+        liberty.parse(tmp_path / "none.lib")
+
+
+def test_short_table_row_names_the_table():
+    library = liberty.parse(CASES / "short_row.lib")
+    group = library.one("cell").one("pin", "Y").one("timing").one("cell_fall")
+    with pytest.raises(liberty.LibertyError, match=r"short_row.lib:21: cell_fall is not 2 x 2"):
+        liberty.table(group, CASES / "short_row.lib")
+
+
+# VERILOG WRITER
+
+def test_specify_takes_the_second_index_of_both_tables(tmp_path):
+    (path,) = verilog.write(CASES / "two_point.lib", tmp_path)
+    text = path.read_text()
+    assert "(A => Y) = (0.022, 0.042);" in text
+    assert "assign Y = ~A;" in text
+    assert "slew 100 ps, load 20 fF" in text
+
+
+def test_output_without_function_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match=r"no_function.lib:10: output Y of inv_two has no function"):
+        verilog.write(CASES / "no_function.lib", tmp_path)
+
+
+def test_committed_verilog_delays_are_liberty_entries():
+    library = liberty.parse(TYPICAL)
+    for cell in library.all("cell"):
+        text = (ROOT / "verilog" / f"{cell.args[0]}.v").read_text()
+        written = re.findall(r"\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);", text)
+        expected = []
+        for pin in cell.all("pin"):
+            for timing in pin.all("timing"):
+                rise = liberty.table(timing.one("cell_rise"), TYPICAL)[2][1][1]
+                fall = liberty.table(timing.one("cell_fall"), TYPICAL)[2][1][1]
+                expected.append((timing.attributes["related_pin"], pin.args[0], f"{rise:.3f}", f"{fall:.3f}"))
+        assert written == expected
+
+
+# SECOND SIMULATION
+
+def test_inv_x1_point_against_a_deck_written_apart(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "inv_x1.spice"
+    assert netlist.is_file(), "run make first: no extracted inv_x1"
+    models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
+    deck = (CASES / "inv_x1_point.sp").read_text().replace("MODELS", str(models)).replace("NETLIST", str(netlist))
+    (tmp_path / "point.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(characterise.spiceinit())
+    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r"(\w+_delay)\s*=\s*(\S+)", result.stdout))
+    assert set(found) == {"fall_delay", "rise_delay"}, result.stdout[-2000:]
+
+    cell = liberty.parse(TYPICAL).one("cell", "inv_x1")
+    timing = cell.one("pin", "Y").one("timing")
+    table_rise = liberty.table(timing.one("cell_rise"), TYPICAL)[2][1][1]
+    table_fall = liberty.table(timing.one("cell_fall"), TYPICAL)[2][1][1]
+    # rise and fall differ by about 12 % here, so 2 % catches a swapped edge
+    assert abs(table_rise - table_fall) / table_fall > 0.05
+    assert float(found["rise_delay"]) * 1e9 == pytest.approx(table_rise, rel=0.02)
+    assert float(found["fall_delay"]) * 1e9 == pytest.approx(table_fall, rel=0.02)

@@ -1,0 +1,13 @@
+// Written by hilint.verilog from hilint_tt_1p20V_25C.lib; rebuilt by make.
+// A to X: cell_rise and cell_fall at slew 96.6 ps, load 93.6 fF.
+`timescale 1ns/1ps
+`celldefine
+module buf_x4 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (0.165, 0.168);
+  endspecify
+endmodule
+`endcelldefine

@@ -8,12 +8,16 @@ gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/t
 ## Commands
 
 ```
-make          # set-up (Python 3.12 venv with uv), every cell rebuilt from source, the decks on
-              # our cells (zero violations) and on the kit's sg13g2_stdcell (findings reported)
+make          # set-up (Python 3.12 venv with uv), every cell rebuilt from source, Liberty and
+              # Verilog characterised at tt and ss, the decks on our cells (zero violations)
+              # and on the kit's sg13g2_stdcell (findings reported)
 make test     # pytest, then signoff run signoff/hilint.toml on what make has just built
 ```
 
-`.ci/run` installs what it uses, runs both and prints signoff/pending.
+`.ci/run` installs what it uses, runs both and prints signoff/pending. `make update-views`
+copies the rebuilt LEF, Liberty and Verilog over the committed views, which sign-off compares
+with the rebuilt ones in every run. The characterisation is described in doc/characterisation.md
+and the cells in doc/cells.md.
 
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
 described in doc/decks.md. It exits 0 for a clean complete report, 1 for a complete report with
@@ -25,7 +29,7 @@ violations and 2 when a deck could not run.
 | --- | --- |
 | KLayout 0.30 (Python module and `klayout -b`) | layout, LEF writing, our decks |
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 (installed with --no-deps) | cell generators and the layer map |
-| ngspice 45 with the kit's models | characterisation |
+| ngspice 45 with the kit's PSP models | characterisation, one thread per run |
 | Magic and netgen | extraction and LVS inside sign-off |
 | OpenROAD | the routed test block |
 | uv | the venv, outside the work tree (`$XDG_CACHE_HOME/hilint`, `$HOME/.cache/hilint`, or `/tmp/hilint` with an empty HOME) |
@@ -44,12 +48,12 @@ Every package named in the specification is served, so no substitute is used.
 | --- | --- |
 | template/ | the YAML template specs: ours (hilint11t.yaml) and the kit's (sg13g2_stdcell.yaml) |
 | decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, and their shared part |
-| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run |
+| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells |
 | cells/ | one generator per cell, CDL schematics in cells/cdl/ |
-| lef/ | committed LEF views, written by hilint.lef and compared with the rebuilt ones by sign-off |
+| lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by hilint.lef, hilint.liberty and hilint.verilog and compared with the rebuilt ones by sign-off |
 | bench/ | ngspice benches; bench/review/ holds the runs behind design-review cases |
 | signoff/ | sign-off configuration, the locked limits, pending |
 | tests/ | pytest; tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |
-| doc/ | template note, decks note, design review, reports/ with the decks' run on sg13g2_stdcell |
+| doc/ | template, cells, characterisation and decks notes, design review, reports/ with the decks' run on sg13g2_stdcell and our cells beside the kit's |
 
 No GDS, DEF, SPEF, waveform or extraction output is committed.

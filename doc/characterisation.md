@@ -1,0 +1,85 @@
+# Characterisation
+
+The Liberty and Verilog views come from our own ngspice runs on the netlists that
+`signoff extract signoff/hilint.toml` writes to build/extracted/. Those are the netlists that
+sign-off's arcs check simulates again, so the two see the same devices and the same wiring
+capacitance. `make` runs the whole chain:
+
+| step | command | output |
+| --- | --- | --- |
+| extraction | `signoff extract signoff/hilint.toml` | build/extracted/CELL.spice |
+| runs | `python -m hilint.characterise --corner NAME --jobs N` | build/characterise/NAME/results.json |
+| Liberty | `python -m hilint.liberty RESULTS build/lib` | build/lib/hilint_NAME_..._...C.lib |
+| Verilog | `python -m hilint.verilog build/lib/hilint_tt_1p20V_25C.lib build/verilog` | build/verilog/CELL.v |
+
+`make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed files in lef/,
+lib/ and verilog/. Sign-off's rebuilt check compares the two in every CI run.
+
+## Corners
+
+The corners are read from the locked limits, signoff/hilint.limits.toml.
+
+| corner | MOS models | R and C models | VDD | temperature | Liberty |
+| --- | --- | --- | --- | --- | --- |
+| tt | mos_tt | res_typ, cap_typ | 1.20 V | 25 C | lib/hilint_tt_1p20V_25C.lib |
+| ss | mos_ss | res_wcs, cap_wcs | 1.08 V | 125 C | lib/hilint_ss_1p08V_125C.lib |
+
+The cells hold only thin-oxide MOS devices, so the resistor and capacitor corners are loaded but
+change nothing. The wiring capacitance is Magic's, as sign-off extracts it.
+
+## Tables
+
+Every arc has 7 x 7 tables of cell_rise, cell_fall, rise_transition and fall_transition, with
+rise_power and fall_power beside them. A cell takes the slew and load index of its kit peer in
+the kit's Liberty of the same corner (sg13g2_inv_1 for inv_x1, sg13g2_buf_4 for buf_x4), so a
+cell of four times the drive has a load index four times larger, up to 1.2 pF. A cell with no
+peer takes the kit's TIMING_DELAY_7x7ds1 template. No index is typed into our code.
+
+Each table point is one ngspice run in its own folder, build/characterise/CORNER/CELL/ARC/sI_lJ,
+with its deck, log and a .spiceinit that loads the kit's PSP models and sets one thread and a
+fixed seed. The runs are spread over `--jobs` workers. A run first sees the input rise, then fall:
+
+- The input is a straight ramp between the rails, 0 % to 100 % in slew / 0.6, so that its 20 %
+  to 80 % time equals the table's slew.
+- Delay is taken from the input's 50 % crossing to the output's. Transition is the output's
+  20 % to 80 % time.
+- The window after the edge is 2 ns plus 12 ns times the load's share of the cell's largest load.
+  The output must end within 1 % of VDD of its rail, or the run fails.
+- Internal energy is the charge drawn from VDD times VDD over the window, less the final static
+  current's share (leakage) and, on a rising output, less the load's C VDD^2. rise_power holds it
+  for a rising output, fall_power for a falling one.
+
+Where another input can hold the output (a side state), every side state that lets the output
+follow the input is run, and each table point keeps the slowest one. inv_x1 and buf_x4 have one
+input, so they have no side state.
+
+Pin capacitance is the input charge over the swing at the second slew and load index of the
+cell's tables, from the rising edge (rise_capacitance) and the falling edge (fall_capacitance).
+Leakage is an operating point for every input state, summed over all sources, and cell_leakage_power is the
+mean of the states, as the kit's Liberty gives it.
+
+A run that ngspice fails, a measure it does not print, or an output that has not settled stops
+the characterisation with an error that names the cell, corner, arc, slew and load.
+
+## Verilog
+
+The Verilog writer reads the typical Liberty file. Each arc becomes a path delay whose rise and
+fall values are cell_rise and cell_fall at the second slew and load index of that arc's tables, and
+the file's header names that point. tap and fill_x1 get empty modules, as the kit's fill cells do.
+
+## Checks of the measurement
+
+tests/test_characterise.py runs these in CI:
+
+- The ramp's 20 % to 80 % time equals the slew, in the PWL points and in an ngspice run of the
+  source, and its 0 % to 100 % time is slew / 0.6 (161 ps for 96.6 ps).
+- The energy arithmetic against a hand calculation, and the slowest side state picked in both
+  orders.
+- tests/cases/characterise/inv_x1_point.sp, written apart from the characteriser, simulates inv_x1
+  at 96.6 ps and 23.4 fF at tt. It must agree with the committed Liberty within 2 %, while rise and
+  fall differ by about 12 %, so a swapped edge or a factor of 2 fails.
+- The Verilog delays are the Liberty entries at the second index, and the writers fail on a missing
+  or garbled input with the file and line.
+
+Sign-off's arcs check simulates delays, slews, pin capacitance, leakage and energy again at its
+own points. Its liberty check reads both files with OpenSTA and Yosys.
