@@ -16,12 +16,7 @@ def draw(spec):
     cell = frame.new_drawing("buf_x4")
     frame.draw(cell)
 
-    nmos_y = spec["devices"]["nmos_y"]
-    pmos_y = spec["devices"]["pmos_y"]
-    if WN > nmos_y[1] - nmos_y[0] or WP > pmos_y[1] - pmos_y[0]:
-        raise ValueError(f"buf_x4: Wn {WN} or Wp {WP} does not fit the template's device rows")
-    n_low, n_high = nmos_y[1] - WN, nmos_y[1]
-    p_low, p_high = pmos_y[0], pmos_y[0] + WP
+    n_low, n_high, p_low, p_high = frame.device_rows("buf_x4", WN, WP)
 
     # DEVICES
     # The input stage (A to net n1) and the output stage (n1 to X) have their

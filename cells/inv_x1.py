@@ -13,15 +13,9 @@ def draw(spec):
     cell = frame.new_drawing("inv_x1")
     frame.draw(cell)
 
-    nmos_y = spec["devices"]["nmos_y"]
-    pmos_y = spec["devices"]["pmos_y"]
-    if WN > nmos_y[1] - nmos_y[0] or WP > pmos_y[1] - pmos_y[0]:
-        raise ValueError(f"inv_x1: Wn {WN} or Wp {WP} does not fit the template's device rows")
+    n_low, n_high, p_low, p_high = frame.device_rows("inv_x1", WN, WP)
 
     # DEVICES
-    # Each device sits against the middle of the cell, where its gate pad is.
-    n_low, n_high = nmos_y[1] - WN, nmos_y[1]
-    p_low, p_high = pmos_y[0], pmos_y[0] + WP
     n_gates, n_columns, n_spans, _ = mos(cell, ACTIV_X, n_low, n_high, 1, LENGTH)
     _, p_columns, p_spans, _ = mos(cell, ACTIV_X, p_low, p_high, 1, LENGTH)
     gate = n_gates[0]

@@ -68,5 +68,14 @@ class Frame:
         drawing.box(ring["layer"], 0, bottom[1], stripe, top[0])
         drawing.box(ring["layer"], width - stripe, bottom[1], width, top[0])
 
+    def device_rows(self, name, wn, wp):
+        """(n_low, n_high, p_low, p_high): each device against the middle of the cell,
+        where its gate pad is."""
+        nmos_y = self.spec["devices"]["nmos_y"]
+        pmos_y = self.spec["devices"]["pmos_y"]
+        if wn > nmos_y[1] - nmos_y[0] or wp > pmos_y[1] - pmos_y[0]:
+            raise ValueError(f"{name}: Wn {wn} or Wp {wp} does not fit the template's device rows")
+        return nmos_y[1] - wn, nmos_y[1], pmos_y[0], pmos_y[0] + wp
+
     def new_drawing(self, name):
         return Drawing(name, self.spec)
