@@ -4,6 +4,7 @@ import json
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -335,7 +336,10 @@ def characterise(cells, corner, out, workers):
             plan.append(("leakage", cell.name, values))
             jobs.append(Job(cell.name, corner, folder, deck, names, f"{cell.name} at {corner['name']}, leakage {when(values)}"))
 
+    started = time.monotonic()
     measured = run_all(jobs, workers)
+    print(f"hilint-characterise: {len(jobs)} ngspice runs at {corner['name']} on {workers} workers, "
+          f"{time.monotonic() - started:.1f} s")
     return collect(cells, corner, template, indices, plan, jobs, measured)
 
 

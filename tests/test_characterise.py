@@ -231,3 +231,26 @@ def test_inv_x1_point_against_a_deck_written_apart(tmp_path):
     assert abs(table_rise - table_fall) / table_fall > 0.05
     assert float(found["rise_delay"]) * 1e9 == pytest.approx(table_rise, rel=0.02)
     assert float(found["fall_delay"]) * 1e9 == pytest.approx(table_fall, rel=0.02)
+
+
+# CORNERS
+
+def test_garbled_limits_fail():
+    with pytest.raises(kit.KitError, match="limits_garbled.toml: "):
+        kit.corners(CASES / "limits_garbled.toml")
+
+
+def test_corner_without_vdd_fails():
+    with pytest.raises(kit.KitError, match="limits_no_vdd.toml: corner tt has no vdd"):
+        kit.corners(CASES / "limits_no_vdd.toml")
+
+
+def test_corner_the_kit_has_no_liberty_for_fails():
+    (corner,) = kit.corners(CASES / "limits_no_kit_liberty.toml")
+    with pytest.raises(kit.KitError, match="no kit Liberty .*sg13g2_stdcell_typ_0p90V_25C.lib for corner hot"):
+        kit.stdcell_liberty(corner)
+
+
+def test_locked_corners_name_the_kit_liberty():
+    names = [kit.stdcell_liberty(corner).name for corner in kit.corners()]
+    assert names == ["sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"]
