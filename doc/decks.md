@@ -93,13 +93,14 @@ named in signoff/pending:
 
 ## Planted faults
 
-signoff/hilint.toml plants two patches from tests/faults/ in copies of the project, and runs
+signoff/hilint.toml plants three patches from tests/faults/ in copies of the project, and runs
 `make check` there, which must fail and name the rule:
 
 | fault | patch | caught by |
 | --- | --- | --- |
 | ring_open | inv_x1's ptap ring cut by one grid step across its inner edge | ring.ptap.closed inv_x1 |
 | height_track | fill_x1's generator draws its outline one track taller; the spec is unchanged | template.height fill_x1 |
+| m2_pin_off_track | buf_x4's Metal2 pin X one grid step right of its track at x = 2.16 um | template.pin.m2_track buf_x4 |
 
 ## Run on the kit's library
 
