@@ -292,13 +292,11 @@ def peer_indices(library, peer, path):
     cell = library.one("cell", peer)
     if cell is None:
         raise CharacteriseError(f"{path}: no kit cell {peer}")
-    for pin in cell.all("pin"):
-        for timing in pin.all("timing"):
-            group = timing.one("cell_rise")
-            if group is not None:
-                index_1, index_2, _ = liberty.table(group, path)
-                return index_1, index_2
-    raise CharacteriseError(f"{path}: kit cell {peer} has no cell_rise table")
+    arcs = liberty.delay_tables(cell, path)
+    if not arcs:
+        raise CharacteriseError(f"{path}: kit cell {peer} has no timing arc")
+    index_1, index_2, _ = arcs[0][2]["cell_rise"]
+    return index_1, index_2
 
 
 def characterise(cells, corner, out, workers):

@@ -28,23 +28,17 @@ def interpolate(index_1, index_2, rows, slew, load):
 
 def delays(cell, path, slew, load):
     """(area, rise, fall, on_grid) of a cell, delays in ps; the slowest arc's where there are several."""
-    rise = fall = None
-    on_grid = True
-    for pin in cell.all("pin"):
-        for timing in pin.all("timing"):
-            for kind in ("cell_rise", "cell_fall"):
-                group = timing.one(kind)
-                if group is None:
-                    raise liberty.LibertyError(f"{path}:{timing.line}: no {kind}")
-                value, exact = interpolate(*liberty.table(group, path), slew, load)
-                on_grid = on_grid and exact
-                if kind == "cell_rise":
-                    rise = value if rise is None else max(rise, value)
-                else:
-                    fall = value if fall is None else max(fall, value)
-    if rise is None:
+    arcs = liberty.delay_tables(cell, path)
+    if not arcs:
         raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no timing arc")
-    return float(cell.attributes["area"]), rise * 1000, fall * 1000, on_grid
+    on_grid = True
+    worst = {}
+    for _, _, tables in arcs:
+        for kind, found in tables.items():
+            value, exact = interpolate(*found, slew, load)
+            on_grid = on_grid and exact
+            worst[kind] = max(worst.get(kind, value), value)
+    return float(cell.attributes["area"]), worst["cell_rise"] * 1000, worst["cell_fall"] * 1000, on_grid
 
 
 def rows(lib_dir, slew, load):

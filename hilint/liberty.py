@@ -135,6 +135,25 @@ def table(group, path):
     return index_1, index_2, rows
 
 
+def delay_tables(cell, path):
+    """Each timing arc of a cell as (related pin, output pin, {kind: (index_1, index_2, rows)})
+    for cell_rise and cell_fall."""
+    found = []
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            related = timing.attributes.get("related_pin")
+            if related is None:
+                raise LibertyError(f"{path}:{timing.line}: timing group with no related_pin")
+            tables = {}
+            for kind in ("cell_rise", "cell_fall"):
+                group = timing.one(kind)
+                if group is None:
+                    raise LibertyError(f"{path}:{timing.line}: timing group with no {kind}")
+                tables[kind] = table(group, path)
+            found.append((related, pin.args[0], tables))
+    return found
+
+
 def template_indices(library, name, path):
     group = library.one("lu_table_template", name)
     if group is None:

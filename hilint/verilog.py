@@ -15,21 +15,13 @@ def expression(function):
 def path_delays(cell, path):
     """Each (related pin, output pin, rise delay, fall delay, slew, load) at POINT of the cell's tables."""
     found = []
-    for pin in cell.all("pin"):
-        for timing in pin.all("timing"):
-            related = timing.attributes.get("related_pin")
-            if related is None:
-                raise liberty.LibertyError(f"{path}:{timing.line}: timing group with no related_pin")
-            delays = []
-            for kind in ("cell_rise", "cell_fall"):
-                group = timing.one(kind)
-                if group is None:
-                    raise liberty.LibertyError(f"{path}:{timing.line}: timing group with no {kind}")
-                index_1, index_2, rows = liberty.table(group, path)
-                if len(rows) <= POINT[0] or len(rows[0]) <= POINT[1]:
-                    raise liberty.LibertyError(f"{path}:{group.line}: {kind} has no entry {POINT}")
-                delays.append(rows[POINT[0]][POINT[1]])
-            found.append((related, pin.args[0], *delays, index_1[POINT[0]], index_2[POINT[1]]))
+    for related, output, tables in liberty.delay_tables(cell, path):
+        index_1, index_2, rise = tables["cell_rise"]
+        fall = tables["cell_fall"][2]
+        if len(index_1) <= POINT[0] or len(index_2) <= POINT[1]:
+            raise liberty.LibertyError(f"{path}:{cell.line}: a table of {cell.args[0]} has no entry {POINT}")
+        i, j = POINT
+        found.append((related, output, rise[i][j], fall[i][j], index_1[i], index_2[j]))
     return found
 
 
