@@ -16,9 +16,9 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build views update-views check stdcell test clean
+.PHONY: all setup build views update-views block block-report check stdcell test clean
 
-all: build views check stdcell
+all: build views block check stdcell
 
 # SETUP
 setup: $(VENV)/.installed
@@ -60,6 +60,20 @@ update-views: build/.views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# ROUTED BLOCK
+# OpenROAD places and routes every row cell; sign-off's routed check judges the
+# merged GDS. block-report rewrites doc/reports/routed_block.md and its picture.
+block: build/block/.routed
+
+build/block/.routed: build/.views $(wildcard flow/*)
+	rm -rf build/block
+	$(PY) -m hilint.block netlist
+	$(PY) -m hilint.block route --jobs $(JOBS)
+	touch $@
+
+block-report: build/block/.routed
+	$(PY) -m hilint.block_report
 
 # DECKS
 # Our cells must be clean. On the kit's library the decks must run to a

@@ -6,6 +6,10 @@ FUNCTIONS = {
     "buf_x4": {"X": "A"},
 }
 
+# Row cells that the block flow places itself rather than the netlist
+TAP = "tap"
+FILLS = ["fill_x1"]
+
 # Kit cells of the same function and drive, for the comparison report
 KIT_PEERS = {
     "inv_x1": "sg13g2_inv_1",

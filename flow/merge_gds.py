@@ -1,0 +1,83 @@
+"""Reads the routed DEF into KLayout and puts each cell's drawn GDS in place of its LEF abstract."""
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+
+class MergeError(ValueError):
+    pass
+
+
+def read_gds(path):
+    if not Path(path).is_file():
+        raise MergeError(f"missing cell layout {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MergeError(f"{path}: {error}") from None
+    return layout
+
+
+def merge(def_path, lef_paths, gds_paths, map_path, out_path):
+    for path in [def_path, map_path, *lef_paths]:
+        if not Path(path).is_file():
+            raise MergeError(f"missing input {path}")
+    cells = [read_gds(path) for path in gds_paths]
+    drawn = {cell.name for layout in cells for cell in layout.top_cells()}
+
+    options = db.LoadLayoutOptions()
+    config = options.lefdef_config
+    config.map_file = str(Path(map_path).resolve())
+    config.lef_files = [str(Path(path).resolve()) for path in lef_paths]
+    config.read_lef_with_def = False
+    config.macro_resolution_mode = 2        # geometry from the GDS, never from LEF
+    config.macro_layouts = cells
+    options.lefdef_config = config
+
+    layout = db.Layout()
+    try:
+        layout.read(str(def_path), options)
+    except RuntimeError as error:
+        raise MergeError(f"{def_path}: {error}") from None
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise MergeError(f"{def_path}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    macros = {line.split()[1] for path in lef_paths for line in Path(path).read_text().splitlines()
+              if line.startswith("MACRO ")}
+    placed = {layout.cell(index).name for index in top.each_child_cell()} & macros
+    undrawn = sorted(name for name in placed if name not in drawn)
+    if undrawn:
+        raise MergeError(f"no drawn layout for placed cell(s) {', '.join(undrawn)}")
+    for name in placed:
+        if layout.cell(name).is_empty():
+            raise MergeError(f"placed cell {name} came out empty")
+
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_path))
+    return top.name, len(placed)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--def", dest="def_path", required=True)
+    parser.add_argument("--lef", nargs="+", required=True, help="technology LEF first, then the cells'")
+    parser.add_argument("--gds", nargs="+", required=True)
+    parser.add_argument("--map", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        top, count = merge(args.def_path, args.lef, args.gds, args.map, args.out)
+    except MergeError as error:
+        print(f"merge_gds: {error}", file=sys.stderr)
+        return 1
+    print(f"merge_gds: {args.out}: {top} with {count} drawn cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,8 +9,8 @@ gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/t
 
 ```
 make          # set-up (Python 3.12 venv with uv), every cell rebuilt from source, Liberty and
-              # Verilog characterised at tt and ss, the decks on our cells (zero violations)
-              # and on the kit's sg13g2_stdcell (findings reported)
+              # Verilog characterised at tt and ss, the routed block of every row cell, the
+              # decks on our cells (zero violations) and on the kit's sg13g2_stdcell (findings reported)
 make test     # pytest, then signoff run signoff/hilint.toml on what make has just built
 ```
 
@@ -18,6 +18,12 @@ make test     # pytest, then signoff run signoff/hilint.toml on what make has ju
 copies the rebuilt LEF, Liberty and Verilog over the committed views, which sign-off compares
 with the rebuilt ones in every run. The characterisation is described in doc/characterisation.md
 and the cells in doc/cells.md.
+
+`make` also places and routes hilint_block, a few hundred instances of every row cell, with
+OpenROAD (flow/block.tcl, driven by `python -m hilint.block`). The flow fails when detailed
+routing leaves a violation or an unrouted net, when a pin has no access point, or when an input
+is missing. Sign-off's routed check runs the kit's DRC and LVS on the merged GDS.
+`make block-report` rewrites doc/reports/routed_block.md and its picture from the last run.
 
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
 described in doc/decks.md. It exits 0 for a clean complete report, 1 for a complete report with
@@ -31,7 +37,7 @@ violations and 2 when a deck could not run.
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 (installed with --no-deps) | cell generators and the layer map |
 | ngspice 45 with the kit's PSP models | characterisation, one thread per run |
 | Magic and netgen | extraction and LVS inside sign-off |
-| OpenROAD | the routed test block |
+| OpenROAD | the routed block, from our own Tcl in flow/ |
 | uv | the venv, outside the work tree (`$XDG_CACHE_HOME/hilint`, `$HOME/.cache/hilint`, or `/tmp/hilint` with an empty HOME) |
 | `signoff` | sign-off of every cell and block |
 
@@ -48,12 +54,13 @@ Every package named in the specification is served, so no substitute is used.
 | --- | --- |
 | template/ | the YAML template specs: ours (hilint11t.yaml) and the kit's (sg13g2_stdcell.yaml) |
 | decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, and their shared part |
-| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells |
+| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, block netlist and flow driver, block report |
+| flow/ | OpenROAD Tcl for the routed block, and the KLayout script that merges our cell GDS into it |
 | cells/ | one generator per cell, CDL schematics in cells/cdl/ |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by hilint.lef, hilint.liberty and hilint.verilog and compared with the rebuilt ones by sign-off |
 | bench/ | ngspice benches; bench/review/ holds the runs behind design-review cases |
 | signoff/ | sign-off configuration, the locked limits, pending |
 | tests/ | pytest; tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |
-| doc/ | template, cells, characterisation and decks notes, design review, reports/ with the decks' run on sg13g2_stdcell and our cells beside the kit's |
+| doc/ | template, cells, characterisation and decks notes, design review, reports/ with the decks' run on sg13g2_stdcell, our cells beside the kit's and the routed block |
 
 No GDS, DEF, SPEF, waveform or extraction output is committed.
