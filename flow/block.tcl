@@ -1,5 +1,3 @@
-# Places and routes the block on HilintSite rows. hilint.block runs it and judges its log.
-
 proc fail {message} {
     puts "hilint flow: failed: $message"
     exit 1
@@ -78,6 +76,8 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 }
 
 # TAPS
+# Every cell ties its own wells through its rings, so the taps only end each
+# row and repeat at a loose distance.
 tapcell -distance 40 -tapcell_master $tap -endcap_master $tap
 
 # POWER
@@ -103,7 +103,6 @@ detailed_placement
 check_placement
 filler_placement $fills
 check_placement
-write_def $out/3_place.def
 
 # ROUTING
 global_route -verbose

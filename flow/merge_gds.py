@@ -1,4 +1,3 @@
-"""Reads the routed DEF into KLayout and puts each cell's drawn GDS in place of its LEF abstract."""
 import argparse
 import sys
 from pathlib import Path
@@ -63,7 +62,7 @@ def merge(def_path, lef_paths, gds_paths, map_path, out_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Merge our cells' GDS into the routed DEF.")
     parser.add_argument("--def", dest="def_path", required=True)
     parser.add_argument("--lef", nargs="+", required=True, help="technology LEF first, then the cells'")
     parser.add_argument("--gds", nargs="+", required=True)

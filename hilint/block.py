@@ -14,8 +14,8 @@ from hilint.library import CELLS, FILLS, TAP
 
 GENERATOR = "hilint.block"
 TOP = "hilint_block"
-CDL = "cells/cdl/{cell}.cdl"
 ROOT = Path(__file__).resolve().parent.parent
+CDL = str(ROOT / "cells" / "cdl" / "{cell}.cdl")
 FLOW_TCL = ROOT / "flow" / "block.tcl"
 MERGE = ROOT / "flow" / "merge_gds.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"

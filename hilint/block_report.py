@@ -13,7 +13,7 @@ from hilint.block import TOP, BlockError
 
 GENERATOR = "hilint.block_report"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-PICTURE_PIXELS = 800
+PICTURE_PIXELS = 640
 
 
 def read_figures(path):
@@ -53,7 +53,7 @@ def sign_off(report_path, gds_path):
     judged = {Path(path).name: value for path, value in report.get("inputs", {}).items()}
     if judged.get(Path(gds_path).name) != digest or "routed" not in report.get("checks", {}):
         return None
-    return report["checks"]["routed"]
+    return {**report["checks"]["routed"], "verdict": report.get("verdict"), "not_run": report.get("not_run", [])}
 
 
 def pins_by_layer(figures):
@@ -142,13 +142,15 @@ def write(figures, run, routed, out_path):
         lines.append("The router gave no warning about our cells. The kit's technology LEF gives DRT-0349, on LEF58 "
                      "enclosures that the router skips, and the report leaves those out.")
     if not figures["off_grid"] and not warnings:
-        lines.append("No cell needed a hard pin access, so none is named here.")
+        lines.append("No cell's pins were hard to reach, so no cell is named here.")
 
     lines += ["", "## Sign-off", ""]
     if routed is None:
         lines.append("Sign-off's routed check has not been run on this GDS.")
     else:
-        lines.append(f"`signoff run signoff/hilint.toml` judged this GDS: routed {routed['status']}.")
+        scope = " in a run that left out the other checks" if routed["not_run"] else ""
+        lines.append(f"Sign-off's routed check judged this GDS{scope}, with the result {routed['status']} "
+                     f"(build/signoff/hilint/report.json, verdict {routed['verdict']}).")
         lines.append("")
         lines += [f"- {item['name']}: {item['status']}, {item['text']}" for item in routed["items"]
                   if not item["name"].startswith("pending")]

@@ -279,7 +279,7 @@ def test_report_sign_off_only_for_the_same_layout(tmp_path):
     assert block_report.sign_off(report, gds) is None
     report.write_text(json.dumps({"inputs": {"build/block/hilint_block.gds": hashlib.sha256(b"routed").hexdigest()},
                                   "checks": {"routed": routed}}))
-    assert block_report.sign_off(report, gds) == routed
+    assert block_report.sign_off(report, gds)["status"] == "pass"
     assert block_report.sign_off(tmp_path / "none.json", gds) is None
 
 
