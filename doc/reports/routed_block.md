@@ -44,11 +44,11 @@ Pins reached on routed nets, by the layer of the cell's pin: 442 on Metal1, 154 
 
 Every access point lies on a crossing of the template's tracks.
 The router gave no warning about our cells. The kit's technology LEF gives DRT-0349, on LEF58 enclosures that the router skips, and the report leaves those out.
-No cell needed a hard pin access, so none is named here.
+No cell's pins were hard to reach, so no cell is named here.
 
 ## Sign-off
 
-`signoff run signoff/hilint.toml` judged this GDS: routed pass.
+Sign-off's routed check judged this GDS in a run that left out the other checks, with the result pass (build/signoff/hilint/report.json, verdict PARTIAL).
 
 - uses/buf_x4: pass, as now drawn
 - uses/fill_x1: pass, as now drawn
@@ -65,4 +65,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit 1b4c8f9, OpenROAD 26Q2, 2026-12-19). The flow took 7.7 s, of which OpenROAD took 7.1 s.
+Every figure above comes from one run of `make` (commit d27ffca with uncommitted changes, OpenROAD 26Q2, 2026-12-19). The flow took 8.9 s, of which OpenROAD took 8.5 s.
