@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import lef, spec
+from hilint import lef, merge, spec
 from hilint.library import CELLS, FILLS, TAP
 
 GENERATOR = "hilint.block"
@@ -17,7 +17,6 @@ TOP = "hilint_block"
 ROOT = Path(__file__).resolve().parent.parent
 CDL = str(ROOT / "cells" / "cdl" / "{cell}.cdl")
 FLOW_TCL = ROOT / "flow" / "block.tcl"
-MERGE = ROOT / "flow" / "merge_gds.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"
@@ -224,13 +223,11 @@ def route(flow):
     figures["off_grid"] = off_grid(figures, flow.spec)
     figures["target"] = flow.utilisation
 
-    gds = flow.out / f"{flow.top}.gds"
-    merged = subprocess.run([sys.executable, str(MERGE), "--def", str(flow.out / f"{flow.top}.def"),
-                             "--lef", str(flow.tech_lef), *map(str, flow.lefs), "--gds", *map(str, flow.gds),
-                             "--map", str(flow.layer_map), "--out", str(gds)],
-                            capture_output=True, text=True)
-    if merged.returncode != 0:
-        raise BlockError(f"GDS merge failed: {merged.stderr.strip() or merged.stdout.strip()}")
+    try:
+        merge.merge(flow.out / f"{flow.top}.def", [flow.tech_lef, *flow.lefs], flow.gds, flow.layer_map,
+                    flow.out / f"{flow.top}.gds")
+    except merge.MergeError as error:
+        raise BlockError(f"GDS merge failed: {error}") from None
     figures["seconds"] = round(time.monotonic() - start, 1)
     figures["openroad_seconds"] = round(seconds, 1)
     (flow.out / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

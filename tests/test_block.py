@@ -250,6 +250,13 @@ def test_flow_cell_without_layout_fails(tmp_path):
         run(tmp_path, "abstract.v", ["abstract_x1.lef"])
 
 
+def test_flow_missing_cell_layout_fails(tmp_path):
+    flow = block.Flow(CASES / "small_ok.v", CELL_LEFS, CELL_GDS[:1] + [tmp_path / "buf_x4.gds"], TYPICAL,
+                      tmp_path / "block", utilisation=10, top="small")
+    with pytest.raises(block.BlockError, match="GDS merge failed: .*buf_x4.gds: no such layout"):
+        block.route(flow)
+
+
 def test_flow_without_openroad_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(block.BlockError, match="openroad is not on PATH"):
@@ -292,3 +299,4 @@ def test_report_written(small, tmp_path):
     assert "7 on Metal1, 1 on Metal2" in text
     assert "has not been run on this GDS" in text
     assert (tmp_path / "routed_block.png").stat().st_size > 1000
+

@@ -1,30 +1,19 @@
-import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from hilint import gds
 
 
 class MergeError(ValueError):
     pass
 
 
-def read_gds(path):
-    if not Path(path).is_file():
-        raise MergeError(f"missing cell layout {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MergeError(f"{path}: {error}") from None
-    return layout
-
-
 def merge(def_path, lef_paths, gds_paths, map_path, out_path):
     for path in [def_path, map_path, *lef_paths]:
         if not Path(path).is_file():
             raise MergeError(f"missing input {path}")
-    cells = [read_gds(path) for path in gds_paths]
+    cells = [gds.read(path, MergeError) for path in gds_paths]
     drawn = {cell.name for layout in cells for cell in layout.top_cells()}
 
     options = db.LoadLayoutOptions()
@@ -59,24 +48,3 @@ def merge(def_path, lef_paths, gds_paths, map_path, out_path):
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))
     return top.name, len(placed)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Merge our cells' GDS into the routed DEF.")
-    parser.add_argument("--def", dest="def_path", required=True)
-    parser.add_argument("--lef", nargs="+", required=True, help="technology LEF first, then the cells'")
-    parser.add_argument("--gds", nargs="+", required=True)
-    parser.add_argument("--map", required=True)
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
-    try:
-        top, count = merge(args.def_path, args.lef, args.gds, args.map, args.out)
-    except MergeError as error:
-        print(f"merge_gds: {error}", file=sys.stderr)
-        return 1
-    print(f"merge_gds: {args.out}: {top} with {count} drawn cells")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -54,8 +54,8 @@ Every package named in the specification is served, so no substitute is used.
 | --- | --- |
 | template/ | the YAML template specs: ours (hilint11t.yaml) and the kit's (sg13g2_stdcell.yaml) |
 | decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, and their shared part |
-| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, block netlist and flow driver, block report |
-| flow/ | OpenROAD Tcl for the routed block, and the KLayout script that merges our cell GDS into it |
+| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
+| flow/ | OpenROAD Tcl for the routed block |
 | cells/ | one generator per cell, CDL schematics in cells/cdl/ |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by hilint.lef, hilint.liberty and hilint.verilog and compared with the rebuilt ones by sign-off |
 | bench/ | ngspice benches; bench/review/ holds the runs behind design-review cases |

@@ -75,6 +75,11 @@ at least one crossing of the two with room for a Via1 (0.19 um, 0.01 um enclosur
 endcap). A Metal2 pin is centred on a vertical track. Every pin carries a label in the top cell.
 In inv_x1, A covers the crossing at x = 0.72 um and Y at x = 1.20 um, both at y = 2.10 um.
 
+The block flow (flow/block.tcl) makes OpenROAD's tracks on these lines. The kit's technology LEF
+gives Metal2 an offset of 0, which would put every vertical track on a site edge, so the flow
+sets the offset from the template. In the routed block every access point that the router chose
+lies on a track crossing (doc/reports/routed_block.md).
+
 ## Outline
 
 The outline is one rectangle at the origin on prBoundary (189/4), the layer on which the kit's
