@@ -174,8 +174,8 @@ def write(figures, run, routed, out_path):
 
 def describe_run():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":!doc/reports/routed_block.*"], capture_output=True, text=True).stdout.strip()
     version = subprocess.run(["openroad", "-version"], capture_output=True, text=True).stdout.strip()
     state = " with uncommitted changes" if dirty else ""
     return f"commit {commit or 'unknown'}{state}, OpenROAD {version or 'unknown'}, {date.today().isoformat()}"
@@ -191,9 +191,10 @@ def main(argv=None):
     try:
         figures = read_figures(block / "figures.json")
         gds = block / f"{TOP}.gds"
+        run = describe_run()
         out.mkdir(parents=True, exist_ok=True)
         render(gds, out / "routed_block.png")
-        write(figures, describe_run(), sign_off(args.signoff, gds), out / "routed_block.md")
+        write(figures, run, sign_off(args.signoff, gds), out / "routed_block.md")
     except BlockError as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@
 hilint_block is the block that OpenROAD places and routes from the library's row cells. hilint.block writes its
 netlist (chains that mix every logic cell, and fan-out trees from the strongest buffer) and runs
 flow/block.tcl on HilintSite rows, with tracks at the template's pitches and vertical offset. tapcell puts a
-tap at each row end and between, filler_placement fills the gaps with fill_x1, and flow/merge_gds.py puts
+tap at each row end and between, filler_placement fills the gaps with fill_x1, and hilint.merge (KLayout) puts
 our cell GDS in place of the LEF abstracts. The power grid is Metal1 follow-pins on the rails, joined to
 Metal4 and Metal5 stripes. Metal2 and Metal3 are left to signals, because a Metal2 stripe would run over
 buf_x4's Metal2 pin. Placement and routing are not timing-driven.
@@ -65,4 +65,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit d27ffca with uncommitted changes, OpenROAD 26Q2, 2026-12-19). The flow took 8.9 s, of which OpenROAD took 8.5 s.
+Every figure above comes from one run of `make` (commit 2089f14, OpenROAD 26Q2, 2026-12-19). The flow took 8.3 s, of which OpenROAD took 8.3 s.
