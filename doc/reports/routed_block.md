@@ -65,4 +65,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit 2089f14, OpenROAD 26Q2, 2026-12-19). The flow took 8.3 s, of which OpenROAD took 8.3 s.
+Every figure above comes from one run of `make` (commit 3d03804, OpenROAD 26Q2, 2026-12-19). The flow took 8 s, of which OpenROAD took 7.9 s.
