@@ -336,6 +336,9 @@ def judge(text, returncode, report_path, where="flow log"):
             failures.append(f"{figures['unrouted']} net(s) left unrouted: {', '.join(figures['unrouted_nets'])}")
         if "wire_um" not in figures:
             failures.append("the log has no wire length")
+        for key, name in (("core_um", "core size"), ("utilisation", "utilisation"), ("instances", "instance count")):
+            if not figures.get(key):
+                failures.append(f"the log has no {name}")
         if not Path(report_path).is_file():
             failures.append(f"missing router report {report_path}")
         elif "violation" in Path(report_path).read_text().lower():

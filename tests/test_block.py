@@ -144,6 +144,9 @@ def test_log_pin_without_access_fails(report):
     ("hilint flow: unrouted nets", "no count of unrouted nets"),
     ("Total wire length", "no wire length"),
     ("hilint flow: done", "did not reach its end"),
+    ("hilint flow: core", "no core size"),
+    ("hilint flow: utilisation", "no utilisation"),
+    ("hilint flow: instances", "no instance count"),
 ])
 def test_log_missing_line_fails(report, line, message):
     text = "\n".join(row for row in SMALL_LOG.read_text().splitlines() if not row.startswith(line))
