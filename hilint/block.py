@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import lef, merge, spec
+from hilint import kit, lef, merge, spec
 from hilint.library import CELLS, FILLS, TAP
 
 GENERATOR = "hilint.block"
@@ -17,9 +17,8 @@ TOP = "hilint_block"
 ROOT = Path(__file__).resolve().parent.parent
 CDL = str(ROOT / "cells" / "cdl" / "{cell}.cdl")
 FLOW_TCL = ROOT / "flow" / "block.tcl"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-LAYER_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 SPEC = ROOT / "template" / "hilint11t.yaml"
 LIBERTY = "build/lib/hilint_tt_1p20V_25C.lib"
 UTILISATION = 68
@@ -174,15 +173,17 @@ class Flow:
     out: Path
     utilisation: float = UTILISATION
     threads: int = 1
-    tech_lef: Path = TECH_LEF
-    layer_map: Path = LAYER_MAP
+    tech_lef: Path = None
+    layer_map: Path = None
     top: str = TOP
     spec_path: Path = SPEC
 
     def __post_init__(self):
         try:
             self.spec = spec.load(self.spec_path)
-        except spec.SpecError as error:
+            self.tech_lef = self.tech_lef or kit.pdk_root() / TECH_LEF
+            self.layer_map = self.layer_map or kit.pdk_root() / LAYER_MAP
+        except (spec.SpecError, kit.KitError) as error:
             raise BlockError(str(error)) from None
 
 

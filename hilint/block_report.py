@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import json
-import os
 import subprocess
 import sys
 from datetime import date
@@ -9,10 +8,11 @@ from pathlib import Path
 
 import klayout.lay as lay
 
+from hilint import kit
 from hilint.block import TOP, BlockError
 
 GENERATOR = "hilint.block_report"
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 PICTURE_PIXELS = 640
 
 
@@ -34,9 +34,13 @@ def read_figures(path):
 def render(gds_path, png_path):
     if not Path(gds_path).is_file():
         raise BlockError(f"missing routed layout {gds_path}")
+    try:
+        properties = kit.pdk_root() / LAYER_PROPERTIES
+    except kit.KitError as error:
+        raise BlockError(str(error)) from None
     view = lay.LayoutView()
     view.load_layout(str(gds_path), False)
-    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.load_layer_props(str(properties))
     view.max_hier()
     view.set_config("text-visible", "false")
     view.zoom_fit()

@@ -194,16 +194,22 @@ def test_access_point_grid(x, y, off):
 
 # FLOW RUNS
 
-def run(tmp_path, netlist, lefs=(), top="small", liberty=TYPICAL):
-    flow = block.Flow(CASES / netlist, CELL_LEFS + [CASES / lef for lef in lefs], CELL_GDS, liberty,
-                      tmp_path / "block", utilisation=10, top=top)
+def small_with(tmp_path, cell):
+    path = tmp_path / f"small_{cell}.v"
+    path.write_text((CASES / "small_ok.v").read_text().replace("inv_x1 u2", f"{cell} u2"))
+    return path
+
+
+def run(tmp_path, netlist, lefs=(), liberty=TYPICAL):
+    flow = block.Flow(netlist, CELL_LEFS + [CASES / lef for lef in lefs], CELL_GDS, liberty,
+                      tmp_path / "block", utilisation=10, top="small")
     return block.route(flow)
 
 
 @pytest.fixture(scope="module")
 def small(tmp_path_factory):
     out = tmp_path_factory.mktemp("small")
-    return out, run(out, "small_ok.v")
+    return out, run(out, CASES / "small_ok.v")
 
 
 def test_flow_small_block(small):
@@ -230,27 +236,27 @@ def test_flow_pins_reached_by_hand(small):
 
 def test_flow_unknown_cell_fails(tmp_path):
     with pytest.raises(block.BlockError, match="LEF master nocell_x1 not found"):
-        run(tmp_path, "unknown_cell.v")
+        run(tmp_path, small_with(tmp_path, "nocell_x1"))
 
 
 def test_flow_missing_netlist_fails(tmp_path):
     with pytest.raises(block.BlockError, match="missing input .*missing.v"):
-        run(tmp_path, "missing.v")
+        run(tmp_path, tmp_path / "missing.v")
 
 
 def test_flow_missing_liberty_fails(tmp_path):
     with pytest.raises(block.BlockError, match="missing input .*nolib.lib"):
-        run(tmp_path, "small_ok.v", liberty=tmp_path / "nolib.lib")
+        run(tmp_path, CASES / "small_ok.v", liberty=tmp_path / "nolib.lib")
 
 
 def test_flow_pin_without_access_fails(tmp_path):
     with pytest.raises(block.BlockError, match=r"DRT-0073 No access point for u2/A \(blocked_x1\)"):
-        run(tmp_path, "blocked.v", ["blocked_x1.lef"])
+        run(tmp_path, small_with(tmp_path, "blocked_x1"), ["blocked_x1.lef"])
 
 
 def test_flow_cell_without_layout_fails(tmp_path):
     with pytest.raises(block.BlockError, match="no drawn layout for placed cell.s. abstract_x1"):
-        run(tmp_path, "abstract.v", ["abstract_x1.lef"])
+        run(tmp_path, small_with(tmp_path, "abstract_x1"), ["abstract_x1.lef"])
 
 
 def test_flow_missing_cell_layout_fails(tmp_path):
@@ -260,10 +266,16 @@ def test_flow_missing_cell_layout_fails(tmp_path):
         block.route(flow)
 
 
+def test_flow_without_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(block.BlockError, match="PDK_ROOT is not set"):
+        run(tmp_path, CASES / "small_ok.v")
+
+
 def test_flow_without_openroad_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(block.BlockError, match="openroad is not on PATH"):
-        run(tmp_path, "small_ok.v")
+        run(tmp_path, CASES / "small_ok.v")
 
 
 # REPORT

@@ -1,4 +1,4 @@
-// Four cells for the flow's failure cases.
+// Four cells; the failure cases put another cell in place of u2.
 module small (a, y);
   input a;
   output y;
