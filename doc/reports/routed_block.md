@@ -65,4 +65,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit 3d03804, OpenROAD 26Q2, 2026-12-19). The flow took 8 s, of which OpenROAD took 7.9 s.
+Every figure above comes from one run of `make` (commit 9c2fa1b, OpenROAD 26Q2, 2026-12-19). The flow took 6.4 s, of which OpenROAD took 6.4 s.
