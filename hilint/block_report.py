@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from hilint import kit
+from hilint import jsonfile, kit
 from hilint.block import TOP, BlockError
 
 GENERATOR = "hilint.block_report"
@@ -17,12 +17,7 @@ PICTURE_PIXELS = 640
 
 
 def read_figures(path):
-    try:
-        figures = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise BlockError(f"{path}: cannot read: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise BlockError(f"{path}:{error.lineno}: garbled JSON: {error.msg}") from None
+    figures = jsonfile.read(path, BlockError)
     needed = ["instances", "core_um", "utilisation", "iterations", "wire_um", "reached", "access", "off_grid",
               "warnings", "seconds"]
     missing = [key for key in needed if key not in figures]

@@ -1,9 +1,10 @@
 import argparse
-import json
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from hilint import jsonfile
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
 GENERATOR = "hilint.liberty"
@@ -323,14 +324,7 @@ def render(results, source):
 
 
 def read_results(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
-    try:
-        return json.loads(text)
-    except json.JSONDecodeError as error:
-        raise LibertyError(f"{path}:{error.lineno}: {error.msg}") from None
+    return jsonfile.read(path, LibertyError)
 
 
 def write(results_path, out_dir):

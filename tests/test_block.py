@@ -284,7 +284,7 @@ def test_report_figures_missing_or_garbled(tmp_path):
     with pytest.raises(block.BlockError, match="cannot read"):
         block_report.read_figures(tmp_path / "figures.json")
     (tmp_path / "figures.json").write_text('{\n "instances": {}\n "core_um": []\n}\n')
-    with pytest.raises(block.BlockError, match=r"figures.json:3: garbled JSON"):
+    with pytest.raises(block.BlockError, match=r"figures.json:3: Expecting ',' delimiter"):
         block_report.read_figures(tmp_path / "figures.json")
     (tmp_path / "figures.json").write_text('{"instances": {}}\n')
     with pytest.raises(block.BlockError, match="no core_um, utilisation"):
