@@ -16,7 +16,7 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build views update-views block block-report check stdcell test clean
+.PHONY: all setup build views update-views block block-report check stdcell stdcell-report kit-comparison test clean
 
 all: build views block check stdcell
 
@@ -87,6 +87,15 @@ stdcell: build
 		--out build/check/sg13g2_stdcell $(KIT_GDS) > build/check/sg13g2_stdcell.txt || status=$$?; \
 	grep '^rule \|^hilint check' build/check/sg13g2_stdcell.txt; \
 	test $$status -le 1
+
+# REPORTS
+# The decks and the kit's DRC on sg13g2_stdcell, timed in one run, and our
+# committed Liberty beside the kit's. Neither is part of CI.
+stdcell-report: | $(VENV)/.installed
+	$(PY) -m hilint.stdcell_report
+
+kit-comparison: | $(VENV)/.installed
+	$(PY) -m hilint.comparison
 
 # TESTS AND SIGN-OFF
 test: build

@@ -31,13 +31,28 @@ NO_RING = 'the spec states no guard ring, so there is no width or spacing to hol
 
 findings = Hilint::Findings.new('guardring', RULES, gds, spec.path)
 
+# KIT DERIVATIONS
+# The kit's own layer and tap derivations, read where the kit installs them.
+# Reading the kit's layer list costs about a second a run, so the derivations
+# run once over every cell in its own slot. They assign constants, so warnings
+# are off while they run.
+slot_top, slots = Hilint.slots(layout, names)
 logger = Logger.new(File::NULL)
-source(gds, names[0])
+source(layout, slot_top)
+flat
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/custom_classes.lvs
+$VERBOSE = nil
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/general_derivations.lvs
+# %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/tap_derivations.lvs
+$VERBOSE = false
+derived = {
+  'ptap' => ptap_all, 'ntap' => ntap, 'ntap1' => ntap1_tie, 'ngate' => ngate, 'pgate' => pgate,
+  'activ' => activ, 'cont' => cont_drw, 'metal1' => metal1_con, 'gate' => tgate
+}.transform_values { |kit_layer| kit_layer.data.merged }
 
 names.each do |name|
-  source(gds, name)
-  flat
+  source(layout, name)
   dbu = source.layout.dbu
   um = ->(value) { Hilint.dbu_of(value, dbu) }
   findings.cell(name, dbu)
@@ -45,21 +60,13 @@ names.each do |name|
   cell_box = source.cell_obj.bbox
   outline = input(*spec['outline_layer']).data
   frame = Hilint.frame(outline, cell_box)
-
-  # KIT DERIVATIONS
-  # The kit's own layer and tap derivations, read where the kit installs them.
-  # They assign constants, so warnings are off while they run once per cell.
-  $VERBOSE = nil
-  # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs
-  # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/general_derivations.lvs
-  # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/tap_derivations.lvs
-  $VERBOSE = false
-  kit_tap = { 'ptap' => ptap_all.data, 'ntap' => ntap.data + ntap1_tie.data }
-  gates = { 'ptap' => ngate.data, 'ntap' => pgate.data }
-  diffusion = activ.data.merged
-  contacts = cont_drw.data
-  metal = metal1_con.data.merged
-  all_gates = tgate.data
+  own = derived.transform_values { |region| Hilint.in_slot(region, slots[name]) }
+  kit_tap = { 'ptap' => own['ptap'], 'ntap' => own['ntap'] + own['ntap1'] }
+  gates = { 'ptap' => own['ngate'], 'ntap' => own['pgate'] }
+  diffusion = own['activ']
+  contacts = own['cont']
+  metal = own['metal1']
+  all_gates = own['gate']
 
   # RING AND DEVICE DIFFUSION
   # A ring is Activ that holds no gate, or any Activ loop, unless it lies in

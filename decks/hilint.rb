@@ -168,4 +168,36 @@ module Hilint
   def self.box_region(left, bottom, right, top)
     RBA::Region.new(RBA::Box.new(left, bottom, right, top))
   end
+
+  # SLOTS
+  # Each cell is placed in a slot of its own, in a row under one new top cell,
+  # so that a derivation can run once over all of them. The gap is far wider
+  # than any distance that a derivation or rule looks across. Gives the new
+  # cell's name and, for each cell, its slot and the shift that brings the
+  # slot's shapes back to the cell's own coordinates.
+  SLOT_GAP_UM = 10
+
+  def self.slots(layout, names)
+    top_name = 'HILINT_SLOTS'
+    top_name += '_' while layout.cell(top_name)
+    top = layout.create_cell(top_name)
+    gap = dbu_of(SLOT_GAP_UM, layout.dbu)
+    cursor = 0
+    slots = {}
+    names.each do |name|
+      cell = layout.cell(name)
+      box = cell.bbox.empty? ? RBA::Box.new(0, 0, 0, 0) : cell.bbox
+      shift = RBA::Vector.new(cursor - box.left, 0)
+      top.insert(RBA::CellInstArray.new(cell.cell_index, RBA::Trans.new(shift)))
+      slots[name] = [RBA::Region.new(box.moved(shift).enlarged(gap / 2, gap / 2)), -shift]
+      cursor += box.width + gap
+    end
+    [top_name, slots]
+  end
+
+  # A merged region's polygons in one slot, moved back to the cell's coordinates.
+  def self.in_slot(region, slot)
+    window, home = slot
+    region.inside(window).moved(home)
+  end
 end

@@ -39,7 +39,7 @@ end
 findings = Hilint::Findings.new('template', RULES, gds, spec.path)
 
 names.each do |name|
-  source(gds, name)
+  source(layout, name)
   dbu = source.layout.dbu
   um = ->(value) { Hilint.dbu_of(value, dbu) }
   findings.cell(name, dbu)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from hilint import jsonfile, kit
+from hilint import gitstate, jsonfile, kit
 from hilint.block import TOP, BlockError
 
 GENERATOR = "hilint.block_report"
@@ -172,12 +172,8 @@ def write(figures, run, routed, out_path):
 
 
 def describe_run():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            ":!doc/reports/routed_block.*"], capture_output=True, text=True).stdout.strip()
     version = subprocess.run(["openroad", "-version"], capture_output=True, text=True).stdout.strip()
-    state = " with uncommitted changes" if dirty else ""
-    return f"commit {commit or 'unknown'}{state}, OpenROAD {version or 'unknown'}, {date.today().isoformat()}"
+    return f"{gitstate.describe(['doc/reports/routed_block.*'])}, OpenROAD {version or 'unknown'}, {date.today().isoformat()}"
 
 
 def main(argv=None):

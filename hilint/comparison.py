@@ -1,5 +1,6 @@
 import argparse
 import bisect
+import re
 import sys
 from pathlib import Path
 
@@ -26,28 +27,86 @@ def interpolate(index_1, index_2, rows, slew, load):
     return value, slew in index_1 and load in index_2
 
 
+def worst(arcs, slew, load):
+    """The greatest value of each table kind over the arcs at (slew, load), and whether
+    every one was read on a grid point."""
+    on_grid = True
+    found = {}
+    for _, _, tables in arcs:
+        for kind, table in tables.items():
+            value, exact = interpolate(*table, slew, load)
+            on_grid = on_grid and exact
+            found[kind] = max(found.get(kind, value), value)
+    return found, on_grid
+
+
 def delays(cell, path, slew, load):
     """(area, rise, fall, on_grid) of a cell, delays in ps; the slowest arc's where there are several."""
     arcs = liberty.delay_tables(cell, path)
     if not arcs:
         raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no timing arc")
-    on_grid = True
-    worst = {}
-    for _, _, tables in arcs:
-        for kind, found in tables.items():
-            value, exact = interpolate(*found, slew, load)
-            on_grid = on_grid and exact
-            worst[kind] = max(worst.get(kind, value), value)
-    return float(cell.attributes["area"]), worst["cell_rise"] * 1000, worst["cell_fall"] * 1000, on_grid
+    found, on_grid = worst(arcs, slew, load)
+    return float(cell.attributes["area"]), found["cell_rise"] * 1000, found["cell_fall"] * 1000, on_grid
+
+
+# UNITS
+CAPACITANCE_FF = {"ff": 1.0, "pf": 1e3}
+VOLTAGE_V = {"V": 1.0, "mV": 1e-3}
+LEAKAGE_PW = {"pW": 1.0, "nW": 1e3, "uW": 1e6, "mW": 1e9}
+UNIT = re.compile(r"^([0-9.]+)\s*([a-zA-Z]+)$")
+
+
+def units(library, path):
+    """Factors that take the library's capacitance to fF, leakage to pW and energy
+    (its capacitance unit times its voltage unit squared) to fJ."""
+    def scale(text, table, name):
+        match = UNIT.match(text.strip()) if text else None
+        if not match or match.group(2) not in table:
+            raise liberty.LibertyError(f"{path}: {name} {text!r} is not one of {', '.join(table)}")
+        return float(match.group(1)) * table[match.group(2)]
+
+    load = library.complex.get("capacitive_load_unit")
+    if not load or len(load[0]) != 2:
+        raise liberty.LibertyError(f"{path}: no capacitive_load_unit (number, unit)")
+    capacitance = scale(" ".join(load[0]), CAPACITANCE_FF, "capacitive_load_unit")
+    voltage = scale(library.attributes.get("voltage_unit"), VOLTAGE_V, "voltage_unit")
+    leakage = scale(library.attributes.get("leakage_power_unit"), LEAKAGE_PW, "leakage_power_unit")
+    return {"capacitance": capacitance, "leakage": leakage, "energy": capacitance * voltage * voltage}
+
+
+def power(cell, path, scale, slew, load):
+    """(input capacitance in fF, leakage in pW, rise and fall energy in fJ, on_grid) of a cell.
+    The capacitance is the greatest of its input pins, and each energy the greatest of its
+    arcs', read from the output pins' internal_power tables."""
+    def number(group, key):
+        try:
+            return float(group.attributes[key])
+        except KeyError:
+            raise liberty.LibertyError(f"{path}:{group.line}: {group.args[0]} has no {key}") from None
+        except ValueError:
+            raise liberty.LibertyError(f"{path}:{group.line}: {key} {group.attributes[key]!r} is no number") from None
+
+    inputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "input"]
+    if not inputs:
+        raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no input pin")
+    capacitance = max(number(pin, "capacitance") for pin in inputs) * scale["capacitance"]
+    leakage = number(cell, "cell_leakage_power") * scale["leakage"]
+    arcs = liberty.energy_tables(cell, path)
+    if not arcs:
+        raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no internal_power table")
+    found, on_grid = worst(arcs, slew, load)
+    return (capacitance, leakage, found["rise_power"] * scale["energy"], found["fall_power"] * scale["energy"],
+            on_grid)
 
 
 def rows(lib_dir, slew, load):
-    lines = []
+    """The delay table's rows, a pair of cells to a row, and the power table's, a cell to a row."""
+    delay_lines, power_lines = [], []
     for corner in kit.corners():
         ours_path = Path(lib_dir) / Path(corner["lib"][0]).name
-        ours = liberty.parse(ours_path)
         kit_path = kit.stdcell_liberty(corner)
-        theirs = liberty.parse(kit_path)
+        ours, theirs = liberty.parse(ours_path), liberty.parse(kit_path)
+        scales = units(ours, ours_path), units(theirs, kit_path)
         for name, peer in KIT_PEERS.items():
             cell, kit_cell = ours.one("cell", name), theirs.one("cell", peer)
             if cell is None or kit_cell is None:
@@ -55,9 +114,15 @@ def rows(lib_dir, slew, load):
             area, rise, fall, exact = delays(cell, ours_path, slew, load)
             kit_area, kit_rise, kit_fall, kit_exact = delays(kit_cell, kit_path, slew, load)
             mark, kit_mark = ("" if exact else " *"), ("" if kit_exact else " *")
-            lines.append(f"| {name} | {corner['name']} | {area:.4f} | {rise:.1f}{mark} | {fall:.1f}{mark} "
-                         f"| {peer} | {kit_area:.4f} | {kit_rise:.1f}{kit_mark} | {kit_fall:.1f}{kit_mark} |")
-    return lines
+            delay_lines.append(f"| {name} | {corner['name']} | {area:.4f} | {rise:.1f}{mark} | {fall:.1f}{mark} "
+                               f"| {peer} | {kit_area:.4f} | {kit_rise:.1f}{kit_mark} | {kit_fall:.1f}{kit_mark} |")
+            for shown, group, path, scale in ((name, cell, ours_path, scales[0]), (peer, kit_cell, kit_path, scales[1])):
+                capacitance, leakage, energy_rise, energy_fall, exact = power(group, path, scale, slew, load)
+                mark = "" if exact else " *"
+                power_lines.append(f"| {shown} | {corner['name']} | {capacitance:.2f} | {leakage:.1f} "
+                                   f"| {energy_rise:.2f}{mark} | {energy_fall:.2f}{mark} "
+                                   f"| {energy_rise + energy_fall:.2f}{mark} |")
+    return delay_lines, power_lines
 
 
 def render(lib_dir):
@@ -65,7 +130,8 @@ def render(lib_dir):
     index_1, index_2 = liberty.template_indices(liberty.parse(kit_path), characterise.DELAY_TEMPLATE, kit_path)
     slew, load = index_1[characterise.DATASHEET_POINT[0]], index_2[characterise.DATASHEET_POINT[1]]
     lines = [
-        "<!-- Written by hilint.comparison from lib/*.lib and the kit's sg13g2_stdcell Liberty files. -->",
+        "<!-- Written by hilint.comparison from lib/*.lib and the kit's sg13g2_stdcell Liberty files; "
+        "`make kit-comparison` writes it again. -->",
         "# Our cells beside the kit's",
         "",
         f"Delays are cell_rise and cell_fall at an input slew of {slew * 1000:g} ps and a load of {load * 1000:g} fF,",
@@ -76,7 +142,22 @@ def render(lib_dir):
         "| cell | corner | area | rise | fall | kit cell | kit area | kit rise | kit fall |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    return "\n".join(lines + rows(lib_dir, slew, load)) + "\n"
+    delay_lines, power_lines = rows(lib_dir, slew, load)
+    lines += delay_lines + [
+        "",
+        "## Power",
+        "",
+        "Input capacitance is the input pin's capacitance in fF and leakage the cell_leakage_power in pW.",
+        "Energies are the output pin's internal_power tables (rise_power and fall_power) in fJ at the",
+        "same slew and load, with the same interpolation, and a cycle is one rise and one fall of the output.",
+        "Our characteriser takes the supply's energy over each edge less leakage, and on the rising edge",
+        "also less the load's C V2, so the short-circuit and inner-node energy of a cycle falls mostly on",
+        "the rising edge. The kit's tables give nearly equal rise and fall figures. Compare cycles.",
+        "",
+        "| cell | corner | input cap | leakage | energy rise | energy fall | energy per cycle |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ] + power_lines
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):

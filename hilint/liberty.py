@@ -136,23 +136,34 @@ def table(group, path):
     return index_1, index_2, rows
 
 
-def delay_tables(cell, path):
-    """Each timing arc of a cell as (related pin, output pin, {kind: (index_1, index_2, rows)})
-    for cell_rise and cell_fall."""
+def arc_tables(cell, path, group_kind, kinds):
+    """Each group of one kind in the cell's driven pins as (related pin, output pin,
+    {table kind: (index_1, index_2, rows)}). An input pin's internal power has no load
+    index, so input pins are left out."""
     found = []
     for pin in cell.all("pin"):
-        for timing in pin.all("timing"):
-            related = timing.attributes.get("related_pin")
+        if pin.attributes.get("direction") == "input":
+            continue
+        for arc in pin.all(group_kind):
+            related = arc.attributes.get("related_pin")
             if related is None:
-                raise LibertyError(f"{path}:{timing.line}: timing group with no related_pin")
+                raise LibertyError(f"{path}:{arc.line}: {group_kind} group with no related_pin")
             tables = {}
-            for kind in ("cell_rise", "cell_fall"):
-                group = timing.one(kind)
+            for kind in kinds:
+                group = arc.one(kind)
                 if group is None:
-                    raise LibertyError(f"{path}:{timing.line}: timing group with no {kind}")
+                    raise LibertyError(f"{path}:{arc.line}: {group_kind} group with no {kind}")
                 tables[kind] = table(group, path)
             found.append((related, pin.args[0], tables))
     return found
+
+
+def delay_tables(cell, path):
+    return arc_tables(cell, path, "timing", ("cell_rise", "cell_fall"))
+
+
+def energy_tables(cell, path):
+    return arc_tables(cell, path, "internal_power", ("rise_power", "fall_power"))
 
 
 def template_indices(library, name, path):

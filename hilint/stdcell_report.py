@@ -6,16 +6,22 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
-from concurrent.futures import ThreadPoolExecutor
+from collections import Counter
 from pathlib import Path
 
-from hilint import check, spec as spec_module
+import klayout.db as db
+
+from hilint import check, gds as gds_module, gitstate, spec as spec_module
 
 ROOT = check.ROOT
 SPEC = ROOT / "template" / "sg13g2_stdcell.yaml"
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+REPORT = "doc/reports/sg13g2_stdcell.md"
+ALL_CELLS = "HILINT_ALL_CELLS"
+GAP_UM = 10
 WORST = 10
+DECK_NAMES = {"template": "template deck", "guardring": "guard-ring deck"}
 FINISHED_WITH_MARKERS = "Violations were detected in the layout"
 
 
@@ -64,7 +70,8 @@ def worst_cells(counts, count):
     return [item for item in ranked[:count] if item[1] > 0]
 
 
-def count_markers(lyrdb):
+def markers_by_cell(lyrdb):
+    """Markers of a marker database, counted by the cell that each is reported in."""
     try:
         root = ElementTree.parse(lyrdb).getroot()
     except (OSError, ElementTree.ParseError) as error:
@@ -72,37 +79,89 @@ def count_markers(lyrdb):
     items = root.find("items")
     if items is None:
         raise ReportError(f"{lyrdb}: no items section")
-    return len(items.findall("item"))
+    counts = Counter()
+    for number, item in enumerate(items.findall("item"), 1):
+        cell = item.findtext("cell", "").strip()
+        if not cell:
+            raise ReportError(f"{lyrdb}: marker {number} names no cell")
+        counts[cell] += 1
+    return dict(counts)
 
 
-# KIT DRC
+# ONE TOP CELL
+# The kit's runner takes one top cell, so every cell is placed in a row under
+# a new one, far enough apart that no rule sees two cells at once.
 
-def kit_drc(gds, cells, out, jobs):
+def place_all(gds, cells, path):
+    layout = gds_module.read(gds, ReportError)
+    if layout.cell(ALL_CELLS) is not None:
+        raise ReportError(f"{gds}: already has a cell {ALL_CELLS}")
+    top = layout.create_cell(ALL_CELLS)
+    gap = round(GAP_UM / layout.dbu)
+    cursor = 0
+    for name in cells:
+        cell = layout.cell(name)
+        if cell is None:
+            raise ReportError(f"{gds}: cell not found: {name}")
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(cursor - box.left, 0))))
+        cursor += box.width() + gap
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return ALL_CELLS
+
+
+# RUNS
+
+def run_decks(gds, out):
+    """Each deck in one process over every cell of the GDS; (results, counts, times by deck)."""
+    results, times = [], {}
+    for deck in check.RULES:
+        with Stopwatch() as stopwatch:
+            found, _counts = check.check(SPEC, [gds], [], [deck], out / deck, jobs=1)
+        results += found
+        times[deck] = stopwatch
+    return results, check.summarise(results), times
+
+
+def kit_drc(gds, top, out):
     python = os.environ.get("PYTHON_EXE", "python3")
     deck = Path(os.environ["PDK_ROOT"]) / KIT_DRC
+    out.mkdir(parents=True, exist_ok=True)
+    command = [python, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={out}", "--no_density", "--mp=1"]
+    with open(out / "run.log", "w") as log:
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+    reports = list(out.glob("*_full.lyrdb"))
+    # run_drc.py also exits 1 when it finished and found violations
+    finished = status == 0 or (status == 1 and FINISHED_WITH_MARKERS in (out / "run.log").read_text(errors="replace"))
+    if not finished or len(reports) != 1:
+        raise ReportError(f"kit DRC on {top} failed (exit {status}, {len(reports)} reports; log {out / 'run.log'})")
+    return markers_by_cell(reports[0])
 
-    def one(cell):
-        folder = out / cell
-        folder.mkdir(parents=True, exist_ok=True)
-        command = [python, str(deck), f"--path={gds}", f"--topcell={cell}", f"--run_dir={folder}",
-                   "--no_density", "--mp=1"]
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
-        reports = list(folder.glob("*_full.lyrdb"))
-        # run_drc.py also exits 1 when it finished and found violations
-        finished = status == 0 or (status == 1 and FINISHED_WITH_MARKERS in (folder / "run.log").read_text(errors="replace"))
-        if not finished or len(reports) != 1:
-            raise ReportError(f"kit DRC on {cell} failed (exit {status}, {len(reports)} reports; log {folder / 'run.log'})")
-        return cell, count_markers(reports[0])
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return dict(pool.map(one, cells))
+def klayout_version():
+    found = subprocess.run(["klayout", "-v"], capture_output=True, text=True).stdout.strip()
+    return found or "KLayout of unknown version"
 
 
 # REPORT
 
-def write(path, command, counts, totals, markers, times, jobs, cells):
-    ours, kit = times
+def marker_line(markers, cells):
+    placed = {cell: count for cell, count in markers.items() if cell in cells}
+    line = (f"Markers from the kit's DRC: {sum(markers.values())}, in {len(placed)} of the {len(cells)} cells"
+            + (f" ({', '.join(f'{cell} {count}' for cell, count in sorted(placed.items()))})" if placed else "")
+            + ".")
+    others = {cell: count for cell, count in markers.items() if cell not in cells}
+    if others:
+        line += (" Markers reported in cells that are not among the placed cells: "
+                 + ", ".join(f"{cell} {count}" for cell, count in sorted(others.items())) + ".")
+    return line
+
+
+def write(path, run, counts, totals, markers, times, cells):
+    decks_wall = sum(stopwatch.wall for stopwatch in times["decks"].values())
+    decks_cpu = sum(stopwatch.cpu for stopwatch in times["decks"].values())
+    kit = times["kit"]
     lines = [
         "# The decks on sg13g2_stdcell",
         "",
@@ -114,8 +173,7 @@ def write(path, command, counts, totals, markers, times, jobs, cells):
         "cells have plain tap stripes under their rails, so ring.*.closed and ring.device.enclosed "
         "mark nearly every cell.",
         "",
-        f"Made by `{command}` on {datetime.date.today().isoformat()}, which ran the decks and then "
-        f"the kit's run_drc.py on the same GDS, {jobs} processes each.",
+        f"Made by `python -m hilint.stdcell_report` at {run}.",
         "",
         "## Counts by rule",
         "",
@@ -134,44 +192,50 @@ def write(path, command, counts, totals, markers, times, jobs, cells):
         "",
         "## Time against the kit's DRC",
         "",
-        "The kit's run_drc.py ran once for each cell (`--topcell`), with `--no_density --mp=1`, "
-        "because it takes a single top cell and the GDS has one for every cell. Density and "
-        "antenna rules were not run. CPU time is the sum over all child processes, so it does not "
-        "depend on the number of processes.",
+        "Both sides did the same work on the same machine in this one run, one process each. Each deck "
+        "ran once over all the cells (`hilint check --jobs 1`). The kit's run_drc.py ran once, with "
+        f"`--no_density --mp=1`, on one top cell that places every cell {GAP_UM} um from the next, "
+        "which the report builds in its run folder. Density and antenna rules were not run. CPU time "
+        "is that of the child processes, KLayout's start included.",
         "",
         "| run | wall (s) | CPU (s) |",
         "| --- | --- | --- |",
-        f"| template and guard-ring decks | {ours.wall:.1f} | {ours.cpu:.1f} |",
+    ]
+    for deck, stopwatch in times["decks"].items():
+        lines.append(f"| {DECK_NAMES[deck]} | {stopwatch.wall:.1f} | {stopwatch.cpu:.1f} |")
+    lines += [
+        f"| both decks | {decks_wall:.1f} | {decks_cpu:.1f} |",
         f"| kit run_drc.py | {kit.wall:.1f} | {kit.cpu:.1f} |",
-        f"| ratio, decks over kit DRC | {ratio(ours.wall, kit.wall):.3f} | {ratio(ours.cpu, kit.cpu):.3f} |",
+        f"| both decks over the kit's DRC | {ratio(decks_wall, kit.wall):.3f} | {ratio(decks_cpu, kit.cpu):.3f} |",
         "",
-        f"Markers from the kit's DRC: {sum(markers.values())}, in "
-        f"{sum(1 for value in markers.values() if value)} of the {len(markers)} cells.",
+        marker_line(markers, cells),
     ]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hilint.stdcell_report")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", default="build/stdcell_report")
-    parser.add_argument("--report", default="doc/reports/sg13g2_stdcell.md")
+    parser.add_argument("--report", default=REPORT)
     args = parser.parse_args(argv)
-    command = "python -m hilint.stdcell_report" + (f" --jobs {args.jobs}" if argv and "--jobs" in argv else "")
     out = Path(args.out)
-    gds = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_GDS
 
     try:
+        gds = Path(os.environ["PDK_ROOT"]) / KIT_GDS if os.environ.get("PDK_ROOT") else None
+        if gds is None:
+            raise ReportError("PDK_ROOT is not set")
         cells, _every = check.top_cells(gds)
-        with Stopwatch() as ours:
-            results, counts = check.check(SPEC, [gds], [], list(check.RULES), out / "decks", args.jobs)
+        top = place_all(gds, cells, out / "all_cells.gds")
+        run = (f"{gitstate.describe([args.report])}, {klayout_version()}, "
+               f"{os.cpu_count()} cores, {datetime.date.today().isoformat()}")
+        results, counts, deck_times = run_decks(gds, out / "decks")
         with Stopwatch() as kit:
-            markers = kit_drc(gds, cells, out / "kit_drc", args.jobs)
+            markers = kit_drc(out / "all_cells.gds", top, out / "kit_drc")
     except (check.CheckError, spec_module.SpecError, ReportError) as error:
         print(f"stdcell report: {error}", file=sys.stderr)
         return 2
-    write(args.report, command, counts, by_cell(results), markers, (ours, kit), args.jobs, cells)
-    print(f"wrote {args.report}: decks {ours.wall:.1f} s, kit DRC {kit.wall:.1f} s wall")
+    write(args.report, run, counts, by_cell(results), markers, {"decks": deck_times, "kit": kit}, cells)
+    print(f"wrote {args.report}: decks {sum(t.cpu for t in deck_times.values()):.1f} s CPU, kit DRC {kit.cpu:.1f} s CPU")
     return 0
 
 

@@ -1,6 +1,7 @@
 import importlib.util
 import os
 
+import klayout.db as kdb
 import pytest
 
 from hilint import check, spec as spec_module
@@ -59,3 +60,33 @@ def test_rule_case(deck, rule, expected, drawer, spec_path, tmp_path):
         assert count > 0, f"{rule} found nothing in {drawer.__name__}"
     else:
         assert count == 0, f"{rule} marked {count} places in {drawer.__name__}: {findings[cell][rule]['at']}"
+
+
+# ONE RUN OVER MANY CELLS
+# The ring deck runs the kit's derivations once over every cell of a GDS, each
+# in a slot of its own, so the ring cases must give their own answers when they
+# all stand in one file at the same origin.
+def test_ring_cases_in_one_file(tmp_path):
+    spec = spec_module.load(TEMPLATE)
+    combined = kdb.Layout()
+    combined.dbu = 0.001
+    expected = {}
+    for rule, outcome, drawer in LAYOUTS.GUARDRING:
+        name = drawer.__name__
+        if name not in expected:
+            path = tmp_path / f"{name}.gds"
+            cell = drawer(spec, path)
+            single = kdb.Layout()
+            single.read(str(path))
+            combined.create_cell(cell).copy_tree(single.cell(cell))
+            expected[cell] = []
+        expected[name].append((rule, outcome))
+    gds = tmp_path / "ring_cases.gds"
+    combined.write(str(gds))
+
+    results, _counts = check.check(TEMPLATE, [gds], [], ["guardring"], tmp_path / "check", jobs=1)
+    (_deck, _gds, findings, _report), = results
+    for name, rules in expected.items():
+        for rule, outcome in rules:
+            count = findings[name][rule]["count"]
+            assert (count > 0) == (outcome == "fail"), f"{rule} gave {count} in {name} among the other cases"

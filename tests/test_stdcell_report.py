@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from hilint import stdcell_report as report
@@ -39,18 +40,76 @@ def test_ratio_is_decks_over_kit():
         report.ratio(1.0, 0.0)
 
 
-def test_markers_counted():
-    assert report.count_markers(CASES / "two_markers.lyrdb.xml") == 2
+def test_markers_counted_by_cell():
+    assert report.markers_by_cell(CASES / "two_markers.lyrdb.xml") == {"top": 2}
 
 
 @pytest.mark.parametrize("name, message", [
     ("garbled.lyrdb.xml", "unreadable marker database"),
     ("no_items.lyrdb.xml", "no items section"),
+    ("no_cell.lyrdb.xml", "marker 2 names no cell"),
     ("nowhere.lyrdb", "unreadable marker database"),
 ])
 def test_bad_marker_database_fails(name, message):
     with pytest.raises(report.ReportError, match=message):
-        report.count_markers(CASES / name)
+        report.markers_by_cell(CASES / name)
+
+
+def test_markers_outside_the_placed_cells_are_named():
+    line = report.marker_line({"sg13g2_a": 2, "HILINT_ALL_CELLS": 1}, ["sg13g2_a", "sg13g2_b"])
+    assert line == ("Markers from the kit's DRC: 3, in 1 of the 2 cells (sg13g2_a 2). Markers reported in "
+                    "cells that are not among the placed cells: HILINT_ALL_CELLS 1.")
+
+
+# ONE TOP CELL
+def two_cells(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layer = layout.layer(1, 0)
+    for name, width in (("cell_a", 3000), ("cell_b", 5000)):
+        layout.create_cell(name).shapes(layer).insert(db.Box(-200, 0, width, 4000))
+    layout.write(str(path))
+
+
+def test_every_cell_placed_apart(tmp_path):
+    two_cells(tmp_path / "two.gds")
+    top = report.place_all(tmp_path / "two.gds", ["cell_a", "cell_b"], tmp_path / "all.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "all.gds"))
+    assert [layout.cell(index).name for index in layout.each_top_cell()] == [top]
+    boxes = sorted((instance.bbox() for instance in layout.cell(top).each_inst()), key=lambda box: box.left)
+    assert [box.width() for box in boxes] == [3200, 5200]
+    assert boxes[1].left - boxes[0].right == report.GAP_UM * 1000
+
+
+def test_placing_a_missing_cell_fails(tmp_path):
+    two_cells(tmp_path / "two.gds")
+    with pytest.raises(report.ReportError, match="cell not found: cell_c"):
+        report.place_all(tmp_path / "two.gds", ["cell_a", "cell_c"], tmp_path / "all.gds")
+
+
+def test_placing_into_a_taken_name_fails(tmp_path):
+    two_cells(tmp_path / "two.gds")
+    report.place_all(tmp_path / "two.gds", ["cell_a"], tmp_path / "all.gds")
+    with pytest.raises(report.ReportError, match=f"already has a cell {report.ALL_CELLS}"):
+        report.place_all(tmp_path / "all.gds", ["cell_a"], tmp_path / "again.gds")
+
+
+# TIME TABLE
+class Times:
+    def __init__(self, wall, cpu):
+        self.wall, self.cpu = wall, cpu
+
+
+def test_time_table_puts_both_decks_over_the_kit(tmp_path):
+    times = {"decks": {"template": Times(4.0, 3.0), "guardring": Times(6.0, 7.0)}, "kit": Times(80.0, 100.0)}
+    counts = {"template.height": {"count": 0, "cells": 1, "with": 0, "not_applicable": set()}}
+    report.write(tmp_path / "report.md", "commit abc", counts, {}, {}, times, ["sg13g2_a"])
+    text = (tmp_path / "report.md").read_text()
+    # (4 + 6) / 80 = 0.125 wall and (3 + 7) / 100 = 0.1 CPU
+    assert "| both decks | 10.0 | 10.0 |" in text
+    assert "| both decks over the kit's DRC | 0.125 | 0.100 |" in text
+    assert "| guard-ring deck | 6.0 | 7.0 |" in text
 
 
 # KIT DRC RUNS
@@ -64,10 +123,10 @@ def stand_in(tmp_path, monkeypatch, script):
 
 def test_kit_drc_counts_a_finished_run(tmp_path, monkeypatch):
     stand_in(tmp_path, monkeypatch, "finished_drc.py")
-    assert report.kit_drc("any.gds", ["cell_a", "cell_b"], tmp_path / "out", 2) == {"cell_a": 2, "cell_b": 2}
+    assert report.kit_drc("any.gds", "top", tmp_path / "out") == {"top": 2}
 
 
 def test_kit_drc_stopped_run_fails(tmp_path, monkeypatch):
     stand_in(tmp_path, monkeypatch, "stopped_drc.py")
-    with pytest.raises(report.ReportError, match="kit DRC on cell_a failed"):
-        report.kit_drc("any.gds", ["cell_a"], tmp_path / "out", 1)
+    with pytest.raises(report.ReportError, match="kit DRC on top failed"):
+        report.kit_drc("any.gds", "top", tmp_path / "out")

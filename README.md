@@ -24,6 +24,10 @@ OpenROAD (flow/block.tcl, driven by `python -m hilint.block`). The flow fails wh
 routing leaves a violation or an unrouted net, when a pin has no access point, or when an input
 is missing. Sign-off's routed check runs the kit's DRC and LVS on the merged GDS.
 `make block-report` rewrites doc/reports/routed_block.md and its picture from the last run.
+`make kit-comparison` writes doc/reports/kit_comparison.md, our cells' area, delay, input
+capacitance, leakage and switching energy beside the kit's peers, from the committed Liberty.
+`make stdcell-report` writes doc/reports/sg13g2_stdcell.md, the decks' findings on the kit's
+sg13g2_stdcell and their CPU time beside the kit's DRC on the same cells in the same run.
 
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
 described in doc/decks.md. It exits 0 for a clean complete report, 1 for a complete report with

@@ -55,9 +55,13 @@ Inside the cell a wider rail cannot be told from a strap to a source, so it is n
 
 The ring deck includes the kit LVS deck's layer definitions, general derivations and tap
 derivations from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks`, so its taps and
-gates are exactly the ones the kit's LVS extracts. A ring is Activ that holds no gate, or any
-Activ loop. Rings below the spec's NWell edge are ptap rings and rings above it ntap rings.
-Device diffusion is every other Activ.
+gates are exactly the ones the kit's LVS extracts. The layer definitions alone take about a
+second a run, so they run once per deck run and not once per cell. The deck places every cell
+that it checks in a slot of its own, 10 um from the next, under one new top cell, runs the
+derivations over that cell, and takes each cell's shapes back from its slot.
+
+A ring is Activ that holds no gate, or any Activ loop. Rings below the spec's NWell edge are
+ptap rings and rings above it ntap rings. Device diffusion is every other Activ.
 
 | rule | a violation is |
 | --- | --- |
@@ -81,7 +85,8 @@ tests/cases/decks/layouts.py draws every case from our own cells or a bare frame
 feature by one grid step (5 nm). One case is drawn to the kit's template instead. Every rule has a case that must fail it and one that must pass
 it, on either side of its limit, and tests/test_decks.py runs each through the driver in its own
 folder. Some rules have further failing cases on the other side (one step tall and one step short,
-for example).
+for example). One more test puts every ring case in one GDS at the same origin and runs the
+ring deck once over all of them, so a case that took shapes from its neighbour's slot would fail.
 
 A case that the deck gets wrong stays in the list as an expected failure, with its reason, and is
 named in signoff/pending:
@@ -104,10 +109,13 @@ signoff/hilint.toml plants three patches from tests/faults/ in copies of the pro
 
 ## Run on the kit's library
 
-doc/reports/sg13g2_stdcell.md is written by `python -m hilint.stdcell_report`, which runs both
-decks on every cell of the kit's sg13g2_stdcell and then the kit's run_drc.py on the same GDS,
-and puts the counts by rule, the worst cells and the two times in one file. It takes several
-minutes and is not part of CI; `make` runs the decks part alone.
+doc/reports/sg13g2_stdcell.md is written by `make stdcell-report` (`python -m hilint.stdcell_report`).
+It runs each deck in one process over every cell of the kit's sg13g2_stdcell, then the kit's
+run_drc.py once, with one process, on a GDS that it builds in its run folder, where one top cell
+places every kit cell 10 um from the next. Both sides do the same work on the same machine in
+the same run, so their CPU times can be compared. The file gives the counts by rule, the worst
+cells and the times of each deck and of the kit's DRC. It takes about two minutes and is not part
+of CI, and `make` runs the decks part alone.
 
 The run of 2026-12-19 recorded there found no outline, site, height, rail or label violation on
 any of the 84 cells, so the kit's template spec describes its cells. What it did find:
@@ -125,5 +133,5 @@ any of the 84 cells, so the kit's template spec describes its cells. What it did
 - ring.ptap.tap: sg13g2_fill_1 to sg13g2_fill_8 and sg13g2_antennanp have n-type Activ joined to
   the ptap stripe, which the kit's LVS does not derive as a tap.
 
-The kit's own DRC found one marker (pSD.k in sg13g2_fill_1). On CPU time the decks took 0.073 of
-the kit DRC's time on the same cells.
+The kit's own DRC found one marker (pSD.k in sg13g2_fill_1). The report gives the times of
+its run.
