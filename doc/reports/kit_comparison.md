@@ -1,4 +1,4 @@
-<!-- Written by hilint.comparison from lib/*.lib and the kit's sg13g2_stdcell Liberty files. -->
+<!-- Written by hilint.comparison from lib/*.lib and the kit's sg13g2_stdcell Liberty files; `make kit-comparison` writes it again. -->
 # Our cells beside the kit's
 
 Delays are cell_rise and cell_fall at an input slew of 96.6 ps and a load of 23.4 fF,
@@ -12,3 +12,24 @@ its delays (marked *) are interpolated in its table as STA does. Areas are in um
 | buf_x4 | tt | 19.9584 | 111.3 * | 117.8 * | sg13g2_buf_4 | 14.5152 | 131.1 * | 115.6 * |
 | inv_x1 | ss | 8.8704 | 161.6 | 145.7 | sg13g2_inv_1 | 5.4432 | 172.2 | 162.2 |
 | buf_x4 | ss | 19.9584 | 154.9 * | 164.3 * | sg13g2_buf_4 | 14.5152 | 183.4 * | 159.0 * |
+
+## Power
+
+Input capacitance is the input pin's capacitance in fF and leakage the cell_leakage_power in pW.
+Energies in fJ are read from the output pin's internal_power tables (rise_power and fall_power)
+at the same slew and load, and a cycle is one rise and one fall of the output. Our characteriser
+takes each edge's energy from the supply, less leakage and, where the output rises, less the
+load's C V2. An edge therefore carries the energy of the inner nodes that it charges, and in
+inv_x1 nearly all of it falls on the rising edge. The kit's rise and fall figures are nearly
+equal, so the two libraries are compared per cycle.
+
+| cell | corner | input cap | leakage | energy rise | energy fall | energy per cycle |
+| --- | --- | --- | --- | --- | --- | --- |
+| inv_x1 | tt | 3.58 | 58.0 | 4.48 | -0.51 | 3.96 |
+| sg13g2_inv_1 | tt | 2.87 | 63.0 | 1.71 | 1.75 | 3.46 |
+| buf_x4 | tt | 3.58 | 290.0 | 13.34 * | 18.34 * | 31.68 * |
+| sg13g2_buf_4 | tt | 3.70 | 337.4 | 17.97 * | 18.08 * | 36.06 * |
+| inv_x1 | ss | 3.46 | 303.5 | 3.64 | -0.26 | 3.38 |
+| sg13g2_inv_1 | ss | 2.70 | 306.5 | 1.47 | 1.50 | 2.97 |
+| buf_x4 | ss | 3.46 | 1517.0 | 10.70 * | 14.62 * | 25.33 * |
+| sg13g2_buf_4 | ss | 3.46 | 1653.2 | 14.05 * | 14.26 * | 28.31 * |

@@ -2,7 +2,7 @@
 
 We ran the template and guard-ring decks on every cell of the kit's sg13g2_stdcell GDS (84 cells), read where the kit installs it, with template/sg13g2_stdcell.yaml. That spec states the kit's own 9-track template and no guard ring, so the ring width and spacing rules have nothing to hold the kit's cells to and are reported as not applicable. The other ring rules still look for a closed ring around each cell's devices. The kit's cells have plain tap stripes under their rails, so ring.*.closed and ring.device.enclosed mark nearly every cell.
 
-Made by `python -m hilint.stdcell_report` on 2026-12-19, which ran the decks and then the kit's run_drc.py on the same GDS, 8 processes each.
+Made by `python -m hilint.stdcell_report` at commit 3ee23d1, KLayout 0.30.8, 8 cores, 2026-12-20.
 
 ## Counts by rule
 
@@ -47,12 +47,14 @@ Made by `python -m hilint.stdcell_report` on 2026-12-19, which ran the decks and
 
 ## Time against the kit's DRC
 
-The kit's run_drc.py ran once for each cell (`--topcell`), with `--no_density --mp=1`, because it takes a single top cell and the GDS has one for every cell. Density and antenna rules were not run. CPU time is the sum over all child processes, so it does not depend on the number of processes.
+Both sides did the same work on the same machine in this one run, one process each. Each deck ran once over all the cells (`hilint check --jobs 1`). The kit's run_drc.py ran once, with `--no_density --mp=1`, on one top cell that places every cell 10 um from the next, which the report builds in its run folder. Density and antenna rules were not run. CPU time is that of the child processes, KLayout's start included.
 
 | run | wall (s) | CPU (s) |
 | --- | --- | --- |
-| template and guard-ring decks | 21.3 | 157.0 |
-| kit run_drc.py | 298.9 | 2153.8 |
-| ratio, decks over kit DRC | 0.071 | 0.073 |
+| template deck | 5.6 | 5.5 |
+| guard-ring deck | 6.7 | 6.7 |
+| both decks | 12.3 | 12.2 |
+| kit run_drc.py | 95.9 | 104.1 |
+| both decks over the kit's DRC | 0.128 | 0.117 |
 
-Markers from the kit's DRC: 1, in 1 of the 84 cells.
+Markers from the kit's DRC: 1, in 1 of the 84 cells (sg13g2_fill_1 1).
