@@ -136,13 +136,12 @@ def table(group, path):
     return index_1, index_2, rows
 
 
-def arc_tables(cell, path, group_kind, kinds):
-    """Each group of one kind in the cell's driven pins as (related pin, output pin,
-    {table kind: (index_1, index_2, rows)}). An input pin's internal power has no load
-    index, so input pins are left out."""
+def arc_tables(cell, path, group_kind, kinds, inputs=True):
+    """Each group of one kind in the cell's pins as (related pin, pin,
+    {table kind: (index_1, index_2, rows)}); inputs=False leaves input pins out."""
     found = []
     for pin in cell.all("pin"):
-        if pin.attributes.get("direction") == "input":
+        if not inputs and pin.attributes.get("direction") == "input":
             continue
         for arc in pin.all(group_kind):
             related = arc.attributes.get("related_pin")
@@ -162,8 +161,9 @@ def delay_tables(cell, path):
     return arc_tables(cell, path, "timing", ("cell_rise", "cell_fall"))
 
 
+# An input pin's internal power has no load index, so only driven pins are read.
 def energy_tables(cell, path):
-    return arc_tables(cell, path, "internal_power", ("rise_power", "fall_power"))
+    return arc_tables(cell, path, "internal_power", ("rise_power", "fall_power"), inputs=False)
 
 
 def template_indices(library, name, path):

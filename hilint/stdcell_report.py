@@ -11,12 +11,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hilint import check, gds as gds_module, gitstate, spec as spec_module
+from hilint import check, gds as gds_module, gitstate, kit, spec as spec_module
 
 ROOT = check.ROOT
 SPEC = ROOT / "template" / "sg13g2_stdcell.yaml"
-KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 REPORT = "doc/reports/sg13g2_stdcell.md"
 ALL_CELLS = "HILINT_ALL_CELLS"
 GAP_UM = 10
@@ -47,10 +47,10 @@ class Stopwatch:
         return False
 
 
-def ratio(ours, kit):
-    if kit <= 0:
-        raise ReportError(f"kit DRC time {kit} s cannot be divided by")
-    return ours / kit
+def ratio(ours, theirs):
+    if theirs <= 0:
+        raise ReportError(f"kit DRC time {theirs} s cannot be divided by")
+    return ours / theirs
 
 
 def by_cell(results):
@@ -126,7 +126,7 @@ def run_decks(gds, out):
 
 def kit_drc(gds, top, out):
     python = os.environ.get("PYTHON_EXE", "python3")
-    deck = Path(os.environ["PDK_ROOT"]) / KIT_DRC
+    deck = kit.pdk_root() / KIT_DRC
     out.mkdir(parents=True, exist_ok=True)
     command = [python, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={out}", "--no_density", "--mp=1"]
     with open(out / "run.log", "w") as log:
@@ -161,7 +161,7 @@ def marker_line(markers, cells):
 def write(path, run, counts, totals, markers, times, cells):
     decks_wall = sum(stopwatch.wall for stopwatch in times["decks"].values())
     decks_cpu = sum(stopwatch.cpu for stopwatch in times["decks"].values())
-    kit = times["kit"]
+    kit_time = times["kit"]
     lines = [
         "# The decks on sg13g2_stdcell",
         "",
@@ -205,8 +205,8 @@ def write(path, run, counts, totals, markers, times, cells):
         lines.append(f"| {DECK_NAMES[deck]} | {stopwatch.wall:.1f} | {stopwatch.cpu:.1f} |")
     lines += [
         f"| both decks | {decks_wall:.1f} | {decks_cpu:.1f} |",
-        f"| kit run_drc.py | {kit.wall:.1f} | {kit.cpu:.1f} |",
-        f"| both decks over the kit's DRC | {ratio(decks_wall, kit.wall):.3f} | {ratio(decks_cpu, kit.cpu):.3f} |",
+        f"| kit run_drc.py | {kit_time.wall:.1f} | {kit_time.cpu:.1f} |",
+        f"| both decks over the kit's DRC | {ratio(decks_wall, kit_time.wall):.3f} | {ratio(decks_cpu, kit_time.cpu):.3f} |",
         "",
         marker_line(markers, cells),
     ]
@@ -221,21 +221,19 @@ def main(argv=None):
     out = Path(args.out)
 
     try:
-        gds = Path(os.environ["PDK_ROOT"]) / KIT_GDS if os.environ.get("PDK_ROOT") else None
-        if gds is None:
-            raise ReportError("PDK_ROOT is not set")
+        gds = kit.pdk_root() / KIT_GDS
         cells, _every = check.top_cells(gds)
         top = place_all(gds, cells, out / "all_cells.gds")
         run = (f"{gitstate.describe([args.report])}, {klayout_version()}, "
                f"{os.cpu_count()} cores, {datetime.date.today().isoformat()}")
         results, counts, deck_times = run_decks(gds, out / "decks")
-        with Stopwatch() as kit:
+        with Stopwatch() as kit_time:
             markers = kit_drc(out / "all_cells.gds", top, out / "kit_drc")
-    except (check.CheckError, spec_module.SpecError, ReportError) as error:
+    except (check.CheckError, kit.KitError, spec_module.SpecError, ReportError) as error:
         print(f"stdcell report: {error}", file=sys.stderr)
         return 2
-    write(args.report, run, counts, by_cell(results), markers, {"decks": deck_times, "kit": kit}, cells)
-    print(f"wrote {args.report}: decks {sum(t.cpu for t in deck_times.values()):.1f} s CPU, kit DRC {kit.cpu:.1f} s CPU")
+    write(args.report, run, counts, by_cell(results), markers, {"decks": deck_times, "kit": kit_time}, cells)
+    print(f"wrote {args.report}: decks {sum(t.cpu for t in deck_times.values()):.1f} s CPU, kit DRC {kit_time.cpu:.1f} s CPU")
     return 0
 
 

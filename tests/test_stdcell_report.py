@@ -115,7 +115,7 @@ def test_time_table_puts_both_decks_over_the_kit(tmp_path):
 # KIT DRC RUNS
 # A stand-in runner is put where the kit's runner lies under a made-up PDK_ROOT.
 def stand_in(tmp_path, monkeypatch, script):
-    runner = tmp_path / "pdk" / report.KIT_DRC
+    runner = tmp_path / "pdk" / "ihp-sg13g2" / report.KIT_DRC
     runner.parent.mkdir(parents=True)
     runner.symlink_to(CASES / script)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
@@ -130,3 +130,10 @@ def test_kit_drc_stopped_run_fails(tmp_path, monkeypatch):
     stand_in(tmp_path, monkeypatch, "stopped_drc.py")
     with pytest.raises(report.ReportError, match="kit DRC on top failed"):
         report.kit_drc("any.gds", "top", tmp_path / "out")
+
+
+def test_report_without_the_kit_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert report.main(["--out", str(tmp_path / "out"), "--report", str(tmp_path / "report.md")]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not (tmp_path / "report.md").exists()
