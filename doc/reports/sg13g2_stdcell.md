@@ -2,7 +2,7 @@
 
 We ran the template and guard-ring decks on every cell of the kit's sg13g2_stdcell GDS (84 cells), read where the kit installs it, with template/sg13g2_stdcell.yaml. That spec states the kit's own 9-track template and no guard ring, so the ring width and spacing rules have nothing to hold the kit's cells to and are reported as not applicable. The other ring rules still look for a closed ring around each cell's devices. The kit's cells have plain tap stripes under their rails, so ring.*.closed and ring.device.enclosed mark nearly every cell.
 
-Made by `python -m hilint.stdcell_report` at commit 3ee23d1, KLayout 0.30.8, 8 cores, 2026-12-20.
+Made by `python -m hilint.stdcell_report` at commit 28c6b84, KLayout 0.30.8, 8 cores, 2026-12-20.
 
 ## Counts by rule
 
@@ -51,10 +51,10 @@ Both sides did the same work on the same machine in this one run, one process ea
 
 | run | wall (s) | CPU (s) |
 | --- | --- | --- |
-| template deck | 5.6 | 5.5 |
-| guard-ring deck | 6.7 | 6.7 |
-| both decks | 12.3 | 12.2 |
-| kit run_drc.py | 95.9 | 104.1 |
-| both decks over the kit's DRC | 0.128 | 0.117 |
+| template deck | 5.4 | 5.3 |
+| guard-ring deck | 6.4 | 6.3 |
+| both decks | 11.7 | 11.7 |
+| kit run_drc.py | 105.9 | 113.6 |
+| both decks over the kit's DRC | 0.111 | 0.103 |
 
 Markers from the kit's DRC: 1, in 1 of the 84 cells (sg13g2_fill_1 1).
