@@ -70,23 +70,20 @@ def test_ring_cases_in_one_file(tmp_path):
     spec = spec_module.load(TEMPLATE)
     combined = kdb.Layout()
     combined.dbu = 0.001
-    expected = {}
+    cells, expected = {}, []
     for rule, outcome, drawer in LAYOUTS.GUARDRING:
-        name = drawer.__name__
-        if name not in expected:
-            path = tmp_path / f"{name}.gds"
-            cell = drawer(spec, path)
+        if drawer not in cells:
+            path = tmp_path / f"{drawer.__name__}.gds"
+            cells[drawer] = drawer(spec, path)
             single = kdb.Layout()
             single.read(str(path))
-            combined.create_cell(cell).copy_tree(single.cell(cell))
-            expected[cell] = []
-        expected[name].append((rule, outcome))
+            combined.create_cell(cells[drawer]).copy_tree(single.cell(cells[drawer]))
+        expected.append((cells[drawer], rule, outcome))
     gds = tmp_path / "ring_cases.gds"
     combined.write(str(gds))
 
     results, _counts = check.check(TEMPLATE, [gds], [], ["guardring"], tmp_path / "check", jobs=1)
     (_deck, _gds, findings, _report), = results
-    for name, rules in expected.items():
-        for rule, outcome in rules:
-            count = findings[name][rule]["count"]
-            assert (count > 0) == (outcome == "fail"), f"{rule} gave {count} in {name} among the other cases"
+    for cell, rule, outcome in expected:
+        count = findings[cell][rule]["count"]
+        assert (count > 0) == (outcome == "fail"), f"{rule} gave {count} in {cell} among the other cases"

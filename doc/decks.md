@@ -117,7 +117,7 @@ the same run, so their CPU times can be compared. The file gives the counts by r
 cells and the times of each deck and of the kit's DRC. It takes about two minutes and is not part
 of CI, and `make` runs the decks part alone.
 
-The run of 2026-12-19 recorded there found no outline, site, height, rail or label violation on
+The run recorded there (commit 28c6b84, 2026-12-20) found no outline, site, height, rail or label violation on
 any of the 84 cells, so the kit's template spec describes its cells. What it did find:
 
 - template.pin.m1_track: 41 Metal1 pins in 19 cells cover no crossing of the kit's own tracks
