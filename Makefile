@@ -16,7 +16,7 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build views update-views block block-report check stdcell stdcell-report kit-comparison test clean
+.PHONY: all setup build views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets test clean
 
 all: build views block check stdcell
 
@@ -96,6 +96,16 @@ stdcell-report: | $(VENV)/.installed
 
 kit-comparison: | $(VENV)/.installed
 	$(PY) -m hilint.comparison
+
+# HOLD CELLS AND DATASHEETS
+# The hold study draws every candidate size, has sign-off extract it and runs it
+# once at the datasheet point; bench/hold/candidates.json keeps the table. The
+# datasheets read it, lib/*.lib and the areas of the last sign-off run.
+hold-study: | $(VENV)/.installed
+	$(PY) -m hilint.hold_study --jobs $(JOBS)
+
+datasheets: | $(VENV)/.installed
+	$(PY) -m hilint.datasheet
 
 # TESTS AND SIGN-OFF
 test: build

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hilint import kit, lef, liberty
-from hilint.library import CELLS, FUNCTIONS, KIT_PEERS
+from hilint.library import CELLS, FUNCTIONS, INDEX_PEERS, KIT_PEERS
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8        # slew thresholds, as a share of the swing
@@ -302,8 +302,9 @@ def peer_indices(library, peer, path):
 def characterise(cells, corner, out, workers):
     """The results of one corner, as hilint.liberty reads them.
 
-    A cell with a kit peer of the same function and drive takes the peer's
-    slew and load index; any other cell takes the kit's delay template.
+    A cell with a kit peer of the same function and drive, or a kit cell named
+    for its index, takes that cell's slew and load index; any other cell takes
+    the kit's delay template.
     """
     kit_lib = kit.stdcell_liberty(corner)
     kit_library = liberty.parse(kit_lib)
@@ -311,7 +312,7 @@ def characterise(cells, corner, out, workers):
     indices = {}
     jobs, plan = [], []
     for cell in cells:
-        peer = KIT_PEERS.get(cell.name)
+        peer = KIT_PEERS.get(cell.name) or INDEX_PEERS.get(cell.name)
         indices[cell.name] = peer_indices(kit_library, peer, kit_lib) if peer else template
         if cell.name not in FUNCTIONS:
             continue

@@ -78,19 +78,11 @@ def power(cell, path, scale, slew, load):
     """(input capacitance in fF, leakage in pW, rise and fall energy in fJ, on_grid) of a cell.
     The capacitance is the greatest of its input pins, and each energy the greatest of its
     arcs', read from the output pins' internal_power tables."""
-    def number(group, key):
-        try:
-            return float(group.attributes[key])
-        except KeyError:
-            raise liberty.LibertyError(f"{path}:{group.line}: {group.args[0]} has no {key}") from None
-        except ValueError:
-            raise liberty.LibertyError(f"{path}:{group.line}: {key} {group.attributes[key]!r} is no number") from None
-
     inputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "input"]
     if not inputs:
         raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no input pin")
-    capacitance = max(number(pin, "capacitance") for pin in inputs) * scale["capacitance"]
-    leakage = number(cell, "cell_leakage_power") * scale["leakage"]
+    capacitance = max(liberty.number(pin, "capacitance", path) for pin in inputs) * scale["capacitance"]
+    leakage = liberty.number(cell, "cell_leakage_power", path) * scale["leakage"]
     arcs = liberty.energy_tables(cell, path)
     if not arcs:
         raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no internal_power table")

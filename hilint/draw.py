@@ -79,7 +79,7 @@ class Drawing:
 # CONTACTS
 
 def contact_count(length):
-    return int((length - CONT + 1e-9) // (CONT + CONT_SPACE)) + 1 if length >= CONT else 0
+    return int((length - CONT + 1e-9) // (CONT + CONT_SPACE)) + 1 if length >= CONT - 1e-9 else 0
 
 
 def contact_row(drawing, x_centre, y0, y1):
@@ -89,7 +89,7 @@ def contact_row(drawing, x_centre, y0, y1):
         raise ValueError(f"no room for a contact between y {y0} and {y1}")
     span = count * CONT + (count - 1) * CONT_SPACE
     grid = drawing.spec["grid"]
-    start = y0 + round(((y1 - y0) - span) / 2 / grid - 0.5) * grid
+    start = y0 + max(0, round(((y1 - y0) - span) / 2 / grid - 0.5)) * grid
     spans = []
     for index in range(count):
         bottom = drawing.on_grid(start + index * (CONT + CONT_SPACE))

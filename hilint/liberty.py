@@ -116,6 +116,16 @@ def parse(path):
     return top.groups[0]
 
 
+def number(group, key, path):
+    """A group's attribute as a number; a missing or garbled one fails naming the file and line."""
+    try:
+        return float(group.attributes[key])
+    except KeyError:
+        raise LibertyError(f"{path}:{group.line}: {group.args[0]} has no {key}") from None
+    except ValueError:
+        raise LibertyError(f"{path}:{group.line}: {key} {group.attributes[key]!r} is no number") from None
+
+
 def numbers(text, path, line):
     try:
         return [float(item) for item in text.replace(",", " ").split()]

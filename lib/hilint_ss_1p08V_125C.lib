@@ -186,6 +186,250 @@ library (hilint_ss_1p08V_125C) {
       voltage_name : VSS;
     }
   }
+  cell (hidly_hold_x1) {
+    area : 15.5232;
+    cell_leakage_power : 1037.14;
+    leakage_power () {
+      when : "!A";
+      value : 1321.73;
+    }
+    leakage_power () {
+      when : "A";
+      value : 752.551;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0146099;
+      rise_capacitance : 0.0146098;
+      fall_capacitance : 0.01461;
+      max_transition : 2.5074;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.54126, 0.747937, 0.85175, 1.00995, 1.26355, 1.67895, 2.36742", \
+            "0.545826, 0.75252, 0.85632, 1.01449, 1.26804, 1.68341, 2.37189", \
+            "0.55596, 0.762641, 0.866421, 1.02453, 1.27802, 1.69337, 2.38187", \
+            "0.590185, 0.796847, 0.900548, 1.0585, 1.31185, 1.72718, 2.41577", \
+            "0.686714, 0.892901, 0.996354, 1.15406, 1.40727, 1.82268, 2.5115", \
+            "0.858451, 1.08484, 1.19193, 1.35113, 1.60465, 2.02005, 2.70899", \
+            "1.05209, 1.30111, 1.41732, 1.58754, 1.85327, 2.2806, 2.96966" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0886413, 0.272989, 0.390471, 0.587911, 0.926213, 1.49935, 2.4613", \
+            "0.0887126, 0.273017, 0.39049, 0.587921, 0.92622, 1.49935, 2.4613", \
+            "0.0888417, 0.273049, 0.390503, 0.587942, 0.926232, 1.49935, 2.4613", \
+            "0.0888383, 0.273054, 0.390542, 0.58798, 0.926255, 1.49936, 2.46131", \
+            "0.088854, 0.273267, 0.390738, 0.588126, 0.926321, 1.49937, 2.46131", \
+            "0.110042, 0.293948, 0.406002, 0.596263, 0.929365, 1.50012, 2.46139", \
+            "0.143491, 0.330956, 0.445462, 0.638748, 0.970324, 1.52857, 2.47523" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.474141, 0.645137, 0.723288, 0.834295, 1.00074, 1.26123, 1.68486", \
+            "0.493979, 0.664878, 0.742926, 0.853858, 1.02025, 1.28073, 1.70434", \
+            "0.516549, 0.687388, 0.765377, 0.876276, 1.04267, 1.30316, 1.72678", \
+            "0.571414, 0.742095, 0.819954, 0.930792, 1.09721, 1.35775, 1.78142", \
+            "0.69854, 0.868585, 0.946304, 1.05714, 1.22367, 1.48437, 1.90818", \
+            "0.921414, 1.11451, 1.19635, 1.30986, 1.47796, 1.73935, 2.16333", \
+            "1.21267, 1.41977, 1.51291, 1.64241, 1.8309, 2.11742, 2.55149" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.081111, 0.209915, 0.281727, 0.396702, 0.589705, 0.919221, 1.48236", \
+            "0.081183, 0.209961, 0.281773, 0.396737, 0.589723, 0.919226, 1.48236", \
+            "0.081265, 0.210049, 0.281855, 0.396798, 0.589755, 0.919241, 1.48236", \
+            "0.0812842, 0.210143, 0.281989, 0.396905, 0.589811, 0.919261, 1.48237", \
+            "0.081306, 0.210588, 0.282414, 0.397215, 0.58997, 0.919314, 1.48238", \
+            "0.107884, 0.237278, 0.302623, 0.409576, 0.596798, 0.922448, 1.48343", \
+            "0.143311, 0.277908, 0.353495, 0.472345, 0.669258, 0.984024, 1.52207" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00261529, -0.00254049, -0.00241186, -0.00225266, -0.00210887, -0.00203906, -0.00205959", \
+            "-0.00313483, -0.00306038, -0.00293251, -0.00277608, -0.00263577, -0.00256755, -0.0025861", \
+            "-0.0035313, -0.00345812, -0.00333187, -0.00318083, -0.00304716, -0.00297954, -0.00299514", \
+            "-0.0040385, -0.00396698, -0.00384818, -0.00371352, -0.00359463, -0.0035273, -0.00353075", \
+            "-0.00446326, -0.00443757, -0.00434815, -0.00424262, -0.00413898, -0.00406186, -0.00403834", \
+            "-0.00428134, -0.00455428, -0.00451357, -0.00444679, -0.00436612, -0.00428943, -0.00424272", \
+            "-0.00321662, -0.00394703, -0.00397479, -0.00396492, -0.00392555, -0.00386928, -0.00381769" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0186574, 0.018788, 0.0189297, 0.0190373, 0.0190784, 0.019067, 0.0190336", \
+            "0.0183861, 0.0185114, 0.0186484, 0.0187534, 0.0187948, 0.0187844, 0.0187521", \
+            "0.0181732, 0.0182909, 0.0184209, 0.0185219, 0.0185646, 0.0185581, 0.0185291", \
+            "0.0179307, 0.0180278, 0.0181391, 0.0182308, 0.0182786, 0.0182835, 0.018265", \
+            "0.0177787, 0.0177867, 0.0178684, 0.017952, 0.0180163, 0.0180501, 0.0180582", \
+            "0.0183013, 0.0179071, 0.0179282, 0.0179746, 0.0180295, 0.0180757, 0.0181045", \
+            "0.0195636, 0.0186701, 0.0186076, 0.018589, 0.0186038, 0.0186353, 0.0186678" \
+          );
+        }
+      }
+    }
+  }
+  cell (hidly_hold_x2) {
+    area : 17.7408;
+    cell_leakage_power : 1514.88;
+    leakage_power () {
+      when : "!A";
+      value : 1764.8;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1264.95;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0142003;
+      rise_capacitance : 0.0141996;
+      fall_capacitance : 0.0142009;
+      max_transition : 2.5074;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.608577, 0.854687, 0.966466, 1.13193, 1.3909, 1.80942, 2.4997", \
+            "0.613072, 0.85911, 0.970883, 1.13633, 1.39528, 1.81379, 2.50408", \
+            "0.623935, 0.869944, 0.981696, 1.1471, 1.40601, 1.82451, 2.51481", \
+            "0.658749, 0.904742, 1.01645, 1.18176, 1.44057, 1.85905, 2.5494", \
+            "0.754246, 1.00009, 1.11164, 1.27675, 1.53542, 1.95389, 2.64438", \
+            "0.956867, 1.21105, 1.32324, 1.48861, 1.74728, 2.16571, 2.85626", \
+            "1.21427, 1.49713, 1.62005, 1.79614, 2.06519, 2.48814, 3.17791" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.103835, 0.305749, 0.42376, 0.619298, 0.953459, 1.52209, 2.48121", \
+            "0.103877, 0.305773, 0.423773, 0.619308, 0.953464, 1.52209, 2.48121", \
+            "0.103947, 0.30581, 0.423799, 0.619325, 0.953476, 1.5221, 2.48121", \
+            "0.103974, 0.305815, 0.423812, 0.619358, 0.9535, 1.5221, 2.48121", \
+            "0.103974, 0.305884, 0.423932, 0.619474, 0.953568, 1.52213, 2.48121", \
+            "0.122779, 0.315149, 0.4297, 0.622716, 0.955063, 1.52262, 2.4813", \
+            "0.169467, 0.364816, 0.478612, 0.66805, 0.989306, 1.54276, 2.48788" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.503579, 0.696995, 0.778459, 0.89293, 1.06276, 1.32602, 1.75138", \
+            "0.52461, 0.717901, 0.799365, 0.913847, 1.08369, 1.34696, 1.77233", \
+            "0.549033, 0.742222, 0.823651, 0.93812, 1.10797, 1.37125, 1.79662", \
+            "0.604925, 0.797977, 0.879317, 0.993745, 1.16361, 1.42692, 1.85232", \
+            "0.730526, 0.923234, 1.00445, 1.11884, 1.28876, 1.55216, 1.97764", \
+            "0.974832, 1.17919, 1.26164, 1.37694, 1.54745, 1.81114, 2.2367", \
+            "1.30547, 1.53337, 1.62763, 1.75716, 1.94423, 2.22476, 2.65423" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0911769, 0.228432, 0.300692, 0.415786, 0.608216, 0.936265, 1.49751", \
+            "0.0912251, 0.228474, 0.300725, 0.415807, 0.608223, 0.936266, 1.49752", \
+            "0.0912991, 0.228538, 0.300777, 0.415853, 0.608246, 0.936276, 1.49752", \
+            "0.0913158, 0.228595, 0.300861, 0.415917, 0.60828, 0.936287, 1.49752", \
+            "0.091285, 0.228853, 0.301134, 0.416126, 0.608384, 0.936326, 1.49753", \
+            "0.11627, 0.243074, 0.31061, 0.422172, 0.611871, 0.937991, 1.49812", \
+            "0.164473, 0.29786, 0.36985, 0.484402, 0.672794, 0.983868, 1.52368" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.00230918, 0.00135948, 0.00150718, 0.00173588, 0.00197348, 0.0021124, 0.00210703", \
+            "0.00174581, 0.000790409, 0.000937363, 0.00116237, 0.00139618, 0.00153429, 0.00153189", \
+            "0.00133306, 0.000374439, 0.000519275, 0.000738938, 0.00096454, 0.0011016, 0.00110517", \
+            "0.000799428, -0.000164462, -2.673e-05, 0.000173897, 0.000380717, 0.000518561, 0.000535786", \
+            "0.000312893, -0.000682088, -0.000578453, -0.000420614, -0.00024534, -0.000103661, -5.05256e-05", \
+            "0.000888972, -0.000770432, -0.000771498, -0.0007015, -0.0005825, -0.000454117, -0.000371651", \
+            "0.00325979, 0.000124447, -4.97559e-05, -0.000125095, -0.000116552, -5.19382e-05, 2.03166e-05" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0230115, 0.0223741, 0.0225501, 0.0227046, 0.0227833, 0.022795, 0.0227745", \
+            "0.0227192, 0.0220725, 0.0222466, 0.0224019, 0.0224835, 0.0224973, 0.0224775", \
+            "0.022511, 0.0218513, 0.0220186, 0.0221718, 0.0222565, 0.0222747, 0.0222578", \
+            "0.02225, 0.0215632, 0.0217092, 0.0218531, 0.0219454, 0.0219774, 0.0219719", \
+            "0.0220419, 0.0212522, 0.0213539, 0.0214813, 0.0215925, 0.0216609, 0.0216893", \
+            "0.0230469, 0.0214058, 0.021378, 0.0214201, 0.0214988, 0.0215769, 0.0216324", \
+            "0.0255856, 0.022495, 0.0222502, 0.0221231, 0.0220884, 0.0221102, 0.0221519" \
+          );
+        }
+      }
+    }
+  }
   cell (inv_x1) {
     area : 8.8704;
     cell_leakage_power : 303.455;

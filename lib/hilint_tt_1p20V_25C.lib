@@ -186,6 +186,250 @@ library (hilint_tt_1p20V_25C) {
       voltage_name : VSS;
     }
   }
+  cell (hidly_hold_x1) {
+    area : 15.5232;
+    cell_leakage_power : 301.239;
+    leakage_power () {
+      when : "!A";
+      value : 280.209;
+    }
+    leakage_power () {
+      when : "A";
+      value : 322.269;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0155215;
+      rise_capacitance : 0.0155223;
+      fall_capacitance : 0.0155207;
+      max_transition : 2.5074;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.311721, 0.43825, 0.504186, 0.60636, 0.772001, 1.04464, 1.49715", \
+            "0.319873, 0.44639, 0.512305, 0.614428, 0.780023, 1.05266, 1.5052", \
+            "0.335571, 0.462069, 0.527935, 0.629968, 0.795486, 1.06812, 1.52071", \
+            "0.379328, 0.50563, 0.571332, 0.673192, 0.838623, 1.11132, 1.56406", \
+            "0.46395, 0.598247, 0.664665, 0.766734, 0.932149, 1.20488, 1.65777", \
+            "0.558307, 0.703462, 0.774602, 0.882111, 1.05424, 1.32928, 1.78201", \
+            "0.649639, 0.8116, 0.887426, 0.998251, 1.17085, 1.45008, 1.91151" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0505609, 0.170544, 0.24918, 0.381832, 0.608579, 0.991161, 1.63161", \
+            "0.050702, 0.170576, 0.249202, 0.381846, 0.608586, 0.991164, 1.63161", \
+            "0.0509122, 0.17063, 0.249242, 0.381872, 0.608598, 0.991169, 1.63161", \
+            "0.0508184, 0.170687, 0.249314, 0.381931, 0.608621, 0.991174, 1.63161", \
+            "0.059755, 0.177786, 0.253536, 0.383874, 0.609285, 0.991304, 1.63162", \
+            "0.074752, 0.195665, 0.27307, 0.404794, 0.62601, 1.00152, 1.63387", \
+            "0.10245, 0.222073, 0.2961, 0.421629, 0.641075, 1.02002, 1.65436" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.308617, 0.415138, 0.463613, 0.532017, 0.633609, 0.790883, 1.04454", \
+            "0.326122, 0.432576, 0.481, 0.549373, 0.650961, 0.808242, 1.06191", \
+            "0.350963, 0.457336, 0.505692, 0.57403, 0.675621, 0.832918, 1.0866", \
+            "0.410565, 0.516681, 0.56494, 0.633259, 0.734899, 0.892266, 1.14601", \
+            "0.534479, 0.643856, 0.692536, 0.76124, 0.863199, 1.02077, 1.27462", \
+            "0.689908, 0.81324, 0.869661, 0.948438, 1.06336, 1.22915, 1.48492", \
+            "0.931263, 1.06457, 1.12356, 1.20525, 1.32247, 1.49657, 1.76841" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0503641, 0.12997, 0.173753, 0.243094, 0.358243, 0.553686, 0.887823", \
+            "0.0504607, 0.130048, 0.173836, 0.243158, 0.358282, 0.553703, 0.887827", \
+            "0.0506392, 0.130186, 0.173945, 0.243253, 0.358334, 0.553723, 0.887833", \
+            "0.0505917, 0.130361, 0.174146, 0.243403, 0.358412, 0.553748, 0.887839", \
+            "0.062007, 0.134668, 0.177267, 0.24551, 0.359664, 0.55438, 0.888077", \
+            "0.079006, 0.163514, 0.210522, 0.283619, 0.395112, 0.579823, 0.899185", \
+            "0.108333, 0.18647, 0.231421, 0.302254, 0.418069, 0.613813, 0.948053" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00384249, -0.00367342, -0.00349167, -0.00327514, -0.00309047, -0.00300189, -0.00300112", \
+            "-0.0047969, -0.00462935, -0.00444987, -0.00424271, -0.00406728, -0.0039775, -0.00397193", \
+            "-0.00537549, -0.00521388, -0.00504376, -0.00485328, -0.00469129, -0.00460031, -0.00458393", \
+            "-0.00595718, -0.00583202, -0.00569586, -0.00554258, -0.00539811, -0.00529393, -0.00524514", \
+            "-0.00600281, -0.0061797, -0.00609922, -0.00598902, -0.00586735, -0.00575476, -0.00567357", \
+            "-0.00512056, -0.00575833, -0.00575382, -0.00570625, -0.00562622, -0.00553284, -0.00544442", \
+            "-0.0024839, -0.00393233, -0.00404385, -0.00409709, -0.00409638, -0.00405579, -0.00399135" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0240385, 0.0241226, 0.0242986, 0.0244271, 0.0244723, 0.0244553, 0.0244141", \
+            "0.0234592, 0.0235321, 0.0236956, 0.0238166, 0.0238631, 0.0238518, 0.0238165", \
+            "0.0231687, 0.0232209, 0.023366, 0.0234787, 0.0235297, 0.0235284, 0.0235021", \
+            "0.0229512, 0.0229315, 0.0230428, 0.0231454, 0.0232128, 0.0232385, 0.0232363", \
+            "0.0233743, 0.022948, 0.0229959, 0.0230685, 0.0231415, 0.0231944, 0.0232224", \
+            "0.0246821, 0.0236538, 0.0236156, 0.0236285, 0.0236712, 0.0237223, 0.0237639", \
+            "0.0275519, 0.0256757, 0.0254954, 0.0253943, 0.0253568, 0.0253623, 0.025388" \
+          );
+        }
+      }
+    }
+  }
+  cell (hidly_hold_x2) {
+    area : 17.7408;
+    cell_leakage_power : 366.758;
+    leakage_power () {
+      when : "!A";
+      value : 363.211;
+    }
+    leakage_power () {
+      when : "A";
+      value : 370.306;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.015076;
+      rise_capacitance : 0.0150767;
+      fall_capacitance : 0.0150753;
+      max_transition : 2.5074;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.350483, 0.499212, 0.569321, 0.675061, 0.843134, 1.11716, 1.57056", \
+            "0.35907, 0.507757, 0.577847, 0.683554, 0.851597, 1.12562, 1.57903", \
+            "0.37497, 0.523638, 0.593699, 0.699346, 0.867334, 1.14135, 1.59479", \
+            "0.41825, 0.566863, 0.636834, 0.742356, 0.910254, 1.18428, 1.6378", \
+            "0.515894, 0.666265, 0.736235, 0.841682, 1.00949, 1.2835, 1.73712", \
+            "0.641621, 0.806408, 0.881128, 0.991395, 1.16323, 1.43753, 1.89082", \
+            "0.785044, 0.96679, 1.04665, 1.16082, 1.33527, 1.61444, 2.07426" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.058204, 0.188063, 0.266468, 0.397508, 0.621718, 1.00202, 1.64129", \
+            "0.0583046, 0.188096, 0.266491, 0.397523, 0.621724, 1.00202, 1.6413", \
+            "0.058404, 0.188151, 0.266526, 0.397549, 0.621738, 1.00203, 1.6413", \
+            "0.0584581, 0.188182, 0.266574, 0.397595, 0.621769, 1.00203, 1.6413", \
+            "0.065638, 0.190546, 0.268097, 0.398443, 0.62213, 1.00213, 1.64131", \
+            "0.087052, 0.213407, 0.289894, 0.417125, 0.634765, 1.00827, 1.64222", \
+            "0.124168, 0.245791, 0.318565, 0.441159, 0.656021, 1.02943, 1.65939" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.332848, 0.453312, 0.504073, 0.574906, 0.678942, 0.838316, 1.09337", \
+            "0.352053, 0.472352, 0.523085, 0.593907, 0.697948, 0.85733, 1.1124", \
+            "0.376921, 0.497115, 0.547799, 0.618595, 0.722636, 0.882027, 1.1371", \
+            "0.435244, 0.555291, 0.605891, 0.676658, 0.780719, 0.940147, 1.19525", \
+            "0.563352, 0.682472, 0.733083, 0.803924, 0.908095, 1.06762, 1.32279", \
+            "0.744205, 0.879482, 0.936625, 1.01545, 1.12781, 1.2909, 1.54686", \
+            "1.01128, 1.15931, 1.22015, 1.30279, 1.42002, 1.59301, 1.86222" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0579877, 0.142601, 0.186638, 0.256086, 0.37097, 0.565535, 0.898342", \
+            "0.0580397, 0.142663, 0.1867, 0.256124, 0.37099, 0.565545, 0.898344", \
+            "0.0581562, 0.142754, 0.18679, 0.256193, 0.371037, 0.565563, 0.89835", \
+            "0.0581647, 0.142861, 0.186915, 0.256289, 0.371085, 0.565583, 0.898354", \
+            "0.062656, 0.144633, 0.188271, 0.257255, 0.371667, 0.565872, 0.898472", \
+            "0.091044, 0.175108, 0.220096, 0.288351, 0.396887, 0.581822, 0.90457", \
+            "0.129709, 0.207424, 0.249585, 0.316765, 0.428658, 0.620086, 0.947255" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.00228297, 0.00130037, 0.00152108, 0.00184133, 0.00216147, 0.00236383, 0.00242897", \
+            "0.00127259, 0.000288269, 0.000505618, 0.000815308, 0.00112585, 0.00132821, 0.00139937", \
+            "0.000654263, -0.000333349, -0.0001244, 0.00016609, 0.000456237, 0.000658595, 0.000744157", \
+            "6.86198e-06, -0.00100131, -0.000829918, -0.000591148, -0.000335801, -0.000126239, -4.66423e-06", \
+            "0.000237367, -0.00135538, -0.00129691, -0.00115402, -0.000957476, -0.000753909, -0.000590313", \
+            "0.00243914, -0.000698894, -0.000824624, -0.000838575, -0.000759627, -0.000622052, -0.00046802", \
+            "0.00735738, 0.00183556, 0.00141703, 0.00114472, 0.00101487, 0.00100365, 0.00107133" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0300907, 0.0288767, 0.0290903, 0.029279, 0.0293735, 0.0293858, 0.0293595", \
+            "0.0294784, 0.0282487, 0.0284515, 0.0286357, 0.0287337, 0.0287521, 0.0287307", \
+            "0.0291331, 0.0278813, 0.0280648, 0.0282403, 0.0283444, 0.0283742, 0.0283622", \
+            "0.0288133, 0.0274895, 0.0276257, 0.0277838, 0.0279059, 0.0279688, 0.0279863", \
+            "0.0293333, 0.0274157, 0.0274363, 0.0275331, 0.0276549, 0.0277556, 0.0278182", \
+            "0.0321555, 0.0284391, 0.0282193, 0.0281402, 0.0281561, 0.0282165, 0.0282791", \
+            "0.0372282, 0.0312565, 0.0306524, 0.0302698, 0.030063, 0.0299846, 0.0299795" \
+          );
+        }
+      }
+    }
+  }
   cell (inv_x1) {
     area : 8.8704;
     cell_leakage_power : 57.9978;

@@ -32,7 +32,7 @@ def drivers_and_loads(text):
 
 def test_netlist_uses_every_row_cell(tmp_path):
     text = block.write_netlist(tmp_path / "block.v")
-    assert block.used_cells(text) == {"inv_x1", "buf_x4"}
+    assert block.used_cells(text) == {"inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2"}
     drivers, loads = drivers_and_loads(text)
     assert sum(len(names) for names in drivers.values()) == 298
     assert all(len(names) == 1 for names in drivers.values())
@@ -72,7 +72,7 @@ def test_netlist_missing_schematic_fails(tmp_path):
 
 
 def test_netlist_leaves_tap_and_fill_to_the_flow():
-    assert [stage.cell for stage in block.stages(CELLS)] == ["inv_x1", "buf_x4"]
+    assert [stage.cell for stage in block.stages(CELLS)] == ["inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2"]
 
 
 # FLOW LOG

@@ -1,0 +1,453 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from hilint import characterise, comparison, jsonfile, kit, liberty
+from hilint.library import FUNCTIONS
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "doc" / "datasheets"
+REPORT = ROOT / "build" / "signoff" / "hilint" / "report.json"
+CANDIDATES = ROOT / "bench" / "hold" / "candidates.json"
+HOLD_PREFIX = "hidly_hold"
+KIT_DELAY_CELL = "sg13g2_dlygate4sd3_1"
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIME_PS = {"ps": 1.0, "ns": 1e3}
+# Why a hold cell gives less delay per area on the rise than the kit cell at the
+# datasheet point, at the first corner; the datasheet prints it with the figure.
+SHORTFALLS = {
+    "hidly_hold_x2": "Twice the drive takes a second output finger and a site more than hidly_hold_x1, "
+                     "and at the kit cell's load the stronger output stage gives less delay. Eight sites "
+                     "hold a slow gate of at most 0.97 um, so the cell is sized for the same delay at twice the load.",
+}
+CANDIDATE_NUMBERS = ("stages", "sites", "area_um2", "load_ff", "rise_ps", "fall_ps", "input_ff")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+# LIBERTY
+
+@dataclass
+class Library:
+    path: Path
+    top: liberty.Group
+    scale: dict                       # capacitance to fF, leakage to pW, energy to fJ, time to ps
+
+    @property
+    def label(self):
+        return shown(self.path)
+
+
+def time_scale(top, path):
+    text = top.attributes.get("time_unit")
+    match = comparison.UNIT.match(text.strip()) if text else None
+    if not match or match.group(2) not in TIME_PS:
+        raise liberty.LibertyError(f"{path}: time_unit {text!r} is not one of {', '.join(TIME_PS)}")
+    return float(match.group(1)) * TIME_PS[match.group(2)]
+
+
+def read_library(path):
+    top = liberty.parse(path)
+    return Library(Path(path), top, comparison.units(top, path) | {"time": time_scale(top, path)})
+
+
+def find_cell(library, name):
+    group = library.top.one("cell", name)
+    if group is None:
+        raise liberty.LibertyError(f"{library.path}: no cell {name}")
+    return group
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+    time: float                       # ps per unit of slew
+    capacitance: float                # fF per unit of load
+
+    @property
+    def slew_ps(self):
+        return self.slew * self.time
+
+    @property
+    def load_ff(self):
+        return self.load * self.capacitance
+
+    def within(self, library):
+        # Scale by a ratio of units, which is exactly 1 between equal units, so that a grid
+        # point stays exactly on the grid and is not marked as interpolated.
+        return (self.slew * (self.time / library.scale["time"]),
+                self.load * (self.capacitance / library.scale["capacitance"]))
+
+
+def datasheet_point(kit_library):
+    """The kit's delay template at characterise.DATASHEET_POINT."""
+    index_1, index_2 = liberty.template_indices(kit_library.top, characterise.DELAY_TEMPLATE, kit_library.path)
+    row, column = characterise.DATASHEET_POINT
+    if row >= len(index_1) or column >= len(index_2):
+        raise liberty.LibertyError(f"{kit_library.path}: {characterise.DELAY_TEMPLATE} has no index {row}, {column}")
+    return Point(index_1[row], index_2[column], kit_library.scale["time"], kit_library.scale["capacitance"])
+
+
+def arcs(library, group):
+    found = liberty.arc_tables(group, library.path, "timing", KINDS)
+    if not found:
+        raise liberty.LibertyError(f"{library.path}:{group.line}: {group.args[0]} has no timing arc")
+    return found
+
+
+def timing(library, group, point):
+    """Delays and slews in ps at the point, the greatest over the cell's arcs, and whether
+    every one lies on a grid point."""
+    found, on_grid = comparison.worst(arcs(library, group), *point.within(library))
+    return {kind: value * library.scale["time"] for kind, value in found.items()}, on_grid
+
+
+def loads(library, group, point):
+    """The datasheet point, then the second load index of each of the cell's tables that is
+    scaled to its drive."""
+    column = characterise.DATASHEET_POINT[1]
+    found = [point]
+    for _, _, tables in arcs(library, group):
+        for kind, (_, index_2, _) in tables.items():
+            if column >= len(index_2):
+                raise liberty.LibertyError(f"{library.path}: {kind} of {group.args[0]} has no load index {column}")
+            own = Point(point.slew, index_2[column], point.time, library.scale["capacitance"])
+            if not any(math.isclose(own.load_ff, other.load_ff) for other in found):
+                found.append(own)
+    return found
+
+
+def pins(library, group):
+    """(pin, direction, function, capacitance in fF or None) of each pin."""
+    found = []
+    for pin in group.all("pin"):
+        direction = pin.attributes.get("direction")
+        function = pin.attributes.get("function")
+        if direction is None:
+            raise liberty.LibertyError(f"{library.path}:{pin.line}: pin {pin.args[0]} has no direction")
+        if direction == "output" and function is None:
+            raise liberty.LibertyError(f"{library.path}:{pin.line}: output {pin.args[0]} has no function")
+        capacitance = None
+        if direction == "input" or "capacitance" in pin.attributes:
+            capacitance = liberty.number(pin, "capacitance", library.path) * library.scale["capacitance"]
+        found.append((pin.args[0], direction, function, capacitance))
+    if not any(direction == "output" for _, direction, _, _ in found):
+        raise liberty.LibertyError(f"{library.path}:{group.line}: {group.args[0]} has no output pin")
+    return found
+
+
+# SIGN-OFF AND STUDY FILES
+
+def read_figures(path):
+    data = jsonfile.read(path, DatasheetError)
+    figures = data.get("figures") if isinstance(data, dict) else None
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path}: no figures table")
+    return figures
+
+
+def area(figures, name, path):
+    key = f"{name}.area_um2"
+    if key not in figures:
+        raise DatasheetError(f"{path}: no figure {key}, so sign-off has no area of {name}")
+    value = figures[key]
+    if not is_number(value) or value <= 0:
+        raise DatasheetError(f"{path}: {key} is {value!r}, not an area")
+    return float(value)
+
+
+def read_candidates(path, name):
+    """The study's header and its candidates for one cell."""
+    data = jsonfile.read(path, DatasheetError)
+    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
+        raise DatasheetError(f"{path}: no cells table")
+    for key in ("generator", "corner", "slew_ps"):
+        if key not in data:
+            raise DatasheetError(f"{path}: no {key}")
+    entries = data["cells"].get(name)
+    if not entries or not isinstance(entries, list):
+        raise DatasheetError(f"{path}: no candidates for {name}")
+    for position, entry in enumerate(entries, 1):
+        where = f"{path}: candidate {position} of {name}"
+        if not isinstance(entry, dict):
+            raise DatasheetError(f"{where} is not a table")
+        for key in CANDIDATE_NUMBERS:
+            if not is_number(entry.get(key)):
+                raise DatasheetError(f"{where}: {key} is {entry.get(key)!r}, not a number")
+        if entry["area_um2"] <= 0:
+            raise DatasheetError(f"{where}: area_um2 is {entry['area_um2']}")
+        for key, kind in (("name", str), ("devices", str), ("chosen", bool)):
+            if not isinstance(entry.get(key), kind):
+                raise DatasheetError(f"{where}: {key} is {entry.get(key)!r}")
+    chosen = sum(entry["chosen"] for entry in entries)
+    if chosen != 1:
+        raise DatasheetError(f"{path}: {chosen} candidates of {name} are chosen, not one")
+    return data, entries
+
+
+# DATASHEET
+
+@dataclass
+class Sources:
+    corners: list                     # (corner, our Library, the kit's Library)
+    point: Point
+    figures: dict
+    report: Path
+    candidates: Path
+
+
+def gather(lib_dir, report, candidates):
+    corners = []
+    for corner in kit.corners():
+        ours = read_library(Path(lib_dir) / Path(corner["lib"][0]).name)
+        corners.append((corner, ours, read_library(kit.stdcell_liberty(corner))))
+    return Sources(corners, datasheet_point(corners[0][2]), read_figures(report), Path(report), Path(candidates))
+
+
+def marked(value, on_grid):
+    return f"{value:.1f}" + ("" if on_grid else " *")
+
+
+def functions(name, sources):
+    """Each output's function, which must be the same in every corner."""
+    found = {}
+    for _, ours, _ in sources.corners:
+        for pin, direction, function, _ in pins(ours, find_cell(ours, name)):
+            if direction == "output":
+                found.setdefault(pin, set()).add(function)
+    for pin, seen in found.items():
+        if len(seen) > 1:
+            files = ", ".join(ours.label for _, ours, _ in sources.corners)
+            raise liberty.LibertyError(f"{files}: output {pin} of {name} has the functions {', '.join(sorted(seen))}")
+    return {pin: seen.pop() for pin, seen in found.items()}
+
+
+def pin_lines(name, sources):
+    corners = [corner["name"] for corner, _, _ in sources.corners]
+    lines = [
+        "| pin | direction | function | " + " | ".join(f"capacitance {corner} (fF)" for corner in corners) + " |",
+        "| --- | --- | --- | " + " | ".join("---" for _ in corners) + " |",
+    ]
+    table = {}
+    for _, ours, _ in sources.corners:
+        for pin, direction, function, capacitance in pins(ours, find_cell(ours, name)):
+            table.setdefault((pin, direction, function or ""), []).append(
+                "" if capacitance is None else f"{capacitance:.2f}")
+    for (pin, direction, function), capacitances in table.items():
+        if len(capacitances) != len(corners):
+            files = ", ".join(ours.label for _, ours, _ in sources.corners)
+            raise liberty.LibertyError(f"{files}: pin {pin} of {name} differs between the corners")
+        lines.append(f"| {pin} | {direction} | {function} | " + " | ".join(capacitances) + " |")
+    return lines
+
+
+def timing_lines(name, sources):
+    lines = [
+        "| corner | load (fF) | rise (ps) | fall (ps) | rise slew (ps) | fall slew (ps) | source |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for corner, ours, _ in sources.corners:
+        group = find_cell(ours, name)
+        for point in loads(ours, group, sources.point):
+            found, on_grid = timing(ours, group, point)
+            lines.append(f"| {corner['name']} | {point.load_ff:g} | "
+                         + " | ".join(marked(found[kind], on_grid) for kind in KINDS) + f" | {ours.label} |")
+    return lines
+
+
+def per_area(library, group, point, cell_area):
+    """Rise and fall delay per um2 at the point, in ps/um2, with the delays and on_grid."""
+    found, on_grid = timing(library, group, point)
+    rise, fall = found["cell_rise"], found["cell_fall"]
+    return rise, fall, rise / cell_area, fall / cell_area, on_grid
+
+
+def delay_per_area_lines(name, sources):
+    our_area = area(sources.figures, name, sources.report)
+    lines = [
+        "| corner | load (fF) | cell | area (um2) | rise (ps) | fall (ps) | rise per area (ps/um2) "
+        "| fall per area (ps/um2) | source |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    interpolated = False
+    for corner, ours, theirs in sources.corners:
+        group, kit_group = find_cell(ours, name), find_cell(theirs, KIT_DELAY_CELL)
+        kit_area = liberty.number(kit_group, "area", theirs.path)
+        for point in loads(ours, group, sources.point):
+            for shown_name, library, cell_group, cell_area, source in (
+                    (name, ours, group, our_area, ours.label),
+                    (KIT_DELAY_CELL, theirs, kit_group, kit_area, f"{theirs.path.name} (kit)")):
+                rise, fall, rise_rate, fall_rate, on_grid = per_area(library, cell_group, point, cell_area)
+                interpolated = interpolated or not on_grid
+                lines.append(f"| {corner['name']} | {point.load_ff:g} | {shown_name} | {cell_area:.4f} "
+                             f"| {marked(rise, on_grid)} | {marked(fall, on_grid)} "
+                             f"| {marked(rise_rate, on_grid)} | {marked(fall_rate, on_grid)} | {source} |")
+    return lines, interpolated
+
+
+def aim_lines(name, sources, reasons=None):
+    """The rise delay per area of the cell and of the kit cell at the datasheet point at the
+    first corner, and the reason where the cell gives less."""
+    reasons = SHORTFALLS if reasons is None else reasons
+    corner, ours, theirs = sources.corners[0]
+    kit_group = find_cell(theirs, KIT_DELAY_CELL)
+    _, _, ours_rate, _, _ = per_area(ours, find_cell(ours, name), sources.point, area(sources.figures, name, sources.report))
+    _, _, kit_rate, _, _ = per_area(theirs, kit_group, sources.point, liberty.number(kit_group, "area", theirs.path))
+    text = (f"At {corner['name']}, {sources.point.slew_ps:g} ps and {sources.point.load_ff:g} fF, {name} gives "
+            f"{ours_rate:.1f} ps/um2 on the rise against {kit_rate:.1f} ps/um2 for {KIT_DELAY_CELL}")
+    if ours_rate >= kit_rate:
+        if name in reasons:
+            raise DatasheetError(f"{name} meets {KIT_DELAY_CELL}'s delay per area, but a shortfall reason is given")
+        return [text + ", so it meets the kit cell's figure."]
+    if name not in reasons:
+        raise DatasheetError(f"{name} gives {ours_rate:.1f} ps/um2 against {kit_rate:.1f}, and no reason is given")
+    short = 100 * (1 - ours_rate / kit_rate)
+    return [text + f", {short:.0f} % less. " + reasons[name]]
+
+
+def candidate_lines(name, sources):
+    study, entries = read_candidates(sources.candidates, name)
+    lines = [
+        f"The sizes studied for {name} are read from {shown(sources.candidates)}, written by {study['generator']}",
+        f"at {study['corner']} with an input slew of {study['slew_ps']:g} ps. Each candidate was drawn by the cell's",
+        "generator, extracted by `signoff extract` (which matches it to a schematic written from its sizes)",
+        "and run once in ngspice. The kit's DRC was run on the chosen sizes only. Input capacitance is the",
+        "input charge over the swing, the mean of both edges. Delay per area is computed here from the",
+        "delays and areas in that file.",
+        "",
+        "| candidate | stages | sites | area (um2) | devices, W/L (um) per stage | input (fF) | load (fF) | rise (ps) "
+        "| fall (ps) | rise per area (ps/um2) | fall per area (ps/um2) | chosen |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for entry in entries:
+        lines.append(f"| {entry['name']} | {entry['stages']:g} | {entry['sites']:g} | {entry['area_um2']:.4f} "
+                     f"| {entry['devices']} | {entry['input_ff']:.1f} | {entry['load_ff']:g} "
+                     f"| {entry['rise_ps']:.1f} | {entry['fall_ps']:.1f} "
+                     f"| {entry['rise_ps'] / entry['area_um2']:.1f} | {entry['fall_ps'] / entry['area_um2']:.1f} "
+                     f"| {'yes' if entry['chosen'] else ''} |")
+    return lines
+
+
+def render(name, sources):
+    hold = name.startswith(HOLD_PREFIX)
+    outputs = functions(name, sources)
+    cell_area = area(sources.figures, name, sources.report)
+    files = [ours.label for _, ours, _ in sources.corners]
+    inputs = ", ".join(files + [shown(sources.report)] + ([shown(sources.candidates)] if hold else []))
+    corners = " and ".join(corner["name"] for corner, _, _ in sources.corners)
+    drives = ", ".join(f"output {pin} is {function}" for pin, function in outputs.items())
+    point = sources.point
+
+    lines = [
+        f"<!-- Written by hilint.datasheet from {inputs} and the kit's sg13g2_stdcell Liberty files; "
+        "`make datasheets` writes it again. -->",
+        f"# {name}",
+        "",
+        f"In {name}, {drives}, as the Liberty function of the output gives it at {corners}.",
+        f"Its area is {cell_area:.4f} um2, the figure {name}.area_um2 of sign-off's {shown(sources.report)}.",
+    ]
+    if hold:
+        lines += [
+            "It is a hold-fix delay cell, so its delay per area is given beside the kit's",
+            f"{KIT_DELAY_CELL}, followed by the sizes studied for it.",
+        ]
+    lines += [
+        "",
+        "## Pins",
+        "",
+        "Capacitance is the pin's capacitance in our Liberty file of each corner.",
+        "",
+    ] + pin_lines(name, sources)
+
+    scaled = any(len(loads(ours, find_cell(ours, name), point)) > 1 for _, ours, _ in sources.corners)
+    lines += [
+        "",
+        "## Timing",
+        "",
+        "Delays are cell_rise and cell_fall and slews are rise_transition and fall_transition, the",
+        f"greatest over the cell's arcs, at an input slew of {point.slew_ps:g} ps and a load of {point.load_ff:g} fF.",
+        f"That point is the second slew and load index of the kit's {characterise.DELAY_TEMPLATE} template.",
+    ]
+    if scaled:
+        lines += [
+            f"The load index of {name} is scaled to its drive, so its values at {point.load_ff:g} fF (marked *)",
+            "are interpolated in its tables as STA does, and its values at its own second load index are given too.",
+        ]
+    lines += [""] + timing_lines(name, sources) + [
+        "",
+        "## Leakage",
+        "",
+        "| corner | leakage (pW) | source |",
+        "| --- | --- | --- |",
+    ]
+    for corner, ours, _ in sources.corners:
+        leakage = liberty.number(find_cell(ours, name), "cell_leakage_power", ours.path) * ours.scale["leakage"]
+        lines.append(f"| {corner['name']} | {leakage:.1f} | {ours.label} |")
+
+    if hold:
+        table, interpolated = delay_per_area_lines(name, sources)
+        lines += [
+            "",
+            "## Delay per area",
+            "",
+            "Delay per area is the cell_rise or cell_fall delay in ps over the area in um2, at the same point",
+            f"and corner for both cells. Our area is sign-off's, and the area of {KIT_DELAY_CELL} is the one in",
+            "the kit's Liberty file." + (" Values marked * are interpolated." if interpolated else ""),
+            "",
+        ] + table + [""] + aim_lines(name, sources) + [
+            "",
+            "## Candidates",
+            "",
+        ] + candidate_lines(name, sources)
+    return "\n".join(lines) + "\n"
+
+
+def write(names, lib_dir, report, candidates, out):
+    sources = gather(lib_dir, report, candidates)
+    texts = {name: render(name, sources) for name in names}
+    Path(out).mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in texts.items():
+        path = Path(out) / f"{name}.md"
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hilint-datasheet")
+    parser.add_argument("--lib", default=str(ROOT / "lib"), help="folder of our Liberty files")
+    parser.add_argument("--report", default=str(REPORT), help="sign-off's report.json")
+    parser.add_argument("--candidates", default=str(CANDIDATES), help="the hold study's candidates.json")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("cells", nargs="*", help="cells to write (every cell with logic if none)")
+    args = parser.parse_args(argv)
+    try:
+        paths = write(args.cells or list(FUNCTIONS), args.lib, args.report, args.candidates, args.out)
+    except (liberty.LibertyError, kit.KitError, DatasheetError) as error:
+        print(f"hilint-datasheet: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"hilint-datasheet: wrote {shown(path)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

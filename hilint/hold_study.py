@@ -1,0 +1,223 @@
+import argparse
+import importlib
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+from hilint import characterise, kit, liberty, spec as spec_module
+from hilint.characterise import CharacteriseError, Job
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "bench" / "hold" / "candidates.json"
+RUN = ROOT / "build" / "hold_study"
+GENERATOR = "hilint.hold_study"
+KIT_CELL = "sg13g2_dlygate4sd3_1"
+WINDOW = 0.25          # either delay within 25 % of the kit cell's at the datasheet point
+PORTS = ["A", "X", "VDD", "VSS"]
+
+
+def candidates():
+    """(cell, candidate name, units, load factor) of every layout tried; each cell's own
+    sizes are among them."""
+    sys.path.insert(0, str(ROOT))
+    from cells.hold import Stage, Unit
+
+    fast = Stage(wn=0.80, wp=1.20, length=0.18)
+    fast_short = Stage(wn=0.80, wp=1.20, length=0.13)
+    double = Stage(wn=0.80, wp=1.20, length=0.18, fingers=2)
+    found = [
+        ("hidly_hold_x1", "x1_l080", [Unit(Stage(0.30, 1.20, 0.80), fast)], 1),
+        ("hidly_hold_x1", "x1_l095", [Unit(Stage(0.30, 1.20, 0.95), fast)], 1),
+        ("hidly_hold_x1", "x1_l105_p110", [Unit(Stage(0.30, 1.10, 1.05), fast)], 1),
+        ("hidly_hold_x1", "x1_l110_short", [Unit(Stage(0.30, 1.20, 1.10), fast_short)], 1),
+        ("hidly_hold_x1", "x1_l130", [Unit(Stage(0.30, 1.20, 1.30), fast)], 1),
+        ("hidly_hold_x1", "x1_l105_n080", [Unit(Stage(0.80, 1.20, 1.05), fast)], 1),
+        ("hidly_hold_x1", "x1_l105_p045", [Unit(Stage(0.30, 0.45, 1.05, p_length=0.45), fast)], 1),
+        ("hidly_hold_x1", "x1_l105_p060", [Unit(Stage(0.30, 0.60, 1.05, p_length=0.60), fast)], 1),
+        ("hidly_hold_x1", "x1_l150_p045", [Unit(Stage(0.30, 0.45, 1.50, p_length=0.45), fast)], 1),
+        ("hidly_hold_x1", "x1_l150_p060", [Unit(Stage(0.30, 0.60, 1.50, p_length=0.60), fast)], 1),
+        ("hidly_hold_x1", "x1_four_l040",
+         [Unit(Stage(0.30, 1.20, 0.40), fast_short), Unit(Stage(0.30, 1.20, 0.40), fast_short)], 1),
+        ("hidly_hold_x1", "x1_four_l060",
+         [Unit(Stage(0.30, 1.20, 0.60), fast_short), Unit(Stage(0.30, 1.20, 0.60), fast_short)], 1),
+        ("hidly_hold_x2", "x2_l080", [Unit(Stage(0.30, 1.20, 0.80), double)], 2),
+        ("hidly_hold_x2", "x2_l095", [Unit(Stage(0.30, 1.20, 0.95), double)], 2),
+        ("hidly_hold_x2", "x2_l105", [Unit(Stage(0.30, 1.20, 1.05), double)], 2),
+        ("hidly_hold_x2", "x2_l130", [Unit(Stage(0.30, 1.20, 1.30), double)], 2),
+    ]
+    return found
+
+
+def sites(spec, units):
+    """Least whole number of sites that holds the chain."""
+    from cells.hold import required_width
+    return math.ceil(round(required_width(spec, units) / spec.site_width, 6))
+
+
+def own_candidate(cell, tried, spec):
+    """The name of the candidate with the cell's own sizes, which must also be the least width for them."""
+    module = importlib.import_module(f"cells.{cell}")
+    own = [name for owner, name, units, _ in tried if owner == cell and units == module.UNITS]
+    if len(own) != 1:
+        raise CharacteriseError(f"{cell}: its own sizes are not exactly one of the candidates")
+    if sites(spec, module.UNITS) != module.SITES:
+        raise CharacteriseError(f"{cell}: {module.SITES} sites, where the chain needs {sites(spec, module.UNITS)}")
+    return own[0]
+
+
+def schematic(name, units):
+    """CDL of a candidate, written from its sizes (not from its layout)."""
+    lines = [f".SUBCKT {name} {' '.join(PORTS)}", "*.PININFO A:I X:O VDD:B VSS:B"]
+    net = "A"
+    count = 0
+    for index, unit in enumerate(units):
+        middle = f"n{2 * index + 1}"
+        out = "X" if index == len(units) - 1 else f"n{2 * index + 2}"
+        for stage, gate, drain in ((unit.slow, net, middle), (unit.fast, middle, out)):
+            for _ in range(stage.fingers):
+                lines.append(f"MN{count} {drain} {gate} VSS VSS sg13_lv_nmos w={stage.wn:.2f}u l={stage.length:.2f}u ng=1 m=1")
+                lines.append(f"MP{count} {drain} {gate} VDD VDD sg13_lv_pmos w={stage.wp:.2f}u l={stage.lp:.2f}u ng=1 m=1")
+                count += 1
+        net = out
+    return "\n".join(lines + [".ENDS"]) + "\n"
+
+
+def best(rows, target_rise, target_fall, window=WINDOW):
+    """The row of least area whose rise and fall both lie within the window around the
+    targets; of equal areas, the slower on the rise. None when no row does."""
+    inside = [row for row in rows
+              if abs(row["rise_ps"] - target_rise) <= window * target_rise
+              and abs(row["fall_ps"] - target_fall) <= window * target_fall]
+    if not inside:
+        return None
+    pick = inside[0]
+    for row in inside[1:]:
+        if (row["area_um2"], -row["rise_ps"]) < (pick["area_um2"], -pick["rise_ps"]):
+            pick = row
+    return pick
+
+
+def kit_point(corner):
+    """Slew (ns), load (pF) and the kit cell's rise and fall delays (ps) at the datasheet point."""
+    path = kit.stdcell_liberty(corner)
+    library = liberty.parse(path)
+    index_1, index_2 = liberty.template_indices(library, characterise.DELAY_TEMPLATE, path)
+    i, j = characterise.DATASHEET_POINT
+    cell = library.one("cell", KIT_CELL)
+    if cell is None:
+        raise liberty.LibertyError(f"{path}: no cell {KIT_CELL}")
+    arcs = liberty.delay_tables(cell, path)
+    if len(arcs) != 1:
+        raise liberty.LibertyError(f"{path}: {KIT_CELL} has {len(arcs)} timing arcs, not one")
+    tables = arcs[0][2]
+    for kind in ("cell_rise", "cell_fall"):
+        if tables[kind][0] != index_1 or tables[kind][1] != index_2:
+            raise liberty.LibertyError(f"{path}: {KIT_CELL} {kind} is not on the {characterise.DELAY_TEMPLATE} grid")
+    return index_1[i], index_2[j], tables["cell_rise"][2][i][j] * 1000, tables["cell_fall"][2][i][j] * 1000
+
+
+def run(corner_name, workers):
+    spec = spec_module.load(ROOT / "template" / "hilint11t.yaml")
+    sys.path.insert(0, str(ROOT))
+    from cells import hold
+
+    corner = kit.corner(corner_name)
+    slew, load, kit_rise, kit_fall = kit_point(corner)
+    tried = candidates()
+    own = {cell: own_candidate(cell, tried, spec) for cell in {entry[0] for entry in tried}}
+    for folder in ("gds", "cdl"):
+        (RUN / folder).mkdir(parents=True, exist_ok=True)
+
+    # LAYOUTS AND SCHEMATICS
+    for _, name, units, _ in tried:
+        hold.draw(spec, name, sites(spec, units), units).write(RUN / "gds" / f"{name}.gds")
+        (RUN / "cdl" / f"{name}.cdl").write_text(schematic(name, units))
+    config = RUN / "study.toml"
+    config.write_text("\n".join([
+        'include = "signoff/hilint.limits.toml"',
+        "[library]",
+        f"cells = [{', '.join(json.dumps(entry[1]) for entry in tried)}]",
+        f'layout = "{(RUN / "gds").relative_to(ROOT)}/{{cell}}.gds"',
+        f'schematic = "{(RUN / "cdl").relative_to(ROOT)}/{{cell}}.cdl"',
+    ]) + "\n")
+
+    # EXTRACTION
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT))], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CharacteriseError(f"signoff extract {config} exited {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
+
+    # ONE RUN PER CANDIDATE AT THE DATASHEET POINT
+    jobs = []
+    for cell, name, _, factor in tried:
+        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+        deck, names = characterise.transition_deck(name, PORTS, corner, netlist, "A", "X", {}, slew * 1e-9,
+                                                   factor * load * 1e-12, 0.3e-12 * factor)
+        jobs.append(Job(name, corner, RUN / corner_name / name, deck, names, f"{name} at {corner_name}"))
+    measured = characterise.run_all(jobs, workers)
+
+    rows = {}
+    for index, (cell, name, units, factor) in enumerate(tried):
+        rise = characterise.edge_figures(measured[index], "r", corner["vdd"], factor * load * 1e-12, True,
+                                         jobs[index].where)
+        fall = characterise.edge_figures(measured[index], "f", corner["vdd"], factor * load * 1e-12, False,
+                                         jobs[index].where)
+        count = sites(spec, units)
+        rows.setdefault(cell, []).append({
+            "name": name,
+            "stages": 2 * len(units),
+            "sites": count,
+            "area_um2": round(count * spec.site_width * spec.height, 4),
+            "devices": "; ".join(f"{unit.slow.devices()}; {unit.fast.devices()}" for unit in units),
+            "load_ff": round(factor * load * 1000, 3),
+            "rise_ps": round(rise["delay"] * 1e12, 1),
+            "fall_ps": round(fall["delay"] * 1e12, 1),
+            "input_ff": round((rise["charge"] + fall["charge"]) / 2 / corner["vdd"] * 1e15, 2),
+            "chosen": name == own[cell],
+        })
+
+    # THE CELLS' OWN SIZES AGAINST THE LEAST AREA IN THE WINDOW
+    for cell, found in rows.items():
+        chosen = next(row for row in found if row["chosen"])
+        pick = best(found, kit_rise, kit_fall)
+        if pick is None:
+            raise CharacteriseError(f"no {cell} candidate lies within {WINDOW:.0%} of {KIT_CELL}")
+        if pick["area_um2"] < chosen["area_um2"]:
+            raise CharacteriseError(f"{cell}: candidate {pick['name']} meets the window in {pick['area_um2']} um2, "
+                                    f"less than the cell's own {chosen['area_um2']} um2")
+    return {
+        "generator": GENERATOR,
+        "corner": corner_name,
+        "slew_ps": round(slew * 1000, 3),
+        "load_ff": round(load * 1000, 3),
+        "kit_rise_ps": round(kit_rise, 1),
+        "kit_fall_ps": round(kit_fall, 1),
+        "cells": rows,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hilint-hold-study")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        data = run(args.corner, args.jobs)
+    except (CharacteriseError, kit.KitError, liberty.LibertyError, spec_module.SpecError, ValueError) as error:
+        print(f"hilint-hold-study: {error}", file=sys.stderr)
+        return 2
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
+    for cell, found in data["cells"].items():
+        for row in found:
+            print(f"{cell} {row['name']}: {row['sites']} sites, {row['rise_ps']} / {row['fall_ps']} ps"
+                  f"{' (chosen)' if row['chosen'] else ''}")
+    print(f"hilint-hold-study: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+# Written by hilint.lef from hidly_hold_x1.gds and hidly_hold_x1.cdl; rebuilt by make.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hidly_hold_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hidly_hold_x1 0 0 ;
+  SIZE 3.36 BY 4.62 ;
+  SYMMETRY X Y ;
+  SITE HilintSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.29 1.37 0.45 2.85 ;
+        RECT 0.135 1.955 0.29 2.245 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.65 0.575 2.81 4.005 ;
+        RECT 2.81 1.955 3.225 2.245 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.09 3.1 2.25 4.4 ;
+        RECT 0 4.4 3.36 4.84 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 2.09 0.22 2.25 1.14 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.63 1 0.79 2.02 ;
+      RECT 2.2 1.37 2.36 2.85 ;
+      RECT 0.63 2.02 2.2 2.18 ;
+      RECT 0.63 2.18 0.79 3.96 ;
+  END
+END hidly_hold_x1
+
+END LIBRARY

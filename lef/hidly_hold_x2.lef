@@ -1,0 +1,62 @@
+# Written by hilint.lef from hidly_hold_x2.gds and hidly_hold_x2.cdl; rebuilt by make.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hidly_hold_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hidly_hold_x2 0 0 ;
+  SIZE 3.84 BY 4.62 ;
+  SYMMETRY X Y ;
+  SITE HilintSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.29 1.37 0.45 2.85 ;
+        RECT 0.135 1.955 0.29 2.245 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.55 0.575 2.71 4.005 ;
+        RECT 2.71 1.955 3.225 2.245 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.99 3.1 2.15 4.4 ;
+        RECT 3.11 3.1 3.27 4.4 ;
+        RECT 0 4.4 3.84 4.84 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 1.99 0.22 2.15 1.14 ;
+        RECT 3.11 0.22 3.27 1.14 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.63 1 0.79 2.02 ;
+      RECT 2.1 1.37 2.26 2.85 ;
+      RECT 0.63 2.02 2.1 2.18 ;
+      RECT 0.63 2.18 0.79 4.005 ;
+  END
+END hidly_hold_x2
+
+END LIBRARY

@@ -1,0 +1,194 @@
+import json
+
+import pytest
+
+from hilint import datasheet, kit, liberty
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+FIXTURES = ROOT / "tests" / "fixtures" / "datasheet"
+
+
+@pytest.fixture(autouse=True)
+def case_reasons(monkeypatch):
+    # both case cells give less delay per area than the kit cell
+    monkeypatch.setattr(datasheet, "SHORTFALLS", {"hidly_hold_x9": "Case reason.", "hidly_hold_x8": "Case reason."})
+
+
+@pytest.fixture(scope="module")
+def sources():
+    return datasheet.gather(CASES, CASES / "report.json", CASES / "candidates.json")
+
+
+def case_cell(sources, name):
+    ours = sources.corners[0][1]
+    return ours, datasheet.find_cell(ours, name)
+
+
+# POINT AND TABLES
+
+def test_kit_point_is_its_second_slew_and_load(sources):
+    assert (sources.point.slew_ps, sources.point.load_ff) == (pytest.approx(96.6), pytest.approx(23.4))
+
+
+def test_kit_delay_cell_at_the_point_is_its_table_entry():
+    kit_library = datasheet.read_library(kit.stdcell_liberty(kit.corner("tt")))
+    group = datasheet.find_cell(kit_library, datasheet.KIT_DELAY_CELL)
+    point = datasheet.datasheet_point(kit_library)
+    found, on_grid = datasheet.timing(kit_library, group, point)
+    [(_, _, tables)] = liberty.arc_tables(group, kit_library.path, "timing", ("cell_rise", "cell_fall"))
+    assert found["cell_rise"] == pytest.approx(tables["cell_rise"][2][1][1] * 1000) == pytest.approx(463.611)
+    assert found["cell_fall"] == pytest.approx(tables["cell_fall"][2][1][1] * 1000) == pytest.approx(480.173)
+    assert on_grid
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("hidly_hold_x9", (500.0, 400.0, 120.0, 90.0)),   # rise > fall
+    ("fall_slow", (300.0, 600.0, 80.0, 150.0)),       # fall > rise
+])
+def test_entry_at_the_point_in_both_orders(sources, name, expected):
+    # every neighbour of row 2, column 2 holds another value, so an index off by one shows
+    ours, group = case_cell(sources, name)
+    found, on_grid = datasheet.timing(ours, group, sources.point)
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    assert tuple(found[kind] for kind in kinds) == pytest.approx(expected)
+    assert on_grid
+
+
+def test_delay_per_area_by_hand(sources):
+    # cell_rise 0.50 ns and cell_fall 0.40 ns at (96.6 ps, 23.4 fF), area 20 um2 in the
+    # report case: 500 / 20 = 25.0 and 400 / 20 = 20.0 ps/um2
+    ours, group = case_cell(sources, "hidly_hold_x9")
+    cell_area = datasheet.area(sources.figures, "hidly_hold_x9", sources.report)
+    assert datasheet.per_area(ours, group, sources.point, cell_area) == (
+        pytest.approx(500.0), pytest.approx(400.0), pytest.approx(25.0), pytest.approx(20.0), True)
+
+
+def test_double_drive_is_interpolated_and_read_at_its_own_load(sources):
+    # load index 0, 46.8, 93.6 fF: 23.4 fF is halfway, so the rise is (0.60 + 0.80) / 2 = 0.70 ns,
+    # and the row at 46.8 fF is the entry 0.80 ns
+    ours, group = case_cell(sources, "hidly_hold_x8")
+    points = datasheet.loads(ours, group, sources.point)
+    assert [point.load_ff for point in points] == pytest.approx([23.4, 46.8])
+    found, on_grid = datasheet.timing(ours, group, points[0])
+    assert (found["cell_rise"], found["cell_fall"], on_grid) == (pytest.approx(700.0), pytest.approx(600.0), False)
+    found, on_grid = datasheet.timing(ours, group, points[1])
+    assert (found["cell_rise"], on_grid) == (pytest.approx(800.0), True)
+
+
+# DATASHEET
+
+def test_hold_cell_datasheet(sources):
+    text = datasheet.render("hidly_hold_x9", sources)
+    assert text.startswith("<!-- Written by hilint.datasheet from tests/cases/datasheet/hilint_tt_1p20V_25C.lib")
+    assert "`make datasheets` writes it again. -->\n# hidly_hold_x9\n" in text
+    assert "| tt | 23.4 | hidly_hold_x9 | 20.0000 | 500.0 | 400.0 | 25.0 | 20.0 |" in text
+    # 463.611 / 16.3296 = 28.39 and 480.173 / 16.3296 = 29.40
+    assert "| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 463.6 | 480.2 | 28.4 | 29.4 |" in text
+    # 470.1 / 15.5232 = 30.28 and 460.2 / 15.5232 = 29.65
+    assert "| 470.1 | 460.2 | 30.3 | 29.6 | yes |" in text
+    assert "*" not in text
+
+
+def test_double_drive_rows_are_marked(tmp_path):
+    candidates = json.loads((CASES / "candidates.json").read_text())
+    candidates["cells"]["hidly_hold_x8"] = candidates["cells"]["hidly_hold_x9"]
+    (tmp_path / "candidates.json").write_text(json.dumps(candidates))
+    text = datasheet.render("hidly_hold_x8", datasheet.gather(CASES, CASES / "report.json", tmp_path / "candidates.json"))
+    assert "| tt | 23.4 | 700.0 * | 600.0 * |" in text
+    assert "| tt | 46.8 | 800.0 | 700.0 |" in text
+    # 700 / 30 = 23.33 and 600 / 30 = 20.0
+    assert "| tt | 23.4 | hidly_hold_x8 | 30.0000 | 700.0 * | 600.0 * | 23.3 * | 20.0 * |" in text
+
+
+def test_inverter_datasheet_from_the_committed_liberty():
+    sources = datasheet.gather(ROOT / "lib", FIXTURES / "report.json", CASES / "candidates.json")
+    text = datasheet.render("inv_x1", sources)
+    assert "In inv_x1, output Y is !A" in text
+    assert "| tt | 23.4 | 116.7 | 104.0 |" in text
+    assert "Delay per area" not in text
+
+
+# FAILURES
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    assert datasheet.main(["--lib", str(tmp_path), "--report", str(FIXTURES / "report.json"),
+                           "--out", str(tmp_path / "out"), "inv_x1"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith(f"hilint-datasheet: {tmp_path / 'hilint_tt_1p20V_25C.lib'}: cannot read")
+    assert not (tmp_path / "out").exists()
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(liberty.LibertyError, match=r"garbled\.lib:\d+: file ends"):
+        datasheet.read_library(CASES / "garbled.lib")
+
+
+def test_cell_missing_from_report_fails():
+    figures = datasheet.read_figures(FIXTURES / "report.json")
+    assert datasheet.area(figures, "inv_x1", FIXTURES / "report.json") == 8.8704
+    with pytest.raises(datasheet.DatasheetError, match=r"datasheet/report\.json: no figure hidly_hold_x9\.area_um2"):
+        datasheet.area(figures, "hidly_hold_x9", FIXTURES / "report.json")
+
+
+@pytest.mark.parametrize("value", [0, "8.8704", None])
+def test_area_that_is_no_area_fails(value):
+    with pytest.raises(datasheet.DatasheetError, match=f"report.json: inv_x1.area_um2 is {value!r}, not an area"):
+        datasheet.area({"inv_x1.area_um2": value}, "inv_x1", "report.json")
+
+
+def test_garbled_report_fails():
+    with pytest.raises(datasheet.DatasheetError, match=r"garbled_report\.json:\d+: "):
+        datasheet.read_figures(CASES / "garbled_report.json")
+
+
+def test_hold_cell_without_candidates_fails(sources, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match=r"candidates\.json: no candidates for hidly_hold_x8"):
+        datasheet.render("hidly_hold_x8", sources)
+    sources = datasheet.Sources(sources.corners, sources.point, sources.figures, sources.report,
+                                tmp_path / "candidates.json")
+    with pytest.raises(datasheet.DatasheetError, match="candidates.json: cannot read"):
+        datasheet.render("hidly_hold_x9", sources)
+
+
+@pytest.mark.parametrize("chosen", [(False, False), (True, True)])
+def test_exactly_one_candidate_is_chosen(tmp_path, chosen):
+    candidates = json.loads((CASES / "candidates.json").read_text())
+    for entry, value in zip(candidates["cells"]["hidly_hold_x9"], chosen):
+        entry["chosen"] = value
+    (tmp_path / "candidates.json").write_text(json.dumps(candidates))
+    with pytest.raises(datasheet.DatasheetError, match=f"{sum(chosen)} candidates of hidly_hold_x9 are chosen"):
+        datasheet.read_candidates(tmp_path / "candidates.json", "hidly_hold_x9")
+
+
+# AIM AGAINST THE KIT CELL
+# At tt the kit cell gives 463.611 ps over 16.3296 um2, 28.3908 ps/um2. The case cell
+# gives 500 ps on the rise, which is that figure at 17.6114 um2.
+
+def with_area(sources, value):
+    return datasheet.Sources(sources.corners, sources.point, {"hidly_hold_x9.area_um2": value},
+                             sources.report, sources.candidates)
+
+
+def test_just_inside_the_aim(sources):
+    [line] = datasheet.aim_lines("hidly_hold_x9", with_area(sources, 17.60), reasons={})
+    assert line.endswith("gives 28.4 ps/um2 on the rise against 28.4 ps/um2 for sg13g2_dlygate4sd3_1, "
+                         "so it meets the kit cell's figure.")
+
+
+def test_just_short_of_the_aim_needs_a_reason(sources):
+    with pytest.raises(datasheet.DatasheetError, match="no reason is given"):
+        datasheet.aim_lines("hidly_hold_x9", with_area(sources, 17.62), reasons={})
+    [line] = datasheet.aim_lines("hidly_hold_x9", with_area(sources, 17.62), reasons={"hidly_hold_x9": "Why."})
+    assert line.endswith(", 0 % less. Why.")
+
+
+def test_shortfall_by_hand(sources):
+    # 500 / 20 = 25.0 ps/um2, 1 - 25.0 / 28.3908 = 11.9 %
+    [line] = datasheet.aim_lines("hidly_hold_x9", sources, reasons={"hidly_hold_x9": "Why."})
+    assert "gives 25.0 ps/um2 on the rise against 28.4 ps/um2" in line and ", 12 % less. Why." in line
+
+
+def test_a_reason_for_a_cell_that_meets_fails(sources):
+    with pytest.raises(datasheet.DatasheetError, match="but a shortfall reason is given"):
+        datasheet.aim_lines("hidly_hold_x9", with_area(sources, 17.60), reasons={"hidly_hold_x9": "Stale."})

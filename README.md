@@ -28,6 +28,9 @@ is missing. Sign-off's routed check runs the kit's DRC and LVS on the merged GDS
 capacitance, leakage and switching energy beside the kit's peers, from the committed Liberty.
 `make stdcell-report` writes doc/reports/sg13g2_stdcell.md, the decks' findings on the kit's
 sg13g2_stdcell and their CPU time beside the kit's DRC on the same cells in the same run.
+`make hold-study` draws, extracts and simulates the candidate sizes of the hold cells and writes
+bench/hold/candidates.json. `make datasheets` writes doc/datasheets/CELL.md for every cell with
+logic, from the committed Liberty, that table and the areas of the last sign-off run.
 
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
 described in doc/decks.md. It exits 0 for a clean complete report, 1 for a complete report with
@@ -58,13 +61,13 @@ Every package named in the specification is served, so no substitute is used.
 | --- | --- |
 | template/ | the YAML template specs: ours (hilint11t.yaml) and the kit's (sg13g2_stdcell.yaml) |
 | decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, and their shared part |
-| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
+| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, hold study, datasheet writer, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
 | flow/ | OpenROAD Tcl for the routed block |
-| cells/ | one generator per cell, CDL schematics in cells/cdl/ |
+| cells/ | one generator per cell (the hold cells share cells/hold.py), CDL schematics in cells/cdl/ |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by hilint.lef, hilint.liberty and hilint.verilog and compared with the rebuilt ones by sign-off |
-| bench/ | ngspice benches; bench/review/ holds the runs behind design-review cases |
+| bench/ | ngspice benches; bench/review/ holds the runs behind design-review cases, bench/hold/ the table of the hold study |
 | signoff/ | sign-off configuration, the locked limits, pending |
 | tests/ | pytest; tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |
-| doc/ | template, cells, characterisation and decks notes, design review, reports/ with the decks' run on sg13g2_stdcell, our cells beside the kit's and the routed block |
+| doc/ | template, cells, characterisation and decks notes, design review, datasheets/ with one datasheet per cell with logic, reports/ with the decks' run on sg13g2_stdcell, our cells beside the kit's and the routed block |
 
 No GDS, DEF, SPEF, waveform or extraction output is committed.

@@ -7,6 +7,8 @@ schematic in cells/cdl/ written apart from the layout. Areas come from sign-off'
 | --- | --- | --- | --- | --- |
 | inv_x1 | Y = !A | 4 | 8.8704 | NMOS 0.74/0.13, PMOS 1.12/0.13 |
 | buf_x4 | X = A | 9 | 19.9584 | input stage as inv_x1, output stage 4 x (0.74 and 1.12)/0.13 |
+| hidly_hold_x1 | X = A | 7 | 15.5232 | slow stage NMOS 0.30/1.05, PMOS 1.10/1.05; output stage 0.80 and 1.20/0.18 |
+| hidly_hold_x2 | X = A | 8 | 17.7408 | slow stage NMOS 0.30/0.95, PMOS 1.20/0.95; output stage 2 x (0.80 and 1.20)/0.18 |
 | tap | none | 1 | 2.2176 | contacted ring columns |
 | fill_x1 | none | 1 | 2.2176 | rings only |
 
@@ -33,3 +35,36 @@ kit's DRC alone and abutted in sign-off's drc and abutment checks.
 
 Sign-off's LEF check passes X as a Metal2-only pin. The Metal1 under it is written as OBS, so a
 router reaches X on Metal2 or above.
+
+## hidly_hold_x1 and hidly_hold_x2
+
+The hold cells are two inverters. A slow stage with one long gate in each row drives net n1, and
+an output stage of short gates drives X. The generator, cells/hold.py, is shared by both cells and
+by the hold study, and the two cell files give only their sites and device sizes. Their datasheets
+in doc/datasheets/ give the delay per area beside sg13g2_dlygate4sd3_1 and the candidates that the
+study tried.
+
+Two stages give more delay per area than four. Each stage costs a contacted drain column and a gate
+pad, while the delay grows with the square of the slow gate's length, so one long gate beats two
+shorter ones. The slow stage's long PMOS sits in the row over the long NMOS, which the NMOS makes
+as wide anyway. Its gate-to-drain capacitance couples A to n1 and slows n1 at no cost in area. With
+a 0.45/0.45 um PMOS the same cell is 21 % faster (351 ps against 446 ps on the rise, in the hold
+study's run). The price is the input capacitance, 15.5 fF against the kit cell's 1.5 fF. The
+study's candidate with a 0.60/0.60 um PMOS and a 1.50 um NMOS has 9.5 fF and the delay of the kit
+cell, but needs eight sites.
+
+From left to right, a cell holds the A pad, the slow stage's drain, the long gate, a source column
+shared with the output stage, the output gate and the output drain. The A pad sits between the
+ring stripe and the slow drain, so that A and n1 never cross. n1 runs on Metal1 along the
+horizontal track at y = 2.10 um from the slow drain to the output stage's pad strap. The slow NMOS
+is 0.30 um wide and the output NMOS 0.80 um, so the Activ steps inside the shared column, 0.07 um
+from the slow gate (Gat.d), and the source contacts keep 0.07 um from the step (Cnt.c). That
+column is therefore 0.41 um wide and not 0.38 um.
+
+A and X are Metal1 straps 0.16 um wide with a bump over one track crossing on y = 2.10 um (A at
+x = 0.24 um, X at x = 3.12 um in hidly_hold_x1 and 3.60 um in hidly_hold_x2). Only the bump is
+wider than 0.16 um, and it is 0.29 um tall, so no strap is over 0.3 um wide along the drains
+beside it (M1.e). Both bumps keep 0.135 um from the side boundary.
+
+hidly_hold_x2 has a two-finger output stage. At twice the load it gives about the delay that
+hidly_hold_x1 gives at the datasheet load, with a shorter slow gate that fits eight sites.

@@ -31,9 +31,11 @@ change nothing. The wiring capacitance is Magic's, as sign-off extracts it.
 
 Every arc has 7 x 7 tables of cell_rise, cell_fall, rise_transition and fall_transition, with
 rise_power and fall_power beside them. A cell takes the slew and load index of its kit peer in
-the kit's Liberty of the same corner (sg13g2_inv_1 for inv_x1, sg13g2_buf_4 for buf_x4), so a
-cell of four times the drive has a load index four times larger, up to 1.2 pF. A cell with no
-peer takes the kit's TIMING_DELAY_7x7ds1 template. No index is typed into our code.
+the kit's Liberty of the same corner (sg13g2_inv_1 for inv_x1, sg13g2_buf_4 for buf_x4,
+sg13g2_dlygate4sd3_1 for hidly_hold_x1), so a cell of four times the drive has a load index four
+times larger, up to 1.2 pF. The kit has no delay cell of twice the drive, so hidly_hold_x2 takes
+the index of sg13g2_buf_2, up to 0.6 pF. Any other cell takes the kit's TIMING_DELAY_7x7ds1
+template. No index is typed into our code.
 
 Each table point is one ngspice run in its own folder, build/characterise/CORNER/CELL/ARC/sI_lJ,
 with its deck, log and a .spiceinit that loads the kit's PSP models and sets one thread and a
@@ -50,8 +52,8 @@ fixed seed. The runs are spread over `--jobs` workers. A run first sees the inpu
   for a rising output, fall_power for a falling one.
 
 Where another input can hold the output (a side state), every side state that lets the output
-follow the input is run, and each table point keeps the slowest one. inv_x1 and buf_x4 have one
-input, so they have no side state.
+follow the input is run, and each table point keeps the slowest one. Every cell so far has one
+input, so none has a side state.
 
 Pin capacitance is the input charge over the swing at the second slew and load index of the
 cell's tables, from the rising edge (rise_capacitance) and the falling edge (fall_capacitance).

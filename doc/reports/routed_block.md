@@ -14,33 +14,40 @@ buf_x4's Metal2 pin. Placement and routing are not timing-driven.
 
 | cell | instances |
 | --- | --- |
-| buf_x4 | 154 |
-| fill_x1 | 875 |
-| inv_x1 | 144 |
-| tap | 53 |
-| all | 1226 |
+| buf_x4 | 82 |
+| fill_x1 | 952 |
+| hidly_hold_x1 | 72 |
+| hidly_hold_x2 | 72 |
+| inv_x1 | 72 |
+| tap | 56 |
+| all | 1306 |
 
-The core is 81.60 x 78.54 um (6408.9 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.7% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
+The core is 83.04 x 83.16 um (6905.6 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.4% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
 
 ## Routing
 
 | detailed-routing iteration | violations after it |
 | --- | --- |
-| 0 | 11 |
-| 1 | 0 |
+| 0 | 8 |
+| 1 | 1 |
+| 2 | 0 |
 
-The router's wire length is 2699 um, and no net is left unrouted.
+The router's wire length is 2655 um, and no net is left unrouted.
 
 ## Pin access
 
-Pins reached on routed nets, by the layer of the cell's pin: 442 on Metal1, 154 on Metal2.
+Pins reached on routed nets, by the layer of the cell's pin: 514 on Metal1, 82 on Metal2.
 
 | cell | pin | layer | pins reached | access points used (cell um) | uses |
 | --- | --- | --- | --- | --- | --- |
-| buf_x4 | A | Metal1 | 154 | (0.72, 1.68) (0.72, 2.1) | 154 |
-| buf_x4 | X | Metal2 | 154 | (2.16, 0.84) | 154 |
-| inv_x1 | A | Metal1 | 144 | (0.72, 1.68) (0.72, 2.1) | 144 |
-| inv_x1 | Y | Metal1 | 144 | (1.2, 0.84) | 144 |
+| buf_x4 | A | Metal1 | 82 | (0.72, 1.68) (0.72, 2.1) | 82 |
+| buf_x4 | X | Metal2 | 82 | (2.16, 0.84) | 82 |
+| hidly_hold_x1 | A | Metal1 | 72 | (0.24, 2.1) (0.24, 2.52) | 72 |
+| hidly_hold_x1 | X | Metal1 | 72 | (3.12, 2.1) (3.12, 2.52) | 72 |
+| hidly_hold_x2 | A | Metal1 | 72 | (0.24, 2.1) (0.24, 2.52) | 72 |
+| hidly_hold_x2 | X | Metal1 | 72 | (2.64, 0.84) | 72 |
+| inv_x1 | A | Metal1 | 72 | (0.72, 1.68) (0.72, 2.1) | 72 |
+| inv_x1 | Y | Metal1 | 72 | (1.2, 0.84) | 72 |
 
 Every access point lies on a crossing of the template's tracks.
 The router gave no warning about our cells. The kit's technology LEF gives DRT-0349, on LEF58 enclosures that the router skips, and the report leaves those out.
@@ -48,13 +55,15 @@ No cell's pins were hard to reach, so no cell is named here.
 
 ## Sign-off
 
-Sign-off's routed check judged this GDS in a run that left out the other checks, with the result pass (build/signoff/hilint/report.json, verdict PARTIAL).
+Sign-off's routed check judged this GDS, with the result pass (build/signoff/hilint/report.json, verdict PASS).
 
 - uses/buf_x4: pass, as now drawn
 - uses/fill_x1: pass, as now drawn
+- uses/hidly_hold_x1: pass, as now drawn
+- uses/hidly_hold_x2: pass, as now drawn
 - uses/inv_x1: pass, as now drawn
 - uses/tap: pass, as now drawn
-- lvs: pass, 1828 devices match
+- lvs: pass, 1684 devices match
 - drc/KLayout: pass, no violation
 
 ## Picture
@@ -65,4 +74,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit 9c2fa1b, OpenROAD 26Q2, 2026-12-19). The flow took 6.4 s, of which OpenROAD took 6.4 s.
+Every figure above comes from one run of `make` (commit 47886a3 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 11.4 s, of which OpenROAD took 11.4 s.

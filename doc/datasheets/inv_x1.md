@@ -1,0 +1,32 @@
+<!-- Written by hilint.datasheet from lib/hilint_tt_1p20V_25C.lib, lib/hilint_ss_1p08V_125C.lib, build/signoff/hilint/report.json and the kit's sg13g2_stdcell Liberty files; `make datasheets` writes it again. -->
+# inv_x1
+
+In inv_x1, output Y is !A, as the Liberty function of the output gives it at tt and ss.
+Its area is 8.8704 um2, the figure inv_x1.area_um2 of sign-off's build/signoff/hilint/report.json.
+
+## Pins
+
+Capacitance is the pin's capacitance in our Liberty file of each corner.
+
+| pin | direction | function | capacitance tt (fF) | capacitance ss (fF) |
+| --- | --- | --- | --- | --- |
+| A | input |  | 3.58 | 3.46 |
+| Y | output | !A |  |  |
+
+## Timing
+
+Delays are cell_rise and cell_fall and slews are rise_transition and fall_transition, the
+greatest over the cell's arcs, at an input slew of 96.6 ps and a load of 23.4 fF.
+That point is the second slew and load index of the kit's TIMING_DELAY_7x7ds1 template.
+
+| corner | load (fF) | rise (ps) | fall (ps) | rise slew (ps) | fall slew (ps) | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 23.4 | 116.7 | 104.0 | 102.6 | 77.2 | lib/hilint_tt_1p20V_25C.lib |
+| ss | 23.4 | 161.6 | 145.7 | 157.5 | 125.5 | lib/hilint_ss_1p08V_125C.lib |
+
+## Leakage
+
+| corner | leakage (pW) | source |
+| --- | --- | --- |
+| tt | 58.0 | lib/hilint_tt_1p20V_25C.lib |
+| ss | 303.5 | lib/hilint_ss_1p08V_125C.lib |
