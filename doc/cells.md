@@ -45,8 +45,8 @@ in doc/datasheets/ give the delay per area beside sg13g2_dlygate4sd3_1 and the c
 study tried.
 
 Two stages give more delay per area than four. Each stage costs a contacted drain column and a gate
-pad, while the delay grows with the square of the slow gate's length, so one long gate beats two
-shorter ones. The slow stage's long PMOS sits in the row over the long NMOS, which the NMOS makes
+pad, so one long gate beats two shorter ones: the study's four-stage candidate of the same delay
+needs 11 sites against 7. The slow stage's long PMOS sits in the row over the long NMOS, which the NMOS makes
 as wide anyway. Its gate-to-drain capacitance couples A to n1 and slows n1 at no cost in area. With
 a 0.45/0.45 um PMOS the same cell is 21 % faster (351 ps against 446 ps on the rise, in the hold
 study's run). The price is the input capacitance, 15.5 fF against the kit cell's 1.5 fF. The
@@ -62,9 +62,9 @@ from the slow gate (Gat.d), and the source contacts keep 0.07 um from the step (
 column is therefore 0.41 um wide and not 0.38 um.
 
 A and X are Metal1 straps 0.16 um wide with a bump over one track crossing on y = 2.10 um (A at
-x = 0.24 um, X at x = 3.12 um in hidly_hold_x1 and 3.60 um in hidly_hold_x2). Only the bump is
-wider than 0.16 um, and it is 0.29 um tall, so no strap is over 0.3 um wide along the drains
-beside it (M1.e). Both bumps keep 0.135 um from the side boundary.
+x = 0.24 um, X at x = 3.12 um in both cells). Only the bump is wider than 0.16 um, and it is
+0.29 um tall, so no strap is over 0.3 um wide along the drains beside it (M1.e). The A bump ends 0.135 um from the left boundary, and in hidly_hold_x1 the X bump
+ends 0.135 um from the right one, so two such bumps in abutted cells are 0.27 um apart.
 
 hidly_hold_x2 has a two-finger output stage. At twice the load it gives about the delay that
 hidly_hold_x1 gives at the datasheet load, with a shorter slow gate that fits eight sites.
