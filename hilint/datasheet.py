@@ -282,9 +282,9 @@ def per_area(library, group, point, cell_area):
 def delay_per_area_lines(name, sources):
     our_area = area(sources.figures, name, sources.report)
     lines = [
-        "| corner | load (fF) | cell | area (um2) | rise (ps) | fall (ps) | rise per area (ps/um2) "
+        "| corner | load (fF) | cell | area (um2) | input (fF) | rise (ps) | fall (ps) | rise per area (ps/um2) "
         "| fall per area (ps/um2) | source |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     interpolated = False
     for corner, ours, theirs in sources.corners:
@@ -296,7 +296,8 @@ def delay_per_area_lines(name, sources):
                     (KIT_DELAY_CELL, theirs, kit_group, kit_area, f"{theirs.path.name} (kit)")):
                 rise, fall, rise_rate, fall_rate, on_grid = per_area(library, cell_group, point, cell_area)
                 interpolated = interpolated or not on_grid
-                lines.append(f"| {corner['name']} | {point.load_ff:g} | {shown_name} | {cell_area:.4f} "
+                capacitance = max(value for _, direction, _, value in pins(library, cell_group) if direction == "input")
+                lines.append(f"| {corner['name']} | {point.load_ff:g} | {shown_name} | {cell_area:.4f} | {capacitance:.2f} "
                              f"| {marked(rise, on_grid)} | {marked(fall, on_grid)} "
                              f"| {marked(rise_rate, on_grid)} | {marked(fall_rate, on_grid)} | {source} |")
     return lines, interpolated
@@ -409,7 +410,8 @@ def render(name, sources):
             "",
             "Delay per area is the cell_rise or cell_fall delay in ps over the area in um2, at the same point",
             f"and corner for both cells. Our area is sign-off's, and the area of {KIT_DELAY_CELL} is the one in",
-            "the kit's Liberty file." + (" Values marked * are interpolated." if interpolated else ""),
+            "the kit's Liberty file. Input is the input pin's capacitance in each Liberty file."
+            + (" Values marked * are interpolated." if interpolated else ""),
             "",
         ] + table + [""] + aim_lines(name, sources) + [
             "",

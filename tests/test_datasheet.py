@@ -82,9 +82,9 @@ def test_hold_cell_datasheet(sources):
     text = datasheet.render("hidly_hold_x9", sources)
     assert text.startswith("<!-- Written by hilint.datasheet from tests/cases/datasheet/hilint_tt_1p20V_25C.lib")
     assert "`make datasheets` writes it again. -->\n# hidly_hold_x9\n" in text
-    assert "| tt | 23.4 | hidly_hold_x9 | 20.0000 | 500.0 | 400.0 | 25.0 | 20.0 |" in text
+    assert "| tt | 23.4 | hidly_hold_x9 | 20.0000 | 1.50 | 500.0 | 400.0 | 25.0 | 20.0 |" in text
     # 463.611 / 16.3296 = 28.39 and 480.173 / 16.3296 = 29.40
-    assert "| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 463.6 | 480.2 | 28.4 | 29.4 |" in text
+    assert "| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.50 | 463.6 | 480.2 | 28.4 | 29.4 |" in text
     # 470.1 / 15.5232 = 30.28 and 460.2 / 15.5232 = 29.65
     assert "| 470.1 | 460.2 | 30.3 | 29.6 | yes |" in text
     assert "*" not in text
@@ -98,7 +98,7 @@ def test_double_drive_rows_are_marked(tmp_path):
     assert "| tt | 23.4 | 700.0 * | 600.0 * |" in text
     assert "| tt | 46.8 | 800.0 | 700.0 |" in text
     # 700 / 30 = 23.33 and 600 / 30 = 20.0
-    assert "| tt | 23.4 | hidly_hold_x8 | 30.0000 | 700.0 * | 600.0 * | 23.3 * | 20.0 * |" in text
+    assert "| tt | 23.4 | hidly_hold_x8 | 30.0000 | 1.50 | 700.0 * | 600.0 * | 23.3 * | 20.0 * |" in text
 
 
 def test_inverter_datasheet_from_the_committed_liberty():

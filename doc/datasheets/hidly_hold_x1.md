@@ -37,14 +37,14 @@ That point is the second slew and load index of the kit's TIMING_DELAY_7x7ds1 te
 
 Delay per area is the cell_rise or cell_fall delay in ps over the area in um2, at the same point
 and corner for both cells. Our area is sign-off's, and the area of sg13g2_dlygate4sd3_1 is the one in
-the kit's Liberty file.
+the kit's Liberty file. Input is the input pin's capacitance in each Liberty file.
 
-| corner | load (fF) | cell | area (um2) | rise (ps) | fall (ps) | rise per area (ps/um2) | fall per area (ps/um2) | source |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 23.4 | hidly_hold_x1 | 15.5232 | 446.4 | 432.6 | 28.8 | 27.9 | lib/hilint_tt_1p20V_25C.lib |
-| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 463.6 | 480.2 | 28.4 | 29.4 | sg13g2_stdcell_typ_1p20V_25C.lib (kit) |
-| ss | 23.4 | hidly_hold_x1 | 15.5232 | 752.5 | 664.9 | 48.5 | 42.8 | lib/hilint_ss_1p08V_125C.lib |
-| ss | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 708.6 | 737.9 | 43.4 | 45.2 | sg13g2_stdcell_slow_1p08V_125C.lib (kit) |
+| corner | load (fF) | cell | area (um2) | input (fF) | rise (ps) | fall (ps) | rise per area (ps/um2) | fall per area (ps/um2) | source |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 23.4 | hidly_hold_x1 | 15.5232 | 15.52 | 446.4 | 432.6 | 28.8 | 27.9 | lib/hilint_tt_1p20V_25C.lib |
+| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.50 | 463.6 | 480.2 | 28.4 | 29.4 | sg13g2_stdcell_typ_1p20V_25C.lib (kit) |
+| ss | 23.4 | hidly_hold_x1 | 15.5232 | 14.61 | 752.5 | 664.9 | 48.5 | 42.8 | lib/hilint_ss_1p08V_125C.lib |
+| ss | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.42 | 708.6 | 737.9 | 43.4 | 45.2 | sg13g2_stdcell_slow_1p08V_125C.lib (kit) |
 
 At tt, 96.6 ps and 23.4 fF, hidly_hold_x1 gives 28.8 ps/um2 on the rise against 28.4 ps/um2 for sg13g2_dlygate4sd3_1, so it meets the kit cell's figure.
 

@@ -41,18 +41,18 @@ are interpolated in its tables as STA does, and its values at its own second loa
 
 Delay per area is the cell_rise or cell_fall delay in ps over the area in um2, at the same point
 and corner for both cells. Our area is sign-off's, and the area of sg13g2_dlygate4sd3_1 is the one in
-the kit's Liberty file. Values marked * are interpolated.
+the kit's Liberty file. Input is the input pin's capacitance in each Liberty file. Values marked * are interpolated.
 
-| corner | load (fF) | cell | area (um2) | rise (ps) | fall (ps) | rise per area (ps/um2) | fall per area (ps/um2) | source |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 23.4 | hidly_hold_x2 | 17.7408 | 431.8 * | 410.9 * | 24.3 * | 23.2 * | lib/hilint_tt_1p20V_25C.lib |
-| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 463.6 | 480.2 | 28.4 | 29.4 | sg13g2_stdcell_typ_1p20V_25C.lib (kit) |
-| tt | 46.8 | hidly_hold_x2 | 17.7408 | 507.8 | 472.4 | 28.6 | 26.6 | lib/hilint_tt_1p20V_25C.lib |
-| tt | 46.8 | sg13g2_dlygate4sd3_1 | 16.3296 | 530.3 * | 537.5 * | 32.5 * | 32.9 * | sg13g2_stdcell_typ_1p20V_25C.lib (kit) |
-| ss | 23.4 | hidly_hold_x2 | 17.7408 | 733.4 * | 619.1 * | 41.3 * | 34.9 * | lib/hilint_ss_1p08V_125C.lib |
-| ss | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 708.6 | 737.9 | 43.4 | 45.2 | sg13g2_stdcell_slow_1p08V_125C.lib (kit) |
-| ss | 46.8 | hidly_hold_x2 | 17.7408 | 859.1 | 717.9 | 48.4 | 40.5 | lib/hilint_ss_1p08V_125C.lib |
-| ss | 46.8 | sg13g2_dlygate4sd3_1 | 16.3296 | 813.8 * | 832.1 * | 49.8 * | 51.0 * | sg13g2_stdcell_slow_1p08V_125C.lib (kit) |
+| corner | load (fF) | cell | area (um2) | input (fF) | rise (ps) | fall (ps) | rise per area (ps/um2) | fall per area (ps/um2) | source |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 23.4 | hidly_hold_x2 | 17.7408 | 15.08 | 431.8 * | 410.9 * | 24.3 * | 23.2 * | lib/hilint_tt_1p20V_25C.lib |
+| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.50 | 463.6 | 480.2 | 28.4 | 29.4 | sg13g2_stdcell_typ_1p20V_25C.lib (kit) |
+| tt | 46.8 | hidly_hold_x2 | 17.7408 | 15.08 | 507.8 | 472.4 | 28.6 | 26.6 | lib/hilint_tt_1p20V_25C.lib |
+| tt | 46.8 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.50 | 530.3 * | 537.5 * | 32.5 * | 32.9 * | sg13g2_stdcell_typ_1p20V_25C.lib (kit) |
+| ss | 23.4 | hidly_hold_x2 | 17.7408 | 14.20 | 733.4 * | 619.1 * | 41.3 * | 34.9 * | lib/hilint_ss_1p08V_125C.lib |
+| ss | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.42 | 708.6 | 737.9 | 43.4 | 45.2 | sg13g2_stdcell_slow_1p08V_125C.lib (kit) |
+| ss | 46.8 | hidly_hold_x2 | 17.7408 | 14.20 | 859.1 | 717.9 | 48.4 | 40.5 | lib/hilint_ss_1p08V_125C.lib |
+| ss | 46.8 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.42 | 813.8 * | 832.1 * | 49.8 * | 51.0 * | sg13g2_stdcell_slow_1p08V_125C.lib (kit) |
 
 At tt, 96.6 ps and 23.4 fF, hidly_hold_x2 gives 24.3 ps/um2 on the rise against 28.4 ps/um2 for sg13g2_dlygate4sd3_1, 14 % less. Twice the drive takes a second output finger and a site more than hidly_hold_x1, and at the kit cell's load the stronger output stage gives less delay. Eight sites hold a slow gate of at most 0.97 um, so the cell is sized for the same delay at twice the load.
 
