@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from hilint.draw import (ACTIV_CONT_TO_POLY, CONT, CONT_IN_ACTIV, CONT_IN_POLY, END_SD, GATE_ENDCAP, M1_ENDCAP,
@@ -77,12 +78,6 @@ def required_width(spec, units):
             x += POLY_TO_ACTIV + PAD_HALF + pad_to_activ()
         x += unit_width(unit)
     return round(x + ring["space"] + ring["min_width"], 6)
-
-
-def tracks(spec):
-    pitch = spec["vertical_tracks"]["pitch"]
-    offset = spec["vertical_tracks"]["offset"]
-    return pitch, offset
 
 
 def draw(spec, name, sites, units):
@@ -218,7 +213,7 @@ def draw(spec, name, sites, units):
     via1 = spec["pins"]["via1"]
     room_x = via1["size"] / 2 + via1["enclosure"]
     room_y = via1["size"] / 2 + via1["endcap"]
-    pitch, offset = tracks(spec)
+    pitch, offset = spec["vertical_tracks"]["pitch"], spec["vertical_tracks"]["offset"]
     a_track = offset
     a_box = (a_track - room_x, middle_y - room_y, first_pad + HALF, middle_y + room_y)
     if a_box[0] < EDGE_MARGIN - 1e-9:
@@ -227,7 +222,7 @@ def draw(spec, name, sites, units):
     cell.box("Metal1.pin", first_pad - HALF, strap_low, first_pad + HALF, strap_high)
     cell.pin("Metal1", "A", *a_box, at=(a_track, middle_y))
 
-    x_track = offset + pitch * -(-(last_drain + HALF - offset) // pitch)
+    x_track = offset + pitch * math.ceil(round((last_drain + HALF - offset) / pitch, 6))
     x_box = (last_drain - HALF, middle_y - room_y, x_track + room_x, middle_y + room_y)
     if x_box[2] > frame.width - EDGE_MARGIN + 1e-9:
         raise ValueError(f"{name}: X pin ends at x {x_box[2]}, nearer the boundary than {EDGE_MARGIN}")

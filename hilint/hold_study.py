@@ -6,22 +6,25 @@ import subprocess
 import sys
 from pathlib import Path
 
-from hilint import characterise, kit, liberty, spec as spec_module
+from hilint import characterise, datasheet, kit, liberty, spec as spec_module
 from hilint.characterise import CharacteriseError, Job
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "bench" / "hold" / "candidates.json"
 RUN = ROOT / "build" / "hold_study"
 GENERATOR = "hilint.hold_study"
-KIT_CELL = "sg13g2_dlygate4sd3_1"
+KIT_CELL = datasheet.KIT_DELAY_CELL
 WINDOW = 0.25          # either delay within 25 % of the kit cell's at the datasheet point
 PORTS = ["A", "X", "VDD", "VSS"]
+
+# the cell generators live in cells/, beside the package
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 
 def candidates():
     """(cell, candidate name, units, load factor) of every layout tried; each cell's own
     sizes are among them."""
-    sys.path.insert(0, str(ROOT))
     from cells.hold import Stage, Unit
 
     fast = Stage(wn=0.80, wp=1.20, length=0.18)
@@ -100,27 +103,18 @@ def best(rows, target_rise, target_fall, window=WINDOW):
 
 
 def kit_point(corner):
-    """Slew (ns), load (pF) and the kit cell's rise and fall delays (ps) at the datasheet point."""
-    path = kit.stdcell_liberty(corner)
-    library = liberty.parse(path)
-    index_1, index_2 = liberty.template_indices(library, characterise.DELAY_TEMPLATE, path)
-    i, j = characterise.DATASHEET_POINT
-    cell = library.one("cell", KIT_CELL)
-    if cell is None:
-        raise liberty.LibertyError(f"{path}: no cell {KIT_CELL}")
-    arcs = liberty.delay_tables(cell, path)
-    if len(arcs) != 1:
-        raise liberty.LibertyError(f"{path}: {KIT_CELL} has {len(arcs)} timing arcs, not one")
-    tables = arcs[0][2]
-    for kind in ("cell_rise", "cell_fall"):
-        if tables[kind][0] != index_1 or tables[kind][1] != index_2:
-            raise liberty.LibertyError(f"{path}: {KIT_CELL} {kind} is not on the {characterise.DELAY_TEMPLATE} grid")
-    return index_1[i], index_2[j], tables["cell_rise"][2][i][j] * 1000, tables["cell_fall"][2][i][j] * 1000
+    """Slew (ns), load (pF) and the kit cell's rise and fall delays (ps) at the datasheet point,
+    which must be a grid point of the kit cell's tables."""
+    kit_library = datasheet.read_library(kit.stdcell_liberty(corner))
+    point = datasheet.datasheet_point(kit_library)
+    found, on_grid = datasheet.timing(kit_library, datasheet.find_cell(kit_library, KIT_CELL), point)
+    if not on_grid:
+        raise liberty.LibertyError(f"{kit_library.path}: {KIT_CELL} is not on the {characterise.DELAY_TEMPLATE} grid")
+    return point.slew_ps / 1000, point.load_ff / 1000, found["cell_rise"], found["cell_fall"]
 
 
 def run(corner_name, workers):
     spec = spec_module.load(ROOT / "template" / "hilint11t.yaml")
-    sys.path.insert(0, str(ROOT))
     from cells import hold
 
     corner = kit.corner(corner_name)
