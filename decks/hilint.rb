@@ -10,7 +10,9 @@ module Hilint
     'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0], 'nSD' => [7, 0],
     'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
     'Metal2' => [10, 0], 'Metal2.pin' => [10, 2], 'Metal2.text' => [10, 25],
-    'pSD' => [14, 0], 'Via1' => [19, 0], 'NWell' => [31, 0]
+    'pSD' => [14, 0], 'Via1' => [19, 0], 'NWell' => [31, 0],
+    'Metal3' => [30, 0], 'EmWind' => [33, 0], 'Metal4' => [50, 0], 'Metal5' => [67, 0],
+    'TopMetal1' => [126, 0], 'TopMetal2' => [134, 0]
   }.freeze
 
   KIT = 'ihp-sg13g2'
@@ -24,6 +26,21 @@ module Hilint
     value
   end
 
+  # A mapping parsed from a file by the block; a missing or garbled file stops the run.
+  def self.read_mapping(path, kind)
+    begin
+      data = yield File.read(path)
+    rescue Errno::ENOENT, Errno::EACCES => e
+      raise DeckError, "#{path}: cannot read #{kind}: #{e.message}"
+    rescue Psych::SyntaxError => e
+      raise DeckError, "#{path}: garbled YAML: #{e.message}"
+    rescue JSON::ParserError => e
+      raise DeckError, "#{path}: garbled JSON: #{e.message.lines.first.strip}"
+    end
+    raise DeckError, "#{path}: expected a mapping" unless data.is_a?(Hash)
+    data
+  end
+
   # SPEC
   # The driver validates the spec first; here a missing key still stops the run.
   class Spec
@@ -31,14 +48,7 @@ module Hilint
 
     def initialize(path)
       @path = path
-      begin
-        @data = YAML.safe_load(File.read(path))
-      rescue Errno::ENOENT, Errno::EACCES => e
-        raise DeckError, "#{path}: cannot read spec: #{e.message}"
-      rescue Psych::SyntaxError => e
-        raise DeckError, "#{path}: garbled YAML: #{e.message}"
-      end
-      raise DeckError, "#{path}: expected a mapping" unless @data.is_a?(Hash)
+      @data = Hilint.read_mapping(path, 'spec') { |text| YAML.safe_load(text) }
       kit = @data.fetch('kit', KIT)
       raise DeckError, "#{path}: kit #{kit} is not known to the hilint decks (#{KIT} only)" unless kit == KIT
     end
@@ -55,6 +65,47 @@ module Hilint
       true
     rescue DeckError
       false
+    end
+  end
+
+  # SIDECAR
+  # The driver validates the sidecar against its schema and the schematic
+  # first; here a missing key still stops the run.
+  MIRRORED_LAYERS = %w[Activ GatPoly Cont nSD pSD NWell EmWind
+                       Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2].freeze
+  DEFAULT_MIRRORED = %w[Activ GatPoly Metal1].freeze
+
+  class Sidecar
+    attr_reader :path, :data
+
+    def initialize(path)
+      @path = path
+      @data = Hilint.read_mapping(path, 'sidecar') { |text| JSON.parse(text) }
+    end
+
+    def fetch(key)
+      @data.fetch(key) { raise DeckError, "#{@path}: #{key}: missing" }
+    end
+
+    # Gives 'x' or 'y' and the axis position in um.
+    def axis
+      axis = fetch('axis')
+      raise DeckError, "#{@path}: axis: give x or y" unless axis.is_a?(Hash) && axis.size == 1 && %w[x y].include?(axis.keys[0])
+      [axis.keys[0], axis.values[0].to_f]
+    end
+
+    def window
+      window = fetch('window')
+      raise DeckError, "#{@path}: window: give [x0, y0, x1, y1] in um" unless window.is_a?(Array) && window.size == 4
+      window.map(&:to_f)
+    end
+
+    def layers
+      @data.fetch('layers', DEFAULT_MIRRORED)
+    end
+
+    def pairs(key)
+      @data.fetch(key, [])
     end
   end
 
@@ -92,6 +143,7 @@ module Hilint
       @gds = gds
       @spec_path = spec_path
       @cells = {}
+      @measured = {}
       @rdb = RBA::ReportDatabase.new("hilint #{deck}")
       @rdb.top_cell_name = File.basename(gds)
       @categories = {}
@@ -121,6 +173,13 @@ module Hilint
       end
     end
 
+    # A figure that a rule judged, kept for the report.
+    def measured(rule, text)
+      raise DeckError, "rule #{rule} is not a rule of the #{@deck} deck" unless @categories.key?(rule)
+      (@measured[@cell] ||= []) << "#{rule} #{text}"
+      puts "measured #{rule} #{@cell} #{text}"
+    end
+
     def pass(rule)
       raise DeckError, "rule #{rule} is not a rule of the #{@deck} deck" unless @categories.key?(rule)
       @cells[@cell][rule] ||= { 'count' => 0, 'at' => [] }
@@ -143,6 +202,7 @@ module Hilint
       return unless summary && !summary.empty?
 
       data = { 'deck' => @deck, 'gds' => @gds, 'spec' => @spec_path, 'rules' => @rules.keys, 'cells' => @cells }
+      data['measured'] = @measured unless @measured.empty?
       File.write(summary, JSON.pretty_generate(data) + "\n")
     end
 

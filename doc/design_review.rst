@@ -97,7 +97,9 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - medium
      - sym.net.length splits each net into pieces of one width and sums each piece's area
        over its own width. Cases with two widths in one net on each side of the tolerance.
-     - Comes with the symmetry deck (signoff/pending, unbuilt:deck:symmetry-mixed-width).
+     - tests/test_symmetry.py runs the S1 case (length_narrow_in_series), which the deck reads
+       as 20.26 against 22.26 um with the gate pads and fails, and a mixed-width pair within
+       the tolerance (length_mixed_widths), which passes. Both run in CI.
 
 Two more cases came from a second reading of the plan. S1 above held. The other did not hold in
 simulation:

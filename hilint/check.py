@@ -5,27 +5,36 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import gds, spec as spec_module
+from hilint import gds, sidecar as sidecar_module, spec as spec_module
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_DIR = ROOT / "decks"
 
-RULES = {
-    "template": [
+SCRIPTS = {
+    "template": {"template.drc": [
         "template.boundary", "template.site", "template.height",
         "template.rail.width", "template.rail.position",
         "template.nwell.edge", "template.psd.edge",
         "template.pin.m1_track", "template.pin.m2_track", "template.pin.label",
-    ],
-    "guardring": [
+    ]},
+    "guardring": {"guardring.drc": [
         "ring.ptap.closed", "ring.ntap.closed", "ring.ptap.width", "ring.ntap.width",
         "ring.ptap.space", "ring.ntap.space", "ring.ptap.tap", "ring.ntap.tap",
         "ring.ptap.contact", "ring.ntap.contact", "ring.device.enclosed",
-    ],
+    ]},
+    "symmetry": {
+        "symmetry.drc": [f"sym.xor.{layer}" for layer in sidecar_module.MIRRORED],
+        "symmetry.lvs": [f"sym.{group}.{parameter}" for group in ("device", "follower")
+                         for parameter in ("W", "L", "Nx", "stripes")] + ["sym.net.length"],
+    },
 }
+RULES = {deck: [rule for rules in scripts.values() for rule in rules] for deck, scripts in SCRIPTS.items()}
 KIT_RULE_DECKS = "ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks"
+SIDECARS = ROOT / "cells"
+NO_SIDECAR = "no checked cell has a symmetry sidecar"
 
 CLEAN, VIOLATIONS, BROKEN = 0, 1, 2
 
@@ -43,8 +52,22 @@ def top_cells(path):
     return names, every
 
 
-def plan(gds_files, cells, decks, jobs):
-    """One deck run per deck and chunk of cells; a GDS with many cells is split over the jobs."""
+@dataclass
+class Run:
+    deck: str
+    script: str
+    layout: Path
+    cells: list
+    inputs: dict
+
+    @property
+    def label(self):
+        return self.script if len(SCRIPTS[self.deck]) > 1 else self.deck
+
+
+def plan(spec_path, gds_files, cells, decks, jobs, sidecars):
+    """The deck runs: template and ring decks over chunks of cells, the symmetry deck once per
+    cell that has a sidecar. Every sidecar is checked here, before any deck runs."""
     runs = []
     for layout_path in gds_files:
         tops, every = top_cells(layout_path)
@@ -56,8 +79,18 @@ def plan(gds_files, cells, decks, jobs):
             raise CheckError(f"{layout_path}: no cell to check")
         size = -(-len(wanted) // max(1, jobs))
         for deck in decks:
+            if deck == "symmetry":
+                for cell in wanted:
+                    path = sidecar_module.path_for(sidecars, cell)
+                    if not path.is_file():
+                        continue
+                    sidecar = sidecar_module.load(path, cell)
+                    inputs = {"sidecar": sidecar.path, "schematic": sidecar.schematic}
+                    runs += [Run(deck, script, Path(layout_path), [cell], inputs) for script in SCRIPTS[deck]]
+                continue
+            (script,) = SCRIPTS[deck]
             for start in range(0, len(wanted), size):
-                runs.append((deck, Path(layout_path), wanted[start:start + size]))
+                runs.append(Run(deck, script, Path(layout_path), wanted[start:start + size], {"spec": spec_path}))
     return runs
 
 
@@ -68,26 +101,30 @@ def needs(decks):
     for deck in decks:
         if deck not in RULES:
             raise CheckError(f"unknown deck {deck} (decks: {', '.join(RULES)})")
-        if not (DECK_DIR / f"{deck}.drc").is_file():
-            raise CheckError(f"missing deck {DECK_DIR / deck}.drc")
-    if "guardring" in decks:
+        for script in SCRIPTS[deck]:
+            if not (DECK_DIR / script).is_file():
+                raise CheckError(f"missing deck {DECK_DIR / script}")
+    if {"guardring", "symmetry"} & set(decks):
         pdk = os.environ.get("PDK_ROOT")
         if not pdk or not (Path(pdk) / KIT_RULE_DECKS / "tap_derivations.lvs").is_file():
-            raise CheckError(f"the guardring deck needs the kit's LVS rule decks under $PDK_ROOT/{KIT_RULE_DECKS}")
+            named = " and ".join(deck for deck in ("guardring", "symmetry") if deck in decks)
+            raise CheckError(f"the {named} deck needs the kit's LVS rule decks under $PDK_ROOT/{KIT_RULE_DECKS}")
     return klayout
 
 
 # RUNS
 
-def run_deck(klayout, spec_path, deck, layout_path, cells, folder):
+def run_deck(klayout, run, folder):
     folder.mkdir(parents=True, exist_ok=True)
     summary = folder / "summary.json"
-    report = folder / f"{deck}.lyrdb"
+    report = folder / f"{Path(run.script).stem}.lyrdb"
     for stale in (summary, report):
         stale.unlink(missing_ok=True)
-    command = [
-        klayout, "-b", "-r", str(DECK_DIR / f"{deck}.drc"),
-        "-rd", f"spec={spec_path}", "-rd", f"gds={layout_path}", "-rd", f"cells={','.join(cells)}",
+    command = [klayout, "-b", "-r", str(DECK_DIR / run.script)]
+    for key, value in run.inputs.items():
+        command += ["-rd", f"{key}={value}"]
+    command += [
+        "-rd", f"gds={run.layout}", "-rd", f"cells={','.join(run.cells)}",
         "-rd", f"report={report}", "-rd", f"summary={summary}",
     ]
     with open(folder / "deck.log", "w") as log:
@@ -95,22 +132,26 @@ def run_deck(klayout, spec_path, deck, layout_path, cells, folder):
     return result.returncode, summary, report, folder / "deck.log"
 
 
-def read_summary(deck, cells, returncode, summary, log):
-    """The deck's findings for its cells; a crash, a missing file or a missing rule is a CheckError."""
+def read_summary(deck, cells, returncode, summary, log, script=None):
+    """The deck's findings and measured figures for its cells; a crash, a missing file or a
+    missing rule is a CheckError."""
+    scripts = SCRIPTS[deck]
+    script = script or next(iter(scripts))
+    name = script if len(scripts) > 1 else deck
     if returncode != 0:
         errors = [line for line in log.read_text(errors="replace").splitlines() if "ERROR" in line]
-        raise CheckError(f"{deck} deck failed (exit {returncode}): {errors[0] if errors else 'no message'} (log {log})")
+        raise CheckError(f"{name} deck failed (exit {returncode}): {errors[0] if errors else 'no message'} (log {log})")
     try:
         data = json.loads(summary.read_text())
     except OSError:
-        raise CheckError(f"{deck} deck wrote no summary {summary} (log {log})") from None
+        raise CheckError(f"{name} deck wrote no summary {summary} (log {log})") from None
     except json.JSONDecodeError as error:
         raise CheckError(f"{summary}: garbled summary: {error}") from None
     if data.get("deck") != deck:
         raise CheckError(f"{summary}: written by deck {data.get('deck')!r}, not {deck}")
-    expected = RULES[deck]
+    expected = scripts[script]
     if list(data.get("rules", [])) != expected:
-        raise CheckError(f"{summary}: the {deck} deck's rules are {data.get('rules')}, expected {expected}")
+        raise CheckError(f"{summary}: the {name} deck's rules are {data.get('rules')}, expected {expected}")
     found = data.get("cells", {})
     for cell in cells:
         if cell not in found:
@@ -123,19 +164,21 @@ def read_summary(deck, cells, returncode, summary, log):
                 raise CheckError(f"{summary}: {cell} {rule}: count {entry.get('count')} does not match its markers")
             if "not_applicable" in entry and (entry["count"] or not entry["not_applicable"]):
                 raise CheckError(f"{summary}: {cell} {rule}: not applicable needs a reason and no marker")
-    return {cell: found[cell] for cell in cells}
+    measured = data.get("measured", {})
+    return {cell: found[cell] for cell in cells}, {cell: measured.get(cell, []) for cell in cells}
 
 
 # REPORT
 
-def summarise(results):
+def summarise(decks, results):
     """Counts by rule over all cells: violations, cells judged, cells with violations, and the
     reasons where a rule was not applicable."""
     counts = {}
-    for deck, _layout_path, findings, _report in results:
+    for deck in decks:
         for rule in RULES[deck]:
-            counts.setdefault(rule, {"count": 0, "cells": 0, "with": 0, "not_applicable": set()})
-        for entries in findings.values():
+            counts[rule] = {"count": 0, "cells": 0, "with": 0, "not_applicable": set()}
+    for result in results:
+        for entries in result.findings.values():
             for rule, entry in entries.items():
                 counts[rule]["count"] += entry["count"]
                 counts[rule]["with"] += 1 if entry["count"] else 0
@@ -143,12 +186,15 @@ def summarise(results):
                     counts[rule]["not_applicable"].add(entry["not_applicable"])
                 else:
                     counts[rule]["cells"] += 1
+    if "symmetry" in decks and not any(result.run.deck == "symmetry" for result in results):
+        for rule in RULES["symmetry"]:
+            counts[rule]["not_applicable"].add(NO_SIDECAR)
     return counts
 
 
 def violations(results):
-    for _deck, _layout_path, findings, _report in results:
-        for cell, entries in findings.items():
+    for result in results:
+        for cell, entries in result.findings.items():
             for rule, entry in entries.items():
                 for box in entry["at"]:
                     yield rule, cell, box
@@ -167,8 +213,11 @@ def write_report(out, spec_path, results, counts):
         note = "; ".join(sorted(entry["not_applicable"]))
         lines.append(f"| {rule} | {entry['count']} | {entry['cells']} | {entry['with']} | {note} |")
     lines += ["", "| deck | layout | cells | markers |", "| --- | --- | --- | --- |"]
-    for deck, layout_path, findings, report in results:
-        lines.append(f"| {deck} | {layout_path} | {len(findings)} | {report} |")
+    for result in results:
+        lines.append(f"| {result.run.label} | {result.run.layout} | {len(result.findings)} | {result.report} |")
+    measured = [f"- {cell}: {text}" for result in results for cell, texts in result.measured.items() for text in texts]
+    if measured:
+        lines += ["", "## Measured pairs", ""] + measured
     lines += ["", "## Violations", ""]
     found = [f"- {rule} {cell} at {location(box)}" for rule, cell, box in violations(results)]
     lines += found or ["None."]
@@ -184,44 +233,58 @@ def location(box):
     return f"({x:.3f}, {y:.3f}) um, box {box[0]:.3f} {box[1]:.3f} {box[2]:.3f} {box[3]:.3f}"
 
 
-def check(spec_path, gds_files, cells, decks, out, jobs):
+@dataclass
+class Result:
+    run: Run
+    findings: dict
+    measured: dict
+    report: Path
+
+
+def check(spec_path, gds_files, cells, decks, out, jobs, sidecars=SIDECARS, asked=()):
+    """Runs the decks; a deck named in asked that finds nothing to run on is an error."""
     spec_module.load(spec_path)
     klayout = needs(decks)
-    runs = plan(gds_files, cells, decks, jobs)
+    runs = plan(spec_path, gds_files, cells, decks, jobs, Path(sidecars))
+    if "symmetry" in asked and not any(run.deck == "symmetry" for run in runs):
+        raise CheckError(f"{NO_SIDECAR} in {sidecars}")
     out.mkdir(parents=True, exist_ok=True)
 
     def one(numbered):
-        number, (deck, layout_path, chunk) = numbered
-        folder = out / f"run{number:03d}_{deck}_{layout_path.stem}"
-        return deck, layout_path, chunk, run_deck(klayout, spec_path, deck, layout_path, chunk, folder)
+        number, run = numbered
+        folder = out / f"run{number:03d}_{run.label.replace('.', '_')}_{run.layout.stem}"
+        return run, run_deck(klayout, run, folder)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         finished = list(pool.map(one, enumerate(runs)))
 
     results = []
-    for deck, layout_path, chunk, (returncode, summary, report, log) in finished:
-        findings = read_summary(deck, chunk, returncode, summary, log)
-        results.append((deck, layout_path, findings, report))
-    counts = summarise(results)
+    for run, (returncode, summary, report, log) in finished:
+        findings, measured = read_summary(run.deck, run.cells, returncode, summary, log, run.script)
+        results.append(Result(run, findings, measured, report))
+    counts = summarise(decks, results)
     write_report(out, spec_path, results, counts)
     return results, counts
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hilint check", description="Template and guard-ring decks on cell layouts.")
+    parser = argparse.ArgumentParser(prog="hilint check",
+                                     description="Template, guard-ring and symmetry decks on cell layouts.")
     parser.add_argument("gds", nargs="+", help="layouts to check")
     parser.add_argument("--spec", default=str(ROOT / "template" / "hilint11t.yaml"))
     parser.add_argument("--cell", action="append", default=[], help="cell to check (default: every top cell)")
     parser.add_argument("--deck", action="append", default=[], choices=sorted(RULES),
-                        help="deck to run (default: both)")
+                        help="deck to run (default: all)")
+    parser.add_argument("--sidecars", default=str(SIDECARS),
+                        help="folder of CELL.symmetry.json sidecars (default: cells/)")
     parser.add_argument("--out", default="build/check")
     parser.add_argument("--jobs", type=int, default=1, help="deck runs in parallel")
     args = parser.parse_args(argv)
 
     try:
         results, counts = check(Path(args.spec), args.gds, args.cell, args.deck or list(RULES),
-                                Path(args.out), args.jobs)
-    except (spec_module.SpecError, CheckError) as error:
+                                Path(args.out), args.jobs, args.sidecars, args.deck)
+    except (spec_module.SpecError, sidecar_module.SidecarError, CheckError) as error:
         print(f"hilint check: {error}", file=sys.stderr)
         return BROKEN
 

@@ -63,9 +63,15 @@ class Drawing:
         points = [(xs[0], ys[0]), (xs[1], ys[0]), (xs[1], ys[1]), (xs[0], ys[1])]
         self.component.add_polygon(points, layer=self.layers[layer])
 
+    def polygon(self, layer, points):
+        self.component.add_polygon([(self.on_grid(x), self.on_grid(y)) for x, y in points],
+                                   layer=self.layers[layer])
+
+    def text(self, layer, text, x, y):
+        self.component.add_label(text, position=(self.on_grid(x), self.on_grid(y)), layer=self.layers[layer])
+
     def label(self, layer, text, x, y):
-        self.component.add_label(text, position=(self.on_grid(x), self.on_grid(y)),
-                                 layer=self.layers[layer + ".text"])
+        self.text(layer + ".text", text, x, y)
 
     def pin(self, layer, name, x0, y0, x1, y1, at=None):
         self.box(layer + ".pin", x0, y0, x1, y1)
@@ -74,6 +80,13 @@ class Drawing:
 
     def write(self, path):
         self.component.write_gds(path)
+
+    def write_and_free(self, path):
+        """Writes the cell, then frees its name for another drawing of the same name."""
+        self.write(path)
+        name = self.component.name
+        self.component.delete()
+        return name
 
 
 # CONTACTS

@@ -56,10 +56,10 @@ def ratio(ours, theirs):
 def by_cell(results):
     """Violations of each cell from each deck."""
     counts = {}
-    for deck, _layout_path, findings, _report in results:
-        for cell, entries in findings.items():
-            per_deck = counts.setdefault(cell, {name: 0 for name in check.RULES})
-            per_deck[deck] += sum(entry["count"] for entry in entries.values())
+    for result in results:
+        for cell, entries in result.findings.items():
+            per_deck = counts.setdefault(cell, {name: 0 for name in DECK_NAMES})
+            per_deck[result.run.deck] += sum(entry["count"] for entry in entries.values())
     return counts
 
 
@@ -116,12 +116,12 @@ def place_all(gds, cells, path):
 def run_decks(gds, out):
     """Each deck in one process over every cell of the GDS; (results, counts, times by deck)."""
     results, times = [], {}
-    for deck in check.RULES:
+    for deck in DECK_NAMES:
         with Stopwatch() as stopwatch:
             found, _counts = check.check(SPEC, [gds], [], [deck], out / deck, jobs=1)
         results += found
         times[deck] = stopwatch
-    return results, check.summarise(results), times
+    return results, check.summarise(list(DECK_NAMES), results), times
 
 
 def kit_drc(gds, top, out):

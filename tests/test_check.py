@@ -36,7 +36,9 @@ def test_clean_cell_exits_0(inverter, tmp_path, capsys):
     report = (tmp_path / "out" / "report.md").read_text()
     for rule in check.RULES["template"] + check.RULES["guardring"]:
         assert f"| {rule} | 0 | 1 | 0 |" in report
-    for deck in check.RULES:
+    for rule in check.RULES["symmetry"]:
+        assert f"| {rule} | 0 | 0 | 0 | {check.NO_SIDECAR} |" in report
+    for deck in ("template", "guardring"):
         assert f"| {deck} | {gds} | 1 |" in report
     assert list((tmp_path / "out").glob("run*/*.lyrdb"))
 

@@ -42,8 +42,8 @@ def params():
 
 
 def test_every_rule_has_both_sides():
-    for deck, rules in check.RULES.items():
-        for rule in rules:
+    for deck in ("template", "guardring"):
+        for rule in check.RULES[deck]:
             sides = {expected for case_deck, case_rule, expected, _, _ in ALL if (case_deck, case_rule) == (deck, rule)}
             assert sides == {"fail", "pass"}, f"{rule} has cases {sorted(sides)}"
 
@@ -54,12 +54,12 @@ def test_rule_case(deck, rule, expected, drawer, spec_path, tmp_path):
     gds = tmp_path / f"{drawer.__name__}.gds"
     cell = drawer(spec, gds)
     results, _counts = check.check(spec_path, [gds], [cell], [deck], tmp_path / "check", jobs=1)
-    (_deck, _gds, findings, _report), = results
-    count = findings[cell][rule]["count"]
+    (result,) = results
+    count = result.findings[cell][rule]["count"]
     if expected == "fail":
         assert count > 0, f"{rule} found nothing in {drawer.__name__}"
     else:
-        assert count == 0, f"{rule} marked {count} places in {drawer.__name__}: {findings[cell][rule]['at']}"
+        assert count == 0, f"{rule} marked {count} places in {drawer.__name__}: {result.findings[cell][rule]['at']}"
 
 
 # ONE RUN OVER MANY CELLS
@@ -83,7 +83,7 @@ def test_ring_cases_in_one_file(tmp_path):
     combined.write(str(gds))
 
     results, _counts = check.check(TEMPLATE, [gds], [], ["guardring"], tmp_path / "check", jobs=1)
-    (_deck, _gds, findings, _report), = results
+    (result,) = results
     for cell, rule, outcome in expected:
-        count = findings[cell][rule]["count"]
+        count = result.findings[cell][rule]["count"]
         assert (count > 0) == (outcome == "fail"), f"{rule} gave {count} in {cell} among the other cases"

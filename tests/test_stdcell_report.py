@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from hilint import stdcell_report as report
+from hilint import check, stdcell_report as report
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "report"
@@ -29,7 +29,8 @@ def test_by_cell_keeps_the_decks_apart():
     template = {"x": {"template.height": {"count": 1, "at": [[0, 0, 1, 1]]}}}
     ring = {"x": {"ring.ptap.closed": {"count": 2, "at": [[0, 0, 1, 1]] * 2}},
             "y": {"ring.ptap.closed": {"count": 0, "at": []}}}
-    results = [("template", None, template, None), ("guardring", None, ring, None)]
+    results = [check.Result(check.Run(deck, f"{deck}.drc", None, [], {}), findings, {}, None)
+               for deck, findings in (("template", template), ("guardring", ring))]
     assert report.by_cell(results) == {"x": per_deck(1, 2), "y": per_deck(0, 0)}
 
 

@@ -38,10 +38,7 @@ def named(cell, name):
 
 def finish(cell, path):
     """Write the case and free its name, because one case can serve two rules in one process."""
-    cell.write(path)
-    name = cell.component.name
-    cell.component.delete()
-    return name
+    return cell.write_and_free(path)
 
 
 # TEMPLATE DECK

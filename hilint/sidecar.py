@@ -1,0 +1,187 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from hilint.spec import NM
+
+# Layers that decks/symmetry.drc can mirror (MIRRORED_LAYERS in decks/hilint.rb).
+MIRRORED = ["Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "EmWind",
+            "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+DEFAULT_MIRRORED = ["Activ", "GatPoly", "Metal1"]
+REQUIRED = ["axis", "window", "length_tolerance"]
+OPTIONAL = ["layers", "devices", "followers", "nets", "schematic"]
+SUFFIX = ".symmetry.json"
+PAIRED_KINDS = {"M", "Q"}  # CDL element letters whose W, L, Nx and stripes the deck reads
+
+
+class SidecarError(ValueError):
+    pass
+
+
+@dataclass
+class Sidecar:
+    path: Path
+    cell: str
+    axis: tuple
+    window: list
+    layers: list
+    devices: list
+    followers: list
+    nets: list
+    tolerance: dict
+    schematic: Path
+
+
+def path_for(folder, cell):
+    return Path(folder) / f"{cell}{SUFFIX}"
+
+
+# SCHEMATIC
+# Enough of CDL to know each subcircuit's device names, models and nets: a
+# device line is its name, its nets, then its model or value, then key=value
+# parameters.
+def read_schematic(path, cell):
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise SidecarError(f"{path}: cannot read schematic: {failure.strerror}") from None
+
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, nets, inside, found = {}, set(), False, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT":
+            inside = len(words) > 1 and words[1].upper() == cell.upper()
+            if inside:
+                found = True
+                nets.update(word.upper() for word in words[2:] if "=" not in word)
+        elif keyword == ".ENDS":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise SidecarError(f"{path}: cannot read device line: {line}")
+            devices[keyword] = plain[-1].lower()
+            nets.update(word.upper() for word in plain[:-1])
+    if not found:
+        raise SidecarError(f"{path}: no subcircuit {cell}")
+    return devices, nets
+
+
+# VALIDATION
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SidecarError(f"{where}: expected a number, got {value!r}")
+    return float(value)
+
+
+def pairs(data, key, where):
+    value = data.get(key, [])
+    if not isinstance(value, list):
+        raise SidecarError(f"{where}: {key}: expected a list of name pairs")
+    for pair in value:
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(name, str) and name for name in pair)):
+            raise SidecarError(f"{where}: {key}: {pair!r} is not a pair of names")
+        if pair[0].upper() == pair[1].upper():
+            raise SidecarError(f"{where}: {key}: {pair[0]} is paired with itself")
+    return [tuple(pair) for pair in value]
+
+
+def whole_nm(value):
+    return abs(value * NM - round(value * NM)) < 1e-6
+
+
+def load(path, cell):
+    """The sidecar at path for the cell, checked against its schema and its schematic."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as failure:
+        raise SidecarError(f"{path}: cannot read: {failure.strerror}") from None
+    except json.JSONDecodeError as failure:
+        raise SidecarError(f"{path}:{failure.lineno}: garbled JSON: {failure.msg}") from None
+    if not isinstance(data, dict):
+        raise SidecarError(f"{path}: expected an object")
+    unknown = sorted(set(data) - set(REQUIRED) - set(OPTIONAL))
+    if unknown:
+        raise SidecarError(f"{path}: unknown key {', '.join(unknown)}")
+    for key in REQUIRED:
+        if key not in data:
+            raise SidecarError(f"{path}: {key}: missing")
+
+    axis = data["axis"]
+    if not (isinstance(axis, dict) and len(axis) == 1 and set(axis) <= {"x", "y"}):
+        raise SidecarError(f"{path}: axis: give x or y, as {{\"x\": 21.6}}")
+    (direction, position), = axis.items()
+    position = number(position, f"{path}: axis.{direction}")
+    if not whole_nm(2 * position):
+        raise SidecarError(f"{path}: axis.{direction}: {position} um mirrors off the 1 nm grid")
+
+    window = data["window"]
+    if not (isinstance(window, list) and len(window) == 4):
+        raise SidecarError(f"{path}: window: give [x0, y0, x1, y1] in um")
+    window = [number(value, f"{path}: window") for value in window]
+    if window[0] >= window[2] or window[1] >= window[3]:
+        raise SidecarError(f"{path}: window: {window} is empty")
+    low, high = (window[0], window[2]) if direction == "x" else (window[1], window[3])
+    if round((low + high) * NM) != round(2 * position * NM):
+        raise SidecarError(f"{path}: window: {low} to {high} um is not centred on the axis at {position} um")
+
+    layers = data.get("layers", DEFAULT_MIRRORED)
+    if not (isinstance(layers, list) and layers and all(isinstance(name, str) for name in layers)):
+        raise SidecarError(f"{path}: layers: expected a list of layer names")
+    strange = [name for name in layers if name not in MIRRORED]
+    if strange:
+        raise SidecarError(f"{path}: layers: unknown layer {', '.join(strange)}")
+
+    tolerance = data["length_tolerance"]
+    if not isinstance(tolerance, dict):
+        raise SidecarError(f"{path}: length_tolerance: give {{\"um\": ..., \"percent\": ...}}")
+    for key in ("um", "percent"):
+        if key not in tolerance:
+            raise SidecarError(f"{path}: length_tolerance.{key}: missing")
+        if number(tolerance[key], f"{path}: length_tolerance.{key}") < 0:
+            raise SidecarError(f"{path}: length_tolerance.{key}: negative")
+    extra = sorted(set(tolerance) - {"um", "percent"})
+    if extra:
+        raise SidecarError(f"{path}: length_tolerance: unknown key {', '.join(extra)}")
+
+    schematic = data.get("schematic", f"cdl/{cell}.cdl")
+    if not isinstance(schematic, str):
+        raise SidecarError(f"{path}: schematic: expected a path")
+    schematic = (path.parent / schematic).resolve()
+
+    sidecar = Sidecar(path, cell, (direction, position), window, layers, pairs(data, "devices", path),
+                      pairs(data, "followers", path), pairs(data, "nets", path),
+                      {key: float(tolerance[key]) for key in ("um", "percent")}, schematic)
+    check_names(sidecar)
+    return sidecar
+
+
+def check_names(sidecar):
+    devices, nets = read_schematic(sidecar.schematic, sidecar.cell)
+    for key, pair_list in (("devices", sidecar.devices), ("followers", sidecar.followers)):
+        for pair in pair_list:
+            for name in pair:
+                if name.upper() not in devices:
+                    raise SidecarError(f"{sidecar.path}: {key}: device {name} is not in {sidecar.schematic}")
+                if name[0].upper() not in PAIRED_KINDS:
+                    raise SidecarError(f"{sidecar.path}: {key}: {name} is not a MOS (M) or HBT (Q) device")
+            models = [devices[name.upper()] for name in pair]
+            if models[0] != models[1]:
+                raise SidecarError(f"{sidecar.path}: {key}: {pair[0]} is {models[0]} and {pair[1]} is {models[1]}")
+    for pair in sidecar.nets:
+        for name in pair:
+            if name.upper() not in nets:
+                raise SidecarError(f"{sidecar.path}: nets: net {name} is not in {sidecar.schematic}")
+

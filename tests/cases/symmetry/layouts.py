@@ -1,0 +1,274 @@
+import math
+
+import klayout.db as kdb
+
+from hilint.draw import CONT, END_SD, SHARED_SD, Drawing, gate_pad, layers, mos
+from hilint.hbt import PITCH, npn13g2
+from hilint.sidecar import MIRRORED
+
+# PAIRS
+# Each case is a pair of devices or wires about the axis x = AXIS; one
+# feature of the right-hand member differs from its mirror image by one grid
+# step (5 nm), or by one stripe or emitter, or not at all.
+STEP = 0.005
+AXIS = 5.0
+GAP = 2.0            # between the two devices of a pair
+PAD_METAL = 0.13     # Metal1 half width over a gate contact
+BAR = 0.16           # Metal1 joining fingers
+VIA = 0.19           # V1.a
+
+
+def transistor(drawing, x0, y0, width, length, fingers, nets):
+    """An NMOS at (x0, y0) with gate pads below the Activ and Metal1 labels for drain, gate and
+    source; gives the centre of the first gate pad."""
+    gates, columns, spans, _x1 = mos(drawing, x0, y0, y0 + width, fingers, length)
+    top = spans[-1][1] + 0.05
+    pads = []
+    for gate in gates:
+        centre = math.floor((gate + length / 2) / STEP + 1e-6) * STEP
+        y = gate_pad(drawing, gate, length, centre, y0, above=False)
+        drawing.box("Metal1", centre - PAD_METAL, y - PAD_METAL, centre + PAD_METAL, y + PAD_METAL)
+        pads.append((centre, y))
+    if len(pads) > 1:
+        y = pads[0][1]
+        drawing.box("Metal1", pads[0][0], y - BAR / 2, pads[-1][0], y + BAR / 2)
+
+    # sources on the even columns, joined above the Activ
+    sources = columns[0::2]
+    if len(sources) > 1:
+        for column in sources:
+            drawing.box("Metal1", column - CONT / 2, top - 0.1, column + CONT / 2, top + 0.4)
+        drawing.box("Metal1", sources[0] - CONT / 2, top + 0.24, sources[-1] + CONT / 2, top + 0.4)
+    drain, gate, source = nets
+    middle = spans[0][0] + CONT / 2
+    drawing.label("Metal1", source, sources[0], middle)
+    drawing.label("Metal1", drain, columns[1], middle)
+    drawing.label("Metal1", gate, *pads[0])
+    return {"gate": pads[0], "source": (sources[0], middle), "drain": (columns[1], middle)}
+
+
+def width_of(length, fingers):
+    return 2 * END_SD + fingers * length + (fingers - 1) * SHARED_SD
+
+
+def mos_pair(spec, path, name, left, right, follower=False):
+    """Two NMOS about the axis; left and right are (width, length, fingers). A follower pair
+    joins the left source to the right gate on Metal2, as net F."""
+    drawing = Drawing(name, spec)
+    terminals = []
+    for side, (width, length, fingers), nets in (
+            (-1, left, ("DL", "GL", "F" if follower else "SL")), (1, right, ("DR", "F" if follower else "GR", "SR"))):
+        size = width_of(length, fingers)
+        x0 = AXIS - GAP / 2 - size if side < 0 else AXIS + GAP / 2
+        terminals.append(transistor(drawing, drawing.on_grid(x0), 0, width / fingers, length, fingers, nets))
+    if follower:
+        (x0, y0), (x1, y1) = terminals[0]["source"], terminals[1]["gate"]
+        for x, y in ((x0, y0), (x1, y1)):
+            drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        drawing.box("Metal2", x0 - 0.15, y0 - 0.15, x1 + 0.15, y0 + 0.15)
+        drawing.box("Metal2", x1 - 0.15, y1 - 0.15, x1 + 0.15, y0 + 0.15)
+    return finish(drawing, path)
+
+
+def finish(drawing, path):
+    return drawing.write_and_free(path)
+
+
+# MIRROR XOR
+def xor_exact(spec, path):
+    return mos_pair(spec, path, "xor_exact", (1.0, 0.13, 1), (1.0, 0.13, 1))
+
+
+def xor_activ_step(spec, path):
+    name = mos_pair(spec, path, "xor_activ_step", (1.0, 0.13, 1), (1.0, 0.13, 1))
+    return extend(path, name, "Activ", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+def xor_gatpoly_step(spec, path):
+    name = mos_pair(spec, path, "xor_gatpoly_step", (1.0, 0.13, 1), (1.0, 0.13, 1))
+    return extend(path, name, "GatPoly", lambda box: (box[2], box[1], box[2] + STEP, box[3]))
+
+
+def xor_metal1_step(spec, path):
+    name = mos_pair(spec, path, "xor_metal1_step", (1.0, 0.13, 1), (1.0, 0.13, 1))
+    return extend(path, name, "Metal1", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+def extend(path, name, layer, grow):
+    """Adds one grid step to the right-most shape of the layer, where grow gives the added box."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    index = layout.layer(*layers()[layer])
+    shapes = list(cell.shapes(index).each())
+    rightmost = max(shapes, key=lambda shape: (shape.dbbox().right, shape.dbbox().top))
+    box = rightmost.dbbox()
+    x0, y0, x1, y1 = grow((box.left, box.bottom, box.right, box.top))
+    cell.shapes(index).insert(kdb.DBox(x0, y0, x1, y1))
+    layout.write(str(path))
+    return name
+
+
+# Every layer that the deck mirrors, each with a pair of boxes about the axis
+# on a row of its own. The right-hand box of the stepped layer is one grid
+# step longer; with stepped None the cell is an exact mirror image.
+def xor_layers(spec, path, stepped):
+    drawing = Drawing("xor_layers", spec)
+    for row, layer in enumerate(MIRRORED):
+        y = row * 1.0
+        drawing.box(layer, AXIS - 3.0, y, AXIS - 1.0, y + 0.5)
+        drawing.box(layer, AXIS + 1.0, y, AXIS + 3.0 + (STEP if layer == stepped else 0), y + 0.5)
+    return finish(drawing, path)
+
+
+# DEVICE PARAMETERS
+def w_equal(spec, path):
+    return mos_pair(spec, path, "w_equal", (1.0, 0.13, 1), (1.0, 0.13, 1))
+
+
+def w_step(spec, path):
+    return mos_pair(spec, path, "w_step", (1.0, 0.13, 1), (1.0 + STEP, 0.13, 1))
+
+
+def l_equal(spec, path):
+    return mos_pair(spec, path, "l_equal", (1.0, 0.13, 1), (1.0, 0.13, 1))
+
+
+def l_step(spec, path):
+    return mos_pair(spec, path, "l_step", (1.0, 0.13, 1), (1.0, 0.13 + STEP, 1))
+
+
+def stripes_equal(spec, path):
+    return mos_pair(spec, path, "stripes_equal", (1.0, 0.13, 2), (1.0, 0.13, 2))
+
+
+def stripes_parallel_names(spec, path):
+    return mos_pair(spec, path, "stripes_parallel_names", (1.0, 0.13, 2), (1.0, 0.13, 2))
+
+
+def stripes_one_short(spec, path):
+    return mos_pair(spec, path, "stripes_one_short", (1.0, 0.13, 2), (1.0, 0.13, 1))
+
+
+# FOLLOWERS
+# The left NMOS is a source follower driving the gate of the right one.
+def follower_mos_equal(spec, path):
+    return mos_pair(spec, path, "follower_mos_equal", (1.0, 0.13, 1), (1.0, 0.13, 1), follower=True)
+
+
+def follower_w_step(spec, path):
+    return mos_pair(spec, path, "follower_w_step", (1.0 - STEP, 0.13, 1), (1.0, 0.13, 1), follower=True)
+
+
+def follower_l_step(spec, path):
+    return mos_pair(spec, path, "follower_l_step", (1.0, 0.13 + STEP, 1), (1.0, 0.13, 1), follower=True)
+
+
+def follower_stripes_one_short(spec, path):
+    return mos_pair(spec, path, "follower_stripes_one_short", (1.0, 0.13, 1), (1.0, 0.13, 2), follower=True)
+
+
+# HBT PAIRS
+# npn13G2 from our own generator, so that the kit's extraction reads Nx and
+# the emitter size. The left device's emitters run to the right of its first
+# one, the right device is drawn mirrored, and their rings are GAP apart.
+HBT_MARGIN = 3.35    # first emitter to the outer edge of the device's pSD ring
+
+
+def hbt_pair(spec, path, name, left_nx, right_nx, follower=False):
+    """Two npn13G2 about the axis. A follower pair runs the left emitter to the right base
+    on Metal2, as net F."""
+    drawing = Drawing(name, spec)
+    left_x = AXIS - GAP / 2 - HBT_MARGIN - (left_nx - 1) * PITCH
+    right_x = AXIS + GAP / 2 + HBT_MARGIN + (right_nx - 1) * PITCH
+    left = npn13g2(drawing, left_x, 0, left_nx,
+                   labels={"C": "CL", "B": "BL", "E": "F" if follower else "EL", "S": "SUB"})
+    right = npn13g2(drawing, right_x, 0, right_nx, mirror=True,
+                    labels={"C": "CR", "B": "F" if follower else "BR", "E": "ER", "S": "SUB"})
+    if follower:
+        emitter, base = left["E"].box, right["B"].box
+        y = (base[1] + base[3]) / 2
+        x = drawing.on_grid(base[0] + 0.3)
+        drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        drawing.box("Metal2", emitter[2] - 0.3, y - 0.15, x + 0.15, y + 0.15)
+        drawing.box("Metal2", emitter[2] - 0.3, y - 0.15, emitter[2], emitter[1])
+    return finish(drawing, path)
+
+
+def hbt_nx_equal(spec, path):
+    return hbt_pair(spec, path, "hbt_nx_equal", 2, 2)
+
+
+def hbt_nx_one_short(spec, path):
+    return hbt_pair(spec, path, "hbt_nx_one_short", 2, 1)
+
+
+def follower_hbt_equal(spec, path):
+    return hbt_pair(spec, path, "follower_hbt_equal", 2, 2, follower=True)
+
+
+def follower_hbt_one_short(spec, path):
+    return hbt_pair(spec, path, "follower_hbt_one_short", 1, 2, follower=True)
+
+
+# NET LENGTH
+# Each net is the gate of an NMOS of its own, run on Metal2 from a via on the
+# gate pad. The wire is a list of (length, width) pieces in series along x,
+# centred on the pad's y, starting half its first width left of the via.
+def wires(spec, path, name, nets):
+    drawing = Drawing(name, spec)
+    for row, (net, pieces) in enumerate(nets):
+        x, y = transistor(drawing, 0, row * 5.0, 1.0, 0.13, 1, (f"D{net}", net, f"S{net}"))["gate"]
+        drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        x -= pieces[0][1] / 2
+        for length, width in pieces:
+            drawing.box("Metal2", x, y - width / 2, x + length, y + width / 2)
+            x += length
+        drawing.label("Metal2", net, x - 0.1, y)
+    return finish(drawing, path)
+
+
+# The gate pad's Metal1 adds 2 * PAD_METAL to each net, so these wires make
+# totals of 20 and 30 um against 0.5 um and 2 %.
+def straight(name, first, second):
+    def draw(spec, path):
+        return wires(spec, path, name, [("A", [(first - 2 * PAD_METAL, 1.0)]), ("B", [(second - 2 * PAD_METAL, 1.0)])])
+    draw.__name__ = name
+    return draw
+
+
+length_um_inside = straight("length_um_inside", 20.0, 20.5 - STEP)
+length_um_outside = straight("length_um_outside", 20.0, 20.5 + STEP)
+length_percent_inside = straight("length_percent_inside", 30.0, 30.6 - STEP)
+length_percent_outside = straight("length_percent_outside", 30.0, 30.6 + STEP)
+
+
+def length_narrow_in_series(spec, path):
+    """Case S1 of the design review: 2 um of 0.2 um wire in one of two 20 um nets of 1.0 um."""
+    return wires(spec, path, "length_narrow_in_series",
+                 [("A", [(20.0, 1.0)]), ("B", [(10.0, 1.0), (2.0, 0.2), (10.0, 1.0)])])
+
+
+def length_mixed_widths(spec, path):
+    """20 um of 1.0 um wire against 10 um of 1.0 um and 10.2 um of 0.2 um."""
+    return wires(spec, path, "length_mixed_widths",
+                 [("A", [(20.0, 1.0)]), ("B", [(10.0, 1.0), (10.2, 0.2)])])
+
+
+def length_diagonal(spec, path):
+    """20 um of straight wire against a 45 degree wire whose centre line is 13.96 * sqrt(2) =
+    19.742 um, 1.0 um tall across x (0.707 um wide); with the pads, 20.000 against 20.002 um."""
+    drawing = Drawing("length_diagonal", spec)
+    for row, net in enumerate(("A", "B")):
+        x, y = transistor(drawing, 0, row * 5.0, 1.0, 0.13, 1, (f"D{net}", net, f"S{net}"))["gate"]
+        drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        if net == "A":
+            drawing.box("Metal2", x - 0.5, y - 0.5, x - 0.5 + 20.0 - 2 * PAD_METAL, y + 0.5)
+            drawing.label("Metal2", net, x, y)
+            continue
+        run = 13.96
+        start = x - 0.5
+        drawing.polygon("Metal2", [(start, y - 0.5), (start + run, y - 0.5 + run),
+                                   (start + run, y + 0.5 + run), (start, y + 0.5)])
+        drawing.label("Metal2", net, x, y + 0.2)
+    return finish(drawing, path)

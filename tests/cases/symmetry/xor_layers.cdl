@@ -1,0 +1,2 @@
+.SUBCKT xor_layers
+.ENDS

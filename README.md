@@ -33,7 +33,8 @@ bench/hold/candidates.json. `make datasheets` writes doc/datasheets/CELL.md for 
 logic, from the committed Liberty, that table and the areas of the last sign-off run.
 
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
-described in doc/decks.md. It exits 0 for a clean complete report, 1 for a complete report with
+described in doc/decks.md. It runs the symmetry deck on every cell that has a sidecar
+(cells/CELL.symmetry.json). It exits 0 for a clean complete report, 1 for a complete report with
 violations and 2 when a deck could not run.
 
 ## Tools
@@ -60,8 +61,8 @@ Every package named in the specification is served, so no substitute is used.
 | folder | contents |
 | --- | --- |
 | template/ | the YAML template specs: ours (hilint11t.yaml) and the kit's (sg13g2_stdcell.yaml) |
-| decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, and their shared part |
-| hilint/ | spec loader, drawing primitives, template frame, LEF writer, build driver, deck driver, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, hold study, datasheet writer, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
+| decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, the symmetry deck (symmetry.drc and symmetry.lvs, which includes the kit's LVS derivations) and their shared part |
+| hilint/ | spec loader, drawing primitives, our npn13G2 generator, template frame, LEF writer, build driver, deck driver and symmetry sidecar reader, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, hold study, datasheet writer, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
 | flow/ | OpenROAD Tcl for the routed block |
 | cells/ | one generator per cell (the hold cells share cells/hold.py), CDL schematics in cells/cdl/ |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by hilint.lef, hilint.liberty and hilint.verilog and compared with the rebuilt ones by sign-off |

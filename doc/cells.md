@@ -68,3 +68,17 @@ ends 0.135 um from the right one, so two such bumps in abutted cells are 0.27 um
 
 hidly_hold_x2 has a two-finger output stage. At twice the load it gives about the delay that
 hidly_hold_x1 gives at the datasheet load, with a shorter slow gate that fits eight sites.
+
+## npn13G2 generator
+
+hilint/hbt.py draws the kit's npn13G2 with Nx emitters 1.85 um apart, for the symmetry deck's
+HBT cases now and for the CML block later. The kit keeps its bipolar rules inside TRANS to itself
+(SG13G2 layout rules, section 6.1), so the emitter, base and collector stack keeps the kit
+device's dimensions. The generator adds a contacted ptap ring around TRANS, which the kit's LVS
+needs to find the device. `mirror=True` draws the exact mirror image about the first emitter's
+vertical line, and the function returns the C, B, E and substrate metal for wiring.
+
+The kit's LVS deck reads Nx = 1, 2 and 4 as npn13G2 with we = 0.07 um, le = 0.9 um and the drawn
+Nx, mirrored or not. The kit's DRC, run through `signoff run --only drc,lvs` on a scratch
+configuration of these seven test cells, found nothing. The CDL form is
+`Q1 C B E SUB npn13G2 Nx=2 le=0.9u we=0.07u`.

@@ -1,34 +1,41 @@
-# Template and guard-ring decks
+# Template, guard-ring and symmetry decks
 
-The two decks hold a cell layout to its template spec (template/*.yaml) and to two closed guard
-rings that the kit's LVS sees as taps. They are KLayout Ruby DRC scripts and can be run alone:
+The template and ring decks hold a cell layout to its template spec (template/*.yaml) and to two
+closed guard rings that the kit's LVS sees as taps. The symmetry deck holds a differential cell to
+the axis, device pairs and net pairs that a JSON sidecar names. All are KLayout Ruby scripts and
+can be run alone:
 
 ```
 klayout -b -r decks/template.drc -rd spec=template/hilint11t.yaml -rd gds=build/gds/inv_x1.gds \
     -rd report=inv_x1.lyrdb -rd summary=inv_x1.json
+klayout -b -r decks/symmetry.lvs -rd sidecar=cells/CELL.symmetry.json -rd schematic=cells/cdl/CELL.cdl \
+    -rd gds=CELL.gds -rd report=CELL.lyrdb -rd summary=CELL.json
 ```
 
-Without `cells=a,b` every top cell of the GDS is checked. Each deck prints every violation as rule
-name, cell and place in um, then a count for every rule. `report` is a marker database for
-KLayout's marker browser and `summary` a JSON file with the same findings.
+Without `cells=a,b` every top cell of the GDS is checked; the symmetry scripts take one cell.
+Each deck prints every violation as rule name, cell and place in um, then a count for every rule.
+`report` is a marker database for KLayout's marker browser and `summary` a JSON file with the same
+findings.
 
-We normally run them through the driver, which validates the spec first, runs both decks over
-a number of worker processes, and refuses a run that did not finish:
+We normally run them through the driver, which validates the spec and every sidecar first, runs
+the decks over a number of worker processes, and refuses a run that did not finish:
 
 ```
-hilint check [--spec SPEC] [--deck template|guardring] [--cell NAME] [--jobs N] [--out DIR] GDS ...
+hilint check [--spec SPEC] [--deck template|guardring|symmetry] [--cell NAME] [--sidecars DIR]
+             [--jobs N] [--out DIR] GDS ...
 ```
 
 | exit | meaning |
 | --- | --- |
 | 0 | every rule ran on every cell and found nothing |
 | 1 | every rule ran on every cell, and there are violations |
-| 2 | the run is not complete: unreadable or invalid spec, missing GDS or cell, unknown kit or layer, no klayout, no kit LVS rule decks, a deck that crashed, or a summary that misses a rule or cell |
+| 2 | the run is not complete: unreadable or invalid spec or sidecar, missing GDS or cell, unknown kit or layer, a sidecar name that the schematic or the cross reference does not hold, no klayout, no kit LVS rule decks, a deck that crashed, a summary that misses a rule or cell, or `--deck symmetry` with no sidecar for any checked cell |
 
-DIR gets report.md (every rule with its count, the marker databases, every violation),
-report.json, and one folder for each deck run with its log. `make` runs the driver on every cell
-of our library, where the count must be zero, and on the kit's sg13g2_stdcell, where it must
-exit 0 or 1.
+DIR gets report.md (every rule with its count, the marker databases, the measured pairs, every
+violation), report.json, and one folder for each deck run with its log. `make` runs the driver on
+every cell of our library, where the count must be zero, and on the kit's sg13g2_stdcell, where it
+must exit 0 or 1. No library cell has a sidecar yet, so there the symmetry rules are reported as
+not applicable, with that reason.
 
 ## Template rules
 
@@ -79,6 +86,60 @@ there and the width rule holds it to min_width.
 A spec with no `rings` entry (the kit's template) has no width and spacing to judge, so those four
 rules are reported as not applicable, with that reason, and never as zero.
 
+## Symmetry deck
+
+A cell that wants the check has a sidecar CELL.symmetry.json in cells/ (or the folder given with
+`--sidecars`):
+
+| key | meaning |
+| --- | --- |
+| axis | `{"x": 21.6}` for a vertical mirror line, or `{"y": ...}`, in um; twice the value must be a whole nm |
+| window | `[x0, y0, x1, y1]` in um, the box that must be symmetric; it must be centred on the axis |
+| layers | the layers to mirror, Activ, GatPoly and Metal1 by default; the deck knows Activ, GatPoly, Cont, nSD, pSD, NWell, EmWind, Metal1 to Metal5, TopMetal1 and TopMetal2 |
+| devices | pairs of schematic device names that must match, MOS (`MN1`) or HBT (`Q3`) |
+| followers | pairs of a follower and the core device whose base (or gate) its emitter (or source) drives |
+| nets | pairs of schematic net names whose routed lengths must match |
+| length_tolerance | `{"um": 0.5, "percent": 2}`; a net pair fails only when it is outside both |
+| schematic | the CDL, relative to the sidecar; `cdl/CELL.cdl` by default |
+
+The driver reads every sidecar before any deck runs. A missing axis, window or tolerance, an
+unknown key or layer, a window off the axis, a device or net name that is not in the schematic,
+a pair of one name, two devices of different models, or a paired device that is neither a
+MOS nor an HBT is exit 2 with the key or the name.
+
+decks/symmetry.drc mirrors each listed layer inside the window about the axis and XORs it with
+the original. decks/symmetry.lvs includes the kit LVS deck's own derivations, connections and
+device extraction from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks` (and sets the
+resistor switches to the kit's defaults, as its run script does), reads the CDL with the kit's
+reader, simplifies both netlists as the kit's deck does and compares them. Each sidecar name is
+then taken through the cross reference to its layout device or net. A name with no layout
+partner, or two names that are one device once parallel devices are joined, is exit 2. A name of
+a device that was joined in parallel with others is found again by its model and nets.
+
+| rule | a violation is |
+| --- | --- |
+| sym.xor.LAYER | any residue of the layer's XOR with its mirror image inside the window (two markers for each asymmetry, one on each side) |
+| sym.device.W, sym.device.L | a device pair whose layout widths or lengths differ by more than 0.1 nm (MOS W summed over its stripes and L, HBT emitter width we and length le) |
+| sym.device.Nx | an HBT pair whose emitter counts differ |
+| sym.device.stripes | a pair whose numbers of extracted devices joined in parallel differ (MOS gate stripes, HBTs in parallel) |
+| sym.follower.W, .L, .Nx, .stripes | a follower that differs from the core device that it drives in the same figure |
+| sym.net.length | a net pair whose routed lengths differ by more than length_tolerance.um and by more than length_tolerance.percent of the shorter net |
+
+A rule with nothing to judge (no HBT among the pairs, no followers, no nets) is reported as not
+applicable, with that reason. The deck writes every figure that it compared into the summary, and
+the driver lists them in report.md under the measured pairs.
+
+### Net length
+
+A net's length is the sum over Metal1 to TopMetal2 of its shapes' lengths. Each layer's merged
+shapes are cut into horizontal runs (the kit's trapezoid decomposition) and, turned by 90
+degrees, into vertical runs. The wire width at a point is the shorter of its two runs, so every
+piece of one width adds its area over that width. A net of 10 um at 1.0 um, 2 um at 0.2 um and
+10 um at 1.0 um reads 22 um, where its merged area over one drawn width would read 20.4 um (case
+S1 of doc/design_review.rst). Corners and the ends of a wire are counted once, alike on both
+sides of a symmetric pair. A 45 degree wire is as wide across x as across y, so it reads 1.41
+times too short; that case is a listed miss.
+
 ## Cases
 
 tests/cases/decks/layouts.py draws every case from our own cells or a bare frame and changes one
@@ -95,6 +156,28 @@ named in signoff/pending:
 | --- | --- | --- |
 | rail_wide_in_middle | template.rail.width | the rail is read at the side boundaries only |
 | kit_antenna_diode | ring.ptap.contact | drawn to the kit's template: a diode with no gate and no ring around it is taken for a ring |
+| length_diagonal | sym.net.length | a 45 degree wire reads 1.41 times too short |
+
+tests/cases/symmetry/ holds the symmetry cases, each a drawer in layouts.py with its sidecar
+and CDL, and tests/test_symmetry.py runs each through the driver. Every rule has a case on
+either side of its limit:
+
+| rule | passes | fails |
+| --- | --- | --- |
+| sym.xor.Activ, .GatPoly, .Metal1 | a pair of NMOS drawn as exact mirror images | the right-hand Activ, gate pad or Metal1 strip one grid step longer |
+| every sym.xor.LAYER | a pair of boxes on each of the 14 layers | the right-hand box one step longer on that layer alone, which must fire that rule and no other |
+| sym.device.W, .L | two NMOS of 1.0/0.13 um | one of 1.005 um, or of 0.135 um |
+| sym.device.stripes | two NMOS of two stripes (also named through a device joined in parallel) | two stripes against one of the same total width |
+| sym.device.Nx | two npn13G2 with Nx = 2 | Nx = 2 against Nx = 1 |
+| sym.follower.W, .L, .stripes | an NMOS source follower like the NMOS it drives | one step narrower, one step longer, or one stripe short |
+| sym.follower.Nx | an npn13G2 follower with Nx = 2 driving the base of one with Nx = 2 | a follower one emitter short |
+| sym.net.length | 20 um against 20.495 um, 30 um against 30.595 um, 20 um against 10 um at 1.0 um plus 10.2 um at 0.2 um | 20 against 20.505 um, 30 against 30.605 um, case S1 (20 um against 22 um with 2 um at 0.2 um) |
+
+The device and net cases list their pair in both orders, and a failing pair must give its two
+markers in each order. The HBTs are drawn by our own npn13G2 generator (hilint/hbt.py), so the
+kit's extraction reads their Nx and emitter size. Further tests cover every kind of broken
+sidecar (tests/cases/symmetry/broken/), which must exit 2 with its message.
+
 
 ## Planted faults
 
