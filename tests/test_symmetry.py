@@ -141,10 +141,11 @@ def test_every_layer_mirrored_exactly(tmp_path):
 
 
 # MEASURED LENGTHS
-# Case S1 of the design review by hand: 20 um of 1.0 um wire against 10 + 2 +
-# 10 um, the 2 um at 0.2 um, both with the 0.26 um gate pad of Metal1. Merged
-# area over one width would read 20.4 + 0.26 um for the second net.
-def test_mixed_widths_by_hand(tmp_path):
+# Case S1 of the design review, worked out from the drawn sizes: 20 um of
+# 1.0 um wire against 10 + 2 + 10 um, the 2 um at 0.2 um, both with the
+# 0.26 um gate pad of Metal1. Merged area over one width would read
+# 20.4 + 0.26 um for the second net.
+def test_s1_case_against_drawn_sizes(tmp_path):
     _, measured = run_case("length_narrow_in_series", tmp_path)
     assert "sym.net.length A 20.260 um, B 22.260 um, 2.000 um or 9.87 % apart" in measured
     assert "sym.net.length B 22.260 um, A 20.260 um, 2.000 um or 9.87 % apart" in measured
@@ -190,6 +191,8 @@ def test_violation_exits_1_with_rule_and_place(tmp_path, capsys):
     ("no_tolerance", "length_tolerance: missing"),
     ("no_percent", "length_tolerance.percent: missing"),
     ("window_off_axis", "is not centred on the axis"),
+    ("axis_off_grid", "axis.x: 5.00025 um mirrors off the 1 nm grid"),
+    ("negative_tolerance", "length_tolerance.percent: negative"),
     ("unknown_layer", "layers: unknown layer Metal9"),
     ("unknown_key", "unknown key tolerance"),
     ("unknown_device", "device MN9 is not in"),
