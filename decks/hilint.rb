@@ -100,6 +100,16 @@ module Hilint
       window.map(&:to_f)
     end
 
+    # Gives the net length tolerance in um and in percent.
+    def tolerance
+      tolerance = fetch('length_tolerance')
+      raise DeckError, "#{@path}: length_tolerance: give um and percent" unless tolerance.is_a?(Hash)
+
+      %w[um percent].map do |key|
+        tolerance.fetch(key) { raise DeckError, "#{@path}: length_tolerance.#{key}: missing" }.to_f
+      end
+    end
+
     def layers
       @data.fetch('layers', DEFAULT_MIRRORED)
     end

@@ -14,7 +14,6 @@ RULES = {
   'sym.follower.stripes' => 'a follower has the stripe count of the core device it drives',
   'sym.net.length' => 'paired nets have routed lengths within the tolerance'
 }.freeze
-ROUTING = %w[Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2].freeze
 SAME = 1e-4 # um, a tenth of a database unit
 
 sidecar = Hilint::Sidecar.new(Hilint.need($sidecar, 'sidecar'))
@@ -27,9 +26,7 @@ names = Hilint.cells(layout, $cells)
 raise Hilint::DeckError, "one cell per sidecar, not #{names.join(', ')}" unless names.size == 1
 
 name = names[0]
-tolerance = sidecar.fetch('length_tolerance')
-tolerance_um = tolerance.fetch('um') { raise Hilint::DeckError, "#{sidecar.path}: length_tolerance.um: missing" }.to_f
-tolerance_percent = tolerance.fetch('percent') { raise Hilint::DeckError, "#{sidecar.path}: length_tolerance.percent: missing" }.to_f
+tolerance_um, tolerance_percent = sidecar.tolerance
 findings = Hilint::Findings.new('symmetry', RULES, gds, sidecar.path)
 
 # KIT EXTRACTION
@@ -73,7 +70,6 @@ routing = {
   'Metal1' => metal1_con, 'Metal2' => metal2_con, 'Metal3' => metal3_con, 'Metal4' => metal4_con,
   'Metal5' => metal5_con, 'TopMetal1' => topmetal1_con, 'TopMetal2' => topmetal2_con
 }.transform_values(&:data)
-raise Hilint::DeckError, 'the kit derivations gave no routing layer list' unless routing.keys == ROUTING
 
 # SCHEMATIC
 schematic(schematic_path, RBA::NetlistSpiceReader.new(CustomReader.new))
