@@ -16,7 +16,7 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets test clean
+.PHONY: all setup build views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-paths test clean
 
 all: build views block check stdcell
 
@@ -107,10 +107,28 @@ hold-study: | $(VENV)/.installed
 datasheets: | $(VENV)/.installed
 	$(PY) -m hilint.datasheet
 
+# CML DELAY
+# Sign-off runs each bench once per corner through cml-bench, which knows the venv.
+# cml-report rewrites doc/reports/cml_delay_schematic.md from the last sign-off run,
+# and cml-paths doc/reports/cml_path_length.md, the delay bench on both path lengths.
+BENCH ?= dc
+BENCH_JOBS ?= 2
+# It must not install the venv itself, because sign-off starts several at once.
+cml-bench:
+	@test -x $(PY) || { echo "no venv at $(VENV): run make setup" >&2; exit 1; }
+	$(PY) -m hilint.cml_bench $(BENCH) --jobs $(BENCH_JOBS)
+
+cml-report: | $(VENV)/.installed
+	$(PY) -m hilint.cml_report results
+
+cml-paths: | $(VENV)/.installed
+	$(PY) -m hilint.cml_report paths
+
 # TESTS AND SIGN-OFF
 test: build
 	$(PY) -m pytest -q -n $(JOBS) tests
 	signoff run signoff/hilint.toml -v
+	signoff run signoff/cml_delay.toml -v
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The findings below are taken from the Design review of the architecture and phrased afresh. Each
+The findings below are taken from the Design review of the architecture and phrased afresh,
+R and S rows from the review of the plan and C rows from the review of the proof block. Each
 is a concrete case worked through the plan and shown to fail. The plan carries every fix, and no
 limit of the specification was eased. Rows whose test belongs to a
 part that is not built yet name that part, and the part has a row in signoff/pending.
@@ -23,15 +24,16 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - VCC of 3.3 V; current sources are npn13G2V (BVCEO 2.2 V) with emitter degeneration;
        loads and output followers hang 0.7 V under VCC. Each device type has its own VCE
        limit, 1.3 V and 2.0 V.
-     - DC bench of the CML block at every corner, highest VCE of each type. Comes with the
-       CML proof block.
+     - The CML delay's dc bench at -40, 25 and 125 C at every corner, rows vce_npn13g2_dc
+       and vce_npn13g2v_dc, on the schematic until the layout is drawn. See C1.
    * - R2
      - With a fixed 1.4 V reference, a Gilbert lower segment at code 0 saturates its tail
        (0.3 V VCE) and its off devices see 1.39 to 1.51 V.
      - high
      - Each code bit switches a divider that gives its segment complementary levels, so the
        conducting base is always the high one.
-     - DC bench at codes 0 and 7 at every corner. Comes with the CML proof block.
+     - The CML delay's dc bench at codes 0 and 7 at every corner, row vce_npn13g2_dc, on the
+       schematic until the layout is drawn. See C2.
    * - R3
      - No emitter follower drove the Gilbert core, so the symmetry sidecar had no
        follower-to-core pair and the follower check would fail on an unknown name.
@@ -101,6 +103,49 @@ part that is not built yet name that part, and the part has a row in signoff/pen
        as 20.26 against 22.26 um with the gate pads and fails, and a mixed-width pair within
        the tolerance (length_mixed_widths), which passes. Both run in CI.
 
+   * - C1
+     - A follower sink's VCE is VCC less the follower's VBE less its emitter drop. With 0.5 V
+       of degeneration the model's VBE of 0.88 V at 2 mA gives 1.94 V at tt and 25 C and
+       2.18 V at 3.465 V and 125 C, against 2.0 V for npn13G2V. Path tails reach 2.0 V at the
+       fast supply when hot.
+     - high
+     - 0.8 V over the emitter resistors of the path tails and the core-follower sinks.
+     - The dc bench at -40, 25 and 125 C at every corner, row vce_npn13g2v_dc: at most
+       1.787 V (fast, 125 C) on the schematic, doc/reports/cml_delay_schematic.md.
+   * - C2
+     - The idle upper pair's emitter settles about 0.42 V above the active one, so an off
+       lower segment sees the follower's high level less the low code level, 1.374 V at
+       3.465 V and 125 C with a low level of 1.2 V.
+     - high
+     - A low code level of 1.35 V, scaled with VCC by the divider.
+     - The dc bench at codes 0 and 7, row vce_npn13g2_dc: at most 1.212 V (fast, 125 C) on the
+       schematic.
+   * - C3
+     - With a long path four stages longer, the two edges are 7.9 ps apart against a 2.8 ps
+       edge, the middle codes sit on a plateau, code 4 crosses three times and a
+       first-crossing measure gives -188.9 ps.
+     - high
+     - A long path one or two stages longer, chosen by the delay bench. Each delay is the last
+       crossing in a window, and the crossings are counted.
+     - The delay bench, rows step1 to step7, range and single_crossing. Two extra stages were
+       chosen (doc/reports/cml_path_length.md): the least step is 0.26 ps at fast, against
+       0.09 ps with one.
+   * - C4
+     - At code 0, 3.465 V and -40 C the upper pair's shared emitter dips at each input
+       crossing while its collector is still high, which adds 0.13 V to a DC VCE of 1.164 V.
+     - high
+     - A common-mode drop of 0.85 V under the Gilbert loads.
+     - The delay bench over its whole transient, row vce_npn13g2_tran. The highest VCE on the
+       schematic was the output follower's, 1.295 V at fast with its collector on the
+       common-mode node. Its collector now sits 1.0 V under VCC, and the row reads 1.193 V.
+   * - C5
+     - A switch to ground in a resistor network can only lower node voltages, so one NMOS per
+       bit cannot swap which base of a segment is higher.
+     - medium
+     - The bit and its complement, from an inverter on VDDL, each switch one base's divider.
+     - The dc bench with VDDL and the code at 0 V, where both switches are open. Its VCE,
+       swing, tail and supply figures enter every row of the dc bench.
+
 Two more cases came from a second reading of the plan. S1 above held. The other did not hold in
 simulation:
 
@@ -110,5 +155,5 @@ simulation:
   VCC - 0.7 V, on ideal sources, with the kit's npn13G2 model. At -40 C it gives a VBE of 0.91 to
   0.99 V over hbt_bcs, hbt_typ and hbt_wcs, about 0.05 V above 25 C. The worst VCE, at hbt_wcs,
   is 1.23 V for the idle upper device and 0.30 + 0.94 = 1.24 V for the output follower, both
-  under 1.3 V. The margin is only 0.06 V, so -40 C stays a bench corner of the proof block
-  (signoff/pending, unbuilt:study:cml-vce-cold).
+  under 1.3 V. The margin is only 0.06 V, so the dc bench of the proof block runs at -40 C at
+  every corner (row vce_npn13g2_dc).

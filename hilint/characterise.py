@@ -2,14 +2,13 @@ import argparse
 import itertools
 import json
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import kit, lef, liberty
+from hilint import kit, lef, liberty, spice
 from hilint.library import CELLS, FUNCTIONS, INDEX_PEERS, KIT_PEERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,8 +20,7 @@ SEED = 1
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-class CharacteriseError(RuntimeError):
-    pass
+CharacteriseError = spice.SpiceError
 
 
 # INPUT EDGE
@@ -191,9 +189,7 @@ def leakage_deck(cell, ports, corner, netlist, values):
 # RUNS
 
 def spiceinit():
-    lines = ["set num_threads=1", f"set rndseed={SEED}"]
-    lines += [f"osdi {path}" for path in kit.osdi_files()]
-    return "\n".join(lines) + "\n"
+    return spice.init_text(SEED)
 
 
 def parse_measures(text, names, where):
@@ -205,20 +201,7 @@ def parse_measures(text, names, where):
 
 
 def run(job, init):
-    job.folder.mkdir(parents=True, exist_ok=True)
-    (job.folder / ".spiceinit").write_text(init)
-    (job.folder / "run.sp").write_text(job.deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=job.folder, capture_output=True, text=True)
-    except OSError as error:
-        raise CharacteriseError(f"{job.where}: cannot run ngspice: {error.strerror}") from None
-    (job.folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{job.where}: ngspice exited {result.returncode}; log {job.folder / 'run.log'}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise CharacteriseError(f"{job.where}: {errors[0]}; log {job.folder / 'run.log'}")
-    return parse_measures(result.stdout, job.names, job.where)
+    return parse_measures(spice.run(job.folder, job.deck, job.where, init), job.names, job.where)
 
 
 def run_all(jobs, workers):

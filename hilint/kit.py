@@ -73,7 +73,7 @@ def model_lines(corner):
 
 def osdi_files():
     osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
-    files = [osdi / "psp103.osdi", osdi / "psp103_nqs.osdi"]
+    files = [osdi / "psp103.osdi", osdi / "psp103_nqs.osdi", osdi / "r3_cmc.osdi"]
     for path in files:
         if not path.is_file():
             raise KitError(f"no OSDI model {path}")

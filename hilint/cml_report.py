@@ -1,0 +1,213 @@
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import date
+from pathlib import Path
+
+from hilint import gitstate
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cml_delay.limits.toml"
+SCHEMATIC = ROOT / "cells" / "cdl" / "cml_delay.cdl"
+RUN = ROOT / "build" / "signoff" / "cml_delay" / "spec"
+RESULTS = ROOT / "doc" / "reports" / "cml_delay_schematic.md"
+PATHS = ROOT / "doc" / "reports" / "cml_path_length.md"
+STUDY = ROOT / "build" / "cml_study"
+LINE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)$")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+# RUN LOGS
+
+def read_log(path):
+    """Every figure that a bench printed, name -> values in the order printed."""
+    if not path.is_file():
+        raise ReportError(f"no bench log {path}")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = LINE.match(line.strip())
+        if not match:
+            raise ReportError(f"{path}:{number}: not 'name = number': {line!r}")
+        figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    if not figures:
+        raise ReportError(f"{path}: no figure")
+    return figures
+
+
+def limits(path=LIMITS):
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    return data["corner"], data["spec"]
+
+
+def values(run, row, corner):
+    """The row's figure at a corner: (least, greatest, where), over the temperatures that the row asks for."""
+    bench, name = row["figure"].split(".", 1)
+    temps = row.get("at", {}).get("temp")
+    folders = [f"{corner}_temp_{temp}" for temp in temps] if temps else [corner]
+    found = []
+    for folder in folders:
+        figures = read_log(run / bench / folder / "command.log")
+        if name not in figures:
+            raise ReportError(f"{run / bench / folder / 'command.log'}: no {name}")
+        found += [(value, folder) for value in figures[name]]
+    least, greatest = min(found), max(found)
+    where = greatest[1] if "max" in row else least[1]
+    return least[0], greatest[0], where.replace(f"{corner}_temp_", "") + " C" if temps else ""
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def cell_text(least, greatest, where):
+    text = f"{least:.4g}" if least == greatest else f"{least:.4g} to {greatest:.4g}"
+    return f"{text} ({where})" if where else text
+
+
+def results(run=RUN, limits_path=LIMITS):
+    corners, rows = limits(limits_path)
+    names = [corner["name"] for corner in corners]
+    lines = ["| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for row in rows:
+        cells = [cell_text(*values(run, row, name)) for name in names]
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    delays = ["| code | " + " | ".join(f"{name} rise | {name} fall" for name in names) + " |",
+              "|---|" + "---|---|" * len(names)]
+    logs = {name: read_log(run / "delay" / name / "command.log") for name in names}
+    for code in range(8):
+        cells = []
+        for name in names:
+            for edge in ("rise", "fall"):
+                key = f"delay{code}_{edge}_ps"
+                if key not in logs[name]:
+                    raise ReportError(f"delay log of {name} has no {key}")
+                cells.append(f"{logs[name][key][0]:.2f}")
+        delays.append(f"| {code} | " + " | ".join(cells) + " |")
+    return lines, delays
+
+
+def write_results(out=RESULTS, run=RUN):
+    table, delays = results(run)
+    made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
+    return _write(out, [
+        "# CML delay on its schematic",
+        "",
+        "Written by `python -m hilint.cml_report results` from the bench logs of the last",
+        f"`signoff run signoff/cml_delay.toml` ({made}). A DC row that asks for three",
+        "temperatures gives its worst one in brackets. Two values are the least and the greatest that",
+        "the bench printed at that corner.",
+        "",
+        *table,
+        "",
+        "## Delay per code (ps)",
+        "",
+        *delays,
+    ])
+
+
+def _write(out, lines):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+# PATH LENGTH STUDY
+
+VARIANTS = {"one": "one extra stage", "two": "two extra stages"}
+
+
+def one_extra_stage(text):
+    """The schematic with the long path's last stage taken out."""
+    if text.count("\nXL3 ") != 1 or text.count("\nXL2 L1P L1N L2P L2N ") != 1:
+        raise ReportError("the schematic's long path is not XL1 to XL3 as the study expects")
+    text = text.replace("\nXL2 L1P L1N L2P L2N ", "\nXL2 L1P L1N LP LN ")
+    return "\n".join(line for line in text.split("\n") if not line.startswith("XL3 "))
+
+
+def run_variant(name, schematic):
+    folder = STUDY / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cml_delay.cdl").write_text(schematic)
+    config = folder / f"cml_path_{name}.toml"
+    committed = (ROOT / "signoff" / "cml_delay.toml").read_text()
+    benches = committed[committed.index("[[bench]]"):]
+    config.write_text("\n".join([
+        'include = "signoff/cml_delay.limits.toml"',
+        f'name = "cml_path_{name}"',
+        "[library]",
+        'cells = ["cml_delay"]',
+        'layout = ""',
+        f'schematic = "{(folder / "cml_delay.cdl").relative_to(ROOT)}"',
+        benches]))
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "delay", "--schematic"],
+                            cwd=ROOT, capture_output=True, text=True)
+    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ReportError(f"signoff sim of {name} exited {result.returncode}; log {folder / 'sim.log'}")
+    return ROOT / "build" / "signoff" / f"cml_path_{name}.sim.delay" / "spec"
+
+
+def path_rows(runs, corners):
+    lines = ["| long path | corner | code 0 (ps) | code 7 (ps) | range (ps) | least step (ps) | most crossings |",
+             "|---|---|---|---|---|---|---|"]
+    for name, run in runs.items():
+        for corner in corners:
+            figures = read_log(run / "delay" / corner / "command.log")
+            try:
+                steps = [figures[f"step{code}_ps"][0] for code in range(1, 8)]
+                line = (f"| {VARIANTS[name]} | {corner} | {figures['delay0_ps'][0]:.2f} | {figures['delay7_ps'][0]:.2f} | "
+                        f"{figures['range_ps'][0]:.2f} | {min(steps):.3f} | {figures['crossings_max'][0]:.0f} |")
+            except KeyError as error:
+                raise ReportError(f"delay log of {name} at {corner} has no {error}") from None
+            lines.append(line)
+    return lines
+
+
+def write_paths(out=PATHS):
+    schematic = SCHEMATIC.read_text()
+    runs = {"one": run_variant("one", one_extra_stage(schematic)), "two": run_variant("two", schematic)}
+    corners = [corner["name"] for corner in limits()[0]]
+    made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
+    return _write(out, [
+        "# Length of the long path",
+        "",
+        "Written by `python -m hilint.cml_report paths`, which runs the delay bench",
+        "(`signoff sim ... delay --schematic`) on cells/cdl/cml_delay.cdl and on a copy without",
+        f"XL3 ({made}). Delays are the mean of the rising and falling edge; a step is the",
+        "lesser of the two edges' steps and the range the lesser of their ranges.",
+        "",
+        *path_rows(runs, corners),
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hilint.cml_report")
+    parser.add_argument("report", choices=["results", "paths"])
+    args = parser.parse_args(argv)
+    try:
+        out = write_results() if args.report == "results" else write_paths()
+    except ReportError as error:
+        print(f"cml_report: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+import pytest
+
+from hilint import cml_bench, cml_report
+from hilint.cml_report import ReportError
+
+from conftest import ROOT
+
+VCE_ROW = {"name": "vce", "figure": "dc.vce_npn13g2_v", "max": 1.3, "unit": "V", "at": {"temp": [-40, 25, 125]}}
+SWING_ROW = {"name": "swing", "figure": "dc.swing_mv", "min": 240, "max": 360, "unit": "mV"}
+STEP_ROW = {"name": "step1", "figure": "delay.step1_ps", "min": 0.05, "unit": "ps"}
+
+
+def log(run, bench, folder, text):
+    path = run / bench / folder / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("hot, cold", [(1.25, 1.1), (1.1, 1.25)])
+def test_a_max_row_takes_the_greatest_over_temperatures(tmp_path, hot, cold):
+    log(tmp_path, "dc", "tt_temp_-40", f"vce_npn13g2_v = {cold}\n")
+    log(tmp_path, "dc", "tt_temp_25", "vce_npn13g2_v = 1.0\n")
+    log(tmp_path, "dc", "tt_temp_125", f"vce_npn13g2_v = {hot}\n")
+    least, greatest, where = cml_report.values(tmp_path, VCE_ROW, "tt")
+    assert (least, greatest) == (1.0, 1.25)
+    assert where == ("125 C" if hot > cold else "-40 C")
+
+
+@pytest.mark.parametrize("first, second", [(250.0, 330.0), (330.0, 250.0)])
+def test_two_printed_values_give_least_and_greatest(tmp_path, first, second):
+    log(tmp_path, "dc", "slow", f"swing_mv = {first}\nswing_mv = {second}\n")
+    assert cml_report.values(tmp_path, SWING_ROW, "slow")[:2] == (250.0, 330.0)
+    assert cml_report.cell_text(250.0, 330.0, "") == "250 to 330"
+
+
+def test_a_missing_log_or_figure_fails(tmp_path):
+    with pytest.raises(ReportError, match="no bench log"):
+        cml_report.values(tmp_path, STEP_ROW, "tt")
+    log(tmp_path, "delay", "tt", "step2_ps = 0.3\n")
+    with pytest.raises(ReportError, match="no step1_ps"):
+        cml_report.values(tmp_path, STEP_ROW, "tt")
+
+
+@pytest.mark.parametrize("text", ["step1_ps = 0.3 ps\n", "step1_ps: 0.3\n", "", "step1_ps = nan\n"])
+def test_a_garbled_log_fails(tmp_path, text):
+    log(tmp_path, "delay", "tt", text)
+    with pytest.raises(ReportError):
+        cml_report.read_log(tmp_path / "delay" / "tt" / "command.log")
+
+
+def test_limit_text_of_each_kind_of_row():
+    assert cml_report.limit_text(SWING_ROW) == "at least 240, at most 360 mV"
+    assert cml_report.limit_text({"max": 1}) == "at most 1"
+
+
+def test_the_locked_limits_name_three_corners_and_every_bench():
+    corners, rows = cml_report.limits()
+    assert [corner["name"] for corner in corners] == ["tt", "slow", "fast"]
+    assert {row["figure"].split(".")[0] for row in rows} == {"dc", "delay", "rate"}
+
+
+def test_the_study_takes_one_stage_out_of_the_long_path():
+    text = cml_report.one_extra_stage(cml_report.SCHEMATIC.read_text())
+    devices = cml_bench.hbts(text)
+    assert not any(device.path.startswith("xdut.xl3.") for device in devices)
+    path, _ = cml_bench.tails(devices)
+    assert len(path) == 4
+    assert "XL2 L1P L1N LP LN VCC VBT GND cml_stage" in text
+
+
+def test_the_study_refuses_a_schematic_of_another_shape():
+    with pytest.raises(ReportError, match="not XL1 to XL3"):
+        cml_report.one_extra_stage((ROOT / "tests" / "cases" / "cml" / "small_cml.spice").read_text())

@@ -3,7 +3,9 @@
 hilint is a set of KLayout QA decks for SG13G2 cell libraries, and a small library of delay cells
 on which the decks are proved. The decks add what the kit's DRC and LVS decks do not check:
 template conformance, guard-ring integrity and differential symmetry. The cells are drawn with
-gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/template.md.
+gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/template.md. A CML
+programmable delay built from npn13G2 (doc/cml_delay.md) is the proof block of the symmetry
+deck; its schematic and benches are signed off now, and its layout follows.
 
 ## Commands
 
@@ -11,7 +13,8 @@ gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/t
 make          # set-up (Python 3.12 venv with uv), every cell rebuilt from source, Liberty and
               # Verilog characterised at tt and ss, the routed block of every row cell, the
               # decks on our cells (zero violations) and on the kit's sg13g2_stdcell (findings reported)
-make test     # pytest, then signoff run signoff/hilint.toml on what make has just built
+make test     # pytest, then signoff run on signoff/hilint.toml (what make has just built)
+              # and on signoff/cml_delay.toml (the CML delay's benches at three corners)
 ```
 
 `.ci/run` installs what it uses, runs both and prints signoff/pending. `make update-views`
@@ -32,6 +35,11 @@ sg13g2_stdcell and their CPU time beside the kit's DRC on the same cells in the 
 bench/hold/candidates.json. `make datasheets` writes doc/datasheets/CELL.md for every cell with
 logic, from the committed Liberty, that table and the areas of the last sign-off run.
 
+Sign-off runs the CML delay's benches, `python -m hilint.cml_bench dc|delay|rate`, once per
+corner through `make cml-bench`. `make cml-report` writes doc/reports/cml_delay_schematic.md, the
+figures of every row at every corner, from the last sign-off run, and `make cml-paths` writes
+doc/reports/cml_path_length.md, the delay bench on a long path one and two stages longer.
+
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
 described in doc/decks.md. It runs the symmetry deck on every cell that has a sidecar
 (cells/CELL.symmetry.json). It exits 0 for a clean complete report, 1 for a complete report with
@@ -43,13 +51,14 @@ violations and 2 when a deck could not run.
 | --- | --- |
 | KLayout 0.30 (Python module and `klayout -b`) | layout, LEF writing, our decks |
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 (installed with --no-deps) | cell generators and the layer map |
-| ngspice 45 with the kit's PSP models | characterisation, one thread per run |
+| ngspice 45 with the kit's PSP, VBIC and r3_cmc models | characterisation and the CML delay's benches, one thread per run |
 | Magic and netgen | extraction and LVS inside sign-off |
 | OpenROAD | the routed block, from our own Tcl in flow/ |
 | uv | the venv, outside the work tree (`$XDG_CACHE_HOME/hilint`, `$HOME/.cache/hilint`, or `/tmp/hilint` with an empty HOME) |
 | `signoff` | sign-off of every cell and block |
 
-Sign-off is the machine's `signoff` command, configured in signoff/hilint.toml. Only a run whose
+Sign-off is the machine's `signoff` command, configured in signoff/hilint.toml and
+signoff/cml_delay.toml. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the list in signoff/pending, which `.ci/run` prints. That list also names every cell, deck and
 planted fault of the specification that is not built yet.
@@ -62,13 +71,13 @@ Every package named in the specification is served, so no substitute is used.
 | --- | --- |
 | template/ | the YAML template specs: ours (hilint11t.yaml) and the kit's (sg13g2_stdcell.yaml) |
 | decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, the symmetry deck (symmetry.drc and symmetry.lvs, which includes the kit's LVS derivations) and their shared part |
-| hilint/ | spec loader, drawing primitives, our npn13G2 generator, template frame, LEF writer, build driver, deck driver and symmetry sidecar reader, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, hold study, datasheet writer, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
+| hilint/ | spec loader, drawing primitives, our npn13G2 generator, template frame, LEF writer, build driver, deck driver and symmetry sidecar reader, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, hold study, datasheet writer, benches and reports of the CML delay, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
 | flow/ | OpenROAD Tcl for the routed block |
 | cells/ | one generator per cell (the hold cells share cells/hold.py), CDL schematics in cells/cdl/ |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by hilint.lef, hilint.liberty and hilint.verilog and compared with the rebuilt ones by sign-off |
-| bench/ | ngspice benches; bench/review/ holds the runs behind design-review cases, bench/hold/ the table of the hold study |
-| signoff/ | sign-off configuration, the locked limits, pending |
+| bench/ | ngspice benches; bench/cml_delay/ holds the CML delay's deck templates, bench/review/ the runs behind design-review cases, bench/hold/ the table of the hold study |
+| signoff/ | sign-off configurations (hilint.toml for the library, cml_delay.toml for the CML delay), the locked limits, pending |
 | tests/ | pytest; tests/cases/ holds inputs written here, tests/fixtures/ files taken from elsewhere, tests/faults/ the planted patches |
-| doc/ | template, cells, characterisation and decks notes, design review, datasheets/ with one datasheet per cell with logic, reports/ with the decks' run on sg13g2_stdcell, our cells beside the kit's and the routed block |
+| doc/ | template, cells, characterisation, decks and CML delay notes, design review, datasheets/ with one datasheet per cell with logic, reports/ with the decks' run on sg13g2_stdcell, our cells beside the kit's, the routed block and the CML delay's figures and path-length study |
 
 No GDS, DEF, SPEF, waveform or extraction output is committed.

@@ -1,0 +1,109 @@
+# CML programmable delay
+
+The CML delay is the proof block of the library, a differential delay built from npn13G2 whose
+delay follows a static 3-bit code. An input stage drives a short path of one CML stage and a
+long path of three. Each path ends in a pair of emitter followers that drive one upper pair of a
+Gilbert cell. The two upper pairs share one pair of load resistors, and the lower pair, cut into
+segments of 1, 2 and 4 units, steers the tail current from the short path (code 0) to the long
+one (code 7). Emitter followers drive the outputs. The schematic is cells/cdl/cml_delay.cdl,
+written by hand, and it is signed off on that schematic until the layout is drawn.
+
+| port | direction | level |
+| --- | --- | --- |
+| VCC | supply | 3.3 V (3.135 V slow, 3.465 V fast) |
+| VDDL | supply | 1.2 V for the code logic (1.08 V slow, 1.32 V fast) |
+| GND | supply | 0 V, also the substrate |
+| INP, INN | input | CML, VCC to VCC - 0.3 V |
+| C0, C1, C2 | input | static CMOS on VDDL, C2 the most significant |
+| OUTP, OUTN | output | about 1.25 V to 1.55 V, 10 fF per side |
+
+## Circuit
+
+| subcircuit | instances | devices | current |
+| --- | --- | --- | --- |
+| cml_stage | XIN, XS1, XL1 to XL3 | npn13G2 pair (Nx=2), 100 ohm loads, npn13G2V tail (Nx=2, le=4u), 267 ohm | 3 mA |
+| cml_follower | XFSP, XFSN, XFLP, XFLN | npn13G2 (Nx=2), npn13G2V sink (Nx=2, le=2.5u), 400 ohm | 2 mA |
+| cml_gilbert | XG | two npn13G2 upper pairs (Nx=2), 75 ohm loads, seven cml_segment units | 4 mA |
+| cml_segment | XU0, XU1A, XU1B, XU2A to XU2D | npn13G2 pair and tail (Nx=1), 350 ohm | 4/7 mA |
+| cml_outfollower | XOP, XON | npn13G2 (Nx=2), npn13G2V sink (Nx=2, le=2.5u), 150 ohm | 2 mA |
+| cml_code | XC0 to XC2 | inverter on VDDL, two sg13_hv_nmos switches, two dividers | 0.4 mA per divider |
+| cml_bias | XB | three diode-connected references | 1 mA, 1 mA, 0.57 mA |
+
+Every resistor is rppd. The followers ahead of the Gilbert cell have the emitter area of the
+upper devices that they drive (two emitters, for up to 4 mA against an ICMAX of 3.5 mA per
+emitter). Each npn13G2V is sized for about 0.4 mA per um of emitter, under its ICMAX of 0.5 mA
+per um.
+
+The path stages are direct-coupled, so each stage's bases sit at the previous stage's collectors,
+VCC to VCC - 0.3 V. Three nodes below VCC hold the VCE of every device under its limit:
+
+| node | drop under VCC | feeds |
+| --- | --- | --- |
+| VCFS, VCFL | 0.15 V | collectors of the core followers, one node for each path |
+| CM | 0.85 V | the Gilbert loads |
+| VCO | 1.0 V | collectors of the output followers |
+
+An output follower's VCE is its VBE plus the swing below its collector node. With the collector on
+CM, as in the plan, the delay bench found 1.295 V at the fast corner, 5 mV under the 1.3 V limit
+(`signoff sim signoff/cml_delay.toml delay --schematic --corner fast`, before VCO was added). On
+VCO the base sits up to 0.15 V above the collector at the high level, which is still far from
+saturation, and the row reads 1.193 V.
+
+## Bias and code
+
+The path tails and the core-follower sinks mirror one reference with 0.8 V over its emitter
+resistor (VBT), the output sinks one with 0.3 V (VBO) and the Gilbert segments one with 0.2 V
+(VBG). Each reference is fed from VCC through an rppd resistor, so the currents follow VCC and the
+resistor corner, about 17 % low at the slow corner and 18 % high at the fast one. The swing is the
+tail current times a load of the same material, so it moves less, from 258 mV (slow) to 325 mV
+(fast).
+
+Each segment's two bases have their own dividers from VCC, 1.6 V with the switch open and 1.35 V
+with it closed (at 3.3 V, and in proportion to VCC). The bit closes the short side's switch and
+its complement, from the inverter on VDDL, the long side's, so the conducting base is always at
+the high level and the segment's emitter stays near 0.7 V for either value of the bit. With VDDL
+and the code at 0 V both switches are open, both bases are high and each segment splits its
+current. The weight of the long path is k/7 for code k.
+
+## Length of the long path
+
+The long path is two stages longer than the short one. The delay bench ran both choices at every
+corner (doc/reports/cml_path_length.md, `make cml-paths`). Both give one crossing per edge at
+every code. With one extra stage the least step is 0.091 ps and the range 1.63 ps at the fast
+corner, against 0.261 ps and 3.26 ps with two, so two extra stages keep every step five times over
+its 0.05 ps floor and the range three times over 1 ps. A third extra stage was not tried, because
+the review's four extra stages gave a plateau and three crossings at code 4.
+
+## Benches
+
+The benches are `command =` scripts of sign-off (`python -m hilint.cml_bench dc|delay|rate`,
+through `make cml-bench`). Each writes its ngspice decks from bench/cml_delay/ into sign-off's run
+folder, runs them with one thread each and prints its figures. The HBTs are read from the netlist
+that sign-off hands over, through every level of subcircuit, and a bench fails when it finds no
+npn13G2 or no npn13G2V, or an npn or pnp of another type. Tails are found by connection, as the
+lowest device of a stack whose collector takes the emitters of two npn13G2.
+
+| bench | runs | prints |
+| --- | --- | --- |
+| dc | operating points at codes 0 and 7, each input state, and with VDDL and the code at 0 V; sign-off runs it at -40, 25 and 125 C for the VCE rows | highest VCE of each type, least and greatest swing, path tail and Gilbert tail, supply current |
+| delay | one transient per code, a 10 ps differential input edge each way, 10 fF per output | delay per code and edge, step1 to step7, range, most crossings, highest VCE of each type over every time point |
+| rate | PRBS7 (x^7 + x^6 + 1) after 8 lead bits, codes 0 and 7, a ramp of a quarter bit at the input | eye opening and DC differential swing at each rate tried, max_gbps |
+
+Each delay is the last crossing of the differential output between one input edge and the next,
+less the input's crossing, and every crossing in that window is counted. A step is the lesser of
+the rising and the falling edge's steps. The eye opening is the least sampled one less the
+greatest sampled zero at the best sampling phase, over phases from 0 to 60 ps after each bit
+starts, so the block's delay need not be known. A rate opens when the opening at both codes is at
+least half the DC differential swing. The rate search tries 40 Gb/s and then bisects four times,
+between 40 and 160 Gb/s when 40 opens and between 10 and 40 Gb/s when it does not, so the figure
+is within 7.5 Gb/s and never above 152.5 Gb/s.
+
+## Results on the schematic
+
+Every row is met on the schematic at every corner. The table per corner is
+doc/reports/cml_delay_schematic.md, written by `make cml-report` from the logs of the last
+`signoff run signoff/cml_delay.toml`, which names its commit. The closest rows are the path tail
+at the slow corner and the npn13G2 VCE at the fast corner and 125 C, both named in that table.
+
+Each row stays in signoff/pending until the layout is drawn, because sign-off judges a row on the
+extracted block once it exists. Mismatch was not simulated.
