@@ -75,7 +75,7 @@ def limit_text(row):
 
 
 def cell_text(least, greatest, where):
-    text = f"{least:.4g}" if least == greatest else f"{least:.4g} to {greatest:.4g}"
+    text = f"{least:.4g}" if f"{least:.4g}" == f"{greatest:.4g}" else f"{least:.4g} to {greatest:.4g}"
     return f"{text} ({where})" if where else text
 
 

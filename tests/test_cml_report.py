@@ -31,6 +31,8 @@ def test_two_printed_values_give_least_and_greatest(tmp_path, first, second):
     log(tmp_path, "dc", "slow", f"swing_mv = {first}\nswing_mv = {second}\n")
     assert cml_report.values(tmp_path, SWING_ROW, "slow")[:2] == (250.0, 330.0)
     assert cml_report.cell_text(250.0, 330.0, "") == "250 to 330"
+    assert cml_report.cell_text(2.47201, 2.47204, "") == "2.472"
+    assert cml_report.cell_text(1.0, 1.2, "125 C") == "1 to 1.2 (125 C)"
 
 
 def test_a_missing_log_or_figure_fails(tmp_path):

@@ -2,7 +2,7 @@
 
 Written by `python -m hilint.cml_report paths`, which runs the delay bench
 (`signoff sim ... delay --schematic`) on cells/cdl/cml_delay.cdl and on a copy without
-XL3 (commit 274d047 with uncommitted changes, 2026-12-20). Delays are the mean of the rising and falling edge; a step is the
+XL3 (commit 3d87fad, 2026-12-20). Delays are the mean of the rising and falling edge; a step is the
 lesser of the two edges' steps and the range the lesser of their ranges.
 
 | long path | corner | code 0 (ps) | code 7 (ps) | range (ps) | least step (ps) | most crossings |
