@@ -1,4 +1,6 @@
 import argparse
+import hashlib
+import json
 import re
 import subprocess
 import sys
@@ -102,14 +104,30 @@ def results(run=RUN, limits_path=LIMITS):
     return lines, delays
 
 
+def schematic_of_run(run=RUN, schematic=SCHEMATIC):
+    """The schematic's hash in the run's report.json, which must be the schematic's now."""
+    report = run.parent / "report.json"
+    try:
+        inputs = json.loads(report.read_text())["inputs"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ReportError(f"cannot read the inputs of {report}: {error}") from None
+    key = str(schematic.relative_to(ROOT))
+    now = hashlib.sha256(schematic.read_bytes()).hexdigest()
+    if inputs.get(key) != now:
+        raise ReportError(f"the last run in {run.parent} was not on the present {key}")
+    return now
+
+
 def write_results(out=RESULTS, run=RUN):
+    digest = schematic_of_run(run)
     table, delays = results(run)
     made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
     return _write(out, [
         "# CML delay on its schematic",
         "",
         "Written by `python -m hilint.cml_report results` from the bench logs of the last",
-        f"`signoff run signoff/cml_delay.toml` ({made}). A DC row that asks for three",
+        f"`signoff run signoff/cml_delay.toml`, whose schematic (sha256 {digest[:12]}) is the one of",
+        f"{made}. A DC row that asks for three",
         "temperatures gives its worst one in brackets. Two values are the least and the greatest that",
         "the bench printed at that corner.",
         "",

@@ -73,3 +73,15 @@ def test_the_study_takes_one_stage_out_of_the_long_path():
 def test_the_study_refuses_a_schematic_of_another_shape():
     with pytest.raises(ReportError, match="not XL1 to XL3"):
         cml_report.one_extra_stage((ROOT / "tests" / "cases" / "cml" / "small_cml.spice").read_text())
+
+
+def test_a_run_on_another_schematic_is_refused(tmp_path):
+    schematic = ROOT / "tests" / "cases" / "cml" / "two_level.spice"
+    report = tmp_path / "report.json"
+    (tmp_path / "spec").mkdir()
+    report.write_text('{"inputs": {"tests/cases/cml/two_level.spice": "0000"}}')
+    with pytest.raises(ReportError, match="was not on the present tests/cases/cml/two_level.spice"):
+        cml_report.schematic_of_run(tmp_path / "spec", schematic)
+    report.write_text("{garbled")
+    with pytest.raises(ReportError, match="cannot read the inputs"):
+        cml_report.schematic_of_run(tmp_path / "spec", schematic)

@@ -1,7 +1,7 @@
 # CML delay on its schematic
 
 Written by `python -m hilint.cml_report results` from the bench logs of the last
-`signoff run signoff/cml_delay.toml` (commit 3d87fad with uncommitted changes, 2026-12-20). A DC row that asks for three
+`signoff run signoff/cml_delay.toml` (commit 912bfff, 2026-12-20). A DC row that asks for three
 temperatures gives its worst one in brackets. Two values are the least and the greatest that
 the bench printed at that corner.
 
@@ -11,8 +11,8 @@ the bench printed at that corner.
 | vce_npn13g2v_dc | at most 2 V | 1.582 to 1.695 (125 C) | 1.476 to 1.605 (125 C) | 1.688 to 1.787 (125 C) |
 | vce_npn13g2_tran | at most 1.3 V | 1.083 | 1.029 | 1.166 |
 | vce_npn13g2v_tran | at most 2 V | 1.673 | 1.637 | 1.751 |
-| swing | at least 240, at most 360 mV | 292.2 | 258.2 to 258.2 | 324.6 |
-| tail_path | at least 2.4, at most 3.6 mA | 2.98 to 2.98 | 2.472 to 2.472 | 3.509 to 3.509 |
+| swing | at least 240, at most 360 mV | 292.2 | 258.2 | 324.6 |
+| tail_path | at least 2.4, at most 3.6 mA | 2.98 | 2.472 | 3.509 |
 | tail_gilbert | at least 3.2, at most 4.8 mA | 3.943 to 3.945 | 3.351 to 3.354 | 4.632 to 4.634 |
 | supply_current | at most 45 mA | 36.04 | 30.2 | 42.43 |
 | step1 | at least 0.05 ps | 0.343 | 0.5065 | 0.2605 |
