@@ -137,7 +137,7 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - A common-mode drop of 0.85 V under the Gilbert loads.
      - The delay bench over its whole transient, row vce_npn13g2_tran. The highest VCE on the
        schematic was the output follower's, 1.295 V at fast with its collector on the
-       common-mode node. Its collector now sits 1.0 V under VCC, and the row reads 1.193 V.
+       common-mode node. Its collector now sits 1.0 V under VCC, and the row reads 1.166 V.
    * - C5
      - A switch to ground in a resistor network can only lower node voltages, so one NMOS per
        bit cannot swap which base of a segment is higher.

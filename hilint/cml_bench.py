@@ -367,6 +367,8 @@ def read_columns(path, count):
         raise BenchError(f"cannot read {path}: {error}") from None
     if table.shape[1] != 2 * count or table.shape[0] < 2:
         raise BenchError(f"{path}: {table.shape[1]} columns, the bench wrote {2 * count}")
+    if not numpy.all(numpy.isfinite(table)):
+        raise BenchError(f"{path}: a value that is not a number")
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
@@ -393,8 +395,10 @@ def delay_run(corner, code, devices):
     spice.run(folder, deck, f"delay at {corner.name}, code {code}")
     time, columns = read_columns(folder / "wave.txt", len(vectors))
     output, input_ = columns[0], columns[1]
+    if time[-1] < STOP * (1 - 1e-6):
+        raise BenchError(f"delay at {corner.name}, code {code}: the run stops at {time[-1]:g} s")
     rise, rise_count = edge_delay(time, output, input_, RISE_AT - EDGE, FALL_AT - EDGE)
-    fall, fall_count = edge_delay(time, output, input_, FALL_AT - EDGE, STOP)
+    fall, fall_count = edge_delay(time, output, input_, FALL_AT - EDGE, time[-1])
     vce = {}
     for device, column in zip(devices, columns[2:]):
         vce[device.kind] = max(vce.get(device.kind, -math.inf), float(column.max()))
@@ -458,9 +462,16 @@ def rate_run(corner, code, rate):
     return opening, swing
 
 
+def eye_opens(opening, swing):
+    """An eye opens when it is at least half the DC differential swing."""
+    if not swing > 0:
+        raise BenchError(f"rate: the DC differential swing is {swing:g} V, so the output does not follow the input")
+    return opening >= swing / 2
+
+
 def rate_opens(corner, rate, workers):
     results = _run_all([lambda code=code: rate_run(corner, code, rate) for code in (0, 7)], workers)
-    return all(opening >= swing / 2 for opening, swing in results), results
+    return all(eye_opens(opening, swing) for opening, swing in results), results
 
 
 def rate_search(opens, first=RATE_FIRST, low=RATE_LOW, high=RATE_HIGH, steps=RATE_STEPS):

@@ -326,6 +326,17 @@ def test_prbs7_repeats_after_127_bits_with_64_ones():
 
 # RATE SEARCH
 
+def test_an_eye_opens_from_half_the_dc_swing():
+    assert cml_bench.eye_opens(0.300, 0.600)
+    assert not cml_bench.eye_opens(0.2999, 0.600)
+
+
+@pytest.mark.parametrize("swing", [0.0, -0.6, float("nan")])
+def test_an_output_that_does_not_follow_the_input_fails(swing):
+    with pytest.raises(BenchError, match="does not follow the input"):
+        cml_bench.eye_opens(0.3, swing)
+
+
 @pytest.mark.parametrize("limit, best", [(100.0, 100.0), (99.9, 92.5), (47.5, 47.5), (47.4, 40.0)])
 def test_rate_search_on_each_side_of_a_limit(limit, best):
     found, tried = cml_bench.rate_search(lambda rate: rate <= limit)
@@ -379,6 +390,9 @@ def test_wrdata_columns_are_read_and_checked(tmp_path):
     assert list(time) == [0, 1e-12] and list(columns[1]) == [5, 6]
     with pytest.raises(BenchError, match="4 columns, the bench wrote 6"):
         cml_bench.read_columns(path, 3)
+    path.write_text("0 1 0 nan\n1e-12 2 1e-12 6\n")
+    with pytest.raises(BenchError, match="not a number"):
+        cml_bench.read_columns(path, 2)
     path.write_text("0 1 0 x\n")
     with pytest.raises(BenchError, match="cannot read"):
         cml_bench.read_columns(path, 2)

@@ -5,7 +5,8 @@ on which the decks are proved. The decks add what the kit's DRC and LVS decks do
 template conformance, guard-ring integrity and differential symmetry. The cells are drawn with
 gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/template.md. A CML
 programmable delay built from npn13G2 (doc/cml_delay.md) is the proof block of the symmetry
-deck; its schematic and benches are signed off now, and its layout follows.
+deck. Its schematic meets every row of its specification in sign-off's benches, and sign-off's
+verdict on it stays open until its layout is drawn.
 
 ## Commands
 

@@ -6,7 +6,8 @@ long path of three. Each path ends in a pair of emitter followers that drive one
 Gilbert cell. The two upper pairs share one pair of load resistors, and the lower pair, cut into
 segments of 1, 2 and 4 units, steers the tail current from the short path (code 0) to the long
 one (code 7). Emitter followers drive the outputs. The schematic is cells/cdl/cml_delay.cdl,
-written by hand, and it is signed off on that schematic until the layout is drawn.
+written by hand. Until the layout is drawn, sign-off runs the benches on this schematic, and its
+verdict stays SIGNOFF OPEN, with every row in signoff/pending.
 
 | port | direction | level |
 | --- | --- | --- |
@@ -47,7 +48,7 @@ An output follower's VCE is its VBE plus the swing below its collector node. Wit
 CM, as in the plan, the delay bench found 1.295 V at the fast corner, 5 mV under the 1.3 V limit
 (`signoff sim signoff/cml_delay.toml delay --schematic --corner fast`, before VCO was added). On
 VCO the base sits up to 0.15 V above the collector at the high level, which is still far from
-saturation, and the row reads 1.193 V.
+saturation, and the row reads 1.166 V (doc/reports/cml_delay_schematic.md).
 
 ## Bias and code
 
@@ -102,8 +103,11 @@ is within 7.5 Gb/s and never above 152.5 Gb/s.
 
 Every row is met on the schematic at every corner. The table per corner is
 doc/reports/cml_delay_schematic.md, written by `make cml-report` from the logs of the last
-`signoff run signoff/cml_delay.toml`, which names its commit. The closest rows are the path tail
-at the slow corner and the npn13G2 VCE at the fast corner and 125 C, both named in that table.
+`signoff run signoff/cml_delay.toml` and names that run's schematic by its hash. The closest rows
+are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail at the fast
+corner (4.634 mA against 4.8 mA) and the npn13G2 VCE at the fast corner and 125 C (1.212 V against
+1.3 V). The highest rate is 115 Gb/s at the slow corner and 152.5 Gb/s, the top of the search, at
+the others.
 
 Each row stays in signoff/pending until the layout is drawn, because sign-off judges a row on the
 extracted block once it exists. Mismatch was not simulated.

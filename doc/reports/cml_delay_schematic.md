@@ -1,7 +1,8 @@
 # CML delay on its schematic
 
 Written by `python -m hilint.cml_report results` from the bench logs of the last
-`signoff run signoff/cml_delay.toml` (commit 912bfff, 2026-12-20). A DC row that asks for three
+`signoff run signoff/cml_delay.toml`, whose schematic (sha256 cb77ec744b7e) is the one of
+commit a3d3aeb, 2026-12-20. A DC row that asks for three
 temperatures gives its worst one in brackets. Two values are the least and the greatest that
 the bench printed at that corner.
 
