@@ -16,6 +16,8 @@ BENCHES = ROOT / "bench" / "cml_delay"
 CELL = "cml_delay"
 PORTS = ["vcc", "vddl", "0", "inp", "inn", "c0", "c1", "c2", "outp", "outn"]
 HBT_TYPES = {"npn13g2": "npn13G2", "npn13g2v": "npn13G2V"}
+KIT_DEVICES = {"rppd", "rsil", "rhigh", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+               "cap_cmim", "cap_rfcmim", "ptap1", "ntap1"}
 INPUT_SWING = 0.3                     # V under VCC, at the low input level
 CODES = range(8)
 EDGE = 10e-12                         # input ramp of the delay bench
@@ -69,10 +71,10 @@ def subcircuits(text):
     for line in _logical_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt":
-            if current is not None:
-                raise BenchError(f"netlist: .subckt {words[1]} inside {current}")
             if len(words) < 2:
                 raise BenchError(f"netlist: .subckt without a name: {line!r}")
+            if current is not None:
+                raise BenchError(f"netlist: .subckt {words[1]} inside {current}")
             current = words[1]
             ports = [word for word in words[2:] if "=" not in word]
             found[current] = (ports, [])
@@ -130,6 +132,8 @@ def _walk(cells, name, mapping, prefix, found, stack):
             if len(ports) != len(nets):
                 raise BenchError(f"netlist: {path} gives {model} {len(nets)} nets for {len(ports)} ports")
             _walk(cells, model, dict(zip(ports, (node(net) for net in nets))), path, found, stack + [model])
+        elif instance.startswith("x") and model not in KIT_DEVICES:
+            raise BenchError(f"netlist: {path} calls {model}, which is neither a subcircuit here nor a kit device")
 
 
 def tails(devices):

@@ -48,6 +48,8 @@ def limits(path=LIMITS):
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ReportError(f"cannot read {path}: {error}") from None
+    if not data.get("corner") or not data.get("spec"):
+        raise ReportError(f"{path} has no [[corner]] or no [[spec]]")
     return data["corner"], data["spec"]
 
 

@@ -64,6 +64,8 @@ def test_a_bipolar_type_without_a_limit_fails():
     (("xu outp inp mid gnd unit", "xu outp inp mid unit"), "xdut.xu gives unit 3 nets for 4 ports"),
     (("xu outp inp mid gnd unit", "xu outp inp mid gnd top"), "top calls itself"),
     ((".subckt top", ".subckt other"), "no subcircuit top"),
+    (("xu outp inp mid gnd unit", "xu outp inp mid gnd unti"), "xdut.xu calls unti, which is neither"),
+    ((".ends unit", ".subckt\n.ends unit"), "subckt without a name"),
     (("xr1 a gnd gnd rppd w=1u l=1u m=1", "xr1 w=1u"), "cannot read"),
 ])
 def test_a_garbled_netlist_fails(change, message):

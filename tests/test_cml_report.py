@@ -61,6 +61,16 @@ def test_the_locked_limits_name_three_corners_and_every_bench():
     assert {row["figure"].split(".")[0] for row in rows} == {"dc", "delay", "rate"}
 
 
+def test_limits_without_corners_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n[[spec]]\nname = "x"\nfigure = "dc.x"\n')
+    with pytest.raises(ReportError, match="no \\[\\[corner\\]\\]"):
+        cml_report.limits(path)
+    path.write_text("kind = ")
+    with pytest.raises(ReportError, match="cannot read"):
+        cml_report.limits(path)
+
+
 def test_the_study_takes_one_stage_out_of_the_long_path():
     text = cml_report.one_extra_stage(cml_report.SCHEMATIC.read_text())
     devices = cml_bench.hbts(text)

@@ -93,7 +93,7 @@ lowest device of a stack whose collector takes the emitters of two npn13G2.
 Each delay is the last crossing of the differential output between one input edge and the next,
 less the input's crossing, and every crossing in that window is counted. A step is the lesser of
 the rising and the falling edge's steps. The eye opening is the least sampled one less the
-greatest sampled zero at the best sampling phase, over phases from 0 to 60 ps after each bit
+greatest sampled zero at the best sampling phase, over phases up to one bit time plus 50 ps after each bit
 starts, so the block's delay need not be known. A rate opens when the opening at both codes is at
 least half the DC differential swing. The rate search tries 40 Gb/s and then bisects four times,
 between 40 and 160 Gb/s when 40 opens and between 10 and 40 Gb/s when it does not, so the figure
