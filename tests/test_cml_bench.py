@@ -278,7 +278,7 @@ def nrz(bits, unit, delay, high, low_isi, ramp_share=0.2, step=None):
     return ramp(points, step)
 
 
-def test_eye_of_a_drawn_waveform_matches_the_hand_figure():
+def test_eye_of_a_drawn_waveform_matches_the_worked_figure():
     # Levels of 0.3 V, and 0.25 V for a bit after a change: the eye is 2 x 0.25 V.
     unit = 10e-12
     bits = cml_bench.prbs7(127)
@@ -286,7 +286,7 @@ def test_eye_of_a_drawn_waveform_matches_the_hand_figure():
     assert cml_bench.eye_opening(time, value, bits, 0.0, unit) == pytest.approx(0.5, abs=1e-9)
 
 
-def test_eye_of_a_slow_waveform_is_by_hand_too():
+def test_eye_of_a_slow_waveform_matches_its_worked_figure():
     # Ramps over the whole unit: the best phase is at the bit's end, where the drawn level holds.
     unit = 10e-12
     bits = cml_bench.prbs7(127)

@@ -5,9 +5,10 @@ delay follows a static 3-bit code. An input stage drives a short path of one CML
 long path of three. Each path ends in a pair of emitter followers that drive one upper pair of a
 Gilbert cell. The two upper pairs share one pair of load resistors, and the lower pair, cut into
 segments of 1, 2 and 4 units, steers the tail current from the short path (code 0) to the long
-one (code 7). Emitter followers drive the outputs. The schematic is cells/cdl/cml_delay.cdl,
-written by hand. Until the layout is drawn, sign-off runs the benches on this schematic, and its
-verdict stays SIGNOFF OPEN, with every row in signoff/pending.
+one (code 7). Emitter followers drive the outputs. The schematic is cells/cdl/cml_delay.cdl, a
+netlist written apart from any layout and not generated. Until the layout is drawn, sign-off runs
+the benches on this schematic, and its verdict stays SIGNOFF OPEN, with every row in
+signoff/pending.
 
 | port | direction | level |
 | --- | --- | --- |
