@@ -117,6 +117,11 @@ module Hilint
     def pairs(key)
       @data.fetch(key, [])
     end
+
+    # The schematic's subcircuit, where its name is not the layout cell's.
+    def subcircuit
+      @data['subcircuit']
+    end
   end
 
   # CELLS
@@ -154,6 +159,7 @@ module Hilint
       @spec_path = spec_path
       @cells = {}
       @measured = {}
+      @notes = {}
       @rdb = RBA::ReportDatabase.new("hilint #{deck}")
       @rdb.top_cell_name = File.basename(gds)
       @categories = {}
@@ -190,6 +196,12 @@ module Hilint
       puts "measured #{rule} #{@cell} #{text}"
     end
 
+    # A remark on the run that is neither a figure nor a finding.
+    def note(text)
+      (@notes[@cell] ||= []) << text
+      puts "note #{@cell} #{text}"
+    end
+
     def pass(rule)
       raise DeckError, "rule #{rule} is not a rule of the #{@deck} deck" unless @categories.key?(rule)
       @cells[@cell][rule] ||= { 'count' => 0, 'at' => [] }
@@ -213,6 +225,7 @@ module Hilint
 
       data = { 'deck' => @deck, 'gds' => @gds, 'spec' => @spec_path, 'rules' => @rules.keys, 'cells' => @cells }
       data['measured'] = @measured unless @measured.empty?
+      data['notes'] = @notes unless @notes.empty?
       File.write(summary, JSON.pretty_generate(data) + "\n")
     end
 

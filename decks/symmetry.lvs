@@ -72,9 +72,14 @@ routing = {
 }.transform_values(&:data)
 
 # SCHEMATIC
+# Sidecar names are instance paths through the schematic's hierarchy
+# (XSHORT.Q1, XSHORT.MID). KLayout's flattened names drop the X and the element
+# letter, so Q1 and R1 inside XSHORT both become SHORT.1, and a port net takes
+# its parent's name: each path is resolved before the schematic is flattened.
 schematic(schematic_path, RBA::NetlistSpiceReader.new(CustomReader.new))
-circuit = schematic.circuit_by_name(name.upcase) || schematic.circuit_by_name(name)
-raise Hilint::DeckError, "#{schematic_path}: no subcircuit #{name}" unless circuit
+top_name = sidecar.subcircuit || name
+circuit = schematic.circuit_by_name(top_name.upcase) || schematic.circuit_by_name(top_name)
+raise Hilint::DeckError, "#{schematic_path}: no subcircuit #{top_name}" unless circuit
 
 def kind_of(device)
   device_class = device.device_class
@@ -88,26 +93,192 @@ def nets_of(device)
   device.device_class.terminal_definitions.map { |terminal| device.net_for_terminal(terminal.id)&.expanded_name.to_s }.sort
 end
 
-def key_of(device)
-  "#{kind_of(device)}#{device.name.upcase}"
+# The subcircuit instances along a path, from the top circuit down.
+descend = lambda do |path, segments|
+  chain = []
+  here = circuit
+  segments.each do |segment|
+    wanted = segment.upcase.delete_prefix('X')
+    found = here.each_subcircuit.select { |instance| instance.name.to_s.upcase == wanted }
+    raise Hilint::DeckError, "#{sidecar.path}: #{path}: no instance #{segment} in #{here.name}" unless found.size == 1
+
+    chain << found[0]
+    here = found[0].circuit_ref
+  end
+  [chain, here]
 end
 
-# Parallel devices are joined into one when the netlists are simplified, so a
-# name is first looked up as read and later found again by its class and nets.
+flat_device = lambda do |path|
+  segments = path.upcase.split('.')
+  chain, here = descend.(path, segments[0..-2])
+  kind = segments[-1][0]
+  local = segments[-1][1..]
+  found = here.each_device.select { |device| device.name.to_s.upcase == local && kind_of(device) == kind }
+  raise Hilint::DeckError, "#{sidecar.path}: #{path} names no device of #{schematic_path}" if found.empty?
+  raise Hilint::DeckError, "#{sidecar.path}: #{path} names #{found.size} devices of #{schematic_path}" if found.size > 1
+
+  [(chain.map(&:name) + [found[0].name]).join('.').upcase, found[0].device_class.name]
+end
+
+flat_net = lambda do |path|
+  segments = path.upcase.split('.')
+  chain, here = descend.(path, segments[0..-2])
+  net = here.net_by_name(segments[-1]) || here.each_net.find { |candidate| candidate.name.to_s.upcase == segments[-1] }
+  raise Hilint::DeckError, "#{sidecar.path}: net #{path} is not in #{schematic_path}" unless net
+
+  while !chain.empty? && net.pin_count.positive?
+    pin = net.each_pin.first.pin
+    net = chain.pop.net_for_pin(pin.id)
+    raise Hilint::DeckError, "#{sidecar.path}: net #{path} leaves its subcircuit through an open pin" unless net
+  end
+  (chain.map(&:name) + [net.name]).join('.').upcase
+end
+
+device_names = (sidecar.pairs('devices') + sidecar.pairs('followers')).flatten.uniq
+flat_names = device_names.to_h { |device_name| [device_name, flat_device.(device_name)] }
+net_names = sidecar.pairs('nets').flatten.uniq.to_h { |net_name| [net_name, flat_net.(net_name)] }
+
+loop do
+  called = circuit.each_subcircuit.map(&:circuit_ref).uniq
+  break if called.empty?
+
+  called.each { |callee| schematic.flatten_circuit(callee) }
+end
+
+# STRIPES
+# Parallel MOS and HBT stripes are joined whatever their parameters, and each
+# stripe's own values are kept for the pair rules. KLayout's own combiners
+# join MOS stripes only at equal L and the kit's join HBTs only at equal we,
+# le and Nx, which would leave a one-sided change unpaired.
+module Stripes
+  VALUES = {
+    'M' => { 'W' => %w[W], 'L' => %w[L] },
+    'Q' => { 'W' => %w[we], 'L' => %w[le], 'Nx' => %w[Nx] }
+  }.freeze
+
+  def self.values(device, kind)
+    VALUES[kind].to_h do |name, (parameter)|
+      [name, device.device_class.has_parameter?(parameter) ? device.parameter(parameter) : nil]
+    end
+  end
+end
+
+class StripeJoiner < RBA::GenericDeviceCombiner
+  def setup(kind, record)
+    @kind = kind
+    @record = record
+    self
+  end
+
+  def combine_devices(first, second)
+    return false unless parallel?(first, second)
+
+    @record[first.id] = stripes(first) + stripes(second)
+    @record.delete(second.id)
+    second.device_class.terminal_definitions.each { |terminal| second.disconnect_terminal(terminal.id) }
+    true
+  end
+
+  private
+
+  def stripes(device)
+    @record[device.id] || [Stripes.values(device, @kind)]
+  end
+
+  def net(device, terminal)
+    device.net_for_terminal(device.device_class.terminal_id(terminal))&.expanded_name
+  end
+
+  def parallel?(first, second)
+    if @kind == 'M'
+      same = %w[G B].all? { |terminal| net(first, terminal) == net(second, terminal) }
+      ends = [net(first, 'S'), net(first, 'D')].sort == [net(second, 'S'), net(second, 'D')].sort
+      same && ends
+    else
+      first.device_class.terminal_definitions.all? { |terminal| net(first, terminal.name) == net(second, terminal.name) }
+    end
+  end
+end
+
+# The deck pairs by connectivity alone: a compare that takes every pair of
+# devices of one class as equal.
+class AnyParameters < RBA::GenericDeviceParameterCompare
+  def equal(_first, _second)
+    true
+  end
+
+  def less(_first, _second)
+    false
+  end
+end
+
+stripes = { netlist => {}, schematic => {} }
+[netlist, schematic].each do |which|
+  seen = {}
+  which.each_circuit do |each|
+    each.each_device do |device|
+      kind = kind_of(device)
+      next unless kind && !seen.key?(device.device_class.name)
+
+      seen[device.device_class.name] = true
+      device.device_class.combiner = StripeJoiner.new.setup(kind, stripes[which])
+    end
+  end
+  which.each_device_class { |device_class| device_class.equal_parameters = AnyParameters.new }
+end
+
 as_read = {}
-circuit.each_device { |device| as_read[key_of(device)] = [device.device_class.name, nets_of(device)] }
+circuit.each_device { |device| as_read[[device.expanded_name.upcase, device.device_class.name]] = nets_of(device) }
+# Simplifying purges a circuit that is left empty, so the schematic's top is
+# looked up again by name.
+top_circuit = circuit.name
 netlist.simplify
 schematic.simplify
+circuit = schematic.circuit_by_name(top_circuit)
+same_circuits(name, top_circuit) unless name.casecmp?(top_circuit)
 matched = compare
-puts "symmetry: the layout and #{File.basename(schematic_path)} #{matched ? 'match' : 'do not match'}"
 xref = lvs_data.xref
 
-resolve = lambda do |device_name|
-  key = device_name.upcase
-  raise Hilint::DeckError, "#{sidecar.path}: device #{device_name} is not in #{schematic_path}" unless as_read.key?(key)
+# COMPARE
+# A connectivity difference stops the deck, with the first mismatches in the
+# message, and no pair is judged through it. Nets that matched only with a
+# warning are listed, because an unlabelled symmetric circuit can match with
+# its sides swapped.
+warned = []
+failures = []
+xref.each_circuit_pair do |pair|
+  xref.each_net_pair(pair) do |net_pair|
+    names = [net_pair.first&.expanded_name || '-', net_pair.second&.expanded_name || '-']
+    case net_pair.status
+    when RBA::NetlistCrossReference::MatchWithWarning then warned << "layout #{names[0]} = schematic #{names[1]}"
+    when RBA::NetlistCrossReference::Mismatch, RBA::NetlistCrossReference::NoMatch
+      failures << "net layout #{names[0]} / schematic #{names[1]}"
+    end
+  end
+  xref.each_device_pair(pair) do |device_pair|
+    next if [RBA::NetlistCrossReference::Match, RBA::NetlistCrossReference::MatchWithWarning].include?(device_pair.status)
 
-  found = circuit.each_device.select { |device| key_of(device) == key }
-  found = circuit.each_device.select { |device| [device.device_class.name, nets_of(device)] == as_read[key] } if found.empty?
+    names = [device_pair.first, device_pair.second].map { |device| device ? "#{device.device_class.name} #{device.expanded_name}" : '-' }
+    failures << "device layout #{names[0]} / schematic #{names[1]}"
+  end
+end
+unless matched
+  first = failures.sort_by { |text| text.start_with?('device') ? 0 : 1 }.first(4).join('; ')
+  raise Hilint::DeckError, "the layout and #{File.basename(schematic_path)} do not match in connectivity: #{first.empty? ? 'no mismatch listed' : first}"
+end
+puts "symmetry: the layout and #{File.basename(schematic_path)} match"
+warned.each { |text| findings.note("net matched with a warning: #{text}") }
+
+# A device that parallel joining folded into another is found again by its
+# class and nets.
+resolve = lambda do |device_name|
+  key = flat_names.fetch(device_name)
+  raise Hilint::DeckError, "device #{device_name} is not in the flattened #{schematic_path}" unless as_read.key?(key)
+
+  found = circuit.each_device.select { |device| [device.expanded_name.upcase, device.device_class.name] == key }
+  if found.empty?
+    found = circuit.each_device.select { |device| device.device_class.name == key[1] && nets_of(device) == as_read[key] }
+  end
   raise Hilint::DeckError, "device #{device_name} is not found again once parallel devices are joined" unless found.size == 1
 
   other = xref.other_device_for(found[0])
@@ -116,7 +287,8 @@ resolve = lambda do |device_name|
 end
 
 net_of = lambda do |net_name|
-  net = circuit.net_by_name(net_name.upcase) || circuit.net_by_name(net_name)
+  flat = net_names.fetch(net_name)
+  net = circuit.net_by_name(flat) || circuit.each_net.find { |candidate| candidate.expanded_name.upcase == flat }
   raise Hilint::DeckError, "#{sidecar.path}: net #{net_name} is not in #{schematic_path}" unless net
 
   other = xref.other_net_for(net)
@@ -125,16 +297,37 @@ net_of = lambda do |net_name|
 end
 
 # DEVICE PARAMETERS
-# MOS W and L, or HBT emitter width and length; the stripe count is the
-# number of extracted devices that were joined in parallel.
-def parameter(device, name)
-  device_class = device.device_class
-  case name
-  when 'W' then device_class.has_parameter?('W') ? device.parameter('W') : device.parameter('we')
-  when 'L' then device_class.has_parameter?('L') ? device.parameter('L') : device.parameter('le')
-  when 'Nx' then device_class.has_parameter?('Nx') ? device.parameter('Nx') : nil
-  when 'stripes' then 1 + device.each_combined_abstract.to_a.size
-  end
+# W is the sum over stripes for MOS and the emitter width for an HBT, L the
+# channel or emitter length, Nx the emitter count summed over stripes. A
+# parameter whose stripes differ lists each value.
+def stripe_values(device, stripes, kind)
+  stripes[device.id] || [Stripes.values(device, kind)]
+end
+
+def parameter(device, name, stripes)
+  kind = kind_of(device)
+  values = stripe_values(device, stripes, kind)
+  return values.size if name == 'stripes'
+
+  each = values.map { |stripe| stripe[name] }
+  return nil if each.empty? || each.any?(&:nil?)
+  return each.sum if name == 'Nx' || (name == 'W' && kind == 'M')
+
+  each.map { |value| value.round(6) }.uniq.sort
+end
+
+def text_of(value)
+  return value.to_s if value.is_a?(Integer)
+  return value.round(4).to_s unless value.is_a?(Array)
+
+  value.map { |each| each.round(4).to_s }.join('/')
+end
+
+def differ(first, second)
+  return true if first.is_a?(Array) != second.is_a?(Array)
+  return (first - second).abs > SAME unless first.is_a?(Array)
+
+  first.size != second.size || first.zip(second).any? { |a, b| (a - b).abs > SAME }
 end
 
 # The device's own abstract and every abstract joined to it, placed in the
@@ -150,6 +343,19 @@ def device_box(l2n, device)
   RBA::Polygon.new(box.to_itype(internal.dbu))
 end
 
+direction, position = sidecar.axis
+side_of = lambda do |box|
+  centre = direction == 'x' ? box.center.x * dbu : box.center.y * dbu
+  return 'on the axis' if (centre - position).abs <= SAME
+
+  if direction == 'x'
+    centre < position ? 'left' : 'right'
+  else
+    centre < position ? 'below' : 'above'
+  end
+end
+
+layout_stripes = stripes[netlist]
 judged = Hash.new(false)
 compare_pair = lambda do |group, first_name, second_name|
   first_schematic, first = resolve.(first_name)
@@ -159,16 +365,18 @@ compare_pair = lambda do |group, first_name, second_name|
     raise Hilint::DeckError, "#{first_name} is #{first.device_class.name} and #{second_name} is #{second.device_class.name}"
   end
 
+  boxes = [first, second].map { |device| device_box(lvs_data, device) }
+  sides = boxes.map { |box| side_of.(box.bbox) }
   PARAMETERS.each do |parameter_name|
     rule = "sym.#{group}.#{parameter_name}"
-    values = [first, second].map { |device| parameter(device, parameter_name) }
+    values = [first, second].map { |device| parameter(device, parameter_name, layout_stripes) }
     next if values.any?(&:nil?)
 
     judged[rule] = true
-    findings.measured(rule, "#{first_name} #{values[0].round(4)}, #{second_name} #{values[1].round(4)}")
-    next if (values[0] - values[1]).abs <= SAME
+    findings.measured(rule, "#{first_name} #{text_of(values[0])} (#{sides[0]}), #{second_name} #{text_of(values[1])} (#{sides[1]})")
+    next unless differ(values[0], values[1])
 
-    findings.add(rule, [first, second].map { |device| device_box(lvs_data, device) })
+    findings.add(rule, boxes)
   end
 end
 

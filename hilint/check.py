@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from hilint import gds, sidecar as sidecar_module, spec as spec_module
@@ -165,7 +165,9 @@ def read_summary(deck, cells, returncode, summary, log, script=None):
             if "not_applicable" in entry and (entry["count"] or not entry["not_applicable"]):
                 raise CheckError(f"{summary}: {cell} {rule}: not applicable needs a reason and no marker")
     measured = data.get("measured", {})
-    return {cell: found[cell] for cell in cells}, {cell: measured.get(cell, []) for cell in cells}
+    notes = data.get("notes", {})
+    return ({cell: found[cell] for cell in cells}, {cell: measured.get(cell, []) for cell in cells},
+            {cell: notes.get(cell, []) for cell in cells})
 
 
 # REPORT
@@ -200,12 +202,18 @@ def violations(results):
                     yield rule, cell, box
 
 
-def write_report(out, spec_path, results, counts):
+def write_report(out, spec_path, results, counts, failed=()):
     lines = [
         "# hilint check",
         "",
         f"Spec: {spec_path}",
         "",
+    ]
+    if failed:
+        lines += ["## Runs that did not finish", "",
+                  "The check is incomplete: the counts below leave these runs out.", ""]
+        lines += [f"- {text}" for text in failed] + [""]
+    lines += [
         "| rule | violations | cells judged | cells with violations | note |",
         "| --- | --- | --- | --- | --- |",
     ]
@@ -218,6 +226,9 @@ def write_report(out, spec_path, results, counts):
     measured = [f"- {cell}: {text}" for result in results for cell, texts in result.measured.items() for text in texts]
     if measured:
         lines += ["", "## Measured pairs", ""] + measured
+    notes = [f"- {cell}: {text}" for result in results for cell, texts in result.notes.items() for text in texts]
+    if notes:
+        lines += ["", "## Notes", ""] + notes
     lines += ["", "## Violations", ""]
     found = [f"- {rule} {cell} at {location(box)}" for rule, cell, box in violations(results)]
     lines += found or ["None."]
@@ -239,6 +250,7 @@ class Result:
     findings: dict
     measured: dict
     report: Path
+    notes: dict = field(default_factory=dict)
 
 
 def check(spec_path, gds_files, cells, decks, out, jobs, sidecars=SIDECARS, asked=()):
@@ -258,12 +270,20 @@ def check(spec_path, gds_files, cells, decks, out, jobs, sidecars=SIDECARS, aske
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         finished = list(pool.map(one, enumerate(runs)))
 
-    results = []
+    # A run that could not finish stops the check, but the report still gives
+    # what the other runs found and names the run that failed.
+    results, failed = [], []
     for run, (returncode, summary, report, log) in finished:
-        findings, measured = read_summary(run.deck, run.cells, returncode, summary, log, run.script)
-        results.append(Result(run, findings, measured, report))
+        try:
+            findings, measured, notes = read_summary(run.deck, run.cells, returncode, summary, log, run.script)
+        except CheckError as error:
+            failed.append(str(error))
+            continue
+        results.append(Result(run, findings, measured, report, notes))
     counts = summarise(decks, results)
-    write_report(out, spec_path, results, counts)
+    write_report(out, spec_path, results, counts, failed)
+    if failed:
+        raise CheckError(failed[0] + (f" (and {len(failed) - 1} more; see {out / 'report.md'})" if len(failed) > 1 else ""))
     return results, counts
 
 

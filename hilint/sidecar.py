@@ -9,7 +9,7 @@ MIRRORED = ["Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "EmWind",
             "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 DEFAULT_MIRRORED = ["Activ", "GatPoly", "Metal1"]
 REQUIRED = ["axis", "window", "length_tolerance"]
-OPTIONAL = ["layers", "devices", "followers", "nets", "schematic"]
+OPTIONAL = ["layers", "devices", "followers", "nets", "schematic", "subcircuit"]
 SUFFIX = ".symmetry.json"
 PAIRED_KINDS = {"M", "Q"}  # CDL element letters whose W, L, Nx and stripes the deck reads
 
@@ -30,6 +30,7 @@ class Sidecar:
     nets: list
     tolerance: dict
     schematic: Path
+    subcircuit: str
 
 
 def path_for(folder, cell):
@@ -37,14 +38,22 @@ def path_for(folder, cell):
 
 
 # SCHEMATIC
-# Enough of CDL to know each subcircuit's device names, models and nets: a
-# device line is its name, its nets, then its model or value, then key=value
-# parameters.
-def read_schematic(path, cell):
+# Enough of CDL to walk its hierarchy: each subcircuit's ports, devices (name,
+# model and nets) and instances (name and subcircuit). A device line is its
+# name, its nets, then its model or value, then key=value parameters.
+@dataclass
+class Subcircuit:
+    ports: list
+    devices: dict
+    instances: dict
+    nets: set
+
+
+def read_schematic(path):
     try:
         text = Path(path).read_text()
-    except OSError as failure:
-        raise SidecarError(f"{path}: cannot read schematic: {failure.strerror}") from None
+    except (OSError, UnicodeDecodeError) as failure:
+        raise SidecarError(f"{path}: cannot read schematic: {getattr(failure, 'strerror', None) or failure}") from None
 
     lines = []
     for raw in text.splitlines():
@@ -56,26 +65,43 @@ def read_schematic(path, cell):
         else:
             lines.append(line)
 
-    devices, nets, inside, found = {}, set(), False, False
+    cells, current = {}, None
     for line in lines:
         words = line.split()
         keyword = words[0].upper()
         if keyword == ".SUBCKT":
-            inside = len(words) > 1 and words[1].upper() == cell.upper()
-            if inside:
-                found = True
-                nets.update(word.upper() for word in words[2:] if "=" not in word)
+            if len(words) < 2:
+                raise SidecarError(f"{path}: .SUBCKT without a name")
+            ports = [word.upper() for word in words[2:] if "=" not in word]
+            current = Subcircuit(ports, {}, {}, set(ports))
+            cells[words[1].upper()] = current
         elif keyword == ".ENDS":
-            inside = False
-        elif inside and not keyword.startswith("."):
+            current = None
+        elif current is not None and not keyword.startswith("."):
             plain = [word for word in words[1:] if "=" not in word]
             if len(plain) < 2:
                 raise SidecarError(f"{path}: cannot read device line: {line}")
-            devices[keyword] = plain[-1].lower()
-            nets.update(word.upper() for word in plain[:-1])
-    if not found:
-        raise SidecarError(f"{path}: no subcircuit {cell}")
-    return devices, nets
+            nets = [word.upper() for word in plain[:-1]]
+            if keyword.startswith("X"):
+                current.instances[keyword] = plain[-1].upper()
+            else:
+                current.devices[keyword] = plain[-1].lower()
+            current.nets.update(nets)
+    return cells
+
+
+def walk(cells, top, path, schematic):
+    """The subcircuit that holds the last name of an instance path, and that name."""
+    names = path.upper().split(".")
+    here = cells[top]
+    for name in names[:-1]:
+        if name not in here.instances:
+            raise SidecarError(f"{path}: no instance {name} on the way in {schematic}")
+        callee = here.instances[name]
+        if callee not in cells:
+            raise SidecarError(f"{path}: {name} calls {callee}, which is not in {schematic}")
+        here = cells[callee]
+    return here, names[-1]
 
 
 # VALIDATION
@@ -160,28 +186,42 @@ def load(path, cell):
     if not isinstance(schematic, str):
         raise SidecarError(f"{path}: schematic: expected a path")
     schematic = (path.parent / schematic).resolve()
+    subcircuit = data.get("subcircuit", cell)
+    if not (isinstance(subcircuit, str) and subcircuit):
+        raise SidecarError(f"{path}: subcircuit: expected a name")
 
     sidecar = Sidecar(path, cell, (direction, position), window, layers, pairs(data, "devices", path),
                       pairs(data, "followers", path), pairs(data, "nets", path),
-                      {key: float(tolerance[key]) for key in ("um", "percent")}, schematic)
+                      {key: float(tolerance[key]) for key in ("um", "percent")}, schematic, subcircuit)
     check_names(sidecar)
     return sidecar
 
 
 def check_names(sidecar):
-    devices, nets = read_schematic(sidecar.schematic, sidecar.cell)
+    cells = read_schematic(sidecar.schematic)
+    top = sidecar.subcircuit.upper()
+    if top not in cells:
+        raise SidecarError(f"{sidecar.schematic}: no subcircuit {sidecar.subcircuit}")
     for key, pair_list in (("devices", sidecar.devices), ("followers", sidecar.followers)):
         for pair in pair_list:
+            models = []
             for name in pair:
-                if name.upper() not in devices:
+                try:
+                    here, device = walk(cells, top, name, sidecar.schematic)
+                except SidecarError as failure:
+                    raise SidecarError(f"{sidecar.path}: {key}: device {failure}") from None
+                if device not in here.devices:
                     raise SidecarError(f"{sidecar.path}: {key}: device {name} is not in {sidecar.schematic}")
-                if name[0].upper() not in PAIRED_KINDS:
+                if device[0] not in PAIRED_KINDS:
                     raise SidecarError(f"{sidecar.path}: {key}: {name} is not a MOS (M) or HBT (Q) device")
-            models = [devices[name.upper()] for name in pair]
+                models.append(here.devices[device])
             if models[0] != models[1]:
                 raise SidecarError(f"{sidecar.path}: {key}: {pair[0]} is {models[0]} and {pair[1]} is {models[1]}")
     for pair in sidecar.nets:
         for name in pair:
-            if name.upper() not in nets:
+            try:
+                here, net = walk(cells, top, name, sidecar.schematic)
+            except SidecarError as failure:
+                raise SidecarError(f"{sidecar.path}: nets: net {failure}") from None
+            if net not in here.nets:
                 raise SidecarError(f"{sidecar.path}: nets: net {name} is not in {sidecar.schematic}")
-

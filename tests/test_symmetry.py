@@ -67,13 +67,14 @@ CASE_LIST = [
 # the drawn sizes: two fingers of 0.5 um are one device of 1.0 um in two
 # stripes, and an npn13G2 emitter is 0.07 by 0.9 um.
 MEASURED = {
-    "w_step": ["sym.device.W MN1 1.0, MN2 1.005"],
-    "l_step": ["sym.device.L MN1 0.13, MN2 0.135"],
-    "stripes_one_short": ["sym.device.W MN1 1.0, MN2 1.0", "sym.device.stripes MN1 2, MN2 1"],
-    "stripes_parallel_names": ["sym.device.W MN3 1.0, MN2 1.0", "sym.device.stripes MN3 2, MN2 2"],
-    "hbt_nx_one_short": ["sym.device.W Q1 0.07, Q2 0.07", "sym.device.L Q1 0.9, Q2 0.9",
-                         "sym.device.Nx Q1 2.0, Q2 1.0", "sym.device.stripes Q1 1, Q2 1"],
-    "follower_hbt_one_short": ["sym.follower.Nx QF 1.0, QC 2.0"],
+    "w_step": ["sym.device.W MN1 1.0 (left), MN2 1.005 (right)"],
+    "l_step": ["sym.device.L MN1 0.13 (left), MN2 0.135 (right)"],
+    "stripes_one_short": ["sym.device.W MN1 1.0 (left), MN2 1.0 (right)", "sym.device.stripes MN1 2 (left), MN2 1 (right)"],
+    "stripes_parallel_names": ["sym.device.W MN3 1.0 (left), MN2 1.0 (right)",
+                               "sym.device.stripes MN3 2 (left), MN2 2 (right)"],
+    "hbt_nx_one_short": ["sym.device.W Q1 0.07 (left), Q2 0.07 (right)", "sym.device.L Q1 0.9 (left), Q2 0.9 (right)",
+                         "sym.device.Nx Q1 2.0 (left), Q2 1.0 (right)", "sym.device.stripes Q1 1 (left), Q2 1 (right)"],
+    "follower_hbt_one_short": ["sym.follower.Nx QF 1.0 (left), QC 2.0 (right)"],
     "length_um_outside": ["sym.net.length A 20.000 um, B 20.505 um, 0.505 um or 2.52 % apart"],
     "length_percent_inside": ["sym.net.length A 30.000 um, B 30.595 um, 0.595 um or 1.98 % apart"],
 }
@@ -172,7 +173,7 @@ def test_clean_pair_exits_0(pair_gds, tmp_path, capsys):
     assert "rule sym.device.W: 0" in out
     report = (tmp_path / "out" / "report.md").read_text()
     assert "| sym.device.W | 0 | 1 | 0 |" in report
-    assert "- w_equal: sym.device.W MN1 1.0, MN2 1.0" in report
+    assert "- w_equal: sym.device.W MN1 1.0 (left), MN2 1.0 (right)" in report
     assert len(list((tmp_path / "out").glob("run*/*.lyrdb"))) == 2
 
 
@@ -199,7 +200,7 @@ def test_violation_exits_1_with_rule_and_place(tmp_path, capsys):
     ("unknown_net", "net Q is not in"),
     ("paired_with_itself", "MN1 is paired with itself"),
     ("no_schematic", "cannot read schematic"),
-    ("unmatched_device", "device MN3 has no layout device in the cross reference"),
+    ("unmatched_device", "do not match in connectivity: device layout - / schematic sg13_lv_nmos N3"),
     ("follower_not_driving", "follower MN1 does not drive MN2"),
     ("resistor_pair", "R1 is not a MOS (M) or HBT (Q) device"),
 ])
