@@ -32,13 +32,22 @@ window_box = RBA::Box.new(um.(x0), um.(y0), um.(x1), um.(y1))
 raise Hilint::DeckError, "#{sidecar.path}: window is not centred on the axis" unless window_box.transformed(mirror) == window_box
 window = RBA::Region.new(window_box)
 
+# A window that misses a listed layer's shapes would judge nothing, so it stops
+# the deck. The deck checks mirror symmetry only, not point symmetry.
+shapes_of = mirrored.to_h { |layer_name| [layer_name, input(*Hilint.layer(layer_name)).data.merged & window] }
+shapes_of.each do |layer_name, shapes|
+  next unless shapes.is_empty?
+
+  raise Hilint::DeckError, "#{sidecar.path}: window #{[x0, y0, x1, y1].join(', ')} holds no #{layer_name} of #{name}"
+end
+
 Hilint::MIRRORED_LAYERS.each do |layer_name|
   rule = "sym.xor.#{layer_name}"
   unless mirrored.include?(layer_name)
     findings.not_applicable(rule, 'the sidecar does not list this layer')
     next
   end
-  shapes = input(*Hilint.layer(layer_name)).data.merged & window
+  shapes = shapes_of[layer_name]
   residue = (shapes ^ shapes.transformed(mirror)).merged
   if residue.is_empty?
     findings.pass(rule)

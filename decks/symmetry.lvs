@@ -397,35 +397,45 @@ sidecar.pairs('followers').each do |follower, core|
 end
 
 # NET LENGTH
-# Each routing layer's shapes of a net are cut into horizontal and into
-# vertical runs. A point's wire width is the shorter of its two runs, so every
-# piece of one width is summed as its area over that width, and a net of two
-# wire widths is measured along both.
-def runs(region, rotation)
-  back = rotation.inverted
-  groups = Hash.new { |hash, key| hash[key] = RBA::Region.new }
-  region.transformed(rotation).decompose_trapezoids_to_region(RBA::Polygon::TD_htrapezoids).each do |piece|
-    height = piece.bbox.height
-    next if height.zero?
-
-    groups[(piece.area.to_f / height).round].insert(piece.transformed(back))
+# A point's wire width is the side of the largest square that holds it inside
+# the net's shapes on one layer, and a net's length is its area over that
+# width, summed. A straight wire reads its length, a corner, junction or pad
+# counts once at its own width, and a notch or a cut into many shapes moves
+# the length by no more than its own size. The widths tried are the chords of
+# the merged shapes across x and across y, and opening the shapes with a
+# square of one width shows where that width fits. The shapes are scaled by 4
+# first, so that a square half a database unit narrower than the width still
+# erodes by a whole unit.
+def chords(region)
+  widths = []
+  [RBA::Trans::R0, RBA::Trans::R90].each do |rotation|
+    region.transformed(rotation).each do |polygon|
+      edges = polygon.each_edge.reject { |edge| edge.dy.zero? }
+      levels = edges.flat_map { |edge| [edge.p1.y, edge.p2.y] }.uniq.sort
+      levels.each_cons(2) do |low, high|
+        middle = (low + high) / 2.0
+        crossing = edges.select { |edge| [edge.p1.y, edge.p2.y].min < middle && [edge.p1.y, edge.p2.y].max > middle }
+        xs = crossing.map { |edge| edge.p1.x + (middle - edge.p1.y) * edge.dx.to_f / edge.dy }.sort
+        xs.each_slice(2) { |left, right| widths << (right - left).round if right && right > left }
+      end
+    end
   end
-  groups
+  widths.uniq.sort.reverse
 end
 
 def wire_length(region)
   return 0.0 if region.is_empty?
 
-  across = runs(region, RBA::Trans::R0)
-  along = runs(region, RBA::Trans::R90)
+  scaled = region.transformed(RBA::ICplxTrans.new(4.0))
+  widths = chords(region)
   length = 0.0
-  across.each do |across_run, across_region|
-    along.each do |along_run, along_region|
-      area = (across_region & along_region).area
-      length += area.to_f / [across_run, along_run].min if area.positive?
-    end
+  covered = RBA::Region.new
+  widths.each do |width|
+    opened = scaled.sized(1 - 2 * width).sized(2 * width - 1)
+    length += (opened - covered).area.to_f / (16.0 * width)
+    covered = opened
   end
-  length
+  length + (scaled - covered).area.to_f / (16.0 * widths.last)
 end
 
 net_length = lambda do |layout_net|

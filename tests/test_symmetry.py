@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import re
 
 import pytest
 
@@ -13,8 +14,8 @@ BROKEN = CASES / "broken"
 # Cases whose deck gives the wrong answer stay in the list, marked here with
 # the reason; they are reported as expected failures and do not fail CI.
 MISSES = {
-    "length_diagonal": "a 45 degree wire is as wide across x as across y, so its runs give 1.41 times its "
-                       "width and it reads 1.41 times too short",
+    "length_diagonal": "no axis-aligned square wider than a 45 degree wire's width over sqrt(2) fits in it, "
+                       "so it reads 1.41 times too long (28.18 against 20.00 um with the pads)",
 }
 
 
@@ -62,6 +63,19 @@ CASE_LIST = [
     ("sym.net.length", "pass", "length_mixed_widths"),
     ("sym.net.length", "fail", "length_narrow_in_series"),
     ("sym.net.length", "pass", "length_diagonal"),
+    # one-sided layout changes against the symmetric schematic
+    ("sym.device.W", "fail", "w_one_sided"),
+    ("sym.device.L", "fail", "l_one_sided"),
+    ("sym.device.stripes", "fail", "stripes_one_sided"),
+    ("sym.device.L", "fail", "l_one_stripe"),
+    ("sym.device.W", "pass", "l_one_stripe"),
+    # schematics that call subcircuits
+    ("sym.device.W", "fail", "hier_pair"),
+    ("sym.net.length", "pass", "hier_pair"),
+    ("sym.device.W", "pass", "hier_inner"),
+    ("sym.net.length", "pass", "hier_inner"),
+    ("sym.follower.W", "fail", "hier_follower"),
+    ("sym.device.W", "pass", "hier_named"),
 ]
 # Figures that the deck must read from the kit's extraction, worked out from
 # the drawn sizes: two fingers of 0.5 um are one device of 1.0 um in two
@@ -77,6 +91,15 @@ MEASURED = {
     "follower_hbt_one_short": ["sym.follower.Nx QF 1.0 (left), QC 2.0 (right)"],
     "length_um_outside": ["sym.net.length A 20.000 um, B 20.505 um, 0.505 um or 2.52 % apart"],
     "length_percent_inside": ["sym.net.length A 30.000 um, B 30.595 um, 0.595 um or 1.98 % apart"],
+    "w_one_sided": ["sym.device.W MN1 1.0 (left), MN2 1.005 (right)"],
+    "l_one_sided": ["sym.device.L MN1 0.13 (left), MN2 0.135 (right)"],
+    "stripes_one_sided": ["sym.device.stripes MN1 2 (left), MN2 1 (right)"],
+    "l_one_stripe": ["sym.device.L MN1 0.5 (left), MN2 0.5/0.505 (right)", "sym.device.W MN1 2.0 (left), MN2 2.0 (right)",
+                     "sym.device.stripes MN1 2 (left), MN2 2 (right)"],
+    "hier_pair": ["sym.device.W XLEFT.MN1 1.0 (left), XRIGHT.MN1 1.005 (right)"],
+    "hier_inner": ["sym.device.W XB.MN1 1.0 (left), XB.MN2 1.0 (right)"],
+    "hier_follower": ["sym.follower.W XF.MN1 0.995 (left), XC.MN1 1.0 (right)"],
+    "hier_named": ["sym.device.W MN1 1.0 (left), MN2 1.0 (right)"],
 }
 LAYER_CASES = [(f"sym.xor.{layer}", layer) for layer in sidecar_module.MIRRORED]
 
@@ -152,6 +175,35 @@ def test_s1_case_against_drawn_sizes(tmp_path):
     assert "sym.net.length B 22.260 um, A 20.260 um, 2.000 um or 9.87 % apart" in measured
 
 
+# LENGTH ALONG THE CENTRE LINE
+# Net B against net A of the same cell, from the drawn sizes in layouts.py;
+# each feature may move a length by one grid step.
+FEATURES = {"notch_end": 0.0, "notch_middle": 0.0, "many_shapes": 0.0, "corner": 0.0, "stub": 2.0, "pad": 0.0}
+LENGTH_LINE = r"sym.net.length A ([0-9.]+) um, B ([0-9.]+) um"
+
+
+def lengths(measured):
+    found = [re.match(LENGTH_LINE, line) for line in measured]
+    found = [match for match in found if match]
+    assert len(found) == 1, measured
+    return float(found[0].group(1)), float(found[0].group(2))
+
+
+@pytest.mark.parametrize("feature, extra", FEATURES.items())
+def test_a_feature_moves_a_length_by_its_own_size(feature, extra, tmp_path):
+    _, measured = run_case("length_feature", tmp_path, lambda spec, path: LAYOUTS.length_feature(spec, path, feature))
+    first, second = lengths(measured)
+    assert first == pytest.approx(10.0 + 2 * LAYOUTS.PAD_METAL, abs=LAYOUTS.STEP)
+    assert second - first == pytest.approx(extra, abs=LAYOUTS.STEP)
+
+
+def test_a_net_drawn_once_and_mirrored_reads_the_same(tmp_path):
+    findings, measured = run_case("length_mirrored", tmp_path)
+    first, second = lengths(measured)
+    assert first == second
+    assert findings["sym.xor.Metal2"]["count"] == 0
+
+
 # DRIVER
 def run(capsys, *argv):
     status = check.main([str(arg) for arg in argv])
@@ -203,6 +255,10 @@ def test_violation_exits_1_with_rule_and_place(tmp_path, capsys):
     ("unmatched_device", "do not match in connectivity: device layout - / schematic sg13_lv_nmos N3"),
     ("follower_not_driving", "follower MN1 does not drive MN2"),
     ("resistor_pair", "R1 is not a MOS (M) or HBT (Q) device"),
+    ("window_outside", "window -45.0, 40.0, 55.0, 50.0 holds no Activ of w_equal"),
+    ("unknown_subcircuit", "no subcircuit nosuch"),
+    ("unknown_instance", "no instance XMID on the way"),
+    ("unknown_path_device", "device XLEFT.MN9 is not in"),
 ])
 def test_broken_sidecar_exits_2(folder, message, pair_gds, tmp_path, capsys):
     status, _, err = run(capsys, pair_gds, "--deck", "symmetry", "--sidecars", BROKEN / folder,
@@ -218,6 +274,19 @@ def test_two_names_of_one_parallel_group_exit_2(tmp_path, capsys):
                          "--out", tmp_path / "out")
     assert status == check.BROKEN
     assert "MN1 and MN3 are one device after parallel devices are joined" in err
+
+
+def test_a_failed_compare_exits_2_and_the_mirror_findings_are_still_reported(tmp_path, capsys):
+    gds = tmp_path / "w_step.gds"
+    LAYOUTS.w_step(spec_module.load(TEMPLATE), gds)
+    status, _, err = run(capsys, gds, "--deck", "symmetry", "--sidecars", BROKEN / "miswired",
+                         "--out", tmp_path / "out")
+    assert status == check.BROKEN
+    assert "the layout and w_step.cdl do not match in connectivity: device" in err
+    report = (tmp_path / "out" / "report.md").read_text()
+    assert "## Runs that did not finish" in report
+    assert "do not match in connectivity" in report
+    assert re.search(r"\| sym.xor.Activ \| [1-9][0-9]* \| 1 \| 1 \|", report), report
 
 
 def test_missing_sidecar_exits_2(pair_gds, tmp_path, capsys):

@@ -272,3 +272,101 @@ def length_diagonal(spec, path):
                                    (start + run, y + 0.5 + run), (start, y + 0.5)])
         drawing.label("Metal2", net, x, y + 0.2)
     return finish(drawing, path)
+
+
+# LENGTH ALONG THE CENTRE LINE
+# Net A is a straight 10 um Metal2 wire of 0.2 um from the via on its gate pad;
+# net B is the same wire with one feature. Worked out from the drawn sizes, B
+# reads as A for a notch, a cut into many shapes, an L whose legs are 5.0 and
+# 5.2 um outside, and a 0.5 um via pad, and 2.0 um longer with a 2.0 um stub.
+FEATURE_WIRE = 0.2
+
+
+def feature_boxes(feature, x, y):
+    half = FEATURE_WIRE / 2
+    if feature == "plain":
+        return [(x, y - half, x + 10.0, y + half)]
+    if feature == "notch_end":
+        return [(x, y - half, x + 9.9, y + half), (x + 9.9, y - half, x + 10.0, y + half - STEP)]
+    if feature == "notch_middle":
+        return [(x, y - half, x + 10.0, y), (x, y, x + 5.0, y + half), (x + 5.0 + STEP, y, x + 10.0, y + half)]
+    if feature == "many_shapes":
+        return [(x + piece, y - half, x + piece + 1.0, y + half) for piece in range(10)]
+    if feature == "corner":
+        return [(x, y - half, x + 5.0, y + half), (x + 5.0 - FEATURE_WIRE, y + half, x + 5.0, y - half + 5.2)]
+    if feature == "stub":
+        return [(x, y - half, x + 10.0, y + half), (x + 5.0 - half, y + half, x + 5.0 + half, y + half + 2.0)]
+    if feature == "pad":
+        return [(x, y - half, x + 10.0, y + half), (x + 4.75, y - 0.25, x + 5.25, y + 0.25)]
+    raise ValueError(feature)
+
+
+def length_feature(spec, path, feature):
+    drawing = Drawing("length_feature", spec)
+    for row, (net, shape) in enumerate((("A", "plain"), ("B", feature))):
+        x, y = transistor(drawing, 0, row * 8.0, 1.0, 0.13, 1, (f"D{net}", net, f"S{net}"))["gate"]
+        drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        for box in feature_boxes(shape, x - FEATURE_WIRE / 2, y):
+            drawing.box("Metal2", *box)
+        drawing.label("Metal2", net, x, y)
+    return finish(drawing, path)
+
+
+def length_mirrored(spec, path):
+    """One net with a jog, a pad and a notch, drawn once and mirrored about the axis."""
+    drawing = Drawing("length_mirrored", spec)
+    single = width_of(0.13, 1)
+    left = []
+    for side, net in ((-1, "A"), (1, "B")):
+        x0 = AXIS - 3.0 - single if side < 0 else AXIS + 3.0
+        x, y = transistor(drawing, drawing.on_grid(x0), 0, 1.0, 0.13, 1, (f"D{net}", net, f"S{net}"))["gate"]
+        drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        if side < 0:
+            left = [(x - 0.1, y - 3.1, x + 0.1, y + 0.1), (x - 2.0, y - 3.1, x - 0.1, y - 2.9),
+                    (x - 0.25, y - 1.5, x + 0.25, y - 1.0), (x - 2.0, y - 2.9, x - 1.9, y - 2.9 + STEP)]
+            boxes = left
+        else:
+            boxes = [(2 * AXIS - x1, y0, 2 * AXIS - x0_, y1) for x0_, y0, x1, y1 in left]
+        for box in boxes:
+            drawing.box("Metal2", *box)
+        drawing.label("Metal2", net, x, y)
+    return finish(drawing, path)
+
+
+# ONE-SIDED CHANGES AGAINST A SYMMETRIC SCHEMATIC
+# The schematic is the symmetric one that was meant; one layout device differs.
+def w_one_sided(spec, path):
+    return mos_pair(spec, path, "w_one_sided", (1.0, 0.13, 1), (1.0 + STEP, 0.13, 1))
+
+
+def l_one_sided(spec, path):
+    return mos_pair(spec, path, "l_one_sided", (1.0, 0.13, 1), (1.0, 0.13 + STEP, 1))
+
+
+def stripes_one_sided(spec, path):
+    return mos_pair(spec, path, "stripes_one_sided", (1.0, 0.13, 2), (1.0, 0.13, 1))
+
+
+def l_one_stripe(spec, path):
+    """Two stripes of W = 1.0 and L = 0.5 on each side; the right device's second gate is one
+    grid step longer, which KLayout's own combiner would leave as a third device."""
+    name = mos_pair(spec, path, "l_one_stripe", (2.0, 0.5, 2), (2.0, 0.5, 2))
+    return extend(path, name, "GatPoly", lambda box: (box[2], box[1], box[2] + STEP, box[3]))
+
+
+# HIERARCHICAL SCHEMATICS
+# The layouts of the pair cases, against schematics that call subcircuits.
+def hier_pair(spec, path):
+    return mos_pair(spec, path, "hier_pair", (1.0, 0.13, 1), (1.0 + STEP, 0.13, 1))
+
+
+def hier_inner(spec, path):
+    return mos_pair(spec, path, "hier_inner", (1.0, 0.13, 1), (1.0, 0.13, 1))
+
+
+def hier_follower(spec, path):
+    return mos_pair(spec, path, "hier_follower", (1.0 - STEP, 0.13, 1), (1.0, 0.13, 1), follower=True)
+
+
+def hier_named(spec, path):
+    return mos_pair(spec, path, "hier_named", (1.0, 0.13, 1), (1.0, 0.13, 1))

@@ -1,0 +1,5 @@
+* The right gate is drawn to GR but wired to GL here.
+.SUBCKT w_step DL GL SL DR GR SR
+MN1 DL GL SL SUB sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+MN2 DR GL SR SUB sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+.ENDS
