@@ -103,6 +103,72 @@ part that is not built yet name that part, and the part has a row in signoff/pen
        as 20.26 against 22.26 um with the gate pads and fails, and a mixed-width pair within
        the tolerance (length_mixed_widths), which passes. Both run in CI.
 
+   * - S2
+     - A 0.2 by 10 um wire reads 10.0 um, but 19.995 um with a 5 nm notch at one end, because
+       the trapezoid cut splits it lengthwise and each sliver is divided by its own width.
+       Mirror nets of the kit's sense amplifier read 8.398 and 8.296 um.
+     - high
+     - sym.net.length measures along the centre line: the width at a point is the largest
+       square that holds it, and the length is the area over that width.
+     - tests/test_symmetry.py, length_feature (notch at an end and in the middle, ten shapes,
+       an L, a stub, a via pad, each against its worked figure within one grid step) and
+       length_mirrored (a net drawn once and mirrored reads the same). The notch-end wire read
+       19.90 um with the deck of 274d047 and reads 10.00 um.
+   * - S3
+     - With the symmetric schematic that was meant, a layout device one grid step wider is
+       left unpaired by the compare and the deck stops, although the XOR half found the fault.
+     - high
+     - The deck's compare ignores every device parameter, so the pair rules judge the change.
+     - Cases w_one_sided, l_one_sided and stripes_one_sided fail their rules with exit 1.
+   * - S4
+     - The kit's bit cell does not match its CDL, yet its pairs were judged through the
+       failed cross reference, and the report did not say so.
+     - high
+     - A compare that fails is exit 2 with its first mismatches; the driver still writes the
+       other runs' findings to report.md and names the run that failed.
+     - Broken case miswired (exit 2, the XOR finding kept in report.md) and unmatched_device.
+   * - S5
+     - A schematic that calls subcircuits never matches, and the kit names some cells apart in
+       GDS and CDL. The CML schematic calls subcircuits.
+     - high
+     - The schematic is flattened below its top subcircuit; names are instance paths; a
+       sidecar key names the subcircuit.
+     - Cases hier_pair, hier_inner, hier_follower and hier_named; broken unknown_subcircuit,
+       unknown_instance and unknown_path_device.
+   * - S6
+     - A window wholly outside the cell exits 0 with the XOR rules reported as judged, and a
+       point-symmetric cell gets mirror residues without a word.
+     - medium
+     - A window that holds no shape of a listed layer is exit 2 naming the window;
+       doc/decks.md states that the deck checks mirror symmetry only.
+     - Broken case window_outside.
+   * - S7
+     - After flattening, Q1 and R1 inside XSHORT are both SHORT.1, and XSHORT.OUTP is the
+       parent's net, so instance-path names do not exist.
+     - high
+     - Each path is resolved through the hierarchy before flattening; a device is its
+       flattened name and class, a port net is the parent net, and a path that names no device
+       or two is refused.
+     - hier_pair (port net XLEFT.G), hier_inner (inner nets XB.SL and XB.SR) and hier_clash,
+       where M1 and Q1 of one subcircuit both flatten to LEFT.1 and are told apart by class.
+       The cases draw no resistor, so the Q1 and R1 clash of the review itself is not run.
+   * - S8
+     - One of two stripes one step longer leaves three devices against two, because KLayout
+       joins MOS stripes only at equal L and the kit joins HBTs only at equal we, le and Nx.
+     - high
+     - The deck joins stripes whatever their parameters and reads each stripe back.
+     - Case l_one_stripe reads 0.5/0.505 against 0.5 and fails sym.device.L. Case
+       hbt_parallel joins two npn13G2 of Nx 2 and 1 against two of Nx 2 and fails sym.device.Nx
+       (3 against 4) with equal stripes.
+   * - S9
+     - An unlabelled symmetric circuit matches with its sides swapped, so the report names the
+       other side's devices.
+     - medium
+     - Nets matched with a warning are noted in report.md, and every figure names its
+       device's side of the axis.
+     - Cases unlabelled_step and unlabelled_followers (two follower rows mirrored, no labels,
+       one follower one step wider): the nets matched with a warning are noted, and the wider
+       follower is named right whichever schematic names it gets.
    * - C1
      - A follower sink's VCE is VCC less the follower's VBE less its emitter drop. With 0.5 V
        of degeneration the model's VBE of 0.88 V at 2 mA gives 1.94 V at tt and 25 C and

@@ -76,6 +76,8 @@ CASE_LIST = [
     ("sym.net.length", "pass", "hier_inner"),
     ("sym.follower.W", "fail", "hier_follower"),
     ("sym.device.W", "pass", "hier_named"),
+    ("sym.device.Nx", "fail", "hbt_parallel"),
+    ("sym.device.stripes", "pass", "hbt_parallel"),
 ]
 # Figures that the deck must read from the kit's extraction, worked out from
 # the drawn sizes: two fingers of 0.5 um are one device of 1.0 um in two
@@ -100,6 +102,9 @@ MEASURED = {
     "hier_inner": ["sym.device.W XB.MN1 1.0 (left), XB.MN2 1.0 (right)"],
     "hier_follower": ["sym.follower.W XF.MN1 0.995 (left), XC.MN1 1.0 (right)"],
     "hier_named": ["sym.device.W MN1 1.0 (left), MN2 1.0 (right)"],
+    "hbt_parallel": ["sym.device.Nx QL1 3.0 (left), QR1 4.0 (right)", "sym.device.stripes QL1 2 (left), QR1 2 (right)"],
+    "hier_clash": ["sym.device.W XLEFT.M1 1.0 (left), XRIGHT.M1 1.0 (right)",
+                   "sym.device.Nx XLEFT.Q1 2.0 (left), XRIGHT.Q1 3.0 (right)"],
 }
 LAYER_CASES = [(f"sym.xor.{layer}", layer) for layer in sidecar_module.MIRRORED]
 
@@ -274,6 +279,37 @@ def test_two_names_of_one_parallel_group_exit_2(tmp_path, capsys):
                          "--out", tmp_path / "out")
     assert status == check.BROKEN
     assert "MN1 and MN3 are one device after parallel devices are joined" in err
+
+
+def test_a_device_number_shared_by_two_classes_is_told_apart(tmp_path):
+    # M1 and Q1 of one subcircuit both flatten to LEFT.1; only the HBT pair differs
+    findings, measured = run_case("hier_clash", tmp_path)
+    for line in MEASURED["hier_clash"]:
+        assert line in measured, measured
+    assert findings["sym.device.Nx"]["count"] == 2
+    assert findings["sym.device.W"]["count"] == 0
+
+
+def test_an_unlabelled_pair_names_the_side_of_each_figure(tmp_path):
+    findings, measured = run_case("unlabelled_step", tmp_path)
+    assert findings["sym.device.W"]["count"] == 4
+    figures = [line for line in measured if line.startswith("sym.device.W")]
+    assert len(figures) == 2
+    for line in figures:
+        assert re.search(r"1\.005 \(right\)", line) and re.search(r"1\.0 \(left\)", line), line
+    report = (tmp_path / "check" / "report.md").read_text()
+    assert "## Notes" in report and "net matched with a warning: layout" in report
+
+
+def test_unlabelled_followers_name_the_wider_one_by_its_side(tmp_path):
+    # Case S9 of doc/design_review.rst: whichever schematic names the compare gives the
+    # upper row, the wider follower is the one on the right.
+    findings, measured = run_case("unlabelled_followers", tmp_path)
+    assert findings["sym.follower.W"]["count"] == 2
+    widths = [line for line in measured if line.startswith("sym.follower.W")]
+    wide = [line for line in widths if "1.005" in line]
+    assert len(wide) == 1 and "1.005 (right)" in wide[0], widths
+    assert "1.0 (left)" in wide[0]
 
 
 def test_a_failed_compare_exits_2_and_the_mirror_findings_are_still_reported(tmp_path, capsys):

@@ -370,3 +370,86 @@ def hier_follower(spec, path):
 
 def hier_named(spec, path):
     return mos_pair(spec, path, "hier_named", (1.0, 0.13, 1), (1.0, 0.13, 1))
+
+
+# SIDES
+# The w_step pair with every label taken away: the compare can pair either
+# layout device with either schematic name, so the figures name their sides.
+def unlabelled_step(spec, path):
+    name = mos_pair(spec, path, "unlabelled_step", (1.0, 0.13, 1), (1.0 + STEP, 0.13, 1))
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    for index in layout.layer_indexes():
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+        for shape in texts:
+            cell.shapes(index).erase(shape)
+    layout.write(str(path))
+    return name
+
+
+def hier_clash(spec, path):
+    """An NMOS and an npn13G2 in each half; in the schematic both are number 1 of their
+    subcircuit (M1 and Q1), so both flatten to LEFT.1 or RIGHT.1. The right HBT has one emitter
+    more."""
+    drawing = Drawing("hier_clash", spec)
+    npn13g2(drawing, AXIS - GAP / 2 - HBT_MARGIN - PITCH, 0, 2, labels={"C": "CL", "B": "BL", "E": "EL", "S": "SUB"})
+    npn13g2(drawing, AXIS + GAP / 2 + HBT_MARGIN + 2 * PITCH, 0, 3, mirror=True,
+            labels={"C": "CR", "B": "BR", "E": "ER", "S": "SUB"})
+    size = width_of(0.13, 1)
+    transistor(drawing, drawing.on_grid(AXIS - GAP / 2 - size), 6.0, 1.0, 0.13, 1, ("DL", "GL", "SL"))
+    transistor(drawing, AXIS + GAP / 2, 6.0, 1.0, 0.13, 1, ("DR", "GR", "SR"))
+    return finish(drawing, path)
+
+
+# PARALLEL HBTS
+# Two npn13G2 in parallel on each side, joined on Metal2: collectors and bases
+# through Via1 above their Metal1 bars, emitters along their Metal2. The left
+# outer device has one emitter fewer than the schematic's Nx = 2.
+PARALLEL_GAP = 1.0
+
+
+def hbt_parallel(spec, path):
+    drawing = Drawing("hbt_parallel", spec)
+    for side, nxs, names in ((-1, (2, 1), ("CL", "BL", "EL")), (1, (2, 2), ("CR", "BR", "ER"))):
+        inner, outer = nxs
+        if side < 0:
+            inner_x = AXIS - GAP / 2 - HBT_MARGIN - (inner - 1) * PITCH
+            outer_x = inner_x - HBT_MARGIN - PARALLEL_GAP - HBT_MARGIN - (outer - 1) * PITCH
+        else:
+            inner_x = AXIS + GAP / 2 + HBT_MARGIN + (inner - 1) * PITCH
+            outer_x = inner_x + HBT_MARGIN + PARALLEL_GAP + HBT_MARGIN + (outer - 1) * PITCH
+        labels = {"C": names[0], "B": names[1], "E": names[2], "S": "SUB"}
+        devices = [npn13g2(drawing, inner_x, 0, inner, mirror=side > 0, labels=labels),
+                   npn13g2(drawing, outer_x, 0, outer, mirror=side > 0)]
+        for terminal in ("C", "B"):
+            boxes = [device[terminal].box for device in devices]
+            y = (boxes[0][1] + boxes[0][3]) / 2
+            for box in boxes:
+                x = drawing.on_grid((box[0] + box[2]) / 2)
+                drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            left = min(box[0] for box in boxes)
+            right = max(box[2] for box in boxes)
+            drawing.box("Metal2", left, boxes[0][1], right, boxes[0][3])
+        boxes = [device["E"].box for device in devices]
+        drawing.box("Metal2", min(box[0] for box in boxes), -0.2, max(box[2] for box in boxes), 0.2)
+    return finish(drawing, path)
+
+
+def unlabelled_followers(spec, path):
+    """Two rows, each an NMOS source follower driving the gate of a core NMOS; the upper row is
+    the lower one mirrored about the axis, every label is removed, and the upper row's
+    follower, on the right, is one grid step wider."""
+    name = mos_pair(spec, path, "unlabelled_followers", (1.0, 0.13, 1), (1.0, 0.13, 1), follower=True)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    mirror = kdb.DTrans(kdb.DTrans.M90, 2 * AXIS, 5.0)
+    for index in layout.layer_indexes():
+        shapes = cell.shapes(index)
+        for shape in [shape for shape in shapes.each() if shape.is_text()]:
+            shapes.erase(shape)
+        for shape in list(shapes.each()):
+            shapes.insert(shape.dpolygon.transformed(mirror))
+    layout.write(str(path))
+    return extend(path, name, "Activ", lambda box: (box[0], box[3], box[2], box[3] + STEP))

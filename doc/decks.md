@@ -96,31 +96,54 @@ A cell that wants the check has a sidecar CELL.symmetry.json in cells/ (or the f
 | axis | `{"x": 21.6}` for a vertical mirror line, or `{"y": ...}`, in um; twice the value must be a whole nm |
 | window | `[x0, y0, x1, y1]` in um, the box that must be symmetric; it must be centred on the axis |
 | layers | the layers to mirror, Activ, GatPoly and Metal1 by default; the deck knows Activ, GatPoly, Cont, nSD, pSD, NWell, EmWind, Metal1 to Metal5, TopMetal1 and TopMetal2 |
-| devices | pairs of schematic device names that must match, MOS (`MN1`) or HBT (`Q3`) |
+| devices | pairs of schematic device names that must match, MOS (`MN1`) or HBT (`Q3`), by instance path inside subcircuits (`XSHORT.Q1`) |
 | followers | pairs of a follower and the core device whose base (or gate) its emitter (or source) drives |
-| nets | pairs of schematic net names whose routed lengths must match |
+| nets | pairs of schematic net names whose routed lengths must match, by instance path inside subcircuits (`XSHORT.MID`) |
 | length_tolerance | `{"um": 0.5, "percent": 2}`; a net pair fails only when it is outside both |
 | schematic | the CDL, relative to the sidecar; `cdl/CELL.cdl` by default |
+| subcircuit | the schematic's subcircuit, where its name is not the layout cell's |
 
 The driver reads every sidecar before any deck runs. A missing axis, window or tolerance, an
-unknown key or layer, a window off the axis, a device or net name that is not in the schematic,
-a pair of one name, two devices of different models, or a paired device that is neither a
-MOS nor an HBT is exit 2 with the key or the name.
+unknown key or layer, a window off the axis, a device or net path that does not lead to a name
+in the schematic, a pair of one name, two devices of different models, or a paired device that
+is neither a MOS nor an HBT is exit 2 with the key or the name. The deck itself stops with exit
+2 when the window holds no shape of a listed layer.
+
+The deck checks mirror symmetry about one axis. Point symmetry (a cell that equals itself turned
+by 180 degrees, as the kit's 6T bit cell does) is out of its scope, and such a cell gets mirror
+residues.
 
 decks/symmetry.drc mirrors each listed layer inside the window about the axis and XORs it with
 the original. decks/symmetry.lvs includes the kit LVS deck's own derivations, connections and
 device extraction from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks` (and sets the
-resistor switches to the kit's defaults, as its run script does), reads the CDL with the kit's
-reader, simplifies both netlists as the kit's deck does and compares them. Each sidecar name is
-then taken through the cross reference to its layout device or net. A name with no layout
-partner, or two names that are one device once parallel devices are joined, is exit 2. A name of
-a device that was joined in parallel with others is found again by its model and nets.
+resistor switches to the kit's defaults, as its run script does) and reads the CDL with the kit's
+reader.
+
+- Each sidecar path is resolved through the schematic's hierarchy first, because KLayout's
+  flattened names drop the X and the element letter (Q1 and R1 inside XSHORT both become
+  SHORT.1) and a port net takes its parent's name. A device is then known by its flattened name
+  and class, and a port net by the parent net that its pin connects to. A path that names no
+  device, or two, is exit 2.
+- The schematic is then flattened below its top subcircuit, as the kit's deck does.
+- Parallel MOS and HBT stripes are joined whatever their parameters, in both netlists, and each
+  stripe's own W, L and Nx are kept. KLayout's own combiner joins MOS stripes only at equal L
+  and the kit's joins HBTs only at equal we, le and Nx, so a one-sided change of one stripe
+  would otherwise leave three devices against two.
+- The compare pairs devices by connectivity alone: every device parameter is ignored, so a
+  layout device that differs from a symmetric schematic is still paired and the pair rules judge
+  it. A compare that still fails is exit 2, with the first mismatched devices and nets in the
+  message, and no pair is judged through it. Nets that matched only with a warning are noted in
+  report.md, because an unlabelled symmetric circuit can match with its sides swapped.
+- Each sidecar name is taken through the cross reference to its layout device or net. A name
+  with no layout partner, or two names that are one device once stripes are joined, is exit 2.
+  Every figure names the side of the axis of its layout device (left or right, below or above),
+  so a finding can be placed whatever the compare named it.
 
 | rule | a violation is |
 | --- | --- |
 | sym.xor.LAYER | any residue of the layer's XOR with its mirror image inside the window (two markers for each asymmetry, one on each side) |
-| sym.device.W, sym.device.L | a device pair whose layout widths or lengths differ by more than 0.1 nm (MOS W summed over its stripes and L, HBT emitter width we and length le) |
-| sym.device.Nx | an HBT pair whose emitter counts differ |
+| sym.device.W, sym.device.L | a device pair whose layout widths or lengths differ by more than 0.1 nm (MOS W summed over its stripes, HBT emitter width we; L and le as the set of the stripes' values, so 0.5/0.505 for two stripes of unequal L) |
+| sym.device.Nx | an HBT pair whose emitter counts, summed over stripes, differ |
 | sym.device.stripes | a pair whose numbers of extracted devices joined in parallel differ (MOS gate stripes, HBTs in parallel) |
 | sym.follower.W, .L, .Nx, .stripes | a follower that differs from the core device that it drives in the same figure |
 | sym.net.length | a net pair whose routed lengths differ by more than length_tolerance.um and by more than length_tolerance.percent of the shorter net |
@@ -131,14 +154,24 @@ the driver lists them in report.md under the measured pairs.
 
 ### Net length
 
-A net's length is the sum over Metal1 to TopMetal2 of its shapes' lengths. Each layer's merged
-shapes are cut into horizontal runs (the kit's trapezoid decomposition) and, turned by 90
-degrees, into vertical runs. The wire width at a point is the shorter of its two runs, so every
-piece of one width adds its area over that width. A net of 10 um at 1.0 um, 2 um at 0.2 um and
-10 um at 1.0 um reads 22 um, where its merged area over one drawn width would read 20.4 um (case
-S1 of doc/design_review.rst). Corners and the ends of a wire are counted once, alike on both
-sides of a symmetric pair. A 45 degree wire is as wide across x as across y, so it reads 1.41
-times too short; that case is a listed miss.
+A net's length is the sum over Metal1 to TopMetal2 of its length on each layer, measured along
+the centre line of its merged shapes. The wire width at a point is the side of the largest
+square that holds the point inside the shapes, and the length is the area over that width,
+summed. The widths tried are the chords of the merged shapes across x and across y, and opening
+the shapes with a square of each width shows where that width fits.
+
+- A straight wire reads its length, and a net of 10 um at 1.0 um, 2 um at 0.2 um and 10 um at
+  1.0 um reads 22 um (case S1 of doc/design_review.rst).
+- A corner, a junction or a via pad counts once at its own width: an L of outside legs 5.0 and
+  5.2 um at 0.2 um reads 10 um, and a 2 um stub adds 2 um.
+- A notch or a cut into many shapes moves a length by no more than its own size. The 0.2 by
+  10 um Metal2 wire of case length_feature with a 5 by 100 nm notch at its end read 19.90 um
+  with the deck of commit 274d047, which cut shapes into trapezoid runs, and reads 10.00 um now;
+  with the notch in the middle it read 15.00 um and reads 10.00 um (both decks run on one GDS,
+  2026-12-20, gate pads of 0.26 um left out).
+- A net drawn once and mirrored reads exactly the length of its image.
+- A 45 degree wire holds no axis-aligned square wider than its width over the square root of 2,
+  so it reads 1.41 times too long; that case is a listed miss.
 
 ## Cases
 
@@ -156,7 +189,7 @@ named in signoff/pending:
 | --- | --- | --- |
 | rail_wide_in_middle | template.rail.width | the rail is read at the side boundaries only |
 | kit_antenna_diode | ring.ptap.contact | drawn to the kit's template: a diode with no gate and no ring around it is taken for a ring |
-| length_diagonal | sym.net.length | a 45 degree wire reads 1.41 times too short |
+| length_diagonal | sym.net.length | a 45 degree wire reads 1.41 times too long |
 
 tests/cases/symmetry/ holds the symmetry cases, each a drawer in layouts.py with its sidecar
 and CDL, and tests/test_symmetry.py runs each through the driver. Every rule has a case on
@@ -174,7 +207,19 @@ either side of its limit:
 | sym.net.length | 20 um against 20.495 um, 30 um against 30.595 um, 20 um against 10 um at 1.0 um plus 10.2 um at 0.2 um | 20 against 20.505 um, 30 against 30.605 um, case S1 (20 um against 22 um with 2 um at 0.2 um) |
 
 The device and net cases list their pair in both orders, and a failing pair must give its two
-markers in each order. The HBTs are drawn by our own npn13G2 generator (hilint/hbt.py), so the
+markers in each order. More cases cover what real layouts and schematics bring:
+
+| case | what it shows |
+| --- | --- |
+| w_one_sided, l_one_sided, stripes_one_sided | a one-sided W, L or stripe change against the symmetric schematic is paired and fails its rule |
+| l_one_stripe | one of two stripes one step longer reads 0.5/0.505 against 0.5 and fails sym.device.L; W passes |
+| hier_pair, hier_inner, hier_follower, hier_named | a pair from one subcircuit called twice with a port net, a pair and its inner nets inside one subcircuit, a follower and its core device in subcircuits of their own, and a schematic subcircuit named apart from the layout cell |
+| hier_clash | M1 and Q1 of one subcircuit both flatten to LEFT.1 and are told apart by class |
+| hbt_parallel | two parallel npn13G2 of Nx 2 and 1 against two of Nx 2 join into one device each and fail sym.device.Nx (3 against 4) |
+| length_feature | a notch at an end and in the middle, ten abutting shapes, an L, a via pad (each as long as the plain wire within one grid step) and a 2 um stub (2 um longer) |
+| length_mirrored | a net with a jog, a pad and a notch drawn once and mirrored reads the same on both sides |
+| unlabelled_step, unlabelled_followers | with every label removed, the figures still name the side of each device (the wider follower is named right whichever schematic name it gets), and the nets matched with a warning are noted |
+| broken/miswired | a schematic wired apart from the layout is exit 2 with the first mismatches, and report.md still gives the XOR findings | The HBTs are drawn by our own npn13G2 generator (hilint/hbt.py), so the
 kit's extraction reads their Nx and emitter size. Further tests cover every kind of broken
 sidecar (tests/cases/symmetry/broken/), which must exit 2 with its message.
 
