@@ -272,11 +272,15 @@ def test_broken_sidecar_exits_2(folder, message, pair_gds, tmp_path, capsys):
     assert message in err
 
 
+def run_drawn(capsys, tmp_path, drawer, folder):
+    """Draws a case and runs the symmetry deck with a sidecar from the broken cases."""
+    gds = tmp_path / f"{drawer.__name__}.gds"
+    drawer(spec_module.load(TEMPLATE), gds)
+    return run(capsys, gds, "--deck", "symmetry", "--sidecars", BROKEN / folder, "--out", tmp_path / "out")
+
+
 def test_two_names_of_one_parallel_group_exit_2(tmp_path, capsys):
-    gds = tmp_path / "stripes_parallel_names.gds"
-    LAYOUTS.stripes_parallel_names(spec_module.load(TEMPLATE), gds)
-    status, _, err = run(capsys, gds, "--deck", "symmetry", "--sidecars", BROKEN / "parallel_pair",
-                         "--out", tmp_path / "out")
+    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.stripes_parallel_names, "parallel_pair")
     assert status == check.BROKEN
     assert "MN1 and MN3 are one device after parallel devices are joined" in err
 
@@ -313,10 +317,7 @@ def test_unlabelled_followers_name_the_wider_one_by_its_side(tmp_path):
 
 
 def test_a_failed_compare_exits_2_and_the_mirror_findings_are_still_reported(tmp_path, capsys):
-    gds = tmp_path / "w_step.gds"
-    LAYOUTS.w_step(spec_module.load(TEMPLATE), gds)
-    status, _, err = run(capsys, gds, "--deck", "symmetry", "--sidecars", BROKEN / "miswired",
-                         "--out", tmp_path / "out")
+    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.w_step, "miswired")
     assert status == check.BROKEN
     assert "the layout and w_step.cdl do not match in connectivity: device" in err
     report = (tmp_path / "out" / "report.md").read_text()
