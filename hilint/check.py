@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import os
 import shutil
@@ -8,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hilint import gds, sidecar as sidecar_module, spec as spec_module
+from hilint import gds, gitstate, sidecar as sidecar_module, spec as spec_module
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_DIR = ROOT / "decks"
@@ -71,7 +72,7 @@ def plan(spec_path, gds_files, cells, decks, jobs, sidecars):
     runs = []
     for layout_path in gds_files:
         tops, every = top_cells(layout_path)
-        wanted = list(cells) if cells else tops
+        wanted = list(dict.fromkeys(cells)) if cells else tops
         missing = [name for name in wanted if name not in every]
         if missing:
             raise CheckError(f"{layout_path}: cell not found: {', '.join(missing)}")
@@ -94,6 +95,20 @@ def plan(spec_path, gds_files, cells, decks, jobs, sidecars):
     return runs
 
 
+def inputs(gds_files, cells, decks, sidecars):
+    """The layouts and cells asked for, each once, in the order given. A cell name with a
+    comma cannot be passed to a deck, and a sidecar folder that is missing is an error."""
+    commas = [name for name in cells if "," in name]
+    if commas:
+        raise CheckError(f"cell name with a comma: {', '.join(commas)}")
+    unique = {}
+    for path in gds_files:
+        unique.setdefault(Path(path).resolve(), Path(path))
+    if "symmetry" in decks and not Path(sidecars).is_dir():
+        raise CheckError(f"sidecar folder {sidecars} does not exist")
+    return list(unique.values()), list(dict.fromkeys(cells))
+
+
 def needs(decks):
     klayout = shutil.which("klayout")
     if klayout is None:
@@ -106,9 +121,12 @@ def needs(decks):
                 raise CheckError(f"missing deck {DECK_DIR / script}")
     if {"guardring", "symmetry"} & set(decks):
         pdk = os.environ.get("PDK_ROOT")
-        if not pdk or not (Path(pdk) / KIT_RULE_DECKS / "tap_derivations.lvs").is_file():
-            named = " and ".join(deck for deck in ("guardring", "symmetry") if deck in decks)
-            raise CheckError(f"the {named} deck needs the kit's LVS rule decks under $PDK_ROOT/{KIT_RULE_DECKS}")
+        named = " and ".join(deck for deck in ("guardring", "symmetry") if deck in decks)
+        if not pdk:
+            raise CheckError(f"the {named} deck needs the kit's LVS rule decks, and PDK_ROOT is not set")
+        if not (Path(pdk) / KIT_RULE_DECKS / "tap_derivations.lvs").is_file():
+            raise CheckError(f"the {named} deck needs the kit's LVS rule decks, and PDK_ROOT={pdk} has none at "
+                             f"{KIT_RULE_DECKS}")
     return klayout
 
 
@@ -202,13 +220,43 @@ def violations(results):
                     yield rule, cell, box
 
 
-def write_report(out, spec_path, results, counts, failed=()):
+def clear(out):
+    """Takes away the reports and run folders of an earlier run, so none is read as this one's."""
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for name in ("report.md", "report.json"):
+            (out / name).unlink(missing_ok=True)
+        for folder in out.glob("run[0-9][0-9][0-9]_*"):
+            if folder.is_dir():
+                shutil.rmtree(folder)
+    except OSError as error:
+        raise CheckError(f"cannot use output folder {out}: {error.strerror or error}") from None
+
+
+def checksum(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as stream:
+        for block in iter(lambda: stream.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()[:16]
+
+
+def write_atomic(path, text):
+    """Writes the file whole or not at all: a report is never left half written."""
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def write_report(out, spec_path, results, counts, failed=(), layouts=()):
     lines = [
         "# hilint check",
         "",
-        f"Spec: {spec_path}",
+        f"Spec: {spec_path} (sha256 {checksum(spec_path)}). Project at {gitstate.describe()}.",
         "",
     ]
+    lines += [f"- {path} (sha256 {checksum(path)})" for path in layouts]
+    lines += [""] if layouts else []
     if failed:
         lines += ["## Runs that did not finish", "",
                   "The check is incomplete: the counts below leave these runs out.", ""]
@@ -232,10 +280,13 @@ def write_report(out, spec_path, results, counts, failed=()):
     lines += ["", "## Violations", ""]
     found = [f"- {rule} {cell} at {location(box)}" for rule, cell, box in violations(results)]
     lines += found or ["None."]
-    (out / "report.md").write_text("\n".join(lines) + "\n")
     data = {rule: {"count": entry["count"], "cells": entry["cells"], "with": entry["with"],
                    "not_applicable": sorted(entry["not_applicable"])} for rule, entry in counts.items()}
-    (out / "report.json").write_text(json.dumps({"spec": str(spec_path), "rules": data}, indent=2) + "\n")
+    inputs = {str(path): checksum(path) for path in layouts}
+    whole = {"spec": str(spec_path), "spec_sha256": checksum(spec_path), "project": gitstate.describe(),
+             "layouts": inputs, "complete": not failed, "failed": list(failed), "rules": data}
+    write_atomic(out / "report.md", "\n".join(lines) + "\n")
+    write_atomic(out / "report.json", json.dumps(whole, indent=2) + "\n")
 
 
 def location(box):
@@ -255,12 +306,13 @@ class Result:
 
 def check(spec_path, gds_files, cells, decks, out, jobs, sidecars=SIDECARS, asked=()):
     """Runs the decks; a deck named in asked that finds nothing to run on is an error."""
+    clear(out)
     spec_module.load(spec_path)
+    gds_files, cells = inputs(gds_files, cells, decks, sidecars)
     klayout = needs(decks)
     runs = plan(spec_path, gds_files, cells, decks, jobs, Path(sidecars))
     if "symmetry" in asked and not any(run.deck == "symmetry" for run in runs):
         raise CheckError(f"{NO_SIDECAR} in {sidecars}")
-    out.mkdir(parents=True, exist_ok=True)
 
     def one(numbered):
         number, run = numbered
@@ -281,7 +333,10 @@ def check(spec_path, gds_files, cells, decks, out, jobs, sidecars=SIDECARS, aske
             continue
         results.append(Result(run, findings, measured, report, notes))
     counts = summarise(decks, results)
-    write_report(out, spec_path, results, counts, failed)
+    try:
+        write_report(out, spec_path, results, counts, failed, gds_files)
+    except OSError as error:
+        raise CheckError(f"cannot write the report in {out}: {error.strerror or error}") from None
     if failed:
         raise CheckError(failed[0] + (f" (and {len(failed) - 1} more; see {out / 'report.md'})" if len(failed) > 1 else ""))
     return results, counts
@@ -291,14 +346,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="hilint check",
                                      description="Template, guard-ring and symmetry decks on cell layouts.")
     parser.add_argument("gds", nargs="+", help="layouts to check")
-    parser.add_argument("--spec", default=str(ROOT / "template" / "hilint11t.yaml"))
+    parser.add_argument("--spec", default=str(ROOT / "template" / "hilint11t.yaml"),
+                        help="template spec (default: template/hilint11t.yaml)")
     parser.add_argument("--cell", action="append", default=[], help="cell to check (default: every top cell)")
     parser.add_argument("--deck", action="append", default=[], choices=sorted(RULES),
                         help="deck to run (default: all)")
     parser.add_argument("--sidecars", default=str(SIDECARS),
                         help="folder of CELL.symmetry.json sidecars (default: cells/)")
-    parser.add_argument("--out", default="build/check")
-    parser.add_argument("--jobs", type=int, default=1, help="deck runs in parallel")
+    parser.add_argument("--out", default="build/check", help="folder for the reports (default: build/check)")
+    parser.add_argument("--jobs", type=int, default=1, help="deck runs in parallel (default: 1)")
     args = parser.parse_args(argv)
 
     try:
@@ -315,5 +371,5 @@ def main(argv=None):
     for rule, entry in counts.items():
         reason = "; ".join(sorted(entry["not_applicable"]))
         print(f"rule {rule}: {entry['count']}" + (f" (not applicable: {reason})" if reason and not entry["cells"] else ""))
-    print(f"hilint check: {total} violations; report {Path(args.out) / 'report.md'}")
+    print(f"hilint check: {total} violations against spec {args.spec}; report {Path(args.out) / 'report.md'}")
     return VIOLATIONS if total else CLEAN

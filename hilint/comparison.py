@@ -160,10 +160,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = render(args.lib)
+        Path(args.out).write_text(text)
     except (liberty.LibertyError, kit.KitError) as error:
         print(f"hilint-comparison: {error}", file=sys.stderr)
         return 2
-    Path(args.out).write_text(text)
+    except OSError as error:
+        print(f"hilint-comparison: cannot write {args.out}: {error.strerror or error}", file=sys.stderr)
+        return 2
     print(f"hilint-comparison: wrote {args.out}")
     return 0
 

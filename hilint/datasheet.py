@@ -424,12 +424,15 @@ def render(name, sources):
 def write(names, lib_dir, report, candidates, out):
     sources = gather(lib_dir, report, candidates)
     texts = {name: render(name, sources) for name in names}
-    Path(out).mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, text in texts.items():
-        path = Path(out) / f"{name}.md"
-        path.write_text(text)
-        paths.append(path)
+    try:
+        Path(out).mkdir(parents=True, exist_ok=True)
+        for name, text in texts.items():
+            path = Path(out) / f"{name}.md"
+            path.write_text(text)
+            paths.append(path)
+    except OSError as error:
+        raise DatasheetError(f"cannot write into {out}: {error.strerror or error}") from None
     return paths
 
 

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hilint import jsonfile
+from hilint import jsonfile, textfile
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
 GENERATOR = "hilint.liberty"
@@ -55,10 +55,7 @@ def _value(token):
 
 def parse(path):
     """The top group of a Liberty file; errors name the file and line."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
+    text = textfile.read(path, LibertyError)
     tokens = list(_tokens(text, path))
     position = 0
 
@@ -357,8 +354,11 @@ def write(results_path, out_dir):
     except (KeyError, TypeError, AttributeError) as error:
         raise LibertyError(f"{results_path}: incomplete results ({error})") from None
     out_path = Path(out_dir) / f"{name}.lib"
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
+    try:
+        out_path.parent.mkdir(parents=True, exist_ok=True)
+        out_path.write_text(text)
+    except OSError as error:
+        raise LibertyError(f"cannot write {out_path}: {error.strerror or error}") from None
     return out_path
 
 

@@ -1,7 +1,9 @@
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from hilint import textfile
 from hilint.spec import NM
 
 # Layers that decks/symmetry.drc can mirror (MIRRORED_LAYERS in decks/hilint.rb).
@@ -50,10 +52,7 @@ class Subcircuit:
 
 
 def read_schematic(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as failure:
-        raise SidecarError(f"{path}: cannot read schematic: {getattr(failure, 'strerror', None) or failure}") from None
+    text = textfile.read(path, SidecarError, "schematic")
 
     lines = []
     for raw in text.splitlines():
@@ -106,7 +105,7 @@ def walk(cells, top, path, schematic):
 
 # VALIDATION
 def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SidecarError(f"{where}: expected a number, got {value!r}")
     return float(value)
 
@@ -130,10 +129,9 @@ def whole_nm(value):
 def load(path, cell):
     """The sidecar at path for the cell, checked against its schema and its schematic."""
     path = Path(path)
+    text = textfile.read(path, SidecarError)
     try:
-        data = json.loads(path.read_text())
-    except OSError as failure:
-        raise SidecarError(f"{path}: cannot read: {failure.strerror}") from None
+        data = json.loads(text)
     except json.JSONDecodeError as failure:
         raise SidecarError(f"{path}:{failure.lineno}: garbled JSON: {failure.msg}") from None
     if not isinstance(data, dict):

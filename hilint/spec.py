@@ -1,7 +1,10 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
+
+from hilint import textfile
 
 NM = 1000  # database units per um
 KIT = "ihp-sg13g2"
@@ -96,7 +99,7 @@ def _lookup(data, dotted):
 
 
 def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _on_grid(value, grid):
@@ -144,9 +147,30 @@ def _check(where, key, kind, value, grid):
         raise AssertionError(kind)
 
 
+def _known_paths():
+    paths = {key for key, _kind in REQUIRED + OPTIONAL}
+    paths |= {f"rings.{kind}.{key}" for kind in ("ptap", "ntap") for key, _kind in RING}
+    return paths
+
+
+def _unknown_keys(data, known, prefix=""):
+    """Dotted keys of data that the schema does not name, a misspelt key among them."""
+    for key, value in data.items():
+        full = f"{prefix}{key}"
+        if full in known:
+            continue
+        if not any(path.startswith(full + ".") for path in known):
+            yield full
+        elif isinstance(value, dict):
+            yield from _unknown_keys(value, known, full + ".")
+
+
 def validate(data, where="spec"):
     if not isinstance(data, dict):
         raise SpecError(f"{where}: expected a mapping at the top, got {type(data).__name__}")
+    unknown = sorted(_unknown_keys(data, _known_paths()))
+    if unknown:
+        raise SpecError(f"{where}: unknown key {', '.join(unknown)}")
 
     try:
         grid = _lookup(data, "grid")
@@ -210,10 +234,7 @@ def validate(data, where="spec"):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpecError(f"{path}: cannot read: {error.strerror}") from None
+    text = textfile.read(path, SpecError)
     try:
         data = yaml.safe_load(text)
     except yaml.YAMLError as error:

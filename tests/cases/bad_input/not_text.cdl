@@ -1,0 +1,3 @@
+.SUBCKT w_equal DL
+ÿþ
+.ENDS

@@ -1,0 +1,2 @@
+name: hilint11t
+ÿþ grid: 0.005

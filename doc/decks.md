@@ -2,39 +2,35 @@
 
 The template and ring decks hold a cell layout to its template spec (template/*.yaml) and to two
 closed guard rings that the kit's LVS sees as taps. The symmetry deck holds a differential cell to
-the axis, device pairs and net pairs that a JSON sidecar names. All are KLayout Ruby scripts and
-can be run alone:
-
-```
-klayout -b -r decks/template.drc -rd spec=template/hilint11t.yaml -rd gds=build/gds/inv_x1.gds \
-    -rd report=inv_x1.lyrdb -rd summary=inv_x1.json
-klayout -b -r decks/symmetry.lvs -rd sidecar=cells/CELL.symmetry.json -rd schematic=cells/cdl/CELL.cdl \
-    -rd gds=CELL.gds -rd report=CELL.lyrdb -rd summary=CELL.json
-```
-
-Without `cells=a,b` every top cell of the GDS is checked; the symmetry scripts take one cell.
-Each deck prints every violation as rule name, cell and place in um, then a count for every rule.
-`report` is a marker database for KLayout's marker browser and `summary` a JSON file with the same
-findings.
-
-We normally run them through the driver, which validates the spec and every sidecar first, runs
-the decks over a number of worker processes, and refuses a run that did not finish:
+the axis, device pairs and net pairs that a JSON sidecar names. All are KLayout Ruby scripts, run
+through the driver, which validates the spec and every sidecar first (the decks themselves do not
+check every key of the spec), runs the decks over a number of worker processes, and refuses a run
+that did not finish:
 
 ```
 hilint check [--spec SPEC] [--deck template|guardring|symmetry] [--cell NAME] [--sidecars DIR]
              [--jobs N] [--out DIR] GDS ...
 ```
 
+The spec is template/hilint11t.yaml unless `--spec` names another, and the run prints the spec it
+used; `hilint check --help` shows every default. Each deck prints every violation as rule name,
+cell and place in um, then a count for every rule. A layout or cell named twice is checked once.
+
 | exit | meaning |
 | --- | --- |
 | 0 | every rule ran on every cell and found nothing |
 | 1 | every rule ran on every cell, and there are violations |
-| 2 | the run is not complete: unreadable or invalid spec or sidecar, missing GDS or cell, unknown kit or layer, a sidecar name that the schematic or the cross reference does not hold, no klayout, no kit LVS rule decks, a deck that crashed, a summary that misses a rule or cell, or `--deck symmetry` with no sidecar for any checked cell |
+| 2 | the run is not complete: unreadable, non-text or invalid spec or sidecar (an unknown key, a number that is not finite), missing GDS or cell, a cell name with a comma, unknown kit or layer, a sidecar name that the schematic or the cross reference does not hold, a missing sidecar folder, no klayout, PDK_ROOT unset or without the kit's LVS rule decks, an output folder that cannot be written, a deck that crashed, a summary that misses a rule or cell, or `--deck symmetry` with no sidecar for any checked cell |
 
-DIR gets report.md (every rule with its count, the marker databases, the measured pairs, every
-violation), report.json, and one folder for each deck run with its log. `make` runs the driver on
-every cell of our library, where the count must be zero, and on the kit's sg13g2_stdcell, where it
-must exit 0 or 1. No library cell has a sidecar yet, so there the symmetry rules are reported as
+DIR gets report.md (the spec, each layout with its checksum and the project's commit, every rule
+with its count, the marker databases, the measured pairs, every violation), report.json, and one
+folder for each deck run with its marker database (`.lyrdb`, for KLayout's marker browser), its
+summary and its log. A run first takes away the reports and run folders of an earlier run in DIR,
+and writes each report whole or not at all. When a deck run does not finish, report.md names it
+under "Runs that did not finish" and gives what the other runs found, and the exit is 2.
+
+`make` runs the driver on every cell of our library, where the count must be zero, and on the
+kit's sg13g2_stdcell, where it must exit 0 or 1. No library cell has a sidecar yet, so there the symmetry rules are reported as
 not applicable, with that reason.
 
 ## Template rules
@@ -260,6 +256,10 @@ any of the 84 cells, so the kit's template spec describes its cells. What it did
   ring's hole, are taken as rings without a contact, which is a false finding of the deck.
 - ring.ptap.tap: sg13g2_fill_1 to sg13g2_fill_8 and sg13g2_antennanp have n-type Activ joined to
   the ptap stripe, which the kit's LVS does not derive as a tap.
+- ring.ntap.tap: 5 markers in 3 cells, where the kit's LVS does not derive part of the ntap
+  stripe as a tap.
+- template.pin.m2_track: 1 Metal2 pin, in sg13g2_sdfbbp_1, whose centre is off the vertical
+  tracks.
 
 The kit's own DRC found one marker (pSD.k in sg13g2_fill_1). The report gives the times of
 its run.
