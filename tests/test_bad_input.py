@@ -116,7 +116,9 @@ def test_comparison_into_a_missing_folder_exits_2(tmp_path, capsys):
 def test_datasheet_into_a_file_exits_2(tmp_path, capsys):
     blocked = tmp_path / "blocked"
     blocked.write_text("a file")
-    status, _, err = run(capsys, datasheet.main, "--out", blocked)
+    status, _, err = run(capsys, datasheet.main, "--report", ROOT / "tests" / "fixtures" / "datasheet" / "report.json",
+                         "--candidates", ROOT / "tests" / "cases" / "datasheet" / "candidates.json", "--out", blocked,
+                         "inv_x1")
     assert status == 2
     assert f"cannot write into {blocked}" in err
 
