@@ -253,3 +253,13 @@ def test_a_json_input_that_is_not_text_is_refused():
 
     with pytest.raises(datasheet.DatasheetError, match="not_text.symmetry.json: file is not text"):
         jsonfile.read(CASES / "not_text.symmetry.json", datasheet.DatasheetError)
+
+
+@pytest.mark.parametrize("constant", ["NaN", "Infinity", "-Infinity"])
+def test_a_json_number_that_is_not_finite_is_refused(constant, tmp_path):
+    from hilint import jsonfile
+
+    path = tmp_path / "results.json"
+    path.write_text(f'{{"library": "x", "value": {constant}}}')
+    with pytest.raises(liberty.LibertyError, match=f"results.json: {constant} is not a JSON number"):
+        jsonfile.read(path, liberty.LibertyError)
