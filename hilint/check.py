@@ -72,7 +72,7 @@ def plan(spec_path, gds_files, cells, decks, jobs, sidecars):
     runs = []
     for layout_path in gds_files:
         tops, every = top_cells(layout_path)
-        wanted = list(dict.fromkeys(cells)) if cells else tops
+        wanted = list(cells) if cells else tops
         missing = [name for name in wanted if name not in every]
         if missing:
             raise CheckError(f"{layout_path}: cell not found: {', '.join(missing)}")

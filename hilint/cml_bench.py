@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from hilint import spice
+from hilint import netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "bench" / "cml_delay"
@@ -50,48 +50,9 @@ class Hbt:
         return f"@q.{self.path}.q{self.kind.lower()}"
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise BenchError(f"netlist: continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def subcircuits(text):
     """Every .subckt as name -> (ports, [(instance, nets, model)]), names in lower case."""
-    found, current = {}, None
-    for line in _logical_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            if len(words) < 2:
-                raise BenchError(f"netlist: .subckt without a name: {line!r}")
-            if current is not None:
-                raise BenchError(f"netlist: .subckt {words[1]} inside {current}")
-            current = words[1]
-            ports = [word for word in words[2:] if "=" not in word]
-            found[current] = (ports, [])
-        elif words[0] == ".ends":
-            if current is None:
-                raise BenchError(f"netlist: .ends outside a subcircuit: {line!r}")
-            current = None
-        elif words[0].startswith("."):
-            continue
-        elif current is not None:
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) < 2:
-                raise BenchError(f"netlist: cannot read {line!r}")
-            found[current][1].append((words[0], positional[:-1], positional[-1]))
-    if current is not None:
-        raise BenchError(f"netlist: .subckt {current} has no .ends")
-    return found
+    return netlist.subcircuits(text, BenchError, "netlist")
 
 
 def hbts(text, top=CELL, nets=PORTS, prefix="xdut"):

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import textfile
+from hilint import netlist, textfile
 from hilint.spec import NM
 
 # Layers that decks/symmetry.drc can mirror (MIRRORED_LAYERS in decks/hilint.rb).
@@ -40,9 +40,8 @@ def path_for(folder, cell):
 
 
 # SCHEMATIC
-# Enough of CDL to walk its hierarchy: each subcircuit's ports, devices (name,
-# model and nets) and instances (name and subcircuit). A device line is its
-# name, its nets, then its model or value, then key=value parameters.
+# Enough of CDL to walk its hierarchy: each subcircuit's ports, devices (name
+# and model), instances (name and subcircuit) and nets.
 @dataclass
 class Subcircuit:
     ports: list
@@ -53,39 +52,17 @@ class Subcircuit:
 
 def read_schematic(path):
     text = textfile.read(path, SidecarError, "schematic")
-
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    cells, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].upper()
-        if keyword == ".SUBCKT":
-            if len(words) < 2:
-                raise SidecarError(f"{path}: .SUBCKT without a name")
-            ports = [word.upper() for word in words[2:] if "=" not in word]
-            current = Subcircuit(ports, {}, {}, set(ports))
-            cells[words[1].upper()] = current
-        elif keyword == ".ENDS":
-            current = None
-        elif current is not None and not keyword.startswith("."):
-            plain = [word for word in words[1:] if "=" not in word]
-            if len(plain) < 2:
-                raise SidecarError(f"{path}: cannot read device line: {line}")
-            nets = [word.upper() for word in plain[:-1]]
-            if keyword.startswith("X"):
-                current.instances[keyword] = plain[-1].upper()
+    cells = {}
+    for name, (ports, elements) in netlist.subcircuits(text, SidecarError, str(path)).items():
+        ports = [port.upper() for port in ports]
+        cell = Subcircuit(ports, {}, {}, set(ports))
+        for element, nets, model in elements:
+            if element.startswith("x"):
+                cell.instances[element.upper()] = model.upper()
             else:
-                current.devices[keyword] = plain[-1].lower()
-            current.nets.update(nets)
+                cell.devices[element.upper()] = model
+            cell.nets.update(net.upper() for net in nets)
+        cells[name.upper()] = cell
     return cells
 
 
