@@ -149,6 +149,7 @@ def npn13g2(drawing, x, y, nx, mirror=False, labels=None):
         spans = contact_row(drawing, x + sign * (u0 + TIE_WIDTH / 2), bottom, top)
         straps.append(box("Metal1", u0, spans[0][0] - y - M1_ENDCAP, u0 + TIE_WIDTH, spans[-1][1] - y + M1_ENDCAP))
     terminals["S"] = Terminal("Metal1", straps[0])
+    terminals["S2"] = Terminal("Metal1", straps[1])
 
     # NET LABELS
     grid = drawing.spec["grid"]

@@ -60,10 +60,11 @@ XU2D BS2 BL2 ES EL VBG GND cml_segment
 * Each base has its own divider from VCC, 1.6 V with its switch open and 1.35 V
 * with it closed. The bit closes the short side's switch and its complement the
 * long side's, so the conducting base is always the high one. With VDDL and the
-* bit at 0 V both switches are open and the segment splits its current.
+* bit at 0 V both switches are open and the segment splits its current. The
+* inverter has the sizes of the library's inv_x1, whose drawing the block uses.
 .SUBCKT cml_code C VDDL VCC BS BL GND
-MP CB C VDDL VDDL sg13_lv_pmos W=1u L=0.13u
-MN CB C GND GND sg13_lv_nmos W=0.5u L=0.13u
+MP CB C VDDL VDDL sg13_lv_pmos W=1.12u L=0.13u
+MN CB C GND GND sg13_lv_nmos W=0.74u L=0.13u
 R1S VCC BS GND rppd w=1u l=16.175u m=1
 R2S BS GND GND rppd w=1u l=15.205u m=1
 R3S BS DS GND rppd w=1u l=39.58u m=1

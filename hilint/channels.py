@@ -1,0 +1,418 @@
+"""Rows of devices joined through channels, for a block drawn in gdsfactory.
+
+A block is a stack of rows with a channel between each two. A device terminal
+reaches the channel above or below its row by a vertical Metal2 stub; a
+channel holds horizontal Metal3 tracks, one net each; a net in several channels
+joins its tracks by vertical Metal4 trunks. Supply nets run to the block's
+sides, where via stacks take them to TopMetal1 straps.
+
+Tracks are packed per channel, and two nets named as a mirror pair take the same
+track, so a pair's wiring is mirrored whenever its stubs and trunks are.
+
+Widths follow each net's current and the kit's DC current density
+(sg13g2_tech.lef, DCCURRENTDENSITY): 2 mA per um of Metal2 to Metal5, 15 mA per
+um of TopMetal1 and 0.4 mA per Via1 to Via4 cut. Where a stub meets a track,
+the overlap is filled with as many cuts as fit.
+"""
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+CUT = 0.19               # V1.a to V4.a
+CUT_SPACE = 0.29         # the LEF's spacing for three adjacent cuts, above V1.b's 0.22
+CUT_ENCLOSURE = 0.05     # V*.c1 endcap, kept on every side
+MIN_WIDTH = 0.5
+TRACK_SPACE = 0.5        # over M3.e's 0.24
+STUB_SPACE = 0.3         # over M2.e
+CHANNEL_MARGIN = 0.6     # first track to the channel's edge
+MA_PER_UM = 2.0          # Metal2 to Metal5
+MA_PER_CUT = 0.4
+TOP_MA_PER_UM = 15.0     # TopMetal1
+TOP_CUT = 0.42           # TV1.a
+TOP_CUT_SPACE = 0.42     # TV1.b
+TOP_ENCLOSURE = 0.42     # TV1.d; Metal5 needs 0.1 (TV1.c)
+TOP_MIN_WIDTH = 1.64     # TM1.a
+DBU = 0.001
+
+CUT_LAYERS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+              ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+class RouteError(ValueError):
+    pass
+
+
+def width_for(current_ma):
+    return max(MIN_WIDTH, math.ceil(current_ma / MA_PER_UM / 0.1 - 1e-9) * 0.1)
+
+
+def fill_cuts(drawing, cut_layer, box, size=CUT, space=CUT_SPACE, enclosure=CUT_ENCLOSURE):
+    """As many cuts as fit inside box less the enclosure; returns their count (at least one, or an error)."""
+    x0, y0, x1, y1 = box
+    enclosures = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
+    counts = []
+    for (low, high), margin in zip(((x0, x1), (y0, y1)), enclosures):
+        room = high - low - 2 * margin
+        counts.append(int((room + space + 1e-9) // (size + space)))
+    if min(counts) < 1:
+        raise RouteError(f"no room for a {cut_layer} cut in {box}")
+    nx, ny = counts
+    grid = drawing.spec["grid"]
+    span_x = nx * size + (nx - 1) * space
+    span_y = ny * size + (ny - 1) * space
+    left = round(((x0 + x1) / 2 - span_x / 2) / grid) * grid
+    bottom = round(((y0 + y1) / 2 - span_y / 2) / grid) * grid
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = left + i * (size + space), bottom + j * (size + space)
+            drawing.box(cut_layer, cx, cy, cx + size, cy + size)
+    return nx * ny
+
+
+@dataclass
+class Stub:
+    net: str
+    row: int
+    terminal: str           # the device terminal's name in its row item
+    item: object
+    x: float
+    direction: str          # "up" or "down"
+    width: float
+
+
+@dataclass
+class Trunk:
+    net: str
+    x: float
+    width: float
+
+
+@dataclass
+class Row:
+    index: int
+    height: float
+    items: list = field(default_factory=list)
+    y: float = None
+
+
+class Item:
+    """A device in a row: draw(drawing, y) draws it with its row's bottom on y and returns its terminals."""
+
+    def __init__(self, draw):
+        self.draw_at = draw
+        self.terminals = None
+
+
+class Block:
+    def __init__(self, drawing, currents, pairs, power=("VCC", "GND"), half_width=None, outer=None):
+        self.drawing = drawing
+        self.currents = currents            # net -> mA
+        self.mirror = {}
+        for a, b in pairs:
+            self.mirror[a], self.mirror[b] = b, a
+        self.power = power
+        self.rows = []
+        self.stubs = []
+        self.trunks = []
+        self.edges = set()
+        self.half_width = half_width
+        self.outer = outer
+        self.shapes = {}                   # (layer, net) -> Region
+        self.tracks = {}                   # (channel, net) -> (y0, y1, x0, x1)
+        self.channels = []
+        self.afterwards = []
+        self.pins = []
+
+    # PLACING
+    def row(self, height):
+        row = Row(len(self.rows), height)
+        self.rows.append(row)
+        return row
+
+    def item(self, row, draw):
+        item = Item(draw)
+        row.items.append(item)
+        return item
+
+    def width(self, net):
+        if net not in self.currents:
+            raise RouteError(f"no current given for net {net}")
+        return width_for(self.currents[net])
+
+    def stub(self, net, row, item, terminal, x, direction, width=None):
+        if direction not in ("up", "down"):
+            raise RouteError(f"stub direction {direction}")
+        if width is None:
+            width = MIN_WIDTH if net in self.power else self.width(net)
+        self.stubs.append(Stub(net, row.index, terminal, item, x, direction, width))
+
+    def trunk(self, net, x, width=None):
+        self.trunks.append(Trunk(net, x, width or self.width(net)))
+
+    def later(self, step):
+        """step(block) runs once every device is drawn, for wiring inside a row."""
+        self.afterwards.append(step)
+
+    def local(self, net, layer, box):
+        """A wire of net drawn inside a row, known to the short check."""
+        self._shape(layer, net, box)
+
+    def channel_of(self, stub):
+        return stub.row + 1 if stub.direction == "up" else stub.row
+
+    # TRACKS
+    def assign(self):
+        """Tracks per channel: slot lists whose nets do not overlap in x; returns the channel heights."""
+        count = len(self.rows) + 1
+        spans = [dict() for _ in range(count)]
+        for stub in self.stubs:
+            channel = self.channel_of(stub)
+            self._extend(spans[channel], stub.net, stub.x - stub.width / 2, stub.x + stub.width / 2)
+        for trunk in self.trunks:
+            channels = [c for c in range(count) if trunk.net in spans[c]]
+            if len(channels) < 1:
+                raise RouteError(f"trunk of {trunk.net} meets no channel")
+            for c in range(min(channels), max(channels) + 1):
+                if trunk.net in spans[c] or c in (min(channels), max(channels)):
+                    self._extend(spans[c], trunk.net, trunk.x - trunk.width / 2, trunk.x + trunk.width / 2)
+        for net in self.edges:
+            for c in range(count):
+                if net in spans[c]:
+                    spans[c][net] = [-self.half_width, self.half_width]
+        for net, side, x in self.pins:
+            present = [c for c in range(count) if net in spans[c]]
+            if not present:
+                raise RouteError(f"pin {net} has no track")
+            if side in ("left", "right"):
+                c = present[0]
+                edge = self.outer if side == "right" else -self.outer
+                self._extend(spans[c], net, edge, edge)
+            else:
+                c = present[-1] if side == "top" else present[0]
+                self._extend(spans[c], net, x - self.width(net) / 2, x + self.width(net) / 2)
+        kinds = [dict() for _ in range(count)]
+        for c in range(count):
+            for net in spans[c]:
+                ups = any(st.net == net and self.channel_of(st) == c and st.direction == "up" for st in self.stubs)
+                downs = any(st.net == net and self.channel_of(st) == c and st.direction == "down" for st in self.stubs)
+                kinds[c][net] = 0 if downs and not ups else 2 if ups and not downs else 1
+        self.slots = []
+        heights = []
+        for c in range(count):
+            slots = self._pack(spans[c], kinds[c])
+            self.slots.append(slots)
+            height = 2 * CHANNEL_MARGIN + sum(w for w, _ in slots) + TRACK_SPACE * max(0, len(slots) - 1)
+            heights.append(height if slots else 0.0)
+        return heights
+
+    @staticmethod
+    def _extend(spans, net, x0, x1):
+        if net in spans:
+            spans[net] = [min(spans[net][0], x0), max(spans[net][1], x1)]
+        else:
+            spans[net] = [x0, x1]
+
+    def _pack(self, spans, kinds):
+        """Slots top to bottom: [width, {net: (x0, x1)}].
+
+        Nets reached only from the row above come first and nets reached only from
+        the row below last, so that stubs from above and below never cross. A
+        mirror pair takes one slot where its two spans are apart.
+        """
+        slots = []
+        order = sorted(spans, key=lambda n: (kinds.get(n, 1), spans[n][0], n))
+        done = set()
+        for net in order:
+            if net in done:
+                continue
+            group = [net]
+            partner = self.mirror.get(net)
+            if partner in spans and partner not in done and kinds.get(partner, 1) == kinds.get(net, 1) \
+                    and not self._overlap(spans[net], spans[partner]):
+                group.append(partner)
+            width = max(self.width(n) for n in group)
+            kind = kinds.get(net, 1)
+            done.update(group)
+            for slot in slots:
+                if slot[0] == width and slot[2] == kind and \
+                        all(not self._overlap(spans[n], other) for n in group for other in slot[1].values()):
+                    for n in group:
+                        slot[1][n] = tuple(spans[n])
+                    break
+            else:
+                slots.append([width, {n: tuple(spans[n]) for n in group}, kind])
+        return [(width, nets) for width, nets, _ in slots]
+
+    @staticmethod
+    def _overlap(a, b):
+        return a[0] < b[1] + TRACK_SPACE and b[0] < a[1] + TRACK_SPACE
+
+    # DRAWING
+    def draw(self, bottom=0.0, channel_heights=None):
+        heights = channel_heights or self.assign()
+        y = bottom
+        self.channels = []
+        for index, row in enumerate(self.rows):
+            self.channels.append((y, y + heights[index]))
+            y += heights[index]
+            row.y = y
+            y += row.height
+        self.channels.append((y, y + heights[-1]))
+        top = y + heights[-1]
+        for row in self.rows:
+            for item in row.items:
+                item.terminals = item.draw_at(self.drawing, row.y)
+        for step in self.afterwards:
+            step(self)
+        for c, slots in enumerate(self.slots):
+            y_top = self.channels[c][1] - CHANNEL_MARGIN
+            for width, nets in slots:
+                for net, (x0, x1) in nets.items():
+                    box = (x0, y_top - width, x1, y_top)
+                    self.tracks[(c, net)] = box
+                    self._shape("Metal3", net, box)
+                y_top -= width + TRACK_SPACE
+        self.landings = {}
+        for stub in self.stubs:
+            self._draw_stub(stub)
+        for trunk in self.trunks:
+            self._draw_trunk(trunk)
+        for net, side, x in self.pins:
+            self._draw_pin(net, side, x, bottom, top)
+        self._draw_landings()
+        self._close_notches()
+        return bottom, top
+
+    def _draw_landings(self):
+        """Via2 where stubs meet their track, once over each group of stubs that overlap."""
+        for (layer, net), boxes in self.landings.items():
+            region = db.Region()
+            for x0, y0, x1, y1 in boxes:
+                region.insert(db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU)))
+            for polygon in region.merged().each():
+                box = polygon.bbox()
+                fill_cuts(self.drawing, layer, (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+
+    def _close_notches(self, space=0.3):
+        """Fills the gaps under space between shapes of one net, which M2.b to M4.b count as notches."""
+        for (layer, net), region in list(self.shapes.items()):
+            for _ in range(3):
+                gaps = region.space_check(round(space / DBU), False, db.Metrics.Projection)
+                if gaps.is_empty():
+                    break
+                for pair in gaps.each():
+                    box = pair.bbox()
+                    if box.width() > 0 and box.height() > 0:
+                        self._shape(layer, net, (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+                region = self.shapes[(layer, net)].merged()
+                self.shapes[(layer, net)] = region
+
+    def pin(self, net, side, x=None):
+        """A pin at the block's edge: on Metal3 at the end of the net's track (left, right),
+        or on Metal4 from its track to the bottom or top edge at x."""
+        if side not in ("left", "right", "top", "bottom"):
+            raise RouteError(f"pin side {side}")
+        self.pins.append((net, side, x))
+
+    def _draw_pin(self, net, side, x, bottom, top):
+        boxes = sorted(((c, box) for (c, name), box in self.tracks.items() if name == net))
+        if side in ("left", "right"):
+            box = boxes[0][1]
+            end = box[2] if side == "right" else box[0]
+            inner = end - 1.0 if side == "right" else end + 1.0
+            pin = (min(end, inner), box[1], max(end, inner), box[3])
+            layer = "Metal3"
+        else:
+            box = boxes[-1][1] if side == "top" else boxes[0][1]
+            half = self.width(net) / 2
+            x0, x1 = x - half, x + half
+            if side == "top":
+                wire = (x0, box[1], x1, top)
+                pin = (x0, top - 1.0, x1, top)
+            else:
+                wire = (x0, bottom, x1, box[3])
+                pin = (x0, bottom, x1, bottom + 1.0)
+            self._shape("Metal4", net, wire)
+            fill_cuts(self.drawing, "Via3", (x0, box[1], x1, box[3]))
+            layer = "Metal4"
+        self.drawing.box(layer + ".pin", *pin)
+        grid = self.drawing.spec["grid"]
+        self.drawing.label(layer, net, round((pin[0] + pin[2]) / 2 / grid) * grid,
+                           round((pin[1] + pin[3]) / 2 / grid) * grid)
+
+    def _draw_stub(self, stub):
+        channel = self.channel_of(stub)
+        if (channel, stub.net) not in self.tracks:
+            raise RouteError(f"no track for {stub.net} in channel {channel}")
+        track = self.tracks[(channel, stub.net)]
+        terminal = stub.item.terminals[stub.terminal]
+        tx0, ty0, tx1, ty1 = terminal.box
+        half = stub.width / 2
+        if terminal.layer == "Metal1" and min(tx1, stub.x + half) - max(tx0, stub.x - half) < CUT + 0.02 - 1e-6:
+            raise RouteError(f"stub of {stub.net} at x {stub.x} misses its terminal {tx0}..{tx1}")
+        grid = self.drawing.spec["grid"]
+        x0 = round(math.floor((stub.x - half) / grid + 1e-6) * grid, 6)      # outward, so mirrored
+        x1 = round(math.ceil((stub.x + half) / grid - 1e-6) * grid, 6)       # stubs stay mirrored
+        if stub.direction == "up":
+            y0, y1 = (ty0 if terminal.layer == "Metal1" else (ty0 + ty1) / 2), track[3]
+        else:
+            y0, y1 = track[1], (ty1 if terminal.layer == "Metal1" else (ty0 + ty1) / 2)
+        if y1 <= y0:
+            raise RouteError(f"stub of {stub.net} runs backwards")
+        self._shape("Metal2", stub.net, (x0, y0, x1, y1))
+        if terminal.layer == "Metal1":
+            along = (0.05, 0.01) if tx1 - tx0 >= ty1 - ty0 else (0.01, 0.05)      # V1.c1, V1.c
+            fill_cuts(self.drawing, "Via1", (max(x0, tx0), ty0, min(x1, tx1), ty1), enclosure=along)
+        elif terminal.layer != "Metal2":
+            raise RouteError(f"a stub cannot start on {terminal.layer}")
+        self.landings.setdefault(("Via2", stub.net), []).append((x0, track[1], x1, track[3]))
+
+    def _draw_trunk(self, trunk):
+        boxes = [box for (c, net), box in self.tracks.items() if net == trunk.net]
+        ys = [(b[1], b[3]) for b in boxes if b[0] - 1e-6 <= trunk.x - trunk.width / 2 and trunk.x + trunk.width / 2 <= b[2] + 1e-6]
+        if len(ys) < 2:
+            raise RouteError(f"trunk of {trunk.net} at x {trunk.x} meets {len(ys)} track(s)")
+        x0, x1 = trunk.x - trunk.width / 2, trunk.x + trunk.width / 2
+        self._shape("Metal4", trunk.net, (x0, min(y for y, _ in ys), x1, max(y for _, y in ys)))
+        for y0, y1 in ys:
+            fill_cuts(self.drawing, "Via3", (x0, y0, x1, y1))
+
+    def _shape(self, layer, net, box):
+        grid = self.drawing.spec["grid"]
+        x0, y0, x1, y1 = (round(round(v / grid) * grid, 6) for v in box)
+        self.drawing.box(layer, x0, y0, x1, y1)
+        region = self.shapes.setdefault((layer, net), db.Region())
+        region.insert(db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU)))
+
+    def register(self, layer, net, box):
+        """A shape drawn outside the router that the short check should know."""
+        x0, y0, x1, y1 = box
+        region = self.shapes.setdefault((layer, net), db.Region())
+        region.insert(db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU)))
+
+    def shorts(self, space=0.21):
+        """Pairs of nets whose shapes on one routing layer touch or keep less than space."""
+        found = []
+        keys = sorted(self.shapes)
+        for i, (layer, net) in enumerate(keys):
+            for other_layer, other in keys[i + 1:]:
+                if other_layer != layer or other == net:
+                    continue
+                a, b = self.shapes[(layer, net)], self.shapes[(layer, other)]
+                if not (a & b).is_empty() or not a.separation_check(b, round(space / DBU)).is_empty():
+                    found.append((layer, net, other))
+        return found
+
+
+# SUPPLY STRAPS
+def top_via_stack(drawing, box, top=True):
+    """Via3 to Via4 and TopVia1 arrays over box, from a Metal3 track up to TopMetal1."""
+    x0, y0, x1, y1 = box
+    drawing.box("Metal4", x0, y0, x1, y1)
+    drawing.box("Metal5", x0, y0, x1, y1)
+    fill_cuts(drawing, "Via3", box)
+    fill_cuts(drawing, "Via4", box)
+    if top:
+        fill_cuts(drawing, "TopVia1", box, TOP_CUT, TOP_CUT_SPACE, TOP_ENCLOSURE)
