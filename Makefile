@@ -16,9 +16,9 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-paths test clean
+.PHONY: all setup build cml views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-paths test clean
 
-all: build views block check stdcell
+all: build cml views block check stdcell
 
 # SETUP
 setup: $(VENV)/.installed
@@ -40,6 +40,15 @@ build/.built: $(SOURCES) | $(VENV)/.installed
 	$(PY) -m hilint.build
 	touch $@
 
+# CML DELAY LAYOUT
+# The proof block and its LEF; the LEF sits beside the library's in build/lef,
+# whose committed copies sign-off compares.
+cml: build/cml/.built
+
+build/cml/.built: $(SOURCES) | $(VENV)/.installed
+	$(PY) -m cells.cml_delay build/cml/cml_delay.gds --lef build/lef/cml_delay.lef
+	touch $@
+
 # VIEWS
 # Liberty at each corner from ngspice runs on the netlists that sign-off
 # extracts, and Verilog whose specify delays are read from the typical Liberty.
@@ -56,7 +65,7 @@ build/.views: build/.built
 	touch $@
 
 # Copies the rebuilt views over the committed ones, which sign-off compares.
-update-views: build/.views
+update-views: build/.views build/cml/.built
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
@@ -125,7 +134,7 @@ cml-paths: | $(VENV)/.installed
 	$(PY) -m hilint.cml_report paths
 
 # TESTS AND SIGN-OFF
-test: build
+test: build cml
 	$(PY) -m pytest -q -n $(JOBS) tests
 	signoff run signoff/hilint.toml -v
 	signoff run signoff/cml_delay.toml -v

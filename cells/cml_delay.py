@@ -6,13 +6,15 @@ that it drives (AN, SP, L1P, L2N, LP, FSP, FLP, GN, OUTN), the right half their
 partners. Devices that have no partner (tails, the top-level resistors) sit on
 the axis. hilint.channels joins the rows.
 
-    python -m cells.cml_delay OUT.gds
+    python -m cells.cml_delay OUT.gds [--lef OUT.lef]
 """
 import argparse
 import sys
 from pathlib import Path
 
-from hilint import hbt, kitpcell
+import klayout.db as db
+
+from hilint import hbt, kitpcell, lef
 from hilint.channels import (Block, RouteError, TOP_MIN_WIDTH, fill_cuts, top_via_stack)
 from hilint.draw import Drawing
 
@@ -193,6 +195,8 @@ def gilbert_row(block):
             block.stub(out, row, q, "C", s * (a + right - 0.8), "up", width=1.6)
             block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down")
             block.stub("GND", row, q, "S", s * (a + strap_x(CORE_NX)[0]), "down")
+        block.reach("ES", row, "up", s * TRUNK_ES)
+        block.reach("EL", row, "up", s * TRUNK_ES)
         rl = resistor(block, row, s * load_x, height - resistor_height(3, 0.6), 3, 0.6)
         block.stub(out, row, rl, "B", s * load_x, "up", width=2.0)
         block.stub("CM", row, rl, "A", s * load_x, "down", width=2.0)
@@ -337,7 +341,6 @@ def _inverter(spec_cells, x, y_offset):
         source = spec_cells["inv_x1"]
         cell = drawing.component.kdb_cell
         layout = drawing.component.kcl.layout
-        import klayout.db as db
         trans = db.Trans(round(x / 0.001), round((y + y_offset + 0.22) / 0.001))
         for index in layout.layer_indexes():
             info = layout.get_info(index)
@@ -388,6 +391,8 @@ def draw(spec=None):
     top_row(block, {"inv_x1": inverter})
 
     # TRUNKS (x on the right half; pairs and self-symmetric nets mirror)
+    # ES and EL each cross the axis at the Gilbert pairs, where their tracks reach
+    # both trunks so that each track is its own mirror image.
     for left, right, x in TRUNKS:
         block.trunk(left, -x)
         block.trunk(right, x)
@@ -395,14 +400,18 @@ def draw(spec=None):
         block.pin(net, side, x)
     bottom, top = block.draw()
     supplies(block, bottom, top)
+    label_nets(block, top_nets())
     drawing.box("prBoundary", -OUTER, bottom, OUTER, top)
     shorts = block.shorts()
     if shorts:
         raise RouteError("nets too close: " + "; ".join(f"{a} and {b} on {layer}" for layer, a, b in shorts[:12]))
+    # the outline's lower left corner to the origin, so the axis lies on x = OUTER
+    drawing.component.kdb_cell.transform(db.DTrans(OUTER, -bottom))
     return drawing
 
 
 HALF_WIDTH = 26.0
+TRUNK_ES = 24.0
 STRAP = 3.0
 STRAP_GAP = 2.0           # TM1.b is 1.64
 OUTER = HALF_WIDTH + 0.5 + 2 * STRAP + STRAP_GAP + 0.5
@@ -410,10 +419,36 @@ TRUNKS = [
     ("VBG", "VBG", 1.0), ("VBT", "VBT", 2.0), ("VBO", "VBO", 3.0),
     ("BS0", "BL0", 4.0), ("BS1", "BL1", 5.0), ("BS2", "BL2", 6.0),
     ("C0", "CB0", 7.0), ("C1", "CB1", 8.0), ("C2", "CB2", 9.0),
-    ("AN", "AP", 13.5), ("FSP", "FSN", 12.2), ("LP", "LN", 20.5), ("ES", "EL", 24.5),
+    ("AN", "AP", 13.5), ("FSP", "FSN", 12.2), ("LP", "LN", 20.5), ("ES", "EL", TRUNK_ES),
 ]
 PINS = [("INP", "bottom", -9.0), ("INN", "bottom", 9.0), ("OUTN", "left", None), ("OUTP", "right", None),
         ("C0", "top", -7.0), ("C1", "top", -8.0), ("C2", "top", -9.0), ("VDDL", "top", 12.0)]
+
+
+def top_nets():
+    """The nets of the schematic's top subcircuit that are not its ports, in lower case."""
+    from hilint import netlist, textfile
+    path = ROOT / "cells" / "cdl" / f"{NAME}.cdl"
+    ports, elements = netlist.subcircuits(textfile.read(path, RouteError), RouteError, str(path))[NAME]
+    return {net for _, nets, _ in elements for net in nets} - set(ports)
+
+
+def label_nets(block, names):
+    """A label on one track of each routed net that the schematic's top level names.
+
+    KLayout's netlist compare (0.30.8, the kit's LVS deck and decks/symmetry.lvs)
+    stopped on an internal error on this block while only its ports were named.
+    """
+    done = set()
+    grid = block.drawing.spec["grid"]
+    for (channel, net), box in sorted(block.tracks.items()):
+        if net.lower() in names and net not in done:
+            done.add(net)
+            block.drawing.label("Metal3", net, round((box[0] + box[2]) / 2 / grid) * grid,
+                                round((box[1] + box[3]) / 2 / grid) * grid)
+    missing = sorted(names - {net.lower() for net in done})
+    if missing:
+        raise RouteError(f"nets of the schematic that the block does not route: {', '.join(missing)}")
 
 
 def supplies(block, bottom, top):
@@ -439,15 +474,21 @@ def supplies(block, bottom, top):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cml_delay", description="Draws the CML delay block.")
     parser.add_argument("gds", help="GDS file to write")
+    parser.add_argument("--lef", help="LEF macro to write from the GDS")
     args = parser.parse_args(argv)
     try:
         drawing = draw()
-    except (RouteError, ValueError) as error:
+        Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+        drawing.write(args.gds)
+        print(f"cml_delay: {args.gds}")
+        if args.lef:
+            from hilint.draw import layers
+            Path(args.lef).parent.mkdir(parents=True, exist_ok=True)
+            lef.write_block(args.gds, NAME, ROOT / "cells" / "cdl" / f"{NAME}.cdl", args.lef, layers=layers())
+            print(f"cml_delay: {args.lef}")
+    except (RouteError, lef.LefError, ValueError) as error:
         print(f"cml_delay: {error}", file=sys.stderr)
         return 2
-    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(args.gds)
-    print(f"cml_delay: {args.gds}")
     return 0
 
 

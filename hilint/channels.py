@@ -87,6 +87,7 @@ class Trunk:
     net: str
     x: float
     width: float
+    partner: str = None     # a mirror partner whose tracks the trunk spans too
 
 
 @dataclass
@@ -124,6 +125,7 @@ class Block:
         self.channels = []
         self.afterwards = []
         self.pins = []
+        self.reaches = []
 
     # PLACING
     def row(self, height):
@@ -149,7 +151,14 @@ class Block:
         self.stubs.append(Stub(net, row.index, terminal, item, x, direction, width))
 
     def trunk(self, net, x, width=None):
-        self.trunks.append(Trunk(net, x, width or self.width(net)))
+        """A vertical Metal4 trunk at x through every track of net. A net of a mirror pair
+        gets a trunk as long as its partner's, so that the two are mirror images."""
+        partner = self.mirror.get(net)
+        self.trunks.append(Trunk(net, x, width or self.width(net), partner))
+
+    def reach(self, net, row, direction, x):
+        """Widens net's track in the channel above (up) or below (down) row to x."""
+        self.reaches.append((net, row.index + 1 if direction == "up" else row.index, x))
 
     def later(self, step):
         """step(block) runs once every device is drawn, for wiring inside a row."""
@@ -170,6 +179,10 @@ class Block:
         for stub in self.stubs:
             channel = self.channel_of(stub)
             self._extend(spans[channel], stub.net, stub.x - stub.width / 2, stub.x + stub.width / 2)
+        for net, channel, x in self.reaches:
+            if net not in spans[channel]:
+                raise RouteError(f"{net} has no track in channel {channel} to widen")
+            self._extend(spans[channel], net, x - self.width(net) / 2, x + self.width(net) / 2)
         for trunk in self.trunks:
             channels = [c for c in range(count) if trunk.net in spans[c]]
             if len(channels) < 1:
@@ -375,7 +388,9 @@ class Block:
         if len(ys) < 2:
             raise RouteError(f"trunk of {trunk.net} at x {trunk.x} meets {len(ys)} track(s)")
         x0, x1 = trunk.x - trunk.width / 2, trunk.x + trunk.width / 2
-        self._shape("Metal4", trunk.net, (x0, min(y for y, _ in ys), x1, max(y for _, y in ys)))
+        reach = ys + [(b[1], b[3]) for (c, net), b in self.tracks.items()
+                      if trunk.partner and net == trunk.partner and b[0] - 1e-6 <= -trunk.x <= b[2] + 1e-6]
+        self._shape("Metal4", trunk.net, (x0, min(y for y, _ in reach), x1, max(y for _, y in reach)))
         for y0, y1 in ys:
             fill_cuts(self.drawing, "Via3", (x0, y0, x1, y1))
 

@@ -6,9 +6,11 @@ import klayout.db as db
 from hilint import gds, layers as layer_map
 
 ROUTING = ("Metal1", "Metal2")
+BLOCK_ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+BLOCK_COVERED = ("Metal1", "Metal2")     # a block's devices: one OBS over the whole outline
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT", "T": "OUTPUT TRISTATE"}
-SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND", "VCC": "POWER", "VDDL": "POWER", "GND": "GROUND"}
 
 
 class LefError(ValueError):
@@ -67,6 +69,69 @@ def cell_class(name):
     return "CORE"
 
 
+def _outline(layout, cell, cell_name, gds_path, index):
+    outline = db.Region(cell.begin_shapes_rec(index("prBoundary")))
+    if outline.count() != 1 or not next(outline.each()).is_box():
+        raise LefError(f"{gds_path}: {cell_name} needs one rectangular prBoundary shape")
+    box = outline.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{gds_path}: {cell_name} outline is not at the origin")
+    return box
+
+
+def _pins(cell, ports, index, gds_path, cell_name, routing, covered=(), inner=False):
+    """Labelled metal of each port, and the rest of the metal as obstructions (layers in covered are left out).
+
+    With inner, a label that names no port names an inner net and is passed over."""
+    pins = {port: {} for port in ports}
+    obstructions = {}
+    for layer in routing:
+        metal = db.Region(cell.begin_shapes_rec(index(layer))).merged()
+        texts = db.Texts(cell.begin_shapes_rec(index(layer + ".text")))
+        owner = {}
+        polygons = list(metal.each())
+        for text in texts.each():
+            name = text.string
+            if name not in pins and inner:
+                continue
+            if name not in pins:
+                raise LefError(f"{gds_path}: label {name} on {layer} is not a port of {cell_name}")
+            point = text.trans.disp
+            hits = [n for n, polygon in enumerate(polygons) if polygon.inside(db.Point(point.x, point.y))]
+            if not hits:
+                raise LefError(f"{gds_path}: label {name} on {layer} lies on no metal")
+            if owner.get(hits[0], name) != name:
+                raise LefError(f"{gds_path}: labels {owner[hits[0]]} and {name} lie on one piece of {layer}")
+            owner[hits[0]] = name
+        for number, polygon in enumerate(polygons):
+            if number in owner:
+                pins[owner[number]].setdefault(layer, []).extend(rects(polygon))
+            elif layer not in covered:
+                obstructions.setdefault(layer, []).extend(rects(polygon))
+    unlabelled = [port for port in ports if not pins[port]]
+    if unlabelled:
+        raise LefError(f"{gds_path}: {cell_name} has no labelled metal for {', '.join(unlabelled)}")
+    return pins, obstructions
+
+
+def _pin_lines(ports, directions, pins, dbu, routing, abutment=True):
+    lines = []
+    for port in ports:
+        lines.append(f"  PIN {port}")
+        lines.append(f"    DIRECTION {directions[port]} ;")
+        if port in SUPPLIES:
+            lines.append(f"    USE {SUPPLIES[port]} ;")
+            if abutment:
+                lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines.append("    USE SIGNAL ;")
+        lines.append("    PORT")
+        lines.extend(_geometry(pins[port], dbu, "      ", routing))
+        lines.append("    END")
+        lines.append(f"  END {port}")
+    return lines
+
+
 def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
     layers = layers or layer_map.FALLBACK
     layout = gds.read(gds_path, LefError)
@@ -78,39 +143,9 @@ def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
     def index(name):
         return layout.layer(*layers[name])
 
-    outline = db.Region(cell.begin_shapes_rec(index("prBoundary")))
-    if outline.count() != 1 or not next(outline.each()).is_box():
-        raise LefError(f"{gds_path}: {cell_name} needs one rectangular prBoundary shape")
-    box = outline.bbox()
-    if box.left != 0 or box.bottom != 0:
-        raise LefError(f"{gds_path}: {cell_name} outline is not at the origin")
-
+    box = _outline(layout, cell, cell_name, gds_path, index)
     ports, directions = read_pininfo(cdl_path, cell_name)
-    pins = {port: {} for port in ports}
-    obstructions = {}
-    for layer in ROUTING:
-        metal = db.Region(cell.begin_shapes_rec(index(layer))).merged()
-        texts = db.Texts(cell.begin_shapes_rec(index(layer + ".text")))
-        owner = {}
-        for text in texts.each():
-            name = text.string
-            if name not in pins:
-                raise LefError(f"{gds_path}: label {name} on {layer} is not a port of {cell_name}")
-            point = text.trans.disp
-            hits = [n for n, polygon in enumerate(metal.each()) if polygon.inside(db.Point(point.x, point.y))]
-            if not hits:
-                raise LefError(f"{gds_path}: label {name} on {layer} lies on no metal")
-            if owner.get(hits[0], name) != name:
-                raise LefError(f"{gds_path}: labels {owner[hits[0]]} and {name} lie on one piece of {layer}")
-            owner[hits[0]] = name
-        for number, polygon in enumerate(metal.each()):
-            target = pins[owner[number]] if number in owner else obstructions
-            target.setdefault(layer, []).extend(rects(polygon))
-
-    unlabelled = [port for port in ports if not pins[port]]
-    if unlabelled:
-        raise LefError(f"{gds_path}: {cell_name} has no labelled metal for {', '.join(unlabelled)}")
-
+    pins, obstructions = _pins(cell, ports, index, gds_path, cell_name, ROUTING)
     lines = [
         f"# Written by hilint.lef from {Path(gds_path).name} and {Path(cdl_path).name}; rebuilt by make.",
         "VERSION 5.8 ;",
@@ -125,21 +160,10 @@ def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
         "  SYMMETRY X Y ;",
         f"  SITE {site} ;",
     ]
-    for port in ports:
-        lines.append(f"  PIN {port}")
-        lines.append(f"    DIRECTION {directions[port]} ;")
-        if port in SUPPLIES:
-            lines.append(f"    USE {SUPPLIES[port]} ;")
-            lines.append("    SHAPE ABUTMENT ;")
-        else:
-            lines.append("    USE SIGNAL ;")
-        lines.append("    PORT")
-        lines.extend(_geometry(pins[port], dbu, "      "))
-        lines.append("    END")
-        lines.append(f"  END {port}")
+    lines += _pin_lines(ports, directions, pins, dbu, ROUTING)
     if obstructions:
         lines.append("  OBS")
-        lines.extend(_geometry(obstructions, dbu, "    "))
+        lines.extend(_geometry(obstructions, dbu, "    ", ROUTING))
         lines.append("  END")
     lines.append(f"END {cell_name}")
     lines.append("")
@@ -147,9 +171,55 @@ def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
     Path(out_path).write_text("\n".join(lines) + "\n")
 
 
-def _geometry(by_layer, dbu, indent):
+def write_block(gds_path, cell_name, cdl_path, out_path, layers=None):
+    """A CLASS BLOCK macro: pins from the labelled metal on every layer, one OBS rectangle
+    over the whole outline on Metal1 and Metal2, where the devices are, and the
+    rest of the metal of the layers above as obstructions. Labels of inner nets
+    are passed over."""
+    layers = layers or layer_map.FALLBACK
+    layout = gds.read(gds_path, LefError)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"{gds_path}: no cell {cell_name}")
+    dbu = layout.dbu
+
+    def index(name):
+        return layout.layer(*layers[name])
+
+    box = _outline(layout, cell, cell_name, gds_path, index)
+    ports, directions = read_pininfo(cdl_path, cell_name)
+    pins, obstructions = _pins(cell, ports, index, gds_path, cell_name, BLOCK_ROUTING, BLOCK_COVERED, inner=True)
+    low = [port for port in ports if set(pins[port]) & set(BLOCK_COVERED)]
+    if low:
+        raise LefError(f"{gds_path}: {cell_name} has pins under the OBS of Metal1 and Metal2: {', '.join(low)}")
+    for layer in BLOCK_COVERED:
+        obstructions[layer] = [box]
+    lines = [
+        f"# Written by hilint.lef from {Path(gds_path).name} and {Path(cdl_path).name}; rebuilt by make.",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell_name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell_name} 0 0 ;",
+        f"  SIZE {um(box.width(), dbu)} BY {um(box.height(), dbu)} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    lines += _pin_lines(ports, directions, pins, dbu, BLOCK_ROUTING, abutment=False)
+    lines.append("  OBS")
+    lines.extend(_geometry(obstructions, dbu, "    ", BLOCK_ROUTING))
+    lines.append("  END")
+    lines.append(f"END {cell_name}")
+    lines.append("")
+    lines.append("END LIBRARY")
+    Path(out_path).write_text("\n".join(lines) + "\n")
+
+
+def _geometry(by_layer, dbu, indent, routing=ROUTING):
     lines = []
-    for layer in ROUTING:
+    for layer in routing:
         boxes = sorted(by_layer.get(layer, []), key=lambda b: (b.bottom, b.left, b.top, b.right))
         if not boxes:
             continue

@@ -98,6 +98,7 @@ RERG ERG GND GND rppd w=1u l=1.085u m=1
 * below its collector's node, and it peaked at 1.295 V in the delay bench at the
 * fast corner while that node was CM.
 .SUBCKT cml_delay VCC VDDL GND INP INN C0 C1 C2 OUTP OUTN
+*.PININFO VCC:B VDDL:B GND:B INP:I INN:I C0:I C1:I C2:I OUTP:O OUTN:O
 XB VCC VBT VBO VBG GND cml_bias
 XIN INP INN AP AN VCC VBT GND cml_stage
 XS1 AP AN SP SN VCC VBT GND cml_stage
