@@ -16,7 +16,7 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build cml views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-paths test clean
+.PHONY: all setup build cml cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-paths test clean
 
 all: build cml views block check stdcell
 
@@ -48,6 +48,10 @@ cml: build/cml/.built
 build/cml/.built: $(SOURCES) | $(VENV)/.installed
 	$(PY) -m cells.cml_delay build/cml/cml_delay.gds --lef build/lef/cml_delay.lef
 	touch $@
+
+# The symmetry deck on the block, with cells/cml_delay.symmetry.json.
+cml-check: build/cml/.built
+	$(PY) -m hilint check --deck symmetry --out build/check/cml_delay build/cml/cml_delay.gds
 
 # VIEWS
 # Liberty at each corner from ngspice runs on the netlists that sign-off
