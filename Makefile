@@ -16,7 +16,7 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build cml cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-paths test clean
+.PHONY: all setup build cml cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-layout-report cml-paths test clean
 
 all: build cml views block check stdcell
 
@@ -122,8 +122,10 @@ datasheets: | $(VENV)/.installed
 
 # CML DELAY
 # Sign-off runs each bench once per corner through cml-bench, which knows the venv.
-# cml-report rewrites doc/reports/cml_delay_schematic.md from the last sign-off run,
-# and cml-paths doc/reports/cml_path_length.md, the delay bench on both path lengths.
+# cml-report rewrites doc/reports/cml_delay_schematic.md from the benches run on the
+# schematic alone, cml-layout-report doc/reports/cml_delay_layout.md and the picture
+# doc/cml_delay.png from the last sign-off run, and cml-paths
+# doc/reports/cml_path_length.md, the delay bench on both path lengths.
 BENCH ?= dc
 BENCH_JOBS ?= 2
 # It must not install the venv itself, because sign-off starts several at once.
@@ -133,6 +135,9 @@ cml-bench:
 
 cml-report: | $(VENV)/.installed
 	$(PY) -m hilint.cml_report results
+
+cml-layout-report: build/cml/.built
+	$(PY) -m hilint.cml_report layout
 
 cml-paths: | $(VENV)/.installed
 	$(PY) -m hilint.cml_report paths

@@ -15,13 +15,16 @@ from pathlib import Path
 import klayout.db as db
 
 from hilint import hbt, kitpcell, lef
-from hilint.channels import (Block, RouteError, TOP_MIN_WIDTH, fill_cuts, top_via_stack)
+from hilint.channels import Block, RouteError, cuts_needed, fill_cuts, top_via_stack
 from hilint.draw import Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "cml_delay"
 SPEC = {"grid": 0.005}
 GAP = 0.6                 # between device outlines in a row
+PAD = 1.2                 # Metal1 grown past a terminal for two more rows of Via1
+V_PAD = 0.6               # an npn13G2V's collector has room for one row above it
+BASE = 0.1                # mA into a base, for its Via1
 
 # DEVICE SIZES (cells/cdl/cml_delay.cdl)
 CORE_NX = 2               # pairs, followers and Gilbert upper devices
@@ -88,27 +91,34 @@ def strap_x(nx):
     return -inner, (nx - 1) * hbt.PITCH + inner
 
 
-def emitter_strap(block, net, top_item, top_terminal, resistor_item, width, dx=0.0):
-    """Metal2 from a resistor's top head up into a device's emitter, dx off the resistor's centre."""
+def emitter_strap(block, net, top_item, top_terminal, resistor_item, width, current, dx=0.0, pad=0.0):
+    """Metal2 from a resistor's top head up into a device's emitter, dx off the resistor's centre.
+
+    The head's Metal1 grows up by pad where its 0.3 um hold too few Via1 for the current."""
     def step(block):
         head = resistor_item.terminals["B"].box
         emitter = top_item.terminals[top_terminal].box
         x = (head[0] + head[2]) / 2 + dx
         box = (x - width / 2, head[1], x + width / 2, (emitter[1] + emitter[3]) / 2)
         block.local(net, "Metal2", box)
-        fill_cuts(block.drawing, "Via1", (box[0], head[1], box[2], head[3]), enclosure=(0.05, 0.01))
+        landing = (box[0], head[1], box[2], head[3] + pad)
+        if pad:
+            block.local(net, "Metal1", landing)
+        got = fill_cuts(block.drawing, "Via1", landing, enclosure=0.05 if pad else (0.05, 0.01))
+        if got < cuts_needed(current):
+            block.shortfalls.append((net, "Via1", x, cuts_needed(current), got))
     block.later(step)
 
 
-def tail(block, row, x, nx, le, r_w, r_l, emitter, vbias, strap_width, bias_stubs):
+def tail(block, row, x, nx, le, r_w, r_l, emitter, vbias, strap_width, bias_stubs, current):
     """An npn13G2V on x over its emitter resistor; returns (device, resistor, row height used)."""
     r_height = resistor_height(r_w, r_l)
     device = npn_v(block, row, x, r_height + GAP, nx, le)
     res = resistor(block, row, x, 0.0, r_w, r_l)
-    emitter_strap(block, emitter, device, "E", res, strap_width)
-    block.stub("GND", row, res, "A", x, "down", width=min(strap_width, r_w - 0.04))
+    emitter_strap(block, emitter, device, "E", res, strap_width, current, pad=PAD)
+    block.stub("GND", row, res, "A", x, "down", width=min(strap_width, r_w - 0.04), current=current, pad=PAD)
     for dx in bias_stubs:
-        block.stub(vbias, row, device, "B", x + dx, "down")
+        block.stub(vbias, row, device, "B", x + dx, "down", width=0.5, current=BASE)
     width, _ = kitpcell.npn13g2v_size(nx, le)
     for dx in (-(width / 2 - 0.45), width / 2 - 0.45):
         block.stub("GND", row, device, "S" if dx < 0 else "S2", x + dx, "down")
@@ -122,8 +132,8 @@ def stage(block, index, nets):
     qt_width, qt_height = kitpcell.npn13g2v_size(2, 4)
     height = resistor_height(2, 1.79) + GAP + qt_height
     row = block.row(height)
-    qt, _, _ = tail(block, row, 0.0, 2, 4, 2, 1.79, tail_emitter, "VBT", 1.5, (-1.3, 1.3))
-    block.stub(emitter, row, qt, "C", 0.0, "up")
+    qt, _, _ = tail(block, row, 0.0, 2, 4, 2, 1.79, tail_emitter, "VBT", 1.5, (-1.3, 1.3), 3.0)
+    block.stub(emitter, row, qt, "C", 0.0, "up", pad=V_PAD)
     a = qt_width / 2 + GAP + HBT_HALF
     left, right = bars(CORE_NX)
     for s in (-1, 1):
@@ -131,13 +141,13 @@ def stage(block, index, nets):
         current(collector, 3.0)
         q = npn(block, row, a, height - HBT_HEIGHT, CORE_NX, s)
         block.stub(emitter, row, q, "E", s * (a + left + 0.75), "up")
-        block.stub(collector, row, q, "C", s * (a + right - 0.75), "up")
-        block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down")
+        block.stub(collector, row, q, "C", s * (a + right - 0.75), "up", pad=PAD)
+        block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down", current=BASE)
         block.stub("GND", row, q, "S", s * (a + strap_x(CORE_NX)[0]), "down")
         r_x = a + (CORE_NX - 1) * hbt.PITCH + HBT_HALF + GAP + 1.2
         rl = resistor(block, row, s * r_x, height - resistor_height(2, 0.5), 2, 0.5)
-        block.stub(collector, row, rl, "B", s * r_x, "up")
-        block.stub("VCC", row, rl, "A", s * r_x, "down", width=1.5)
+        block.stub(collector, row, rl, "B", s * r_x, "up", pad=PAD)
+        block.stub("VCC", row, rl, "A", s * r_x, "down", width=1.5, current=3.0, pad=PAD)
     return row
 
 
@@ -153,20 +163,20 @@ def follower_row(block, nets, top_resistor, collector, vbias, rs_l):
     w, l = top_resistor
     current(collector, 4.0)
     r_top = resistor(block, row, 0.0, height - resistor_height(w, l), w, l)
-    block.stub(collector, row, r_top, "B", 0.0, "up")
-    block.stub("VCC", row, r_top, "A", 0.0, "down", width=2.0)
+    block.stub(collector, row, r_top, "B", 0.0, "up", pad=PAD)
+    block.stub("VCC", row, r_top, "A", 0.0, "down", width=2.0, current=4.0, pad=PAD)
     sink_x = w / 2 + 0.2 + GAP + qs_width / 2
     a = sink_x + qs_width / 2 + GAP + HBT_HALF
     left, right = bars(CORE_NX)
     for s in (-1, 1):
         base, out = nets[s]
         current(out, 2.0)
-        qs, _, _ = tail(block, row, s * sink_x, 2, 2.5, 2, rs_l, f"{out}_SINK", vbias, 1.0, (-1.3, 1.3))
-        block.stub(out, row, qs, "C", s * sink_x, "up", width=1.0)
+        qs, _, _ = tail(block, row, s * sink_x, 2, 2.5, 2, rs_l, f"{out}_SINK", vbias, 1.0, (-1.3, 1.3), 2.0)
+        block.stub(out, row, qs, "C", s * sink_x, "up", pad=V_PAD)
         q = npn(block, row, a, height - HBT_HEIGHT, CORE_NX, s)
-        block.stub(out, row, q, "E", s * (a + left + 0.5), "up")
-        block.stub(collector, row, q, "C", s * (a + right - 1.0), "up")
-        block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down")
+        block.stub(out, row, q, "E", s * (a + left + 0.65), "up")
+        block.stub(collector, row, q, "C", s * (a + right - 1.0), "up", current=2.0, pad=PAD)
+        block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down", current=BASE)
         block.stub("GND", row, q, "S", s * (a + strap_x(CORE_NX)[0]), "down")
     return row
 
@@ -177,8 +187,8 @@ def gilbert_row(block):
     row = block.row(height)
     current("CM", 4.0)
     r_cm = resistor(block, row, 0.0, height - resistor_height(2, 1.365), 2, 1.365)
-    block.stub("VCC", row, r_cm, "B", 0.0, "up", width=1.5)
-    block.stub("CM", row, r_cm, "A", 0.0, "down", width=1.5)
+    block.stub("VCC", row, r_cm, "B", 0.0, "up", width=2.0, current=4.0, pad=PAD)
+    block.stub("CM", row, r_cm, "A", 0.0, "down", width=2.0, pad=PAD)
     left, right = bars(CORE_NX)
     a_short = 1.2 + GAP + HBT_HALF
     a_long = a_short + (CORE_NX - 1) * hbt.PITCH + 2 * HBT_HALF + GAP
@@ -191,15 +201,15 @@ def gilbert_row(block):
         current(out, 4.0)
         for a, base, emitter in ((a_short, short_base, "ES"), (a_long, long_base, "EL")):
             q = npn(block, row, a, 0.0, CORE_NX, s)
-            block.stub(emitter, row, q, "E", s * (a + left + 0.8 - 0.6), "up", width=1.6)
-            block.stub(out, row, q, "C", s * (a + right - 0.8), "up", width=1.6)
-            block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down")
+            block.stub(emitter, row, q, "E", s * (a + left + 0.4), "up", width=2.0)
+            block.stub(out, row, q, "C", s * (a + right - 1.0), "up", width=2.0, pad=PAD)
+            block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down", current=BASE)
             block.stub("GND", row, q, "S", s * (a + strap_x(CORE_NX)[0]), "down")
         block.reach("ES", row, "up", s * TRUNK_ES)
         block.reach("EL", row, "up", s * TRUNK_ES)
         rl = resistor(block, row, s * load_x, height - resistor_height(3, 0.6), 3, 0.6)
-        block.stub(out, row, rl, "B", s * load_x, "up", width=2.0)
-        block.stub("CM", row, rl, "A", s * load_x, "down", width=2.0)
+        block.stub(out, row, rl, "B", s * load_x, "up", width=2.0, pad=PAD)
+        block.stub("CM", row, rl, "A", s * load_x, "down", width=2.0, pad=PAD)
     return row
 
 
@@ -211,20 +221,20 @@ def segment_row(block, index, bit):
     emitter = current(f"EU{index}", 0.6)
     qt = npn(block, row, 0.0, r_height + GAP, SEGMENT_NX, 1)
     rt = resistor(block, row, 0.0, 0.0, 1, 1.085)
-    emitter_strap(block, f"ETU{index}", qt, "E", rt, 0.3)
-    block.stub("GND", row, rt, "A", 0.0, "down", width=0.3)
+    emitter_strap(block, f"ETU{index}", qt, "E", rt, 0.3, 0.6, pad=PAD)
+    block.stub("GND", row, rt, "A", 0.0, "down", width=0.3, current=0.6, pad=PAD)
     for dx in (-0.65, 0.65):
-        block.stub("VBG", row, qt, "B", dx, "down")
-    block.stub(emitter, row, qt, "C", 0.0, "up")
+        block.stub("VBG", row, qt, "B", dx, "down", width=0.5, current=BASE)
+    block.stub(emitter, row, qt, "C", 0.0, "up", pad=PAD)
     for s, terminal in ((-1, "S"), (1, "S2")):
         block.stub("GND", row, qt, terminal, s * strap_x(SEGMENT_NX)[1], "down")
     a = 2 * HBT_HALF + GAP
     left, right = bars(SEGMENT_NX)
     for s, base, collector in ((-1, f"BS{bit}", "ES"), (1, f"BL{bit}", "EL")):
         q = npn(block, row, a, r_height + GAP, SEGMENT_NX, s)
-        block.stub(emitter, row, q, "E", s * (a + left + 0.4), "up", width=0.5)
-        block.stub(collector, row, q, "C", s * (a + right - 0.4), "up", width=0.5)
-        block.stub(base, row, q, "B", s * a, "down")
+        block.stub(emitter, row, q, "E", s * (a + left + 0.35), "up", width=0.8)
+        block.stub(collector, row, q, "C", s * (a + right - 0.4), "up", width=0.8, current=0.6, pad=PAD)
+        block.stub(base, row, q, "B", s * a, "down", current=BASE)
         block.stub("GND", row, q, "S", s * (a + strap_x(SEGMENT_NX)[0]), "down")
     return row
 
@@ -325,15 +335,15 @@ def reference(block, row, vbias, le, r_top, r_emitter, x, outward):
         q = npn_v(block, row, centre, r_height + GAP, 1, le)
         tie = centre - width / 2 + 0.45
     res = resistor(block, row, centre, 0.0, 1, r_emitter)
-    emitter_strap(block, emitter, q, "E", res, 0.3, dx=-0.3)
-    block.stub(vbias, row, q, "C", centre + 0.35, "up", width=0.3)
-    block.stub(vbias, row, q, "B", centre + 0.35, "down", width=0.3)
+    emitter_strap(block, emitter, q, "E", res, 0.3, 1.0, dx=-0.3, pad=PAD)
+    block.stub(vbias, row, q, "C", centre + 0.35, "up", width=0.8, pad=PAD if le is None else V_PAD)
+    block.stub(vbias, row, q, "B", centre + 0.35, "down", width=0.3, current=BASE)
     block.stub("GND", row, q, "S", tie, "down")
-    block.stub("GND", row, res, "A", centre - 0.2, "down", width=0.3)
+    block.stub("GND", row, res, "A", centre - 0.2, "down", width=0.3, current=1.0, pad=PAD)
     rx = x + outward * (width + GAP + 0.7)
     rv = resistor(block, row, rx, 0.0, 1, r_top)
-    block.stub("VCC", row, rv, "B", rx, "up")
-    block.stub(vbias, row, rv, "A", rx, "down")
+    block.stub("VCC", row, rv, "B", rx, "up", current=1.0, pad=PAD)
+    block.stub(vbias, row, rv, "A", rx, "down", current=1.0, pad=PAD)
 
 
 def _inverter(spec_cells, x, y_offset):
@@ -367,11 +377,13 @@ def draw(spec=None):
     template = spec_module.load(ROOT / "template" / "hilint11t.yaml")
     inverter = inv_x1.draw(template).component
     drawing = Drawing(NAME, SPEC)
-    for net in ("VBT", "VBO", "VBG", "VDDL", "INP", "INN"):
+    for net in ("VDDL", "INP", "INN"):
         current(net, 0.2)
+    for net in ("VBT", "VBO", "VBG"):
+        current(net, 1.0)
     for bit in range(3):
         for net in (f"BS{bit}", f"BL{bit}", f"DS{bit}", f"DL{bit}", f"MS{bit}", f"ML{bit}", f"C{bit}", f"CB{bit}"):
-            current(net, 0.5)
+            current(net, 0.4)
     block = Block(drawing, CURRENTS, PAIRS, half_width=HALF_WIDTH, outer=OUTER)
     block.edges = {"VCC", "GND"}
 
@@ -405,6 +417,9 @@ def draw(spec=None):
     shorts = block.shorts()
     if shorts:
         raise RouteError("nets too close: " + "; ".join(f"{a} and {b} on {layer}" for layer, a, b in shorts[:12]))
+    if block.shortfalls:
+        raise RouteError("too few cuts for the current: " + "; ".join(
+            f"{net} {layer} at x {x:.3f} ({got} of {need})" for net, layer, x, need, got in block.shortfalls[:12]))
     # the outline's lower left corner to the origin, so the axis lies on x = OUTER
     drawing.component.kdb_cell.transform(db.DTrans(OUTER, -bottom))
     return drawing
@@ -416,13 +431,13 @@ STRAP = 3.0
 STRAP_GAP = 2.0           # TM1.b is 1.64
 OUTER = HALF_WIDTH + 0.5 + 2 * STRAP + STRAP_GAP + 0.5
 TRUNKS = [
-    ("VBG", "VBG", 1.0), ("VBT", "VBT", 2.0), ("VBO", "VBO", 3.0),
-    ("BS0", "BL0", 4.0), ("BS1", "BL1", 5.0), ("BS2", "BL2", 6.0),
-    ("C0", "CB0", 7.0), ("C1", "CB1", 8.0), ("C2", "CB2", 9.0),
+    ("VBG", "VBG", 1.0), ("VBT", "VBT", 2.1), ("VBO", "VBO", 3.2),
+    ("BS0", "BL0", 4.3), ("BS1", "BL1", 5.3), ("BS2", "BL2", 6.3),
+    ("C0", "CB0", 7.3), ("C1", "CB1", 8.3), ("C2", "CB2", 9.3),
     ("AN", "AP", 13.5), ("FSP", "FSN", 12.2), ("LP", "LN", 20.5), ("ES", "EL", TRUNK_ES),
 ]
 PINS = [("INP", "bottom", -9.0), ("INN", "bottom", 9.0), ("OUTN", "left", None), ("OUTP", "right", None),
-        ("C0", "top", -7.0), ("C1", "top", -8.0), ("C2", "top", -9.0), ("VDDL", "top", 12.0)]
+        ("C0", "top", -7.3), ("C1", "top", -8.3), ("C2", "top", -9.3), ("VDDL", "top", 12.0)]
 
 
 def top_nets():

@@ -26,7 +26,7 @@ def read_figures(path):
     return figures
 
 
-def render(gds_path, png_path):
+def render(gds_path, png_path, pixels=(PICTURE_PIXELS, PICTURE_PIXELS)):
     if not Path(gds_path).is_file():
         raise BlockError(f"missing routed layout {gds_path}")
     try:
@@ -39,7 +39,7 @@ def render(gds_path, png_path):
     view.max_hier()
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(str(png_path), PICTURE_PIXELS, PICTURE_PIXELS)
+    view.save_image(str(png_path), *pixels)
 
 
 def sign_off(report_path, gds_path):

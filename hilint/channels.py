@@ -44,18 +44,30 @@ class RouteError(ValueError):
     pass
 
 
+def cuts_needed(current_ma):
+    return max(1, math.ceil(current_ma / MA_PER_CUT - 1e-9))
+
+
 def width_for(current_ma):
-    return max(MIN_WIDTH, math.ceil(current_ma / MA_PER_UM / 0.1 - 1e-9) * 0.1)
+    """The width of a wire for current_ma, wide enough too that a square junction of two
+    such wires holds the cuts that the current needs."""
+    side = math.ceil(math.sqrt(cuts_needed(current_ma)) - 1e-9)
+    junction = side * (CUT + CUT_SPACE) - CUT_SPACE + 2 * CUT_ENCLOSURE
+    wanted = max(MIN_WIDTH, current_ma / MA_PER_UM, junction)
+    return round(math.ceil(wanted / 0.1 - 1e-9) * 0.1, 6)
+
+
+def cut_counts(box, size=CUT, space=CUT_SPACE, enclosure=CUT_ENCLOSURE):
+    x0, y0, x1, y1 = box
+    enclosures = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
+    return [max(0, int((high - low - 2 * margin + space + 1e-9) // (size + space)))
+            for (low, high), margin in zip(((x0, x1), (y0, y1)), enclosures)]
 
 
 def fill_cuts(drawing, cut_layer, box, size=CUT, space=CUT_SPACE, enclosure=CUT_ENCLOSURE):
     """As many cuts as fit inside box less the enclosure; returns their count (at least one, or an error)."""
     x0, y0, x1, y1 = box
-    enclosures = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
-    counts = []
-    for (low, high), margin in zip(((x0, x1), (y0, y1)), enclosures):
-        room = high - low - 2 * margin
-        counts.append(int((room + space + 1e-9) // (size + space)))
+    counts = cut_counts(box, size, space, enclosure)
     if min(counts) < 1:
         raise RouteError(f"no room for a {cut_layer} cut in {box}")
     nx, ny = counts
@@ -80,6 +92,8 @@ class Stub:
     x: float
     direction: str          # "up" or "down"
     width: float
+    current: float          # mA through the Via1 onto a Metal1 terminal
+    pad: float              # how far a Metal1 terminal may grow toward the stub for more cuts
 
 
 @dataclass
@@ -126,6 +140,7 @@ class Block:
         self.afterwards = []
         self.pins = []
         self.reaches = []
+        self.shortfalls = []              # (net, cut layer, x, cuts needed, cuts drawn)
 
     # PLACING
     def row(self, height):
@@ -143,12 +158,17 @@ class Block:
             raise RouteError(f"no current given for net {net}")
         return width_for(self.currents[net])
 
-    def stub(self, net, row, item, terminal, x, direction, width=None):
+    def stub(self, net, row, item, terminal, x, direction, width=None, current=None, pad=0.0):
+        """A Metal2 stub from a terminal to net's track in the channel above or below the row.
+
+        A supply's stub carries the current given here, any other net's stub the net's."""
         if direction not in ("up", "down"):
             raise RouteError(f"stub direction {direction}")
         if width is None:
             width = MIN_WIDTH if net in self.power else self.width(net)
-        self.stubs.append(Stub(net, row.index, terminal, item, x, direction, width))
+        if current is None:
+            current = 0.0 if net in self.power else self.currents.get(net, 0.0)
+        self.stubs.append(Stub(net, row.index, terminal, item, x, direction, width, current, pad))
 
     def trunk(self, net, x, width=None):
         """A vertical Metal4 trunk at x through every track of net. A net of a mirror pair
@@ -302,11 +322,16 @@ class Block:
         """Via2 where stubs meet their track, once over each group of stubs that overlap."""
         for (layer, net), boxes in self.landings.items():
             region = db.Region()
-            for x0, y0, x1, y1 in boxes:
+            for (x0, y0, x1, y1), _ in boxes:
                 region.insert(db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU)))
             for polygon in region.merged().each():
                 box = polygon.bbox()
-                fill_cuts(self.drawing, layer, (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+                inside = [current for (x0, y0, x1, y1), current in boxes
+                          if box.contains(db.Point(round((x0 + x1) / 2 / DBU), round((y0 + y1) / 2 / DBU)))]
+                got = fill_cuts(self.drawing, layer, (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+                need = cuts_needed(max(inside, default=0.0))
+                if got < need:
+                    self.shortfalls.append((net, layer, box.center().x * DBU, need, got))
 
     def _close_notches(self, space=0.3):
         """Fills the gaps under space between shapes of one net, which M2.b to M4.b count as notches."""
@@ -376,11 +401,27 @@ class Block:
             raise RouteError(f"stub of {stub.net} runs backwards")
         self._shape("Metal2", stub.net, (x0, y0, x1, y1))
         if terminal.layer == "Metal1":
-            along = (0.05, 0.01) if tx1 - tx0 >= ty1 - ty0 else (0.01, 0.05)      # V1.c1, V1.c
-            fill_cuts(self.drawing, "Via1", (max(x0, tx0), ty0, min(x1, tx1), ty1), enclosure=along)
+            self._landing(stub, (max(x0, tx0), ty0, min(x1, tx1), ty1), tx1 - tx0 >= ty1 - ty0)
         elif terminal.layer != "Metal2":
             raise RouteError(f"a stub cannot start on {terminal.layer}")
-        self.landings.setdefault(("Via2", stub.net), []).append((x0, track[1], x1, track[3]))
+        self.landings.setdefault(("Via2", stub.net), []).append(((x0, track[1], x1, track[3]), stub.current))
+
+    def _landing(self, stub, box, horizontal):
+        """Via1 onto a Metal1 terminal. Where the terminal holds fewer cuts than the stub's
+        current needs, Metal1 grows toward the stub, by whole rows of cuts, up to stub.pad."""
+        along = (0.05, 0.01) if horizontal else (0.01, 0.05)      # V1.c1, V1.c
+        need = cuts_needed(stub.current)
+        x0, y0, x1, y1 = box
+        grown = 0.0
+        while math.prod(cut_counts(box, enclosure=along)) < need and grown + 1e-6 < stub.pad:
+            grown = min(stub.pad, grown + CUT + CUT_SPACE)
+            box = (x0, y0, x1, y1 + grown) if stub.direction == "up" else (x0, y0 - grown, x1, y1)
+            along = CUT_ENCLOSURE
+        if grown:
+            self._shape("Metal1", stub.net, box)
+        got = fill_cuts(self.drawing, "Via1", box, enclosure=along)
+        if got < need:
+            self.shortfalls.append((stub.net, "Via1", stub.x, need, got))
 
     def _draw_trunk(self, trunk):
         boxes = [box for (c, net), box in self.tracks.items() if net == trunk.net]
@@ -391,8 +432,11 @@ class Block:
         reach = ys + [(b[1], b[3]) for (c, net), b in self.tracks.items()
                       if trunk.partner and net == trunk.partner and b[0] - 1e-6 <= -trunk.x <= b[2] + 1e-6]
         self._shape("Metal4", trunk.net, (x0, min(y for y, _ in reach), x1, max(y for _, y in reach)))
+        need = cuts_needed(0.0 if trunk.net in self.power else self.currents.get(trunk.net, 0.0))
         for y0, y1 in ys:
-            fill_cuts(self.drawing, "Via3", (x0, y0, x1, y1))
+            got = fill_cuts(self.drawing, "Via3", (x0, y0, x1, y1))
+            if got < need:
+                self.shortfalls.append((trunk.net, "Via3", trunk.x, need, got))
 
     def _shape(self, layer, net, box):
         grid = self.drawing.spec["grid"]

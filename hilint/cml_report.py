@@ -14,9 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cml_delay.limits.toml"
 SCHEMATIC = ROOT / "cells" / "cdl" / "cml_delay.cdl"
 RUN = ROOT / "build" / "signoff" / "cml_delay" / "spec"
+LAYOUT = ROOT / "build" / "cml" / "cml_delay.gds"
 RESULTS = ROOT / "doc" / "reports" / "cml_delay_schematic.md"
+POST_LAYOUT = ROOT / "doc" / "reports" / "cml_delay_layout.md"
+PICTURE = ROOT / "doc" / "cml_delay.png"
+BENCHES = ("dc", "delay", "rate")
 PATHS = ROOT / "doc" / "reports" / "cml_path_length.md"
 STUDY = ROOT / "build" / "cml_study"
+PICTURE_WIDTH, PICTURE_HEIGHT = 340, 2000
 LINE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)$")
 
 
@@ -53,9 +58,19 @@ def limits(path=LIMITS):
     return data["corner"], data["spec"]
 
 
+def bench_folder(run, bench):
+    """A run is one folder of bench folders, or a map of bench to such a folder."""
+    if isinstance(run, dict):
+        if bench not in run:
+            raise ReportError(f"no run of the {bench} bench")
+        return run[bench]
+    return run
+
+
 def values(run, row, corner):
     """The row's figure at a corner: (least, greatest, where), over the temperatures that the row asks for."""
     bench, name = row["figure"].split(".", 1)
+    run = bench_folder(run, bench)
     temps = row.get("at", {}).get("temp")
     folders = [f"{corner}_temp_{temp}" for temp in temps] if temps else [corner]
     found = []
@@ -93,7 +108,7 @@ def results(run=RUN, limits_path=LIMITS):
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + " |")
     delays = ["| code | " + " | ".join(f"{name} rise | {name} fall" for name in names) + " |",
               "|---|" + "---|---|" * len(names)]
-    logs = {name: read_log(run / "delay" / name / "command.log") for name in names}
+    logs = {name: read_log(bench_folder(run, "delay") / "delay" / name / "command.log") for name in names}
     for code in range(8):
         cells = []
         for name in names:
@@ -106,32 +121,100 @@ def results(run=RUN, limits_path=LIMITS):
     return lines, delays
 
 
-def schematic_of_run(run=RUN, schematic=SCHEMATIC):
-    """The schematic's hash in the run's report.json, which must be the schematic's now."""
+def inputs_of(run):
     report = run.parent / "report.json"
     try:
-        inputs = json.loads(report.read_text())["inputs"]
-    except (OSError, ValueError, KeyError) as error:
+        return json.loads(report.read_text())["inputs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"cannot read the inputs of {report}: {error}") from None
-    key = str(schematic.relative_to(ROOT))
-    now = hashlib.sha256(schematic.read_bytes()).hexdigest()
+
+
+def figures_of(run):
+    report = run.parent / "report.json"
+    try:
+        return json.loads(report.read_text())["figures"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"cannot read the figures of {report}: {error}") from None
+
+
+def hash_in_run(run, path):
+    """The file's hash in the run's report.json, which must be the file's now."""
+    inputs = inputs_of(run)
+    key = str(path.relative_to(ROOT))
+    if not path.is_file():
+        raise ReportError(f"no {key}")
+    now = hashlib.sha256(path.read_bytes()).hexdigest()
     if inputs.get(key) != now:
         raise ReportError(f"the last run in {run.parent} was not on the present {key}")
     return now
 
 
-def write_results(out=RESULTS, run=RUN):
-    digest = schematic_of_run(run)
+def schematic_of_run(run=RUN, schematic=SCHEMATIC):
+    return hash_in_run(run, schematic)
+
+
+def simulate_schematic(benches=BENCHES):
+    """Each bench on the schematic alone (signoff sim --schematic); returns bench -> spec folder."""
+    folders = {}
+    for bench in benches:
+        result = subprocess.run(["signoff", "sim", "signoff/cml_delay.toml", bench, "--schematic"],
+                                cwd=ROOT, capture_output=True, text=True)
+        log = ROOT / "build" / "signoff" / f"cml_delay.sim.{bench}.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise ReportError(f"signoff sim of {bench} exited {result.returncode}; log {log}")
+        folders[bench] = ROOT / "build" / "signoff" / f"cml_delay.sim.{bench}" / "spec"
+    return folders
+
+
+def write_results(out=RESULTS):
+    before = hashlib.sha256(SCHEMATIC.read_bytes()).hexdigest()
+    run = simulate_schematic()
+    if hashlib.sha256(SCHEMATIC.read_bytes()).hexdigest() != before:
+        raise ReportError(f"{SCHEMATIC.relative_to(ROOT)} changed while its benches ran")
     table, delays = results(run)
     made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
     return _write(out, [
         "# CML delay on its schematic",
         "",
-        "Written by `python -m hilint.cml_report results` from the bench logs of the last",
-        f"`signoff run signoff/cml_delay.toml`, whose schematic (sha256 {digest[:12]}) is the one of",
+        "Written by `python -m hilint.cml_report results`, which runs each bench on the schematic",
+        f"alone (`signoff sim signoff/cml_delay.toml BENCH --schematic`), sha256 {before[:12]}, at",
         f"{made}. A DC row that asks for three",
         "temperatures gives its worst one in brackets. Two values are the least and the greatest that",
         "the bench printed at that corner.",
+        "",
+        *table,
+        "",
+        "## Delay per code (ps)",
+        "",
+        *delays,
+    ])
+
+
+def write_layout(out=POST_LAYOUT, run=RUN, picture=PICTURE):
+    """The spec table of the last full sign-off run, which must have judged the present layout."""
+    schematic = hash_in_run(run, SCHEMATIC)
+    layout = hash_in_run(run, LAYOUT)
+    figures = figures_of(run)
+    if "cml_delay.wiring_fF" not in figures:
+        raise ReportError(f"{run.parent / 'report.json'} has no cml_delay.wiring_fF: the run extracted no layout")
+    table, delays = results(run)
+    from hilint import block, block_report
+    try:
+        block_report.render(LAYOUT, picture, pixels=(PICTURE_WIDTH, PICTURE_HEIGHT))
+    except block.BlockError as error:
+        raise ReportError(str(error)) from None
+    made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
+    return _write(out, [
+        "# CML delay after extraction",
+        "",
+        "Written by `python -m hilint.cml_report layout` from the bench logs of the last",
+        f"`signoff run signoff/cml_delay.toml` ({made}). That run judged build/cml/cml_delay.gds",
+        f"(sha256 {layout[:12]}) against the schematic (sha256 {schematic[:12]}), and the benches ran on",
+        f"the netlist that sign-off extracted from it, with {figures['cml_delay.wiring_fF']:.0f} fF of wiring",
+        "capacitance and no wire resistance. A DC row that asks for three temperatures gives its worst",
+        "one in brackets. Two values are the least and the greatest that the bench printed at that corner.",
         "",
         *table,
         "",
@@ -218,10 +301,11 @@ def write_paths(out=PATHS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hilint.cml_report")
-    parser.add_argument("report", choices=["results", "paths"])
+    parser.add_argument("report", choices=["results", "layout", "paths"])
     args = parser.parse_args(argv)
+    writers = {"results": write_results, "layout": write_layout, "paths": write_paths}
     try:
-        out = write_results() if args.report == "results" else write_paths()
+        out = writers[args.report]()
     except ReportError as error:
         print(f"cml_report: {error}", file=sys.stderr)
         return 1

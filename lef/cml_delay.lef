@@ -7,15 +7,15 @@ MACRO cml_delay
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_delay 0 0 ;
-  SIZE 70 BY 413.68 ;
+  SIZE 70 BY 432.28 ;
   SYMMETRY X Y ;
   PIN VCC
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER TopMetal1 ;
-        RECT 0.5 0 3.5 413.68 ;
-        RECT 66.5 0 69.5 413.68 ;
+        RECT 0.5 0 3.5 432.28 ;
+        RECT 66.5 0 69.5 432.28 ;
     END
   END VCC
   PIN VDDL
@@ -23,7 +23,7 @@ MACRO cml_delay
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 46.75 410.08 47.25 413.68 ;
+        RECT 46.75 425.38 47.25 432.28 ;
     END
   END VDDL
   PIN GND
@@ -31,8 +31,8 @@ MACRO cml_delay
     USE GROUND ;
     PORT
       LAYER TopMetal1 ;
-        RECT 5.5 0 8.5 413.68 ;
-        RECT 61.5 0 64.5 413.68 ;
+        RECT 5.5 0 8.5 432.28 ;
+        RECT 61.5 0 64.5 432.28 ;
     END
   END GND
   PIN INP
@@ -40,7 +40,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.75 0 26.25 1.1 ;
+        RECT 25.75 0 26.25 2.4 ;
     END
   END INP
   PIN INN
@@ -48,7 +48,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 43.75 0 44.25 1.1 ;
+        RECT 43.75 0 44.25 2.4 ;
     END
   END INN
   PIN C0
@@ -56,7 +56,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 27.75 352.44 28.25 413.68 ;
+        RECT 27.45 368.24 27.95 432.28 ;
     END
   END C0
   PIN C1
@@ -64,7 +64,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 26.75 351.44 27.25 413.68 ;
+        RECT 26.45 367.24 26.95 432.28 ;
     END
   END C1
   PIN C2
@@ -72,7 +72,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.75 352.44 26.25 413.68 ;
+        RECT 25.45 368.24 25.95 432.28 ;
     END
   END C2
   PIN OUTP
@@ -80,7 +80,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 41.34 215.635 70 216.635 ;
+        RECT 41.19 219.935 70 221.235 ;
     END
   END OUTP
   PIN OUTN
@@ -88,302 +88,302 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0 215.635 28.66 216.635 ;
+        RECT 0 219.935 28.81 221.235 ;
     END
   END OUTN
   OBS
     LAYER Metal1 ;
-      RECT 0 0 70 413.68 ;
+      RECT 0 0 70 432.28 ;
     LAYER Metal2 ;
-      RECT 0 0 70 413.68 ;
+      RECT 0 0 70 432.28 ;
     LAYER Metal3 ;
-      RECT 24.835 0.6 26.25 1.1 ;
-      RECT 32.75 0.6 37.25 1.1 ;
-      RECT 43.75 0.6 45.165 1.1 ;
-      RECT 0.5 1.6 69.5 3.6 ;
-      RECT 5.5 4.1 64.5 6.1 ;
-      RECT 25.435 21.11 44.565 22.61 ;
-      RECT 18.26 23.11 25.835 24.61 ;
-      RECT 44.165 23.11 51.74 24.61 ;
-      RECT 32.75 25.11 37.25 25.61 ;
-      RECT 0.5 26.11 69.5 28.11 ;
-      RECT 5.5 28.61 64.5 30.61 ;
-      RECT 25.435 45.62 44.565 47.12 ;
-      RECT 18.26 47.62 25.835 49.12 ;
-      RECT 44.165 47.62 51.74 49.12 ;
-      RECT 32.75 49.62 37.25 50.12 ;
-      RECT 0.5 50.62 69.5 52.62 ;
-      RECT 5.5 53.12 64.5 55.12 ;
-      RECT 25.435 70.13 44.565 71.63 ;
-      RECT 18.26 72.13 25.835 73.63 ;
-      RECT 44.165 72.13 51.74 73.63 ;
-      RECT 32.75 74.13 37.25 74.63 ;
-      RECT 0.5 75.13 69.5 77.13 ;
-      RECT 5.5 77.63 64.5 79.63 ;
-      RECT 13.75 94.64 24.735 96.14 ;
-      RECT 25.435 94.64 44.565 96.14 ;
-      RECT 45.265 94.64 56.25 96.14 ;
-      RECT 32.75 96.64 37.25 97.14 ;
-      RECT 20.75 97.64 25.835 99.14 ;
-      RECT 44.165 97.64 49.25 99.14 ;
-      RECT 0.5 99.64 69.5 101.64 ;
-      RECT 5.5 102.14 64.5 104.14 ;
-      RECT 25.435 119.15 44.565 120.65 ;
-      RECT 15.495 121.15 24.735 122.65 ;
-      RECT 45.265 121.15 54.505 122.65 ;
-      RECT 24.61 123.15 45.39 123.65 ;
-      RECT 0.5 124.15 69.5 126.15 ;
-      RECT 5.5 126.65 64.5 128.65 ;
-      RECT 17.095 143.185 26.66 144.185 ;
-      RECT 43.34 143.185 52.905 144.185 ;
-      RECT 14.395 144.685 55.605 146.685 ;
-      RECT 24.61 147.185 45.39 147.685 ;
-      RECT 13.75 148.185 16.995 149.685 ;
-      RECT 53.005 148.185 56.25 149.685 ;
-      RECT 0.5 150.185 69.5 152.185 ;
-      RECT 5.5 152.685 64.5 154.685 ;
-      RECT 14.395 169.22 55.605 171.22 ;
-      RECT 17.095 171.72 26.66 172.72 ;
-      RECT 43.34 171.72 52.905 172.72 ;
-      RECT 22.3 173.22 29.425 174.22 ;
-      RECT 40.575 173.22 47.7 174.22 ;
-      RECT 12.2 174.72 57.8 176.72 ;
-      RECT 5.5 177.22 64.5 179.22 ;
-      RECT 20.625 187.53 60.5 189.53 ;
-      RECT 9.5 190.03 40.225 192.03 ;
-      RECT 12.2 192.53 28.675 194.53 ;
-      RECT 41.325 192.53 57.8 194.53 ;
-      RECT 0.5 195.03 69.5 197.03 ;
-      RECT 26.61 197.53 43.39 198.03 ;
-      RECT 5.5 198.53 64.5 200.53 ;
-      RECT 16.395 213.135 53.605 215.135 ;
-      RECT 27.45 217.135 31.25 217.635 ;
-      RECT 33.75 217.135 36.25 217.635 ;
-      RECT 38.75 217.135 42.55 217.635 ;
-      RECT 5.5 218.135 64.5 220.135 ;
-      RECT 27.975 231.35 42.025 231.85 ;
-      RECT 9.5 232.35 27.425 234.35 ;
-      RECT 42.575 232.35 60.5 234.35 ;
-      RECT 27.45 234.85 30.25 235.35 ;
-      RECT 33.75 234.85 36.25 235.35 ;
-      RECT 39.75 234.85 42.55 235.35 ;
-      RECT 5.5 235.85 64.5 237.85 ;
-      RECT 27.975 249.065 42.025 249.565 ;
-      RECT 9.5 250.065 27.425 252.065 ;
-      RECT 42.575 250.065 60.5 252.065 ;
-      RECT 27.45 252.565 30.25 253.065 ;
-      RECT 33.75 252.565 36.25 253.065 ;
-      RECT 39.75 252.565 42.55 253.065 ;
-      RECT 5.5 253.565 64.5 255.565 ;
-      RECT 27.975 266.78 42.025 267.28 ;
-      RECT 9.5 267.78 27.425 269.78 ;
-      RECT 42.575 267.78 60.5 269.78 ;
-      RECT 27.45 270.28 29.25 270.78 ;
-      RECT 33.75 270.28 36.25 270.78 ;
-      RECT 40.75 270.28 42.55 270.78 ;
-      RECT 5.5 271.28 64.5 273.28 ;
-      RECT 27.975 284.495 42.025 284.995 ;
-      RECT 9.5 285.495 27.425 287.495 ;
-      RECT 42.575 285.495 60.5 287.495 ;
-      RECT 27.45 287.995 29.25 288.495 ;
-      RECT 33.75 287.995 36.25 288.495 ;
-      RECT 40.75 287.995 42.55 288.495 ;
-      RECT 5.5 288.995 64.5 290.995 ;
-      RECT 27.975 302.21 42.025 302.71 ;
-      RECT 9.5 303.21 27.425 305.21 ;
-      RECT 42.575 303.21 60.5 305.21 ;
-      RECT 27.45 305.71 29.25 306.21 ;
-      RECT 33.75 305.71 36.25 306.21 ;
-      RECT 40.75 305.71 42.55 306.21 ;
-      RECT 5.5 306.71 64.5 308.71 ;
-      RECT 27.975 319.925 42.025 320.425 ;
-      RECT 9.5 320.925 27.425 322.925 ;
-      RECT 42.575 320.925 60.5 322.925 ;
-      RECT 27.45 323.425 29.25 323.925 ;
-      RECT 33.75 323.425 36.25 323.925 ;
-      RECT 40.75 323.425 42.55 323.925 ;
-      RECT 5.5 324.425 64.5 326.425 ;
-      RECT 27.975 337.64 42.025 338.14 ;
-      RECT 9.5 338.64 27.425 340.64 ;
-      RECT 42.575 338.64 60.5 340.64 ;
-      RECT 5.5 341.14 64.5 343.14 ;
-      RECT 19.64 351.44 27.25 351.94 ;
-      RECT 42.75 351.44 50.36 351.94 ;
-      RECT 11.24 352.44 26.25 352.94 ;
-      RECT 27.75 352.44 28.44 352.94 ;
-      RECT 41.56 352.44 42.25 352.94 ;
-      RECT 43.75 352.44 58.76 352.94 ;
-      RECT 9.95 353.44 10.47 353.94 ;
-      RECT 18.35 353.44 18.87 353.94 ;
-      RECT 26.75 353.44 27.27 353.94 ;
-      RECT 42.73 353.44 43.25 353.94 ;
-      RECT 51.13 353.44 51.65 353.94 ;
-      RECT 59.53 353.44 60.05 353.94 ;
-      RECT 28.75 354.44 33.25 354.94 ;
-      RECT 36.75 354.44 41.25 354.94 ;
-      RECT 20.35 355.44 30.25 355.94 ;
-      RECT 39.75 355.44 49.65 355.94 ;
-      RECT 11.95 356.44 29.25 356.94 ;
-      RECT 40.75 356.44 58.05 356.94 ;
-      RECT 9.95 379.15 12.45 379.65 ;
-      RECT 18.35 379.15 20.85 379.65 ;
-      RECT 26.75 379.15 29.25 379.65 ;
-      RECT 40.75 379.15 43.25 379.65 ;
-      RECT 49.15 379.15 51.65 379.65 ;
-      RECT 57.55 379.15 60.05 379.65 ;
-      RECT 0.5 380.15 69.5 382.15 ;
-      RECT 5.5 382.65 64.5 384.65 ;
-      RECT 32.75 385.15 58.29 385.65 ;
-      RECT 24.75 386.15 36.25 386.65 ;
-      RECT 43.75 386.15 46.75 386.65 ;
-      RECT 13.11 387.15 38.25 387.65 ;
-      RECT 40.05 387.15 42.25 387.65 ;
-      RECT 42.75 387.15 43.55 387.65 ;
-      RECT 32.75 405.08 53.37 405.58 ;
-      RECT 29.85 406.08 36.25 406.58 ;
-      RECT 27.75 407.08 39.885 407.58 ;
-      RECT 26.75 408.08 43.085 408.58 ;
-      RECT 25.75 409.08 46.285 409.58 ;
-      RECT 18.73 410.08 38.25 410.58 ;
-      RECT 40.4 410.08 47.25 410.58 ;
-      RECT 0.5 411.08 69.5 413.08 ;
+      RECT 32.5 0.6 37.5 1.4 ;
+      RECT 24.835 1.9 26.25 2.4 ;
+      RECT 43.75 1.9 45.165 2.4 ;
+      RECT 0.5 2.9 69.5 4.9 ;
+      RECT 5.5 5.4 64.5 7.4 ;
+      RECT 25.435 22.41 44.565 23.91 ;
+      RECT 18.26 24.41 25.835 25.91 ;
+      RECT 44.165 24.41 51.74 25.91 ;
+      RECT 32.5 26.41 37.5 27.21 ;
+      RECT 0.5 27.71 69.5 29.71 ;
+      RECT 5.5 30.21 64.5 32.21 ;
+      RECT 25.435 47.22 44.565 48.72 ;
+      RECT 18.26 49.22 25.835 50.72 ;
+      RECT 44.165 49.22 51.74 50.72 ;
+      RECT 32.5 51.22 37.5 52.02 ;
+      RECT 0.5 52.52 69.5 54.52 ;
+      RECT 5.5 55.02 64.5 57.02 ;
+      RECT 25.435 72.03 44.565 73.53 ;
+      RECT 18.26 74.03 25.835 75.53 ;
+      RECT 44.165 74.03 51.74 75.53 ;
+      RECT 32.5 76.03 37.5 76.83 ;
+      RECT 0.5 77.33 69.5 79.33 ;
+      RECT 5.5 79.83 64.5 81.83 ;
+      RECT 13.75 96.84 24.735 98.34 ;
+      RECT 25.435 96.84 44.565 98.34 ;
+      RECT 45.265 96.84 56.25 98.34 ;
+      RECT 32.5 98.84 37.5 99.64 ;
+      RECT 20.75 100.14 25.835 101.64 ;
+      RECT 44.165 100.14 49.25 101.64 ;
+      RECT 0.5 102.14 69.5 104.14 ;
+      RECT 5.5 104.64 64.5 106.64 ;
+      RECT 25.435 121.65 44.565 123.15 ;
+      RECT 15.495 123.65 24.735 125.15 ;
+      RECT 45.265 123.65 54.505 125.15 ;
+      RECT 24.61 125.65 45.39 126.45 ;
+      RECT 0.5 126.95 69.5 128.95 ;
+      RECT 5.5 129.45 64.5 131.45 ;
+      RECT 16.795 145.985 26.81 147.285 ;
+      RECT 43.19 145.985 53.205 147.285 ;
+      RECT 14.395 147.785 55.605 149.785 ;
+      RECT 24.61 150.285 45.39 151.085 ;
+      RECT 13.75 151.585 16.995 153.085 ;
+      RECT 53.005 151.585 56.25 153.085 ;
+      RECT 0.5 153.585 69.5 155.585 ;
+      RECT 5.5 156.085 64.5 158.085 ;
+      RECT 14.395 172.62 55.605 174.62 ;
+      RECT 16.795 175.12 26.81 176.42 ;
+      RECT 43.19 175.12 53.205 176.42 ;
+      RECT 22.15 176.92 29.575 178.22 ;
+      RECT 40.425 176.92 47.85 178.22 ;
+      RECT 12.2 178.72 57.8 180.72 ;
+      RECT 5.5 181.22 64.5 183.22 ;
+      RECT 10 191.53 60 193.53 ;
+      RECT 10 194.03 60 196.03 ;
+      RECT 12.2 196.53 29.075 198.53 ;
+      RECT 40.925 196.53 57.8 198.53 ;
+      RECT 0.5 199.03 69.5 201.03 ;
+      RECT 26.61 201.53 43.39 202.33 ;
+      RECT 5.5 202.83 64.5 204.83 ;
+      RECT 16.395 217.435 53.605 219.435 ;
+      RECT 33.6 221.735 36.4 222.535 ;
+      RECT 27.45 223.035 30.95 223.535 ;
+      RECT 39.05 223.035 42.55 223.535 ;
+      RECT 5.5 224.035 64.5 226.035 ;
+      RECT 27.875 237.25 42.125 238.05 ;
+      RECT 10 238.55 27.575 240.55 ;
+      RECT 42.425 238.55 60 240.55 ;
+      RECT 33.6 241.05 36.4 241.85 ;
+      RECT 27.45 242.35 29.95 242.85 ;
+      RECT 40.05 242.35 42.55 242.85 ;
+      RECT 5.5 243.35 64.5 245.35 ;
+      RECT 27.875 256.565 42.125 257.365 ;
+      RECT 10 257.865 27.575 259.865 ;
+      RECT 42.425 257.865 60 259.865 ;
+      RECT 33.6 260.365 36.4 261.165 ;
+      RECT 27.45 261.665 29.95 262.165 ;
+      RECT 40.05 261.665 42.55 262.165 ;
+      RECT 5.5 262.665 64.5 264.665 ;
+      RECT 27.875 275.88 42.125 276.68 ;
+      RECT 10 277.18 27.575 279.18 ;
+      RECT 42.425 277.18 60 279.18 ;
+      RECT 33.6 279.68 36.4 280.48 ;
+      RECT 27.45 280.98 28.95 281.48 ;
+      RECT 41.05 280.98 42.55 281.48 ;
+      RECT 5.5 281.98 64.5 283.98 ;
+      RECT 27.875 295.195 42.125 295.995 ;
+      RECT 10 296.495 27.575 298.495 ;
+      RECT 42.425 296.495 60 298.495 ;
+      RECT 33.6 298.995 36.4 299.795 ;
+      RECT 27.45 300.295 28.95 300.795 ;
+      RECT 41.05 300.295 42.55 300.795 ;
+      RECT 5.5 301.295 64.5 303.295 ;
+      RECT 27.875 314.51 42.125 315.31 ;
+      RECT 10 315.81 27.575 317.81 ;
+      RECT 42.425 315.81 60 317.81 ;
+      RECT 33.6 318.31 36.4 319.11 ;
+      RECT 27.45 319.61 28.95 320.11 ;
+      RECT 41.05 319.61 42.55 320.11 ;
+      RECT 5.5 320.61 64.5 322.61 ;
+      RECT 27.875 333.825 42.125 334.625 ;
+      RECT 10 335.125 27.575 337.125 ;
+      RECT 42.425 335.125 60 337.125 ;
+      RECT 33.6 337.625 36.4 338.425 ;
+      RECT 27.45 338.925 28.95 339.425 ;
+      RECT 41.05 338.925 42.55 339.425 ;
+      RECT 5.5 339.925 64.5 341.925 ;
+      RECT 27.875 353.14 42.125 353.94 ;
+      RECT 10 354.44 27.575 356.44 ;
+      RECT 42.425 354.44 60 356.44 ;
+      RECT 5.5 356.94 64.5 358.94 ;
+      RECT 19.64 367.24 26.95 367.74 ;
+      RECT 43.05 367.24 50.36 367.74 ;
+      RECT 11.24 368.24 25.95 368.74 ;
+      RECT 27.45 368.24 28.44 368.74 ;
+      RECT 41.56 368.24 42.55 368.74 ;
+      RECT 44.05 368.24 58.76 368.74 ;
+      RECT 9.95 369.24 10.47 369.74 ;
+      RECT 18.35 369.24 18.87 369.74 ;
+      RECT 26.75 369.24 27.27 369.74 ;
+      RECT 42.73 369.24 43.25 369.74 ;
+      RECT 51.13 369.24 51.65 369.74 ;
+      RECT 59.53 369.24 60.05 369.74 ;
+      RECT 28.75 370.24 33.25 370.74 ;
+      RECT 36.75 370.24 41.25 370.74 ;
+      RECT 20.35 371.24 29.95 371.74 ;
+      RECT 40.05 371.24 49.65 371.74 ;
+      RECT 11.95 372.24 28.95 372.74 ;
+      RECT 41.05 372.24 58.05 372.74 ;
+      RECT 9.95 394.95 12.45 395.45 ;
+      RECT 18.35 394.95 20.85 395.45 ;
+      RECT 26.75 394.95 29.25 395.45 ;
+      RECT 40.75 394.95 43.25 395.45 ;
+      RECT 49.15 394.95 51.65 395.45 ;
+      RECT 57.55 394.95 60.05 395.45 ;
+      RECT 0.5 395.95 69.5 397.95 ;
+      RECT 5.5 398.45 64.5 400.45 ;
+      RECT 40.05 400.95 42.55 401.45 ;
+      RECT 43.05 400.95 43.55 401.45 ;
+      RECT 44.05 400.95 46.75 401.45 ;
+      RECT 32.5 401.95 58.44 402.75 ;
+      RECT 24.6 403.25 36.4 404.05 ;
+      RECT 12.96 404.55 38.6 405.35 ;
+      RECT 32.5 422.78 53.62 423.58 ;
+      RECT 29.6 424.08 36.4 424.88 ;
+      RECT 27.45 425.38 39.885 425.88 ;
+      RECT 40.4 425.38 47.25 425.88 ;
+      RECT 26.45 426.38 43.085 426.88 ;
+      RECT 25.45 427.38 46.285 427.88 ;
+      RECT 18.48 428.38 38.6 429.18 ;
+      RECT 0.5 429.68 69.5 431.68 ;
     LAYER Metal4 ;
-      RECT 32.75 0.6 33.25 405.58 ;
-      RECT 36.75 0.6 37.25 405.58 ;
-      RECT 0.5 1.6 3.5 3.6 ;
-      RECT 66.5 1.6 69.5 3.6 ;
-      RECT 5.5 4.1 8.5 6.1 ;
-      RECT 61.5 4.1 64.5 6.1 ;
-      RECT 20.75 23.11 22.25 99.14 ;
-      RECT 47.75 23.11 49.25 99.14 ;
-      RECT 0.5 26.11 3.5 28.11 ;
-      RECT 66.5 26.11 69.5 28.11 ;
-      RECT 5.5 28.61 8.5 30.61 ;
-      RECT 61.5 28.61 64.5 30.61 ;
-      RECT 0.5 50.62 3.5 52.62 ;
-      RECT 66.5 50.62 69.5 52.62 ;
-      RECT 5.5 53.12 8.5 55.12 ;
-      RECT 61.5 53.12 64.5 55.12 ;
-      RECT 0.5 75.13 3.5 77.13 ;
-      RECT 66.5 75.13 69.5 77.13 ;
-      RECT 5.5 77.63 8.5 79.63 ;
-      RECT 61.5 77.63 64.5 79.63 ;
-      RECT 13.75 94.64 15.25 149.685 ;
-      RECT 54.75 94.64 56.25 149.685 ;
-      RECT 0.5 99.64 3.5 101.64 ;
-      RECT 66.5 99.64 69.5 101.64 ;
-      RECT 5.5 102.14 8.5 104.14 ;
-      RECT 61.5 102.14 64.5 104.14 ;
-      RECT 0.5 124.15 3.5 126.15 ;
-      RECT 66.5 124.15 69.5 126.15 ;
-      RECT 5.5 126.65 8.5 128.65 ;
-      RECT 61.5 126.65 64.5 128.65 ;
-      RECT 22.3 143.185 23.3 174.22 ;
-      RECT 46.7 143.185 47.7 174.22 ;
-      RECT 0.5 150.185 3.5 152.185 ;
-      RECT 66.5 150.185 69.5 152.185 ;
-      RECT 5.5 152.685 8.5 154.685 ;
-      RECT 61.5 152.685 64.5 154.685 ;
-      RECT 5.5 177.22 8.5 179.22 ;
-      RECT 61.5 177.22 64.5 179.22 ;
-      RECT 58.5 187.53 60.5 340.64 ;
-      RECT 9.5 190.03 11.5 340.64 ;
-      RECT 0.5 195.03 3.5 197.03 ;
-      RECT 66.5 195.03 69.5 197.03 ;
-      RECT 31.75 197.53 32.25 410.58 ;
-      RECT 37.75 197.53 38.25 410.58 ;
-      RECT 5.5 198.53 8.5 200.53 ;
-      RECT 61.5 198.53 64.5 200.53 ;
-      RECT 30.75 217.135 31.25 354.94 ;
-      RECT 33.75 217.135 34.25 406.58 ;
-      RECT 35.75 217.135 36.25 406.58 ;
-      RECT 38.75 217.135 39.25 354.94 ;
-      RECT 5.5 218.135 8.5 220.135 ;
-      RECT 61.5 218.135 64.5 220.135 ;
-      RECT 29.75 234.85 30.25 355.94 ;
-      RECT 39.75 234.85 40.25 355.94 ;
-      RECT 5.5 235.85 8.5 237.85 ;
-      RECT 61.5 235.85 64.5 237.85 ;
-      RECT 5.5 253.565 8.5 255.565 ;
-      RECT 61.5 253.565 64.5 255.565 ;
-      RECT 28.75 270.28 29.25 356.94 ;
-      RECT 40.75 270.28 41.25 356.94 ;
-      RECT 5.5 271.28 8.5 273.28 ;
-      RECT 61.5 271.28 64.5 273.28 ;
-      RECT 5.5 288.995 8.5 290.995 ;
-      RECT 61.5 288.995 64.5 290.995 ;
-      RECT 5.5 306.71 8.5 308.71 ;
-      RECT 61.5 306.71 64.5 308.71 ;
-      RECT 5.5 324.425 8.5 326.425 ;
-      RECT 61.5 324.425 64.5 326.425 ;
-      RECT 5.5 341.14 8.5 343.14 ;
-      RECT 61.5 341.14 64.5 343.14 ;
-      RECT 42.75 351.44 43.25 387.65 ;
-      RECT 41.75 352.44 42.25 387.65 ;
-      RECT 43.75 352.44 44.25 386.65 ;
-      RECT 0.5 380.15 3.5 382.15 ;
-      RECT 66.5 380.15 69.5 382.15 ;
-      RECT 5.5 382.65 8.5 384.65 ;
-      RECT 61.5 382.65 64.5 384.65 ;
-      RECT 0.5 411.08 3.5 413.08 ;
-      RECT 66.5 411.08 69.5 413.08 ;
+      RECT 32.5 0.6 33.3 423.58 ;
+      RECT 36.7 0.6 37.5 423.58 ;
+      RECT 0.5 2.9 3.5 4.9 ;
+      RECT 66.5 2.9 69.5 4.9 ;
+      RECT 5.5 5.4 8.5 7.4 ;
+      RECT 61.5 5.4 64.5 7.4 ;
+      RECT 20.75 24.41 22.25 101.64 ;
+      RECT 47.75 24.41 49.25 101.64 ;
+      RECT 0.5 27.71 3.5 29.71 ;
+      RECT 66.5 27.71 69.5 29.71 ;
+      RECT 5.5 30.21 8.5 32.21 ;
+      RECT 61.5 30.21 64.5 32.21 ;
+      RECT 0.5 52.52 3.5 54.52 ;
+      RECT 66.5 52.52 69.5 54.52 ;
+      RECT 5.5 55.02 8.5 57.02 ;
+      RECT 61.5 55.02 64.5 57.02 ;
+      RECT 0.5 77.33 3.5 79.33 ;
+      RECT 66.5 77.33 69.5 79.33 ;
+      RECT 5.5 79.83 8.5 81.83 ;
+      RECT 61.5 79.83 64.5 81.83 ;
+      RECT 13.75 96.84 15.25 153.085 ;
+      RECT 54.75 96.84 56.25 153.085 ;
+      RECT 0.5 102.14 3.5 104.14 ;
+      RECT 66.5 102.14 69.5 104.14 ;
+      RECT 5.5 104.64 8.5 106.64 ;
+      RECT 61.5 104.64 64.5 106.64 ;
+      RECT 0.5 126.95 3.5 128.95 ;
+      RECT 66.5 126.95 69.5 128.95 ;
+      RECT 5.5 129.45 8.5 131.45 ;
+      RECT 61.5 129.45 64.5 131.45 ;
+      RECT 22.15 145.985 23.45 178.22 ;
+      RECT 46.55 145.985 47.85 178.22 ;
+      RECT 0.5 153.585 3.5 155.585 ;
+      RECT 66.5 153.585 69.5 155.585 ;
+      RECT 5.5 156.085 8.5 158.085 ;
+      RECT 61.5 156.085 64.5 158.085 ;
+      RECT 5.5 181.22 8.5 183.22 ;
+      RECT 61.5 181.22 64.5 183.22 ;
+      RECT 10 191.53 12 356.44 ;
+      RECT 58 191.53 60 356.44 ;
+      RECT 0.5 199.03 3.5 201.03 ;
+      RECT 66.5 199.03 69.5 201.03 ;
+      RECT 31.4 201.53 32.2 429.18 ;
+      RECT 37.8 201.53 38.6 429.18 ;
+      RECT 5.5 202.83 8.5 204.83 ;
+      RECT 61.5 202.83 64.5 204.83 ;
+      RECT 33.6 221.735 34.4 424.88 ;
+      RECT 35.6 221.735 36.4 424.88 ;
+      RECT 30.45 223.035 30.95 370.74 ;
+      RECT 39.05 223.035 39.55 370.74 ;
+      RECT 5.5 224.035 8.5 226.035 ;
+      RECT 61.5 224.035 64.5 226.035 ;
+      RECT 29.45 242.35 29.95 371.74 ;
+      RECT 40.05 242.35 40.55 371.74 ;
+      RECT 5.5 243.35 8.5 245.35 ;
+      RECT 61.5 243.35 64.5 245.35 ;
+      RECT 5.5 262.665 8.5 264.665 ;
+      RECT 61.5 262.665 64.5 264.665 ;
+      RECT 28.45 280.98 28.95 372.74 ;
+      RECT 41.05 280.98 41.55 372.74 ;
+      RECT 5.5 281.98 8.5 283.98 ;
+      RECT 61.5 281.98 64.5 283.98 ;
+      RECT 5.5 301.295 8.5 303.295 ;
+      RECT 61.5 301.295 64.5 303.295 ;
+      RECT 5.5 320.61 8.5 322.61 ;
+      RECT 61.5 320.61 64.5 322.61 ;
+      RECT 5.5 339.925 8.5 341.925 ;
+      RECT 61.5 339.925 64.5 341.925 ;
+      RECT 5.5 356.94 8.5 358.94 ;
+      RECT 61.5 356.94 64.5 358.94 ;
+      RECT 43.05 367.24 43.55 426.88 ;
+      RECT 42.05 368.24 42.55 425.88 ;
+      RECT 44.05 368.24 44.55 427.88 ;
+      RECT 0.5 395.95 3.5 397.95 ;
+      RECT 66.5 395.95 69.5 397.95 ;
+      RECT 5.5 398.45 8.5 400.45 ;
+      RECT 61.5 398.45 64.5 400.45 ;
+      RECT 0.5 429.68 3.5 431.68 ;
+      RECT 66.5 429.68 69.5 431.68 ;
     LAYER Metal5 ;
-      RECT 0.5 1.6 3.5 3.6 ;
-      RECT 66.5 1.6 69.5 3.6 ;
-      RECT 5.5 4.1 8.5 6.1 ;
-      RECT 61.5 4.1 64.5 6.1 ;
-      RECT 0.5 26.11 3.5 28.11 ;
-      RECT 66.5 26.11 69.5 28.11 ;
-      RECT 5.5 28.61 8.5 30.61 ;
-      RECT 61.5 28.61 64.5 30.61 ;
-      RECT 0.5 50.62 3.5 52.62 ;
-      RECT 66.5 50.62 69.5 52.62 ;
-      RECT 5.5 53.12 8.5 55.12 ;
-      RECT 61.5 53.12 64.5 55.12 ;
-      RECT 0.5 75.13 3.5 77.13 ;
-      RECT 66.5 75.13 69.5 77.13 ;
-      RECT 5.5 77.63 8.5 79.63 ;
-      RECT 61.5 77.63 64.5 79.63 ;
-      RECT 0.5 99.64 3.5 101.64 ;
-      RECT 66.5 99.64 69.5 101.64 ;
-      RECT 5.5 102.14 8.5 104.14 ;
-      RECT 61.5 102.14 64.5 104.14 ;
-      RECT 0.5 124.15 3.5 126.15 ;
-      RECT 66.5 124.15 69.5 126.15 ;
-      RECT 5.5 126.65 8.5 128.65 ;
-      RECT 61.5 126.65 64.5 128.65 ;
-      RECT 0.5 150.185 3.5 152.185 ;
-      RECT 66.5 150.185 69.5 152.185 ;
-      RECT 5.5 152.685 8.5 154.685 ;
-      RECT 61.5 152.685 64.5 154.685 ;
-      RECT 5.5 177.22 8.5 179.22 ;
-      RECT 61.5 177.22 64.5 179.22 ;
-      RECT 0.5 195.03 3.5 197.03 ;
-      RECT 66.5 195.03 69.5 197.03 ;
-      RECT 5.5 198.53 8.5 200.53 ;
-      RECT 61.5 198.53 64.5 200.53 ;
-      RECT 5.5 218.135 8.5 220.135 ;
-      RECT 61.5 218.135 64.5 220.135 ;
-      RECT 5.5 235.85 8.5 237.85 ;
-      RECT 61.5 235.85 64.5 237.85 ;
-      RECT 5.5 253.565 8.5 255.565 ;
-      RECT 61.5 253.565 64.5 255.565 ;
-      RECT 5.5 271.28 8.5 273.28 ;
-      RECT 61.5 271.28 64.5 273.28 ;
-      RECT 5.5 288.995 8.5 290.995 ;
-      RECT 61.5 288.995 64.5 290.995 ;
-      RECT 5.5 306.71 8.5 308.71 ;
-      RECT 61.5 306.71 64.5 308.71 ;
-      RECT 5.5 324.425 8.5 326.425 ;
-      RECT 61.5 324.425 64.5 326.425 ;
-      RECT 5.5 341.14 8.5 343.14 ;
-      RECT 61.5 341.14 64.5 343.14 ;
-      RECT 0.5 380.15 3.5 382.15 ;
-      RECT 66.5 380.15 69.5 382.15 ;
-      RECT 5.5 382.65 8.5 384.65 ;
-      RECT 61.5 382.65 64.5 384.65 ;
-      RECT 0.5 411.08 3.5 413.08 ;
-      RECT 66.5 411.08 69.5 413.08 ;
+      RECT 0.5 2.9 3.5 4.9 ;
+      RECT 66.5 2.9 69.5 4.9 ;
+      RECT 5.5 5.4 8.5 7.4 ;
+      RECT 61.5 5.4 64.5 7.4 ;
+      RECT 0.5 27.71 3.5 29.71 ;
+      RECT 66.5 27.71 69.5 29.71 ;
+      RECT 5.5 30.21 8.5 32.21 ;
+      RECT 61.5 30.21 64.5 32.21 ;
+      RECT 0.5 52.52 3.5 54.52 ;
+      RECT 66.5 52.52 69.5 54.52 ;
+      RECT 5.5 55.02 8.5 57.02 ;
+      RECT 61.5 55.02 64.5 57.02 ;
+      RECT 0.5 77.33 3.5 79.33 ;
+      RECT 66.5 77.33 69.5 79.33 ;
+      RECT 5.5 79.83 8.5 81.83 ;
+      RECT 61.5 79.83 64.5 81.83 ;
+      RECT 0.5 102.14 3.5 104.14 ;
+      RECT 66.5 102.14 69.5 104.14 ;
+      RECT 5.5 104.64 8.5 106.64 ;
+      RECT 61.5 104.64 64.5 106.64 ;
+      RECT 0.5 126.95 3.5 128.95 ;
+      RECT 66.5 126.95 69.5 128.95 ;
+      RECT 5.5 129.45 8.5 131.45 ;
+      RECT 61.5 129.45 64.5 131.45 ;
+      RECT 0.5 153.585 3.5 155.585 ;
+      RECT 66.5 153.585 69.5 155.585 ;
+      RECT 5.5 156.085 8.5 158.085 ;
+      RECT 61.5 156.085 64.5 158.085 ;
+      RECT 5.5 181.22 8.5 183.22 ;
+      RECT 61.5 181.22 64.5 183.22 ;
+      RECT 0.5 199.03 3.5 201.03 ;
+      RECT 66.5 199.03 69.5 201.03 ;
+      RECT 5.5 202.83 8.5 204.83 ;
+      RECT 61.5 202.83 64.5 204.83 ;
+      RECT 5.5 224.035 8.5 226.035 ;
+      RECT 61.5 224.035 64.5 226.035 ;
+      RECT 5.5 243.35 8.5 245.35 ;
+      RECT 61.5 243.35 64.5 245.35 ;
+      RECT 5.5 262.665 8.5 264.665 ;
+      RECT 61.5 262.665 64.5 264.665 ;
+      RECT 5.5 281.98 8.5 283.98 ;
+      RECT 61.5 281.98 64.5 283.98 ;
+      RECT 5.5 301.295 8.5 303.295 ;
+      RECT 61.5 301.295 64.5 303.295 ;
+      RECT 5.5 320.61 8.5 322.61 ;
+      RECT 61.5 320.61 64.5 322.61 ;
+      RECT 5.5 339.925 8.5 341.925 ;
+      RECT 61.5 339.925 64.5 341.925 ;
+      RECT 5.5 356.94 8.5 358.94 ;
+      RECT 61.5 356.94 64.5 358.94 ;
+      RECT 0.5 395.95 3.5 397.95 ;
+      RECT 66.5 395.95 69.5 397.95 ;
+      RECT 5.5 398.45 8.5 400.45 ;
+      RECT 61.5 398.45 64.5 400.45 ;
+      RECT 0.5 429.68 3.5 431.68 ;
+      RECT 66.5 429.68 69.5 431.68 ;
   END
 END cml_delay
 

@@ -1,0 +1,3 @@
+.SUBCKT small_block IN VCC
+*.PININFO IN:I VCC:B
+.ENDS
