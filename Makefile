@@ -18,7 +18,7 @@ KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 .PHONY: all setup build cml cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-layout-report cml-paths test clean
 
-all: build cml views block check stdcell
+all: build cml views block check cml-check stdcell
 
 # SETUP
 setup: $(VENV)/.installed

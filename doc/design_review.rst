@@ -25,7 +25,7 @@ part that is not built yet name that part, and the part has a row in signoff/pen
        loads and output followers hang 0.7 V under VCC. Each device type has its own VCE
        limit, 1.3 V and 2.0 V.
      - The CML delay's dc bench at -40, 25 and 125 C at every corner, rows vce_npn13g2_dc
-       and vce_npn13g2v_dc, on the schematic until the layout is drawn. See C1.
+       and vce_npn13g2v_dc, on the netlist extracted from the layout. See C1.
    * - R2
      - With a fixed 1.4 V reference, a Gilbert lower segment at code 0 saturates its tail
        (0.3 V VCE) and its off devices see 1.39 to 1.51 V.
@@ -33,15 +33,16 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - Each code bit switches a divider that gives its segment complementary levels, so the
        conducting base is always the high one.
      - The CML delay's dc bench at codes 0 and 7 at every corner, row vce_npn13g2_dc, on the
-       schematic until the layout is drawn. See C2.
+       netlist extracted from the layout. See C2.
    * - R3
      - No emitter follower drove the Gilbert core, so the symmetry sidecar had no
        follower-to-core pair and the follower check would fail on an unknown name.
      - medium
      - Core-sized followers ahead of both upper pairs, with the supply raised to 3.3 V to
        give them headroom.
-     - Symmetry deck follower compare and the Nx fault. Comes with the symmetry deck and the
-       CML proof block.
+     - The follower_nx [[fault]] in signoff/cml_delay.toml draws XFSP.Q1 with three
+       emitters, and the symmetry deck on the block prints sym.device.Nx and
+       sym.follower.Nx (make cml-check). Caught by sign-off's faults check in CI.
    * - R4
      - With the NMOS 0.30 um from the ptap ring, pSD that passes the ring by 0.03 um lies
        0.27 um from the gate (pSD.j asks 0.30). The PMOS side meets the same limit through

@@ -401,7 +401,8 @@ class Block:
             raise RouteError(f"stub of {stub.net} runs backwards")
         self._shape("Metal2", stub.net, (x0, y0, x1, y1))
         if terminal.layer == "Metal1":
-            self._landing(stub, (max(x0, tx0), ty0, min(x1, tx1), ty1), tx1 - tx0 >= ty1 - ty0)
+            overlap = (max(x0, tx0), ty0, min(x1, tx1), ty1)
+            self._landing(stub, overlap, overlap[2] - overlap[0] >= overlap[3] - overlap[1])
         elif terminal.layer != "Metal2":
             raise RouteError(f"a stub cannot start on {terminal.layer}")
         self.landings.setdefault(("Via2", stub.net), []).append(((x0, track[1], x1, track[3]), stub.current))

@@ -68,6 +68,8 @@ def pcell(name, params):
             raise PCellError(f"{name} could not be drawn with {params}")
         top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
         top.flatten(True)
+        if top.bbox().empty():
+            raise PCellError(f"{name} drew nothing with {params}")
         _CELLS[key] = (layout, top)
     return _CELLS[key]
 

@@ -30,8 +30,8 @@ def device(x0, x1, height=0.6):
     return draw
 
 
-def one_stub(currents, terminal, x, direction="up", pairs=()):
-    block = Block(drawing(), currents, pairs)
+def one_stub(currents, terminal, x, direction="up"):
+    block = Block(drawing(), currents, [])
     row = block.row(2.0)
     item = block.item(row, device(*terminal))
     block.stub("A", row, item, "T", x, direction)
@@ -161,13 +161,36 @@ def test_stub_past_end_of_wide_terminal():
         one_stub({"A": 0.4}, (0, 2, 0.6), 2.045).draw()
 
 
-@pytest.mark.xfail(strict=True, reason="on a terminal wider than tall, fill_cuts keeps 0.05 um along x, so "
-                                       "overlaps from 0.21 to 0.285 um pass the stub check and then fail "
-                                       "with 'no room for a Via1 cut'")
 def test_stub_overlap_limit_on_wide_terminal():
     block = one_stub({"A": 0.4}, (0, 2, 0.6), 2.04)
     block.draw()
     assert len(boxes(block.drawing, "Via1")) == 1
+
+
+# CUT SHORTFALLS
+# A 0.5 um stub lands on its track with one Via2 cut, enough for 0.4 mA.
+@pytest.mark.parametrize("current, shortfalls", [(0.4, []), (0.41, [("A", "Via2", 0.5, 2, 1)])])
+def test_via2_shortfall(current, shortfalls):
+    block = Block(drawing(), {"A": 0.4}, [])
+    row = block.row(2.0)
+    item = block.item(row, device(0, 1, 2.0))
+    block.stub("A", row, item, "T", 0.5, "up", width=0.5, current=current)
+    block.draw()
+    assert block.shortfalls == shortfalls
+
+
+# A 0.3 um tall terminal holds one Via1 cut under the stub; a second row of cuts
+# needs the Metal1 grown to 0.77 um.
+@pytest.mark.parametrize("pad, cuts", [(0.0, 1), (0.465, 1), (0.47, 2)])
+def test_via1_pad_growth(pad, cuts):
+    block = Block(drawing(), {"A": 0.4}, [])
+    row = block.row(2.0)
+    item = block.item(row, device(0, 2, 0.3))
+    block.stub("A", row, item, "T", 1.0, "up", width=0.5, current=0.8, pad=pad)
+    block.draw()
+    assert len(boxes(block.drawing, "Via1")) == cuts
+    short = [entry for entry in block.shortfalls if entry[1] == "Via1"]
+    assert short == ([] if cuts == 2 else [("A", "Via1", 1.0, 2, 1)])
 
 
 # TRUNKS AND REACHES
@@ -216,6 +239,7 @@ def test_two_row_block_with_mirrored_trunks():
 
     assert sorted(block.tracks) == [(0, "B"), (1, "A"), (2, "A"), (2, "B")]
     assert block.shorts() == []
+    assert block.shortfalls == []
     assert len(boxes(block.drawing, "Via1")) == 4
     assert len(boxes(block.drawing, "Via2")) == 4
     assert len(boxes(block.drawing, "Via3")) == 4

@@ -95,3 +95,26 @@ def test_a_run_on_another_schematic_is_refused(tmp_path):
     report.write_text("{garbled")
     with pytest.raises(ReportError, match="cannot read the inputs"):
         cml_report.schematic_of_run(tmp_path / "spec", schematic)
+
+
+def test_a_bench_missing_from_a_map_of_runs_fails(tmp_path):
+    log(tmp_path, "delay", "tt", "step1_ps = 0.3\n")
+    assert cml_report.values({"delay": tmp_path}, STEP_ROW, "tt")[:2] == (0.3, 0.3)
+    with pytest.raises(ReportError, match="no run of the delay bench"):
+        cml_report.values({"dc": tmp_path}, STEP_ROW, "tt")
+
+
+def test_a_run_on_another_layout_is_refused(tmp_path):
+    layout = ROOT / "tests" / "cases" / "cml" / "two_level.spice"
+    digest = cml_report.hashlib.sha256(layout.read_bytes()).hexdigest()
+    (tmp_path / "spec").mkdir()
+    report = tmp_path / "report.json"
+    report.write_text('{"inputs": {"tests/cases/cml/two_level.spice": "%s"}, "figures": {}}' % digest)
+    assert cml_report.hash_in_run(tmp_path / "spec", layout) == digest
+    report.write_text('{"inputs": {"tests/cases/cml/two_level.spice": "%s"}}' % digest[::-1])
+    with pytest.raises(ReportError, match="was not on the present"):
+        cml_report.hash_in_run(tmp_path / "spec", layout)
+    with pytest.raises(ReportError, match="no tests/cases/cml/absent.gds"):
+        cml_report.hash_in_run(tmp_path / "spec", ROOT / "tests" / "cases" / "cml" / "absent.gds")
+    with pytest.raises(ReportError, match="cannot read the figures"):
+        cml_report.figures_of(tmp_path / "spec")

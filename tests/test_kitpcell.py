@@ -43,8 +43,6 @@ def test_unknown_parameter():
         kitpcell.pcell("rppd", {"w": "1u", "Nx": 1})
 
 
-@pytest.mark.xfail(strict=True, reason="the kit's rppd prints a ValueError for w='abc' and leaves an empty "
-                                       "cell, which pcell() returns and caches")
 def test_garbled_parameter_value():
     with pytest.raises(kitpcell.PCellError):
         kitpcell.pcell("rppd", {"w": "abc", "l": "2u"})

@@ -5,17 +5,20 @@ on which the decks are proved. The decks add what the kit's DRC and LVS decks do
 template conformance, guard-ring integrity and differential symmetry. The cells are drawn with
 gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/template.md. A CML
 programmable delay built from npn13G2 (doc/cml_delay.md) is the proof block of the symmetry
-deck. Its schematic meets every row of its specification in sign-off's benches, and sign-off's
-verdict on it stays open until its layout is drawn.
+deck. Its layout (cells/cml_delay.py) is clean in the kit's DRC and in sign-off's LVS, is
+mirrored about one axis by our symmetry deck, and meets every row of its specification in
+sign-off's benches on the netlist extracted from it.
 
 ## Commands
 
 ```
-make          # set-up (Python 3.12 venv with uv), every cell rebuilt from source, Liberty and
-              # Verilog characterised at tt and ss, the routed block of every row cell, the
-              # decks on our cells (zero violations) and on the kit's sg13g2_stdcell (findings reported)
+make          # set-up (Python 3.12 venv with uv), every cell and the CML delay rebuilt from
+              # source, Liberty and Verilog characterised at tt and ss, the routed block of
+              # every row cell, the decks on our cells (zero violations) and on the kit's
+              # sg13g2_stdcell (findings reported)
 make test     # pytest, then signoff run on signoff/hilint.toml (what make has just built)
-              # and on signoff/cml_delay.toml (the CML delay's benches at three corners)
+              # and on signoff/cml_delay.toml (the CML delay's layout and its benches at three
+              # corners on the extracted netlist)
 ```
 
 `.ci/run` installs what it uses, runs both and prints signoff/pending. `make update-views`
@@ -36,10 +39,14 @@ sg13g2_stdcell and their CPU time beside the kit's DRC on the same cells in the 
 bench/hold/candidates.json. `make datasheets` writes doc/datasheets/CELL.md for every cell with
 logic, from the committed Liberty, that table and the areas of the last sign-off run.
 
-Sign-off runs the CML delay's benches, `python -m hilint.cml_bench dc|delay|rate`, once per
-corner through `make cml-bench`. `make cml-report` writes doc/reports/cml_delay_schematic.md, the
-figures of every row at every corner, from the last sign-off run, and `make cml-paths` writes
-doc/reports/cml_path_length.md, the delay bench on a long path one and two stages longer.
+`make cml` draws the CML delay into build/cml/cml_delay.gds and its LEF macro into
+build/lef/cml_delay.lef, and `make cml-check` runs the symmetry deck on it. Sign-off runs the CML
+delay's benches, `python -m hilint.cml_bench dc|delay|rate`, once per corner through `make
+cml-bench`. `make cml-layout-report` writes doc/reports/cml_delay_layout.md, every row at every
+corner from the last sign-off run, and the picture doc/cml_delay.png. `make cml-report` runs the
+benches on the schematic alone and writes doc/reports/cml_delay_schematic.md, and `make
+cml-paths` writes doc/reports/cml_path_length.md, the delay bench on a long path one and two
+stages longer.
 
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
 described in doc/decks.md. It runs the symmetry deck on every cell that has a sidecar
@@ -51,6 +58,7 @@ violations and 2 when a deck could not run.
 | tool | used for |
 | --- | --- |
 | KLayout 0.30 (Python module and `klayout -b`) | layout, LEF writing, our decks |
+| the kit's KLayout PCells (library SG13_dev, from $PDK_ROOT) | the CML delay's npn13G2V, rppd and thick-oxide NMOS |
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 (installed with --no-deps) | cell generators and the layer map |
 | ngspice 45 with the kit's PSP, VBIC and r3_cmc models | characterisation and the CML delay's benches, one thread per run |
 | Magic and netgen | extraction and LVS inside sign-off |
@@ -72,9 +80,9 @@ Every package named in the specification is served, so no substitute is used.
 | --- | --- |
 | template/ | the YAML template specs: ours (hilint11t.yaml) and the kit's (sg13g2_stdcell.yaml) |
 | decks/ | template.drc and guardring.drc, KLayout Ruby DRC decks, the symmetry deck (symmetry.drc and symmetry.lvs, which includes the kit's LVS derivations) and their shared part |
-| hilint/ | spec loader, drawing primitives, our npn13G2 generator, template frame, LEF writer, build driver, deck driver and symmetry sidecar reader, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, hold study, datasheet writer, benches and reports of the CML delay, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
+| hilint/ | spec loader, drawing primitives, our npn13G2 generator, the kit's device PCells, rows and channels of the CML delay's layout, template frame, LEF writer, build driver, deck driver and symmetry sidecar reader, report of the kit run, characteriser, Liberty and Verilog writers, comparison with the kit's cells, hold study, datasheet writer, benches and reports of the CML delay, block netlist and flow driver, merge of our cell GDS into the routed block (KLayout), block report |
 | flow/ | OpenROAD Tcl for the routed block |
-| cells/ | one generator per cell (the hold cells share cells/hold.py), CDL schematics in cells/cdl/ |
+| cells/ | one generator per cell (the hold cells share cells/hold.py) and the CML delay's (cml_delay.py), CDL schematics in cells/cdl/, the CML delay's symmetry sidecar |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by hilint.lef, hilint.liberty and hilint.verilog and compared with the rebuilt ones by sign-off |
 | bench/ | ngspice benches; bench/cml_delay/ holds the CML delay's deck templates, bench/review/ the runs behind design-review cases, bench/hold/ the table of the hold study |
 | signoff/ | sign-off configurations (hilint.toml for the library, cml_delay.toml for the CML delay), the locked limits, pending |

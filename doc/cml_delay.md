@@ -6,9 +6,9 @@ long path of three. Each path ends in a pair of emitter followers that drive one
 Gilbert cell. The two upper pairs share one pair of load resistors, and the lower pair, cut into
 segments of 1, 2 and 4 units, steers the tail current from the short path (code 0) to the long
 one (code 7). Emitter followers drive the outputs. The schematic is cells/cdl/cml_delay.cdl, a
-netlist written apart from any layout and not generated. Until the layout is drawn, sign-off runs
-the benches on this schematic, and its verdict stays SIGNOFF OPEN, with every row in
-signoff/pending.
+netlist written apart from any layout and not generated. The layout is drawn by
+cells/cml_delay.py, and sign-off runs every bench on the netlist that it extracts from that
+layout.
 
 | port | direction | level |
 | --- | --- | --- |
@@ -100,15 +100,111 @@ least half the DC differential swing. The rate search tries 40 Gb/s and then bis
 between 40 and 160 Gb/s when 40 opens and between 10 and 40 Gb/s when it does not, so the figure
 is within 7.5 Gb/s and never above 152.5 Gb/s.
 
+## Layout
+
+![cml_delay, drawn by cells/cml_delay.py](cml_delay.png)
+
+The block is 70.0 um wide and 413.68 um tall. It is a stack of 19 rows of devices from the input
+stage at the bottom to the code inverters and bias references at the top, with a routing channel
+between each two rows and at both ends. Signals go upward, so a stage's collectors and the next
+stage's bases meet in the channel between them.
+
+| rows, bottom to top | contents |
+| --- | --- |
+| 0 to 4 | XIN, XL1, XL2, XL3, XS1 |
+| 5, 6 | core followers of the short path and of the long path, with RFS and RFL on the axis |
+| 7 | Gilbert upper pairs, short inside and long outside, RCM on the axis |
+| 8 | output followers, RCO on the axis |
+| 9 to 15 | the seven segments XU0, XU1A, XU1B, XU2A to XU2D, one a row |
+| 16 | thick-oxide switches |
+| 17 | dividers |
+| 18 | code inverters and bias references |
+
+Rows 0 to 17 are mirrored about the vertical axis at x = 35 um. The left half carries INP and the
+nets that it drives (AN, SP, L1P, L2N, LP, FSP, FLP, GN, OUTN), the right half their partners.
+Each stage's pair sits on both sides of its tail, and the tails, their resistors and the
+top-level resistors sit on the axis. Because a stage's left device takes the left net of the
+stage below as its base, the devices that carry the Q1 name alternate sides from stage to stage
+and no net crosses the axis. A segment's Q1 (BS) is on the left and its Q2 (BL) on the right, and
+the dividers and switches of the short side are the mirror image of the long side's. Row 18 has
+no partner for either its inverters or its references and lies outside the symmetry window.
+
+The devices are the kit's own PCells for the npn13G2V, rppd and sg13_hv_nmos, our generator
+(hilint/hbt.py) for every npn13G2, and the library's inv_x1 for the code inverters. The npn13G2V
+PCell draws a substrate ring without contacts, so the generator contacts its two side legs and
+ties them to GND. R3 of each divider is drawn as two series halves of 19.79 um, which LVS merges.
+
+A Metal2 stub takes each terminal to its net's Metal3 track in the channel above or below, and a
+net that is in several channels joins its tracks through Metal4 trunks. Nets of a mirror pair take
+one track slot, so their wiring is mirrored as well. ES and EL both cross the axis at the Gilbert
+pairs, so there each reaches both trunk positions and is its own mirror image. Every top-level
+net that is not a port carries a label on its track. KLayout's netlist compare (0.30.8) stopped on
+an internal error (dbNetlistCompareCore.cc, bt_count != failed_match) on this block while only the
+ports were labelled, in the kit's LVS deck and in our symmetry deck alike. With the labels the
+kit's LVS deck gives "netlists match" (run by hand on the GDS of this commit, not in CI).
+
+| port | layer | place |
+| --- | --- | --- |
+| VCC, GND | TopMetal1 | full-height straps, 3 um wide, one of each on either side |
+| INP, INN | Metal4 | bottom edge, 9 um left and right of the axis |
+| OUTN, OUTP | Metal3 | left and right edge |
+| C0, C1, C2 | Metal4 | top edge |
+| VDDL | Metal4 | top edge |
+
+lef/cml_delay.lef is written from the layout by hilint.lef (`make cml`). It is a macro of CLASS
+BLOCK with these pins, one obstruction over the whole outline on Metal1 and Metal2, and the rest
+of the metal above as obstructions.
+
+### Current density
+
+The block draws 30.2 mA (slow) to 42.4 mA (fast) from VCC. Every wire that the generator draws is
+sized by the kit's DC current density, as the kit's technology LEF gives it (sg13g2_tech.lef,
+DCCURRENTDENSITY): 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1, 0.4 mA per Via1 to
+Via4 cut and 1.4 mA per TopVia1 cut.
+
+| wire | width or cuts | holds | carries |
+| --- | --- | --- | --- |
+| VCC and GND straps, TopMetal1 | 3.0 um each, one each side | 45 mA each | 42.4 mA in all at the fast corner |
+| VCC and GND tracks, Metal3 | 2.0 um, fed from both sides | 4 mA each side | at most 4.7 mA a channel (a follower row's RFS or RFL at the fast corner) |
+| track end to strap | 24 Via3, 24 Via4, 3 TopVia1 | 9.6 mA, 4.2 mA | half of a channel's current |
+| signal wires (stubs, tracks, trunks) | 0.5 to 2.0 um, by the net's current | 2 mA per um, and a square junction of two such wires holds the cuts that the current needs | 4 mA on the Gilbert outputs and emitters, CM, VCFS, VCFL and VCO, 3 mA on path collectors and emitters, 2 mA on follower outputs |
+| Via1 onto device terminals | Metal1 grown by up to 1.2 um toward the stub | 0.4 mA per cut | the terminal's current |
+
+The generator counts the cuts at every junction and fails when one holds fewer than its current
+needs, and there is no such junction in the block. The metal inside the devices (the kit's PCells,
+our npn13G2 and inv_x1) is the devices' own and is not sized here.
+
+## Symmetry
+
+cells/cml_delay.symmetry.json names the axis (x = 35 um), the window (rows 0 to 17 and the
+channel below row 18, x from 0.5 to 69.5 um, y up to 378.55 um), ten layers for the mirror XOR
+(Activ, GatPoly, Cont, pSD, EmWind, Metal1 to Metal4 and TopMetal1), 23 device pairs (each stage
+pair, the core and output followers and their sinks, both Gilbert pairs, the seven segments and
+the three switch pairs), the four core followers against the Gilbert devices that they drive, and
+ten net pairs from INP and INN to OUTN and OUTP with a tolerance of 0.5 um or 2 %. `make
+cml-check` runs the symmetry deck on the block (`hilint check --deck symmetry`).
+
+The deck's first run found 6 XOR differences on Metal3 and Metal4 where ES and EL reached their
+single trunks at different heights in the Gilbert channel, and, once both reached both trunk
+positions, 14 on Metal2 where the segment collectors climbed to ES and EL in different slots.
+Both were mended in the layout by making ES and EL a mirror pair whose trunks span each other's
+tracks. The deck now reports no finding: 0 of 23 XOR layer rules, device pairs, follower pairs and
+net pairs, and every paired net has exactly its partner's length.
+
+Two faults are planted by sign-off in copies of the project. tests/faults/follower_nx.patch draws
+XFSP.Q1 with three emitters, and the deck must print sym.device.Nx for the block.
+tests/faults/branch_length.patch moves AN's trunk 4 um further from the axis than AP's, and the
+deck must print sym.net.length.
+
 ## Results on the schematic
 
 Every row is met on the schematic at every corner. The table per corner is
-doc/reports/cml_delay_schematic.md, written by `make cml-report` from the logs of the last
-`signoff run signoff/cml_delay.toml` and names that run's schematic by its hash. The closest rows
-are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail at the fast
-corner (4.634 mA against 4.8 mA) and the npn13G2 VCE at the fast corner and 125 C (1.212 V against
-1.3 V). The highest rate is 115 Gb/s at the slow corner and 152.5 Gb/s, the top of the search, at
-the others.
+doc/reports/cml_delay_schematic.md, written by `make cml-report` from the benches run on the
+schematic alone. The closest rows are the path tail at the slow corner (2.472 mA against 2.4 mA),
+the Gilbert tail at the fast corner (4.634 mA against 4.8 mA) and the npn13G2 VCE at the fast
+corner and 125 C (1.212 V against 1.3 V). The highest rate is 115 Gb/s at the slow corner and
+152.5 Gb/s, the top of the search, at the others. Mismatch was not simulated.
 
-Each row stays in signoff/pending until the layout is drawn, because sign-off judges a row on the
-extracted block once it exists. Mismatch was not simulated.
+## Results after extraction
+
+RESULTS_AFTER_EXTRACTION

@@ -231,6 +231,18 @@ signoff/hilint.toml plants three patches from tests/faults/ in copies of the pro
 | height_track | fill_x1's generator draws its outline one track taller; the spec is unchanged | template.height fill_x1 |
 | m2_pin_off_track | buf_x4's Metal2 pin X one grid step right of its track at x = 2.16 um | template.pin.m2_track buf_x4 |
 
+signoff/cml_delay.toml plants two more in the CML delay's generator and runs `make cml-check`, the
+symmetry deck on the block:
+
+| fault | patch | caught by |
+| --- | --- | --- |
+| follower_nx | XFSP.Q1, a core follower, drawn with three emitters against its partner's two | sym.device.Nx cml_delay |
+| branch_length | the trunk of AN 4 um further from the axis than AP's, so AN is about 6 um longer | sym.net.length cml_delay |
+
+On the CML delay, KLayout 0.30.8's netlist compare stopped on an internal error while only the
+block's ports were labelled, in the kit's LVS deck as in ours. Labels on the block's other
+top-level nets let it run to a match (doc/cml_delay.md).
+
 ## Run on the kit's library
 
 doc/reports/sg13g2_stdcell.md is written by `make stdcell-report` (`python -m hilint.stdcell_report`).

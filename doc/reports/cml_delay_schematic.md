@@ -1,8 +1,8 @@
 # CML delay on its schematic
 
-Written by `python -m hilint.cml_report results` from the bench logs of the last
-`signoff run signoff/cml_delay.toml`, whose schematic (sha256 cb77ec744b7e) is the one of
-commit a3d3aeb, 2026-12-20. A DC row that asks for three
+Written by `python -m hilint.cml_report results`, which runs each bench on the schematic
+alone (`signoff sim signoff/cml_delay.toml BENCH --schematic`), sha256 db7235e2a124, at
+commit 465638c with uncommitted changes, 2026-12-20. A DC row that asks for three
 temperatures gives its worst one in brackets. Two values are the least and the greatest that
 the bench printed at that corner.
 
