@@ -420,6 +420,8 @@ def draw(spec=None):
     if block.shortfalls:
         raise RouteError("too few cuts for the current: " + "; ".join(
             f"{net} {layer} at x {x:.3f} ({got} of {need})" for net, layer, x, need, got in block.shortfalls[:12]))
+    check_window(block, ROOT / "cells" / f"{NAME}.symmetry.json")
+
     # the outline's lower left corner to the origin, so the axis lies on x = OUTER
     drawing.component.kdb_cell.transform(db.DTrans(OUTER, -bottom))
     return drawing
@@ -438,6 +440,19 @@ TRUNKS = [
 ]
 PINS = [("INP", "bottom", -9.0), ("INN", "bottom", 9.0), ("OUTN", "left", None), ("OUTP", "right", None),
         ("C0", "top", -7.3), ("C1", "top", -8.3), ("C2", "top", -9.3), ("VDDL", "top", 12.0)]
+
+
+def check_window(block, sidecar):
+    """The sidecar's window must end where the top row's channel begins, above every mirrored row."""
+    import json
+    try:
+        window = json.loads(sidecar.read_text())["window"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RouteError(f"cannot read the window of {sidecar}: {error}") from None
+    top = block.channels[-2][0]
+    wanted = [0.5, 0.0, 2 * OUTER - 0.5, round(top, 2)]
+    if [round(value, 2) for value in window] != wanted:
+        raise RouteError(f"{sidecar.name}: window {window} should be {wanted}, the mirrored rows as now drawn")
 
 
 def top_nets():

@@ -121,20 +121,20 @@ def results(run=RUN, limits_path=LIMITS):
     return lines, delays
 
 
-def inputs_of(run):
+def report_part(run, part):
     report = run.parent / "report.json"
     try:
-        return json.loads(report.read_text())["inputs"]
+        return json.loads(report.read_text())[part]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ReportError(f"cannot read the inputs of {report}: {error}") from None
+        raise ReportError(f"cannot read the {part} of {report}: {error}") from None
+
+
+def inputs_of(run):
+    return report_part(run, "inputs")
 
 
 def figures_of(run):
-    report = run.parent / "report.json"
-    try:
-        return json.loads(report.read_text())["figures"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ReportError(f"cannot read the figures of {report}: {error}") from None
+    return report_part(run, "figures")
 
 
 def hash_in_run(run, path):

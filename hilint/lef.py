@@ -133,42 +133,7 @@ def _pin_lines(ports, directions, pins, dbu, routing, abutment=True):
 
 
 def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
-    layers = layers or layer_map.FALLBACK
-    layout = gds.read(gds_path, LefError)
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f"{gds_path}: no cell {cell_name}")
-    dbu = layout.dbu
-
-    def index(name):
-        return layout.layer(*layers[name])
-
-    box = _outline(layout, cell, cell_name, gds_path, index)
-    ports, directions = read_pininfo(cdl_path, cell_name)
-    pins, obstructions = _pins(cell, ports, index, gds_path, cell_name, ROUTING)
-    lines = [
-        f"# Written by hilint.lef from {Path(gds_path).name} and {Path(cdl_path).name}; rebuilt by make.",
-        "VERSION 5.8 ;",
-        'BUSBITCHARS "[]" ;',
-        'DIVIDERCHAR "/" ;',
-        "",
-        f"MACRO {cell_name}",
-        f"  CLASS {cell_class(cell_name)} ;",
-        "  ORIGIN 0 0 ;",
-        f"  FOREIGN {cell_name} 0 0 ;",
-        f"  SIZE {um(box.width(), dbu)} BY {um(box.height(), dbu)} ;",
-        "  SYMMETRY X Y ;",
-        f"  SITE {site} ;",
-    ]
-    lines += _pin_lines(ports, directions, pins, dbu, ROUTING)
-    if obstructions:
-        lines.append("  OBS")
-        lines.extend(_geometry(obstructions, dbu, "    ", ROUTING))
-        lines.append("  END")
-    lines.append(f"END {cell_name}")
-    lines.append("")
-    lines.append("END LIBRARY")
-    Path(out_path).write_text("\n".join(lines) + "\n")
+    _write(gds_path, cell_name, cdl_path, out_path, layers, site=site)
 
 
 def write_block(gds_path, cell_name, cdl_path, out_path, layers=None):
@@ -176,6 +141,11 @@ def write_block(gds_path, cell_name, cdl_path, out_path, layers=None):
     over the whole outline on Metal1 and Metal2, where the devices are, and the
     rest of the metal of the layers above as obstructions. Labels of inner nets
     are passed over."""
+    _write(gds_path, cell_name, cdl_path, out_path, layers, site=None)
+
+
+def _write(gds_path, cell_name, cdl_path, out_path, layers, site):
+    """A row cell's macro on its site, or with no site a block's."""
     layers = layers or layer_map.FALLBACK
     layout = gds.read(gds_path, LefError)
     cell = layout.cell(cell_name)
@@ -188,12 +158,17 @@ def write_block(gds_path, cell_name, cdl_path, out_path, layers=None):
 
     box = _outline(layout, cell, cell_name, gds_path, index)
     ports, directions = read_pininfo(cdl_path, cell_name)
-    pins, obstructions = _pins(cell, ports, index, gds_path, cell_name, BLOCK_ROUTING, BLOCK_COVERED, inner=True)
-    low = [port for port in ports if set(pins[port]) & set(BLOCK_COVERED)]
-    if low:
-        raise LefError(f"{gds_path}: {cell_name} has pins under the OBS of Metal1 and Metal2: {', '.join(low)}")
-    for layer in BLOCK_COVERED:
-        obstructions[layer] = [box]
+    block = site is None
+    routing = BLOCK_ROUTING if block else ROUTING
+    if block:
+        pins, obstructions = _pins(cell, ports, index, gds_path, cell_name, routing, BLOCK_COVERED, inner=True)
+        low = [port for port in ports if set(pins[port]) & set(BLOCK_COVERED)]
+        if low:
+            raise LefError(f"{gds_path}: {cell_name} has pins under the OBS of Metal1 and Metal2: {', '.join(low)}")
+        for layer in BLOCK_COVERED:
+            obstructions[layer] = [box]
+    else:
+        pins, obstructions = _pins(cell, ports, index, gds_path, cell_name, routing)
     lines = [
         f"# Written by hilint.lef from {Path(gds_path).name} and {Path(cdl_path).name}; rebuilt by make.",
         "VERSION 5.8 ;",
@@ -201,16 +176,19 @@ def write_block(gds_path, cell_name, cdl_path, out_path, layers=None):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {cell_name}",
-        "  CLASS BLOCK ;",
+        f"  CLASS {'BLOCK' if block else cell_class(cell_name)} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell_name} 0 0 ;",
         f"  SIZE {um(box.width(), dbu)} BY {um(box.height(), dbu)} ;",
         "  SYMMETRY X Y ;",
     ]
-    lines += _pin_lines(ports, directions, pins, dbu, BLOCK_ROUTING, abutment=False)
-    lines.append("  OBS")
-    lines.extend(_geometry(obstructions, dbu, "    ", BLOCK_ROUTING))
-    lines.append("  END")
+    if not block:
+        lines.append(f"  SITE {site} ;")
+    lines += _pin_lines(ports, directions, pins, dbu, routing, abutment=not block)
+    if obstructions:
+        lines.append("  OBS")
+        lines.extend(_geometry(obstructions, dbu, "    ", routing))
+        lines.append("  END")
     lines.append(f"END {cell_name}")
     lines.append("")
     lines.append("END LIBRARY")

@@ -1,19 +1,14 @@
-import importlib.util
 
 import pytest
 
 from hilint import layers, lef
-from conftest import ROOT
+from conftest import ROOT, case_function
 
 CASES = ROOT / "tests" / "cases" / "lef"
 
 
 def drawer():
-    path = CASES / "two_nets.py"
-    module_spec = importlib.util.spec_from_file_location("two_nets", path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module.draw
+    return case_function(CASES / "two_nets.py")
 
 
 def test_pininfo_of_inv_x1():

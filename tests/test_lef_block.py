@@ -1,21 +1,16 @@
-import importlib.util
 import re
 
 import pytest
 
 from hilint import lef
-from conftest import ROOT
+from conftest import ROOT, case_function
 
 CASES = ROOT / "tests" / "cases" / "lef"
 CDL = CASES / "small_block.cdl"
 
 
 def drawer():
-    path = CASES / "small_block.py"
-    module_spec = importlib.util.spec_from_file_location("small_block", path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module.draw
+    return case_function(CASES / "small_block.py")
 
 
 def section(text, start, end):

@@ -104,7 +104,7 @@ is within 7.5 Gb/s and never above 152.5 Gb/s.
 
 ![cml_delay, drawn by cells/cml_delay.py](cml_delay.png)
 
-The block is 70.0 um wide and 413.68 um tall. It is a stack of 19 rows of devices from the input
+The block is 70.0 um wide and 432.28 um tall (30,260 um2). It is a stack of 19 rows of devices from the input
 stage at the bottom to the code inverters and bias references at the top, with a routing channel
 between each two rows and at both ends. Signals go upward, so a stage's collectors and the next
 stage's bases meet in the channel between them.
@@ -177,7 +177,8 @@ our npn13G2 and inv_x1) is the devices' own and is not sized here.
 ## Symmetry
 
 cells/cml_delay.symmetry.json names the axis (x = 35 um), the window (rows 0 to 17 and the
-channel below row 18, x from 0.5 to 69.5 um, y up to 378.55 um), ten layers for the mirror XOR
+channels between them, x from 0.5 to 69.5 um, y up to 394.35 um, where the channel below row 18
+begins), ten layers for the mirror XOR
 (Activ, GatPoly, Cont, pSD, EmWind, Metal1 to Metal4 and TopMetal1), 23 device pairs (each stage
 pair, the core and output followers and their sinks, both Gilbert pairs, the seven segments and
 the three switch pairs), the four core followers against the Gilbert devices that they drive, and
@@ -188,8 +189,10 @@ The deck's first run found 6 XOR differences on Metal3 and Metal4 where ES and E
 single trunks at different heights in the Gilbert channel, and, once both reached both trunk
 positions, 14 on Metal2 where the segment collectors climbed to ES and EL in different slots.
 Both were mended in the layout by making ES and EL a mirror pair whose trunks span each other's
-tracks. The deck now reports no finding: 0 of 23 XOR layer rules, device pairs, follower pairs and
-net pairs, and every paired net has exactly its partner's length.
+tracks. The deck now reports no violation of any of its rules on the block, and every paired net
+has exactly its partner's length, from 22.6 um (INP) to 147.6 um (AN). The deck takes 9.5 s.
+The generator refuses to draw the block when the sidecar's window no longer ends where the
+channel below row 18 begins.
 
 Two faults are planted by sign-off in copies of the project. tests/faults/follower_nx.patch draws
 XFSP.Q1 with three emitters, and the deck must print sym.device.Nx for the block.
@@ -207,4 +210,16 @@ corner and 125 C (1.212 V against 1.3 V). The highest rate is 115 Gb/s at the sl
 
 ## Results after extraction
 
-RESULTS_AFTER_EXTRACTION
+`signoff run signoff/cml_delay.toml` on commit b9b9e15 gave SIGNOFF PASS: drc, lvs (125
+devices), lef, pex (1,359 fF of wiring, no wire resistance) and every row at every corner on the
+extracted netlist, and both faults were caught. doc/reports/cml_delay_layout.md has every row at
+every corner and the delay of each code, written by `make cml-layout-report` from that run.
+
+Against the schematic, the wiring slows the block. The highest rate at the slow corner falls from
+115 to 85 Gb/s, which still meets the 40 Gb/s row but misses the 100 Gb/s stretch row
+(signoff/pending), and code 0 at tt takes 12.4 ps (rise) against the schematic's 8.9 ps. The DC
+rows do not move. The closest rows after extraction are the path tail at the slow corner (2.472
+mA against 2.4 mA), the Gilbert tail at the fast corner (4.634 mA against 4.8 mA), the npn13G2
+VCE at the fast corner and 125 C (1.210 V against 1.3 V) and the supply current at the fast
+corner (42.43 mA against 45 mA). The least step is 0.429 ps (code 1, fast), and the range is 4.42
+ps at the fast corner and 7.53 ps at the slow one. Mismatch was not simulated.

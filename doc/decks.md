@@ -237,7 +237,7 @@ symmetry deck on the block:
 | fault | patch | caught by |
 | --- | --- | --- |
 | follower_nx | XFSP.Q1, a core follower, drawn with three emitters against its partner's two | sym.device.Nx cml_delay |
-| branch_length | the trunk of AN 4 um further from the axis than AP's, so AN is about 6 um longer | sym.net.length cml_delay |
+| branch_length | the trunk of AN 4 um further from the axis than AP's, so AN is 5.5 um (3.7 %) longer | sym.net.length cml_delay |
 
 On the CML delay, KLayout 0.30.8's netlist compare stopped on an internal error while only the
 block's ports were labelled, in the kit's LVS deck as in ours. Labels on the block's other
