@@ -53,10 +53,10 @@ def current(net, ma):
 # STAGE, FOLLOWER AND SEGMENT ROWS
 # Each builder places one row; s = -1 is the left half, +1 the right.
 
-def npn(block, row, x, y_offset, nx, s, labels=None):
+def npn(block, row, x, y_offset, nx, s):
     """Our npn13G2 with its outline's bottom y_offset above the row; x is the first emitter."""
     def draw(drawing, y):
-        return hbt.npn13g2(drawing, s * x, y + y_offset + HBT_BELOW, nx, mirror=s < 0, labels=labels)
+        return hbt.npn13g2(drawing, s * x, y + y_offset + HBT_BELOW, nx, mirror=s < 0)
     return block.item(row, draw)
 
 
@@ -91,7 +91,7 @@ def strap_x(nx):
     return -inner, (nx - 1) * hbt.PITCH + inner
 
 
-def emitter_strap(block, net, top_item, top_terminal, resistor_item, width, current, dx=0.0, pad=0.0):
+def emitter_strap(block, net, top_item, top_terminal, resistor_item, width, ma, dx=0.0, pad=0.0):
     """Metal2 from a resistor's top head up into a device's emitter, dx off the resistor's centre.
 
     The head's Metal1 grows up by pad where its 0.3 um hold too few Via1 for the current."""
@@ -105,18 +105,18 @@ def emitter_strap(block, net, top_item, top_terminal, resistor_item, width, curr
         if pad:
             block.local(net, "Metal1", landing)
         got = fill_cuts(block.drawing, "Via1", landing, enclosure=0.05 if pad else (0.05, 0.01))
-        if got < cuts_needed(current):
-            block.shortfalls.append((net, "Via1", x, cuts_needed(current), got))
+        if got < cuts_needed(ma):
+            block.shortfalls.append((net, "Via1", x, cuts_needed(ma), got))
     block.later(step)
 
 
-def tail(block, row, x, nx, le, r_w, r_l, emitter, vbias, strap_width, bias_stubs, current):
+def tail(block, row, x, nx, le, r_w, r_l, emitter, vbias, strap_width, bias_stubs, ma):
     """An npn13G2V on x over its emitter resistor; returns (device, resistor, row height used)."""
     r_height = resistor_height(r_w, r_l)
     device = npn_v(block, row, x, r_height + GAP, nx, le)
     res = resistor(block, row, x, 0.0, r_w, r_l)
-    emitter_strap(block, emitter, device, "E", res, strap_width, current, pad=PAD)
-    block.stub("GND", row, res, "A", x, "down", width=min(strap_width, r_w - 0.04), current=current, pad=PAD)
+    emitter_strap(block, emitter, device, "E", res, strap_width, ma, pad=PAD)
+    block.stub("GND", row, res, "A", x, "down", width=min(strap_width, r_w - 0.04), current=ma, pad=PAD)
     for dx in bias_stubs:
         block.stub(vbias, row, device, "B", x + dx, "down", width=0.5, current=BASE)
     width, _ = kitpcell.npn13g2v_size(nx, le)

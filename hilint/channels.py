@@ -1,18 +1,8 @@
-"""Rows of devices joined through channels, for a block drawn in gdsfactory.
+"""Rows of devices joined by Metal2 stubs to Metal3 tracks in the channels between
+them, and by Metal4 trunks from channel to channel.
 
-A block is a stack of rows with a channel between each two. A device terminal
-reaches the channel above or below its row by a vertical Metal2 stub; a
-channel holds horizontal Metal3 tracks, one net each; a net in several channels
-joins its tracks by vertical Metal4 trunks. Supply nets run to the block's
-sides, where via stacks take them to TopMetal1 straps.
-
-Tracks are packed per channel, and two nets named as a mirror pair take the same
-track, so a pair's wiring is mirrored whenever its stubs and trunks are.
-
-Widths follow each net's current and the kit's DC current density
-(sg13g2_tech.lef, DCCURRENTDENSITY): 2 mA per um of Metal2 to Metal5, 15 mA per
-um of TopMetal1 and 0.4 mA per Via1 to Via4 cut. Where a stub meets a track,
-the overlap is filled with as many cuts as fit.
+Wire widths and cut counts follow the kit's DC current density (sg13g2_tech.lef,
+DCCURRENTDENSITY): 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut.
 """
 import math
 from dataclasses import dataclass, field
@@ -24,20 +14,13 @@ CUT_SPACE = 0.29         # the LEF's spacing for three adjacent cuts, above V1.b
 CUT_ENCLOSURE = 0.05     # V*.c1 endcap, kept on every side
 MIN_WIDTH = 0.5
 TRACK_SPACE = 0.5        # over M3.e's 0.24
-STUB_SPACE = 0.3         # over M2.e
 CHANNEL_MARGIN = 0.6     # first track to the channel's edge
 MA_PER_UM = 2.0          # Metal2 to Metal5
 MA_PER_CUT = 0.4
-TOP_MA_PER_UM = 15.0     # TopMetal1
 TOP_CUT = 0.42           # TV1.a
 TOP_CUT_SPACE = 0.42     # TV1.b
 TOP_ENCLOSURE = 0.42     # TV1.d; Metal5 needs 0.1 (TV1.c)
-TOP_MIN_WIDTH = 1.64     # TM1.a
 DBU = 0.001
-
-CUT_LAYERS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
-              ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 class RouteError(ValueError):
@@ -135,7 +118,7 @@ class Block:
         self.half_width = half_width
         self.outer = outer
         self.shapes = {}                   # (layer, net) -> Region
-        self.tracks = {}                   # (channel, net) -> (y0, y1, x0, x1)
+        self.tracks = {}                   # (channel, net) -> (x0, y0, x1, y1)
         self.channels = []
         self.afterwards = []
         self.pins = []
@@ -283,8 +266,8 @@ class Block:
         return a[0] < b[1] + TRACK_SPACE and b[0] < a[1] + TRACK_SPACE
 
     # DRAWING
-    def draw(self, bottom=0.0, channel_heights=None):
-        heights = channel_heights or self.assign()
+    def draw(self, bottom=0.0):
+        heights = self.assign()
         y = bottom
         self.channels = []
         for index, row in enumerate(self.rows):
@@ -467,12 +450,11 @@ class Block:
 
 
 # SUPPLY STRAPS
-def top_via_stack(drawing, box, top=True):
-    """Via3 to Via4 and TopVia1 arrays over box, from a Metal3 track up to TopMetal1."""
+def top_via_stack(drawing, box):
+    """Via3, Via4 and TopVia1 arrays over box, from a Metal3 track up to TopMetal1."""
     x0, y0, x1, y1 = box
     drawing.box("Metal4", x0, y0, x1, y1)
     drawing.box("Metal5", x0, y0, x1, y1)
     fill_cuts(drawing, "Via3", box)
     fill_cuts(drawing, "Via4", box)
-    if top:
-        fill_cuts(drawing, "TopVia1", box, TOP_CUT, TOP_CUT_SPACE, TOP_ENCLOSURE)
+    fill_cuts(drawing, "TopVia1", box, TOP_CUT, TOP_CUT_SPACE, TOP_ENCLOSURE)

@@ -141,7 +141,8 @@ pairs, so there each reaches both trunk positions and is its own mirror image. E
 net that is not a port carries a label on its track. KLayout's netlist compare (0.30.8) stopped on
 an internal error (dbNetlistCompareCore.cc, bt_count != failed_match) on this block while only the
 ports were labelled, in the kit's LVS deck and in our symmetry deck alike. With the labels the
-kit's LVS deck gives "netlists match" (run by hand on the GDS of this commit, not in CI).
+kit's LVS deck (run_lvs.py, run by hand on the GDS of commit b9b9e15, sha256 417f02552e74, and
+not in CI) gives "netlists match".
 
 | port | layer | place |
 | --- | --- | --- |
