@@ -16,9 +16,9 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build cml cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-layout-report cml-paths test clean
+.PHONY: all setup build cml pex cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-layout-report cml-paths test clean
 
-all: build cml views block check cml-check stdcell
+all: build cml pex views block check cml-check stdcell
 
 # SETUP
 setup: $(VENV)/.installed
@@ -46,7 +46,15 @@ build/.built: $(SOURCES) | $(VENV)/.installed
 cml: build/cml/.built
 
 build/cml/.built: $(SOURCES) | $(VENV)/.installed
-	$(PY) -m cells.cml_delay build/cml/cml_delay.gds --lef build/lef/cml_delay.lef
+	$(PY) -m cells.cml_delay build/cml/cml_delay.gds --lef build/lef/cml_delay.lef --wires build/cml/wires.json
+	touch $@
+
+# klayout-pex's netlist of the block, which sign-off judges (extracted = in
+# signoff/cml_delay.toml).
+pex: build/pex/.extracted
+
+build/pex/.extracted: build/cml/.built
+	$(PY) -m hilint.pex extract --jobs $(JOBS)
 	touch $@
 
 # The symmetry deck on the block, with cells/cml_delay.symmetry.json.
@@ -136,14 +144,14 @@ cml-bench:
 cml-report: | $(VENV)/.installed
 	$(PY) -m hilint.cml_report results
 
-cml-layout-report: build/cml/.built
+cml-layout-report: build/pex/.extracted
 	$(PY) -m hilint.cml_report layout
 
 cml-paths: | $(VENV)/.installed
 	$(PY) -m hilint.cml_report paths
 
 # TESTS AND SIGN-OFF
-test: build cml
+test: build cml pex
 	$(PY) -m pytest -q -n $(JOBS) tests
 	signoff run signoff/hilint.toml -v
 	signoff run signoff/cml_delay.toml -v

@@ -6,7 +6,7 @@ that it drives (AN, SP, L1P, L2N, LP, FSP, FLP, GN, OUTN), the right half their
 partners. Devices that have no partner (tails, the top-level resistors) sit on
 the axis. hilint.channels joins the rows.
 
-    python -m cells.cml_delay OUT.gds [--lef OUT.lef]
+    python -m cells.cml_delay OUT.gds [--lef OUT.lef] [--wires OUT.json]
 """
 import argparse
 import sys
@@ -371,6 +371,11 @@ def _inverter(spec_cells, x, y_offset):
 
 # TOP
 def draw(spec=None):
+    return build()[0]
+
+
+def build():
+    """The drawing of the block and the Block that routed it."""
     from hilint import spec as spec_module
     from cells import inv_x1
 
@@ -424,7 +429,16 @@ def draw(spec=None):
 
     # the outline's lower left corner to the origin, so the axis lies on x = OUTER
     drawing.component.kdb_cell.transform(db.DTrans(OUTER, -bottom))
-    return drawing
+    return drawing, block
+
+
+def wires(block):
+    """Area (um2) and perimeter (um) of each routed net's wiring on each layer."""
+    found = {}
+    for (layer, net), region in sorted(block.shapes.items()):
+        merged = region.merged()
+        found.setdefault(net, {})[layer] = [round(merged.area() * 1e-6, 4), round(merged.perimeter() * 1e-3, 4)]
+    return found
 
 
 HALF_WIDTH = 26.0
@@ -505,12 +519,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cml_delay", description="Draws the CML delay block.")
     parser.add_argument("gds", help="GDS file to write")
     parser.add_argument("--lef", help="LEF macro to write from the GDS")
+    parser.add_argument("--wires", help="JSON of each net's wire area and perimeter per layer")
     args = parser.parse_args(argv)
     try:
-        drawing = draw()
+        drawing, block = build()
         Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
         drawing.write(args.gds)
         print(f"cml_delay: {args.gds}")
+        if args.wires:
+            import json
+            Path(args.wires).write_text(json.dumps(wires(block), indent=1) + "\n")
+            print(f"cml_delay: {args.wires}")
         if args.lef:
             from hilint.draw import layers
             Path(args.lef).parent.mkdir(parents=True, exist_ok=True)

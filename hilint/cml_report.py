@@ -16,8 +16,14 @@ SCHEMATIC = ROOT / "cells" / "cdl" / "cml_delay.cdl"
 RUN = ROOT / "build" / "signoff" / "cml_delay" / "spec"
 LAYOUT = ROOT / "build" / "cml" / "cml_delay.gds"
 RESULTS = ROOT / "doc" / "reports" / "cml_delay_schematic.md"
-POST_LAYOUT = ROOT / "doc" / "reports" / "cml_delay_layout.md"
+POST_LAYOUT = ROOT / "doc" / "reports" / "cml_delay.md"
 PICTURE = ROOT / "doc" / "cml_delay.png"
+CODE_PLOT = ROOT / "doc" / "reports" / "cml_delay_code.png"
+EYE_PLOT = ROOT / "doc" / "reports" / "cml_delay_eye.png"
+EXTRACTED = ROOT / "build" / "pex" / "cml_delay.spice"
+PEX_SUMMARY = ROOT / "build" / "pex" / "summary.json"
+STEP_LIMIT = 0.05          # ps, the locked rows step1 to step7
+EYE_CORNER = "tt"
 BENCHES = ("dc", "delay", "rate")
 PATHS = ROOT / "doc" / "reports" / "cml_path_length.md"
 STUDY = ROOT / "build" / "cml_study"
@@ -192,36 +198,164 @@ def write_results(out=RESULTS):
     ])
 
 
+def code_table(run, corners):
+    """Delay of each code and edge, and each step marked met or missed against STEP_LIMIT."""
+    lines = ["| corner | code | rise (ps) | fall (ps) | step (ps) | step at least 0.05 ps |",
+             "|---|---|---|---|---|---|"]
+    misses = []
+    for corner in corners:
+        figures = read_log(bench_folder(run, "delay") / "delay" / corner / "command.log")
+        for code in range(8):
+            try:
+                rise, fall = figures[f"delay{code}_rise_ps"][0], figures[f"delay{code}_fall_ps"][0]
+                step = figures[f"step{code}_ps"][0] if code else None
+            except KeyError as error:
+                raise ReportError(f"delay log at {corner} has no {error}") from None
+            if step is None:
+                lines.append(f"| {corner} | 0 | {rise:.2f} | {fall:.2f} | | |")
+                continue
+            met = step >= STEP_LIMIT
+            if not met:
+                misses.append((corner, code, step))
+            lines.append(f"| {corner} | {code} | {rise:.2f} | {fall:.2f} | {step:.3f} | {'met' if met else 'missed'} |")
+    return lines, misses
+
+
+def vce_table(run, corners):
+    """Highest VCE of each HBT type at each temperature of the dc bench."""
+    lines = ["| corner | temperature (C) | npn13G2 (V) | npn13G2V (V) |", "|---|---|---|---|"]
+    folder = bench_folder(run, "dc") / "dc"
+    for corner in corners:
+        temps = sorted((path.name.split("_temp_")[1] for path in folder.glob(f"{corner}_temp_*")), key=float)
+        if not temps:
+            raise ReportError(f"no dc run at {corner} with a temperature in {folder}")
+        for temp in temps:
+            figures = read_log(folder / f"{corner}_temp_{temp}" / "command.log")
+            try:
+                values = [max(figures[name]) for name in ("vce_npn13g2_v", "vce_npn13g2v_v")]
+            except KeyError as error:
+                raise ReportError(f"dc log at {corner}, {temp} C has no {error}") from None
+            lines.append(f"| {corner} | {temp} | {values[0]:.3f} | {values[1]:.3f} |")
+    return lines
+
+
+def plot_codes(run, corners, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    for corner in corners:
+        figures = read_log(bench_folder(run, "delay") / "delay" / corner / "command.log")
+        for edge, style in (("rise", "-o"), ("fall", "--s")):
+            axes.plot(range(8), [figures[f"delay{code}_{edge}_ps"][0] for code in range(8)], style,
+                      label=f"{corner} {edge}", markersize=4)
+    axes.set_xlabel("code")
+    axes.set_ylabel("delay (ps)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+
+
+def plot_eye(run, corner, rate, out):
+    """Both codes' differential output at the highest rate that opens, folded over two bit times."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    import numpy
+    from hilint import cml_bench
+    unit = 1e-9 / rate
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
+    for axis, code in zip(axes, (0, 7)):
+        wave = bench_folder(run, "rate") / "rate" / corner / f"rate_code{code}_{rate:g}" / "wave.txt"
+        if not wave.is_file():
+            raise ReportError(f"no waveform {wave}")
+        time, (value,) = cml_bench.read_columns(wave, 1)
+        time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+        start = cml_bench.LEAD_BITS * unit
+        keep = time >= start
+        phase = ((time[keep] - start) % (2 * unit)) / unit
+        order = (time[keep] - start) // (2 * unit)
+        for trace in sorted(set(order.tolist())):
+            chosen = order == trace
+            axis.plot(phase[chosen], value[keep][chosen] * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+        axis.set_title(f"code {code}, {rate:g} Gb/s, {corner}")
+        axis.set_xlabel("time (bit times)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("OUTP - OUTN (mV)")
+    figure.tight_layout()
+    figure.savefig(out)
+    pyplot.close(figure)
+
+
 def write_layout(out=POST_LAYOUT, run=RUN, picture=PICTURE):
-    """The spec table of the last full sign-off run, which must have judged the present layout."""
+    """The tables of the last full sign-off run, which must have judged the present layout and
+    klayout-pex netlist, with the delay and eye plots and the picture of the layout."""
     schematic = hash_in_run(run, SCHEMATIC)
     layout = hash_in_run(run, LAYOUT)
+    extracted = hash_in_run(run, EXTRACTED)
     figures = figures_of(run)
     if "cml_delay.wiring_fF" not in figures:
         raise ReportError(f"{run.parent / 'report.json'} has no cml_delay.wiring_fF: the run extracted no layout")
-    table, delays = results(run)
+    try:
+        pex = json.loads(PEX_SUMMARY.read_text())
+        pex_seconds = pex["seconds"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ReportError(f"cannot read {PEX_SUMMARY}: {error}") from None
+    corners = [corner["name"] for corner in limits()[0]]
+    table, _ = results(run)
+    codes, misses = code_table(run, corners)
+    vces = vce_table(run, corners)
+    rate = read_log(bench_folder(run, "rate") / "rate" / EYE_CORNER / "command.log").get("max_gbps")
+    if not rate:
+        raise ReportError(f"the rate log at {EYE_CORNER} has no max_gbps")
+    plot_codes(run, corners, CODE_PLOT)
+    plot_eye(run, EYE_CORNER, rate[0], EYE_PLOT)
     from hilint import block, block_report
     try:
         block_report.render(LAYOUT, picture, pixels=(PICTURE_WIDTH, PICTURE_HEIGHT))
     except block.BlockError as error:
         raise ReportError(str(error)) from None
     made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
-    return _write(out, [
+    missed = ", ".join(f"code {code} at {corner} ({step:.3f} ps)" for corner, code, step in misses) or "none"
+    _write(out, [
         "# CML delay after extraction",
         "",
-        "Written by `python -m hilint.cml_report layout` from the bench logs of the last",
-        f"`signoff run signoff/cml_delay.toml` ({made}). That run judged build/cml/cml_delay.gds",
-        f"(sha256 {layout[:12]}) against the schematic (sha256 {schematic[:12]}), and the benches ran on",
-        f"the netlist that sign-off extracted from it, with {figures['cml_delay.wiring_fF']:.0f} fF of wiring",
-        "capacitance and no wire resistance. A DC row that asks for three temperatures gives its worst",
-        "one in brackets. Two values are the least and the greatest that the bench printed at that corner.",
+        "Written by `python -m hilint.cml_report layout` (`make cml-layout-report`) from the bench logs",
+        f"of the last `signoff run signoff/cml_delay.toml` ({made}). That run judged",
+        f"build/cml/cml_delay.gds (sha256 {layout[:12]}) against the schematic (sha256 {schematic[:12]}),",
+        f"and its benches ran on the netlist of klayout-pex (sha256 {extracted[:12]}), with",
+        f"{figures['cml_delay.wiring_fF']:.0f} fF of wiring capacitance, coupling included, and no wire",
+        f"resistance. The extraction took {pex_seconds:.0f} s (`make pex`). A DC row that asks for three",
+        "temperatures gives its worst one in brackets. Two values are the least and the greatest that",
+        "the bench printed at that corner.",
         "",
         *table,
         "",
-        "## Delay per code (ps)",
+        "## Delay per code",
         "",
-        *delays,
+        "A step is the lesser of the rising and the falling edge's steps from the code below.",
+        f"Codes whose step misses: {missed}.",
+        "",
+        f"![Delay against code]({CODE_PLOT.name})",
+        "",
+        *codes,
+        "",
+        "## Highest VCE at each temperature",
+        "",
+        "The dc bench at codes 0 and 7, each input state, and with VDDL and the code at 0 V.",
+        "",
+        *vces,
+        "",
+        "## Eye at the highest rate",
+        "",
+        f"The rate bench's PRBS7 at {rate[0]:g} Gb/s at {EYE_CORNER}, the highest rate whose eye opens to half the",
+        "DC differential swing at both codes, folded over two bit times after the lead bits.",
+        "",
+        f"![Eye diagram]({EYE_PLOT.name})",
     ])
+    return out, misses
 
 
 def _write(out, lines):
@@ -303,7 +437,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hilint.cml_report")
     parser.add_argument("report", choices=["results", "layout", "paths"])
     args = parser.parse_args(argv)
-    writers = {"results": write_results, "layout": write_layout, "paths": write_paths}
+    writers = {"results": write_results, "layout": lambda: write_layout()[0], "paths": write_paths}
     try:
         out = writers[args.report]()
     except ReportError as error:

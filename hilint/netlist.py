@@ -1,4 +1,5 @@
-def _logical_lines(text, error, where):
+def logical_lines(text, error, where):
+    """Lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -18,7 +19,7 @@ def subcircuits(text, error, where):
     names in lower case. An element line is its name, its nets, then its model, subcircuit or
     value, then key=value parameters; a line that cannot be read raises error."""
     found, current = {}, None
-    for line in _logical_lines(text, error, where):
+    for line in logical_lines(text, error, where):
         words = line.lower().split()
         if words[0] == ".subckt":
             if len(words) < 2:

@@ -1,0 +1,75 @@
+import json
+
+import pytest
+
+from hilint import pex
+from hilint.pex import PexError
+
+from conftest import ROOT
+
+CASE = ROOT / "tests" / "cases" / "pex" / "kpex_like.spice"
+PORTS = ["VCC", "VDDL", "GND", "INP", "INN", "C0", "C1", "C2", "OUTP", "OUTN"]
+
+
+@pytest.mark.parametrize("text, farads", [("1.5f", 1.5e-15), ("2e-15", 2e-15), ("0.3p", 3e-13), ("4", 4.0),
+                                          ("1meg", 1e6), ("2.5E-15", 2.5e-15), ("7ff", 7e-15)])
+def test_spice_numbers(text, farads):
+    assert pex.value(text, "here") == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("text", ["", "f", "1.5x", "nan", "1..5f", "--1"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(PexError, match="here: not a number"):
+        pex.value(text, "here")
+
+
+def test_a_capacitor_counts_at_both_ends():
+    totals = pex.capacitances(CASE.read_text(), "case")
+    assert totals["an"] == pytest.approx(0.651371 + 1.5)
+    assert totals["\\$11"] == pytest.approx(0.651371)
+    assert totals["gnd"] == pytest.approx(3.5)
+    assert totals["ap"] == pytest.approx(2.0)
+
+
+def test_a_netlist_without_capacitors_or_with_a_short_line_fails():
+    with pytest.raises(PexError, match="no capacitor"):
+        pex.capacitances(".SUBCKT x a\nR1 a 0 1\n.ENDS\n", "case")
+    with pytest.raises(PexError, match="cannot read 'C1 a 0'"):
+        pex.capacitances("C1 a 0\n", "case")
+
+
+def test_the_schematics_ports_replace_kpexs():
+    text = pex.rewrite(CASE.read_text(), PORTS, "case")
+    header = [line for line in text.split("\n") if line.startswith(".SUBCKT")]
+    assert header == [".SUBCKT cml_delay " + " ".join(PORTS)]
+    assert "+ GND VDDL" not in text
+    assert "X$19 AN INP" in text
+
+
+def test_a_port_that_kpex_lacks_fails():
+    with pytest.raises(PexError, match="kpex has no port NOKIT_PORT"):
+        pex.rewrite(CASE.read_text(), PORTS + ["NOKIT_PORT"], "case")
+    with pytest.raises(PexError, match="no .SUBCKT cml_delay"):
+        pex.rewrite(".SUBCKT other a\n.ENDS\n", PORTS, "case")
+
+
+def test_the_schematics_ports_in_order():
+    assert pex.schematic_ports() == PORTS
+
+
+def test_hand_estimate_of_one_wire(tmp_path):
+    wires = tmp_path / "wires.json"
+    wires.write_text(json.dumps({"A": {"Metal3": [1.0, 4.0]}, "B": {"Metal3": [2.0, 4.0], "Metal2": [1.0, 4.0]}}))
+    # 1 um2 at 1.20e-5 pF and 4 um of edge at 4.48e-5 pF, in fF
+    assert pex.hand_estimate("A", wires) == pytest.approx(0.1912)
+    assert pex.hand_estimate("B", wires) == pytest.approx(0.2032 + 0.1969)
+    with pytest.raises(PexError, match="no wires of C"):
+        pex.hand_estimate("C", wires)
+    wires.write_text(json.dumps({"A": {"TopMetal2": [1.0, 4.0]}}))
+    with pytest.raises(PexError, match="no LEF capacitance for TopMetal2"):
+        pex.hand_estimate("A", wires)
+
+
+def test_extraction_needs_the_layout(tmp_path):
+    with pytest.raises(PexError, match="no layout"):
+        pex.extract(gds=tmp_path / "absent.gds", out=tmp_path / "pex")
