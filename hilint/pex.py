@@ -26,6 +26,8 @@ WIRES = ROOT / "build" / "cml" / "wires.json"
 GROUNDS = {"gnd", "0", "vsubs"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
+ESCAPED_NET = re.compile(r"\\\$(\d+)")
+DOLLAR_ELEMENT = re.compile(r"^([A-Za-z]+)\$(\d+)", re.M)
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?$")
 
 # The kit's technology LEF (sg13g2_stdcell/lef/sg13g2_tech.lef): CPERSQDIST in pF per um2
@@ -66,7 +68,8 @@ def capacitances(text, where):
 
 def rewrite(text, ports, where):
     """kpex's netlist with the schematic's ports: every labelled net is one of kpex's ports,
-    and only the schematic's stay ports, in its order."""
+    and only the schematic's stay ports, in its order. Unnamed nets (\\$11) become kpex_11
+    and elements (X$19) Xkpex_19."""
     lines = text.split("\n")
     start = next((n for n, line in enumerate(lines) if line.lower().startswith(f".subckt {CELL}")), None)
     if start is None:
@@ -79,7 +82,9 @@ def rewrite(text, ports, where):
     missing = [port for port in ports if port.upper() not in found]
     if missing:
         raise PexError(f"{where}: kpex has no port {', '.join(missing)}")
-    return "\n".join(lines[:start] + [f".SUBCKT {CELL} " + " ".join(ports)] + lines[end:])
+    text = "\n".join(lines[:start] + [f".SUBCKT {CELL} " + " ".join(ports)] + lines[end:])
+    # ngspice reads $ as the start of a variable, so a probe of \$11 fails
+    return DOLLAR_ELEMENT.sub(r"\1kpex_\2", ESCAPED_NET.sub(r"kpex_\1", text))
 
 
 def schematic_ports(path=SCHEMATIC):

@@ -43,7 +43,7 @@ def test_the_schematics_ports_replace_kpexs():
     header = [line for line in text.split("\n") if line.startswith(".SUBCKT")]
     assert header == [".SUBCKT cml_delay " + " ".join(PORTS)]
     assert "+ GND VDDL" not in text
-    assert "X$19 AN INP" in text
+    assert "Xkpex_19 AN INP" in text
 
 
 def test_a_port_that_kpex_lacks_fails():
@@ -73,3 +73,10 @@ def test_hand_estimate_of_one_wire(tmp_path):
 def test_extraction_needs_the_layout(tmp_path):
     with pytest.raises(PexError, match="no layout"):
         pex.extract(gds=tmp_path / "absent.gds", out=tmp_path / "pex")
+
+
+def test_unnamed_nets_and_elements_lose_the_dollar():
+    text = pex.rewrite(CASE.read_text(), PORTS, "case")
+    assert "$" not in text.replace("* a netlist", "")
+    assert "Xkpex_19 AN INP kpex_11 GND npn13G2" in text
+    assert "Cext_1 kpex_11 AN 0.651371f" in text
