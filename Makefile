@@ -131,7 +131,7 @@ datasheets: | $(VENV)/.installed
 # CML DELAY
 # Sign-off runs each bench once per corner through cml-bench, which knows the venv.
 # cml-report rewrites doc/reports/cml_delay_schematic.md from the benches run on the
-# schematic alone, cml-layout-report doc/reports/cml_delay_layout.md and the picture
+# schematic alone, cml-layout-report doc/reports/cml_delay.md, its plots and the picture
 # doc/cml_delay.png from the last sign-off run, and cml-paths
 # doc/reports/cml_path_length.md, the delay bench on both path lengths.
 BENCH ?= dc

@@ -21,7 +21,7 @@ SCHEMATIC = ROOT / "cells" / "cdl" / f"{CELL}.cdl"
 OUT = ROOT / "build" / "pex"
 NETLIST = OUT / f"{CELL}.spice"
 SUMMARY = OUT / "summary.json"
-MAGIC = ROOT / "build" / "signoff" / CELL / "netlists" / f"{CELL}.spice"
+MAGIC = ROOT / "build" / "extracted" / f"{CELL}.spice"
 WIRES = ROOT / "build" / "cml" / "wires.json"
 GROUNDS = {"gnd", "0", "vsubs"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -88,13 +88,11 @@ def rewrite(text, ports, where):
 
 
 def schematic_ports(path=SCHEMATIC):
-    ports, _ = netlist.subcircuits(textfile.read(path, PexError), PexError, str(path))[CELL]
-    text = path.read_text()
-    header = next(line for line in text.split("\n") if line.lower().startswith(f".subckt {CELL} "))
-    named = header.split()[2:]
-    if [port.lower() for port in named] != ports:
-        raise PexError(f"{path}: the ports of {CELL} are not on one line")
-    return named
+    for line in netlist.logical_lines(textfile.read(path, PexError), PexError, str(path)):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == CELL:
+            return [word for word in words[2:] if "=" not in word]
+    raise PexError(f"{path}: no .SUBCKT {CELL}")
 
 
 def extract(jobs=1, gds=GDS, out=OUT):
@@ -106,8 +104,7 @@ def extract(jobs=1, gds=GDS, out=OUT):
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     command = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(SCHEMATIC),
-               "--cell", CELL, "--2.5D", "--mode", "CC", "--threads", str(jobs), "--out-dir", str(out / "run"),
-               "--tool-version-checks", "warn"]
+               "--cell", CELL, "--2.5D", "--mode", "CC", "--threads", str(jobs), "--out-dir", str(out / "run")]
     started = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
     seconds = time.monotonic() - started
@@ -146,10 +143,27 @@ def hand_estimate(net, wires=WIRES):
     return total
 
 
-def compare(kpex=NETLIST, magic=MAGIC, wires=WIRES):
+def magic_netlist(out=OUT):
+    """Sign-off's own extraction of the block (Magic), from a configuration without extracted =."""
+    config = out / "magic.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text("\n".join([
+        'include = "signoff/cml_delay.limits.toml"', f'name = "{CELL}_magic"', "[library]", f'cells = ["{CELL}"]',
+        f'layout = "{GDS.relative_to(ROOT)}"', f'schematic = "{SCHEMATIC.relative_to(ROOT)}"', ""]))
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), CELL], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise PexError(f"signoff extract exited {result.returncode}: {(result.stdout + result.stderr).strip()[-300:]}")
+    if not MAGIC.is_file() or "extracted by Magic" not in MAGIC.read_text()[:200]:
+        raise PexError(f"signoff extract wrote no Magic netlist at {MAGIC}")
+    return MAGIC
+
+
+def compare(kpex=NETLIST, magic=None, wires=WIRES):
+    magic = magic or magic_netlist()
     ours = capacitances(textfile.read(kpex, PexError), str(kpex))
     theirs = capacitances(textfile.read(magic, PexError), str(magic))
-    rows = ["| net | klayout-pex (fF) | Magic in sign-off (fF) | wires to substrate, by hand (fF) |",
+    rows = ["| net | klayout-pex (fF) | Magic, signoff extract (fF) | wires to substrate, by hand (fF) |",
             "|---|---|---|---|"]
     for net in NAMED:
         key = net.lower()
@@ -164,7 +178,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hilint.pex")
     parser.add_argument("step", choices=["extract", "compare"])
     parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--magic", type=Path, default=MAGIC, help=f"Magic's netlist (default: {MAGIC.relative_to(ROOT)})")
+    parser.add_argument("--magic", type=Path, help="Magic's netlist (default: signoff extract, without extracted =)")
     args = parser.parse_args(argv)
     try:
         if args.step == "extract":

@@ -118,3 +118,44 @@ def test_a_run_on_another_layout_is_refused(tmp_path):
         cml_report.hash_in_run(tmp_path / "spec", ROOT / "tests" / "cases" / "cml" / "absent.gds")
     with pytest.raises(ReportError, match="cannot read the figures"):
         cml_report.figures_of(tmp_path / "spec")
+
+
+def delay_log(run, corner, steps):
+    lines = []
+    for code in range(8):
+        lines += [f"delay{code}_rise_ps = {10 + code}", f"delay{code}_fall_ps = {9.5 + code}"]
+        if code:
+            lines.append(f"step{code}_ps = {steps[code - 1]}")
+    log(run, "delay", corner, "\n".join(lines) + "\n")
+
+
+def test_a_step_under_the_limit_is_marked_missed(tmp_path):
+    delay_log(tmp_path, "tt", [0.05, 0.0499, 0.3, 0.3, 0.3, 0.3, 0.3])
+    lines, misses = cml_report.code_table(tmp_path, ["tt"])
+    assert misses == [("tt", 2, 0.0499)]
+    assert "| tt | 1 | 11.00 | 10.50 | 0.050 | met |" in lines
+    assert "| tt | 2 | 12.00 | 11.50 | 0.050 | missed |" in lines
+    assert "| tt | 0 | 10.00 | 9.50 | | |" in lines
+
+
+def test_a_delay_log_without_a_code_fails(tmp_path):
+    log(tmp_path, "delay", "tt", "delay0_rise_ps = 10\n")
+    with pytest.raises(ReportError, match="delay log at tt has no 'delay0_fall_ps'"):
+        cml_report.code_table(tmp_path, ["tt"])
+
+
+@pytest.mark.parametrize("first, second", [(1.1, 1.2), (1.2, 1.1)])
+def test_the_vce_table_takes_the_greatest_at_each_temperature(tmp_path, first, second):
+    for temp in ("-40", "125", "25"):
+        log(tmp_path, "dc", f"tt_temp_{temp}",
+            f"vce_npn13g2_v = {first}\nvce_npn13g2_v = {second}\nvce_npn13g2v_v = 1.7\n")
+    lines = cml_report.vce_table(tmp_path, ["tt"])
+    assert lines[2:] == ["| tt | -40 | 1.200 | 1.700 |", "| tt | 25 | 1.200 | 1.700 |", "| tt | 125 | 1.200 | 1.700 |"]
+
+
+def test_a_vce_table_without_runs_or_figures_fails(tmp_path):
+    with pytest.raises(ReportError, match="no dc run at tt"):
+        cml_report.vce_table(tmp_path, ["tt"])
+    log(tmp_path, "dc", "tt_temp_25", "vce_npn13g2_v = 1.1\n")
+    with pytest.raises(ReportError, match="no 'vce_npn13g2v_v'"):
+        cml_report.vce_table(tmp_path, ["tt"])

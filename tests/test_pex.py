@@ -80,3 +80,21 @@ def test_unnamed_nets_and_elements_lose_the_dollar():
     assert "$" not in text.replace("* a netlist", "")
     assert "Xkpex_19 AN INP kpex_11 GND npn13G2" in text
     assert "Cext_1 kpex_11 AN 0.651371f" in text
+
+
+def test_a_named_net_missing_from_an_extraction_fails(tmp_path):
+    wires = tmp_path / "wires.json"
+    wires.write_text(json.dumps({net: {"Metal3": [1.0, 4.0]} for net in pex.NAMED}))
+    with pytest.raises(PexError, match="klayout-pex's netlist has no net OUTN"):
+        pex.compare(CASE, CASE, wires)
+    full = tmp_path / "full.spice"
+    full.write_text("".join(f"C{index} {net} GND 1f\n" for index, net in enumerate(pex.NAMED)))
+    rows = pex.compare(full, full, wires)
+    assert rows[2] == "| OUTN | 1.0 | 1.0 | 0.2 |"
+
+
+def test_a_schematic_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.cdl"
+    path.write_text(".SUBCKT other A B\n.ENDS\n")
+    with pytest.raises(PexError, match="no .SUBCKT cml_delay"):
+        pex.schematic_ports(path)

@@ -42,8 +42,10 @@ logic, from the committed Liberty, that table and the areas of the last sign-off
 `make cml` draws the CML delay into build/cml/cml_delay.gds and its LEF macro into
 build/lef/cml_delay.lef, and `make cml-check` runs the symmetry deck on it. Sign-off runs the CML
 delay's benches, `python -m hilint.cml_bench dc|delay|rate`, once per corner through `make
-cml-bench`. `make cml-layout-report` writes doc/reports/cml_delay_layout.md, every row at every
-corner from the last sign-off run, and the picture doc/cml_delay.png. `make cml-report` runs the
+cml-bench`. `make pex` extracts the block with klayout-pex into build/pex/cml_delay.spice, the
+netlist that sign-off judges. `make cml-layout-report` writes doc/reports/cml_delay.md, every row
+at every corner from the last sign-off run, the delay of each code with its plot and the eye at
+the highest rate, and the picture doc/cml_delay.png. `make cml-report` runs the
 benches on the schematic alone and writes doc/reports/cml_delay_schematic.md, and `make
 cml-paths` writes doc/reports/cml_path_length.md, the delay bench on a long path one and two
 stages longer.
@@ -62,6 +64,7 @@ violations and 2 when a deck could not run.
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 (installed with --no-deps) | cell generators and the layer map |
 | ngspice 45 with the kit's PSP, VBIC and r3_cmc models | characterisation and the CML delay's benches, one thread per run |
 | Magic and netgen | extraction and LVS inside sign-off |
+| klayout-pex 0.6.12 (kpex, 2.5D engine) | the CML delay's extracted netlist, which sign-off judges |
 | OpenROAD | the routed block, from our own Tcl in flow/ |
 | uv | the venv, outside the work tree (`$XDG_CACHE_HOME/hilint`, `$HOME/.cache/hilint`, or `/tmp/hilint` with an empty HOME) |
 | `signoff` | sign-off of every cell and block |

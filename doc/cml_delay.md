@@ -7,8 +7,7 @@ Gilbert cell. The two upper pairs share one pair of load resistors, and the lowe
 segments of 1, 2 and 4 units, steers the tail current from the short path (code 0) to the long
 one (code 7). Emitter followers drive the outputs. The schematic is cells/cdl/cml_delay.cdl, a
 netlist written apart from any layout and not generated. The layout is drawn by
-cells/cml_delay.py, and sign-off runs every bench on the netlist that it extracts from that
-layout.
+cells/cml_delay.py, klayout-pex extracts it, and sign-off runs every bench on that netlist.
 
 | port | direction | level |
 | --- | --- | --- |
@@ -200,6 +199,40 @@ XFSP.Q1 with three emitters, and the deck must print sym.device.Nx for the block
 tests/faults/branch_length.patch moves AN's trunk 4 um further from the axis than AP's, and the
 deck must print sym.net.length.
 
+## Extraction
+
+Sign-off judges the block on the netlist of klayout-pex 0.6.12 (`make pex`, which runs `python
+-m hilint.pex extract`). kpex runs its own KLayout LVS of the block against the schematic and
+then its 2.5D engine with the kit's technology (`--pdk ihp-sg13g2 --2.5D --mode CC`), which
+extracts capacitance to the substrate and between nets and no wire resistance. Its netlist makes
+every labelled net a port, so hilint.pex keeps only the schematic's ports, in the schematic's
+order, and renames kpex's unnamed nets and elements (\$11 to kpex_11), because ngspice reads a
+dollar sign as a variable. signoff/cml_delay.toml sets `extracted = "build/pex/cml_delay.spice"`.
+Sign-off's pex check takes it when it matches the schematic and holds at least half of Magic's
+capacitance. It holds 1,035 fF against Magic's 1,359 fF. The extraction took 48.5 s with eight
+threads (build/pex/summary.json of the run on commit 8724714).
+
+`python -m hilint.pex compare` gives the total capacitance of eight named nets, counting each
+capacitor at both of its ends. Magic's figure comes from `signoff extract` on a configuration
+without `extracted =`. The hand column is the plate and fringe capacitance to the substrate of
+the net's own routed wires, from the area and perimeter that the generator writes for each net
+and layer (build/cml/wires.json) and the kit's technology LEF (CPERSQDIST and EDGECAPACITANCE).
+
+| net | klayout-pex (fF) | Magic (fF) | routed wires to substrate, by hand (fF) |
+| --- | --- | --- | --- |
+| OUTN, OUTP | 9.2 | 10.9 | 5.2 |
+| AN, AP | 19.1 | 20.3 | 15.9 |
+| GN, GP | 14.8 | 17.6 | 9.0 |
+| CM | 14.7 | 17.2 | 10.8 |
+| VBT | 197.5 | 293.5 | 121.3 |
+
+For OUTN the hand figure is 1.469 um2 and 4.86 um of edge on Metal1 (0.05 + 0.15 fF), 19.08
+um2 and 34.56 um on Metal2 (0.35 + 1.54 fF) and 37.45 um2 and 60.22 um on Metal3 (0.45 + 2.70
+fF), 5.2 fF in all. The two extractors agree within 16 % on every signal net, and both lie above
+the hand figure, which leaves out coupling to the neighbouring tracks and the metal inside the
+devices. On VBT, a long net of many trunks beside other trunks, kpex finds a third less than
+Magic.
+
 ## Results on the schematic
 
 Every row is met on the schematic at every corner. The table per corner is
@@ -211,16 +244,26 @@ corner and 125 C (1.212 V against 1.3 V). The highest rate is 115 Gb/s at the sl
 
 ## Results after extraction
 
-`signoff run signoff/cml_delay.toml` on commit b9b9e15 gave SIGNOFF PASS: drc, lvs (125
-devices), lef, pex (1,359 fF of wiring, no wire resistance) and every row at every corner on the
-extracted netlist, and both faults were caught. doc/reports/cml_delay_layout.md has every row at
-every corner and the delay of each code, written by `make cml-layout-report` from that run.
+`signoff run signoff/cml_delay.toml` on commit 8724714 gave SIGNOFF PASS: drc, lvs (125
+devices), lef, pex (klayout-pex's netlist, 1,035 fF of wiring) and every row at every corner on
+that netlist, and both faults were caught. doc/reports/cml_delay.md, written by `make
+cml-layout-report` from that run, has every row at every corner, the delay of each code at each
+corner with its step marked met or missed, the highest VCE of each HBT type at -40, 25 and 125
+C, a plot of delay against code and the eye at the highest rate that opens at tt.
 
-Against the schematic, the wiring slows the block. The highest rate at the slow corner falls from
-115 to 85 Gb/s, which still meets the 40 Gb/s row but misses the 100 Gb/s stretch row
-(signoff/pending), and code 0 at tt takes 12.4 ps (rise) against the schematic's 8.9 ps. The DC
-rows do not move. The closest rows after extraction are the path tail at the slow corner (2.472
-mA against 2.4 mA), the Gilbert tail at the fast corner (4.634 mA against 4.8 mA), the npn13G2
-VCE at the fast corner and 125 C (1.210 V against 1.3 V) and the supply current at the fast
-corner (42.43 mA against 45 mA). The least step is 0.429 ps (code 1, fast), and the range is 4.42
-ps at the fast corner and 7.53 ps at the slow one. Mismatch was not simulated.
+Every step is met at every corner. The least is 0.417 ps (code 1, fast) and the largest 1.381 ps
+(code 4, slow), and the range is 5.60 ps at tt, 7.48 ps at slow and 4.36 ps at fast. Code 0
+takes 12.07 ps (rise) and 11.34 ps (fall) at tt and code 7 takes 18.09 and 16.94 ps. The highest
+rate that opens is 115 Gb/s at tt, 85 Gb/s at slow and 145 Gb/s at fast. The slow corner meets
+the 40 Gb/s row but misses the 100 Gb/s stretch row (signoff/pending). The highest VCE is 1.210 V
+for npn13G2 and 1.787 V for npn13G2V, both at the fast corner and 125 C.
+
+Against the schematic, the wiring slows the block: the rate at the slow corner falls from 115 to
+85 Gb/s and code 0 at tt from 8.9 to 12.1 ps (rise). The DC rows do not move. The closest rows
+after extraction are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail
+at the fast corner (4.634 mA against 4.8 mA), the npn13G2 VCE at the fast corner and 125 C (1.210
+V against 1.3 V) and the supply current at the fast corner (42.43 mA against 45 mA).
+
+On Magic's netlist, which sign-off extracted itself before `extracted =` was set (run on commit
+b9b9e15, 1,359 fF of wiring), the steps, range and rates were within 4 % of these and every row
+was met as well. Mismatch was not simulated.
