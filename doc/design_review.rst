@@ -150,9 +150,10 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - Each path is resolved through the hierarchy before flattening; a device is its
        flattened name and class, a port net is the parent net, and a path that names no device
        or two is refused.
-     - hier_pair (port net XLEFT.G), hier_inner (inner nets XB.SL and XB.SR) and hier_clash,
-       where M1 and Q1 of one subcircuit both flatten to LEFT.1 and are told apart by class.
-       The cases draw no resistor, so the Q1 and R1 clash of the review itself is not run.
+     - hier_pair (port net XLEFT.G), hier_inner (inner nets XB.SL and XB.SR), hier_clash,
+       where M1 and Q1 of one subcircuit both flatten to LEFT.1 and are told apart by class,
+       and hier_clash_resistor, the review's own case of Q1 and R1 (an npn13G2 and an rppd
+       drawn by the kit's PCell), where the HBT pair's one-emitter step is found.
    * - S8
      - One of two stripes one step longer leaves three devices against two, because KLayout
        joins MOS stripes only at equal L and the kit joins HBTs only at equal we, le and Nx.

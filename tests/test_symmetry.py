@@ -105,6 +105,7 @@ MEASURED = {
     "hbt_parallel": ["sym.device.Nx QL1 3.0 (left), QR1 4.0 (right)", "sym.device.stripes QL1 2 (left), QR1 2 (right)"],
     "hier_clash": ["sym.device.W XLEFT.M1 1.0 (left), XRIGHT.M1 1.0 (right)",
                    "sym.device.Nx XLEFT.Q1 2.0 (left), XRIGHT.Q1 3.0 (right)"],
+    "hier_clash_resistor": ["sym.device.Nx XLEFT.Q1 2.0 (left), XRIGHT.Q1 3.0 (right)"],
 }
 LAYER_CASES = [(f"sym.xor.{layer}", layer) for layer in sidecar_module.MIRRORED]
 
@@ -292,6 +293,14 @@ def test_a_device_number_shared_by_two_classes_is_told_apart(tmp_path):
         assert line in measured, measured
     assert findings["sym.device.Nx"]["count"] == 2
     assert findings["sym.device.W"]["count"] == 0
+
+
+def test_an_hbt_and_a_resistor_of_one_number_are_told_apart(tmp_path):
+    # Q1 and R1 of one subcircuit both flatten to LEFT.1; the sidecar pairs the HBTs
+    findings, measured = run_case("hier_clash_resistor", tmp_path)
+    for line in MEASURED["hier_clash_resistor"]:
+        assert line in measured, measured
+    assert findings["sym.device.Nx"]["count"] == 2
 
 
 def test_an_unlabelled_pair_names_the_side_of_each_figure(tmp_path):

@@ -402,6 +402,19 @@ def hier_clash(spec, path):
     return finish(drawing, path)
 
 
+def hier_clash_resistor(spec, path):
+    """An npn13G2 and an rppd in each half; in the schematic they are Q1 and R1 of one
+    subcircuit, so both flatten to LEFT.1 or RIGHT.1. The right HBT has one emitter more."""
+    from hilint import kitpcell
+    drawing = Drawing("hier_clash_resistor", spec)
+    npn13g2(drawing, AXIS - GAP / 2 - HBT_MARGIN - PITCH, 0, 2, labels={"C": "CL", "B": "BL", "E": "EL", "S": "SUB"})
+    npn13g2(drawing, AXIS + GAP / 2 + HBT_MARGIN + 2 * PITCH, 0, 3, mirror=True,
+            labels={"C": "CR", "B": "BR", "E": "ER", "S": "SUB"})
+    for side, names in ((-1, {"A": "RAL", "B": "RBL"}), (1, {"A": "RAR", "B": "RBR"})):
+        kitpcell.rppd(drawing, AXIS + side * (GAP / 2 + 1.0), 6.0, 1, 2, labels=names)
+    return finish(drawing, path)
+
+
 # PARALLEL HBTS
 # Two npn13G2 in parallel on each side, joined on Metal2: collectors and bases
 # through Via1 above their Metal1 bars, emitters along their Metal2. The left

@@ -211,6 +211,7 @@ markers in each order. More cases cover what real layouts and schematics bring:
 | l_one_stripe | one of two stripes one step longer reads 0.5/0.505 against 0.5 and fails sym.device.L; W passes |
 | hier_pair, hier_inner, hier_follower, hier_named | a pair from one subcircuit called twice with a port net, a pair and its inner nets inside one subcircuit, a follower and its core device in subcircuits of their own, and a schematic subcircuit named apart from the layout cell |
 | hier_clash | M1 and Q1 of one subcircuit both flatten to LEFT.1 and are told apart by class |
+| hier_clash_resistor | Q1 and R1 (an rppd) of one subcircuit both flatten to LEFT.1; the HBT pair is found and its one-emitter step fails sym.device.Nx |
 | hbt_parallel | two parallel npn13G2 of Nx 2 and 1 against two of Nx 2 join into one device each and fail sym.device.Nx (3 against 4) |
 | length_feature | a notch at an end and in the middle, ten abutting shapes, an L, a via pad (each as long as the plain wire within one grid step) and a 2 um stub (2 um longer) |
 | length_mirrored | a net with a jog, a pad and a notch drawn once and mirrored reads the same on both sides |
