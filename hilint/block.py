@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hilint import kit, lef, merge, spec
-from hilint.library import CELLS, FILLS, TAP
+from hilint.library import CELLS, FILLS, TAP, TIES
 
 GENERATOR = "hilint.block"
 TOP = "hilint_block"
@@ -52,20 +52,39 @@ def placed_by_netlist(cells):
     return [cell for cell in cells if cell != TAP and cell not in FILLS]
 
 
+def signals(cell, cdl):
+    try:
+        ports, directions = lef.read_pininfo(cdl.format(cell=cell), cell)
+    except lef.LefError as error:
+        raise BlockError(str(error)) from None
+    names = [port for port in ports if port not in lef.SUPPLIES]
+    return ([port for port in names if directions[port] == "INPUT"],
+            [port for port in names if directions[port] == "OUTPUT"], names)
+
+
+def ties(cells, cdl=CDL):
+    """The tie cells with their one output."""
+    found = []
+    for cell in cells:
+        if cell not in TIES:
+            continue
+        inputs, outputs, names = signals(cell, cdl)
+        if inputs or len(outputs) != 1 or len(names) != 1:
+            raise BlockError(f"{cell}: a tie cell has one output and nothing else, not {', '.join(names) or 'no pins'}")
+        found.append((cell, outputs[0]))
+    return found
+
+
 def stages(cells, cdl=CDL):
     """The netlist's cells with their one input and one output, read from each CDL's PININFO."""
     found = []
     for cell in placed_by_netlist(cells):
-        try:
-            ports, directions = lef.read_pininfo(cdl.format(cell=cell), cell)
-        except lef.LefError as error:
-            raise BlockError(str(error)) from None
-        signals = [port for port in ports if port not in lef.SUPPLIES]
-        inputs = [port for port in signals if directions[port] == "INPUT"]
-        outputs = [port for port in signals if directions[port] == "OUTPUT"]
-        if len(inputs) != 1 or len(outputs) != 1 or len(signals) != 2:
+        if cell in TIES:
+            continue
+        inputs, outputs, names = signals(cell, cdl)
+        if len(inputs) != 1 or len(outputs) != 1 or len(names) != 2:
             raise BlockError(f"{cell}: the block generator places cells with one input and one output, "
-                             f"and {cell} has {', '.join(signals) or 'no signal pins'}")
+                             f"and {cell} has {', '.join(names) or 'no signal pins'}")
         found.append(Stage(cell, inputs[0], outputs[0], drive(cell)))
     if not found:
         raise BlockError("no row cell with logic to place")
@@ -112,13 +131,21 @@ def round_robin(found, start, count):
     return [found[(start + index) % len(found)] for index in range(count)]
 
 
-def build(found):
+def build(found, tied=()):
     netlist = Netlist()
+    if len(tied) > CHAINS:
+        raise BlockError(f"{len(tied)} tie cells for {CHAINS} chains")
 
-    # chains that mix every cell
+    # chains that mix every cell; the first ones start from a tie cell
     for number in range(CHAINS):
-        net_in, net_out = f"chain_in{number}", f"chain_out{number}"
-        netlist.inputs.append(net_in)
+        net_out = f"chain_out{number}"
+        if number < len(tied):
+            cell, pin = tied[number]
+            net_in = netlist.wire(f"chain_tie{number}")
+            netlist.instances.append(f"  {cell} u{len(netlist.instances)} (.{pin}({net_in}));")
+        else:
+            net_in = f"chain_in{number}"
+            netlist.inputs.append(net_in)
         netlist.outputs.append(net_out)
         netlist.chain(round_robin(found, number, CHAIN_LENGTH), net_in, net_out, f"chain{number}")
 
@@ -155,7 +182,7 @@ def check_uses(text, cells):
 
 
 def write_netlist(out_path, cells=CELLS, cdl=CDL):
-    text = build(stages(cells, cdl))
+    text = build(stages(cells, cdl), ties(cells, cdl))
     check_uses(text, cells)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

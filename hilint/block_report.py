@@ -10,6 +10,7 @@ import klayout.lay as lay
 
 from hilint import gitstate, jsonfile, kit
 from hilint.block import TOP, BlockError
+from hilint.library import FILLS, TIES
 
 GENERATOR = "hilint.block_report"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -83,9 +84,10 @@ def write(figures, run, routed, out_path):
         f"<!-- Written by {GENERATOR} from build/block of the run named below; `make block-report` writes it again. -->",
         "",
         f"{TOP} is the block that OpenROAD places and routes from the library's row cells. hilint.block writes its",
-        "netlist (chains that mix every logic cell, and fan-out trees from the strongest buffer) and runs",
-        "flow/block.tcl on HilintSite rows, with tracks at the template's pitches and vertical offset. tapcell puts a",
-        "tap at each row end and between, filler_placement fills the gaps with fill_x1, and hilint.merge (KLayout) puts",
+        f"netlist (chains that mix every logic cell, the first {len(TIES)} fed by the tie cells, and fan-out trees from",
+        "the strongest buffer) and runs flow/block.tcl on HilintSite rows, with tracks at the template's pitches and",
+        f"vertical offset. tapcell puts a tap at each row end and between, filler_placement fills the gaps with "
+        f"{' and '.join(FILLS)}, the widest that fits, and hilint.merge (KLayout) puts",
         "our cell GDS in place of the LEF abstracts. The power grid is Metal1 follow-pins on the rails, joined to",
         "Metal4 and Metal5 stripes. Metal2 and Metal3 are left to signals, because a Metal2 stripe would run over",
         "buf_x4's Metal2 pin. Placement and routing are not timing-driven.",

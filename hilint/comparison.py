@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from hilint import characterise, kit, liberty
-from hilint.library import KIT_PEERS
+from hilint.library import AREA_PEERS, KIT_PEERS
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "reports" / "kit_comparison.md"
@@ -92,8 +92,9 @@ def power(cell, path, scale, slew, load):
 
 
 def rows(lib_dir, slew, load):
-    """The delay table's rows, a pair of cells to a row, and the power table's, a cell to a row."""
-    delay_lines, power_lines = [], []
+    """The delay table's rows, a pair of cells to a row, the power table's, a cell to a row,
+    and the rows of the cells without arcs, area and leakage beside the kit's."""
+    delay_lines, power_lines, plain_lines = [], [], []
     for corner in kit.corners():
         ours_path = Path(lib_dir) / Path(corner["lib"][0]).name
         kit_path = kit.stdcell_liberty(corner)
@@ -114,7 +115,17 @@ def rows(lib_dir, slew, load):
                 power_lines.append(f"| {shown} | {corner['name']} | {capacitance:.2f} | {leakage:.1f} "
                                    f"| {energy_rise:.2f}{mark} | {energy_fall:.2f}{mark} "
                                    f"| {energy_rise + energy_fall:.2f}{mark} |")
-    return delay_lines, power_lines
+        for name, peer in AREA_PEERS.items():
+            cell, kit_cell = ours.one("cell", name), theirs.one("cell", peer)
+            if cell is None or kit_cell is None:
+                raise liberty.LibertyError(f"no {name} in {ours_path} or no {peer} in {kit_path}")
+            figures = []
+            for group, path, scale in ((cell, ours_path, scales[0]), (kit_cell, kit_path, scales[1])):
+                figures.append((float(group.attributes["area"]),
+                                liberty.number(group, "cell_leakage_power", path) * scale["leakage"]))
+            plain_lines.append(f"| {name} | {corner['name']} | {figures[0][0]:.4f} | {figures[0][1]:.1f} "
+                               f"| {peer} | {figures[1][0]:.4f} | {figures[1][1]:.1f} |")
+    return delay_lines, power_lines, plain_lines
 
 
 def render(lib_dir):
@@ -134,7 +145,7 @@ def render(lib_dir):
         "| cell | corner | area | rise | fall | kit cell | kit area | kit rise | kit fall |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    delay_lines, power_lines = rows(lib_dir, slew, load)
+    delay_lines, power_lines, plain_lines = rows(lib_dir, slew, load)
     lines += delay_lines + [
         "",
         "## Power",
@@ -149,7 +160,16 @@ def render(lib_dir):
         "",
         "| cell | corner | input cap | leakage | energy rise | energy fall | energy per cycle |",
         "| --- | --- | --- | --- | --- | --- | --- |",
-    ] + power_lines
+    ] + power_lines + [
+        "",
+        "## Tie and fill cells",
+        "",
+        "These cells have no arc. Areas are in um2 and leakage is the cell_leakage_power in pW. Our",
+        "cells are 4.62 um tall against the kit's 3.78 um.",
+        "",
+        "| cell | corner | area | leakage | kit cell | kit area | kit leakage |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ] + plain_lines
     return "\n".join(lines) + "\n"
 
 

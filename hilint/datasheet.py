@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hilint import characterise, comparison, jsonfile, kit, liberty
-from hilint.library import FUNCTIONS
+from hilint.library import FUNCTIONS, TIES
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "datasheets"
@@ -445,7 +445,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to write (every cell with logic if none)")
     args = parser.parse_args(argv)
     try:
-        paths = write(args.cells or list(FUNCTIONS), args.lib, args.report, args.candidates, args.out)
+        paths = write(args.cells or [name for name in FUNCTIONS if name not in TIES], args.lib, args.report, args.candidates, args.out)
     except (liberty.LibertyError, kit.KitError, DatasheetError) as error:
         print(f"hilint-datasheet: {error}", file=sys.stderr)
         return 2

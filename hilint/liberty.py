@@ -292,7 +292,8 @@ def render(results, source):
             lines.append(f"    cell_leakage_power : {_number(mean)};")
             for state in leakage:
                 lines.append("    leakage_power () {")
-                lines.append(f'      when : "{state["when"]}";')
+                if state["when"]:
+                    lines.append(f'      when : "{state["when"]}";')
                 lines.append(f"      value : {_number(state['value'])};")
                 lines.append("    }")
         else:

@@ -1,4 +1,4 @@
-CELLS = ["inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2", "tap", "fill_x1"]
+CELLS = ["inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2", "tie_hi", "tie_lo", "tap", "fill_x1", "fill_x2"]
 
 # Output functions in Liberty syntax; cells not listed have no logic.
 FUNCTIONS = {
@@ -6,17 +6,29 @@ FUNCTIONS = {
     "buf_x4": {"X": "A"},
     "hidly_hold_x1": {"X": "A"},
     "hidly_hold_x2": {"X": "A"},
+    "tie_hi": {"Y": "1"},
+    "tie_lo": {"Y": "0"},
 }
+
+# Cells whose output is a constant: no input, no arc, one leakage state
+TIES = ["tie_hi", "tie_lo"]
 
 # Row cells that the block flow places itself rather than the netlist
 TAP = "tap"
-FILLS = ["fill_x1"]
+FILLS = ["fill_x1", "fill_x2"]
 
 # Kit cells of the same function and drive, for the comparison report
 KIT_PEERS = {
     "inv_x1": "sg13g2_inv_1",
     "buf_x4": "sg13g2_buf_4",
     "hidly_hold_x1": "sg13g2_dlygate4sd3_1",
+}
+
+# Kit cells beside which the comparison report gives area and leakage alone
+AREA_PEERS = {
+    "tie_hi": "sg13g2_tiehi",
+    "tie_lo": "sg13g2_tielo",
+    "fill_x2": "sg13g2_fill_2",
 }
 
 # Kit cells whose slew and load index a cell takes where it has no peer: the

@@ -9,6 +9,8 @@ POINT = (1, 1)      # kit's second slew and second load index, the datasheet poi
 
 
 def expression(function):
+    if function in ("0", "1"):
+        return f"1'b{function}"
     return function.replace("!", "~")
 
 

@@ -186,6 +186,21 @@ library (hilint_tt_1p20V_25C) {
       voltage_name : VSS;
     }
   }
+  cell (fill_x2) {
+    area : 4.4352;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
   cell (hidly_hold_x1) {
     area : 15.5232;
     cell_leakage_power : 301.239;
@@ -564,6 +579,50 @@ library (hilint_tt_1p20V_25C) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : VSS;
+    }
+  }
+  cell (tie_hi) {
+    area : 8.8704;
+    cell_leakage_power : 15.6154;
+    leakage_power () {
+      value : 15.6154;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+      max_capacitance : 0.3;
+    }
+  }
+  cell (tie_lo) {
+    area : 8.8704;
+    cell_leakage_power : 20.4679;
+    leakage_power () {
+      value : 20.4679;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
+      max_capacitance : 0.3;
     }
   }
 }

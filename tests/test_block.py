@@ -32,13 +32,13 @@ def drivers_and_loads(text):
 
 def test_netlist_uses_every_row_cell(tmp_path):
     text = block.write_netlist(tmp_path / "block.v")
-    assert block.used_cells(text) == {"inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2"}
+    assert block.used_cells(text) == {"inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2", "tie_hi", "tie_lo"}
     drivers, loads = drivers_and_loads(text)
-    assert sum(len(names) for names in drivers.values()) == 298
+    assert sum(len(names) for names in drivers.values()) == 300
     assert all(len(names) == 1 for names in drivers.values())
     inputs = re.findall(r"input (\w+);", text)
     outputs = re.findall(r"output (\w+);", text)
-    assert len(inputs) == 10 and len(outputs) == 40
+    assert len(inputs) == 8 and len(outputs) == 40
     assert set(outputs) <= set(drivers)
     assert set(drivers) - set(outputs) <= set(loads)
     assert set(loads) <= set(drivers) | set(inputs)
@@ -73,6 +73,28 @@ def test_netlist_missing_schematic_fails(tmp_path):
 
 def test_netlist_leaves_tap_and_fill_to_the_flow():
     assert [stage.cell for stage in block.stages(CELLS)] == ["inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2"]
+
+
+def test_tie_cells_start_the_first_chains(tmp_path):
+    text = block.write_netlist(tmp_path / "block.v")
+    assert re.search(r"tie_hi u\d+ \(\.Y\(chain_tie0\)\);", text)
+    assert re.search(r"tie_lo u\d+ \(\.Y\(chain_tie1\)\);", text)
+    assert "chain_in0" not in text and "chain_in1" not in text and "input chain_in2;" in text
+    assert block.ties(CELLS) == [("tie_hi", "Y"), ("tie_lo", "Y")]
+
+
+def test_a_tie_cell_with_an_input_fails(tmp_path):
+    (tmp_path / "tie_hi.cdl").write_text(".SUBCKT tie_hi A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n.ENDS\n")
+    with pytest.raises(block.BlockError, match="a tie cell has one output and nothing else, not A, Y"):
+        block.ties(["tie_hi"], str(tmp_path / "{cell}.cdl"))
+
+
+def test_more_ties_than_chains_fail():
+    stages = block.stages(CELLS)
+    tied = [("tie_hi", "Y")] * (block.CHAINS + 1)
+    with pytest.raises(block.BlockError, match=f"{block.CHAINS + 1} tie cells for {block.CHAINS} chains"):
+        block.build(stages, tied)
+    block.build(stages, tied[:block.CHAINS])
 
 
 # FLOW LOG

@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 
@@ -254,3 +255,25 @@ def test_corner_the_kit_has_no_liberty_for_fails():
 def test_locked_corners_name_the_kit_liberty():
     names = [kit.stdcell_liberty(corner).name for corner in kit.corners()]
     assert names == ["sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"]
+
+
+def test_a_constant_output_is_a_verilog_constant():
+    assert verilog.expression("1") == "1'b1"
+    assert verilog.expression("0") == "1'b0"
+    assert verilog.expression("!A") == "~A"
+
+
+def test_a_tie_cell_has_no_arc_and_one_leakage_state():
+    assert characterise.arcs({"Y": "1"}, []) == []
+    assert characterise.when({}) == ""
+
+
+def test_a_leakage_state_without_a_condition_has_no_when(tmp_path):
+    data = json.loads((CASES / "leakage_two_states.json").read_text())
+    cell = next(iter(data["cells"].values()))
+    cell["leakage"] = [{"when": "", "value": 12.5}]
+    source = tmp_path / "one_state.json"
+    source.write_text(json.dumps(data))
+    text = liberty.write(source, tmp_path).read_text()
+    group = text[text.index("leakage_power ()"):text.index("}", text.index("leakage_power ()"))]
+    assert "when" not in group and "value : 12.5;" in group

@@ -1,0 +1,7 @@
+from cells import tie
+
+SITES = tie.SITES
+
+
+def draw(spec):
+    return tie.draw(spec, "tie_hi", high=True)

@@ -1,0 +1,49 @@
+# Written by hilint.lef from tie_lo.gds and tie_lo.cdl; rebuilt by make.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO tie_lo
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tie_lo 0 0 ;
+  SIZE 1.92 BY 4.62 ;
+  SYMMETRY X Y ;
+  SITE HilintSite ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.095 0.605 1.305 1.205 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.61 3.03 0.77 4.4 ;
+        RECT 0 4.4 1.92 4.84 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0.61 0.22 0.77 1.205 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.59 1.42 0.885 2.64 ;
+      RECT 0.59 2.64 1.28 2.8 ;
+      RECT 1.12 2.8 1.28 3.97 ;
+  END
+END tie_lo
+
+END LIBRARY

@@ -1,0 +1,8 @@
+// Written by hilint.verilog from hilint_tt_1p20V_25C.lib; rebuilt by make.
+`timescale 1ns/1ps
+`celldefine
+module fill_x2 ();
+  specify
+  endspecify
+endmodule
+`endcelldefine

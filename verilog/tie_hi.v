@@ -1,0 +1,10 @@
+// Written by hilint.verilog from hilint_tt_1p20V_25C.lib; rebuilt by make.
+`timescale 1ns/1ps
+`celldefine
+module tie_hi (Y);
+  output Y;
+  assign Y = 1'b1;
+  specify
+  endspecify
+endmodule
+`endcelldefine

@@ -9,8 +9,11 @@ schematic in cells/cdl/ written apart from the layout. Areas come from sign-off'
 | buf_x4 | X = A | 9 | 19.9584 | input stage as inv_x1, output stage 4 x (0.74 and 1.12)/0.13 |
 | hidly_hold_x1 | X = A | 7 | 15.5232 | slow stage NMOS 0.30/1.05, PMOS 1.10/1.05; output stage 0.80 and 1.20/0.18 |
 | hidly_hold_x2 | X = A | 8 | 17.7408 | slow stage NMOS 0.30/0.95, PMOS 1.20/0.95; output stage 2 x (0.80 and 1.20)/0.18 |
+| tie_hi | Y = 1 | 4 | 8.8704 | NMOS 0.74/0.13 diode-connected, PMOS 1.12/0.13 drives Y |
+| tie_lo | Y = 0 | 4 | 8.8704 | PMOS 1.12/0.13 diode-connected, NMOS 0.74/0.13 drives Y |
 | tap | none | 1 | 2.2176 | contacted ring columns |
 | fill_x1 | none | 1 | 2.2176 | rings only |
+| fill_x2 | none | 2 | 4.4352 | rings only, with a hole |
 
 ## buf_x4
 
@@ -68,6 +71,28 @@ ends 0.135 um from the right one, so two such bumps in abutted cells are 0.27 um
 
 hidly_hold_x2 has a two-finger output stage. At twice the load it gives about the delay that
 hidly_hold_x1 gives at the datasheet load, with a shorter slow gate that fits eight sites.
+
+## tie_hi and tie_lo
+
+A tie cell drives its output through a device, so that no gate of the design connects straight
+to a rail. We use the usual pair on inv_x1's two device rows (cells/tie.py). In tie_hi the NMOS
+is diode-connected (gate and drain on one node, source on VSS), which holds that node near VSS
+and turns on the PMOS that pulls Y to VDD. tie_lo is the mirror case, with the PMOS as the diode
+and the NMOS pulling Y to VSS. The gate strap joins both gates and the diode's drain, and it has
+no pin. Y covers the output device's drain only, with its label on track 8 (tie_hi, y = 3.36
+um) or track 2 (tie_lo, y = 0.84 um) at x = 1.2 um, where a Via1 fits.
+
+The cells are four sites wide (1.92 um), like inv_x1. Across the cell we need half a ring
+stripe (0.15 um), the ring-to-device space (0.33 um), the device's Activ (0.34 + 0.13 + 0.34 =
+0.81 um for one contacted source, one gate and one contacted drain), the space again and the
+other half-stripe, 1.77 um in all. Three sites give 1.44 um.
+
+## fill_x2
+
+fill_x2 is two sites wide, which leaves room for the rings' two half-stripes with a hole between
+them, so it is drawn like every wider cell and not as fill_x1's solid column. It is clean in the
+kit's DRC alone and abutted in every flip (sign-off's drc and abutment checks). The routed block's
+filler_placement takes fill_x2 wherever two sites are free and fill_x1 in the single sites left.
 
 ## npn13G2 generator
 

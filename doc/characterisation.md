@@ -67,7 +67,11 @@ the characterisation with an error that names the cell, corner, arc, slew and lo
 
 The Verilog writer reads the typical Liberty file. Each arc becomes a path delay whose rise and
 fall values are cell_rise and cell_fall at the second slew and load index of that arc's tables, and
-the file's header names that point. tap and fill_x1 get empty modules, as the kit's fill cells do.
+the file's header names that point. tap, fill_x1 and fill_x2 get empty modules, as the kit's fill
+cells do, and tie_hi and tie_lo a constant (`assign Y = 1'b1;`).
+
+tie_hi and tie_lo have no input, so they have no arc and one leakage state, which their Liberty
+gives without a when condition, and an output whose function is "1" or "0".
 
 ## Checks of the measurement
 

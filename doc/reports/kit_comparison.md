@@ -39,3 +39,17 @@ equal, so the two libraries are compared per cycle.
 | sg13g2_buf_4 | ss | 3.46 | 1653.2 | 14.05 * | 14.26 * | 28.31 * |
 | hidly_hold_x1 | ss | 14.61 | 1037.1 | -3.06 | 18.51 | 15.45 |
 | sg13g2_dlygate4sd3_1 | ss | 1.42 | 1811.3 | 16.42 | 16.28 | 32.70 |
+
+## Tie and fill cells
+
+These cells have no arc. Areas are in um2 and leakage is the cell_leakage_power in pW. Our
+cells are 4.62 um tall against the kit's 3.78 um.
+
+| cell | corner | area | leakage | kit cell | kit area | kit leakage |
+| --- | --- | --- | --- | --- | --- | --- |
+| tie_hi | tt | 8.8704 | 15.6 | sg13g2_tiehi | 7.2576 | 58.1 |
+| tie_lo | tt | 8.8704 | 20.5 | sg13g2_tielo | 7.2576 | 57.8 |
+| fill_x2 | tt | 4.4352 | 0.0 | sg13g2_fill_2 | 3.6288 | 0.0 |
+| tie_hi | ss | 8.8704 | 5.2 | sg13g2_tiehi | 7.2576 | 14.3 |
+| tie_lo | ss | 8.8704 | 4.0 | sg13g2_tielo | 7.2576 | 12.6 |
+| fill_x2 | ss | 4.4352 | 0.0 | sg13g2_fill_2 | 3.6288 | 0.0 |

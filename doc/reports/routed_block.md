@@ -3,9 +3,9 @@
 <!-- Written by hilint.block_report from build/block of the run named below; `make block-report` writes it again. -->
 
 hilint_block is the block that OpenROAD places and routes from the library's row cells. hilint.block writes its
-netlist (chains that mix every logic cell, and fan-out trees from the strongest buffer) and runs
-flow/block.tcl on HilintSite rows, with tracks at the template's pitches and vertical offset. tapcell puts a
-tap at each row end and between, filler_placement fills the gaps with fill_x1, and hilint.merge (KLayout) puts
+netlist (chains that mix every logic cell, the first 2 fed by the tie cells, and fan-out trees from
+the strongest buffer) and runs flow/block.tcl on HilintSite rows, with tracks at the template's pitches and
+vertical offset. tapcell puts a tap at each row end and between, filler_placement fills the gaps with fill_x1 and fill_x2, the widest that fits, and hilint.merge (KLayout) puts
 our cell GDS in place of the LEF abstracts. The power grid is Metal1 follow-pins on the rails, joined to
 Metal4 and Metal5 stripes. Metal2 and Metal3 are left to signals, because a Metal2 stripe would run over
 buf_x4's Metal2 pin. Placement and routing are not timing-driven.
@@ -15,28 +15,30 @@ buf_x4's Metal2 pin. Placement and routing are not timing-driven.
 | cell | instances |
 | --- | --- |
 | buf_x4 | 82 |
-| fill_x1 | 952 |
+| fill_x1 | 116 |
+| fill_x2 | 414 |
 | hidly_hold_x1 | 72 |
 | hidly_hold_x2 | 72 |
 | inv_x1 | 72 |
 | tap | 56 |
-| all | 1306 |
+| tie_hi | 1 |
+| tie_lo | 1 |
+| all | 886 |
 
-The core is 83.04 x 83.16 um (6905.6 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.4% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
+The core is 83.04 x 83.16 um (6905.6 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.7% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
 
 ## Routing
 
 | detailed-routing iteration | violations after it |
 | --- | --- |
-| 0 | 8 |
-| 1 | 1 |
-| 2 | 0 |
+| 0 | 7 |
+| 1 | 0 |
 
-The router's wire length is 2655 um, and no net is left unrouted.
+The router's wire length is 2718 um, and no net is left unrouted.
 
 ## Pin access
 
-Pins reached on routed nets, by the layer of the cell's pin: 514 on Metal1, 82 on Metal2.
+Pins reached on routed nets, by the layer of the cell's pin: 516 on Metal1, 82 on Metal2.
 
 | cell | pin | layer | pins reached | access points used (cell um) | uses |
 | --- | --- | --- | --- | --- | --- |
@@ -48,6 +50,8 @@ Pins reached on routed nets, by the layer of the cell's pin: 514 on Metal1, 82 o
 | hidly_hold_x2 | X | Metal1 | 72 | (2.64, 0.84) | 72 |
 | inv_x1 | A | Metal1 | 72 | (0.72, 1.68) (0.72, 2.1) | 72 |
 | inv_x1 | Y | Metal1 | 72 | (1.2, 0.84) | 72 |
+| tie_hi | Y | Metal1 | 1 | (1.2, 3.36) | 1 |
+| tie_lo | Y | Metal1 | 1 | (1.2, 3.78) | 1 |
 
 Every access point lies on a crossing of the template's tracks.
 The router gave no warning about our cells. The kit's technology LEF gives DRT-0349, on LEF58 enclosures that the router skips, and the report leaves those out.
@@ -55,16 +59,7 @@ No cell's pins were hard to reach, so no cell is named here.
 
 ## Sign-off
 
-Sign-off's routed check judged this GDS, with the result pass (build/signoff/hilint/report.json, verdict PASS).
-
-- uses/buf_x4: pass, as now drawn
-- uses/fill_x1: pass, as now drawn
-- uses/hidly_hold_x1: pass, as now drawn
-- uses/hidly_hold_x2: pass, as now drawn
-- uses/inv_x1: pass, as now drawn
-- uses/tap: pass, as now drawn
-- lvs: pass, 1684 devices match
-- drc/KLayout: pass, no violation
+Sign-off's routed check has not been run on this GDS.
 
 ## Picture
 
@@ -74,4 +69,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit 47886a3 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 11.4 s, of which OpenROAD took 11.4 s.
+Every figure above comes from one run of `make` (commit bc90532 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 14.7 s, of which OpenROAD took 14.7 s.
