@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 from hilint.draw import CONT, M1_ENDCAP, gate_pad, mos
 from hilint.frame import Frame
 
@@ -6,14 +8,22 @@ WN = 0.74
 WP = 1.12
 LENGTH = 0.13
 ACTIV_X = 0.54
+X_PAD = 0.72
 
 
-def draw(spec):
-    frame = Frame(spec, SITES)
-    cell = frame.new_drawing("inv_x1")
-    frame.draw(cell)
+@dataclass
+class Pair:
+    n_spans: list
+    p_spans: list
+    n_pad_y: float
+    p_pad_y: float
+    source: float
+    drain: float
 
-    n_low, n_high, p_low, p_high = frame.device_rows("inv_x1", WN, WP)
+
+def pair(spec, cell, frame, name):
+    """The NMOS and PMOS on one column, their gate pads and their sources on the rails."""
+    n_low, n_high, p_low, p_high = frame.device_rows(name, WN, WP)
 
     # DEVICES
     n_gates, n_columns, n_spans, _ = mos(cell, ACTIV_X, n_low, n_high, 1, LENGTH)
@@ -21,16 +31,26 @@ def draw(spec):
     gate = n_gates[0]
 
     # GATE PADS
-    # The pads sit over the source side so that the A strap clears the Y strap.
-    half = CONT / 2
-    x_pad = 0.72
-    n_pad_y = gate_pad(cell, gate, LENGTH, x_pad, n_high, above=True)
-    p_pad_y = gate_pad(cell, gate, LENGTH, x_pad, p_low, above=False)
+    # The pads sit over the source side so that the gate strap clears the drain strap.
+    n_pad_y = gate_pad(cell, gate, LENGTH, X_PAD, n_high, above=True)
+    p_pad_y = gate_pad(cell, gate, LENGTH, X_PAD, p_low, above=False)
 
     # SOURCES TO RAILS
+    half = CONT / 2
     source, drain = n_columns
     cell.box("Metal1", source - half, spec["rails"]["vss_y"], source + half, n_spans[-1][1] + M1_ENDCAP)
     cell.box("Metal1", source - half, p_spans[0][0] - M1_ENDCAP, source + half, spec["rails"]["vdd_y"])
+    return Pair(n_spans, p_spans, n_pad_y, p_pad_y, source, drain)
+
+
+def draw(spec):
+    frame = Frame(spec, SITES)
+    cell = frame.new_drawing("inv_x1")
+    frame.draw(cell)
+    devices = pair(spec, cell, frame, "inv_x1")
+    half = CONT / 2
+    x_pad, drain = X_PAD, devices.drain
+    n_pad_y, p_pad_y, n_spans, p_spans = devices.n_pad_y, devices.p_pad_y, devices.n_spans, devices.p_spans
 
     # PIN GEOMETRY
     via1 = spec["pins"]["via1"]

@@ -1,37 +1,21 @@
-from hilint.draw import CONT, M1_ENDCAP, gate_pad, mos
+from cells.inv_x1 import SITES, X_PAD, pair
+from hilint.draw import CONT, M1_ENDCAP
 from hilint.frame import Frame
-
-SITES = 4
-WN = 0.74
-WP = 1.12
-LENGTH = 0.13
-ACTIV_X = 0.54
-X_PAD = 0.72
 
 
 def draw(spec, name, high):
     """A tie cell: one device diode-connected, whose gate node biases the output device.
 
     tie_hi (high) has the NMOS as the diode and the PMOS drives Y to VDD; tie_lo the reverse.
-    The devices sit where inv_x1's do, and the common gate node has no pin.
+    The devices are inv_x1's, and the common gate node has no pin.
     """
     frame = Frame(spec, SITES)
     cell = frame.new_drawing(name)
     frame.draw(cell)
-    n_low, n_high, p_low, p_high = frame.device_rows(name, WN, WP)
-
-    # DEVICES
-    n_gates, n_columns, n_spans, _ = mos(cell, ACTIV_X, n_low, n_high, 1, LENGTH)
-    _, p_columns, p_spans, _ = mos(cell, ACTIV_X, p_low, p_high, 1, LENGTH)
-    gate = n_gates[0]
+    devices = pair(spec, cell, frame, name)
     half = CONT / 2
-    n_pad_y = gate_pad(cell, gate, LENGTH, X_PAD, n_high, above=True)
-    p_pad_y = gate_pad(cell, gate, LENGTH, X_PAD, p_low, above=False)
-
-    # SOURCES TO RAILS
-    source, drain = n_columns
-    cell.box("Metal1", source - half, spec["rails"]["vss_y"], source + half, n_spans[-1][1] + M1_ENDCAP)
-    cell.box("Metal1", source - half, p_spans[0][0] - M1_ENDCAP, source + half, spec["rails"]["vdd_y"])
+    n_spans, p_spans, drain = devices.n_spans, devices.p_spans, devices.drain
+    n_pad_y, p_pad_y = devices.n_pad_y, devices.p_pad_y
 
     # GATE NODE
     # The gate strap of both devices, joined to the diode's drain.

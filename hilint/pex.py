@@ -1,7 +1,7 @@
 """klayout-pex (kpex) on the CML delay.
 
     python -m hilint.pex extract     build/pex/cml_delay.spice, the netlist that sign-off judges
-    python -m hilint.pex compare     capacitance of named nets: kpex, Magic and the wire sizes
+    python -m hilint.pex compare     capacitance of named nets: kpex, Magic and an estimate from the wire sizes
 """
 import argparse
 import json
@@ -129,7 +129,7 @@ def extract(jobs=1, gds=GDS, out=OUT):
 NAMED = ["OUTN", "OUTP", "AN", "AP", "GN", "GP", "CM", "VBT"]
 
 
-def hand_estimate(net, wires=WIRES):
+def lef_estimate(net, wires=WIRES):
     """Plate and fringe capacitance to the substrate of the net's own wiring, from the LEF."""
     data = json.loads(textfile.read(wires, PexError))
     if net not in data:
@@ -163,14 +163,14 @@ def compare(kpex=NETLIST, magic=None, wires=WIRES):
     magic = magic or magic_netlist()
     ours = capacitances(textfile.read(kpex, PexError), str(kpex))
     theirs = capacitances(textfile.read(magic, PexError), str(magic))
-    rows = ["| net | klayout-pex (fF) | Magic, signoff extract (fF) | wires to substrate, by hand (fF) |",
+    rows = ["| net | klayout-pex (fF) | Magic, signoff extract (fF) | wires to substrate, LEF estimate (fF) |",
             "|---|---|---|---|"]
     for net in NAMED:
         key = net.lower()
         for name, totals in (("klayout-pex", ours), ("Magic", theirs)):
             if key not in totals:
                 raise PexError(f"{name}'s netlist has no net {net}")
-        rows.append(f"| {net} | {ours[key]:.1f} | {theirs[key]:.1f} | {hand_estimate(net, wires):.1f} |")
+        rows.append(f"| {net} | {ours[key]:.1f} | {theirs[key]:.1f} | {lef_estimate(net, wires):.1f} |")
     return rows
 
 

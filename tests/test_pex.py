@@ -57,17 +57,17 @@ def test_the_schematics_ports_in_order():
     assert pex.schematic_ports() == PORTS
 
 
-def test_hand_estimate_of_one_wire(tmp_path):
+def test_lef_estimate_of_one_wire(tmp_path):
     wires = tmp_path / "wires.json"
     wires.write_text(json.dumps({"A": {"Metal3": [1.0, 4.0]}, "B": {"Metal3": [2.0, 4.0], "Metal2": [1.0, 4.0]}}))
     # 1 um2 at 1.20e-5 pF and 4 um of edge at 4.48e-5 pF, in fF
-    assert pex.hand_estimate("A", wires) == pytest.approx(0.1912)
-    assert pex.hand_estimate("B", wires) == pytest.approx(0.2032 + 0.1969)
+    assert pex.lef_estimate("A", wires) == pytest.approx(0.1912)
+    assert pex.lef_estimate("B", wires) == pytest.approx(0.2032 + 0.1969)
     with pytest.raises(PexError, match="no wires of C"):
-        pex.hand_estimate("C", wires)
+        pex.lef_estimate("C", wires)
     wires.write_text(json.dumps({"A": {"TopMetal2": [1.0, 4.0]}}))
     with pytest.raises(PexError, match="no LEF capacitance for TopMetal2"):
-        pex.hand_estimate("A", wires)
+        pex.lef_estimate("A", wires)
 
 
 def test_extraction_needs_the_layout(tmp_path):

@@ -140,8 +140,8 @@ pairs, so there each reaches both trunk positions and is its own mirror image. E
 net that is not a port carries a label on its track. KLayout's netlist compare (0.30.8) stopped on
 an internal error (dbNetlistCompareCore.cc, bt_count != failed_match) on this block while only the
 ports were labelled, in the kit's LVS deck and in our symmetry deck alike. With the labels the
-kit's LVS deck (run_lvs.py, run by hand on the GDS of commit b9b9e15, sha256 417f02552e74, and
-not in CI) gives "netlists match".
+kit's LVS deck (run_lvs.py, run once outside CI on the GDS of commit b9b9e15, sha256
+417f02552e74) gives "netlists match".
 
 | port | layer | place |
 | --- | --- | --- |
@@ -214,11 +214,12 @@ threads (build/pex/summary.json of the run on commit 8724714).
 
 `python -m hilint.pex compare` gives the total capacitance of eight named nets, counting each
 capacitor at both of its ends. Magic's figure comes from `signoff extract` on a configuration
-without `extracted =`. The hand column is the plate and fringe capacitance to the substrate of
-the net's own routed wires, from the area and perimeter that the generator writes for each net
-and layer (build/cml/wires.json) and the kit's technology LEF (CPERSQDIST and EDGECAPACITANCE).
+without `extracted =`. The last column is an estimate from a formula: the plate and fringe
+capacitance to the substrate of the net's own routed wires, from the area and perimeter that the
+generator writes for each net and layer (build/cml/wires.json) and the kit's technology LEF
+(CPERSQDIST and EDGECAPACITANCE).
 
-| net | klayout-pex (fF) | Magic (fF) | routed wires to substrate, by hand (fF) |
+| net | klayout-pex (fF) | Magic (fF) | routed wires to substrate, LEF estimate (fF) |
 | --- | --- | --- | --- |
 | OUTN, OUTP | 9.2 | 10.9 | 5.2 |
 | AN, AP | 19.1 | 20.3 | 15.9 |
@@ -226,10 +227,10 @@ and layer (build/cml/wires.json) and the kit's technology LEF (CPERSQDIST and ED
 | CM | 14.7 | 17.2 | 10.8 |
 | VBT | 197.5 | 293.5 | 121.3 |
 
-For OUTN the hand figure is 1.469 um2 and 4.86 um of edge on Metal1 (0.05 + 0.15 fF), 19.08
+For OUTN the estimate is 1.469 um2 and 4.86 um of edge on Metal1 (0.05 + 0.15 fF), 19.08
 um2 and 34.56 um on Metal2 (0.35 + 1.54 fF) and 37.45 um2 and 60.22 um on Metal3 (0.45 + 2.70
 fF), 5.2 fF in all. The two extractors agree within 16 % on every signal net, and both lie above
-the hand figure, which leaves out coupling to the neighbouring tracks and the metal inside the
+the estimate, which leaves out coupling to the neighbouring tracks and the metal inside the
 devices. On VBT, a long net of many trunks beside other trunks, kpex finds a third less than
 Magic.
 
