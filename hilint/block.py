@@ -104,8 +104,11 @@ class Netlist:
         return name
 
     def add(self, stage, net_in, net_out):
-        name = f"u{len(self.instances)}"
-        self.instances.append(f"  {stage.cell} {name} (.{stage.input}({net_in}), .{stage.output}({net_out}));")
+        self.place(stage.cell, {stage.input: net_in, stage.output: net_out})
+
+    def place(self, cell, pins):
+        connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+        self.instances.append(f"  {cell} u{len(self.instances)} ({connections});")
 
     def chain(self, picks, net_in, net_out, prefix):
         net = net_in
@@ -142,7 +145,7 @@ def build(found, tied=()):
         if number < len(tied):
             cell, pin = tied[number]
             net_in = netlist.wire(f"chain_tie{number}")
-            netlist.instances.append(f"  {cell} u{len(netlist.instances)} (.{pin}({net_in}));")
+            netlist.place(cell, {pin: net_in})
         else:
             net_in = f"chain_in{number}"
             netlist.inputs.append(net_in)

@@ -442,10 +442,11 @@ def main(argv=None):
     parser.add_argument("--report", default=str(REPORT), help="sign-off's report.json")
     parser.add_argument("--candidates", default=str(CANDIDATES), help="the hold study's candidates.json")
     parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("cells", nargs="*", help="cells to write (every cell with logic if none)")
+    parser.add_argument("cells", nargs="*", help="cells to write (every cell with an arc if none)")
     args = parser.parse_args(argv)
     try:
-        paths = write(args.cells or [name for name in FUNCTIONS if name not in TIES], args.lib, args.report, args.candidates, args.out)
+        with_arcs = [name for name in FUNCTIONS if name not in TIES]
+        paths = write(args.cells or with_arcs, args.lib, args.report, args.candidates, args.out)
     except (liberty.LibertyError, kit.KitError, DatasheetError) as error:
         print(f"hilint-datasheet: {error}", file=sys.stderr)
         return 2
