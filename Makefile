@@ -16,9 +16,9 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build cml pex cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets cml-bench cml-report cml-layout-report cml-paths test clean
+.PHONY: all setup build cml pex cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets driver-check cml-bench cml-report cml-layout-report cml-paths test clean
 
-all: build cml pex views block check cml-check stdcell
+all: build cml pex views driver-check block check cml-check stdcell
 
 # SETUP
 setup: $(VENV)/.installed
@@ -121,12 +121,22 @@ kit-comparison: | $(VENV)/.installed
 # HOLD CELLS AND DATASHEETS
 # The hold study draws every candidate size, has sign-off extract it and runs it
 # once at the datasheet point; bench/hold/candidates.json keeps the table. The
-# datasheets read it, lib/*.lib and the areas of the last sign-off run.
+# datasheets read it, lib/*.lib, the areas of the last sign-off run and the cells'
+# GDS in build/gds, which their layout pictures are drawn from.
 hold-study: | $(VENV)/.installed
 	$(PY) -m hilint.hold_study --jobs $(JOBS)
 
-datasheets: | $(VENV)/.installed
+datasheets: build/.built
 	$(PY) -m hilint.datasheet
+
+# One ngspice run of the kit's sg13g2_buf_1 driving hidly_hold_x1's extracted
+# netlist, beside the kit Liberty's figure (doc/characterisation.md); it fails
+# beyond 20 % on a delay or 30 % on a slew.
+driver-check: build/extracted/hidly_hold_x1.spice | $(VENV)/.installed
+	$(PY) -m hilint.driver_check
+
+build/extracted/hidly_hold_x1.spice: build/.built
+	signoff extract signoff/hilint.toml hidly_hold_x1
 
 # CML DELAY
 # Sign-off runs each bench once per corner through cml-bench, which knows the venv.

@@ -1,8 +1,8 @@
 from cells import hold
 from cells.hold import Stage, Unit
 
-SITES = 7
-UNITS = [Unit(slow=Stage(wn=0.30, wp=1.10, length=1.05), fast=Stage(wn=0.80, wp=1.20, length=0.18))]
+SITES = 6
+UNITS = [Unit(slow=Stage(wn=0.15, wp=0.15, length=0.30, p_length=0.25), fast=Stage(wn=0.80, wp=1.20, length=0.40))]
 
 
 def draw(spec):

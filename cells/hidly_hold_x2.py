@@ -1,8 +1,9 @@
 from cells import hold
 from cells.hold import Stage, Unit
 
-SITES = 8
-UNITS = [Unit(slow=Stage(wn=0.30, wp=1.20, length=0.95), fast=Stage(wn=0.80, wp=1.20, length=0.18, fingers=2))]
+SITES = 7
+UNITS = [Unit(slow=Stage(wn=0.15, wp=0.15, length=0.40, p_length=0.25),
+              fast=Stage(wn=0.80, wp=1.20, length=0.20, fingers=2))]
 
 
 def draw(spec):

@@ -13,6 +13,7 @@ EDGE_MARGIN = 0.09   # half of M1.b, kept from the cell's side boundaries
 
 HALF = CONT / 2
 PAD_HALF = HALF + CONT_IN_POLY
+CONTACT_ACTIV = CONT + 2 * CONT_IN_ACTIV   # least Activ that holds a contact
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,22 @@ class Unit:
     fast: Stage
 
 
+def contacted(width):
+    return max(width, CONTACT_ACTIV)
+
+
+def narrow(stage):
+    return min(stage.wn, stage.wp) < CONTACT_ACTIV - 1e-9
+
+
+def drain_end(stage):
+    """Activ from the slow stage's left edge to its gate. A device narrower than a contact
+    widens to hold it, and the step keeps Gat.d from the gate."""
+    if not narrow(stage):
+        return END_SD
+    return CONT_IN_ACTIV + CONT + max(ACTIV_CONT_TO_POLY, CONT_IN_ACTIV + POLY_TO_ACTIV)
+
+
 def shared_width(unit):
     # Where the two stages differ in width, the Activ steps inside the shared
     # column, Gat.d from the slow gate, and its contacts keep Cnt.c from the step.
@@ -63,9 +80,11 @@ def pad_to_activ():
 
 def unit_width(unit):
     slow, fast = unit.slow, unit.fast
+    if narrow(fast):
+        raise ValueError("the output stage is narrower than a contact")
     if fast.lp != fast.length:
         raise ValueError("the output stage has one gate length in both rows")
-    return (END_SD + slow.span + shared_width(unit) + fast.fingers * fast.length
+    return (drain_end(slow) + slow.span + shared_width(unit) + fast.fingers * fast.length
             + (fast.fingers - 1) * SHARED_SD + END_SD)
 
 
@@ -147,7 +166,7 @@ def draw(spec, name, sites, units):
 
         # slow stage: drain, long gate, then the shared source
         drain_x = cell.on_grid(x0 + CONT_IN_ACTIV + HALF)
-        slow_gate = cell.on_grid(x0 + END_SD)
+        slow_gate = cell.on_grid(x0 + drain_end(slow))
         slow_end = slow_gate + slow.span
         shared = shared_width(unit)
         fast_gate = cell.on_grid(slow_end + shared)
@@ -175,7 +194,12 @@ def draw(spec, name, sites, units):
 
         # ACTIV
         split = step if step is not None else source_x
-        for low, high, top_n, top_p in ((x0, split, slow.wn, slow.wp), (split, activ_end, fast.wn, fast.wp)):
+        pieces = [(x0, split, slow.wn, slow.wp), (split, activ_end, fast.wn, fast.wp)]
+        if narrow(slow):
+            drain_step = cell.on_grid(slow_gate - POLY_TO_ACTIV)
+            pieces[:1] = [(x0, drain_step, contacted(slow.wn), contacted(slow.wp)),
+                          (drain_step, split, slow.wn, slow.wp)]
+        for low, high, top_n, top_p in pieces:
             cell.box("Activ", low, nmos_top - top_n, high, nmos_top)
             cell.box("Activ", low, pmos_bottom, high, pmos_bottom + top_p)
 
@@ -190,8 +214,8 @@ def draw(spec, name, sites, units):
         pad_strap(fast_pad)
 
         # METAL1
-        wide_n, wide_p = max(slow.wn, fast.wn), max(slow.wp, fast.wp)
-        drain(drain_x, column(drain_x, slow.wn, slow.wp))
+        wide_n, wide_p = contacted(max(slow.wn, fast.wn)), contacted(max(slow.wp, fast.wp))
+        drain(drain_x, column(drain_x, contacted(slow.wn), contacted(slow.wp)))
         to_rails(source_x, column(source_x, wide_n, wide_p, n_limit, p_limit))
         middle(drain_x, fast_pad)
         drains = columns[0::2]

@@ -2,10 +2,10 @@ Design review
 =============
 
 The findings below are taken from the Design review of the architecture and phrased afresh,
-R and S rows from the review of the plan and C rows from the review of the proof block. Each
-is a concrete case worked through the plan and shown to fail. The plan carries every fix, and no
-limit of the specification was eased. Rows whose test belongs to a
-part that is not built yet name that part, and the part has a row in signoff/pending.
+R, S and H rows from the review of the plan (H for the hold cells) and C rows from the review
+of the proof block. Each is a concrete case worked through the plan and shown to fail. The plan
+carries every fix, and no limit of the specification was eased. Rows whose test belongs to a part
+that is not built yet name that part, and the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,25 @@ part that is not built yet name that part, and the part has a row in signoff/pen
      - The bit and its complement, from an inverter on VDDL, each switch one base's divider.
      - The dc bench with VDDL and the code at 0 V, where both switches are open. Its VCE,
        swing, tail and supply figures enter every row of the dc bench.
+   * - H1
+     - hidly_hold_x1 reached 28.8 ps/um2 through a long input gate whose gate-to-drain
+       coupling slowed n1, and so had 15.5 fF at A against 1.50 fF for sg13g2_dlygate4sd3_1.
+       From the kit's tt tables at 96.6 ps, sg13g2_buf_1 is 41 ps slower into 15.5 fF than
+       into 1.5 fF (125.9 against 84.5 ps on the rise), with a 3.7 times longer output slew.
+     - high
+     - At most 3.0 fF at tt, twice the kit cell's, is a constraint of the hold study. Each
+       hold datasheet gives the driver's cost beside the kit cell's.
+     - bench/hold/input_cap.sp with rows input_cap_hidly_hold_x1 and input_cap_hidly_hold_x2
+       of signoff/hilint.toml. The driver's cost is checked once by ngspice in
+       doc/characterisation.md.
+   * - H2
+     - Sign-off's liberty check compares the Liberty capacitance with ngspice and bounds it
+       nowhere, and in this template the layout adds about 1 fF to a schematic figure.
+     - medium
+     - A [[spec]] row with a max of 3.0 fF on our own bench, and an input stage sized for
+       about 2 fF of gate.
+     - tests/test_input_cap_bench.py, with capacitors of 2.97 and 3.03 fF in place of the
+       cells, and the hold study's table in bench/hold/candidates.json.
 
 Two more cases came from a second reading of the plan. S1 above held. The other did not hold in
 simulation:

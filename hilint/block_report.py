@@ -27,20 +27,24 @@ def read_figures(path):
     return figures
 
 
-def render(gds_path, png_path, pixels=(PICTURE_PIXELS, PICTURE_PIXELS)):
+def render(gds_path, png_path, pixels=(PICTURE_PIXELS, PICTURE_PIXELS), error=BlockError):
+    """A PNG of the layout with the kit's layer properties and texts hidden."""
     if not Path(gds_path).is_file():
-        raise BlockError(f"missing routed layout {gds_path}")
+        raise error(f"missing layout {gds_path}")
     try:
         properties = kit.pdk_root() / LAYER_PROPERTIES
-    except kit.KitError as error:
-        raise BlockError(str(error)) from None
+    except kit.KitError as failure:
+        raise error(str(failure)) from None
     view = lay.LayoutView()
-    view.load_layout(str(gds_path), False)
-    view.load_layer_props(str(properties))
-    view.max_hier()
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image(str(png_path), *pixels)
+    try:
+        view.load_layout(str(gds_path), False)
+        view.load_layer_props(str(properties))
+        view.max_hier()
+        view.set_config("text-visible", "false")
+        view.zoom_fit()
+        view.save_image(str(png_path), *pixels)
+    except RuntimeError as failure:
+        raise error(f"cannot draw {gds_path} into {png_path}: {failure}") from None
 
 
 def sign_off(report_path, gds_path):

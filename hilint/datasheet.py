@@ -4,23 +4,30 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import characterise, comparison, jsonfile, kit, liberty
-from hilint.library import FUNCTIONS, TIES
+from hilint import block_report, characterise, comparison, jsonfile, kit, liberty
+from hilint.library import FUNCTIONS, KIT_PEERS, TIES
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "datasheets"
 REPORT = ROOT / "build" / "signoff" / "hilint" / "report.json"
 CANDIDATES = ROOT / "bench" / "hold" / "candidates.json"
+GDS = ROOT / "build" / "gds"
 HOLD_PREFIX = "hidly_hold"
 KIT_DELAY_CELL = "sg13g2_dlygate4sd3_1"
+KIT_DRIVER = "sg13g2_buf_1"
+DRIVER_CORNER = "tt"
+INPUT_PIN = "A"
+LAYOUT_PIXELS = (320, 400)
+PLOT_DPI = 100
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TIME_PS = {"ps": 1.0, "ns": 1e3}
 # Why a hold cell gives less delay per area on the rise than the kit cell at the
 # datasheet point, at the first corner; the datasheet prints it with the figure.
 SHORTFALLS = {
     "hidly_hold_x2": "Twice the drive takes a second output finger and a site more than hidly_hold_x1, "
-                     "and at the kit cell's load the stronger output stage gives less delay. Eight sites "
-                     "hold a slow gate of at most 0.97 um, so the cell is sized for the same delay at twice the load.",
+                     "and at the kit cell's load the stronger output stage gives less delay. The study "
+                     "sizes the cell for the kit cell's delay at twice the load, and its row among the "
+                     "candidates below gives the delay per area there.",
 }
 CANDIDATE_NUMBERS = ("stages", "sites", "area_um2", "load_ff", "rise_ps", "fall_ps", "input_ff")
 
@@ -153,6 +160,36 @@ def pins(library, group):
     return found
 
 
+def input_capacitance(library, name, pin):
+    for found, direction, _, capacitance in pins(library, find_cell(library, name)):
+        if found == pin and direction == "input":
+            return capacitance
+    raise liberty.LibertyError(f"{library.path}: {name} has no input pin {pin}")
+
+
+def driver_cost(library, driver, load_ff, point):
+    """Delays and slews in ps of a driver cell into a load in fF at the point's slew, which is
+    an index of its tables, so a load between two indices is read linearly between them."""
+    group = find_cell(library, driver)
+    at = Point(point.slew, load_ff / library.scale["capacitance"], point.time, library.scale["capacitance"])
+    try:
+        found, _ = timing(library, group, at)
+    except liberty.LibertyError as error:
+        raise liberty.LibertyError(f"{library.path}: {driver} into {load_ff:g} fF: {error}") from None
+    return found
+
+
+def curve(library, group, point):
+    """(load in fF, delays and slews in ps) at every load index of the cell's tables, at the
+    point's slew."""
+    indices = {load for _, _, tables in arcs(library, group) for _, index_2, _ in tables.values() for load in index_2}
+    found = []
+    for load in sorted(indices):
+        at = Point(point.slew, load, point.time, library.scale["capacitance"])
+        found.append((at.load_ff, timing(library, group, at)[0]))
+    return found
+
+
 # SIGN-OFF AND STUDY FILES
 
 def read_figures(path):
@@ -223,6 +260,23 @@ def gather(lib_dir, report, candidates):
 
 def marked(value, on_grid):
     return f"{value:.1f}" + ("" if on_grid else " *")
+
+
+def signed(value):
+    text = f"{value:+.1f}"
+    return "+0.0" if text == "-0.0" else text
+
+
+def peer(name):
+    """The kit cell drawn beside the cell in its delay plot, or None."""
+    return KIT_PEERS.get(name) or (KIT_DELAY_CELL if name.startswith(HOLD_PREFIX) else None)
+
+
+def corner_named(sources, name):
+    for entry in sources.corners:
+        if entry[0]["name"] == name:
+            return entry
+    raise DatasheetError(f"no corner {name} among {', '.join(corner['name'] for corner, _, _ in sources.corners)}")
 
 
 def functions(name, sources):
@@ -346,12 +400,60 @@ def candidate_lines(name, sources):
     return lines
 
 
-def render(name, sources):
+def driver_lines(name, sources):
+    corner, ours, theirs = corner_named(sources, DRIVER_CORNER)
+    lines = [
+        f"| driven cell | input {INPUT_PIN} (fF) | rise (ps) | fall (ps) | rise slew (ps) | fall slew (ps) | input from |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    costs = []
+    for driven, library, source in ((name, ours, ours.label), (KIT_DELAY_CELL, theirs, f"{theirs.path.name} (kit)")):
+        capacitance = input_capacitance(library, driven, INPUT_PIN)
+        costs.append(driver_cost(theirs, KIT_DRIVER, capacitance, sources.point))
+        lines.append(f"| {driven} | {capacitance:.2f} | " + " | ".join(f"{costs[-1][kind]:.1f}" for kind in KINDS)
+                     + f" | {source} |")
+    rise, fall = (costs[0][kind] - costs[1][kind] for kind in ("cell_rise", "cell_fall"))
+    lines += ["", f"Driving {name} in place of {KIT_DELAY_CELL} changes the delay of {KIT_DRIVER} by "
+                  f"{signed(rise)} ps on the rise and {signed(fall)} ps on the fall at {corner['name']}."]
+    return lines
+
+
+def plot_delays(name, sources, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    kit_cell = peer(name)
+    figure, axes = pyplot.subplots(1, 2, figsize=(7, 3), dpi=PLOT_DPI, sharey=True)
+    try:
+        for axis, kind in zip(axes, ("cell_rise", "cell_fall")):
+            for number, (corner, ours, theirs) in enumerate(sources.corners):
+                for library, cell, style in ((ours, name, "-o"), (theirs, kit_cell, "--s")):
+                    if cell is None:
+                        continue
+                    points = curve(library, find_cell(library, cell), sources.point)
+                    axis.plot([load for load, _ in points], [found[kind] for _, found in points], style,
+                              color=f"C{number}", markersize=3, label=f"{cell} {corner['name']}")
+            axis.set_title(f"{kind} at {sources.point.slew_ps:g} ps input slew", fontsize=10)
+            axis.set_xlabel("load (fF)")
+            axis.grid(True, alpha=0.3)
+        axes[0].set_ylabel("delay (ps)")
+        axes[0].legend(fontsize=8)
+        figure.tight_layout()
+        # No Software entry, so a second run writes the same bytes.
+        figure.savefig(path, metadata={"Software": None})
+    except OSError as error:
+        raise DatasheetError(f"cannot write {path}: {error.strerror or error}") from None
+    finally:
+        pyplot.close(figure)
+
+
+def render(name, sources, gds=GDS):
     hold = name.startswith(HOLD_PREFIX)
     outputs = functions(name, sources)
     cell_area = area(sources.figures, name, sources.report)
+    layout = shown(Path(gds) / f"{name}.gds")
     files = [ours.label for _, ours, _ in sources.corners]
-    inputs = ", ".join(files + [shown(sources.report)] + ([shown(sources.candidates)] if hold else []))
+    inputs = ", ".join(files + [shown(sources.report)] + ([shown(sources.candidates)] if hold else []) + [layout])
     corners = " and ".join(corner["name"] for corner, _, _ in sources.corners)
     drives = ", ".join(f"output {pin} is {function}" for pin, function in outputs.items())
     point = sources.point
@@ -366,10 +468,14 @@ def render(name, sources):
     ]
     if hold:
         lines += [
-            "It is a hold-fix delay cell, so its delay per area is given beside the kit's",
-            f"{KIT_DELAY_CELL}, followed by the sizes studied for it.",
+            "It is a hold-fix delay cell, so its delay per area and the load that it puts on its driver are",
+            f"given beside the kit's {KIT_DELAY_CELL}, followed by the sizes studied for it.",
         ]
     lines += [
+        "",
+        f"![{name} layout]({name}_layout.png)",
+        "",
+        f"KLayout draws {layout} with the kit's layer properties and the texts hidden.",
         "",
         "## Pins",
         "",
@@ -391,7 +497,15 @@ def render(name, sources):
             f"The load index of {name} is scaled to its drive, so its values at {point.load_ff:g} fF (marked *)",
             "are interpolated in its tables as STA does, and its values at its own second load index are given too.",
         ]
+    kit_cell = peer(name)
+    beside = (f", with {kit_cell} from the kit's Liberty files dashed beside it" if kit_cell
+              else ". The kit has no peer cell to draw beside it")
     lines += [""] + timing_lines(name, sources) + [
+        "",
+        f"![{name} delay against load]({name}_delay.png)",
+        "",
+        f"The plot gives cell_rise and cell_fall against load at {point.slew_ps:g} ps, at every load index of",
+        f"the cell's tables at {corners}{beside}.",
         "",
         "## Leakage",
         "",
@@ -415,24 +529,40 @@ def render(name, sources):
             "",
         ] + table + [""] + aim_lines(name, sources) + [
             "",
+            "## Load on the driver",
+            "",
+            f"The cost to the driver is the delay and output slew of the kit's {KIT_DRIVER} driving input",
+            f"{INPUT_PIN} of each cell, read from the kit's {DRIVER_CORNER} Liberty at an input slew of {point.slew_ps:g} ps.",
+            f"The load is the capacitance of pin {INPUT_PIN} in each cell's {DRIVER_CORNER} Liberty. A load between two",
+            f"load indices of {KIT_DRIVER} is interpolated linearly between them. doc/characterisation.md",
+            f"compares the figures into hidly_hold_x1 with an ngspice run of {KIT_DRIVER}.",
+            "",
+        ] + driver_lines(name, sources) + [
+            "",
             "## Candidates",
             "",
         ] + candidate_lines(name, sources)
     return "\n".join(lines) + "\n"
 
 
-def write(names, lib_dir, report, candidates, out):
+def write(names, lib_dir, report, candidates, out, gds=GDS):
     sources = gather(lib_dir, report, candidates)
-    texts = {name: render(name, sources) for name in names}
-    paths = []
+    texts = {name: render(name, sources, gds) for name in names}
+    out = Path(out)
     try:
-        Path(out).mkdir(parents=True, exist_ok=True)
-        for name, text in texts.items():
-            path = Path(out) / f"{name}.md"
-            path.write_text(text)
-            paths.append(path)
+        out.mkdir(parents=True, exist_ok=True)
     except OSError as error:
         raise DatasheetError(f"cannot write into {out}: {error.strerror or error}") from None
+    paths = []
+    for name, text in texts.items():
+        layout, delays, path = out / f"{name}_layout.png", out / f"{name}_delay.png", out / f"{name}.md"
+        block_report.render(Path(gds) / f"{name}.gds", layout, LAYOUT_PIXELS, DatasheetError)
+        plot_delays(name, sources, delays)
+        try:
+            path.write_text(text)
+        except OSError as error:
+            raise DatasheetError(f"cannot write {path}: {error.strerror or error}") from None
+        paths += [path, layout, delays]
     return paths
 
 
@@ -441,12 +571,13 @@ def main(argv=None):
     parser.add_argument("--lib", default=str(ROOT / "lib"), help="folder of our Liberty files")
     parser.add_argument("--report", default=str(REPORT), help="sign-off's report.json")
     parser.add_argument("--candidates", default=str(CANDIDATES), help="the hold study's candidates.json")
+    parser.add_argument("--gds", default=str(GDS), help="folder of our cells' GDS")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("cells", nargs="*", help="cells to write (every cell with an arc if none)")
     args = parser.parse_args(argv)
     try:
         with_arcs = [name for name in FUNCTIONS if name not in TIES]
-        paths = write(args.cells or with_arcs, args.lib, args.report, args.candidates, args.out)
+        paths = write(args.cells or with_arcs, args.lib, args.report, args.candidates, args.out, args.gds)
     except (liberty.LibertyError, kit.KitError, DatasheetError) as error:
         print(f"hilint-datasheet: {error}", file=sys.stderr)
         return 2

@@ -4,6 +4,7 @@ import json
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from hilint import characterise, datasheet, kit, liberty, spec as spec_module
@@ -11,6 +12,7 @@ from hilint.characterise import CharacteriseError, Job
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "bench" / "hold" / "candidates.json"
+CONFIG = ROOT / "signoff" / "hilint.toml"
 RUN = ROOT / "build" / "hold_study"
 GENERATOR = "hilint.hold_study"
 KIT_CELL = datasheet.KIT_DELAY_CELL
@@ -30,6 +32,16 @@ def candidates():
     fast = Stage(wn=0.80, wp=1.20, length=0.18)
     fast_short = Stage(wn=0.80, wp=1.20, length=0.13)
     double = Stage(wn=0.80, wp=1.20, length=0.18, fingers=2)
+    out25 = Stage(wn=0.80, wp=1.20, length=0.25)
+    out30 = Stage(wn=0.80, wp=1.20, length=0.30)
+    out35 = Stage(wn=0.80, wp=1.20, length=0.35)
+    out40 = Stage(wn=0.80, wp=1.20, length=0.40)
+    double25 = Stage(wn=0.80, wp=1.20, length=0.25, fingers=2)
+    least = Stage(wn=0.30, wp=0.30, length=0.13)
+
+    def narrow(n_length, p_length):
+        return Stage(0.15, 0.15, n_length, p_length=p_length)
+
     found = [
         ("hidly_hold_x1", "x1_l080", [Unit(Stage(0.30, 1.20, 0.80), fast)], 1),
         ("hidly_hold_x1", "x1_l095", [Unit(Stage(0.30, 1.20, 0.95), fast)], 1),
@@ -49,6 +61,47 @@ def candidates():
         ("hidly_hold_x2", "x2_l095", [Unit(Stage(0.30, 1.20, 0.95), double)], 2),
         ("hidly_hold_x2", "x2_l105", [Unit(Stage(0.30, 1.20, 1.05), double)], 2),
         ("hidly_hold_x2", "x2_l130", [Unit(Stage(0.30, 1.20, 1.30), double)], 2),
+
+        # narrow long input gates, the NMOS and PMOS lengths set apart
+        ("hidly_hold_x1", "x1_n045_p015_o25", [Unit(narrow(0.45, 0.15), out25)], 1),
+        ("hidly_hold_x1", "x1_n045_p030_o25", [Unit(narrow(0.45, 0.30), out25)], 1),
+        ("hidly_hold_x1", "x1_n045_p045_o25", [Unit(narrow(0.45, 0.45), out25)], 1),
+        ("hidly_hold_x1", "x1_n040_p040_o30", [Unit(narrow(0.40, 0.40), out30)], 1),
+        ("hidly_hold_x1", "x1_n040_p025_o30", [Unit(narrow(0.40, 0.25), out30)], 1),
+        ("hidly_hold_x1", "x1_n040_p030_o30", [Unit(narrow(0.40, 0.30), out30)], 1),
+        ("hidly_hold_x1", "x1_n035_p025_o35", [Unit(narrow(0.35, 0.25), out35)], 1),
+        ("hidly_hold_x1", "x1_n030_p020_o40", [Unit(narrow(0.30, 0.20), out40)], 1),
+        ("hidly_hold_x1", "x1_n030_p025_o40", [Unit(narrow(0.30, 0.25), out40)], 1),
+        ("hidly_hold_x1", "x1_n045_p020_o35", [Unit(narrow(0.45, 0.20), out35)], 1),
+        ("hidly_hold_x1", "x1_n060_p020_o25", [Unit(narrow(0.60, 0.20), out25)], 1),
+        ("hidly_hold_x1", "x1_n080_p025_o18", [Unit(narrow(0.80, 0.25), fast)], 1),
+        ("hidly_hold_x1", "x1_n080_p025_o25", [Unit(narrow(0.80, 0.25), out25)], 1),
+        ("hidly_hold_x1", "x1_n100_p030_o25", [Unit(narrow(1.00, 0.30), out25)], 1),
+        ("hidly_hold_x1", "x1_n080_p025_o35", [Unit(narrow(0.80, 0.25), out35)], 1),
+        ("hidly_hold_x1", "x1_n120_p035_o18", [Unit(narrow(1.20, 0.35), fast)], 1),
+        ("hidly_hold_x2", "x2_n045_p020_o18", [Unit(narrow(0.45, 0.20), double)], 2),
+        ("hidly_hold_x2", "x2_n045_p030_o18", [Unit(narrow(0.45, 0.30), double)], 2),
+        ("hidly_hold_x2", "x2_n045_p045_o18", [Unit(narrow(0.45, 0.45), double)], 2),
+        ("hidly_hold_x2", "x2_n045_p025_o18", [Unit(narrow(0.45, 0.25), double)], 2),
+        ("hidly_hold_x2", "x2_n040_p025_o20", [Unit(narrow(0.40, 0.25), Stage(0.80, 1.20, 0.20, fingers=2))], 2),
+        ("hidly_hold_x2", "x2_n030_p025_o23", [Unit(narrow(0.30, 0.25), Stage(0.80, 1.20, 0.23, fingers=2))], 2),
+        ("hidly_hold_x2", "x2_n020_p020_o28", [Unit(narrow(0.20, 0.20), Stage(0.80, 1.20, 0.28, fingers=2))], 2),
+        ("hidly_hold_x2", "x2_n050_p020_o25", [Unit(narrow(0.50, 0.20), double25)], 2),
+        ("hidly_hold_x2", "x2_n060_p020_o25", [Unit(narrow(0.60, 0.20), double25)], 2),
+        ("hidly_hold_x2", "x2_n080_p025_o18", [Unit(narrow(0.80, 0.25), double)], 2),
+        ("hidly_hold_x2", "x2_n080_p025_o25", [Unit(narrow(0.80, 0.25), double25)], 2),
+
+        # a least inverter ahead of a long-channel stage; the NMOS of the long stage is
+        # 0.50 um wide, because the source column that it shares holds no contact below 0.5 um
+        ("hidly_hold_x1", "x1_inv_l105", [Unit(least, Stage(0.50, 1.10, 1.05)), Unit(least, fast)], 1),
+        ("hidly_hold_x1", "x1_inv_l060", [Unit(least, Stage(0.50, 1.20, 0.60)), Unit(least, fast)], 1),
+        ("hidly_hold_x2", "x2_inv_l060", [Unit(least, Stage(0.50, 1.20, 0.60)), Unit(least, double)], 2),
+
+        # four stages of narrow long gates
+        ("hidly_hold_x1", "x1_four_n040_p015",
+         [Unit(narrow(0.40, 0.15), fast_short), Unit(narrow(0.40, 0.15), fast)], 1),
+        ("hidly_hold_x1", "x1_four_n030_p013",
+         [Unit(narrow(0.30, 0.13), fast_short), Unit(narrow(0.30, 0.13), fast)], 1),
     ]
     return found
 
@@ -87,12 +140,30 @@ def schematic(name, units):
     return "\n".join(lines + [".ENDS"]) + "\n"
 
 
-def best(rows, target_rise, target_fall, window=WINDOW):
+def input_limits(path=CONFIG):
+    """Each hold cell's greatest input capacitance (fF), from its [[spec]] row on the input_cap bench."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read {path}: {error}") from None
+    found = {}
+    for row in rows:
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench == "input_cap" and figure.endswith("_ff"):
+            if not isinstance(row.get("max"), (int, float)):
+                raise CharacteriseError(f"{path}: row {row.get('name')} has no max")
+            found[figure[:-len("_ff")]] = float(row["max"])
+    return found
+
+
+def best(rows, target_rise, target_fall, input_limit, window=WINDOW):
     """The row of least area whose rise and fall both lie within the window around the
-    targets; of equal areas, the slower on the rise. None when no row does."""
+    targets and whose input capacitance is within the limit; of equal areas, the slower
+    on the rise. None when no row does."""
     inside = [row for row in rows
               if abs(row["rise_ps"] - target_rise) <= window * target_rise
-              and abs(row["fall_ps"] - target_fall) <= window * target_fall]
+              and abs(row["fall_ps"] - target_fall) <= window * target_fall
+              and row["input_ff"] <= input_limit]
     if not inside:
         return None
     pick = inside[0]
@@ -100,6 +171,21 @@ def best(rows, target_rise, target_fall, window=WINDOW):
         if (row["area_um2"], -row["rise_ps"]) < (pick["area_um2"], -pick["rise_ps"]):
             pick = row
     return pick
+
+
+def judge(cell, rows, target_rise, target_fall, input_limit):
+    """Fails unless the cell's own row lies in the window, within the input limit and in the least area."""
+    chosen = next(row for row in rows if row["chosen"])
+    pick = best(rows, target_rise, target_fall, input_limit)
+    if pick is None:
+        raise CharacteriseError(f"no {cell} candidate lies within {WINDOW:.0%} of {KIT_CELL} "
+                                f"with at most {input_limit} fF at its input")
+    if best([chosen], target_rise, target_fall, input_limit) is None:
+        raise CharacteriseError(f"{cell}: its own sizes ({chosen['name']}) lie outside the window "
+                                f"or over {input_limit} fF at the input")
+    if pick["area_um2"] < chosen["area_um2"]:
+        raise CharacteriseError(f"{cell}: candidate {pick['name']} meets the window in {pick['area_um2']} um2, "
+                                f"less than the cell's own {chosen['area_um2']} um2")
 
 
 def kit_point(corner):
@@ -121,6 +207,10 @@ def run(corner_name, workers):
     slew, load, kit_rise, kit_fall = kit_point(corner)
     tried = candidates()
     own = {cell: own_candidate(cell, tried, spec) for cell in {entry[0] for entry in tried}}
+    limits = input_limits()
+    unbounded = sorted(set(own) - set(limits))
+    if unbounded:
+        raise CharacteriseError(f"{CONFIG}: no input_cap row for {', '.join(unbounded)}")
     for folder in ("gds", "cdl"):
         (RUN / folder).mkdir(parents=True, exist_ok=True)
 
@@ -174,13 +264,7 @@ def run(corner_name, workers):
 
     # THE CELLS' OWN SIZES AGAINST THE LEAST AREA IN THE WINDOW
     for cell, found in rows.items():
-        chosen = next(row for row in found if row["chosen"])
-        pick = best(found, kit_rise, kit_fall)
-        if pick is None:
-            raise CharacteriseError(f"no {cell} candidate lies within {WINDOW:.0%} of {KIT_CELL}")
-        if pick["area_um2"] < chosen["area_um2"]:
-            raise CharacteriseError(f"{cell}: candidate {pick['name']} meets the window in {pick['area_um2']} um2, "
-                                    f"less than the cell's own {chosen['area_um2']} um2")
+        judge(cell, found, kit_rise, kit_fall, limits[cell])
     return {
         "generator": GENERATOR,
         "corner": corner_name,
@@ -188,6 +272,7 @@ def run(corner_name, workers):
         "load_ff": round(load * 1000, 3),
         "kit_rise_ps": round(kit_rise, 1),
         "kit_fall_ps": round(kit_fall, 1),
+        "input_limit_ff": limits,
         "cells": rows,
     }
 

@@ -7,7 +7,7 @@ MACRO hidly_hold_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hidly_hold_x1 0 0 ;
-  SIZE 3.36 BY 4.62 ;
+  SIZE 2.88 BY 4.62 ;
   SYMMETRY X Y ;
   SITE HilintSite ;
   PIN A
@@ -24,8 +24,8 @@ MACRO hidly_hold_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.65 0.575 2.81 4.005 ;
-        RECT 2.81 1.955 3.225 2.245 ;
+        RECT 2.15 0.575 2.31 4.005 ;
+        RECT 2.31 1.955 2.745 2.245 ;
     END
   END X
   PIN VDD
@@ -34,8 +34,8 @@ MACRO hidly_hold_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.09 3.1 2.25 4.4 ;
-        RECT 0 4.4 3.36 4.84 ;
+        RECT 1.37 3.1 1.53 4.4 ;
+        RECT 0 4.4 2.88 4.84 ;
     END
   END VDD
   PIN VSS
@@ -44,16 +44,16 @@ MACRO hidly_hold_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
-        RECT 2.09 0.22 2.25 1.14 ;
+        RECT 0 -0.22 2.88 0.22 ;
+        RECT 1.37 0.22 1.53 1.14 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.63 1 0.79 2.02 ;
-      RECT 2.2 1.37 2.36 2.85 ;
-      RECT 0.63 2.02 2.2 2.18 ;
-      RECT 0.63 2.18 0.79 3.96 ;
+      RECT 1.48 1.37 1.64 2.85 ;
+      RECT 0.63 2.02 1.48 2.18 ;
+      RECT 0.63 2.18 0.79 3.22 ;
   END
 END hidly_hold_x1
 

@@ -7,7 +7,7 @@ MACRO hidly_hold_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hidly_hold_x2 0 0 ;
-  SIZE 3.84 BY 4.62 ;
+  SIZE 3.36 BY 4.62 ;
   SYMMETRY X Y ;
   SITE HilintSite ;
   PIN A
@@ -24,8 +24,8 @@ MACRO hidly_hold_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.55 0.575 2.71 4.005 ;
-        RECT 2.71 1.955 3.225 2.245 ;
+        RECT 2.05 0.575 2.21 4.005 ;
+        RECT 2.21 1.955 2.745 2.245 ;
     END
   END X
   PIN VDD
@@ -34,9 +34,9 @@ MACRO hidly_hold_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.99 3.1 2.15 4.4 ;
-        RECT 3.11 3.1 3.27 4.4 ;
-        RECT 0 4.4 3.84 4.84 ;
+        RECT 1.47 3.1 1.63 4.4 ;
+        RECT 2.63 3.1 2.79 4.4 ;
+        RECT 0 4.4 3.36 4.84 ;
     END
   END VDD
   PIN VSS
@@ -45,17 +45,17 @@ MACRO hidly_hold_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
-        RECT 1.99 0.22 2.15 1.14 ;
-        RECT 3.11 0.22 3.27 1.14 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 1.47 0.22 1.63 1.14 ;
+        RECT 2.63 0.22 2.79 1.14 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.63 1 0.79 2.02 ;
-      RECT 2.1 1.37 2.26 2.85 ;
-      RECT 0.63 2.02 2.1 2.18 ;
-      RECT 0.63 2.18 0.79 4.005 ;
+      RECT 1.58 1.37 1.74 2.85 ;
+      RECT 0.63 2.02 1.58 2.18 ;
+      RECT 0.63 2.18 0.79 3.22 ;
   END
 END hidly_hold_x2
 

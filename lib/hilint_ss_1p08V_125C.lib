@@ -202,15 +202,15 @@ library (hilint_ss_1p08V_125C) {
     }
   }
   cell (hidly_hold_x1) {
-    area : 15.5232;
-    cell_leakage_power : 1037.14;
+    area : 13.3056;
+    cell_leakage_power : 1364.21;
     leakage_power () {
       when : "!A";
-      value : 1321.73;
+      value : 521.169;
     }
     leakage_power () {
       when : "A";
-      value : 752.551;
+      value : 2207.24;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -224,9 +224,9 @@ library (hilint_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0146099;
-      rise_capacitance : 0.0146098;
-      fall_capacitance : 0.01461;
+      capacitance : 0.00203504;
+      rise_capacitance : 0.00203503;
+      fall_capacitance : 0.00203506;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -243,52 +243,52 @@ library (hilint_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.54126, 0.747937, 0.85175, 1.00995, 1.26355, 1.67895, 2.36742", \
-            "0.545826, 0.75252, 0.85632, 1.01449, 1.26804, 1.68341, 2.37189", \
-            "0.55596, 0.762641, 0.866421, 1.02453, 1.27802, 1.69337, 2.38187", \
-            "0.590185, 0.796847, 0.900548, 1.0585, 1.31185, 1.72718, 2.41577", \
-            "0.686714, 0.892901, 0.996354, 1.15406, 1.40727, 1.82268, 2.5115", \
-            "0.858451, 1.08484, 1.19193, 1.35113, 1.60465, 2.02005, 2.70899", \
-            "1.05209, 1.30111, 1.41732, 1.58754, 1.85327, 2.2806, 2.96966" \
+            "0.36771, 0.679905, 0.866064, 1.1682, 1.66981, 2.50272, 3.88877", \
+            "0.396952, 0.709128, 0.895333, 1.1975, 1.69913, 2.53203, 3.91807", \
+            "0.426365, 0.738245, 0.924439, 1.22667, 1.72838, 2.56134, 3.94742", \
+            "0.486141, 0.796964, 0.983061, 1.28544, 1.78741, 2.62061, 4.00687", \
+            "0.604117, 0.912122, 1.09785, 1.40031, 1.9027, 2.73641, 4.12309", \
+            "0.77372, 1.09673, 1.28184, 1.58345, 2.08561, 2.91955, 4.30664", \
+            "0.959756, 1.3145, 1.50175, 1.80375, 2.30584, 3.13847, 4.52504" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0886413, 0.272989, 0.390471, 0.587911, 0.926213, 1.49935, 2.4613", \
-            "0.0887126, 0.273017, 0.39049, 0.587921, 0.92622, 1.49935, 2.4613", \
-            "0.0888417, 0.273049, 0.390503, 0.587942, 0.926232, 1.49935, 2.4613", \
-            "0.0888383, 0.273054, 0.390542, 0.58798, 0.926255, 1.49936, 2.46131", \
-            "0.088854, 0.273267, 0.390738, 0.588126, 0.926321, 1.49937, 2.46131", \
-            "0.110042, 0.293948, 0.406002, 0.596263, 0.929365, 1.50012, 2.46139", \
-            "0.143491, 0.330956, 0.445462, 0.638748, 0.970324, 1.52857, 2.47523" \
+            "0.100354, 0.439793, 0.683877, 1.09179, 1.77696, 2.91921, 4.82272", \
+            "0.100447, 0.439805, 0.68388, 1.09179, 1.77696, 2.91921, 4.82272", \
+            "0.100589, 0.439847, 0.683896, 1.0918, 1.77697, 2.91921, 4.82272", \
+            "0.100601, 0.439957, 0.683937, 1.0918, 1.77697, 2.91921, 4.82272", \
+            "0.103387, 0.440624, 0.68418, 1.09185, 1.77697, 2.91921, 4.82272", \
+            "0.128213, 0.450574, 0.688739, 1.09291, 1.77705, 2.91921, 4.82272", \
+            "0.165511, 0.479431, 0.708133, 1.10442, 1.78262, 2.92133, 4.82273" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.474141, 0.645137, 0.723288, 0.834295, 1.00074, 1.26123, 1.68486", \
-            "0.493979, 0.664878, 0.742926, 0.853858, 1.02025, 1.28073, 1.70434", \
-            "0.516549, 0.687388, 0.765377, 0.876276, 1.04267, 1.30316, 1.72678", \
-            "0.571414, 0.742095, 0.819954, 0.930792, 1.09721, 1.35775, 1.78142", \
-            "0.69854, 0.868585, 0.946304, 1.05714, 1.22367, 1.48437, 1.90818", \
-            "0.921414, 1.11451, 1.19635, 1.30986, 1.47796, 1.73935, 2.16333", \
-            "1.21267, 1.41977, 1.51291, 1.64241, 1.8309, 2.11742, 2.55149" \
+            "0.629685, 0.886938, 0.995547, 1.15, 1.38566, 1.76221, 2.38194", \
+            "0.658544, 0.915971, 1.02466, 1.17916, 1.41485, 1.7914, 2.41114", \
+            "0.690041, 0.947196, 1.05589, 1.2104, 1.4461, 1.82266, 2.44241", \
+            "0.757381, 1.01414, 1.12279, 1.2773, 1.51301, 1.88958, 2.50934", \
+            "0.899882, 1.15618, 1.26474, 1.41925, 1.655, 2.03163, 2.65142", \
+            "1.19425, 1.44889, 1.55733, 1.71184, 1.94766, 2.32436, 2.94423", \
+            "1.7138, 1.99881, 2.11238, 2.26937, 2.50575, 2.88203, 3.50135" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.081111, 0.209915, 0.281727, 0.396702, 0.589705, 0.919221, 1.48236", \
-            "0.081183, 0.209961, 0.281773, 0.396737, 0.589723, 0.919226, 1.48236", \
-            "0.081265, 0.210049, 0.281855, 0.396798, 0.589755, 0.919241, 1.48236", \
-            "0.0812842, 0.210143, 0.281989, 0.396905, 0.589811, 0.919261, 1.48237", \
-            "0.081306, 0.210588, 0.282414, 0.397215, 0.58997, 0.919314, 1.48238", \
-            "0.107884, 0.237278, 0.302623, 0.409576, 0.596798, 0.922448, 1.48343", \
-            "0.143311, 0.277908, 0.353495, 0.472345, 0.669258, 0.984024, 1.52207" \
+            "0.135871, 0.310289, 0.409064, 0.576334, 0.867447, 1.37003, 2.22554", \
+            "0.135934, 0.310303, 0.409067, 0.576333, 0.867447, 1.37003, 2.22554", \
+            "0.136046, 0.310371, 0.409103, 0.576347, 0.867454, 1.37004, 2.22554", \
+            "0.136049, 0.310444, 0.409153, 0.576374, 0.867464, 1.37004, 2.22554", \
+            "0.136026, 0.310723, 0.409385, 0.57651, 0.867516, 1.37005, 2.22554", \
+            "0.137173, 0.312768, 0.410927, 0.577457, 0.867976, 1.37022, 2.22558", \
+            "0.182477, 0.351585, 0.439483, 0.595007, 0.876493, 1.37328, 2.22628" \
           );
         }
       }
@@ -298,41 +298,41 @@ library (hilint_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00261529, -0.00254049, -0.00241186, -0.00225266, -0.00210887, -0.00203906, -0.00205959", \
-            "-0.00313483, -0.00306038, -0.00293251, -0.00277608, -0.00263577, -0.00256755, -0.0025861", \
-            "-0.0035313, -0.00345812, -0.00333187, -0.00318083, -0.00304716, -0.00297954, -0.00299514", \
-            "-0.0040385, -0.00396698, -0.00384818, -0.00371352, -0.00359463, -0.0035273, -0.00353075", \
-            "-0.00446326, -0.00443757, -0.00434815, -0.00424262, -0.00413898, -0.00406186, -0.00403834", \
-            "-0.00428134, -0.00455428, -0.00451357, -0.00444679, -0.00436612, -0.00428943, -0.00424272", \
-            "-0.00321662, -0.00394703, -0.00397479, -0.00396492, -0.00392555, -0.00386928, -0.00381769" \
+            "0.00662482, 0.00720006, 0.00734325, 0.0070997, 0.00549381, 0.000826634, -0.00922513", \
+            "0.00659162, 0.00716565, 0.00731522, 0.00709073, 0.00552104, 0.000898712, -0.00911484", \
+            "0.00656861, 0.00712667, 0.00727936, 0.00707504, 0.00554674, 0.000972567, -0.0089987", \
+            "0.00654167, 0.00704203, 0.00719658, 0.00703451, 0.00559815, 0.00113658, -0.00873571", \
+            "0.0066205, 0.00692805, 0.00707395, 0.0069801, 0.00572285, 0.00149917, -0.00815887", \
+            "0.00699894, 0.00696049, 0.00706611, 0.00705837, 0.00615396, 0.00250149, -0.00657894", \
+            "0.00789733, 0.00735924, 0.00737801, 0.00741796, 0.00706872, 0.00470016, -0.00276229" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0186574, 0.018788, 0.0189297, 0.0190373, 0.0190784, 0.019067, 0.0190336", \
-            "0.0183861, 0.0185114, 0.0186484, 0.0187534, 0.0187948, 0.0187844, 0.0187521", \
-            "0.0181732, 0.0182909, 0.0184209, 0.0185219, 0.0185646, 0.0185581, 0.0185291", \
-            "0.0179307, 0.0180278, 0.0181391, 0.0182308, 0.0182786, 0.0182835, 0.018265", \
-            "0.0177787, 0.0177867, 0.0178684, 0.017952, 0.0180163, 0.0180501, 0.0180582", \
-            "0.0183013, 0.0179071, 0.0179282, 0.0179746, 0.0180295, 0.0180757, 0.0181045", \
-            "0.0195636, 0.0186701, 0.0186076, 0.018589, 0.0186038, 0.0186353, 0.0186678" \
+            "0.00924717, 0.00905705, 0.00913853, 0.00921952, 0.00928575, 0.00933309, 0.00936442", \
+            "0.00916378, 0.00897135, 0.00905497, 0.0091371, 0.00920325, 0.00924986, 0.00928035", \
+            "0.00911295, 0.00891076, 0.0089949, 0.00907798, 0.00914474, 0.00919151, 0.00922191", \
+            "0.00905717, 0.00883195, 0.00891469, 0.00899953, 0.009069, 0.00911802, 0.00914991", \
+            "0.00903193, 0.0087553, 0.00883101, 0.00891838, 0.00899589, 0.00905353, 0.00909221", \
+            "0.00925073, 0.00879073, 0.00883123, 0.00890495, 0.00898679, 0.00905699, 0.00910863", \
+            "0.0104119, 0.00936574, 0.0092748, 0.00924827, 0.00926855, 0.00930971, 0.00935136" \
           );
         }
       }
     }
   }
   cell (hidly_hold_x2) {
-    area : 17.7408;
-    cell_leakage_power : 1514.88;
+    area : 15.5232;
+    cell_leakage_power : 1244.53;
     leakage_power () {
       when : "!A";
-      value : 1764.8;
+      value : 1088.84;
     }
     leakage_power () {
       when : "A";
-      value : 1264.95;
+      value : 1400.21;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -346,9 +346,9 @@ library (hilint_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0142003;
-      rise_capacitance : 0.0141996;
-      fall_capacitance : 0.0142009;
+      capacitance : 0.0021913;
+      rise_capacitance : 0.0021911;
+      fall_capacitance : 0.0021915;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -365,52 +365,52 @@ library (hilint_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.608577, 0.854687, 0.966466, 1.13193, 1.3909, 1.80942, 2.4997", \
-            "0.613072, 0.85911, 0.970883, 1.13633, 1.39528, 1.81379, 2.50408", \
-            "0.623935, 0.869944, 0.981696, 1.1471, 1.40601, 1.82451, 2.51481", \
-            "0.658749, 0.904742, 1.01645, 1.18176, 1.44057, 1.85905, 2.5494", \
-            "0.754246, 1.00009, 1.11164, 1.27675, 1.53542, 1.95389, 2.64438", \
-            "0.956867, 1.21105, 1.32324, 1.48861, 1.74728, 2.16571, 2.85626", \
-            "1.21427, 1.49713, 1.62005, 1.79614, 2.06519, 2.48814, 3.17791" \
+            "0.372177, 0.60674, 0.718413, 0.889941, 1.16728, 1.62376, 2.38134", \
+            "0.40057, 0.635113, 0.746788, 0.918328, 1.19568, 1.65216, 2.40974", \
+            "0.429132, 0.663631, 0.775277, 0.946807, 1.22417, 1.68067, 2.43826", \
+            "0.48727, 0.721617, 0.833174, 1.00466, 1.28205, 1.73861, 2.49627", \
+            "0.605076, 0.838297, 0.949653, 1.12101, 1.39837, 1.85501, 2.61278", \
+            "0.788009, 1.03835, 1.15144, 1.32284, 1.59962, 2.05578, 2.81334", \
+            "0.99197, 1.27712, 1.39881, 1.57648, 1.8561, 2.31236, 3.06751" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.103835, 0.305749, 0.42376, 0.619298, 0.953459, 1.52209, 2.48121", \
-            "0.103877, 0.305773, 0.423773, 0.619308, 0.953464, 1.52209, 2.48121", \
-            "0.103947, 0.30581, 0.423799, 0.619325, 0.953476, 1.5221, 2.48121", \
-            "0.103974, 0.305815, 0.423812, 0.619358, 0.9535, 1.5221, 2.48121", \
-            "0.103974, 0.305884, 0.423932, 0.619474, 0.953568, 1.52213, 2.48121", \
-            "0.122779, 0.315149, 0.4297, 0.622716, 0.955063, 1.52262, 2.4813", \
-            "0.169467, 0.364816, 0.478612, 0.66805, 0.989306, 1.54276, 2.48788" \
+            "0.097855, 0.298937, 0.427336, 0.64471, 1.01712, 1.64629, 2.69999", \
+            "0.0979117, 0.298964, 0.427348, 0.644714, 1.01713, 1.6463, 2.69999", \
+            "0.0979799, 0.299017, 0.427386, 0.644736, 1.01713, 1.6463, 2.69999", \
+            "0.0980033, 0.299085, 0.427451, 0.644766, 1.01714, 1.6463, 2.69999", \
+            "0.098942, 0.299811, 0.427932, 0.645015, 1.01723, 1.64632, 2.7", \
+            "0.133361, 0.319087, 0.440462, 0.651389, 1.01931, 1.64671, 2.70002", \
+            "0.191901, 0.373729, 0.487256, 0.686891, 1.04176, 1.65737, 2.70364" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.503579, 0.696995, 0.778459, 0.89293, 1.06276, 1.32602, 1.75138", \
-            "0.52461, 0.717901, 0.799365, 0.913847, 1.08369, 1.34696, 1.77233", \
-            "0.549033, 0.742222, 0.823651, 0.93812, 1.10797, 1.37125, 1.79662", \
-            "0.604925, 0.797977, 0.879317, 0.993745, 1.16361, 1.42692, 1.85232", \
-            "0.730526, 0.923234, 1.00445, 1.11884, 1.28876, 1.55216, 1.97764", \
-            "0.974832, 1.17919, 1.26164, 1.37694, 1.54745, 1.81114, 2.2367", \
-            "1.30547, 1.53337, 1.62763, 1.75716, 1.94423, 2.22476, 2.65423" \
+            "0.631069, 0.858271, 0.948912, 1.07277, 1.25281, 1.52802, 1.96914", \
+            "0.660652, 0.887767, 0.978437, 1.10232, 1.28238, 1.5576, 1.99872", \
+            "0.691971, 0.918976, 1.00964, 1.13353, 1.3136, 1.58882, 2.02994", \
+            "0.758463, 0.985375, 1.076, 1.19988, 1.37994, 1.65517, 2.0963", \
+            "0.899455, 1.12628, 1.21685, 1.34068, 1.52075, 1.79599, 2.23714", \
+            "1.19298, 1.41908, 1.50951, 1.63326, 1.81329, 2.08854, 2.52971", \
+            "1.7312, 1.97619, 2.07115, 2.19751, 2.37828, 2.65323, 3.09367" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0911769, 0.228432, 0.300692, 0.415786, 0.608216, 0.936265, 1.49751", \
-            "0.0912251, 0.228474, 0.300725, 0.415807, 0.608223, 0.936266, 1.49752", \
-            "0.0912991, 0.228538, 0.300777, 0.415853, 0.608246, 0.936276, 1.49752", \
-            "0.0913158, 0.228595, 0.300861, 0.415917, 0.60828, 0.936287, 1.49752", \
-            "0.091285, 0.228853, 0.301134, 0.416126, 0.608384, 0.936326, 1.49753", \
-            "0.11627, 0.243074, 0.31061, 0.422172, 0.611871, 0.937991, 1.49812", \
-            "0.164473, 0.29786, 0.36985, 0.484402, 0.672794, 0.983868, 1.52368" \
+            "0.16084, 0.298928, 0.369291, 0.48341, 0.677976, 1.01394, 1.593", \
+            "0.16087, 0.298951, 0.369306, 0.483415, 0.677976, 1.01394, 1.593", \
+            "0.160902, 0.298988, 0.36935, 0.483438, 0.677992, 1.01395, 1.593", \
+            "0.16091, 0.299004, 0.369374, 0.48346, 0.678003, 1.01395, 1.593", \
+            "0.160907, 0.299087, 0.369461, 0.483548, 0.67805, 1.01397, 1.59301", \
+            "0.161003, 0.300017, 0.37032, 0.484184, 0.678439, 1.01415, 1.59307", \
+            "0.216569, 0.341126, 0.402749, 0.506538, 0.691399, 1.02013, 1.59518" \
           );
         }
       }
@@ -420,26 +420,26 @@ library (hilint_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00230918, 0.00135948, 0.00150718, 0.00173588, 0.00197348, 0.0021124, 0.00210703", \
-            "0.00174581, 0.000790409, 0.000937363, 0.00116237, 0.00139618, 0.00153429, 0.00153189", \
-            "0.00133306, 0.000374439, 0.000519275, 0.000738938, 0.00096454, 0.0011016, 0.00110517", \
-            "0.000799428, -0.000164462, -2.673e-05, 0.000173897, 0.000380717, 0.000518561, 0.000535786", \
-            "0.000312893, -0.000682088, -0.000578453, -0.000420614, -0.00024534, -0.000103661, -5.05256e-05", \
-            "0.000888972, -0.000770432, -0.000771498, -0.0007015, -0.0005825, -0.000454117, -0.000371651", \
-            "0.00325979, 0.000124447, -4.97559e-05, -0.000125095, -0.000116552, -5.19382e-05, 2.03166e-05" \
+            "0.00883155, 0.00806153, 0.00821066, 0.00837481, 0.00850917, 0.00856812, 0.0084941", \
+            "0.00880087, 0.00802906, 0.00817852, 0.00834446, 0.00848255, 0.00854399, 0.00847216", \
+            "0.00877837, 0.00800016, 0.00814368, 0.00830763, 0.00844834, 0.00851657, 0.0084491", \
+            "0.00875123, 0.00794343, 0.00806859, 0.00822422, 0.00837123, 0.00845414, 0.00840423", \
+            "0.00893595, 0.00790955, 0.00798342, 0.0081081, 0.0082512, 0.00835763, 0.00834262", \
+            "0.0102875, 0.00819572, 0.00814236, 0.00816839, 0.00825432, 0.00834988, 0.00836288", \
+            "0.0129901, 0.0090766, 0.00881103, 0.00865915, 0.00860989, 0.00863417, 0.00865093" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0230115, 0.0223741, 0.0225501, 0.0227046, 0.0227833, 0.022795, 0.0227745", \
-            "0.0227192, 0.0220725, 0.0222466, 0.0224019, 0.0224835, 0.0224973, 0.0224775", \
-            "0.022511, 0.0218513, 0.0220186, 0.0221718, 0.0222565, 0.0222747, 0.0222578", \
-            "0.02225, 0.0215632, 0.0217092, 0.0218531, 0.0219454, 0.0219774, 0.0219719", \
-            "0.0220419, 0.0212522, 0.0213539, 0.0214813, 0.0215925, 0.0216609, 0.0216893", \
-            "0.0230469, 0.0214058, 0.021378, 0.0214201, 0.0214988, 0.0215769, 0.0216324", \
-            "0.0255856, 0.022495, 0.0222502, 0.0221231, 0.0220884, 0.0221102, 0.0221519" \
+            "0.0136433, 0.010817, 0.0107013, 0.0106782, 0.0106937, 0.0107165, 0.010735", \
+            "0.0135755, 0.0107356, 0.0106216, 0.0106013, 0.0106182, 0.0106406, 0.010658", \
+            "0.0135287, 0.0106755, 0.0105608, 0.0105413, 0.0105596, 0.0105827, 0.0105999", \
+            "0.0134742, 0.010595, 0.0104749, 0.0104537, 0.0104742, 0.0105006, 0.0105203", \
+            "0.0134471, 0.0105174, 0.0103802, 0.010349, 0.0103714, 0.0104072, 0.0104372", \
+            "0.0137493, 0.0106117, 0.0104093, 0.0103299, 0.0103314, 0.0103705, 0.0104151", \
+            "0.0163701, 0.0118034, 0.0112999, 0.010972, 0.01079, 0.0107145, 0.010699" \
           );
         }
       }

@@ -202,15 +202,15 @@ library (hilint_tt_1p20V_25C) {
     }
   }
   cell (hidly_hold_x1) {
-    area : 15.5232;
-    cell_leakage_power : 301.239;
+    area : 13.3056;
+    cell_leakage_power : 243.398;
     leakage_power () {
       when : "!A";
-      value : 280.209;
+      value : 231.228;
     }
     leakage_power () {
       when : "A";
-      value : 322.269;
+      value : 255.568;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -224,9 +224,9 @@ library (hilint_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0155215;
-      rise_capacitance : 0.0155223;
-      fall_capacitance : 0.0155207;
+      capacitance : 0.00209653;
+      rise_capacitance : 0.00209639;
+      fall_capacitance : 0.00209666;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -243,52 +243,52 @@ library (hilint_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.311721, 0.43825, 0.504186, 0.60636, 0.772001, 1.04464, 1.49715", \
-            "0.319873, 0.44639, 0.512305, 0.614428, 0.780023, 1.05266, 1.5052", \
-            "0.335571, 0.462069, 0.527935, 0.629968, 0.795486, 1.06812, 1.52071", \
-            "0.379328, 0.50563, 0.571332, 0.673192, 0.838623, 1.11132, 1.56406", \
-            "0.46395, 0.598247, 0.664665, 0.766734, 0.932149, 1.20488, 1.65777", \
-            "0.558307, 0.703462, 0.774602, 0.882111, 1.05424, 1.32928, 1.78201", \
-            "0.649639, 0.8116, 0.887426, 0.998251, 1.17085, 1.45008, 1.91151" \
+            "0.223995, 0.423138, 0.544157, 0.740734, 1.06695, 1.6084, 2.50929", \
+            "0.250882, 0.449806, 0.570818, 0.767445, 1.09372, 1.63522, 2.53613", \
+            "0.27813, 0.476476, 0.597395, 0.794081, 1.12049, 1.66214, 2.56315", \
+            "0.332584, 0.529056, 0.649711, 0.846435, 1.17311, 1.71508, 2.61637", \
+            "0.413192, 0.614963, 0.734974, 0.931274, 1.25794, 1.80016, 2.70177", \
+            "0.498967, 0.714697, 0.83508, 1.0314, 1.35754, 1.89935, 2.80095", \
+            "0.562588, 0.802365, 0.923918, 1.11905, 1.44446, 1.98647, 2.88748" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0505609, 0.170544, 0.24918, 0.381832, 0.608579, 0.991161, 1.63161", \
-            "0.050702, 0.170576, 0.249202, 0.381846, 0.608586, 0.991164, 1.63161", \
-            "0.0509122, 0.17063, 0.249242, 0.381872, 0.608598, 0.991169, 1.63161", \
-            "0.0508184, 0.170687, 0.249314, 0.381931, 0.608621, 0.991174, 1.63161", \
-            "0.059755, 0.177786, 0.253536, 0.383874, 0.609285, 0.991304, 1.63162", \
-            "0.074752, 0.195665, 0.27307, 0.404794, 0.62601, 1.00152, 1.63387", \
-            "0.10245, 0.222073, 0.2961, 0.421629, 0.641075, 1.02002, 1.65436" \
+            "0.0615395, 0.286072, 0.447551, 0.716748, 1.16839, 1.92115, 3.17562", \
+            "0.0616885, 0.286094, 0.447559, 0.716753, 1.16839, 1.92115, 3.17562", \
+            "0.0618876, 0.286154, 0.447587, 0.716764, 1.1684, 1.92116, 3.17563", \
+            "0.062591, 0.2864, 0.447671, 0.716773, 1.1684, 1.92116, 3.17563", \
+            "0.0739987, 0.28987, 0.448966, 0.716984, 1.16841, 1.92116, 3.17563", \
+            "0.091354, 0.301503, 0.456624, 0.721133, 1.17033, 1.92146, 3.17563", \
+            "0.116596, 0.324585, 0.471189, 0.729448, 1.17574, 1.92556, 3.17793" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.308617, 0.415138, 0.463613, 0.532017, 0.633609, 0.790883, 1.04454", \
-            "0.326122, 0.432576, 0.481, 0.549373, 0.650961, 0.808242, 1.06191", \
-            "0.350963, 0.457336, 0.505692, 0.57403, 0.675621, 0.832918, 1.0866", \
-            "0.410565, 0.516681, 0.56494, 0.633259, 0.734899, 0.892266, 1.14601", \
-            "0.534479, 0.643856, 0.692536, 0.76124, 0.863199, 1.02077, 1.27462", \
-            "0.689908, 0.81324, 0.869661, 0.948438, 1.06336, 1.22915, 1.48492", \
-            "0.931263, 1.06457, 1.12356, 1.20525, 1.32247, 1.49657, 1.76841" \
+            "0.36971, 0.520422, 0.58319, 0.671803, 0.80599, 1.019, 1.3685", \
+            "0.3982, 0.548737, 0.611545, 0.700188, 0.834392, 1.04741, 1.39692", \
+            "0.429994, 0.580259, 0.643051, 0.731693, 0.865901, 1.07892, 1.42843", \
+            "0.497955, 0.64795, 0.710702, 0.799343, 0.933568, 1.14661, 1.49613", \
+            "0.639771, 0.789044, 0.851767, 0.940445, 1.07473, 1.28783, 1.6374", \
+            "0.899517, 1.06043, 1.1248, 1.21424, 1.34876, 1.56178, 1.91118", \
+            "1.29638, 1.48829, 1.56299, 1.66058, 1.80034, 2.01568, 2.36509" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0503641, 0.12997, 0.173753, 0.243094, 0.358243, 0.553686, 0.887823", \
-            "0.0504607, 0.130048, 0.173836, 0.243158, 0.358282, 0.553703, 0.887827", \
-            "0.0506392, 0.130186, 0.173945, 0.243253, 0.358334, 0.553723, 0.887833", \
-            "0.0505917, 0.130361, 0.174146, 0.243403, 0.358412, 0.553748, 0.887839", \
-            "0.062007, 0.134668, 0.177267, 0.24551, 0.359664, 0.55438, 0.888077", \
-            "0.079006, 0.163514, 0.210522, 0.283619, 0.395112, 0.579823, 0.899185", \
-            "0.108333, 0.18647, 0.231421, 0.302254, 0.418069, 0.613813, 0.948053" \
+            "0.0774017, 0.177881, 0.233112, 0.326504, 0.488699, 0.768796, 1.24662", \
+            "0.0775258, 0.17793, 0.233147, 0.326524, 0.488708, 0.768799, 1.24662", \
+            "0.0776458, 0.178057, 0.233242, 0.326565, 0.48873, 0.76881, 1.24662", \
+            "0.0776492, 0.178207, 0.23335, 0.326631, 0.488756, 0.768817, 1.24663", \
+            "0.077858, 0.179, 0.233949, 0.326984, 0.488927, 0.76888, 1.24664", \
+            "0.0979, 0.19457, 0.244977, 0.33345, 0.492088, 0.770117, 1.24696", \
+            "0.132273, 0.242666, 0.289587, 0.369177, 0.516563, 0.783787, 1.25267" \
           );
         }
       }
@@ -298,41 +298,41 @@ library (hilint_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00384249, -0.00367342, -0.00349167, -0.00327514, -0.00309047, -0.00300189, -0.00300112", \
-            "-0.0047969, -0.00462935, -0.00444987, -0.00424271, -0.00406728, -0.0039775, -0.00397193", \
-            "-0.00537549, -0.00521388, -0.00504376, -0.00485328, -0.00469129, -0.00460031, -0.00458393", \
-            "-0.00595718, -0.00583202, -0.00569586, -0.00554258, -0.00539811, -0.00529393, -0.00524514", \
-            "-0.00600281, -0.0061797, -0.00609922, -0.00598902, -0.00586735, -0.00575476, -0.00567357", \
-            "-0.00512056, -0.00575833, -0.00575382, -0.00570625, -0.00562622, -0.00553284, -0.00544442", \
-            "-0.0024839, -0.00393233, -0.00404385, -0.00409709, -0.00409638, -0.00405579, -0.00399135" \
+            "0.00839593, 0.00916781, 0.0094431, 0.00966782, 0.00978057, 0.00963019, 0.00894996", \
+            "0.0083373, 0.00908631, 0.00936126, 0.00959173, 0.00971386, 0.00957387, 0.00890483", \
+            "0.00830899, 0.00899856, 0.00926502, 0.00950277, 0.00964106, 0.00952345, 0.00887283", \
+            "0.00838914, 0.00886878, 0.00911008, 0.0093542, 0.00952555, 0.00945228, 0.00884957", \
+            "0.00878052, 0.00888859, 0.00906707, 0.00928457, 0.00947449, 0.00946308, 0.00894043", \
+            "0.00972501, 0.00933367, 0.00940661, 0.00954763, 0.0097184, 0.00977165, 0.00938583", \
+            "0.0117741, 0.0106545, 0.0105734, 0.0105763, 0.0106595, 0.0107447, 0.0105593" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0240385, 0.0241226, 0.0242986, 0.0244271, 0.0244723, 0.0244553, 0.0244141", \
-            "0.0234592, 0.0235321, 0.0236956, 0.0238166, 0.0238631, 0.0238518, 0.0238165", \
-            "0.0231687, 0.0232209, 0.023366, 0.0234787, 0.0235297, 0.0235284, 0.0235021", \
-            "0.0229512, 0.0229315, 0.0230428, 0.0231454, 0.0232128, 0.0232385, 0.0232363", \
-            "0.0233743, 0.022948, 0.0229959, 0.0230685, 0.0231415, 0.0231944, 0.0232224", \
-            "0.0246821, 0.0236538, 0.0236156, 0.0236285, 0.0236712, 0.0237223, 0.0237639", \
-            "0.0275519, 0.0256757, 0.0254954, 0.0253943, 0.0253568, 0.0253623, 0.025388" \
+            "0.0118703, 0.0116079, 0.0117207, 0.0118284, 0.0119142, 0.0119748, 0.0120148", \
+            "0.0117039, 0.0114367, 0.011552, 0.0116616, 0.011748, 0.0118082, 0.0118475", \
+            "0.0116282, 0.011344, 0.0114587, 0.0115703, 0.0116592, 0.0117214, 0.0117621", \
+            "0.011581, 0.0112545, 0.0113656, 0.0114822, 0.0115801, 0.0116509, 0.0116981", \
+            "0.0117406, 0.0112606, 0.0113492, 0.0114657, 0.0115781, 0.0116674, 0.0117305", \
+            "0.0129278, 0.0118371, 0.0118019, 0.0118348, 0.0119051, 0.0119808, 0.0120438", \
+            "0.0153683, 0.0133798, 0.0131344, 0.012993, 0.0129392, 0.0129412, 0.0129664" \
           );
         }
       }
     }
   }
   cell (hidly_hold_x2) {
-    area : 17.7408;
-    cell_leakage_power : 366.758;
+    area : 15.5232;
+    cell_leakage_power : 225.078;
     leakage_power () {
       when : "!A";
-      value : 363.211;
+      value : 222.269;
     }
     leakage_power () {
       when : "A";
-      value : 370.306;
+      value : 227.886;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -346,9 +346,9 @@ library (hilint_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.015076;
-      rise_capacitance : 0.0150767;
-      fall_capacitance : 0.0150753;
+      capacitance : 0.00226768;
+      rise_capacitance : 0.00226769;
+      fall_capacitance : 0.00226767;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -365,52 +365,52 @@ library (hilint_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.350483, 0.499212, 0.569321, 0.675061, 0.843134, 1.11716, 1.57056", \
-            "0.35907, 0.507757, 0.577847, 0.683554, 0.851597, 1.12562, 1.57903", \
-            "0.37497, 0.523638, 0.593699, 0.699346, 0.867334, 1.14135, 1.59479", \
-            "0.41825, 0.566863, 0.636834, 0.742356, 0.910254, 1.18428, 1.6378", \
-            "0.515894, 0.666265, 0.736235, 0.841682, 1.00949, 1.2835, 1.73712", \
-            "0.641621, 0.806408, 0.881128, 0.991395, 1.16323, 1.43753, 1.89082", \
-            "0.785044, 0.96679, 1.04665, 1.16082, 1.33527, 1.61444, 2.07426" \
+            "0.221835, 0.367081, 0.438623, 0.55009, 0.731878, 1.03205, 1.53068", \
+            "0.247973, 0.393181, 0.464701, 0.576161, 0.757961, 1.05815, 1.55679", \
+            "0.27451, 0.419629, 0.491092, 0.602524, 0.784332, 1.08455, 1.58322", \
+            "0.328612, 0.473156, 0.544489, 0.655835, 0.837635, 1.13791, 1.63666", \
+            "0.415703, 0.566977, 0.638526, 0.74964, 0.931128, 1.23123, 1.72994", \
+            "0.510979, 0.678981, 0.753989, 0.867136, 1.04947, 1.34883, 1.84664", \
+            "0.588456, 0.779287, 0.860597, 0.977432, 1.16042, 1.45989, 1.95802" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.058204, 0.188063, 0.266468, 0.397508, 0.621718, 1.00202, 1.64129", \
-            "0.0583046, 0.188096, 0.266491, 0.397523, 0.621724, 1.00202, 1.6413", \
-            "0.058404, 0.188151, 0.266526, 0.397549, 0.621738, 1.00203, 1.6413", \
-            "0.0584581, 0.188182, 0.266574, 0.397595, 0.621769, 1.00203, 1.6413", \
-            "0.065638, 0.190546, 0.268097, 0.398443, 0.62213, 1.00213, 1.64131", \
-            "0.087052, 0.213407, 0.289894, 0.417125, 0.634765, 1.00827, 1.64222", \
-            "0.124168, 0.245791, 0.318565, 0.441159, 0.656021, 1.02943, 1.65939" \
+            "0.0567756, 0.188483, 0.274491, 0.420376, 0.669701, 1.08964, 1.79177", \
+            "0.0568789, 0.188528, 0.274518, 0.420388, 0.669704, 1.08964, 1.79177", \
+            "0.0570401, 0.188601, 0.274559, 0.420407, 0.669713, 1.08965, 1.79178", \
+            "0.0571134, 0.188862, 0.274748, 0.420504, 0.669737, 1.08965, 1.79178", \
+            "0.0725295, 0.19622, 0.279119, 0.42239, 0.670292, 1.08974, 1.79178", \
+            "0.100333, 0.220601, 0.298782, 0.436499, 0.678158, 1.09313, 1.79237", \
+            "0.142902, 0.262252, 0.334188, 0.462382, 0.695403, 1.10433, 1.79954" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.332848, 0.453312, 0.504073, 0.574906, 0.678942, 0.838316, 1.09337", \
-            "0.352053, 0.472352, 0.523085, 0.593907, 0.697948, 0.85733, 1.1124", \
-            "0.376921, 0.497115, 0.547799, 0.618595, 0.722636, 0.882027, 1.1371", \
-            "0.435244, 0.555291, 0.605891, 0.676658, 0.780719, 0.940147, 1.19525", \
-            "0.563352, 0.682472, 0.733083, 0.803924, 0.908095, 1.06762, 1.32279", \
-            "0.744205, 0.879482, 0.936625, 1.01545, 1.12781, 1.2909, 1.54686", \
-            "1.01128, 1.15931, 1.22015, 1.30279, 1.42002, 1.59301, 1.86222" \
+            "0.371748, 0.506089, 0.560066, 0.633842, 0.741104, 0.904828, 1.16673", \
+            "0.400323, 0.5345, 0.588488, 0.66228, 0.769554, 0.933281, 1.19519", \
+            "0.431578, 0.565672, 0.619643, 0.693429, 0.800702, 0.964434, 1.22634", \
+            "0.498605, 0.632634, 0.686573, 0.760338, 0.867611, 1.03135, 1.29326", \
+            "0.639613, 0.773385, 0.827265, 0.901004, 1.00828, 1.17204, 1.43398", \
+            "0.907059, 1.04753, 1.10272, 1.17704, 1.28449, 1.44816, 1.70987", \
+            "1.32099, 1.48271, 1.54688, 1.62956, 1.74324, 1.91037, 2.17283" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0579877, 0.142601, 0.186638, 0.256086, 0.37097, 0.565535, 0.898342", \
-            "0.0580397, 0.142663, 0.1867, 0.256124, 0.37099, 0.565545, 0.898344", \
-            "0.0581562, 0.142754, 0.18679, 0.256193, 0.371037, 0.565563, 0.89835", \
-            "0.0581647, 0.142861, 0.186915, 0.256289, 0.371085, 0.565583, 0.898354", \
-            "0.062656, 0.144633, 0.188271, 0.257255, 0.371667, 0.565872, 0.898472", \
-            "0.091044, 0.175108, 0.220096, 0.288351, 0.396887, 0.581822, 0.90457", \
-            "0.129709, 0.207424, 0.249585, 0.316765, 0.428658, 0.620086, 0.947255" \
+            "0.093139, 0.175463, 0.217365, 0.28526, 0.400765, 0.599658, 0.94216", \
+            "0.0931609, 0.175507, 0.217402, 0.285285, 0.400779, 0.599663, 0.942161", \
+            "0.0932235, 0.175581, 0.217468, 0.28533, 0.40081, 0.599678, 0.942167", \
+            "0.0932338, 0.175631, 0.217516, 0.285378, 0.400825, 0.599687, 0.94217", \
+            "0.093246, 0.175959, 0.217822, 0.285598, 0.400964, 0.599747, 0.942191", \
+            "0.116938, 0.191577, 0.229633, 0.293341, 0.405268, 0.601813, 0.942961", \
+            "0.166056, 0.244638, 0.281015, 0.338377, 0.440211, 0.624872, 0.954766" \
           );
         }
       }
@@ -420,26 +420,26 @@ library (hilint_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00228297, 0.00130037, 0.00152108, 0.00184133, 0.00216147, 0.00236383, 0.00242897", \
-            "0.00127259, 0.000288269, 0.000505618, 0.000815308, 0.00112585, 0.00132821, 0.00139937", \
-            "0.000654263, -0.000333349, -0.0001244, 0.00016609, 0.000456237, 0.000658595, 0.000744157", \
-            "6.86198e-06, -0.00100131, -0.000829918, -0.000591148, -0.000335801, -0.000126239, -4.66423e-06", \
-            "0.000237367, -0.00135538, -0.00129691, -0.00115402, -0.000957476, -0.000753909, -0.000590313", \
-            "0.00243914, -0.000698894, -0.000824624, -0.000838575, -0.000759627, -0.000622052, -0.00046802", \
-            "0.00735738, 0.00183556, 0.00141703, 0.00114472, 0.00101487, 0.00100365, 0.00107133" \
+            "0.0110514, 0.0102237, 0.010431, 0.01066, 0.0108613, 0.011013, 0.0111159", \
+            "0.0109941, 0.0101567, 0.0103553, 0.0105844, 0.0107905, 0.010947, 0.0110535", \
+            "0.010966, 0.0100992, 0.0102773, 0.0104955, 0.0107076, 0.0108774, 0.0109959", \
+            "0.0111192, 0.0100483, 0.0101705, 0.0103563, 0.0105684, 0.010761, 0.0109095", \
+            "0.0124815, 0.0103301, 0.0103132, 0.0103934, 0.0105455, 0.0107249, 0.0108903", \
+            "0.0152998, 0.0112527, 0.0110174, 0.010908, 0.0109185, 0.0110176, 0.0111556", \
+            "0.0201903, 0.0134249, 0.012847, 0.0124329, 0.0121866, 0.0120972, 0.0121215" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0300907, 0.0288767, 0.0290903, 0.029279, 0.0293735, 0.0293858, 0.0293595", \
-            "0.0294784, 0.0282487, 0.0284515, 0.0286357, 0.0287337, 0.0287521, 0.0287307", \
-            "0.0291331, 0.0278813, 0.0280648, 0.0282403, 0.0283444, 0.0283742, 0.0283622", \
-            "0.0288133, 0.0274895, 0.0276257, 0.0277838, 0.0279059, 0.0279688, 0.0279863", \
-            "0.0293333, 0.0274157, 0.0274363, 0.0275331, 0.0276549, 0.0277556, 0.0278182", \
-            "0.0321555, 0.0284391, 0.0282193, 0.0281402, 0.0281561, 0.0282165, 0.0282791", \
-            "0.0372282, 0.0312565, 0.0306524, 0.0302698, 0.030063, 0.0299846, 0.0299795" \
+            "0.0174441, 0.0136823, 0.0135756, 0.0135754, 0.0136108, 0.0136472, 0.0136748", \
+            "0.0172794, 0.0135132, 0.0134083, 0.0134113, 0.0134486, 0.0134852, 0.0135116", \
+            "0.0171897, 0.0134164, 0.0133065, 0.0133087, 0.0133485, 0.013388, 0.0134164", \
+            "0.0171192, 0.0133203, 0.0131944, 0.01319, 0.0132351, 0.0132852, 0.0133236", \
+            "0.0172984, 0.0133527, 0.0131741, 0.0131383, 0.0131806, 0.0132475, 0.0133081", \
+            "0.0198093, 0.0144861, 0.0140129, 0.0137468, 0.0136334, 0.0136147, 0.0136375", \
+            "0.0251909, 0.0172657, 0.0162188, 0.015507, 0.0150569, 0.0148089, 0.0146931" \
           );
         }
       }

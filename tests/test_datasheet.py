@@ -76,6 +76,95 @@ def test_double_drive_is_interpolated_and_read_at_its_own_load(sources):
     assert (found["cell_rise"], on_grid) == (pytest.approx(800.0), True)
 
 
+# DRIVER COST
+# sg13g2_buf_1 at tt, 96.6 ps: load index 1, 23.4, 39 fF ..., cell_rise 82.9743, 149.228 ps,
+# cell_fall 85.4813, 142.136 ps, rise_transition 18.1928, 104.025 ps, fall_transition 17.0934, 80.3422 ps.
+
+@pytest.fixture(scope="module")
+def kit_tt():
+    return datasheet.read_library(kit.stdcell_liberty(kit.corner("tt")))
+
+
+@pytest.mark.parametrize("load_ff", [0.99, 300.01])
+def test_driver_load_just_past_the_table_fails(kit_tt, sources, load_ff):
+    with pytest.raises(liberty.LibertyError, match=f"sg13g2_buf_1 into {load_ff:g} fF: load .* lies outside"):
+        datasheet.driver_cost(kit_tt, "sg13g2_buf_1", load_ff, sources.point)
+
+
+@pytest.mark.parametrize("load_ff", [1.0, 300.0])
+def test_driver_load_at_the_table_ends(kit_tt, sources, load_ff):
+    assert datasheet.driver_cost(kit_tt, "sg13g2_buf_1", load_ff, sources.point)["cell_rise"] > 0
+
+
+def test_driver_load_on_a_grid_point(kit_tt, sources):
+    found = datasheet.driver_cost(kit_tt, "sg13g2_buf_1", 23.4, sources.point)
+    assert [found[kind] for kind in datasheet.KINDS] == pytest.approx([149.228, 142.136, 104.025, 80.3422])
+
+
+def test_driver_load_between_grid_points(kit_tt, sources):
+    share = (15.52 - 1.0) / (23.4 - 1.0)
+    expected = [low + share * (high - low) for low, high in
+                ((82.9743, 149.228), (85.4813, 142.136), (18.1928, 104.025), (17.0934, 80.3422))]
+    found = datasheet.driver_cost(kit_tt, "sg13g2_buf_1", 15.52, sources.point)
+    assert [found[kind] for kind in datasheet.KINDS] == pytest.approx(expected)
+    assert found["cell_rise"] == pytest.approx(125.92, abs=0.01)
+
+
+def test_missing_driver_fails(kit_tt, sources):
+    with pytest.raises(liberty.LibertyError, match="no cell sg13g2_buf_99"):
+        datasheet.driver_cost(kit_tt, "sg13g2_buf_99", 15.52, sources.point)
+
+
+@pytest.mark.parametrize("pin", ["B", "X"])
+def test_missing_input_pin_fails(sources, pin):
+    ours, _ = case_cell(sources, "hidly_hold_x9")
+    assert datasheet.input_capacitance(ours, "hidly_hold_x9", "A") == pytest.approx(1.5)
+    with pytest.raises(liberty.LibertyError, match=f"hidly_hold_x9 has no input pin {pin}"):
+        datasheet.input_capacitance(ours, "hidly_hold_x9", pin)
+
+
+def test_missing_driver_corner_fails(sources, monkeypatch):
+    monkeypatch.setattr(datasheet, "DRIVER_CORNER", "ff")
+    with pytest.raises(datasheet.DatasheetError, match="no corner ff among tt, ss"):
+        datasheet.driver_lines("hidly_hold_x9", sources)
+
+
+# DELAY AGAINST LOAD
+
+def test_curve_reads_every_load_index_at_the_slew(sources):
+    # row 2 of each table of the case cell, at 1, 23.4 and 39 fF
+    ours, group = case_cell(sources, "hidly_hold_x9")
+    points = datasheet.curve(ours, group, sources.point)
+    assert [load for load, _ in points] == pytest.approx([1.0, 23.4, 39.0])
+    assert [found["cell_rise"] for _, found in points] == pytest.approx([350.0, 500.0, 550.0])
+    assert [found["cell_fall"] for _, found in points] == pytest.approx([290.0, 400.0, 440.0])
+
+
+@pytest.mark.parametrize("name, kit_cell", [
+    ("inv_x1", "sg13g2_inv_1"),
+    ("buf_x4", "sg13g2_buf_4"),
+    ("hidly_hold_x1", "sg13g2_dlygate4sd3_1"),
+    ("hidly_hold_x2", "sg13g2_dlygate4sd3_1"),
+    ("fall_slow", None),
+])
+def test_peer(name, kit_cell):
+    assert datasheet.peer(name) == kit_cell
+
+
+def test_delay_plot_is_the_same_on_a_second_run(sources, tmp_path):
+    first, second = tmp_path / "first.png", tmp_path / "second.png"
+    datasheet.plot_delays("hidly_hold_x9", sources, first)
+    datasheet.plot_delays("hidly_hold_x9", sources, second)
+    assert first.read_bytes().startswith(b"\x89PNG")
+    assert first.read_bytes() == second.read_bytes()
+    assert b"Software" not in first.read_bytes() and b"matplotlib" not in first.read_bytes()
+
+
+def test_delay_plot_into_a_missing_folder_fails(sources, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot write"):
+        datasheet.plot_delays("hidly_hold_x9", sources, tmp_path / "none" / "delay.png")
+
+
 # DATASHEET
 
 def test_hold_cell_datasheet(sources):
@@ -88,6 +177,13 @@ def test_hold_cell_datasheet(sources):
     # 470.1 / 15.5232 = 30.28 and 460.2 / 15.5232 = 29.65
     assert "| 470.1 | 460.2 | 30.3 | 29.6 | yes |" in text
     assert "*" not in text
+    # sg13g2_buf_1 into 1.5 fF: 82.9743 + 0.5 / 22.4 * (149.228 - 82.9743) = 84.45 ps on the rise and
+    # 85.4813 + 0.5 / 22.4 * (142.136 - 85.4813) = 86.746 ps on the fall, 86.750 ps into the kit cell's 1.50175 fF
+    assert "| hidly_hold_x9 | 1.50 | 84.5 | 86.7 | 20.1 | 18.5 | tests/cases/datasheet/hilint_tt_1p20V_25C.lib |" in text
+    assert "| sg13g2_dlygate4sd3_1 | 1.50 | 84.5 | 86.8 | 20.1 | 18.5 | sg13g2_stdcell_typ_1p20V_25C.lib (kit) |" in text
+    assert "changes the delay of sg13g2_buf_1 by +0.0 ps on the rise and +0.0 ps on the fall at tt." in text
+    assert "![hidly_hold_x9 layout](hidly_hold_x9_layout.png)" in text
+    assert "![hidly_hold_x9 delay against load](hidly_hold_x9_delay.png)" in text
 
 
 def test_double_drive_rows_are_marked(tmp_path):
@@ -106,7 +202,26 @@ def test_inverter_datasheet_from_the_committed_liberty():
     text = datasheet.render("inv_x1", sources)
     assert "In inv_x1, output Y is !A" in text
     assert "| tt | 23.4 | 116.7 | 104.0 |" in text
-    assert "Delay per area" not in text
+    assert "with sg13g2_inv_1 from the kit's Liberty files dashed beside it" in text
+    assert "Delay per area" not in text and "Load on the driver" not in text
+
+
+def one_box_gds(path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(path.stem)
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 2000, 4000))
+    layout.write(str(path))
+
+
+def test_write_gives_the_pictures_and_the_text(tmp_path):
+    one_box_gds(tmp_path / "hidly_hold_x9.gds")
+    paths = datasheet.write(["hidly_hold_x9"], CASES, CASES / "report.json", CASES / "candidates.json",
+                            tmp_path / "out", gds=tmp_path)
+    assert [path.name for path in paths] == ["hidly_hold_x9.md", "hidly_hold_x9_layout.png", "hidly_hold_x9_delay.png"]
+    for path in paths[1:]:
+        assert path.read_bytes().startswith(b"\x89PNG")
 
 
 # FAILURES
@@ -117,6 +232,21 @@ def test_missing_liberty_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.startswith(f"hilint-datasheet: {tmp_path / 'hilint_tt_1p20V_25C.lib'}: cannot read")
     assert not (tmp_path / "out").exists()
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    assert datasheet.main(["--lib", str(CASES), "--report", str(CASES / "report.json"), "--candidates",
+                           str(CASES / "candidates.json"), "--gds", str(tmp_path), "--out", str(tmp_path / "out"),
+                           "hidly_hold_x9"]) == 2
+    assert capsys.readouterr().err == f"hilint-datasheet: missing layout {tmp_path / 'hidly_hold_x9.gds'}\n"
+    assert not (tmp_path / "out" / "hidly_hold_x9.md").exists()
+
+
+def test_garbled_layout_fails(tmp_path):
+    (tmp_path / "hidly_hold_x9.gds").write_text("not a layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="cannot draw .*hidly_hold_x9.gds"):
+        datasheet.write(["hidly_hold_x9"], CASES, CASES / "report.json", CASES / "candidates.json",
+                        tmp_path / "out", gds=tmp_path)
 
 
 def test_garbled_liberty_fails():

@@ -22,13 +22,28 @@ def test_width_by_hand():
     assert hold_study.sites(SPEC, units) == 7
 
 
+def test_narrow_input_width_by_hand():
+    # a 0.15 um device widens to 0.30 um at its drain contact, and the step keeps
+    # 0.07 from the gate: 0.07 + 0.16 + 0.14 = 0.37 to the gate, then
+    # 0.30 + 0.41 + 0.40 + 0.34, so 0.56 + 1.82 + 0.48 = 2.86 um, six sites
+    units = [Unit(Stage(0.15, 0.15, 0.30, p_length=0.25), Stage(0.80, 1.20, 0.40))]
+    assert hold.required_width(SPEC, units) == pytest.approx(2.86)
+    assert hold_study.sites(SPEC, units) == 6
+    assert hold_study.sites(SPEC, [Unit(Stage(0.15, 0.15, 0.325, p_length=0.25), Stage(0.80, 1.20, 0.40))]) == 7
+
+
+def test_a_narrow_output_stage_is_refused():
+    with pytest.raises(ValueError, match="narrower than a contact"):
+        hold.required_width(SPEC, [Unit(Stage(0.15, 0.15, 0.30), Stage(0.15, 1.20, 0.40))])
+
+
 def test_one_grid_step_longer_needs_a_site_more():
     assert hold_study.sites(SPEC, [Unit(Stage(0.30, 1.10, 1.055), FAST)]) == 8
 
 
 def test_draw_refuses_too_few_sites():
-    with pytest.raises(ValueError, match="more than 6 sites"):
-        hold.draw(SPEC, "too_narrow", 6, hidly_hold_x1.UNITS)
+    with pytest.raises(ValueError, match="more than 5 sites"):
+        hold.draw(SPEC, "too_narrow", 5, hidly_hold_x1.UNITS)
 
 
 def test_cells_take_the_least_sites():
@@ -37,8 +52,8 @@ def test_cells_take_the_least_sites():
 
 
 def test_a_cell_wider_than_it_needs_fails(monkeypatch):
-    monkeypatch.setattr(hidly_hold_x1, "SITES", 8)
-    with pytest.raises(CharacteriseError, match="8 sites, where the chain needs 7"):
+    monkeypatch.setattr(hidly_hold_x1, "SITES", 7)
+    with pytest.raises(CharacteriseError, match="7 sites, where the chain needs 6"):
         hold_study.own_candidate("hidly_hold_x1", hold_study.candidates(), SPEC)
 
 
@@ -59,20 +74,23 @@ def test_schematic_of_two_units(tmp_path):
 
 # LEAST AREA IN THE WINDOW
 
-def row(name, area, rise, fall):
-    return {"name": name, "area_um2": area, "rise_ps": rise, "fall_ps": fall}
+LIMIT = 3.0
+
+
+def row(name, area, rise, fall, input_ff=2.0):
+    return {"name": name, "area_um2": area, "rise_ps": rise, "fall_ps": fall, "input_ff": input_ff}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_least_area_in_both_orders(order):
     rows = [row("small", 15.5, 450, 440), row("large", 17.7, 470, 480)]
-    assert hold_study.best([rows[order[0]], rows[order[1]]], 463.6, 480.2)["name"] == "small"
+    assert hold_study.best([rows[order[0]], rows[order[1]]], 463.6, 480.2, LIMIT)["name"] == "small"
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_equal_areas_take_the_slower_rise_in_both_orders(order):
     rows = [row("fast", 15.5, 420, 440), row("slow", 15.5, 450, 430)]
-    assert hold_study.best([rows[order[0]], rows[order[1]]], 463.6, 480.2)["name"] == "slow"
+    assert hold_study.best([rows[order[0]], rows[order[1]]], 463.6, 480.2, LIMIT)["name"] == "slow"
 
 
 @pytest.mark.parametrize("rise, fall, inside", [
@@ -81,17 +99,72 @@ def test_equal_areas_take_the_slower_rise_in_both_orders(order):
     (400, 500.1, False), (400, 299.9, False),     # the fall has the same window
 ])
 def test_window_edges(rise, fall, inside):
-    found = hold_study.best([row("edge", 15.5, rise, fall)], 400, 400)
+    found = hold_study.best([row("edge", 15.5, rise, fall)], 400, 400, LIMIT)
     assert (found is not None) == inside
 
 
 def test_a_small_cell_outside_the_window_is_passed_over():
     rows = [row("small_fast", 13.3, 250, 240), row("large", 17.7, 470, 480)]
-    assert hold_study.best(rows, 463.6, 480.2)["name"] == "large"
+    assert hold_study.best(rows, 463.6, 480.2, LIMIT)["name"] == "large"
+
+
+@pytest.mark.parametrize("input_ff, inside", [(3.01, False), (2.99, True), (3.0, True)])
+def test_input_limit_edges(input_ff, inside):
+    found = hold_study.best([row("edge", 15.5, 450, 470, input_ff)], 463.6, 480.2, LIMIT)
+    assert (found is not None) == inside
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_small_cell_over_the_input_limit_is_passed_over_in_both_orders(order):
+    rows = [row("small_heavy", 15.5, 450, 470, 15.5), row("large_light", 17.7, 450, 470, 2.8)]
+    assert hold_study.best([rows[order[0]], rows[order[1]]], 463.6, 480.2, LIMIT)["name"] == "large_light"
+
+
+def test_input_limits_from_the_configuration():
+    assert hold_study.input_limits() == {"hidly_hold_x1": 3.0, "hidly_hold_x2": 3.0}
+
+
+def test_input_limits_of_a_garbled_configuration(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        hold_study.input_limits(path)
+
+
+def test_input_limit_row_without_a_max(tmp_path):
+    path = tmp_path / "no_max.toml"
+    path.write_text('[[spec]]\nname = "input_cap_x"\nfigure = "input_cap.x_ff"\nmin = 0.1\n')
+    with pytest.raises(CharacteriseError, match="has no max"):
+        hold_study.input_limits(path)
+
+
+def chosen(name, area, rise, fall, input_ff=2.0):
+    return {**row(name, area, rise, fall, input_ff), "chosen": True}
+
+
+def test_judge_passes_the_least_area():
+    hold_study.judge("cell", [chosen("own", 13.3, 450, 550), row("large", 15.5, 460, 480)], 463.6, 480.2, LIMIT)
+
+
+def test_judge_fails_own_sizes_over_the_input_limit():
+    rows = [chosen("own", 13.3, 450, 550, 3.05), row("large", 15.5, 460, 480)]
+    with pytest.raises(CharacteriseError, match="over 3.0 fF"):
+        hold_study.judge("cell", rows, 463.6, 480.2, LIMIT)
+
+
+def test_judge_fails_a_smaller_candidate_in_the_window():
+    rows = [chosen("own", 15.5, 450, 480), row("small", 13.3, 450, 480)]
+    with pytest.raises(CharacteriseError, match="candidate small meets the window in 13.3"):
+        hold_study.judge("cell", rows, 463.6, 480.2, LIMIT)
+
+
+def test_judge_fails_when_no_candidate_meets_the_limit():
+    with pytest.raises(CharacteriseError, match="no cell candidate"):
+        hold_study.judge("cell", [chosen("own", 13.3, 450, 480, 15.5)], 463.6, 480.2, LIMIT)
 
 
 def test_no_row_in_the_window():
-    assert hold_study.best([row("fast", 13.3, 250, 240)], 463.6, 480.2) is None
+    assert hold_study.best([row("fast", 13.3, 250, 240)], 463.6, 480.2, LIMIT) is None
 
 
 # THE KIT CELL AT THE DATASHEET POINT

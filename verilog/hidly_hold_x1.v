@@ -7,7 +7,7 @@ module hidly_hold_x1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.446, 0.433);
+    (A => X) = (0.450, 0.549);
   endspecify
 endmodule
 `endcelldefine

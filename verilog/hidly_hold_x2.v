@@ -7,7 +7,7 @@ module hidly_hold_x2 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.508, 0.472);
+    (A => X) = (0.393, 0.534);
   endspecify
 endmodule
 `endcelldefine

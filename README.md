@@ -36,8 +36,12 @@ capacitance, leakage and switching energy beside the kit's peers, from the commi
 `make stdcell-report` writes doc/reports/sg13g2_stdcell.md, the decks' findings on the kit's
 sg13g2_stdcell and their CPU time beside the kit's DRC on the same cells in the same run.
 `make hold-study` draws, extracts and simulates the candidate sizes of the hold cells and writes
-bench/hold/candidates.json. `make datasheets` writes doc/datasheets/CELL.md for every cell with
-logic, from the committed Liberty, that table and the areas of the last sign-off run.
+bench/hold/candidates.json. Sign-off holds each hold cell's input capacitance to 3.0 fF at tt
+with our bench bench/hold/input_cap.sp. `make datasheets` writes doc/datasheets/CELL.md for every
+cell with timing arcs, with a picture of its layout and a plot of its delay against load, from the
+committed Liberty, that table, build/gds and the areas of the last sign-off run. `make
+driver-check` runs the kit's sg13g2_buf_1 into hidly_hold_x1's extracted netlist in ngspice, once,
+beside the kit Liberty's figure that the datasheets give.
 
 `make cml` draws the CML delay into build/cml/cml_delay.gds and its LEF macro into
 build/lef/cml_delay.lef, and `make cml-check` runs the symmetry deck on it. Sign-off runs the CML

@@ -7,8 +7,8 @@ schematic in cells/cdl/ written apart from the layout. Areas come from sign-off'
 | --- | --- | --- | --- | --- |
 | inv_x1 | Y = !A | 4 | 8.8704 | NMOS 0.74/0.13, PMOS 1.12/0.13 |
 | buf_x4 | X = A | 9 | 19.9584 | input stage as inv_x1, output stage 4 x (0.74 and 1.12)/0.13 |
-| hidly_hold_x1 | X = A | 7 | 15.5232 | slow stage NMOS 0.30/1.05, PMOS 1.10/1.05; output stage 0.80 and 1.20/0.18 |
-| hidly_hold_x2 | X = A | 8 | 17.7408 | slow stage NMOS 0.30/0.95, PMOS 1.20/0.95; output stage 2 x (0.80 and 1.20)/0.18 |
+| hidly_hold_x1 | X = A | 6 | 13.3056 | input stage NMOS 0.15/0.30, PMOS 0.15/0.25; output stage 0.80 and 1.20/0.40 |
+| hidly_hold_x2 | X = A | 7 | 15.5232 | input stage NMOS 0.15/0.40, PMOS 0.15/0.25; output stage 2 x (0.80 and 1.20)/0.20 |
 | tie_hi | Y = 1 | 4 | 8.8704 | NMOS 0.74/0.13 diode-connected, PMOS 1.12/0.13 drives Y |
 | tie_lo | Y = 0 | 4 | 8.8704 | PMOS 1.12/0.13 diode-connected, NMOS 0.74/0.13 drives Y |
 | tap | none | 1 | 2.2176 | contacted ring columns |
@@ -41,36 +41,49 @@ router reaches X on Metal2 or above.
 
 ## hidly_hold_x1 and hidly_hold_x2
 
-The hold cells are two inverters. A slow stage with one long gate in each row drives net n1, and
-an output stage of short gates drives X. The generator, cells/hold.py, is shared by both cells and
-by the hold study, and the two cell files give only their sites and device sizes. Their datasheets
-in doc/datasheets/ give the delay per area beside sg13g2_dlygate4sd3_1 and the candidates that the
-study tried.
+The hold cells are two inverters. A weak input stage of narrow long gates drives net n1, and an
+output stage of long-channel gates drives X. The generator, cells/hold.py, is shared by both cells
+and by the hold study, and the two cell files give only their sites and device sizes. Their
+datasheets in doc/datasheets/ give the delay per area beside sg13g2_dlygate4sd3_1 and the
+candidates that the study tried.
 
-Two stages give more delay per area than four. Each stage costs a contacted drain column and a gate
-pad, so one long gate beats two shorter ones: the study's four-stage candidate of the same delay
-needs 11 sites against 7. The slow stage's long PMOS sits in the row over the long NMOS, which the NMOS makes
-as wide anyway. Its gate-to-drain capacitance couples A to n1 and slows n1 at no cost in area. With
-a 0.45/0.45 um PMOS the same cell is 21 % faster (351 ps against 446 ps on the rise, in the hold
-study's run). The price is the input capacitance, 15.5 fF against the kit cell's 1.5 fF. The
-study's candidate with a 0.60/0.60 um PMOS and a 1.50 um NMOS has 9.5 fF and the delay of the kit
-cell, but needs eight sites.
+A hold cell must stand in for the kit's on any net, so its input capacitance is held to 3.0 fF at
+tt, twice sg13g2_dlygate4sd3_1's 1.50 fF. The bench bench/hold/input_cap.sp measures it as the
+charge into A over the swing, on sign-off's extracted netlist, and two [[spec]] rows of
+signoff/hilint.toml bound it. The hold study takes the same limit from those rows.
 
-From left to right, a cell holds the A pad, the slow stage's drain, the long gate, a source column
+The delay therefore sits behind the input. The input devices are 0.15 um wide, the least the kit
+allows, with the NMOS longer than the PMOS, so A sees about 0.08 um2 of gate. They charge and
+discharge the output stage's gates, 0.8 um2 of them in hidly_hold_x1 at L = 0.40 um, which is
+where most of the delay comes from. The NMOS length sets the rise at X and the PMOS length the
+fall. The cells of the previous study put one long gate at the input instead (NMOS 0.30/1.05 and
+PMOS 1.10/1.05 um in seven sites), and its gate-to-drain coupling gave 15.5 fF at A. A sg13g2_buf_1
+driving that is 41 ps slower than driving the kit cell (the kit's tt Liberty at 96.6 ps). The
+narrow input stage gives 2.10 fF and more delay per area, in one site fewer.
+
+The study tried 48 sizes, of which 30 meet the input limit (bench/hold/candidates.json, `make
+hold-study`). Two stages still give the most delay per area. A least inverter ahead of a long
+stage, or four stages of narrow gates, take ten or eleven sites for the same delay. hidly_hold_x1
+cannot drop to five sites (2.40 um). The pad, both drains, the shared column and the rings take
+2.16 um before any gate is drawn, and two gates of the least length (0.13 um) bring it to 2.42 um.
+
+From left to right, a cell holds the A pad, the input stage's drain, its gates, a source column
 shared with the output stage, the output gate and the output drain. The A pad sits between the
-ring stripe and the slow drain, so that A and n1 never cross. n1 runs on Metal1 along the
-horizontal track at y = 2.10 um from the slow drain to the output stage's pad strap. The slow NMOS
-is 0.30 um wide and the output NMOS 0.80 um, so the Activ steps inside the shared column, 0.07 um
-from the slow gate (Gat.d), and the source contacts keep 0.07 um from the step (Cnt.c). That
-column is therefore 0.41 um wide and not 0.38 um.
+ring stripe and the input drain, so that A and n1 never cross. n1 runs on Metal1 along the
+horizontal track at y = 2.10 um from the input drain to the output stage's pad strap. A 0.15 um
+device holds no contact (0.30 um of Activ does), so its Activ widens to 0.30 um at each contact
+column. The step keeps 0.07 um from the gate (Gat.d) and the contact keeps 0.07 um from the step
+(Cnt.c), which puts the drain contact 0.14 um from the gate where 0.11 um (Cnt.f) would do. In the
+shared column the Activ steps again to the output stage's width, so that column is 0.41 um wide
+and not 0.38 um.
 
-A and X are Metal1 straps 0.16 um wide with a bump over one track crossing on y = 2.10 um (A at
-x = 0.24 um, X at x = 3.12 um in both cells). Only the bump is wider than 0.16 um, and it is
-0.29 um tall, so no strap is over 0.3 um wide along the drains beside it (M1.e). The A bump ends 0.135 um from the left boundary, and in hidly_hold_x1 the X bump
-ends 0.135 um from the right one, so two such bumps in abutted cells are 0.27 um apart.
+A and X are Metal1 straps 0.16 um wide with a bump over one track crossing on y = 2.10 um. Only the
+bump is wider than 0.16 um, and it is 0.29 um tall, so no strap is over 0.3 um wide along the
+drains beside it (M1.e). The A bump ends 0.135 um from the left boundary.
 
 hidly_hold_x2 has a two-finger output stage. At twice the load it gives about the delay that
-hidly_hold_x1 gives at the datasheet load, with a shorter slow gate that fits eight sites.
+hidly_hold_x1 gives at the datasheet load. Its second finger costs a site, so its output gates are
+shorter (0.20 um) and its input NMOS longer (0.40 um).
 
 ## tie_hi and tie_lo
 

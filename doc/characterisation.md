@@ -89,3 +89,38 @@ tests/test_characterise.py runs these in CI:
 
 Sign-off's arcs check simulates delays, slews, pin capacitance, leakage and energy again at its
 own points. Its liberty check reads both files with OpenSTA and Yosys.
+
+## Load on the driver
+
+The hold cells' datasheets give the cost to the driver as the delay and output slew of the kit's
+sg13g2_buf_1 driving the cell's input A. They are read from the kit's tt Liberty at an input slew of
+96.6 ps and a load equal to the cell's tt pin capacitance, linearly between the two load indices
+around it. `make driver-check` (`python -m hilint.driver_check`) simulates that figure once for
+hidly_hold_x1:
+
+- sg13g2_buf_1 comes from the kit's SPICE netlist (libs.ref/sg13g2_stdcell/spice), included in place,
+  and hidly_hold_x1 from build/extracted/hidly_hold_x1.spice. The cell's output carries 23.4 fF.
+- The bench is the characteriser's deck at tt, so the input ramp and the measures are those of our
+  tables. The kit's Liberty must give the same thresholds (50 % for delay, 20 % and 80 % for slew,
+  no derating), or the check stops.
+- A missing netlist, an ngspice error, a missing or garbled measure or an output that does not
+  settle stops the check with exit 2.
+
+tests/test_driver_check.py checks the parsing and the comparison on a case log, and runs the bench
+once with a capacitor of the cell's Liberty capacitance in place of the cell.
+
+We ran it on commit 0423789 with hilint.driver_check added but not yet committed, on hidly_hold_x1
+as drawn at that commit (15.52 fF on A at tt), with ngspice-45:
+
+| figure | ngspice (ps) | kit Liberty (ps) | difference (ps) | difference (%) |
+| --- | --- | --- | --- | --- |
+| cell_rise | 107.8 | 125.9 | -18.2 | -14.4 |
+| cell_fall | 102.8 | 122.2 | -19.4 | -15.9 |
+| rise_transition | 55.8 | 73.8 | -18.0 | -24.4 |
+| fall_transition | 45.2 | 58.1 | -12.9 | -22.2 |
+
+The simulated delays are 14 % to 16 % shorter than the Liberty figures, and the slews 22 % to 24 %
+shorter. Part of this is the kit's netlist, which carries no wiring. With a capacitor in place of
+the cell it is faster than the kit's own tables, by less than 10 % as the test checks. The rest
+comes from the cell's input. Its Liberty capacitance is the charge over the whole edge, which need
+not be the load that the driver sees before its output crosses 50 %.

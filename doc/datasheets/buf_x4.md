@@ -1,8 +1,12 @@
-<!-- Written by hilint.datasheet from lib/hilint_tt_1p20V_25C.lib, lib/hilint_ss_1p08V_125C.lib, build/signoff/hilint/report.json and the kit's sg13g2_stdcell Liberty files; `make datasheets` writes it again. -->
+<!-- Written by hilint.datasheet from lib/hilint_tt_1p20V_25C.lib, lib/hilint_ss_1p08V_125C.lib, build/signoff/hilint/report.json, build/gds/buf_x4.gds and the kit's sg13g2_stdcell Liberty files; `make datasheets` writes it again. -->
 # buf_x4
 
 In buf_x4, output X is A, as the Liberty function of the output gives it at tt and ss.
 Its area is 19.9584 um2, the figure buf_x4.area_um2 of sign-off's build/signoff/hilint/report.json.
+
+![buf_x4 layout](buf_x4_layout.png)
+
+KLayout draws build/gds/buf_x4.gds with the kit's layer properties and the texts hidden.
 
 ## Pins
 
@@ -27,6 +31,11 @@ are interpolated in its tables as STA does, and its values at its own second loa
 | tt | 93.6 | 165.5 | 167.6 | 104.6 | 85.6 | lib/hilint_tt_1p20V_25C.lib |
 | ss | 23.4 | 154.9 * | 164.3 * | 60.1 * | 57.6 * | lib/hilint_ss_1p08V_125C.lib |
 | ss | 93.6 | 239.7 | 245.0 | 162.3 | 139.7 | lib/hilint_ss_1p08V_125C.lib |
+
+![buf_x4 delay against load](buf_x4_delay.png)
+
+The plot gives cell_rise and cell_fall against load at 96.6 ps, at every load index of
+the cell's tables at tt and ss, with sg13g2_buf_4 from the kit's Liberty files dashed beside it.
 
 ## Leakage
 

@@ -15,17 +15,17 @@ buf_x4's Metal2 pin. Placement and routing are not timing-driven.
 | cell | instances |
 | --- | --- |
 | buf_x4 | 82 |
-| fill_x1 | 116 |
-| fill_x2 | 414 |
+| fill_x1 | 118 |
+| fill_x2 | 383 |
 | hidly_hold_x1 | 72 |
 | hidly_hold_x2 | 72 |
 | inv_x1 | 72 |
-| tap | 56 |
+| tap | 53 |
 | tie_hi | 1 |
 | tie_lo | 1 |
-| all | 886 |
+| all | 854 |
 
-The core is 83.04 x 83.16 um (6905.6 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.7% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
+The core is 82.08 x 78.54 um (6446.6 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.6% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
 
 ## Routing
 
@@ -34,7 +34,7 @@ The core is 83.04 x 83.16 um (6905.6 um2) and starts at (4.8, 9.24) um. Every ce
 | 0 | 7 |
 | 1 | 0 |
 
-The router's wire length is 2718 um, and no net is left unrouted.
+The router's wire length is 2562 um, and no net is left unrouted.
 
 ## Pin access
 
@@ -45,12 +45,12 @@ Pins reached on routed nets, by the layer of the cell's pin: 516 on Metal1, 82 o
 | buf_x4 | A | Metal1 | 82 | (0.72, 1.68) (0.72, 2.1) | 82 |
 | buf_x4 | X | Metal2 | 82 | (2.16, 0.84) | 82 |
 | hidly_hold_x1 | A | Metal1 | 72 | (0.24, 2.1) (0.24, 2.52) | 72 |
-| hidly_hold_x1 | X | Metal1 | 72 | (3.12, 2.1) (3.12, 2.52) | 72 |
+| hidly_hold_x1 | X | Metal1 | 72 | (2.16, 0.84) | 72 |
 | hidly_hold_x2 | A | Metal1 | 72 | (0.24, 2.1) (0.24, 2.52) | 72 |
-| hidly_hold_x2 | X | Metal1 | 72 | (2.64, 0.84) | 72 |
+| hidly_hold_x2 | X | Metal1 | 72 | (2.16, 0.84) | 72 |
 | inv_x1 | A | Metal1 | 72 | (0.72, 1.68) (0.72, 2.1) | 72 |
 | inv_x1 | Y | Metal1 | 72 | (1.2, 0.84) | 72 |
-| tie_hi | Y | Metal1 | 1 | (1.2, 3.36) | 1 |
+| tie_hi | Y | Metal1 | 1 | (1.2, 0.84) | 1 |
 | tie_lo | Y | Metal1 | 1 | (1.2, 3.78) | 1 |
 
 Every access point lies on a crossing of the template's tracks.
@@ -69,4 +69,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit bc90532 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 14.7 s, of which OpenROAD took 14.7 s.
+Every figure above comes from one run of `make` (commit 0423789 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 4.8 s, of which OpenROAD took 4.8 s.
