@@ -109,18 +109,23 @@ hidly_hold_x1:
 tests/test_driver_check.py checks the parsing and the comparison on a case log, and runs the bench
 once with a capacitor of the cell's Liberty capacitance in place of the cell.
 
-We ran it on commit 0423789 with hilint.driver_check added but not yet committed, on hidly_hold_x1
-as drawn at that commit (15.52 fF on A at tt), with ngspice-45:
+The check fails when a delay differs from the Liberty figure by more than 20 % or a slew by more
+than 30 %, so a factor of two or the wrong table cannot pass. `make` runs it after the views.
+
+We ran it on commit 75bc209, on hidly_hold_x1 with 2.10 fF on A at tt, with ngspice-45:
 
 | figure | ngspice (ps) | kit Liberty (ps) | difference (ps) | difference (%) |
 | --- | --- | --- | --- | --- |
-| cell_rise | 107.8 | 125.9 | -18.2 | -14.4 |
-| cell_fall | 102.8 | 122.2 | -19.4 | -15.9 |
-| rise_transition | 55.8 | 73.8 | -18.0 | -24.4 |
-| fall_transition | 45.2 | 58.1 | -12.9 | -22.2 |
+| cell_rise | 78.6 | 86.2 | -7.6 | -8.8 |
+| cell_fall | 82.3 | 88.3 | -5.9 | -6.7 |
+| rise_transition | 17.7 | 22.4 | -4.7 | -20.8 |
+| fall_transition | 16.8 | 20.2 | -3.4 | -16.8 |
 
-The simulated delays are 14 % to 16 % shorter than the Liberty figures, and the slews 22 % to 24 %
-shorter. Part of this is the kit's netlist, which carries no wiring. With a capacitor in place of
-the cell it is faster than the kit's own tables, by less than 10 % as the test checks. The rest
-comes from the cell's input. Its Liberty capacitance is the charge over the whole edge, which need
-not be the load that the driver sees before its output crosses 50 %.
+The simulated delays are 7 % to 9 % shorter than the Liberty figures, and the slews 17 % to 21 %
+shorter. Most of this is the kit's netlist, which carries no wiring: with a capacitor in place of
+the cell it is faster than the kit's own tables too, by less than 10 % as the test checks.
+
+The same run on the hold cell of commit 0423789, with 15.52 fF on A, gave delays 14 % to 16 % and
+slews 22 % to 24 % shorter than the Liberty (107.8 against 125.9 ps on the rise). There the cell's
+input adds to the gap. Its Liberty capacitance is the charge over the whole edge, which need not be
+the load that the driver sees before its output crosses 50 %.

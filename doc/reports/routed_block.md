@@ -69,4 +69,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit 0423789 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 4.8 s, of which OpenROAD took 4.8 s.
+Every figure above comes from one run of `make` (commit 75bc209, OpenROAD 26Q2, 2026-12-20). The flow took 5.6 s, of which OpenROAD took 5.6 s.
