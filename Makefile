@@ -16,7 +16,7 @@ TYPICAL_LIB := build/lib/hilint_tt_1p20V_25C.lib
 CELL_GDS = $(wildcard build/gds/*.gds)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-.PHONY: all setup build cml pex cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study datasheets driver-check cml-bench cml-report cml-layout-report cml-paths test clean
+.PHONY: all setup build cml pex cml-check views update-views block block-report check stdcell stdcell-report kit-comparison hold-study prog-study datasheets driver-check code-delay cml-bench cml-report cml-layout-report cml-paths test clean
 
 all: build cml pex views driver-check block check cml-check stdcell
 
@@ -126,6 +126,12 @@ kit-comparison: | $(VENV)/.installed
 hold-study: | $(VENV)/.installed
 	$(PY) -m hilint.hold_study --jobs $(JOBS)
 
+# The prog4 study draws every candidate size of hidly_prog4, has sign-off extract
+# it, runs each code once at the datasheet point and simulates the structures that
+# were not drawn; bench/prog4/candidates.json keeps the table.
+prog-study: | $(VENV)/.installed
+	$(PY) -m hilint.prog_study --jobs $(JOBS)
+
 datasheets: build/.built
 	$(PY) -m hilint.datasheet
 
@@ -134,6 +140,11 @@ datasheets: build/.built
 # beyond 20 % on a delay or 30 % on a slew.
 driver-check: build/extracted/hidly_hold_x1.spice | $(VENV)/.installed
 	$(PY) -m hilint.driver_check
+
+# hidly_prog4's code 1 at the datasheet point in a deck of its own, against the
+# typical Liberty (5 % or 2 ps).
+code-delay: build/.views | $(VENV)/.installed
+	$(PY) -m hilint.code_delay
 
 build/extracted/hidly_hold_x1.spice: build/.built
 	signoff extract signoff/hilint.toml hidly_hold_x1

@@ -231,26 +231,32 @@ def draw(spec, name, sites, units):
             raise ValueError(f"{name}: pad strap at x {fast_pad} too near the drain at {drains[0]}")
         last_drain = drains[-1]
 
-    # PINS
-    # Each pin is a 0.16 um strap with a bump over a track crossing, so that no
-    # strap is wider than 0.3 um along the drain beside it (M1.e).
+    pins(cell, frame, name, first_pad, (strap_low, strap_high), last_drain, (drain_spans[0][0], drain_spans[1][1]))
+    return cell
+
+
+def pins(cell, frame, name, a_pad, a_span, x_drain, x_span):
+    """A on the pad strap at x = a_pad and X on the drain strap at x = x_drain, each a 0.16 um
+    strap with a bump over a crossing of track 5, so that no strap is wider than 0.3 um along
+    the drain beside it (M1.e)."""
+    spec = frame.spec
     via1 = spec["pins"]["via1"]
     room_x = via1["size"] / 2 + via1["enclosure"]
     room_y = via1["size"] / 2 + via1["endcap"]
     pitch, offset = spec["vertical_tracks"]["pitch"], spec["vertical_tracks"]["offset"]
-    a_track = offset
-    a_box = (a_track - room_x, middle_y - room_y, first_pad + HALF, middle_y + room_y)
+    middle_y = round(5 * spec["track_pitch"], 6)
+
+    a_box = (offset - room_x, middle_y - room_y, a_pad + HALF, middle_y + room_y)
     if a_box[0] < EDGE_MARGIN - 1e-9:
         raise ValueError(f"{name}: A pin at x {a_box[0]}, nearer the boundary than {EDGE_MARGIN}")
     cell.box("Metal1", *a_box)
-    cell.box("Metal1.pin", first_pad - HALF, strap_low, first_pad + HALF, strap_high)
-    cell.pin("Metal1", "A", *a_box, at=(a_track, middle_y))
+    cell.box("Metal1.pin", a_pad - HALF, a_span[0], a_pad + HALF, a_span[1])
+    cell.pin("Metal1", "A", *a_box, at=(offset, middle_y))
 
-    x_track = offset + pitch * math.ceil(round((last_drain + HALF - offset) / pitch, 6))
-    x_box = (last_drain - HALF, middle_y - room_y, x_track + room_x, middle_y + room_y)
+    x_track = offset + pitch * math.ceil(round((x_drain + HALF - offset) / pitch, 6))
+    x_box = (x_drain - HALF, middle_y - room_y, x_track + room_x, middle_y + room_y)
     if x_box[2] > frame.width - EDGE_MARGIN + 1e-9:
         raise ValueError(f"{name}: X pin ends at x {x_box[2]}, nearer the boundary than {EDGE_MARGIN}")
     cell.box("Metal1", *x_box)
-    cell.box("Metal1.pin", last_drain - HALF, drain_spans[0][0], last_drain + HALF, drain_spans[1][1])
+    cell.box("Metal1.pin", x_drain - HALF, x_span[0], x_drain + HALF, x_span[1])
     cell.pin("Metal1", "X", *x_box, at=(x_track, middle_y))
-    return cell

@@ -43,6 +43,13 @@ class Stage:
     drive: int
 
 
+@dataclass
+class Join:
+    cell: str
+    inputs: list     # the first is the data input
+    output: str
+
+
 def drive(cell):
     match = re.search(r"_x(\d+)$", cell)
     return int(match.group(1)) if match else 1
@@ -75,20 +82,29 @@ def ties(cells, cdl=CDL):
     return found
 
 
+def signal_cells(cells, cdl):
+    """(cell, inputs, outputs, signal pins) of every cell that the netlist places but the ties."""
+    return [(cell, *signals(cell, cdl)) for cell in placed_by_netlist(cells) if cell not in TIES]
+
+
 def stages(cells, cdl=CDL):
-    """The netlist's cells with their one input and one output, read from each CDL's PININFO."""
+    """The netlist's cells with one input and one output, read from each CDL's PININFO."""
     found = []
-    for cell in placed_by_netlist(cells):
-        if cell in TIES:
-            continue
-        inputs, outputs, names = signals(cell, cdl)
-        if len(inputs) != 1 or len(outputs) != 1 or len(names) != 2:
-            raise BlockError(f"{cell}: the block generator places cells with one input and one output, "
+    for cell, inputs, outputs, names in signal_cells(cells, cdl):
+        if len(outputs) != 1 or not inputs:
+            raise BlockError(f"{cell}: the block generator places cells with inputs and one output, "
                              f"and {cell} has {', '.join(names) or 'no signal pins'}")
-        found.append(Stage(cell, inputs[0], outputs[0], drive(cell)))
+        if len(inputs) == 1:
+            found.append(Stage(cell, inputs[0], outputs[0], drive(cell)))
     if not found:
-        raise BlockError("no row cell with logic to place")
+        raise BlockError("no row cell with one input to place")
     return found
+
+
+def joins(cells, cdl=CDL):
+    """The cells with more than one input, where paths can join again."""
+    return [Join(cell, inputs, outputs[0]) for cell, inputs, outputs, _ in signal_cells(cells, cdl)
+            if len(inputs) > 1 and len(outputs) == 1]
 
 
 # NETLIST
@@ -134,18 +150,20 @@ def round_robin(found, start, count):
     return [found[(start + index) % len(found)] for index in range(count)]
 
 
-def build(found, tied=()):
+def build(found, tied=(), joined=()):
     netlist = Netlist()
     if len(tied) > CHAINS:
         raise BlockError(f"{len(tied)} tie cells for {CHAINS} chains")
 
     # chains that mix every cell; the first ones start from a tie cell
+    tie_nets = []
     for number in range(CHAINS):
         net_out = f"chain_out{number}"
         if number < len(tied):
             cell, pin = tied[number]
             net_in = netlist.wire(f"chain_tie{number}")
             netlist.place(cell, {pin: net_in})
+            tie_nets.append(net_in)
         else:
             net_in = f"chain_in{number}"
             netlist.inputs.append(net_in)
@@ -168,6 +186,34 @@ def build(found, tied=()):
                 netlist.outputs.append(net_out)
                 netlist.chain(round_robin(found, leaf, LEAF_LENGTH), limb, net_out, f"leaf{leaf}")
                 leaf += 1
+
+    # each multi-input cell twice: once with its other inputs on the ties, and once where a
+    # signal splits and joins again at its data input and its second input
+    if joined and not tie_nets:
+        raise BlockError(f"{joined[0].cell}: its other inputs need a tie cell in the library")
+    for number, join in enumerate(joined):
+        net_in = f"join_in{number}"
+        netlist.inputs.append(net_in)
+        data = netlist.wire(f"join{number}_data")
+        netlist.chain(round_robin(found, number, LEAF_LENGTH), net_in, data, f"join{number}_data")
+        pins = {join.inputs[0]: data}
+        pins.update({pin: tie_nets[index % len(tie_nets)] for index, pin in enumerate(join.inputs[1:])})
+        net_out = f"join_out{number}"
+        netlist.outputs.append(net_out)
+        netlist.place(join.cell, {**pins, join.output: net_out})
+
+        net_in = f"split_in{number}"
+        netlist.inputs.append(net_in)
+        split = netlist.wire(f"split{number}")
+        netlist.add(root_stage, net_in, split)
+        branches = [netlist.wire(f"split{number}_{branch}") for branch in range(2)]
+        for branch, net in enumerate(branches):
+            netlist.chain(round_robin(found, number + branch, LEAF_LENGTH), split, net, f"split{number}_{branch}")
+        pins = dict(zip(join.inputs[:2], branches))
+        pins.update({pin: tie_nets[index % len(tie_nets)] for index, pin in enumerate(join.inputs[2:])})
+        net_out = f"split_out{number}"
+        netlist.outputs.append(net_out)
+        netlist.place(join.cell, {**pins, join.output: net_out})
     return netlist.render()
 
 
@@ -185,7 +231,7 @@ def check_uses(text, cells):
 
 
 def write_netlist(out_path, cells=CELLS, cdl=CDL):
-    text = build(stages(cells, cdl), ties(cells, cdl))
+    text = build(stages(cells, cdl), ties(cells, cdl), joins(cells, cdl))
     check_uses(text, cells)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

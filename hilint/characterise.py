@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hilint import kit, lef, liberty, spice
-from hilint.library import CELLS, FUNCTIONS, INDEX_PEERS, KIT_PEERS
+from hilint.library import CELLS, CONDITIONS, FUNCTIONS, INDEX_PEERS, KIT_PEERS
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8        # slew thresholds, as a share of the swing
@@ -18,6 +18,8 @@ DATASHEET_POINT = (1, 1)              # kit's second slew and second load index
 START = 50e-12                        # input edge starts here
 SEED = 1
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+TIMED = ("tin", "tout", "tlow", "thigh", "qdd", "qin", "idd", "vend")   # measures of an arc's edge
+UNTIMED = ("qdd", "qin", "idd", "vend")                                # of a select's edge
 
 
 CharacteriseError = spice.SpiceError
@@ -85,6 +87,34 @@ def slowest(candidates):
     return best
 
 
+def codes(names):
+    """Each state of the select pins in code order; names run from the most significant."""
+    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+def select_states(name, functions, inputs, found):
+    """Each (select pin, output, state of the other inputs) in which a select of the cell
+    moves alone. found is the cell's arcs, in which no select may appear."""
+    selects = CONDITIONS.get(name, [])
+    if not selects:
+        return []
+    missing = [pin for pin in selects if pin not in inputs]
+    if missing:
+        raise CharacteriseError(f"{name}: select {missing[0]} is no input of the cell")
+    timed = [pin for pin, *_ in found if pin in selects]
+    if timed:
+        raise CharacteriseError(f"{name}: select {timed[0]} moves an output, so its state is no condition")
+    if len(functions) != 1:
+        raise CharacteriseError(f"{name}: a cell with select pins must have one output, not {len(functions)}")
+    (output,) = functions
+    states = []
+    for pin in selects:
+        others = [other for other in inputs if other != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            states.append((pin, output, dict(zip(others, bits))))
+    return states
+
+
 # DECKS
 
 @dataclass
@@ -121,6 +151,17 @@ def transition_deck(cell, ports, corner, netlist, pin, output, side, slew, load,
     constant at the largest load is about the same for every cell; the window
     after the input edge grows with the load's share of the largest.
     """
+    title = f"{cell} {pin} to {output} at {corner['name']}, slew {slew:.4g} s, load {load:.4g} F"
+    return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, TIMED)
+
+
+def select_deck(cell, ports, corner, netlist, pin, output, side, slew, load, largest):
+    """A select pin rising, then falling, with every other input held; the output stays."""
+    title = f"{cell} {pin} alone at {corner['name']}, {when(side)}, slew {slew:.4g} s, load {load:.4g} F"
+    return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, UNTIMED)
+
+
+def _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, measures):
     vdd = corner["vdd"]
     full = ramp_duration(slew)
     settle = 2e-9 + 12e-9 * load / largest
@@ -128,7 +169,7 @@ def transition_deck(cell, ports, corner, netlist, pin, output, side, slew, load,
     step = min(full / 50, max(5e-12, stop / 4000))
     end = stop - step           # last measured time, inside the simulated interval
     nodes = {port: port.lower() for port in ports}
-    lines = _header(cell, corner, netlist, f"{cell} {pin} to {output} at {corner['name']}, slew {slew:.4g} s, load {load:.4g} F")
+    lines = _header(cell, corner, netlist, title)
     lines.append(_instance(cell, ports, nodes))
     lines.append(f"vvdd {nodes['VDD']} 0 {vdd}")
     lines.append(f"vvss {nodes['VSS']} 0 0")
@@ -146,17 +187,18 @@ def transition_deck(cell, ports, corner, netlist, pin, output, side, slew, load,
             lines.append(f"alter @v{nodes[pin]}[pwl] = [ {points} ]")
         lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
         inp, out = nodes[pin], nodes[output]
-        lines += [
-            f"meas tran {prefix}_tin when v({inp})={vdd / 2:.6g} cross=1",
-            f"meas tran {prefix}_tout when v({out})={vdd / 2:.6g} cross=1",
-            f"meas tran {prefix}_tlow when v({out})={SLEW_LOW * vdd:.6g} cross=1",
-            f"meas tran {prefix}_thigh when v({out})={SLEW_HIGH * vdd:.6g} cross=1",
-            f"meas tran {prefix}_qdd integ i(vvdd) from={START:.6g} to={end:.9g}",
-            f"meas tran {prefix}_qin integ i(v{inp}) from={START:.6g} to={end:.9g}",
-            f"meas tran {prefix}_idd find i(vvdd) at={end:.9g}",
-            f"meas tran {prefix}_vend find v({out}) at={end:.9g}",
-        ]
-        names += [f"{prefix}_{name}" for name in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "idd", "vend")]
+        found = {
+            "tin": f"when v({inp})={vdd / 2:.6g} cross=1",
+            "tout": f"when v({out})={vdd / 2:.6g} cross=1",
+            "tlow": f"when v({out})={SLEW_LOW * vdd:.6g} cross=1",
+            "thigh": f"when v({out})={SLEW_HIGH * vdd:.6g} cross=1",
+            "qdd": f"integ i(vvdd) from={START:.6g} to={end:.9g}",
+            "qin": f"integ i(v{inp}) from={START:.6g} to={end:.9g}",
+            "idd": f"find i(vvdd) at={end:.9g}",
+            "vend": f"find v({out}) at={end:.9g}",
+        }
+        lines += [f"meas tran {prefix}_{name} {found[name]}" for name in measures]
+        names += [f"{prefix}_{name}" for name in measures]
         lines.append("destroy all")
     lines.append(f"echo end = {end:.9g}")
     names.append("end")
@@ -226,20 +268,32 @@ def run_all(jobs, workers):
 
 def edge_figures(measures, prefix, vdd, load, output_rises, where):
     """Delay, transition, internal energy and input charge of one edge."""
-    get = {name: measures[f"{prefix}_{name}"] for name in ("tin", "tout", "tlow", "thigh", "qdd", "qin", "idd", "vend")}
-    rail = vdd if output_rises else 0.0
-    if abs(get["vend"] - rail) > 0.01 * vdd:
-        raise CharacteriseError(f"{where}: output at {get['vend']:.4g} V, not settled at the {rail:g} V rail")
-    window = measures["end"] - START
-    supplied = -vdd * get["qdd"]
-    leakage = -vdd * get["idd"] * window
-    energy = supplied - leakage - (load * vdd * vdd if output_rises else 0.0)
+    get = {name: measures[f"{prefix}_{name}"] for name in TIMED}
+    energy, charge = _supplied(measures, prefix, vdd, output_rises, where)
     return {
         "delay": get["tout"] - get["tin"],
         "transition": abs(get["thigh"] - get["tlow"]),
-        "energy": energy,
-        "charge": abs(get["qin"]),
+        "energy": energy - (load * vdd * vdd if output_rises else 0.0),
+        "charge": charge,
     }
+
+
+def select_figures(measures, prefix, vdd, output_high, where):
+    """Energy from the supply and input charge of a select edge, which leaves the output at its rail."""
+    energy, charge = _supplied(measures, prefix, vdd, output_high, where)
+    return {"energy": energy, "charge": charge}
+
+
+def _supplied(measures, prefix, vdd, output_high, where):
+    """Energy drawn from VDD over the window less leakage, and the input's charge."""
+    rail = vdd if output_high else 0.0
+    vend = measures[f"{prefix}_vend"]
+    if abs(vend - rail) > 0.01 * vdd:
+        raise CharacteriseError(f"{where}: output at {vend:.4g} V, not settled at the {rail:g} V rail")
+    window = measures["end"] - START
+    supplied = -vdd * measures[f"{prefix}_qdd"]
+    leakage = -vdd * measures[f"{prefix}_idd"] * window
+    return supplied - leakage, abs(measures[f"{prefix}_qin"])
 
 
 @dataclass
@@ -301,7 +355,8 @@ def characterise(cells, corner, out, workers):
             continue
         index_1, index_2 = indices[cell.name]
         inputs = [port for port in cell.ports if cell.directions[port] == "INPUT"]
-        for pin, output, sense, states in arcs(FUNCTIONS[cell.name], inputs):
+        found = arcs(FUNCTIONS[cell.name], inputs)
+        for pin, output, sense, states in found:
             for number, side in enumerate(states):
                 for i, slew in enumerate(index_1):
                     for j, load in enumerate(index_2):
@@ -311,6 +366,15 @@ def characterise(cells, corner, out, workers):
                         where = f"{cell.name} at {corner['name']}, {pin} to {output}, side state {when(side) or 'none'}, slew {slew} ns, load {load} pF"
                         plan.append(("arc", cell.name, pin, output, sense, number, side, i, j))
                         jobs.append(Job(cell.name, corner, folder, deck, names, where))
+        load = index_2[DATASHEET_POINT[1]]
+        for pin, output, side in select_states(cell.name, FUNCTIONS[cell.name], inputs, found):
+            for i, slew in enumerate(index_1):
+                folder = out / cell.name / f"{pin}-alone-{''.join(map(str, side.values()))}" / f"s{i}"
+                deck, names = select_deck(cell.name, cell.ports, corner, cell.netlist, pin, output,
+                                          side, slew * 1e-9, load * 1e-12, index_2[-1] * 1e-12)
+                where = f"{cell.name} at {corner['name']}, {pin} alone, {when(side)}, slew {slew} ns"
+                plan.append(("select", cell.name, pin, output, side, i))
+                jobs.append(Job(cell.name, corner, folder, deck, names, where))
         for bits in itertools.product((0, 1), repeat=len(inputs)):
             values = dict(zip(inputs, bits))
             folder = out / cell.name / f"leakage-{''.join(map(str, bits))}"
@@ -347,11 +411,21 @@ def collect(cells, corner, template, indices, plan, jobs, measured):
     # per arc and table point: every side state's rising and falling edges
     points = {}
     charges = {}
+    selects = {}
     for index, item in enumerate(plan):
         if item[0] == "leakage":
             _, name, values = item
             results["cells"][name].setdefault("leakage", []).append(
                 {"when": when(values), "value": measured[index]["leak"] * 1e12})
+            continue
+        if item[0] == "select":
+            _, name, pin, output, side, i = item
+            high = evaluate(FUNCTIONS[name][output], {**side, pin: 0}) == 1
+            for prefix, edge in (("r", "rise"), ("f", "fall")):
+                figures = select_figures(measured[index], prefix, vdd, high, jobs[index].where)
+                selects.setdefault((name, pin), {}).setdefault(when(side), {}).setdefault(edge, {})[i] = figures["energy"]
+                if i == DATASHEET_POINT[0]:
+                    charges.setdefault((name, pin, edge), []).append(figures["charge"])
             continue
         _, name, pin, output, sense, number, side, i, j = item
         function = FUNCTIONS[name][output]
@@ -380,6 +454,9 @@ def collect(cells, corner, template, indices, plan, jobs, measured):
                     "rise_capacitance": sum(rise) / len(rise) / vdd * 1e12,
                     "fall_capacitance": sum(fall) / len(fall) / vdd * 1e12,
                 }
+                if (cell.name, port) in selects:
+                    entry["pins"][port]["internal_power"] = select_power(
+                        selects[cell.name, port], len(indices[cell.name][0]), f"{cell.name} at {corner['name']}, {port} alone")
             else:
                 function = FUNCTIONS.get(cell.name, {}).get(port)
                 if function is None:
@@ -388,22 +465,55 @@ def collect(cells, corner, template, indices, plan, jobs, measured):
 
     arcs_out = {}
     for (name, pin, output, sense, direction), table in points.items():
-        arc = arcs_out.setdefault((name, pin, output), {"related": pin, "pin": output, "sense": sense})
         index_1, index_2 = indices[name]
-        delays = [[0.0] * len(index_2) for _ in index_1]
-        transitions = [[0.0] * len(index_2) for _ in index_1]
-        energies = [[0.0] * len(index_2) for _ in index_1]
-        for (i, j), candidates in table.items():
-            _, figures = slowest(candidates)
-            delays[i][j] = figures["delay"] * 1e9
-            transitions[i][j] = figures["transition"] * 1e9
-            energies[i][j] = figures["energy"] * 1e12
-        arc[f"cell_{direction}"] = delays
-        arc[f"{direction}_transition"] = transitions
-        arc[f"{direction}_power"] = energies
-    for (name, _, _), arc in sorted(arcs_out.items()):
+        where = f"{name} at {corner['name']}, {pin} to {output}"
+        states = list(enumerate(codes(CONDITIONS[name]))) if name in CONDITIONS else []
+        for code, state in [(-1, None)] + states:
+            arc = arcs_out.setdefault((name, pin, output, code), {"related": pin, "pin": output, "sense": sense})
+            if state is not None:
+                arc["when"], arc["sdf_cond"] = when(state), liberty.sdf_condition(state)
+            arc.update(direction_tables(table, index_1, index_2, direction, state, where))
+    for (name, *_), arc in sorted(arcs_out.items()):
         results["cells"][name].setdefault("arcs", []).append(arc)
     return results
+
+
+def direction_tables(table, index_1, index_2, direction, state, where):
+    """The delay, transition and energy tables of one output edge from the runs of each
+    table point, {(i, j): [(side state, figures)]}. Each point takes the slowest side state
+    that state allows, where None allows every one."""
+    tables = {kind: [[0.0] * len(index_2) for _ in index_1] for kind in ("delay", "transition", "energy")}
+    for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
+        candidates = [(side, figures) for side, figures in table.get((i, j), [])
+                      if state is None or all(side.get(name) == value for name, value in state.items())]
+        if not candidates:
+            raise CharacteriseError(f"{where}: no run {'when ' + when(state) if state else 'at all'} "
+                                    f"at slew {index_1[i]} ns, load {index_2[j]} pF")
+        _, figures = slowest(candidates)
+        tables["delay"][i][j] = figures["delay"] * 1e9
+        tables["transition"][i][j] = figures["transition"] * 1e9
+        tables["energy"][i][j] = figures["energy"] * 1e12
+    return {f"cell_{direction}": tables["delay"], f"{direction}_transition": tables["transition"],
+            f"{direction}_power": tables["energy"]}
+
+
+def select_power(states, count, where):
+    """internal_power entries of a select pin from {when: {edge: {slew index: J}}}: each state's
+    energies in pJ, then their mean without a condition."""
+    entries = []
+    for state, edges in states.items():
+        entry = {"when": state}
+        for edge in ("rise", "fall"):
+            energies = edges.get(edge, {})
+            missing = [i for i in range(count) if i not in energies]
+            if missing:
+                raise CharacteriseError(f"{where}, {state}: no {edge} at slew index {missing[0]}")
+            entry[f"{edge}_power"] = [energies[i] * 1e12 for i in range(count)]
+        entries.append(entry)
+    mean = {"when": ""}
+    for kind in ("rise_power", "fall_power"):
+        mean[kind] = [sum(entry[kind][i] for entry in entries) / len(entries) for i in range(count)]
+    return entries + [mean]
 
 
 def library_name(corner):

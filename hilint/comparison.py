@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from hilint import characterise, kit, liberty
-from hilint.library import AREA_PEERS, KIT_PEERS
+from hilint.library import AREA_PEERS, CONDITIONS, KIT_PEERS
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "reports" / "kit_comparison.md"
@@ -76,9 +76,12 @@ def units(library, path):
 
 def power(cell, path, scale, slew, load):
     """(input capacitance in fF, leakage in pW, rise and fall energy in fJ, on_grid) of a cell.
-    The capacitance is the greatest of its input pins, and each energy the greatest of its
-    arcs', read from the output pins' internal_power tables."""
-    inputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "input"]
+    The capacitance is the greatest of its data inputs (select pins are left out, as the kit
+    peer has none), and each energy the greatest of its arcs', read from the output pins'
+    internal_power tables."""
+    selects = CONDITIONS.get(cell.args[0], [])
+    inputs = [pin for pin in cell.all("pin")
+              if pin.attributes.get("direction") == "input" and pin.args[0] not in selects]
     if not inputs:
         raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no input pin")
     capacitance = max(liberty.number(pin, "capacitance", path) for pin in inputs) * scale["capacitance"]
@@ -150,7 +153,8 @@ def render(lib_dir):
         "",
         "## Power",
         "",
-        "Input capacitance is the input pin's capacitance in fF and leakage the cell_leakage_power in pW.",
+        "Input capacitance is the data input pin's capacitance in fF (hidly_prog4's selects are left",
+        "out) and leakage the cell_leakage_power in pW.",
         "Energies in fJ are read from the output pin's internal_power tables (rise_power and fall_power)",
         "at the same slew and load, and a cycle is one rise and one fall of the output. Our characteriser",
         "takes each edge's energy from the supply, less leakage and, where the output rises, less the",

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hilint import block_report, characterise, comparison, jsonfile, kit, liberty
-from hilint.library import FUNCTIONS, KIT_PEERS, TIES
+from hilint.library import CELLS, CONDITIONS, FUNCTIONS, KIT_PEERS, TIES
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "datasheets"
@@ -119,10 +119,11 @@ def arcs(library, group):
     return found
 
 
-def timing(library, group, point):
-    """Delays and slews in ps at the point, the greatest over the cell's arcs, and whether
-    every one lies on a grid point."""
-    found, on_grid = comparison.worst(arcs(library, group), *point.within(library))
+def timing(library, group, point, tables=None):
+    """Delays and slews in ps at the point, the greatest over the cell's arcs (or of the one
+    arc's tables given), and whether every one lies on a grid point."""
+    chosen = arcs(library, group) if tables is None else [(None, None, tables)]
+    found, on_grid = comparison.worst(chosen, *point.within(library))
     return {kind: value * library.scale["time"] for kind, value in found.items()}, on_grid
 
 
@@ -179,15 +180,72 @@ def driver_cost(library, driver, load_ff, point):
     return found
 
 
-def curve(library, group, point):
-    """(load in fF, delays and slews in ps) at every load index of the cell's tables, at the
-    point's slew."""
-    indices = {load for _, _, tables in arcs(library, group) for _, index_2, _ in tables.values() for load in index_2}
+def curve(library, group, point, tables=None):
+    """(load in fF, delays and slews in ps) at every load index of the cell's tables (or of the
+    one arc's tables given), at the point's slew."""
+    chosen = arcs(library, group) if tables is None else [(None, None, tables)]
+    indices = {load for _, _, found in chosen for _, index_2, _ in found.values() for load in index_2}
     found = []
     for load in sorted(indices):
         at = Point(point.slew, load, point.time, library.scale["capacitance"])
-        found.append((at.load_ff, timing(library, group, at)[0]))
+        found.append((at.load_ff, timing(library, group, at, tables)[0]))
     return found
+
+
+# CODES
+
+@dataclass
+class Step:
+    low: int                          # the lower of two neighbouring codes
+    least: float                      # least of the higher code's entry less the lower's
+    slew: float                       # where the least step lies, in the table's units
+    load: float
+    misses: list                      # (slew, load, step) of every step that is not positive
+
+
+def code(values, names):
+    """The code of a state of the select pins, names running from the most significant."""
+    return sum(values[name] << (len(names) - 1 - place) for place, name in enumerate(names))
+
+
+def code_tables(library, group, names):
+    """{code: {table kind: (index_1, index_2, rows)}} of the cell's conditional timing arcs."""
+    where = f"{library.path}: {group.args[0]}"
+    inputs = [pin.args[0] for pin in group.all("pin") if pin.attributes.get("direction") == "input"]
+    found = {}
+    for related, pin, arc, tables in liberty.arc_groups(group, library.path, "timing", KINDS):
+        when = arc.attributes.get("when")
+        if when is None:
+            continue
+        values = liberty.condition(when, f"{where} {related} to {pin}", inputs)
+        if sorted(values) != sorted(names):
+            raise DatasheetError(f"{where}: when {when!r} is not a state of {', '.join(names)}")
+        number = code(values, names)
+        if number in found:
+            raise DatasheetError(f"{where}: two arcs for code {number}")
+        found[number] = tables
+    missing = [number for number in range(2 ** len(names)) if number not in found]
+    if missing:
+        raise DatasheetError(f"{where}: no arc for code {missing[0]}")
+    return dict(sorted(found.items()))
+
+
+def least_steps(codes, kind):
+    """For each pair of neighbouring codes, the least step of one table kind over the whole
+    table, and the points where the delay does not grow with the code."""
+    if sorted(codes) != list(range(len(codes))) or len(codes) < 2:
+        raise DatasheetError(f"codes {', '.join(map(str, sorted(codes)))} are not 0 to a last code above 0")
+    steps = []
+    for low in range(len(codes) - 1):
+        index_1, index_2, lower = codes[low][kind]
+        other_1, other_2, upper = codes[low + 1][kind]
+        if (index_1, index_2) != (other_1, other_2):
+            raise DatasheetError(f"{kind} of codes {low} and {low + 1} have different indices")
+        points = [(upper[i][j] - lower[i][j], slew, load)
+                  for i, slew in enumerate(index_1) for j, load in enumerate(index_2)]
+        least = min(points)
+        steps.append(Step(low, least[0], least[1], least[2], [(slew, load, step) for step, slew, load in points if step <= 0]))
+    return steps
 
 
 # SIGN-OFF AND STUDY FILES
@@ -418,26 +476,81 @@ def driver_lines(name, sources):
     return lines
 
 
+def row(cells):
+    return "| " + " | ".join(cells) + " |"
+
+
+def formula(names):
+    """The code as a sum of the select pins, such as 2*S1 + S0."""
+    return " + ".join(f"{2 ** (len(names) - 1 - place)}*{pin}" if place < len(names) - 1 else pin
+                      for place, pin in enumerate(names))
+
+
+def code_lines(name, names, sources):
+    """Each code's delays, steps and delay per area at the point beside the kit's delay cell, and
+    the least step over the whole of each table."""
+    point, our_area = sources.point, area(sources.figures, name, sources.report)
+    lines = [
+        "| corner | cell | code | area (um2) | rise (ps) | fall (ps) | rise step (ps) | fall step (ps) "
+        "| rise per area (ps/um2) | fall per area (ps/um2) | source |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    steps = [
+        "| corner | table | codes | least step (ps) | slew (ps) | load (fF) | points not above zero |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    interpolated, misses = False, 0
+    for corner, ours, theirs in sources.corners:
+        group = find_cell(ours, name)
+        codes = code_tables(ours, group, names)
+        below = None
+        for number, tables in codes.items():
+            found, on_grid = timing(ours, group, point, tables)
+            rise, fall = found["cell_rise"], found["cell_fall"]
+            interpolated = interpolated or not on_grid
+            step = ["", ""] if below is None else [signed(rise - below[0]), signed(fall - below[1])]
+            lines.append(row([corner["name"], name, str(number), f"{our_area:.4f}", marked(rise, on_grid),
+                              marked(fall, on_grid), *step, marked(rise / our_area, on_grid),
+                              marked(fall / our_area, on_grid), ours.label]))
+            below = rise, fall
+        kit_group = find_cell(theirs, KIT_DELAY_CELL)
+        kit_area = liberty.number(kit_group, "area", theirs.path)
+        rise, fall, rise_rate, fall_rate, on_grid = per_area(theirs, kit_group, point, kit_area)
+        lines.append(row([corner["name"], KIT_DELAY_CELL, "", f"{kit_area:.4f}", marked(rise, on_grid),
+                          marked(fall, on_grid), "", "", marked(rise_rate, on_grid), marked(fall_rate, on_grid),
+                          f"{theirs.path.name} (kit)"]))
+        for kind in ("cell_rise", "cell_fall"):
+            for step in least_steps(codes, kind):
+                misses += len(step.misses)
+                steps.append(row([corner["name"], kind, f"{step.low} to {step.low + 1}",
+                                  f"{step.least * ours.scale['time']:.1f}", f"{step.slew * ours.scale['time']:g}",
+                                  f"{step.load * ours.scale['capacitance']:g}", str(len(step.misses))]))
+    corners = " and ".join(corner["name"] for corner, _, _ in sources.corners)
+    if not misses:
+        verdict = f"Every step is positive at every slew and load of the tables at {corners}."
+    else:
+        verdict = "One step is not positive" if misses == 1 else f"{misses} steps are not positive"
+        verdict += ", so the delay does not grow with the code at every point."
+    return lines + [""] + (["Values marked * are interpolated.", ""] if interpolated else []) + [
+        "The delay must grow with the code at every slew and load of the tables. The least step from",
+        "each code to the next over a whole table, and where it lies, is:",
+        "",
+    ] + steps + ["", verdict]
+
+
 def plot_delays(name, sources, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
-    kit_cell = peer(name)
-    figure, axes = pyplot.subplots(1, 2, figsize=(7, 3), dpi=PLOT_DPI, sharey=True)
+    names = CONDITIONS.get(name)
+    rows = len(sources.corners) if names else 1
+    figure, grid = pyplot.subplots(rows, 2, figsize=(7, 2.8 * rows if names else 3), dpi=PLOT_DPI,
+                                   sharey="row", squeeze=False)
     try:
-        for axis, kind in zip(axes, ("cell_rise", "cell_fall")):
-            for number, (corner, ours, theirs) in enumerate(sources.corners):
-                for library, cell, style in ((ours, name, "-o"), (theirs, kit_cell, "--s")):
-                    if cell is None:
-                        continue
-                    points = curve(library, find_cell(library, cell), sources.point)
-                    axis.plot([load for load, _ in points], [found[kind] for _, found in points], style,
-                              color=f"C{number}", markersize=3, label=f"{cell} {corner['name']}")
-            axis.set_title(f"{kind} at {sources.point.slew_ps:g} ps input slew", fontsize=10)
-            axis.set_xlabel("load (fF)")
-            axis.grid(True, alpha=0.3)
-        axes[0].set_ylabel("delay (ps)")
-        axes[0].legend(fontsize=8)
+        if names:
+            _plot_codes(name, names, sources, grid)
+        else:
+            _plot_corners(name, sources, grid[0])
         figure.tight_layout()
         # No Software entry, so a second run writes the same bytes.
         figure.savefig(path, metadata={"Software": None})
@@ -445,6 +558,46 @@ def plot_delays(name, sources, path):
         raise DatasheetError(f"cannot write {path}: {error.strerror or error}") from None
     finally:
         pyplot.close(figure)
+
+
+def _plot(axis, points, kind, style, color, label):
+    axis.plot([load for load, _ in points], [found[kind] for _, found in points], style,
+              color=color, markersize=3, label=label)
+
+
+def _plot_corners(name, sources, axes):
+    """One curve of the cell and one of its kit peer at each corner."""
+    kit_cell = peer(name)
+    for axis, kind in zip(axes, ("cell_rise", "cell_fall")):
+        for number, (corner, ours, theirs) in enumerate(sources.corners):
+            for library, cell, style in ((ours, name, "-o"), (theirs, kit_cell, "--s")):
+                if cell is not None:
+                    _plot(axis, curve(library, find_cell(library, cell), sources.point), kind, style,
+                          f"C{number}", f"{cell} {corner['name']}")
+        axis.set_title(f"{kind} at {sources.point.slew_ps:g} ps input slew", fontsize=10)
+        axis.set_xlabel("load (fF)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("delay (ps)")
+    axes[0].legend(fontsize=8)
+
+
+def _plot_codes(name, names, sources, grid):
+    """A row of axes per corner, with one curve per code and one of the kit peer."""
+    kit_cell = peer(name)
+    for axes, (corner, ours, theirs) in zip(grid, sources.corners):
+        group = find_cell(ours, name)
+        codes = code_tables(ours, group, names)
+        for axis, kind in zip(axes, ("cell_rise", "cell_fall")):
+            for number, tables in codes.items():
+                _plot(axis, curve(ours, group, sources.point, tables), kind, "-o", f"C{number}", f"code {number}")
+            if kit_cell is not None:
+                _plot(axis, curve(theirs, find_cell(theirs, kit_cell), sources.point), kind, "--s", "0.4", kit_cell)
+            axis.set_title(f"{kind} at {corner['name']}, {sources.point.slew_ps:g} ps input slew", fontsize=10)
+            axis.grid(True, alpha=0.3)
+        axes[0].set_ylabel("delay (ps)")
+    for axis in grid[-1]:
+        axis.set_xlabel("load (fF)")
+    grid[0][0].legend(fontsize=7)
 
 
 def render(name, sources, gds=GDS):
@@ -466,10 +619,17 @@ def render(name, sources, gds=GDS):
         f"In {name}, {drives}, as the Liberty function of the output gives it at {corners}.",
         f"Its area is {cell_area:.4f} um2, the figure {name}.area_um2 of sign-off's {shown(sources.report)}.",
     ]
+    names = CONDITIONS.get(name)
     if hold:
         lines += [
             "It is a hold-fix delay cell, so its delay per area and the load that it puts on its driver are",
             f"given beside the kit's {KIT_DELAY_CELL}, followed by the sizes studied for it.",
+        ]
+    if names:
+        lines += [
+            f"It is a programmable delay cell. The select pins {' and '.join(names)} set the code {formula(names)},",
+            "and the delay rises with the code. The selects are static in use and move no output, so they",
+            "have no arc of their own.",
         ]
     lines += [
         "",
@@ -497,15 +657,34 @@ def render(name, sources, gds=GDS):
             f"The load index of {name} is scaled to its drive, so its values at {point.load_ff:g} fF (marked *)",
             "are interpolated in its tables as STA does, and its values at its own second load index are given too.",
         ]
+    if names:
+        lines += [
+            "The greatest is the arc without a condition, which holds the slowest code at every table point.",
+            "STA takes the worst over the arcs where no case is set on the selects, which is this one.",
+        ]
     kit_cell = peer(name)
     beside = (f", with {kit_cell} from the kit's Liberty files dashed beside it" if kit_cell
               else ". The kit has no peer cell to draw beside it")
+    plotted = (f"for each code, a row per corner, at\nevery load index of the cell's tables{beside}" if names else
+               f"at every load index of\nthe cell's tables at {corners}{beside}")
     lines += [""] + timing_lines(name, sources) + [
         "",
         f"![{name} delay against load]({name}_delay.png)",
         "",
-        f"The plot gives cell_rise and cell_fall against load at {point.slew_ps:g} ps, at every load index of",
-        f"the cell's tables at {corners}{beside}.",
+        f"The plot gives cell_rise and cell_fall against load at {point.slew_ps:g} ps, {plotted}.",
+    ]
+    if names:
+        lines += [
+            "",
+            "## Codes",
+            "",
+            "Each code has its own arc in our Liberty files, whose when condition names the state of",
+            f"{' and '.join(names)}. Delays are read from those arcs at the point above, and a step is the delay",
+            f"less that of the code below. Delay per area is over sign-off's area of {name} and the area",
+            f"of {KIT_DELAY_CELL} in the kit's Liberty file.",
+            "",
+        ] + code_lines(name, names, sources)
+    lines += [
         "",
         "## Leakage",
         "",
@@ -566,6 +745,11 @@ def write(names, lib_dir, report, candidates, out, gds=GDS):
     return paths
 
 
+def with_arcs():
+    """The library's cells that have an arc, in library order."""
+    return [name for name in CELLS if name in FUNCTIONS and name not in TIES]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hilint-datasheet")
     parser.add_argument("--lib", default=str(ROOT / "lib"), help="folder of our Liberty files")
@@ -576,8 +760,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to write (every cell with an arc if none)")
     args = parser.parse_args(argv)
     try:
-        with_arcs = [name for name in FUNCTIONS if name not in TIES]
-        paths = write(args.cells or with_arcs, args.lib, args.report, args.candidates, args.out, args.gds)
+        paths = write(args.cells or with_arcs(), args.lib, args.report, args.candidates, args.out, args.gds)
     except (liberty.LibertyError, kit.KitError, DatasheetError) as error:
         print(f"hilint-datasheet: {error}", file=sys.stderr)
         return 2

@@ -199,6 +199,23 @@ def kit_point(corner):
     return point.slew_ps / 1000, point.load_ff / 1000, found["cell_rise"], found["cell_fall"]
 
 
+def extract(names, run_dir):
+    """Has sign-off extract the candidates drawn into run_dir/gds with schematics in run_dir/cdl,
+    into build/extracted."""
+    config = run_dir / "study.toml"
+    config.write_text("\n".join([
+        'include = "signoff/hilint.limits.toml"',
+        "[library]",
+        f"cells = [{', '.join(json.dumps(name) for name in names)}]",
+        f'layout = "{(run_dir / "gds").relative_to(ROOT)}/{{cell}}.gds"',
+        f'schematic = "{(run_dir / "cdl").relative_to(ROOT)}/{{cell}}.cdl"',
+    ]) + "\n")
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT))], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CharacteriseError(f"signoff extract {config} exited {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
+
+
 def run(corner_name, workers):
     spec = spec_module.load(ROOT / "template" / "hilint11t.yaml")
     from cells import hold
@@ -218,20 +235,7 @@ def run(corner_name, workers):
     for _, name, units, _ in tried:
         hold.draw(spec, name, sites(spec, units), units).write(RUN / "gds" / f"{name}.gds")
         (RUN / "cdl" / f"{name}.cdl").write_text(schematic(name, units))
-    config = RUN / "study.toml"
-    config.write_text("\n".join([
-        'include = "signoff/hilint.limits.toml"',
-        "[library]",
-        f"cells = [{', '.join(json.dumps(entry[1]) for entry in tried)}]",
-        f'layout = "{(RUN / "gds").relative_to(ROOT)}/{{cell}}.gds"',
-        f'schematic = "{(RUN / "cdl").relative_to(ROOT)}/{{cell}}.cdl"',
-    ]) + "\n")
-
-    # EXTRACTION
-    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT))], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise CharacteriseError(f"signoff extract {config} exited {result.returncode}: {result.stdout[-400:]}{result.stderr[-400:]}")
+    extract([entry[1] for entry in tried], RUN)
 
     # ONE RUN PER CANDIDATE AT THE DATASHEET POINT
     jobs = []
@@ -283,18 +287,27 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
+    return write_study("hilint-hold-study", run, args, summary)
+
+
+def summary(data):
+    return [f"{cell} {row['name']}: {row['sites']} sites, {row['rise_ps']} / {row['fall_ps']} ps"
+            f"{' (chosen)' if row['chosen'] else ''}" for cell, found in data["cells"].items() for row in found]
+
+
+def write_study(prog, study, args, lines):
+    """Runs a study at args.corner on args.jobs workers, writes its table to args.out as JSON
+    and prints a line per candidate; 2 when the study fails."""
     try:
-        data = run(args.corner, args.jobs)
+        data = study(args.corner, args.jobs)
     except (CharacteriseError, kit.KitError, liberty.LibertyError, spec_module.SpecError, ValueError) as error:
-        print(f"hilint-hold-study: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 2
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
-    for cell, found in data["cells"].items():
-        for row in found:
-            print(f"{cell} {row['name']}: {row['sites']} sites, {row['rise_ps']} / {row['fall_ps']} ps"
-                  f"{' (chosen)' if row['chosen'] else ''}")
-    print(f"hilint-hold-study: wrote {args.out}")
+    for line in lines(data):
+        print(line)
+    print(f"{prog}: wrote {args.out}")
     return 0
 
 

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import re
 import sys
 from dataclasses import dataclass, field
@@ -8,6 +9,7 @@ from hilint import jsonfile, textfile
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
 GENERATOR = "hilint.liberty"
+WHEN_TERM = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*")
 
 
 class LibertyError(ValueError):
@@ -143,8 +145,8 @@ def table(group, path):
     return index_1, index_2, rows
 
 
-def arc_tables(cell, path, group_kind, kinds, inputs=True):
-    """Each group of one kind in the cell's pins as (related pin, pin,
+def arc_groups(cell, path, group_kind, kinds, inputs=True):
+    """Each group of one kind in the cell's pins as (related pin, pin, the group,
     {table kind: (index_1, index_2, rows)}); inputs=False leaves input pins out."""
     found = []
     for pin in cell.all("pin"):
@@ -160,8 +162,13 @@ def arc_tables(cell, path, group_kind, kinds, inputs=True):
                 if group is None:
                     raise LibertyError(f"{path}:{arc.line}: {group_kind} group with no {kind}")
                 tables[kind] = table(group, path)
-            found.append((related, pin.args[0], tables))
+            found.append((related, pin.args[0], arc, tables))
     return found
+
+
+def arc_tables(cell, path, group_kind, kinds, inputs=True):
+    """As arc_groups, without the group."""
+    return [(related, pin, tables) for related, pin, _, tables in arc_groups(cell, path, group_kind, kinds, inputs)]
 
 
 def delay_tables(cell, path):
@@ -171,6 +178,53 @@ def delay_tables(cell, path):
 # An input pin's internal power has no load index, so only driven pins are read.
 def energy_tables(cell, path):
     return arc_tables(cell, path, "internal_power", ("rise_power", "fall_power"), inputs=False)
+
+
+# CONDITIONS
+
+def condition(text, where, pins=None):
+    """The pin values ({pin: 0 or 1}, in written order) of a when string that is a
+    product of pins, such as "!S1&S0" or "(!A0 * A1)"; pins, if given, are the names allowed."""
+    body = text.strip()
+    if body.startswith("(") and body.endswith(")"):
+        body = body[1:-1]
+    values = {}
+    for term in re.split(r"[&*]", body):
+        match = WHEN_TERM.fullmatch(term)
+        if not match or match.group(2) in values or (pins is not None and match.group(2) not in pins):
+            raise LibertyError(f"{where}: cannot read when {text!r}")
+        values[match.group(2)] = 0 if match.group(1) else 1
+    return values
+
+
+def sdf_condition(values):
+    """The sdf_cond of a state, also the condition of a Verilog path."""
+    return " && ".join(f"{name} == 1'b{value}" for name, value in values.items())
+
+
+def check_states(arcs, where):
+    """Fails unless every (related, pin) that has conditional arcs has one for each state of the
+    same pins, and one without a condition. arcs are (related, pin, {pin: value} or None)."""
+    pairs = {}
+    for related, pin, values in arcs:
+        pairs.setdefault((related, pin), []).append(values)
+    for (related, pin), states in pairs.items():
+        given = [values for values in states if values is not None]
+        if not given:
+            continue
+        if len(given) == len(states):
+            raise LibertyError(f"{where}: {related} to {pin} has conditional arcs and none without a condition")
+        names = list(given[0])
+        for values in given:
+            if sorted(values) != sorted(names):
+                raise LibertyError(f"{where}: {related} to {pin} has conditions on {', '.join(names)} "
+                                   f"and on {', '.join(values)}")
+        seen = [tuple(values[name] for name in names) for values in given]
+        for bits in itertools.product((0, 1), repeat=len(names)):
+            count = seen.count(bits)
+            if count != 1:
+                state = "&".join(name if bit else f"!{name}" for name, bit in zip(names, bits))
+                raise LibertyError(f"{where}: {related} to {pin} has {count} arcs when {state}, not one")
 
 
 def template_indices(library, name, path):
@@ -193,9 +247,13 @@ def _row(values):
 
 
 def _table(lines, indent, kind, template, index_1, index_2, rows):
+    """A table group; with index_2 None, rows is the one row of a table of slew alone."""
+    if index_2 is None:
+        rows = [rows]
     lines.append(f"{indent}{kind} ({template}) {{")
     lines.append(f'{indent}  index_1 ({_row(index_1)});')
-    lines.append(f'{indent}  index_2 ({_row(index_2)});')
+    if index_2 is not None:
+        lines.append(f'{indent}  index_2 ({_row(index_2)});')
     lines.append(f"{indent}  values ( \\")
     for number, row in enumerate(rows):
         tail = ", \\" if number < len(rows) - 1 else " \\"
@@ -210,6 +268,22 @@ def _need(data, key, where):
     return data[key]
 
 
+def _conditions(arcs, inputs, where):
+    """Each arc's condition ({pin: value} or None); fails on a garbled when, an sdf_cond that
+    does not match it, or a missing or repeated state."""
+    found = []
+    for arc in arcs:
+        text = arc.get("when")
+        values = None
+        if text is not None:
+            values = condition(text, f"{where} arc {arc['related']} to {arc['pin']}", inputs)
+            if arc.get("sdf_cond") != sdf_condition(values):
+                raise LibertyError(f"{where}: sdf_cond {arc.get('sdf_cond')!r} is not that of when {text!r}")
+        found.append(values)
+    check_states([(arc["related"], arc["pin"], values) for arc, values in zip(arcs, found)], where)
+    return found
+
+
 def render(results, source):
     """Liberty text of one corner from the characteriser's results."""
     corner = _need(results, "corner", source)
@@ -217,7 +291,7 @@ def render(results, source):
     index_2 = _need(results, "index_2", source)
     name = _need(results, "library", source)
     vdd, temp = corner["vdd"], corner["temp"]
-    delay, energy = "delay_7x7", "energy_7x7"
+    delay, energy, passive = "delay_7x7", "energy_7x7", "passive_energy_7"
     lines = [
         f"/* Written by {GENERATOR} from {source}; rebuilt by make. */",
         f"library ({name}) {{",
@@ -272,6 +346,13 @@ def render(results, source):
         "  }",
     ]
     cells = _need(results, "cells", source)
+    if any("internal_power" in pin for cell in cells.values() for pin in cell.get("pins", {}).values()):
+        lines += [
+            f"  power_lut_template ({passive}) {{",
+            "    variable_1 : input_transition_time;",
+            f"    index_1 ({_row(index_1)});",
+            "  }",
+        ]
     for cell_name in sorted(cells):
         cell = cells[cell_name]
         where = f"{source}: cell {cell_name}"
@@ -306,7 +387,10 @@ def render(results, source):
         lines.append("      pg_type : primary_ground;")
         lines.append("      voltage_name : VSS;")
         lines.append("    }")
-        for pin_name, pin in _need(cell, "pins", where).items():
+        pins = _need(cell, "pins", where)
+        inputs = [name for name, pin in pins.items() if pin.get("direction") == "input"]
+        conditions = _conditions(cell.get("arcs", []), inputs, where)
+        for pin_name, pin in pins.items():
             direction = _need(pin, "direction", f"{where} pin {pin_name}")
             lines.append(f"    pin ({pin_name}) {{")
             lines.append(f"      direction : {direction};")
@@ -318,14 +402,25 @@ def render(results, source):
                 lines.append(f"      rise_capacitance : {_number(rise)};")
                 lines.append(f"      fall_capacitance : {_number(fall)};")
                 lines.append(f"      max_transition : {_number(slews[-1])};")
+                for state in pin.get("internal_power", []):
+                    lines.append("      internal_power () {")
+                    if state["when"]:
+                        condition(state["when"], f"{where} pin {pin_name} internal_power", inputs)
+                        lines.append(f'        when : "{state["when"]}";')
+                    for kind in ("rise_power", "fall_power"):
+                        _table(lines, "        ", kind, passive, slews, None, _need(state, kind, where))
+                    lines.append("      }")
             else:
                 lines.append(f'      function : "{pin["function"]}";')
                 lines.append(f"      max_capacitance : {_number(loads[-1])};")
-                for arc in cell.get("arcs", []):
+                for arc, values in zip(cell.get("arcs", []), conditions):
                     if arc["pin"] != pin_name:
                         continue
                     lines.append("      timing () {")
                     lines.append(f'        related_pin : "{arc["related"]}";')
+                    if values is not None:
+                        lines.append(f'        when : "{arc["when"]}";')
+                        lines.append(f'        sdf_cond : "{arc["sdf_cond"]}";')
                     lines.append(f"        timing_sense : {arc['sense']};")
                     lines.append("        timing_type : combinational;")
                     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -333,6 +428,8 @@ def render(results, source):
                     lines.append("      }")
                     lines.append("      internal_power () {")
                     lines.append(f'        related_pin : "{arc["related"]}";')
+                    if values is not None:
+                        lines.append(f'        when : "{arc["when"]}";')
                     for kind in ("rise_power", "fall_power"):
                         _table(lines, "        ", kind, energy, slews, loads, _need(arc, kind, where))
                     lines.append("      }")

@@ -1,4 +1,5 @@
-CELLS = ["inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2", "tie_hi", "tie_lo", "tap", "fill_x1", "fill_x2"]
+CELLS = ["inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2", "hidly_prog4", "tie_hi", "tie_lo", "tap", "fill_x1",
+         "fill_x2"]
 
 # Output functions in Liberty syntax; cells not listed have no logic.
 FUNCTIONS = {
@@ -8,6 +9,13 @@ FUNCTIONS = {
     "hidly_hold_x2": {"X": "A"},
     "tie_hi": {"Y": "1"},
     "tie_lo": {"Y": "0"},
+    "hidly_prog4": {"X": "A"},
+}
+
+# Cells whose arcs are given for each state of their select pins, named from the
+# most significant, so that the code is 2*S1 + S0 for hidly_prog4
+CONDITIONS = {
+    "hidly_prog4": ["S1", "S0"],
 }
 
 # Cells whose output is a constant: no input, no arc, one leakage state
@@ -17,11 +25,13 @@ TIES = ["tie_hi", "tie_lo"]
 TAP = "tap"
 FILLS = ["fill_x1", "fill_x2"]
 
-# Kit cells of the same function and drive, for the comparison report
+# Kit cells of the same function and drive, for the comparison report, whose slew
+# and load index a cell takes
 KIT_PEERS = {
     "inv_x1": "sg13g2_inv_1",
     "buf_x4": "sg13g2_buf_4",
     "hidly_hold_x1": "sg13g2_dlygate4sd3_1",
+    "hidly_prog4": "sg13g2_dlygate4sd3_1",
 }
 
 # Kit cells beside which the comparison report gives area and leakage alone

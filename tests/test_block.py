@@ -32,13 +32,16 @@ def drivers_and_loads(text):
 
 def test_netlist_uses_every_row_cell(tmp_path):
     text = block.write_netlist(tmp_path / "block.v")
-    assert block.used_cells(text) == {"inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2", "tie_hi", "tie_lo"}
+    assert block.used_cells(text) == {"inv_x1", "buf_x4", "hidly_hold_x1", "hidly_hold_x2", "hidly_prog4",
+                                      "tie_hi", "tie_lo"}
     drivers, loads = drivers_and_loads(text)
-    assert sum(len(names) for names in drivers.values()) == 300
+    # 300 in the chains and trees; hidly_prog4 once on the ties after three cells, and once
+    # after a root cell whose output splits into two chains of three
+    assert sum(len(names) for names in drivers.values()) == 300 + 4 + 8
     assert all(len(names) == 1 for names in drivers.values())
     inputs = re.findall(r"input (\w+);", text)
     outputs = re.findall(r"output (\w+);", text)
-    assert len(inputs) == 8 and len(outputs) == 40
+    assert len(inputs) == 8 + 2 and len(outputs) == 40 + 2
     assert set(outputs) <= set(drivers)
     assert set(drivers) - set(outputs) <= set(loads)
     assert set(loads) <= set(drivers) | set(inputs)
@@ -59,11 +62,38 @@ def test_netlist_missing_row_cell_fails(tmp_path):
     block.check_uses(text, CELLS)
 
 
-def test_netlist_cell_with_two_inputs_fails(tmp_path):
-    shutil.copy(ROOT / "cells" / "cdl" / "inv_x1.cdl", tmp_path)
+def nand_library(tmp_path):
+    for cell in ("inv_x1", "tie_hi", "tie_lo"):
+        shutil.copy(ROOT / "cells" / "cdl" / f"{cell}.cdl", tmp_path)
     shutil.copy(CASES / "nand_x1.cdl", tmp_path)
-    with pytest.raises(block.BlockError, match="nand_x1 has A, B, Y"):
-        block.stages(["inv_x1", "nand_x1"], str(tmp_path / "{cell}.cdl"))
+    return str(tmp_path / "{cell}.cdl")
+
+
+def test_netlist_cell_with_two_inputs_joins_paths(tmp_path):
+    cdl = nand_library(tmp_path)
+    cells = ["inv_x1", "nand_x1", "tie_hi", "tie_lo"]
+    assert [stage.cell for stage in block.stages(cells, cdl)] == ["inv_x1"]
+    assert block.joins(cells, cdl) == [block.Join("nand_x1", ["A", "B"], "Y")]
+    text = block.write_netlist(tmp_path / "block.v", cells, cdl)
+    nands = re.findall(r"nand_x1 u\d+ \((.*)\);", text)
+    assert nands == [".A(join0_data), .B(chain_tie0), .Y(join_out0)", ".A(split0_0), .B(split0_1), .Y(split_out0)"]
+
+    # both branches of the split start from one net, driven once
+    drivers, loads = drivers_and_loads(text)
+    assert len(drivers["split0"]) == 1 and len(loads["split0"]) == 2
+
+
+def test_netlist_join_without_ties_fails(tmp_path):
+    cdl = nand_library(tmp_path)
+    with pytest.raises(block.BlockError, match="nand_x1: its other inputs need a tie cell"):
+        block.write_netlist(tmp_path / "block.v", ["inv_x1", "nand_x1"], cdl)
+
+
+def test_netlist_cell_with_two_outputs_fails(tmp_path):
+    shutil.copy(ROOT / "cells" / "cdl" / "inv_x1.cdl", tmp_path)
+    (tmp_path / "dual_x1.cdl").write_text(".SUBCKT dual_x1 A Y Z VDD VSS\n*.PININFO A:I Y:O Z:O VDD:B VSS:B\n.ENDS\n")
+    with pytest.raises(block.BlockError, match="dual_x1 has A, Y, Z"):
+        block.stages(["inv_x1", "dual_x1"], str(tmp_path / "{cell}.cdl"))
 
 
 def test_netlist_missing_schematic_fails(tmp_path):
@@ -337,3 +367,27 @@ def test_report_written(small, tmp_path):
     assert "has not been run on this GDS" in text
     assert (tmp_path / "routed_block.png").stat().st_size > 1000
 
+
+
+def test_prog4_joins_a_split_signal_again():
+    text = block.build(block.stages(CELLS), block.ties(CELLS), block.joins(CELLS))
+    instances = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+) (u\d+) \((.*)\);", line)
+        if match:
+            instances[match.group(2)] = (match.group(1), dict(re.findall(r"\.(\w+)\((\w+)\)", match.group(3))))
+    driver = {pins[pin]: name for name, (_, pins) in instances.items() for pin in ("X", "Y") if pin in pins}
+
+    def source(net, stop):
+        """The net at which the path through single-input cells back from net meets stop."""
+        while net != stop and net in driver:
+            _, pins = instances[driver[net]]
+            inputs = [value for pin, value in pins.items() if pin not in ("X", "Y")]
+            if len(inputs) != 1:
+                return net
+            net = inputs[0]
+        return net
+
+    [(_, pins)] = [(cell, pins) for cell, pins in instances.values() if cell == "hidly_prog4" and "split" in pins["A"]]
+    assert source(pins["A"], "split0") == source(pins["S0"], "split0") == "split0"
+    assert pins["A"] != pins["S0"]

@@ -132,3 +132,14 @@ def test_input_pin_power_is_left_out():
     output = liberty.Group("pin", ["Y"], 1, attributes={"direction": "output"}, groups=[power_arc("A", 0.001, 0.002)])
     cell = liberty.Group("cell", ["inverter"], 1, groups=[pin, output])
     assert [(related, pin_name) for related, pin_name, _ in liberty.energy_tables(cell, "case.lib")] == [("A", "Y")]
+
+
+def test_select_pins_are_left_out_of_the_input_capacitance():
+    # hidly_prog4's S1 holds more than A, and the kit peer has no select
+    pins = [liberty.Group("pin", [name], 1, attributes={"direction": "input", "capacitance": value})
+            for name, value in (("A", "0.003"), ("S0", "0.002"), ("S1", "0.004"))]
+    output = liberty.Group("pin", ["X"], 1, attributes={"direction": "output"}, groups=[power_arc("A", 0.001, 0.002)])
+    cell = liberty.Group("cell", ["hidly_prog4"], 1, attributes={"cell_leakage_power": "7"}, groups=[*pins, output])
+    scale = {"capacitance": 1e3, "leakage": 1.0, "energy": 1e3}
+    capacitance, *_ = comparison.power(cell, "case.lib", scale, 0.1, 0.01)
+    assert capacitance == pytest.approx(3.0)

@@ -41,7 +41,10 @@ with our bench bench/hold/input_cap.sp. `make datasheets` writes doc/datasheets/
 cell with timing arcs, with a picture of its layout and a plot of its delay against load, from the
 committed Liberty, that table, build/gds and the areas of the last sign-off run. `make
 driver-check` runs the kit's sg13g2_buf_1 into hidly_hold_x1's extracted netlist in ngspice, once,
-beside the kit Liberty's figure that the datasheets give.
+beside the kit Liberty's figure that the datasheets give. `make prog-study` draws, extracts and
+simulates the candidate sizes of hidly_prog4, and simulates two other structures as schematics,
+into bench/prog4/candidates.json. `make code-delay` runs one code of hidly_prog4 in a deck of its
+own (bench/prog4/code_delay.sp) against the typical Liberty.
 
 `make cml` draws the CML delay into build/cml/cml_delay.gds and its LEF macro into
 build/lef/cml_delay.lef, and `make cml-check` runs the symmetry deck on it. Sign-off runs the CML

@@ -9,6 +9,7 @@ schematic in cells/cdl/ written apart from the layout. Areas come from sign-off'
 | buf_x4 | X = A | 9 | 19.9584 | input stage as inv_x1, output stage 4 x (0.74 and 1.12)/0.13 |
 | hidly_hold_x1 | X = A | 6 | 13.3056 | input stage NMOS 0.15/0.30, PMOS 0.15/0.25; output stage 0.80 and 1.20/0.40 |
 | hidly_hold_x2 | X = A | 7 | 15.5232 | input stage NMOS 0.15/0.40, PMOS 0.15/0.25; output stage 2 x (0.80 and 1.20)/0.20 |
+| hidly_prog4 | X = A, four delays by S1, S0 | 13 | 28.8288 | input stage NMOS 0.30/0.50, PMOS 0.30/0.15; PMOS varactors 0.60/0.50 on S0 and 1.20/0.50 on S1; output stage as inv_x1 |
 | tie_hi | Y = 1 | 4 | 8.8704 | NMOS 0.74/0.13 diode-connected, PMOS 1.12/0.13 drives Y |
 | tie_lo | Y = 0 | 4 | 8.8704 | PMOS 1.12/0.13 diode-connected, NMOS 0.74/0.13 drives Y |
 | tap | none | 1 | 2.2176 | contacted ring columns |
@@ -84,6 +85,79 @@ drains beside it (M1.e). The A bump ends 0.135 um from the left boundary.
 hidly_hold_x2 has a two-finger output stage. At twice the load it gives about the delay that
 hidly_hold_x1 gives at the datasheet load. Its second finger costs a site, so its output gates are
 shorter (0.20 um) and its input NMOS longer (0.40 um).
+
+## hidly_prog4
+
+hidly_prog4 is a delay of four steps. An input inverter drives net n1, and an output inverter of
+inv_x1's sizes drives X from n1, so X is A in every code. Two PMOS varactors load n1. Each has its
+gate on n1 and its source and drain on a select pin, one unit of 0.60/0.50 um on S0 and two units
+(1.20/0.50 um) on S1. With its select high, a varactor's channel fills with holes from the select
+while n1 is below about VDD - |Vth|, so its gate capacitance is added to n1. With its select low
+the channel stays empty and only its overlap remains. The code is 2 S1 + S0, and S1's varactor is
+twice S0's, so the four delays are evenly spaced.
+
+The selects are meant to be static. A select that changes alone does not move X, because n1 sits
+at a rail, so S0 and S1 have no delay arc to X. They carry the varactors' channel charge, which
+their Liberty pin capacitance and internal power give. n1 is the only inner net, and no node is
+left floating in any code.
+
+The input inverter sets how far n1 is slowed by each unit. Its NMOS (0.30/0.50 um) is weaker than
+its PMOS (0.30/0.15 um), because a varactor loads n1 only below about 0.8 V. On a falling n1 (X
+rising) that covers less of the swing to the 50 % point than on a rising n1. The weaker NMOS
+brings the rise steps up to 20 ps, where the fall steps are about twice that.
+
+### Choice of structure
+
+The specification names no step size. We took a least step of 20 ps, on both edges at tt, 96.6 ps
+and 23.4 fF, and least area for it. `make prog-study` (hilint.prog_study) draws every varactor
+candidate with the cell's generator, cells/prog4.py, has `signoff extract` match it to a schematic
+written from its sizes, and runs each code once in ngspice at that point. Two other structures are
+simulated as schematics only, with the same decks (bench/prog4/):
+
+- switched_load: NMOS switches put PMOS gate capacitors on n1. It has eight transistors against
+  six, and steps of about the same size. When a switch is off, its capacitor's node floats, and each
+  capacitor net has to cross n1 between the rows, where this template has one track between the
+  rings. We did not draw it, so its area is not known.
+- tapped_chain: three buffers give four taps and a two-level transmission-gate selector picks one.
+  It has 32 transistors against six, and its least step is one buffer's delay.
+
+The table is bench/prog4/candidates.json as `python -m hilint.prog_study --table` prints it. Delays
+are rise/fall at X for codes 0 to 3, and energy is each code's supply energy for one rise and one
+fall, less leakage and the load's C VDD^2.
+
+| candidate | sites | area (um2) | devices, W/L (um) | delay per code, rise/fall (ps) | least step (ps) | energy per code (fJ) | input (fF) | chosen |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| v_n025_p025_w060_l040 | 13 | 28.8288 | N 0.30/0.25 P 0.30/0.25; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 196.7/328.4, 210.1/374.4, 223.5/421.2, 236.0/466.6 | 12.5 | 14.7, 16.6, 18.5, 20.4 | 2.72 |  |
+| v_n025_p025_w060_l060 | 13 | 28.8288 | N 0.30/0.25 P 0.30/0.25; varactors 0.60/0.60 on S0, 1.20/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 206.4/352.0, 228.1/427.6, 249.1/504.3, 268.6/578.5 | 19.5 | 15.9, 19.1, 22.3, 25.5 | 2.72 |  |
+| v_n025_p025_w045_l060 | 13 | 28.8288 | N 0.30/0.25 P 0.30/0.25; varactors 0.45/0.60 on S0, 0.90/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 197.5/329.9, 213.9/386.5, 230.3/444.6, 245.4/500.4 | 15.1 | 14.8, 17.1, 19.5, 21.9 | 2.72 |  |
+| v_n030_p030_w060_l040 | 13 | 28.8288 | N 0.30/0.30 P 0.30/0.30; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 204.4/362.6, 218.7/415.5, 232.9/469.4, 246.1/521.5 | 13.2 | 14.8, 16.7, 18.7, 20.6 | 3.02 |  |
+| v_n030_p030_w060_l060 | 13 | 28.8288 | N 0.30/0.30 P 0.30/0.30; varactors 0.60/0.60 on S0, 1.20/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 214.9/389.2, 237.9/476.2, 260.1/564.1, 280.6/649.1 | 20.5 | 16.1, 19.3, 22.5, 25.7 | 3.02 |  |
+| v_n030_p030_w045_l060 | 13 | 28.8288 | N 0.30/0.30 P 0.30/0.30; varactors 0.45/0.60 on S0, 0.90/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 205.3/364.1, 222.8/429.4, 240.1/496.1, 256.1/560.2 | 16.0 | 14.9, 17.3, 19.7, 22.1 | 3.02 |  |
+| v_n040_p015_w060_l040 | 13 | 28.8288 | N 0.30/0.40 P 0.30/0.15; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 218.6/258.2, 234.7/288.8, 250.7/320.0, 265.5/350.2 | 14.8 | 14.8, 16.6, 18.6, 20.4 | 2.91 |  |
+| v_n040_p015_w060_l060 | 14 | 31.0464 | N 0.30/0.40 P 0.30/0.15; varactors 0.60/0.60 on S0, 1.20/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 230.6/274.9, 256.5/325.2, 281.3/376.3, 304.2/425.8 | 22.9 | 16.0, 19.1, 22.3, 25.4 | 2.91 |  |
+| v_n040_p015_w045_l060 | 14 | 31.0464 | N 0.30/0.40 P 0.30/0.15; varactors 0.45/0.60 on S0, 0.90/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 219.6/259.3, 239.4/297.0, 258.8/335.6, 276.6/372.8 | 17.8 | 14.9, 17.2, 19.6, 21.9 | 2.91 |  |
+| v_n050_p015_w060_l040 | 13 | 28.8288 | N 0.30/0.50 P 0.30/0.15; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 236.6/260.8, 254.7/291.6, 272.4/322.9, 288.8/353.2 | 16.4 | 14.9, 16.8, 18.7, 20.6 | 3.24 |  |
+| v_n050_p015_w060_l060 | 14 | 31.0464 | N 0.30/0.50 P 0.30/0.15; varactors 0.60/0.60 on S0, 1.20/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 250.3/277.6, 279.1/328.2, 306.6/379.3, 331.8/428.9 | 25.2 | 16.2, 19.3, 22.5, 25.6 | 3.24 |  |
+| v_n050_p015_w045_l060 | 14 | 31.0464 | N 0.30/0.50 P 0.30/0.15; varactors 0.45/0.60 on S0, 0.90/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 237.8/261.9, 259.9/299.8, 281.4/338.6, 301.2/375.8 | 19.8 | 15.0, 17.3, 19.7, 22.1 | 3.24 |  |
+| v_n060_p015_w060_l040 | 13 | 28.8288 | N 0.30/0.60 P 0.30/0.15; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 255.7/263.8, 275.5/294.7, 294.9/326.1, 312.9/356.4 | 18.0 | 15.1, 17.0, 19.0, 20.9 | 3.56 |  |
+| v_n060_p015_w060_l060 | 14 | 31.0464 | N 0.30/0.60 P 0.30/0.15; varactors 0.60/0.60 on S0, 1.20/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 270.7/280.5, 302.4/331.2, 332.4/382.5, 360.0/432.2 | 27.6 | 16.3, 19.5, 22.7, 25.8 | 3.56 |  |
+| v_n060_p015_w045_l060 | 14 | 31.0464 | N 0.30/0.60 P 0.30/0.15; varactors 0.45/0.60 on S0, 0.90/0.60 on S1; N 0.74/0.13 P 1.12/0.13 | 256.9/264.7, 281.1/302.8, 304.7/341.7, 326.3/379.0 | 21.6 | 15.2, 17.5, 19.9, 22.2 | 3.56 |  |
+| v_n070_p015_w060_l040 | 13 | 28.8288 | N 0.30/0.70 P 0.30/0.15; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 275.1/266.7, 296.7/297.7, 317.7/329.2, 337.2/359.6 | 19.5 | 15.3, 17.2, 19.2, 21.1 | 3.89 |  |
+| v_n080_p015_w060_l040 | 14 | 31.0464 | N 0.30/0.80 P 0.30/0.15; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 294.9/269.6, 318.1/300.8, 340.7/332.4, 361.6/362.8 | 20.9 | 15.5, 17.4, 19.4, 21.3 | 4.22 |  |
+| v_n050_p015_w060_l050 | 13 | 28.8288 | N 0.30/0.50 P 0.30/0.15; varactors 0.60/0.50 on S0, 1.20/0.50 on S1; N 0.74/0.13 P 1.12/0.13 | 243.6/269.4, 267.1/310.1, 289.8/351.4, 310.8/391.4 | 21.0 | 15.6, 18.1, 20.6, 23.2 | 3.24 | yes |
+| v_n060_p020_w060_l045 | 13 | 28.8288 | N 0.30/0.60 P 0.30/0.20; varactors 0.60/0.45 on S0, 1.20/0.45 on S1; N 0.74/0.13 P 1.12/0.13 | 260.7/311.6, 283.6/357.7, 305.7/404.2, 326.2/449.2 | 20.5 | 15.5, 17.7, 20.0, 22.2 | 3.71 |  |
+| switched_load | not drawn |  | 8 transistors, see bench/prog4/switched_load.sp | 165.7/166.8, 184.3/187.8, 204.0/209.9, 222.9/231.9 | 18.6 | 11.6, 15.1, 18.7, 22.2 | 1.51 |  |
+| tapped_chain | not drawn |  | 32 transistors, see bench/prog4/tapped_chain.sp | 224.4/214.7, 345.9/315.9, 406.3/377.9, 471.1/437.9 | 60.0 | 35.2, 43.0, 39.6, 43.1 | 7.56 |  |
+
+Every drawn candidate takes 13 or 14 sites. The study picks the least area whose least step is at
+least 20 ps and, of equal areas, the largest least step.
+
+From left to right, the cell holds the A pad, the input inverter with its drains on the pad side,
+the S0 varactor, the S1 varactor and the output inverter with its pad on the left. The varactors
+are in the PMOS row only. n1 runs along track 5 from the input drains to the output pad strap,
+with a stub up to each varactor's gate pad. Each select pin is a Metal1 bar on track 8 over its
+varactor, which joins the varactor's two columns. A and X are straps with a bump on track 5, as in
+the hold cells.
 
 ## tie_hi and tie_lo
 

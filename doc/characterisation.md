@@ -52,8 +52,8 @@ fixed seed. The runs are spread over `--jobs` workers. A run first sees the inpu
   for a rising output, fall_power for a falling one.
 
 Where another input can hold the output (a side state), every side state that lets the output
-follow the input is run, and each table point keeps the slowest one. Every cell so far has one
-input, so none has a side state.
+follow the input is run, and each table point keeps the slowest one. Of our cells only hidly_prog4
+has side states, its select pins, which are described under conditional arcs below.
 
 Pin capacitance is the input charge over the swing at the second slew and load index of the
 cell's tables, from the rising edge (rise_capacitance) and the falling edge (fall_capacitance).
@@ -62,6 +62,64 @@ mean of the states, as the kit's Liberty gives it.
 
 A run that ngspice fails, a measure it does not print, or an output that has not settled stops
 the characterisation with an error that names the cell, corner, arc, slew and load.
+
+## Conditional arcs
+
+A cell named in CONDITIONS (hilint/library.py) gets one arc per state of its select pins, besides
+the arc without a condition. hidly_prog4 names S1 and S0, so its code is 2*S1 + S0:
+
+| code | S1 | S0 | when | sdf_cond |
+| --- | --- | --- | --- | --- |
+| 0 | 0 | 0 | !S1&!S0 | S1 == 1'b0 && S0 == 1'b0 |
+| 1 | 0 | 1 | !S1&S0 | S1 == 1'b0 && S0 == 1'b1 |
+| 2 | 1 | 0 | S1&!S0 | S1 == 1'b1 && S0 == 1'b0 |
+| 3 | 1 | 1 | S1&S0 | S1 == 1'b1 && S0 == 1'b1 |
+
+The runs are those of the side states, so no extra run is needed for the arcs. Each table point of
+a conditional arc keeps the slowest side state that its when allows (in hidly_prog4 exactly one),
+and the arc without a condition keeps the slowest of all, so each of its points is the slowest code
+there. Where no case is set on the selects, STA takes the worst of the arcs, which is this one, and
+sign-off's arcs check asks the same of it. A state with no run at some point stops the
+characterisation.
+
+The Liberty writer gives each conditional timing and internal_power group its when and sdf_cond.
+It fails on a when that is not a product of the cell's input pins, an sdf_cond that is not the
+when's, a state that is missing or repeated, and conditional arcs without the unconditional one.
+The Verilog writer gives each code a path `if (S1 == 1'b0 && S0 == 1'b1) (A => X) = (rise, fall);`
+and the unconditional arc an `ifnone` path, with the same checks on the Liberty that it reads.
+
+## Select pins
+
+A select pin moves no output, so it has no arc. It is run alone, rising and then falling, in every
+state of the other inputs (A and the other select) and at every slew of the cell's index, with the
+output loaded by the second load index (23.4 fF). Each run must leave the output within 1 % of VDD of
+its rail. From each edge we take:
+
+- the select's charge, whose mean over the states at the second slew, over VDD, is the pin's
+  rise_capacitance or fall_capacitance, as for A;
+- the energy drawn from VDD over the window, less the final static current's share, which is the
+  edge's rise_power or fall_power.
+
+The Liberty gives the energies as the kit gives a mux's select pin: an internal_power group on the
+pin for each state, whose when names the other inputs (such as "!A&S1"), and one without a condition
+holding the mean of the states. Their tables have the slew alone as index (template
+passive_energy_7, input_transition_time). Sign-off's arcs check compares the sum of the rise and
+fall energy of each pin within a factor of 1.35.
+
+In hidly_prog4 the net charge drawn from VDD over a rising select's window is negative, so
+rise_power is negative and fall_power nearly its opposite. We have not split that charge by path. On the netlist written from the CDL (tests/cases/prog4) at tt we
+measured, at every slew (the state of the other select changes nothing):
+
+| pin | A | rise_power (fJ) | fall_power (fJ) | capacitance (fF), mean of the states |
+| --- | --- | --- | --- | --- |
+| S0 | low | -1.31 | 1.32 | 1.96 |
+| S0 | high | -0.92 | 0.92 | |
+| S1 | low | -2.58 | 2.58 | 3.91 |
+| S1 | high | -1.79 | 1.80 | |
+
+A select's charge depends on the state of n1. With A high the varactors' channels invert and the
+charge over the swing is about three times that with A low, so the capacitance is a mean over
+unlike states rather than a bound.
 
 ## Verilog
 
@@ -86,6 +144,27 @@ tests/test_characterise.py runs these in CI:
   fall differ by about 12 %, so a swapped edge or a factor of 2 fails.
 - The Verilog delays are the Liberty entries at the second index, and the writers fail on a missing
   or garbled input with the file and line.
+
+The conditional arcs have tests of their own:
+
+- tests/test_characterise_conditions.py checks the slowest state per code in both orders, a missing
+  state, the select energy against a hand calculation, and one small characterisation of the case
+  netlist (a 2 x 2 index, 40 runs).
+- tests/test_liberty_conditions.py and tests/test_verilog_conditions.py run the writers on
+  tests/cases/prog4/results.json and fail them on a garbled when, a wrong sdf_cond and a missing or
+  repeated state. An Icarus run of the model gives each code its own delay.
+- tests/test_datasheet_codes.py checks the least step between neighbouring codes over a whole table
+  (hilint.datasheet.least_steps), which must be positive at every slew and load at tt and ss.
+
+hidly_prog4 has a second simulation written apart from the characteriser. bench/prog4/code_delay.sp
+is a plain deck that sets code 1 and prints its delays at 96.6 ps and 23.4 fF.
+`python -m hilint.code_delay` runs it at tt on build/extracted/hidly_prog4.spice and compares them
+with the typical Liberty's cell_rise and cell_fall of that code. It fails beyond 5 % or 2 ps,
+whichever is larger, as sign-off's arcs check does. Neighbouring codes differ by 20 ps to 45 ps
+there, so a swapped select fails. tests/test_code_delay.py runs it on the case netlist against
+tests/cases/prog4/characterised/hilint_tt_1p20V_25C.lib, and on the extracted netlist against lib/
+once the cell is in CELLS. On the case netlist ngspice gave 259.9 ps on the rise and 303.7 ps on the
+fall, as the Liberty does.
 
 Sign-off's arcs check simulates delays, slews, pin capacitance, leakage and energy again at its
 own points. Its liberty check reads both files with OpenSTA and Yosys.

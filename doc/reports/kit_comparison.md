@@ -11,13 +11,16 @@ its delays (marked *) are interpolated in its table as STA does. Areas are in um
 | inv_x1 | tt | 8.8704 | 116.7 | 104.0 | sg13g2_inv_1 | 5.4432 | 127.4 | 117.8 |
 | buf_x4 | tt | 19.9584 | 111.3 * | 117.8 * | sg13g2_buf_4 | 14.5152 | 131.1 * | 115.6 * |
 | hidly_hold_x1 | tt | 13.3056 | 449.8 | 548.7 | sg13g2_dlygate4sd3_1 | 16.3296 | 463.6 | 480.2 |
+| hidly_prog4 | tt | 28.8288 | 310.8 | 391.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 463.6 | 480.2 |
 | inv_x1 | ss | 8.8704 | 161.6 | 145.7 | sg13g2_inv_1 | 5.4432 | 172.2 | 162.2 |
 | buf_x4 | ss | 19.9584 | 154.9 * | 164.3 * | sg13g2_buf_4 | 14.5152 | 183.4 * | 159.0 * |
 | hidly_hold_x1 | ss | 13.3056 | 709.1 | 916.0 | sg13g2_dlygate4sd3_1 | 16.3296 | 708.6 | 737.9 |
+| hidly_prog4 | ss | 28.8288 | 508.5 | 585.6 | sg13g2_dlygate4sd3_1 | 16.3296 | 708.6 | 737.9 |
 
 ## Power
 
-Input capacitance is the input pin's capacitance in fF and leakage the cell_leakage_power in pW.
+Input capacitance is the data input pin's capacitance in fF (hidly_prog4's selects are left
+out) and leakage the cell_leakage_power in pW.
 Energies in fJ are read from the output pin's internal_power tables (rise_power and fall_power)
 at the same slew and load, and a cycle is one rise and one fall of the output. Our characteriser
 takes each edge's energy from the supply, less leakage and, where the output rises, less the
@@ -33,11 +36,15 @@ equal, so the two libraries are compared per cycle.
 | sg13g2_buf_4 | tt | 3.70 | 337.4 | 17.97 * | 18.08 * | 36.06 * |
 | hidly_hold_x1 | tt | 2.10 | 243.4 | 9.09 | 11.44 | 20.52 |
 | sg13g2_dlygate4sd3_1 | tt | 1.50 | 399.9 | 21.11 | 20.81 | 41.92 |
+| hidly_prog4 | tt | 3.24 | 179.1 | 6.32 | 17.82 | 24.13 |
+| sg13g2_dlygate4sd3_1 | tt | 1.50 | 399.9 | 21.11 | 20.81 | 41.92 |
 | inv_x1 | ss | 3.46 | 303.5 | 3.64 | -0.26 | 3.38 |
 | sg13g2_inv_1 | ss | 2.70 | 306.5 | 1.47 | 1.50 | 2.97 |
 | buf_x4 | ss | 3.46 | 1517.0 | 10.70 * | 14.62 * | 25.33 * |
 | sg13g2_buf_4 | ss | 3.46 | 1653.2 | 14.05 * | 14.26 * | 28.31 * |
 | hidly_hold_x1 | ss | 2.04 | 1364.2 | 7.17 | 8.97 | 16.14 |
+| sg13g2_dlygate4sd3_1 | ss | 1.42 | 1811.3 | 16.42 | 16.28 | 32.70 |
+| hidly_prog4 | ss | 3.10 | 921.7 | 5.19 | 13.76 | 18.96 |
 | sg13g2_dlygate4sd3_1 | ss | 1.42 | 1811.3 | 16.42 | 16.28 | 32.70 |
 
 ## Tie and fill cells

@@ -14,44 +14,49 @@ buf_x4's Metal2 pin. Placement and routing are not timing-driven.
 
 | cell | instances |
 | --- | --- |
-| buf_x4 | 82 |
-| fill_x1 | 118 |
-| fill_x2 | 383 |
-| hidly_hold_x1 | 72 |
-| hidly_hold_x2 | 72 |
-| inv_x1 | 72 |
-| tap | 53 |
+| buf_x4 | 86 |
+| fill_x1 | 123 |
+| fill_x2 | 399 |
+| hidly_hold_x1 | 75 |
+| hidly_hold_x2 | 73 |
+| hidly_prog4 | 2 |
+| inv_x1 | 74 |
+| tap | 56 |
 | tie_hi | 1 |
 | tie_lo | 1 |
-| all | 854 |
+| all | 890 |
 
-The core is 82.08 x 78.54 um (6446.6 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.6% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
+The core is 81.12 x 83.16 um (6745.9 um2) and starts at (4.8, 9.24) um. Every cell but the fillers covers 69.7% of it. The flow sized the core for 68 % from the netlist's cells alone, and the taps add the rest.
 
 ## Routing
 
 | detailed-routing iteration | violations after it |
 | --- | --- |
-| 0 | 7 |
+| 0 | 3 |
 | 1 | 0 |
 
-The router's wire length is 2562 um, and no net is left unrouted.
+The router's wire length is 2754 um, and no net is left unrouted.
 
 ## Pin access
 
-Pins reached on routed nets, by the layer of the cell's pin: 516 on Metal1, 82 on Metal2.
+Pins reached on routed nets, by the layer of the cell's pin: 540 on Metal1, 86 on Metal2.
 
 | cell | pin | layer | pins reached | access points used (cell um) | uses |
 | --- | --- | --- | --- | --- | --- |
-| buf_x4 | A | Metal1 | 82 | (0.72, 1.68) (0.72, 2.1) | 82 |
-| buf_x4 | X | Metal2 | 82 | (2.16, 0.84) | 82 |
-| hidly_hold_x1 | A | Metal1 | 72 | (0.24, 2.1) (0.24, 2.52) | 72 |
-| hidly_hold_x1 | X | Metal1 | 72 | (2.16, 0.84) | 72 |
-| hidly_hold_x2 | A | Metal1 | 72 | (0.24, 2.1) (0.24, 2.52) | 72 |
-| hidly_hold_x2 | X | Metal1 | 72 | (2.16, 0.84) | 72 |
-| inv_x1 | A | Metal1 | 72 | (0.72, 1.68) (0.72, 2.1) | 72 |
-| inv_x1 | Y | Metal1 | 72 | (1.2, 0.84) | 72 |
+| buf_x4 | A | Metal1 | 86 | (0.72, 1.68) (0.72, 2.1) | 86 |
+| buf_x4 | X | Metal2 | 86 | (2.16, 0.84) | 86 |
+| hidly_hold_x1 | A | Metal1 | 75 | (0.24, 2.1) (0.24, 2.52) | 75 |
+| hidly_hold_x1 | X | Metal1 | 75 | (2.16, 0.84) | 75 |
+| hidly_hold_x2 | A | Metal1 | 73 | (0.24, 2.1) (0.24, 2.52) | 73 |
+| hidly_hold_x2 | X | Metal1 | 73 | (2.16, 0.84) | 73 |
+| hidly_prog4 | A | Metal1 | 2 | (0.24, 2.1) (0.24, 2.52) | 2 |
+| hidly_prog4 | S0 | Metal1 | 2 | (2.16, 1.26) (2.16, 3.36) | 2 |
+| hidly_prog4 | S1 | Metal1 | 2 | (3.6, 1.26) (3.6, 3.36) | 2 |
+| hidly_prog4 | X | Metal1 | 2 | (5.52, 0.84) | 2 |
+| inv_x1 | A | Metal1 | 74 | (0.72, 1.68) (0.72, 2.1) | 74 |
+| inv_x1 | Y | Metal1 | 74 | (1.2, 0.84) | 74 |
 | tie_hi | Y | Metal1 | 1 | (1.2, 0.84) | 1 |
-| tie_lo | Y | Metal1 | 1 | (1.2, 3.78) | 1 |
+| tie_lo | Y | Metal1 | 1 | (1.2, 0.84) | 1 |
 
 Every access point lies on a crossing of the template's tracks.
 The router gave no warning about our cells. The kit's technology LEF gives DRT-0349, on LEF58 enclosures that the router skips, and the report leaves those out.
@@ -69,4 +74,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit 75bc209, OpenROAD 26Q2, 2026-12-20). The flow took 5.6 s, of which OpenROAD took 5.6 s.
+Every figure above comes from one run of `make` (commit d612fb5 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 5.5 s, of which OpenROAD took 5.5 s.
