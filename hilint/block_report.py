@@ -88,8 +88,10 @@ def write(figures, run, routed, out_path):
         f"<!-- Written by {GENERATOR} from build/block of the run named below; `make block-report` writes it again. -->",
         "",
         f"{TOP} is the block that OpenROAD places and routes from the library's row cells. hilint.block writes its",
-        f"netlist (chains that mix every logic cell, the first {len(TIES)} fed by the tie cells, and fan-out trees from",
-        "the strongest buffer) and runs flow/block.tcl on HilintSite rows, with tracks at the template's pitches and",
+        f"netlist (chains that mix every logic cell, the first {len(TIES)} fed by the tie cells, fan-out trees from",
+        "the strongest buffer, and each cell of more than one input twice, once with its other inputs on the",
+        "tie cells and once where a signal splits into two chains that join again at its first two inputs)",
+        "and runs flow/block.tcl on HilintSite rows, with tracks at the template's pitches and",
         f"vertical offset. tapcell puts a tap at each row end and between, filler_placement fills the gaps with "
         f"{' and '.join(FILLS)}, the widest that fits, and hilint.merge (KLayout) puts",
         "our cell GDS in place of the LEF abstracts. The power grid is Metal1 follow-pins on the rails, joined to",

@@ -163,8 +163,9 @@ with the typical Liberty's cell_rise and cell_fall of that code. It fails beyond
 whichever is larger, as sign-off's arcs check does. Neighbouring codes differ by 20 ps to 45 ps
 there, so a swapped select fails. tests/test_code_delay.py runs it on the case netlist against
 tests/cases/prog4/characterised/hilint_tt_1p20V_25C.lib, and on the extracted netlist against lib/
-once the cell is in CELLS. On the case netlist ngspice gave 259.9 ps on the rise and 303.7 ps on the
-fall, as the Liberty does.
+as well. On the case netlist ngspice gave 259.9 ps on the rise and 303.7 ps on the fall, as its
+Liberty does. `make code-delay` on the extracted netlist of commit 436cc37 gave 267.1 ps and
+310.1 ps, as lib/hilint_tt_1p20V_25C.lib does.
 
 Sign-off's arcs check simulates delays, slews, pin capacitance, leakage and energy again at its
 own points. Its liberty check reads both files with OpenSTA and Yosys.

@@ -3,8 +3,10 @@
 <!-- Written by hilint.block_report from build/block of the run named below; `make block-report` writes it again. -->
 
 hilint_block is the block that OpenROAD places and routes from the library's row cells. hilint.block writes its
-netlist (chains that mix every logic cell, the first 2 fed by the tie cells, and fan-out trees from
-the strongest buffer) and runs flow/block.tcl on HilintSite rows, with tracks at the template's pitches and
+netlist (chains that mix every logic cell, the first 2 fed by the tie cells, fan-out trees from
+the strongest buffer, and each cell of more than one input twice, once with its other inputs on the
+tie cells and once where a signal splits into two chains that join again at its first two inputs)
+and runs flow/block.tcl on HilintSite rows, with tracks at the template's pitches and
 vertical offset. tapcell puts a tap at each row end and between, filler_placement fills the gaps with fill_x1 and fill_x2, the widest that fits, and hilint.merge (KLayout) puts
 our cell GDS in place of the LEF abstracts. The power grid is Metal1 follow-pins on the rails, joined to
 Metal4 and Metal5 stripes. Metal2 and Metal3 are left to signals, because a Metal2 stripe would run over
@@ -74,4 +76,4 @@ KLayout renders the picture from the run's GDS with the kit's layer properties a
 
 ## Run
 
-Every figure above comes from one run of `make` (commit d612fb5 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 5.5 s, of which OpenROAD took 5.5 s.
+Every figure above comes from one run of `make` (commit 436cc37 with uncommitted changes, OpenROAD 26Q2, 2026-12-20). The flow took 7.7 s, of which OpenROAD took 7.7 s.
