@@ -62,6 +62,11 @@ PMOS 1.10/1.05 um in seven sites), and its gate-to-drain coupling gave 15.5 fF a
 driving that is 41 ps slower than driving the kit cell (the kit's tt Liberty at 96.6 ps). The
 narrow input stage gives 2.10 fF and more delay per area, in one site fewer.
 
+The long output gates cost output slew. At the datasheet point hidly_hold_x1's X rises in 286 ps
+and falls in 178 ps (20 % to 80 %, tt Liberty), against 113 ps and 100 ps for sg13g2_dlygate4sd3_1,
+so the cell that it drives is slower than after the kit cell. Nothing in the study bounds the
+output slew.
+
 The study tried 48 sizes, of which 30 meet the input limit (bench/hold/candidates.json, `make
 hold-study`). Two stages still give the most delay per area. A least inverter ahead of a long
 stage, or four stages of narrow gates, take ten or eleven sites for the same delay. hidly_hold_x1
