@@ -6,6 +6,7 @@ from pathlib import Path
 
 from hilint import characterise, hold_study, kit, spec as spec_module
 from hilint.characterise import CharacteriseError, Job
+from hilint.library import CONDITIONS
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "bench" / "prog4" / "candidates.json"
@@ -13,7 +14,8 @@ RUN = ROOT / "build" / "prog_study"
 GENERATOR = "hilint.prog_study"
 CELL = "hidly_prog4"
 PORTS = ["A", "S0", "S1", "X", "VDD", "VSS"]
-CODES = range(4)
+STATES = characterise.codes(CONDITIONS[CELL])   # select states in code order
+CODES = range(len(STATES))
 LEAST_STEP_PS = 20.0     # every step, rising and falling, at tt and the datasheet point
 # Other structures, simulated as schematics and not drawn: (name, netlist, transistors)
 ALTERNATIVES = [
@@ -23,10 +25,6 @@ ALTERNATIVES = [
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-
-
-def select(code):
-    return {"S0": code & 1, "S1": code >> 1}
 
 
 def sized(length, p_length, varactor_w, varactor_l):
@@ -138,7 +136,7 @@ def run(corner_name, workers):
     jobs = []
     for name, netlist, _ in entries:
         for code in CODES:
-            deck, names = characterise.transition_deck(name, PORTS, corner, netlist, "A", "X", select(code),
+            deck, names = characterise.transition_deck(name, PORTS, corner, netlist, "A", "X", STATES[code],
                                                        slew * 1e-9, load * 1e-12, 0.3e-12)
             jobs.append(Job(name, corner, RUN / corner_name / f"{name}_{code}", deck, names,
                             f"{name} code {code} at {corner_name}"))
