@@ -7,12 +7,16 @@ module Hilint
 
   # SG13G2 LAYERS
   LAYERS = {
-    'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0], 'nSD' => [7, 0],
-    'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
-    'Metal2' => [10, 0], 'Metal2.pin' => [10, 2], 'Metal2.text' => [10, 25],
-    'pSD' => [14, 0], 'Via1' => [19, 0], 'NWell' => [31, 0],
-    'Metal3' => [30, 0], 'EmWind' => [33, 0], 'Metal4' => [50, 0], 'Metal5' => [67, 0],
-    'TopMetal1' => [126, 0], 'TopMetal2' => [134, 0]
+    'Activ' => [1, 0], 'Activ.mask' => [1, 20], 'BiWind' => [3, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0],
+    'nSD' => [7, 0], 'nSD.block' => [7, 21], 'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
+    'Metal2' => [10, 0], 'Metal2.pin' => [10, 2], 'Metal2.text' => [10, 25], 'BasPoly' => [13, 0],
+    'pSD' => [14, 0], 'Via1' => [19, 0], 'RES' => [24, 0], 'TRANS' => [26, 0], 'SalBlock' => [28, 0],
+    'Via2' => [29, 0], 'Metal3' => [30, 0], 'NWell' => [31, 0], 'nBuLay' => [32, 0], 'EmWind' => [33, 0],
+    'MIM' => [36, 0], 'ThickGateOx' => [44, 0], 'PWell' => [46, 0], 'PWell.block' => [46, 21],
+    'Via3' => [49, 0], 'Metal4' => [50, 0], 'HeatTrans' => [51, 0], 'HeatRes' => [52, 0], 'Via4' => [66, 0],
+    'Metal5' => [67, 0], 'EXTBlock' => [111, 0], 'TopVia1' => [125, 0], 'TopMetal1' => [126, 0],
+    'PolyRes' => [128, 0], 'Vmim' => [129, 0], 'TopVia2' => [133, 0], 'TopMetal2' => [134, 0],
+    'EmWiHV' => [156, 0]
   }.freeze
 
   KIT = 'ihp-sg13g2'
@@ -71,10 +75,10 @@ module Hilint
   # SIDECAR
   # The driver validates the sidecar against its schema and the schematic
   # first; here a missing key still stops the run.
-  MIRRORED_LAYERS = %w[Activ GatPoly Cont nSD pSD NWell EmWind
-                       Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2].freeze
-  DEFAULT_MIRRORED = %w[Activ GatPoly Metal1].freeze
-
+  MIRRORED_LAYERS = %w[Activ Activ.mask BiWind GatPoly Cont nSD nSD.block pSD BasPoly NWell PWell PWell.block
+                       nBuLay ThickGateOx SalBlock RES PolyRes EXTBlock TRANS EmWind EmWiHV HeatTrans HeatRes
+                       MIM Vmim Metal1 Via1 Metal2 Via2 Metal3 Via3 Metal4 Via4 Metal5 TopVia1 TopMetal1
+                       TopVia2 TopMetal2].freeze
   class Sidecar
     attr_reader :path, :data
 
@@ -110,8 +114,22 @@ module Hilint
       end
     end
 
+    # The listed layers, or nil where the sidecar lists none and every layer
+    # that the window holds is mirrored.
     def layers
-      @data.fetch('layers', DEFAULT_MIRRORED)
+      listed = @data['layers']
+      return nil if listed.nil?
+      raise DeckError, "#{@path}: layers: expected a list of layer names" unless listed.is_a?(Array) && !listed.empty?
+
+      listed
+    end
+
+    # Net names that the level above joins, as KLayout's connect_implicit joins them.
+    def joined
+      names = @data.fetch('joined', [])
+      raise DeckError, "#{@path}: joined: expected a list of net names" unless names.is_a?(Array) && names.all? { |name| name.is_a?(String) && !name.empty? }
+
+      names
     end
 
     def pairs(key)
@@ -196,6 +214,11 @@ module Hilint
       puts "measured #{rule} #{@cell} #{text}"
     end
 
+    # A cell whose residue vanishes under a half turn about centre (x, y in um).
+    def point_symmetric(centre)
+      (@point ||= {})[@cell] = centre
+    end
+
     # A remark on the run that is neither a figure nor a finding.
     def note(text)
       (@notes[@cell] ||= []) << text
@@ -226,6 +249,7 @@ module Hilint
       data = { 'deck' => @deck, 'gds' => @gds, 'spec' => @spec_path, 'rules' => @rules.keys, 'cells' => @cells }
       data['measured'] = @measured unless @measured.empty?
       data['notes'] = @notes unless @notes.empty?
+      data['point_symmetric'] = @point if @point
       File.write(summary, JSON.pretty_generate(data) + "\n")
     end
 

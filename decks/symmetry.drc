@@ -12,8 +12,8 @@ raise Hilint::DeckError, "one cell per sidecar, not #{names.join(', ')}" unless 
 
 direction, position = sidecar.axis
 x0, y0, x1, y1 = sidecar.window
-mirrored = sidecar.layers
-unknown = mirrored - Hilint::MIRRORED_LAYERS
+listed = sidecar.layers
+unknown = (listed || []) - Hilint::MIRRORED_LAYERS
 raise Hilint::DeckError, "#{sidecar.path}: layers: #{unknown.join(', ')} not mirrored by the deck" unless unknown.empty?
 
 findings = Hilint::Findings.new('symmetry', RULES, gds, sidecar.path)
@@ -23,36 +23,56 @@ dbu = source.layout.dbu
 um = ->(value) { Hilint.dbu_of(value, dbu) }
 findings.cell(name, dbu)
 
-# MIRROR
+# MIRROR AND HALF TURN
 # M90 mirrors x and M0 mirrors y; twice the axis is a whole number of
-# database units, which the driver has checked.
+# database units, which the driver has checked. The half turn is about the
+# window's centre.
 twice = (2 * position / dbu).round
 mirror = direction == 'x' ? RBA::Trans.new(RBA::Trans::M90, twice, 0) : RBA::Trans.new(RBA::Trans::M0, 0, twice)
 window_box = RBA::Box.new(um.(x0), um.(y0), um.(x1), um.(y1))
 raise Hilint::DeckError, "#{sidecar.path}: window is not centred on the axis" unless window_box.transformed(mirror) == window_box
 window = RBA::Region.new(window_box)
+half_turn = RBA::Trans.new(RBA::Trans::R180, window_box.left + window_box.right, window_box.bottom + window_box.top)
+centre = [window_box.left + window_box.right, window_box.bottom + window_box.top].map { |twice_dbu| (twice_dbu * dbu / 2).round(4) }
 
-# A window that misses a listed layer's shapes would judge nothing, so it stops
-# the deck. The deck checks mirror symmetry only, not point symmetry.
-shapes_of = mirrored.to_h { |layer_name| [layer_name, input(*Hilint.layer(layer_name)).data.merged & window] }
-shapes_of.each do |layer_name, shapes|
-  next unless shapes.is_empty?
+# A listed layer that the window misses would judge nothing, so it stops the
+# deck. With no list, every layer that the window holds is judged.
+shapes_of = Hilint::MIRRORED_LAYERS.to_h { |layer_name| [layer_name, input(*Hilint.layer(layer_name)).data.merged & window] }
+judged = listed || Hilint::MIRRORED_LAYERS.reject { |layer_name| shapes_of[layer_name].is_empty? }
+(listed || []).each do |layer_name|
+  next unless shapes_of[layer_name].is_empty?
 
   raise Hilint::DeckError, "#{sidecar.path}: window #{[x0, y0, x1, y1].join(', ')} holds no #{layer_name} of #{name}"
+end
+raise Hilint::DeckError, "#{sidecar.path}: window #{[x0, y0, x1, y1].join(', ')} holds no layer of #{name} that the deck mirrors" if judged.empty?
+
+residues = judged.to_h { |layer_name| [layer_name, (shapes_of[layer_name] ^ shapes_of[layer_name].transformed(mirror)).merged] }
+turned = judged.all? { |layer_name| (shapes_of[layer_name] ^ shapes_of[layer_name].transformed(half_turn)).is_empty? }
+point_symmetric = turned && residues.values.any? { |residue| !residue.is_empty? }
+if point_symmetric
+  text = "point-symmetric: the residue of #{judged.join(', ')} vanishes under a half turn about " \
+         "(#{centre.join(', ')}), so the mirror rules do not apply"
+  findings.point_symmetric(centre)
+  findings.note(text)
 end
 
 Hilint::MIRRORED_LAYERS.each do |layer_name|
   rule = "sym.xor.#{layer_name}"
-  unless mirrored.include?(layer_name)
-    findings.not_applicable(rule, 'the sidecar does not list this layer')
-    next
-  end
-  shapes = shapes_of[layer_name]
-  residue = (shapes ^ shapes.transformed(mirror)).merged
-  if residue.is_empty?
+  if !judged.include?(layer_name)
+    reason = if listed.nil?
+               'no shape of this layer in the window'
+             elsif shapes_of[layer_name].is_empty?
+               'the sidecar does not list this layer'
+             else
+               'the sidecar does not list this layer, which has shapes in the window'
+             end
+    findings.not_applicable(rule, reason)
+  elsif point_symmetric
+    findings.not_applicable(rule, "the cell is point-symmetric about (#{centre.join(', ')}), not a mirror image")
+  elsif residues[layer_name].is_empty?
     findings.pass(rule)
   else
-    findings.add(rule, residue)
+    findings.add(rule, residues[layer_name])
   end
 end
 

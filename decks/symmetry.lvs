@@ -64,8 +64,23 @@ $VERBOSE = nil
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/esd_extraction.lvs
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/ind_extraction.lvs
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/tap_extraction.lvs
+
+# PIN LABELS AND JOINED NETS
+# The kit's SRAM cells label their nets on the pin purpose only, which the
+# kit's deck does not read, so those labels name nets here too. Nets that the
+# level above joins are joined by name, also as global names with a trailing
+# "!" (VDD! in the SRAM cells). Both must come before the model mapping below,
+# which extracts the netlist.
+[[metal1_con, 8], [metal2_con, 10], [metal3_con, 30], [metal4_con, 50], [metal5_con, 67],
+ [topmetal1_con, 126], [topmetal2_con, 134]].each { |conductor, number| connect(conductor, labels(number, 2)) }
+sidecar.joined.each do |net_name|
+  connect_implicit(net_name)
+  connect_implicit("#{net_name}!")
+end
+
 # %include $(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/rfmos_model_mapping.lvs
 $VERBOSE = false
+
 routing = {
   'Metal1' => metal1_con, 'Metal2' => metal2_con, 'Metal3' => metal3_con, 'Metal4' => metal4_con,
   'Metal5' => metal5_con, 'TopMetal1' => topmetal1_con, 'TopMetal2' => topmetal2_con
@@ -145,28 +160,69 @@ loop do
   called.each { |callee| schematic.flatten_circuit(callee) }
 end
 
+# A schematic that holds a whole macro (the kit's SRAM CDL) keeps only the
+# checked circuit, because the rest has no layout to match.
+schematic.each_circuit_top_down.reject { |each| each.name == circuit.name }.each { |other| schematic.remove(other) }
+
+# EMITTERS
+# The kit's extractor reads one emitter's width and length for an HBT and
+# counts only emitters that pass its size filter, so every emitter window
+# inside each HBT is read from the layout here, before any filter.
+EMITTER_WINDOWS = { 'npn13g2' => npn13G2_e_, 'npn13g2l' => npn13G2l_e_, 'npn13g2v' => npn13G2v_e_ }.freeze
+
+# The device's own abstract and every abstract joined to it, placed in the
+# top cell, give the marker.
+def device_box(l2n, device)
+  internal = l2n.internal_layout
+  placed = [[device.device_abstract, RBA::DCplxTrans.new]]
+  device.each_combined_abstract { |ref| placed << [ref.device_abstract, ref.trans] }
+  box = RBA::DBox.new
+  placed.each do |abstract, trans|
+    box += internal.cell(abstract.cell_index).dbbox.transformed(device.trans * trans)
+  end
+  RBA::Polygon.new(box.to_itype(internal.dbu))
+end
+
+emitters = {}
+netlist.each_circuit do |each|
+  each.each_device do |device|
+    windows = EMITTER_WINDOWS[device.device_class.name.downcase]
+    next unless windows
+
+    inside = windows.data.interacting(RBA::Region.new(device_box(lvs_data, device)))
+    emitters[device.id] = inside.each.map { |window| [window.bbox.width * dbu, window.bbox.height * dbu] }.sort
+  end
+end
+
 # STRIPES
 # Parallel MOS and HBT stripes are joined whatever their parameters, and each
-# stripe's own values are kept for the pair rules. KLayout's own combiners
-# join MOS stripes only at equal L and the kit's join HBTs only at equal we,
-# le and Nx, which would leave a one-sided change unpaired.
+# stripe's own values are kept for the pair rules: W and L of a MOS stripe,
+# the width and length of each emitter of an HBT (as the kit reads them,
+# across x and along y) and its Nx. KLayout's own combiners join MOS stripes
+# only at equal L and the kit's join HBTs only at equal we, le and Nx, which
+# would leave a one-sided change unpaired.
 module Stripes
-  VALUES = {
-    'M' => { 'W' => %w[W], 'L' => %w[L] },
-    'Q' => { 'W' => %w[we], 'L' => %w[le], 'Nx' => %w[Nx] }
-  }.freeze
+  def self.value(device, parameter)
+    device.device_class.has_parameter?(parameter) ? device.parameter(parameter) : nil
+  end
 
-  def self.values(device, kind)
-    VALUES[kind].to_h do |name, (parameter)|
-      [name, device.device_class.has_parameter?(parameter) ? device.parameter(parameter) : nil]
+  def self.values(device, kind, emitters)
+    return { 'W' => [value(device, 'W')].compact, 'L' => [value(device, 'L')].compact } if kind == 'M'
+
+    nx = value(device, 'Nx')
+    drawn = emitters && emitters[device.id]
+    if drawn.nil? && nx && value(device, 'we') && value(device, 'le')
+      drawn = Array.new(nx.round) { [value(device, 'we'), value(device, 'le')] }
     end
+    { 'W' => (drawn || []).map(&:first), 'L' => (drawn || []).map(&:last), 'Nx' => nx }
   end
 end
 
 class StripeJoiner < RBA::GenericDeviceCombiner
-  def setup(kind, record)
+  def setup(kind, record, emitters)
     @kind = kind
     @record = record
+    @emitters = emitters
     self
   end
 
@@ -182,7 +238,7 @@ class StripeJoiner < RBA::GenericDeviceCombiner
   private
 
   def stripes(device)
-    @record[device.id] || [Stripes.values(device, @kind)]
+    @record[device.id] || [Stripes.values(device, @kind, @emitters)]
   end
 
   def net(device, terminal)
@@ -213,6 +269,7 @@ class AnyParameters < RBA::GenericDeviceParameterCompare
 end
 
 stripes = { netlist => {}, schematic => {} }
+emitters_of = { netlist => emitters, schematic => nil }
 [netlist, schematic].each do |which|
   seen = {}
   which.each_circuit do |each|
@@ -221,7 +278,7 @@ stripes = { netlist => {}, schematic => {} }
       next unless kind && !seen.key?(device.device_class.name)
 
       seen[device.device_class.name] = true
-      device.device_class.combiner = StripeJoiner.new.setup(kind, stripes[which])
+      device.device_class.combiner = StripeJoiner.new.setup(kind, stripes[which], emitters_of[which])
     end
   end
   which.each_device_class { |device_class| device_class.equal_parameters = AnyParameters.new }
@@ -236,6 +293,16 @@ netlist.simplify
 schematic.simplify
 circuit = schematic.circuit_by_name(top_circuit)
 same_circuits(name, top_circuit) unless name.casecmp?(top_circuit)
+
+# The kit's SRAM cells split one wire into two nets with a metal resistor
+# marker in the layout and an lvsres in the schematic.
+lvsres = nil
+schematic.each_device_class { |device_class| lvsres = device_class.name if device_class.name.casecmp?('lvsres') }
+if lvsres
+  %w[res_metal1 res_metal2 res_metal3 res_metal4 res_metal5 res_topmetal1 res_topmetal2].each do |metal_class|
+    same_device_classes(metal_class, lvsres) if netlist.device_class_by_name(metal_class)
+  end
+end
 matched = compare
 xref = lvs_data.xref
 
@@ -297,50 +364,58 @@ net_of = lambda do |net_name|
 end
 
 # DEVICE PARAMETERS
-# W is the sum over stripes for MOS and the emitter width for an HBT, L the
-# channel or emitter length, Nx the emitter count summed over stripes. A
-# parameter whose stripes differ lists each value.
-def stripe_values(device, stripes, kind)
-  stripes[device.id] || [Stripes.values(device, kind)]
+# Nx is the kit's emitter count summed over stripes. W and L are judged stripe
+# by stripe: the sorted values of one device against its partner's, one by
+# one where both have as many stripes (or emitters), and as sets of values
+# where they do not, since Nx and stripes already judge the count. A MOS W is
+# also judged as its sum over stripes, and only that where the counts differ.
+Figure = Struct.new(:each, :total)
+
+def stripe_values(device, stripes, kind, emitters)
+  stripes[device.id] || [Stripes.values(device, kind, emitters)]
 end
 
-def parameter(device, name, stripes)
+def parameter(device, name, stripes, emitters)
   kind = kind_of(device)
-  values = stripe_values(device, stripes, kind)
+  values = stripe_values(device, stripes, kind, emitters)
   return values.size if name == 'stripes'
 
   each = values.map { |stripe| stripe[name] }
-  return nil if each.empty? || each.any?(&:nil?)
-  return each.sum if name == 'Nx' || (name == 'W' && kind == 'M')
+  return nil if each.empty? || each.any? { |value| value.nil? || value == [] }
+  return each.sum if name == 'Nx'
 
-  each.map { |value| value.round(6) }.uniq.sort
+  each = each.flatten.map { |value| value.round(6) }.sort
+  Figure.new(each, name == 'W' && kind == 'M' ? each.sum.round(6) : nil)
 end
 
 def text_of(value)
   return value.to_s if value.is_a?(Integer)
-  return value.round(4).to_s unless value.is_a?(Array)
+  return value.round(4).to_s unless value.is_a?(Figure)
 
-  value.map { |each| each.round(4).to_s }.join('/')
+  listed = value.each.map { |each| each.round(4).to_s }
+  alike = listed.uniq.size == 1
+  return alike ? listed[0] : listed.join('/') unless value.total
+
+  alike ? value.total.round(4).to_s : "#{value.total.round(4)} (#{listed.join('/')})"
+end
+
+def unequal(first, second)
+  (first - second).abs > SAME
 end
 
 def differ(first, second)
-  return true if first.is_a?(Array) != second.is_a?(Array)
-  return (first - second).abs > SAME unless first.is_a?(Array)
+  return unequal(first, second) unless first.is_a?(Figure)
+  return true if first.total && unequal(first.total, second.total)
 
-  first.size != second.size || first.zip(second).any? { |a, b| (a - b).abs > SAME }
-end
-
-# The device's own abstract and every abstract joined to it, placed in the
-# top cell, give the marker.
-def device_box(l2n, device)
-  internal = l2n.internal_layout
-  placed = [[device.device_abstract, RBA::DCplxTrans.new]]
-  device.each_combined_abstract { |ref| placed << [ref.device_abstract, ref.trans] }
-  box = RBA::DBox.new
-  placed.each do |abstract, trans|
-    box += internal.cell(abstract.cell_index).dbbox.transformed(device.trans * trans)
+  if first.each.size == second.each.size
+    first.each.zip(second.each).any? { |a, b| unequal(a, b) }
+  elsif first.total
+    false
+  else
+    distinct = ->(list) { list.chunk_while { |a, b| !unequal(a, b) }.map(&:first) }
+    first_set, second_set = distinct.(first.each), distinct.(second.each)
+    first_set.size != second_set.size || first_set.zip(second_set).any? { |a, b| unequal(a, b) }
   end
-  RBA::Polygon.new(box.to_itype(internal.dbu))
 end
 
 direction, position = sidecar.axis
@@ -369,7 +444,7 @@ compare_pair = lambda do |group, first_name, second_name|
   sides = boxes.map { |box| side_of.(box.bbox) }
   PARAMETERS.each do |parameter_name|
     rule = "sym.#{group}.#{parameter_name}"
-    values = [first, second].map { |device| parameter(device, parameter_name, layout_stripes) }
+    values = [first, second].map { |device| parameter(device, parameter_name, layout_stripes, emitters) }
     next if values.any?(&:nil?)
 
     judged[rule] = true

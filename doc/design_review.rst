@@ -140,9 +140,11 @@ that is not built yet name that part, and the part has a row in signoff/pending.
      - A window wholly outside the cell exits 0 with the XOR rules reported as judged, and a
        point-symmetric cell gets mirror residues without a word.
      - medium
-     - A window that holds no shape of a listed layer is exit 2 naming the window;
-       doc/decks.md states that the deck checks mirror symmetry only.
-     - Broken case window_outside.
+     - A window that holds no shape of a listed layer is exit 2 naming the window. The deck
+       still judges mirror symmetry only, and a cell whose residue vanishes under a half turn
+       about the window's centre is reported as point-symmetric, with exit 2 where its sidecar
+       asks for mirror pairs.
+     - Broken case window_outside; cases point_symmetric, point_near and the kit's bit cell.
    * - S7
      - After flattening, Q1 and R1 inside XSHORT are both SHORT.1, and XSHORT.OUTP is the
        parent's net, so instance-path names do not exist.

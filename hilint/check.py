@@ -60,6 +60,7 @@ class Run:
     layout: Path
     cells: list
     inputs: dict
+    sidecar: object = None
 
     @property
     def label(self):
@@ -87,7 +88,7 @@ def plan(spec_path, gds_files, cells, decks, jobs, sidecars):
                         continue
                     sidecar = sidecar_module.load(path, cell)
                     inputs = {"sidecar": sidecar.path, "schematic": sidecar.schematic}
-                    runs += [Run(deck, script, Path(layout_path), [cell], inputs) for script in SCRIPTS[deck]]
+                    runs += [Run(deck, script, Path(layout_path), [cell], inputs, sidecar) for script in SCRIPTS[deck]]
                 continue
             (script,) = SCRIPTS[deck]
             for start in range(0, len(wanted), size):
@@ -184,8 +185,13 @@ def read_summary(deck, cells, returncode, summary, log, script=None):
                 raise CheckError(f"{summary}: {cell} {rule}: not applicable needs a reason and no marker")
     measured = data.get("measured", {})
     notes = data.get("notes", {})
+    point = data.get("point_symmetric", {})
+    if not isinstance(point, dict) or not all(
+            isinstance(centre, list) and len(centre) == 2 and all(isinstance(value, (int, float)) for value in centre)
+            for centre in point.values()):
+        raise CheckError(f"{summary}: point_symmetric: expected a centre [x, y] for each cell")
     return ({cell: found[cell] for cell in cells}, {cell: measured.get(cell, []) for cell in cells},
-            {cell: notes.get(cell, []) for cell in cells})
+            {cell: notes.get(cell, []) for cell in cells}, {cell: point[cell] for cell in cells if cell in point})
 
 
 # REPORT
@@ -274,6 +280,10 @@ def write_report(out, spec_path, results, counts, failed=(), layouts=()):
     measured = [f"- {cell}: {text}" for result in results for cell, texts in result.measured.items() for text in texts]
     if measured:
         lines += ["", "## Measured pairs", ""] + measured
+    points = [f"- {cell}: point-symmetric about ({centre[0]}, {centre[1]}) um. Its residue vanishes under a half "
+              f"turn, so the mirror rules do not apply to it." for cell, centre, _ in point_symmetric(results)]
+    if points:
+        lines += ["", "## Point symmetry", ""] + points
     notes = [f"- {cell}: {text}" for result in results for cell, texts in result.notes.items() for text in texts]
     if notes:
         lines += ["", "## Notes", ""] + notes
@@ -284,7 +294,8 @@ def write_report(out, spec_path, results, counts, failed=(), layouts=()):
                    "not_applicable": sorted(entry["not_applicable"])} for rule, entry in counts.items()}
     inputs = {str(path): checksum(path) for path in layouts}
     whole = {"spec": str(spec_path), "spec_sha256": checksum(spec_path), "project": gitstate.describe(),
-             "layouts": inputs, "complete": not failed, "failed": list(failed), "rules": data}
+             "layouts": inputs, "complete": not failed, "failed": list(failed), "rules": data,
+             "point_symmetric": {cell: centre for cell, centre, _ in point_symmetric(results)}}
     write_atomic(out / "report.md", "\n".join(lines) + "\n")
     write_atomic(out / "report.json", json.dumps(whole, indent=2) + "\n")
 
@@ -302,6 +313,24 @@ class Result:
     measured: dict
     report: Path
     notes: dict = field(default_factory=dict)
+    point: dict = field(default_factory=dict)
+
+
+def point_symmetric(results):
+    """(cell, centre, sidecar) for every cell that the mirror XOR found point-symmetric."""
+    for result in results:
+        for cell, centre in result.point.items():
+            yield cell, centre, result.run.sidecar
+
+
+def unjudged(results):
+    """A point-symmetric cell whose sidecar asks for mirror pairs is never taken as judged."""
+    found = []
+    for cell, centre, sidecar in point_symmetric(results):
+        if sidecar is not None and (sidecar.devices or sidecar.followers or sidecar.nets):
+            found.append(f"{cell} is point-symmetric about ({centre[0]}, {centre[1]}) um, not a mirror image, and "
+                         f"{sidecar.path} asks for mirror pairs, so its pairs are not judged")
+    return found
 
 
 def check(spec_path, gds_files, cells, decks, out, jobs, sidecars=SIDECARS, asked=()):
@@ -327,11 +356,12 @@ def check(spec_path, gds_files, cells, decks, out, jobs, sidecars=SIDECARS, aske
     results, failed = [], []
     for run, (returncode, summary, report, log) in finished:
         try:
-            findings, measured, notes = read_summary(run.deck, run.cells, returncode, summary, log, run.script)
+            findings, measured, notes, point = read_summary(run.deck, run.cells, returncode, summary, log, run.script)
         except CheckError as error:
             failed.append(str(error))
             continue
-        results.append(Result(run, findings, measured, report, notes))
+        results.append(Result(run, findings, measured, report, notes, point))
+    failed += unjudged(results)
     counts = summarise(decks, results)
     try:
         write_report(out, spec_path, results, counts, failed, gds_files)

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,13 +8,16 @@ from hilint import netlist, textfile
 from hilint.spec import NM
 
 # Layers that decks/symmetry.drc can mirror (MIRRORED_LAYERS in decks/hilint.rb).
-MIRRORED = ["Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "EmWind",
-            "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-DEFAULT_MIRRORED = ["Activ", "GatPoly", "Metal1"]
+# A sidecar that lists none has every one of them that its window holds mirrored.
+MIRRORED = ["Activ", "Activ.mask", "BiWind", "GatPoly", "Cont", "nSD", "nSD.block", "pSD", "BasPoly", "NWell",
+            "PWell", "PWell.block", "nBuLay", "ThickGateOx", "SalBlock", "RES", "PolyRes", "EXTBlock", "TRANS",
+            "EmWind", "EmWiHV", "HeatTrans", "HeatRes", "MIM", "Vmim", "Metal1", "Via1", "Metal2", "Via2",
+            "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 REQUIRED = ["axis", "window", "length_tolerance"]
-OPTIONAL = ["layers", "devices", "followers", "nets", "schematic", "subcircuit"]
+OPTIONAL = ["layers", "devices", "followers", "nets", "joined", "schematic", "subcircuit"]
 SUFFIX = ".symmetry.json"
 PAIRED_KINDS = {"M", "Q"}  # CDL element letters whose W, L, Nx and stripes the deck reads
+KIT_PREFIX = "$PDK_ROOT/"
 
 
 class SidecarError(ValueError):
@@ -30,6 +34,7 @@ class Sidecar:
     devices: list
     followers: list
     nets: list
+    joined: list
     tolerance: dict
     schematic: Path
     subcircuit: str
@@ -138,12 +143,23 @@ def load(path, cell):
     if round((low + high) * NM) != round(2 * position * NM):
         raise SidecarError(f"{path}: window: {low} to {high} um is not centred on the axis at {position} um")
 
-    layers = data.get("layers", DEFAULT_MIRRORED)
-    if not (isinstance(layers, list) and layers and all(isinstance(name, str) for name in layers)):
-        raise SidecarError(f"{path}: layers: expected a list of layer names")
-    strange = [name for name in layers if name not in MIRRORED]
-    if strange:
-        raise SidecarError(f"{path}: layers: unknown layer {', '.join(strange)}")
+    layers = data.get("layers")
+    if layers is not None:
+        if not (isinstance(layers, list) and layers and all(isinstance(name, str) for name in layers)):
+            raise SidecarError(f"{path}: layers: expected a list of layer names")
+        strange = [name for name in layers if name not in MIRRORED]
+        if strange:
+            raise SidecarError(f"{path}: layers: unknown layer {', '.join(strange)}")
+
+    # connect_implicit takes a glob pattern, so a name must be plain
+    joined = data.get("joined", [])
+    if not (isinstance(joined, list) and all(isinstance(name, str) and name for name in joined)):
+        raise SidecarError(f"{path}: joined: expected a list of net names")
+    patterns = [name for name in joined if any(char in name for char in "*?[]{},")]
+    if patterns:
+        raise SidecarError(f"{path}: joined: {', '.join(patterns)} is a pattern, not a net name")
+    if len({name.upper() for name in joined}) != len(joined):
+        raise SidecarError(f"{path}: joined: a net is named twice")
 
     tolerance = data["length_tolerance"]
     if not isinstance(tolerance, dict):
@@ -160,16 +176,24 @@ def load(path, cell):
     schematic = data.get("schematic", f"cdl/{cell}.cdl")
     if not isinstance(schematic, str):
         raise SidecarError(f"{path}: schematic: expected a path")
-    schematic = (path.parent / schematic).resolve()
+    schematic = kit_path(schematic, path) if schematic.startswith(KIT_PREFIX) else (path.parent / schematic).resolve()
     subcircuit = data.get("subcircuit", cell)
     if not (isinstance(subcircuit, str) and subcircuit):
         raise SidecarError(f"{path}: subcircuit: expected a name")
 
     sidecar = Sidecar(path, cell, (direction, position), window, layers, pairs(data, "devices", path),
-                      pairs(data, "followers", path), pairs(data, "nets", path),
+                      pairs(data, "followers", path), pairs(data, "nets", path), joined,
                       {key: float(tolerance[key]) for key in ("um", "percent")}, schematic, subcircuit)
     check_names(sidecar)
     return sidecar
+
+
+def kit_path(schematic, path):
+    """A schematic read in place from the kit, named from $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SidecarError(f"{path}: schematic: {schematic} names $PDK_ROOT, which is not set")
+    return Path(root) / schematic[len(KIT_PREFIX):]
 
 
 def check_names(sidecar):
@@ -192,6 +216,9 @@ def check_names(sidecar):
                 models.append(here.devices[device])
             if models[0] != models[1]:
                 raise SidecarError(f"{sidecar.path}: {key}: {pair[0]} is {models[0]} and {pair[1]} is {models[1]}")
+    for name in sidecar.joined:
+        if name.upper() not in cells[top].nets:
+            raise SidecarError(f"{sidecar.path}: joined: net {name} is not in {sidecar.subcircuit} of {sidecar.schematic}")
     for pair in sidecar.nets:
         for name in pair:
             try:

@@ -1,6 +1,8 @@
 import importlib.util
 import json
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -78,6 +80,29 @@ CASE_LIST = [
     ("sym.device.W", "pass", "hier_named"),
     ("sym.device.Nx", "fail", "hbt_parallel"),
     ("sym.device.stripes", "pass", "hbt_parallel"),
+    # emitters read one by one, and a device on the axis
+    ("sym.xor.EmWiHV", "pass", "emwihv_equal"),
+    ("sym.xor.EmWiHV", "fail", "emwihv_step"),
+    ("sym.device.L", "pass", "emwihv_equal"),
+    ("sym.device.L", "fail", "emwihv_step"),
+    ("sym.device.L", "pass", "emitter2_equal"),
+    ("sym.device.L", "fail", "emitter2_step"),
+    ("sym.xor.EmWiHV", "fail", "emitter2_step"),
+    ("sym.device.W", "pass", "hbt_we_equal"),
+    ("sym.device.W", "fail", "hbt_we_step"),
+    ("sym.device.L", "pass", "hbt_le_equal"),
+    ("sym.device.L", "fail", "hbt_le_step"),
+    ("sym.xor.EmWiHV", "pass", "tail_axis_equal"),
+    ("sym.xor.EmWiHV", "fail", "tail_axis_step"),
+    # vias, a rail in two pieces and a horizontal axis
+    ("sym.xor.Via2", "pass", "via_equal"),
+    ("sym.xor.Via2", "fail", "via_one_deleted"),
+    ("sym.device.W", "pass", "joined_rail"),
+    ("sym.device.W", "fail", "joined_rail_step"),
+    ("sym.device.W", "pass", "axis_y_equal"),
+    ("sym.device.W", "fail", "axis_y_step"),
+    ("sym.xor.Activ", "pass", "axis_y_equal"),
+    ("sym.xor.Activ", "fail", "axis_y_step"),
 ]
 # Figures that the deck must read from the kit's extraction, worked out from
 # the drawn sizes: two fingers of 0.5 um are one device of 1.0 um in two
@@ -106,6 +131,15 @@ MEASURED = {
     "hier_clash": ["sym.device.W XLEFT.M1 1.0 (left), XRIGHT.M1 1.0 (right)",
                    "sym.device.Nx XLEFT.Q1 2.0 (left), XRIGHT.Q1 3.0 (right)"],
     "hier_clash_resistor": ["sym.device.Nx XLEFT.Q1 2.0 (left), XRIGHT.Q1 3.0 (right)"],
+    # an npn13G2V emitter is 0.12 um wide; the kit reads a 0.075 um npn13G2 emitter as none
+    "emwihv_step": ["sym.device.L Q1 1.0 (left), Q2 1.005 (right)", "sym.device.W Q1 0.12 (left), Q2 0.12 (right)"],
+    "emitter2_step": ["sym.device.L Q1 1.0 (left), Q2 1.0/1.005 (right)",
+                      "sym.device.Nx Q1 2.0 (left), Q2 2.0 (right)"],
+    "hbt_we_step": ["sym.device.W Q1 0.07 (left), Q2 0.07/0.075 (right)",
+                    "sym.device.Nx Q1 2.0 (left), Q2 1.0 (right)"],
+    "hbt_le_step": ["sym.device.L Q1 1.0 (left), Q2 1.005 (right)"],
+    "joined_rail_step": ["sym.device.W MN1 1.0 (left), MN2 1.005 (right)"],
+    "axis_y_step": ["sym.device.W MN1 1.0 (below), MN2 1.005 (above)"],
 }
 LAYER_CASES = [(f"sym.xor.{layer}", layer) for layer in sidecar_module.MIRRORED]
 
@@ -154,20 +188,35 @@ def test_rule_case(rule, outcome, name, tmp_path):
         assert entry["count"] == 2 * len(entries), f"{rule} gave {entry['count']} markers in {name} for {entries}"
 
 
-# Every layer that the deck can mirror, in one cell whose right-hand box is one
-# grid step longer on that layer alone.
+# Every layer that the deck can mirror, on a row of its own in one cell. With
+# every right-hand box one grid step longer, each rule must mark its own row
+# and no other, which is what one run per stepped layer would show.
+@pytest.fixture(scope="module")
+def every_layer_stepped(tmp_path_factory):
+    return run_case("xor_layers", tmp_path_factory.mktemp("stepped"),
+                    lambda spec, path: LAYOUTS.xor_layers(spec, path, "every"))
+
+
 @pytest.mark.parametrize("rule, layer", LAYER_CASES)
-def test_one_layer_step(rule, layer, tmp_path):
-    findings, _ = run_case("xor_layers", tmp_path, lambda spec, path: LAYOUTS.xor_layers(spec, path, layer))
-    for other in check.RULES["symmetry"]:
-        if other.startswith("sym.xor."):
-            assert (findings[other]["count"] > 0) == (other == rule), f"{other}: {findings[other]}"
+def test_one_layer_step(rule, layer, every_layer_stepped):
+    findings, _ = every_layer_stepped
+    row = sidecar_module.MIRRORED.index(layer)
+    assert findings[rule]["count"] > 0, f"{rule} found nothing"
+    for box in findings[rule]["at"]:
+        assert row - 1e-6 <= box[1] and box[3] <= row + 0.5 + 1e-6, f"{rule} marked {box} outside row {row}"
 
 
 def test_every_layer_mirrored_exactly(tmp_path):
     findings, _ = run_case("xor_layers", tmp_path, lambda spec, path: LAYOUTS.xor_layers(spec, path, None))
     for rule, _layer in LAYER_CASES:
         assert findings[rule] == {"count": 0, "at": []}, rule
+
+
+def test_one_deleted_via_fires_its_own_rule_alone(tmp_path):
+    findings, _ = run_case("via_one_deleted", tmp_path)
+    fired = sorted(rule for rule, entry in findings.items() if entry["count"])
+    assert fired == ["sym.xor.Via2"], fired
+    assert findings["sym.xor.Via2"]["count"] == 2
 
 
 # MEASURED LENGTHS
@@ -261,10 +310,14 @@ def test_violation_exits_1_with_rule_and_place(tmp_path, capsys):
     ("unmatched_device", "do not match in connectivity: device layout - / schematic sg13_lv_nmos N3"),
     ("follower_not_driving", "follower MN1 does not drive MN2"),
     ("resistor_pair", "R1 is not a MOS (M) or HBT (Q) device"),
-    ("window_outside", "window -45.0, 40.0, 55.0, 50.0 holds no Activ of w_equal"),
+    ("window_outside", "window -45.0, 40.0, 55.0, 50.0 holds no layer of w_equal that the deck mirrors"),
     ("unknown_subcircuit", "no subcircuit nosuch"),
     ("unknown_instance", "no instance XMID on the way"),
     ("unknown_path_device", "device XLEFT.MN9 is not in"),
+    ("joined_pattern", "joined: S* is a pattern, not a net name"),
+    ("joined_unknown", "joined: net VDD is not in w_equal of"),
+    ("joined_garbled", "joined: expected a list of net names"),
+    ("joined_twice", "joined: a net is named twice"),
 ])
 def test_broken_sidecar_exits_2(folder, message, pair_gds, tmp_path, capsys):
     status, _, err = run(capsys, pair_gds, "--deck", "symmetry", "--sidecars", BROKEN / folder,
@@ -335,6 +388,41 @@ def test_a_failed_compare_exits_2_and_the_mirror_findings_are_still_reported(tmp
     assert re.search(r"\| sym.xor.Activ \| [1-9][0-9]* \| 1 \| 1 \|", report), report
 
 
+def test_a_rail_in_pieces_needs_joined(tmp_path, capsys):
+    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.joined_rail, "unjoined")
+    assert status == check.BROKEN
+    assert "do not match in connectivity" in err and "net layout VSS" in err
+
+
+def run_with(capsys, tmp_path, drawer, sidecars):
+    gds = tmp_path / f"{drawer.__name__}.gds"
+    drawer(spec_module.load(TEMPLATE), gds)
+    return run(capsys, gds, "--deck", "symmetry", "--sidecars", sidecars, "--out", tmp_path / "out")
+
+
+def test_point_symmetric_cell_with_pairs_exits_2(tmp_path, capsys):
+    status, _, err = run_with(capsys, tmp_path, LAYOUTS.point_symmetric, CASES)
+    assert status == check.BROKEN
+    assert "point_symmetric is point-symmetric about (5.0, 0.5) um, not a mirror image" in err
+    assert "## Point symmetry" in (tmp_path / "out" / "report.md").read_text()
+
+
+def test_point_symmetric_cell_without_pairs_is_reported(tmp_path, capsys):
+    status, out, _ = run_with(capsys, tmp_path, LAYOUTS.point_symmetric, CASES / "point_only")
+    assert status == check.CLEAN
+    report = (tmp_path / "out" / "report.md").read_text()
+    assert "- point_symmetric: point-symmetric about (5.0, 0.5) um." in report
+    assert "rule sym.xor.GatPoly: 0 (not applicable: the cell is point-symmetric about (5.0, 0.5)" in out
+
+
+@pytest.mark.parametrize("folder, status", [("", check.VIOLATIONS), ("point_only", check.VIOLATIONS)])
+def test_a_cell_one_step_off_point_symmetry_gets_mirror_residues(folder, status, tmp_path, capsys):
+    found, out, _ = run_with(capsys, tmp_path, LAYOUTS.point_near, CASES / folder)
+    assert found == status
+    assert "Point symmetry" not in (tmp_path / "out" / "report.md").read_text()
+    assert re.search(r"rule sym.xor.Metal1: [1-9]", out), out
+
+
 def test_missing_sidecar_exits_2(pair_gds, tmp_path, capsys):
     status, _, err = run(capsys, pair_gds, "--deck", "symmetry", "--sidecars", tmp_path, "--out", tmp_path / "out")
     assert status == check.BROKEN
@@ -345,6 +433,101 @@ def test_sidecar_is_read_before_any_deck(pair_gds, tmp_path, capsys):
     status, _, _ = run(capsys, pair_gds, "--sidecars", BROKEN / "no_axis", "--out", tmp_path / "out")
     assert status == check.BROKEN
     assert not list((tmp_path / "out").glob("run*"))
+
+
+def test_kit_schematic_needs_pdk_root(tmp_path, monkeypatch):
+    path = tmp_path / "w_equal.symmetry.json"
+    data = json.loads((CASES / "w_equal.symmetry.json").read_text())
+    data["schematic"] = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/cdl/nokit.cdl"
+    path.write_text(json.dumps(data))
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(sidecar_module.SidecarError, match="names \\$PDK_ROOT, which is not set"):
+        sidecar_module.load(path, "w_equal")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(sidecar_module.SidecarError, match="cannot read schematic"):
+        sidecar_module.load(path, "w_equal")
+
+
+# POINT SYMMETRY
+# The driver refuses a point-symmetric cell whose sidecar asks for pairs, and
+# a summary whose point-symmetry entry it cannot read.
+def symmetry_summary(tmp_path, point):
+    rules = check.SCRIPTS["symmetry"]["symmetry.drc"]
+    data = {"deck": "symmetry", "rules": rules, "cells": {"w_equal": {rule: {"count": 0, "at": []} for rule in rules}},
+            "point_symmetric": point}
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_point_symmetry_is_read_from_the_summary(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("")
+    path = symmetry_summary(tmp_path, {"w_equal": [5.0, 0.5]})
+    *_, point = check.read_summary("symmetry", ["w_equal"], 0, path, log, "symmetry.drc")
+    assert point == {"w_equal": [5.0, 0.5]}
+    for garbled in ({"w_equal": [5.0]}, {"w_equal": "middle"}, ["w_equal"]):
+        path = symmetry_summary(tmp_path, garbled)
+        with pytest.raises(check.CheckError, match="point_symmetric: expected a centre"):
+            check.read_summary("symmetry", ["w_equal"], 0, path, log, "symmetry.drc")
+
+
+def test_point_symmetric_cell_with_pairs_is_not_judged():
+    paired = sidecar_module.load(CASES / "w_equal.symmetry.json", "w_equal")
+    bare = sidecar_module.load(CASES / "no_pairs" / "w_equal.symmetry.json", "w_equal")
+    for sidecar, expected in ((paired, 1), (bare, 0)):
+        run = check.Run("symmetry", "symmetry.drc", None, ["w_equal"], {}, sidecar)
+        result = check.Result(run, {}, {}, None, {}, {"w_equal": [5.0, 0.5]})
+        found = check.unjudged([result])
+        assert len(found) == expected, found
+    assert "w_equal is point-symmetric about (5.0, 0.5) um" in check.unjudged(
+        [check.Result(check.Run("symmetry", "symmetry.drc", None, ["w_equal"], {}, paired), {}, {}, None, {},
+                      {"w_equal": [5.0, 0.5]})])[0]
+
+
+# THE KIT'S SRAM CELLS
+# Read in place from the kit, with sidecars of ours. The bit-line driver draws
+# VDD in two labelled pieces that the level above joins, and the bit cell is
+# symmetric under a half turn, not a mirror image.
+SRAM_GDS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_sram/gds/RM_IHPSG13_1P_64x64_c2_bm_bist.gds"
+DRIVER = "RM_IHPSG13_1P_BLDRV"
+BIT_CELL = "RM_IHPSG13_1P_BITKIT_CELL"
+
+
+def run_kit(capsys, tmp_path, folder, cell):
+    return run(capsys, SRAM_GDS, "--deck", "symmetry", "--cell", cell, "--sidecars", CASES / folder, "--out", tmp_path / "out")
+
+
+def test_kit_driver_is_judged_once_its_rail_is_joined(tmp_path, capsys):
+    status, out, _ = run_kit(capsys, tmp_path, "kit", DRIVER)
+    assert status == check.VIOLATIONS, out
+    report = (tmp_path / "out" / "report.md").read_text()
+    for line in ("sym.device.W MTWN 4.82 (left), MCWN 4.82 (right)", "sym.device.stripes MTPR 2 (left), MCPR 2 (right)",
+                 "sym.device.W XTINV.MP0 1.62 (right), XCINV.MP0 1.62 (left)",
+                 "sym.net.length BLT_PMOS_DRIVE 12.325 um, BLC_PMOS_DRIVE 11.795 um, 0.530 um or 4.49 % apart"):
+        assert f"- {DRIVER}: {line}" in report, line
+    assert "rule sym.device.W: 0" in out and "rule sym.net.length: 2" in out
+
+
+def test_kit_driver_without_the_join_exits_2(tmp_path, capsys):
+    status, _, err = run_kit(capsys, tmp_path, "kit_unjoined", DRIVER)
+    assert status == check.BROKEN
+    assert "do not match in connectivity: device layout sg13_lv_pmos" in err
+
+
+def test_kit_bit_cell_is_reported_point_symmetric(tmp_path, capsys):
+    status, out, _ = run_kit(capsys, tmp_path, "kit", BIT_CELL)
+    assert status == check.CLEAN, out
+    report = (tmp_path / "out" / "report.md").read_text()
+    assert f"- {BIT_CELL}: point-symmetric about (0.0, 0.0) um." in report
+    assert "rule sym.xor.Activ: 0 (not applicable: the cell is point-symmetric about (0.0, 0.0), not a mirror image)" in out
+
+
+def test_kit_bit_cell_with_mirror_pairs_exits_2(tmp_path, capsys):
+    status, _, err = run_kit(capsys, tmp_path, "kit_pairs", BIT_CELL)
+    assert status == check.BROKEN
+    assert f"{BIT_CELL} is point-symmetric about (0.0, 0.0) um, not a mirror image" in err
+    assert "asks for mirror pairs, so its pairs are not judged" in err
 
 
 def test_schema_keys_match_the_cases():

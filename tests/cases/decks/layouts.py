@@ -373,6 +373,24 @@ def pmos_one_step_inside_ring(spec, path):
     return finish(cell, path)
 
 
+# The ptap ring's pSD reaches 0.03 um into the hole, and a gate under it
+# would be read as a PMOS gate. It is cut back to the ring's inner edge over
+# the NMOS, so only the NMOS Activ edge moves against the ring.
+def nmos_against_ring(spec, path, name, top):
+    cell = frame(spec, name)
+    cut(cell, "pSD", 0.4, 1.69, 1.4, 1.72)
+    device(cell, 0.6, 1.0, 1.2, top, pmos=False)
+    return finish(cell, path)
+
+
+def nmos_one_step_into_ring(spec, path):
+    return nmos_against_ring(spec, path, "nmos_one_step_into_ring", 1.72 + STEP)
+
+
+def nmos_one_step_inside_ring(spec, path):
+    return nmos_against_ring(spec, path, "nmos_one_step_inside_ring", 1.72 - STEP)
+
+
 # KIT TEMPLATE
 # Drawn to template/sg13g2_stdcell.yaml: tap stripes under the rails and no ring.
 
@@ -455,6 +473,8 @@ GUARDRING = [
     ("ring.ntap.contact", "pass", ntap_contact_under_rail),
     ("ring.device.enclosed", "fail", pmos_one_step_into_ring),
     ("ring.device.enclosed", "pass", pmos_one_step_inside_ring),
+    ("ring.device.enclosed", "fail", nmos_one_step_into_ring),
+    ("ring.device.enclosed", "pass", nmos_one_step_inside_ring),
 ]
 
 KIT_TEMPLATE = [

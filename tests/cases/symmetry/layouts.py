@@ -110,14 +110,15 @@ def extend(path, name, layer, grow):
 
 
 # Every layer that the deck mirrors, each with a pair of boxes about the axis
-# on a row of its own. The right-hand box of the stepped layer is one grid
-# step longer; with stepped None the cell is an exact mirror image.
+# on a row of its own. The right-hand box of the stepped layer, or of every
+# layer with stepped "every", is one grid step longer; with stepped None the
+# cell is an exact mirror image.
 def xor_layers(spec, path, stepped):
     drawing = Drawing("xor_layers", spec)
     for row, layer in enumerate(MIRRORED):
         y = row * 1.0
         drawing.box(layer, AXIS - 3.0, y, AXIS - 1.0, y + 0.5)
-        drawing.box(layer, AXIS + 1.0, y, AXIS + 3.0 + (STEP if layer == stepped else 0), y + 0.5)
+        drawing.box(layer, AXIS + 1.0, y, AXIS + 3.0 + (STEP if stepped in (layer, "every") else 0), y + 0.5)
     return finish(drawing, path)
 
 
@@ -466,3 +467,251 @@ def unlabelled_followers(spec, path):
             shapes.insert(shape.dpolygon.transformed(mirror))
     layout.write(str(path))
     return extend(path, name, "Activ", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+# ONE-SIDED EDITS
+# extend() takes the right-most shape; these take the shape at a given rank
+# from the right (0 is the right-most) or take a shape away.
+def ranked(cell, index, rank):
+    shapes = list(cell.shapes(index).each())
+    shapes.sort(key=lambda shape: (shape.dbbox().right, shape.dbbox().top), reverse=True)
+    return shapes[rank]
+
+
+def extend_ranked(path, name, layer, rank, grow):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    index = layout.layer(*layers()[layer])
+    box = ranked(cell, index, rank).dbbox()
+    x0, y0, x1, y1 = grow((box.left, box.bottom, box.right, box.top))
+    cell.shapes(index).insert(kdb.DBox(x0, y0, x1, y1))
+    layout.write(str(path))
+    return name
+
+
+def delete_rightmost(path, name, layer):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    index = layout.layer(*layers()[layer])
+    cell.shapes(index).erase(ranked(cell, index, 0))
+    layout.write(str(path))
+    return name
+
+
+# NPN13G2V PAIRS
+# The kit's PCell is symmetric about its own centre, so the right device is
+# the left one moved across the axis. The kit reads an npn13G2V emitter only
+# at a width of exactly 0.12 um and a length of 1 to 5 um.
+def hbt_v_pair(spec, path, name, nx, left_le, right_le):
+    from hilint import kitpcell
+    drawing = Drawing(name, spec)
+    for side, le, names in ((-1, left_le, ("CL", "BL", "EL")), (1, right_le, ("CR", "BR", "ER"))):
+        width, _height = kitpcell.npn13g2v_size(nx, le)
+        kitpcell.npn13g2v(drawing, AXIS + side * (GAP / 2 + width / 2), 0, nx, le,
+                          labels={"C": names[0], "B": names[1], "E": names[2], "S": "SUB"})
+    return finish(drawing, path)
+
+
+def emwihv_equal(spec, path):
+    return hbt_v_pair(spec, path, "emwihv_equal", 1, 1.0, 1.0)
+
+
+def emwihv_step(spec, path):
+    """The right device's EmWiHV window one grid step longer at its top, 1.005 um, inside its
+    Activ column (top at 4.38 um above the PCell's bottom); nothing else moves."""
+    name = hbt_v_pair(spec, path, "emwihv_step", 1, 1.0, 1.0)
+    return extend(path, name, "EmWiHV", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+# The kit's extractor takes we and le from the first emitter of the merged
+# emitter region. Merged polygons come out by their top edge and then from
+# the left, so it reads the left emitter of a level pair and never one that
+# is longer at its top. The right emitter of the right device is lengthened
+# at its top here, and the kit still reads its left one.
+def emitter2_equal(spec, path):
+    return hbt_v_pair(spec, path, "emitter2_equal", 2, 1.0, 1.0)
+
+
+def emitter2_step(spec, path):
+    name = hbt_v_pair(spec, path, "emitter2_step", 2, 1.0, 1.0)
+    return extend(path, name, "EmWiHV", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+# HBT EMITTER SIZE
+# The kit reads an npn13G2 emitter only at exactly 0.07 by 0.9 um, so the
+# widened emitter below is not read as an emitter at all.
+def hbt_we_equal(spec, path):
+    return hbt_pair(spec, path, "hbt_we_equal", 2, 2)
+
+
+def hbt_we_step(spec, path):
+    """The right device's second emitter (its inner one) one grid step wider, 0.075 um."""
+    name = hbt_pair(spec, path, "hbt_we_step", 2, 2)
+    return extend_ranked(path, name, "EmWind", 1, lambda box: (box[2], box[1], box[2] + STEP, box[3]))
+
+
+def hbt_le_equal(spec, path):
+    return hbt_v_pair(spec, path, "hbt_le_equal", 1, 1.0, 1.0)
+
+
+def hbt_le_step(spec, path):
+    return hbt_v_pair(spec, path, "hbt_le_step", 1, 1.0, 1.0 + STEP)
+
+
+# VIA ARRAYS
+# Each gate pad runs down on Metal1 to a pad with 2 by 2 Via1 cuts, Metal2
+# runs on down to 2 by 2 Via2 cuts under a Metal3 pad.
+VIA_SPACE = 0.22     # V1.b, V2.b
+STACK_PAD = 0.4      # half width of the Metal1, Metal2 and Metal3 pads
+
+
+def via_array(drawing, layer, x, y):
+    offset = VIA / 2 + VIA_SPACE / 2
+    for dx in (-offset, offset):
+        for dy in (-offset, offset):
+            drawing.box(layer, x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
+
+
+def via_stack(drawing, x, y):
+    """From the Metal1 over a gate contact at (x, y) down to Metal3."""
+    via1_y, via2_y = y - 1.0, y - 2.2
+    drawing.box("Metal1", x - PAD_METAL, via1_y, x + PAD_METAL, y)
+    drawing.box("Metal1", x - STACK_PAD, via1_y - STACK_PAD, x + STACK_PAD, via1_y + STACK_PAD)
+    via_array(drawing, "Via1", x, via1_y)
+    drawing.box("Metal2", x - STACK_PAD, via2_y - STACK_PAD, x + STACK_PAD, via1_y + STACK_PAD)
+    via_array(drawing, "Via2", x, via2_y)
+    drawing.box("Metal3", x - STACK_PAD, via2_y - STACK_PAD, x + STACK_PAD, via2_y + STACK_PAD)
+
+
+def via_pair(spec, path, name):
+    drawing = Drawing(name, spec)
+    size = width_of(0.13, 1)
+    for x0, nets in ((drawing.on_grid(AXIS - GAP / 2 - size), ("DL", "GL", "SL")),
+                     (AXIS + GAP / 2, ("DR", "GR", "SR"))):
+        via_stack(drawing, *transistor(drawing, x0, 0, 1.0, 0.13, 1, nets)["gate"])
+    return finish(drawing, path)
+
+
+def via_equal(spec, path):
+    return via_pair(spec, path, "via_equal")
+
+
+def via_one_deleted(spec, path):
+    """The upper outer Via2 cut of the right stack taken away; three cuts are left."""
+    name = via_pair(spec, path, "via_one_deleted")
+    return delete_rightmost(path, name, "Via2")
+
+
+# JOINED RAIL
+# Each source is a Metal1 strip of its own labelled VSS; nothing joins the two
+# in the layout, while the schematic has one VSS port.
+def rail_pair(spec, path, name):
+    drawing = Drawing(name, spec)
+    size = width_of(0.13, 1)
+    transistor(drawing, drawing.on_grid(AXIS - GAP / 2 - size), 0, 1.0, 0.13, 1, ("DL", "GL", "VSS"))
+    transistor(drawing, AXIS + GAP / 2, 0, 1.0, 0.13, 1, ("DR", "GR", "VSS"))
+    return finish(drawing, path)
+
+
+def joined_rail(spec, path):
+    return rail_pair(spec, path, "joined_rail")
+
+
+def joined_rail_step(spec, path):
+    """The right Activ one grid step taller, under the gate's end cap, so W is 1.005 um."""
+    name = rail_pair(spec, path, "joined_rail_step")
+    return extend(path, name, "Activ", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+# POINT SYMMETRY
+# The right NMOS is the left one turned by a half turn about the window's
+# centre (AXIS, POINT_Y), so its gate pad lies above its Activ where the left
+# one's lies below. Labels are not turned but written afresh on the image.
+POINT_Y = 0.5
+
+
+def add_image(path, name, trans, labels):
+    """Adds the image of every shape of the cell under trans, with a Metal1 label for each
+    (net, point) of labels at the image of the point."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    for index in layout.layer_indexes():
+        shapes = cell.shapes(index)
+        for shape in [shape for shape in shapes.each() if not shape.is_text()]:
+            shapes.insert(shape.dpolygon.transformed(trans))
+    text = layout.layer(*layers()["Metal1.text"])
+    for net, (x, y) in labels:
+        point = trans * kdb.DPoint(x, y)
+        cell.shapes(text).insert(kdb.DText(net, kdb.DTrans(point.x, point.y)))
+    layout.write(str(path))
+    return name
+
+
+def image_pair(spec, path, name, x0, nets, trans, image_nets):
+    """An NMOS at x0 with nets (drain, gate, source) and its image under trans, labelled with
+    image_nets."""
+    drawing = Drawing(name, spec)
+    terminals = transistor(drawing, drawing.on_grid(x0), 0, 1.0, 0.13, 1, nets)
+    finish(drawing, path)
+    points = (terminals["drain"], terminals["gate"], terminals["source"])
+    return add_image(path, name, trans, list(zip(image_nets, points)))
+
+
+def point_pair(spec, path, name):
+    turn = kdb.DTrans(kdb.DTrans.R180, kdb.DVector(2 * AXIS, 2 * POINT_Y))
+    return image_pair(spec, path, name, AXIS - GAP / 2 - width_of(0.13, 1), ("DL", "GL", "SL"), turn,
+                      ("DR", "GR", "SR"))
+
+
+def point_symmetric(spec, path):
+    return point_pair(spec, path, "point_symmetric")
+
+
+def point_near(spec, path):
+    """The turned device's outer Metal1 strip one grid step longer at its top."""
+    name = point_pair(spec, path, "point_near")
+    return extend(path, name, "Metal1", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+# HORIZONTAL AXIS
+# The upper NMOS is the lower one mirrored about y = AXIS_Y, with its gate pad
+# above its Activ. In the step case its Activ is one grid step longer towards
+# the axis, under the gate's end cap, so W is 1.005 um.
+AXIS_Y = 2.0
+
+
+def axis_y_pair(spec, path, name):
+    mirror = kdb.DTrans(kdb.DTrans.M0, kdb.DVector(0, 2 * AXIS_Y))
+    return image_pair(spec, path, name, 0, ("DB", "GB", "SB"), mirror, ("DA", "GA", "SA"))
+
+
+def axis_y_equal(spec, path):
+    return axis_y_pair(spec, path, "axis_y_equal")
+
+
+def axis_y_step(spec, path):
+    name = axis_y_pair(spec, path, "axis_y_step")
+    return extend(path, name, "Activ", lambda box: (box[0], box[1] - STEP, box[2], box[1]))
+
+
+# A DEVICE ON THE AXIS
+# An npn13G2V of two emitters centred on the axis, as the CML block's tails
+# are. It pairs with no other device, so only the XOR of EmWiHV sees one of
+# its emitters one grid step longer.
+def axis_tail(spec, path, name):
+    from hilint import kitpcell
+    drawing = Drawing(name, spec)
+    kitpcell.npn13g2v(drawing, AXIS, 0, 2, 1.0, labels={"C": "C", "B": "B", "E": "E", "S": "SUB"})
+    return finish(drawing, path)
+
+
+def tail_axis_equal(spec, path):
+    return axis_tail(spec, path, "tail_axis_equal")
+
+
+def tail_axis_step(spec, path):
+    name = axis_tail(spec, path, "tail_axis_step")
+    return extend(path, name, "EmWiHV", lambda box: (box[0], box[3], box[2], box[3] + STEP))

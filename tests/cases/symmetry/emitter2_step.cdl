@@ -1,0 +1,5 @@
+* Q2's right emitter is drawn 1.005 um long; one le stands for every emitter of a device.
+.SUBCKT emitter2_step CL BL EL CR BR ER
+Q1 CL BL EL SUB npn13G2V Nx=2 le=1.0u we=0.12u
+Q2 CR BR ER SUB npn13G2V Nx=2 le=1.0u we=0.12u
+.ENDS

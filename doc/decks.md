@@ -91,29 +91,53 @@ A cell that wants the check has a sidecar CELL.symmetry.json in cells/ (or the f
 | --- | --- |
 | axis | `{"x": 21.6}` for a vertical mirror line, or `{"y": ...}`, in um; twice the value must be a whole nm |
 | window | `[x0, y0, x1, y1]` in um, the box that must be symmetric; it must be centred on the axis |
-| layers | the layers to mirror, Activ, GatPoly and Metal1 by default; the deck knows Activ, GatPoly, Cont, nSD, pSD, NWell, EmWind, Metal1 to Metal5, TopMetal1 and TopMetal2 |
+| layers | the layers to mirror; by default every layer below that the window holds |
 | devices | pairs of schematic device names that must match, MOS (`MN1`) or HBT (`Q3`), by instance path inside subcircuits (`XSHORT.Q1`) |
 | followers | pairs of a follower and the core device whose base (or gate) its emitter (or source) drives |
 | nets | pairs of schematic net names whose routed lengths must match, by instance path inside subcircuits (`XSHORT.MID`) |
 | length_tolerance | `{"um": 0.5, "percent": 2}`; a net pair fails only when it is outside both |
-| schematic | the CDL, relative to the sidecar; `cdl/CELL.cdl` by default |
+| joined | net names whose labelled pieces the level above joins (`["VDD"]`), passed to KLayout's `connect_implicit` |
+| schematic | the CDL, relative to the sidecar, or read in place from the kit (`$PDK_ROOT/ihp-sg13g2/...`); `cdl/CELL.cdl` by default |
 | subcircuit | the schematic's subcircuit, where its name is not the layout cell's |
+
+The deck knows every drawn layer that a device or a wire of an SG13G2 cell uses:
+
+| group | layers |
+| --- | --- |
+| diffusion, poly and implants | Activ, Activ.mask, BiWind, GatPoly, Cont, nSD, nSD.block, pSD, BasPoly |
+| wells and oxide | NWell, PWell, PWell.block, nBuLay, ThickGateOx |
+| resistors | SalBlock, RES, PolyRes, EXTBlock |
+| HBTs | TRANS, EmWind, EmWiHV, HeatTrans, HeatRes |
+| capacitors | MIM, Vmim |
+| wiring | Metal1 to Metal5, TopMetal1, TopMetal2, Via1 to Via4, TopVia1, TopVia2 |
 
 The driver reads every sidecar before any deck runs. A missing axis, window or tolerance, an
 unknown key or layer, a window off the axis, a device or net path that does not lead to a name
-in the schematic, a pair of one name, two devices of different models, or a paired device that
-is neither a MOS nor an HBT is exit 2 with the key or the name. The deck itself stops with exit
-2 when the window holds no shape of a listed layer.
+in the schematic, a pair of one name, two devices of different models, a paired device that
+is neither a MOS nor an HBT, or a joined name that is a pattern, named twice or not a net of the
+top subcircuit is exit 2 with the key or the name. The deck itself stops with exit 2 when the
+window holds no shape of a listed layer, or, with no list, no shape of any layer that it knows.
 
-The deck checks mirror symmetry about one axis. Point symmetry (a cell that equals itself turned
-by 180 degrees, as the kit's 6T bit cell does) is out of its scope, and such a cell gets mirror
-residues.
+decks/symmetry.drc mirrors each judged layer inside the window about the axis and XORs it with
+the original. A layer that the sidecar leaves out is reported as not applicable, and the reason
+says whether the window holds shapes of it. A one-sided emitter or via changes a current or a
+resistance, so a sidecar should leave a drawn layer out only where the cell cannot be a mirror
+image on it, and the report then shows that layer as not judged.
 
-decks/symmetry.drc mirrors each listed layer inside the window about the axis and XORs it with
-the original. decks/symmetry.lvs includes the kit LVS deck's own derivations, connections and
+The deck checks mirror symmetry about one axis. It also turns each judged layer by a half turn
+about the window's centre. A cell whose mirror residue is not empty while its half-turn residue
+is empty on every judged layer (a 6T bit cell) is point-symmetric: report.md says so under
+"Point symmetry", every sym.xor rule is not applicable with that reason, and where the sidecar
+also asks for device, follower or net pairs the run is exit 2, because mirror pairs mean nothing
+on such a cell. A cell that is both a mirror image and point-symmetric is judged as a mirror
+image.
+
+decks/symmetry.lvs includes the kit LVS deck's own derivations, connections and
 device extraction from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks` (and sets the
 resistor switches to the kit's defaults, as its run script does) and reads the CDL with the kit's
-reader.
+reader. Nets named in `joined` are passed to `connect_implicit` before extraction, so that a kit
+cell whose rail is drawn in labelled pieces (the SRAM bit-line driver's VDD) matches its
+schematic.
 
 - Each sidecar path is resolved through the schematic's hierarchy first, because KLayout's
   flattened names drop the X and the element letter (Q1 and R1 inside XSHORT both become
@@ -122,9 +146,15 @@ reader.
   device, or two, is exit 2.
 - The schematic is then flattened below its top subcircuit, as the kit's deck does.
 - Parallel MOS and HBT stripes are joined whatever their parameters, in both netlists, and each
-  stripe's own W, L and Nx are kept. KLayout's own combiner joins MOS stripes only at equal L
+  stripe's own values are kept. KLayout's own combiner joins MOS stripes only at equal L
   and the kit's joins HBTs only at equal we, le and Nx, so a one-sided change of one stripe
   would otherwise leave three devices against two.
+- An HBT's emitters are read from the layout, one by one. The kit's extractor gives a device the
+  width and length of one emitter only, and counts only emitters that pass its size filter
+  (0.07 by 0.9 um for npn13G2, 0.12 um wide and 1 to 5 um long for npn13G2V), so a longer second
+  emitter read as equal and a wider one was not seen at all. The deck takes every emitter window
+  inside the device's marker from the kit's own emitter derivation before that filter, with
+  its width across x and its length along y, as the kit reads the first one.
 - The compare pairs devices by connectivity alone: every device parameter is ignored, so a
   layout device that differs from a symmetric schematic is still paired and the pair rules judge
   it. A compare that still fails is exit 2, with the first mismatched devices and nets in the
@@ -138,11 +168,29 @@ reader.
 | rule | a violation is |
 | --- | --- |
 | sym.xor.LAYER | any residue of the layer's XOR with its mirror image inside the window (two markers for each asymmetry, one on each side) |
-| sym.device.W, sym.device.L | a device pair whose layout widths or lengths differ by more than 0.1 nm (MOS W summed over its stripes, HBT emitter width we; L and le as the set of the stripes' values, so 0.5/0.505 for two stripes of unequal L) |
-| sym.device.Nx | an HBT pair whose emitter counts, summed over stripes, differ |
+| sym.device.W, sym.device.L | a device pair whose stripes (MOS) or emitters (HBT) differ in width or length by more than 0.1 nm, compared one by one in sorted order; a MOS W also differs when its sum over stripes does |
+| sym.device.Nx | an HBT pair whose emitter counts as the kit reads them, summed over stripes, differ |
 | sym.device.stripes | a pair whose numbers of extracted devices joined in parallel differ (MOS gate stripes, HBTs in parallel) |
 | sym.follower.W, .L, .Nx, .stripes | a follower that differs from the core device that it drives in the same figure |
 | sym.net.length | a net pair whose routed lengths differ by more than length_tolerance.um and by more than length_tolerance.percent of the shorter net |
+
+Where the two devices of a pair have as many stripes or emitters, each value is compared with
+the one at the same place in the other's sorted list, so 0.5/0.505 against 0.5/0.5 fails and
+2.5/2.6 against 2.5/2.5 fails. Where the counts differ, sym.device.stripes or sym.device.Nx
+already fails, and W and L compare the sets of distinct values, with a MOS W judged by its sum
+alone. A figure prints one value where all stripes agree, the sorted list where they do not
+(`2.5/2.6`), and a MOS W as its sum with the list behind it (`2.0 (0.995/1.005)`).
+
+What the deck cannot judge per stripe:
+
+- A device that sits on the axis pairs with itself, and the sidecar cannot name it in a pair. A
+  change of one of its emitters or stripes is caught only by the XOR of that layer (EmWiHV for
+  the CML block's tails).
+- An emitter that is drawn but that the kit's extractor does not take is still counted in W and
+  L, but sym.device.Nx reads the kit's count, and a device whose only emitter fails the filter is
+  not extracted at all, so its pair stops the compare with exit 2.
+- Two devices joined in parallel are one device to the pair rules, so which stripe lies on which
+  side of the axis is not compared; the XOR is.
 
 A rule with nothing to judge (no HBT among the pairs, no followers, no nets) is reported as not
 applicable, with that reason. The deck writes every figure that it compared into the summary, and
@@ -172,8 +220,10 @@ the shapes with a square of each width shows where that width fits.
 ## Cases
 
 tests/cases/decks/layouts.py draws every case from our own cells or a bare frame and changes one
-feature by one grid step (5 nm). One case is drawn to the kit's template instead. Every rule has a case that must fail it and one that must pass
-it, on either side of its limit, and tests/test_decks.py runs each through the driver in its own
+feature by one grid step (5 nm). One case is drawn to the kit's template instead. Every rule has
+a case that must fail it and one that must pass it, on either side of its limit (ring.device.enclosed
+on both of its sides, an NMOS gate one step into the ptap ring and one step inside its hole as
+well as the PMOS pair), and tests/test_decks.py runs each through the driver in its own
 folder. Some rules have further failing cases on the other side (one step tall and one step short,
 for example). One more test puts every ring case in one GDS at the same origin and runs the
 ring deck once over all of them, so a case that took shapes from its neighbour's slot would fail.
@@ -194,8 +244,12 @@ either side of its limit:
 | rule | passes | fails |
 | --- | --- | --- |
 | sym.xor.Activ, .GatPoly, .Metal1 | a pair of NMOS drawn as exact mirror images | the right-hand Activ, gate pad or Metal1 strip one grid step longer |
-| every sym.xor.LAYER | a pair of boxes on each of the 14 layers | the right-hand box one step longer on that layer alone, which must fire that rule and no other |
+| every sym.xor.LAYER | a pair of boxes on each of the 38 layers, one row each | every right-hand box one step longer, where each rule must mark its own row and no other |
+| sym.xor.EmWiHV | two npn13G2V, and one npn13G2V of two emitters on the axis | the right device's emitter one step longer (emwihv_step), or one emitter of the device on the axis (tail_axis_step) |
+| sym.xor.Via2 | two gates, each run down to Metal3 through 2 by 2 Via1 and Via2 arrays | one Via2 cut of the right stack deleted, which must fire that rule alone |
 | sym.device.W, .L | two NMOS of 1.0/0.13 um | one of 1.005 um, or of 0.135 um |
+| sym.device.W (HBT) | two npn13G2 with Nx = 2 | the right device's second emitter 0.075 um wide, read as 0.07/0.075 (the kit's Nx reads 1 there) |
+| sym.device.L (HBT) | two npn13G2V of le 1.0 um, with Nx = 1 and with Nx = 2 | le 1.005 um, and only the second emitter 1.005 um long, which the kit's extractor does not read (1.0/1.005) |
 | sym.device.stripes | two NMOS of two stripes (also named through a device joined in parallel) | two stripes against one of the same total width |
 | sym.device.Nx | two npn13G2 with Nx = 2 | Nx = 2 against Nx = 1 |
 | sym.follower.W, .L, .stripes | an NMOS source follower like the NMOS it drives | one step narrower, one step longer, or one stripe short |
@@ -216,9 +270,29 @@ markers in each order. More cases cover what real layouts and schematics bring:
 | length_feature | a notch at an end and in the middle, ten abutting shapes, an L, a via pad (each as long as the plain wire within one grid step) and a 2 um stub (2 um longer) |
 | length_mirrored | a net with a jog, a pad and a notch drawn once and mirrored reads the same on both sides |
 | unlabelled_step, unlabelled_followers | with every label removed, the figures still name the side of each device (the wider follower is named right whichever schematic name it gets), and the nets matched with a warning are noted |
-| broken/miswired | a schematic wired apart from the layout is exit 2 with the first mismatches, and report.md still gives the XOR findings | The HBTs are drawn by our own npn13G2 generator (hilint/hbt.py), so the
-kit's extraction reads their Nx and emitter size. Further tests cover every kind of broken
+| broken/miswired | a schematic wired apart from the layout is exit 2 with the first mismatches, and report.md still gives the XOR findings |
+| axis_y_equal, axis_y_step | a pair mirrored about a horizontal axis (`{"y": 2.0}`); one step wider fails sym.device.W and sym.xor.Activ, and the figures name the sides below and above |
+| joined_rail, joined_rail_step | two NMOS whose sources are separate Metal1 strips labelled VSS against one VSS in the schematic match with `"joined": ["VSS"]` (exit 0, and one step wider fails sym.device.W); without it (broken/unjoined) the run is exit 2 |
+| point_symmetric | an NMOS and its image under a half turn: with pairs in the sidecar exit 2, without pairs (point_only/) exit 0 with the point-symmetry line and every sym.xor rule not applicable |
+| point_near | the same with one Metal1 strip one step longer, which is neither symmetry and gets mirror residues (exit 1) |
+
+The HBTs are drawn by our own npn13G2 generator (hilint/hbt.py) or by the kit's npn13G2V PCell,
+so the kit's extraction reads their Nx and emitter size. Further tests cover every kind of broken
 sidecar (tests/cases/symmetry/broken/), which must exit 2 with its message.
+
+Two of the kit's SRAM cells are run in place from
+`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram` with sidecars of ours (tests/cases/symmetry/kit/):
+
+| cell | what it shows |
+| --- | --- |
+| RM_IHPSG13_1P_BLDRV | the bit-line driver draws VDD in two pieces; with `"joined": ["VDD"]` it matches its schematic, every device pair (write, select and precharge devices, the two NAND2 and the two inverters) reads equal, and BLT_PMOS_DRIVE is 0.53 um (4.49 %) longer than BLC_PMOS_DRIVE, so the run is exit 1 with that finding and the mirror residues of its decoder rows; without the key it is exit 2 |
+| RM_IHPSG13_1P_BITKIT_CELL | the 6T bit cell is reported point-symmetric about its centre (exit 0 with no pairs), and exit 2 with its pull-up, pull-down and access pairs (kit_pairs/) |
+
+To match the kit's SRAM cells the deck also names nets from labels on the pin purpose
+(Metal1 to TopMetal2, datatype 2), drops the schematic circuits outside the checked subcircuit
+(the kit's CDL holds a whole macro), and takes the schematic's lvsres as the layout's metal
+resistor markers (res_metal1 to res_topmetal2). The kit's own deck reads labels on the text
+purpose only.
 
 
 ## Planted faults
