@@ -3,8 +3,8 @@
 Rows of devices from the input at the bottom to the code logic at the top, each
 mirrored about the vertical axis x = 0: the left half carries INP and the nets
 that it drives (AN, SP, L1P, L2N, LP, FSP, FLP, GN, OUTN), the right half their
-partners. Devices that have no partner (tails, the top-level resistors) sit on
-the axis. hilint.channels joins the rows.
+partners. Devices that have no partner (path tails, the top-level resistors and
+the three devices of XU0) sit on the axis. hilint.channels joins the rows.
 
     python -m cells.cml_delay OUT.gds [--lef OUT.lef] [--wires OUT.json]
 """
@@ -39,10 +39,15 @@ CURRENTS = {"VCC": 4.0, "GND": 4.0}
 
 # Nets of the left half against their partners on the right
 PAIRS = [("INP", "INN"), ("AN", "AP"), ("SP", "SN"), ("L1P", "L1N"), ("L2N", "L2P"), ("LP", "LN"),
-         ("FSP", "FSN"), ("FLP", "FLN"), ("GN", "GP"), ("OUTN", "OUTP"), ("ES", "EL")]
+         ("FSP", "FSN"), ("FLP", "FLN"), ("GN", "GP"), ("OUTN", "OUTP")]
 for _bit in range(3):
     PAIRS += [(f"BS{_bit}", f"BL{_bit}"), (f"DS{_bit}", f"DL{_bit}"), (f"MS{_bit}", f"ML{_bit}"),
               (f"C{_bit}", f"CB{_bit}")]
+
+# Segment rows, bottom to top: two units of one bit, left and right, and the
+# device of XU0 that sits on the axis
+SEGMENT_ROWS = [(("XU2A", "XU2B"), "QT"), (("XU1A", "XU1B"), "Q1"), (("XU2C", "XU2D"), "Q2")]
+PAIRS += [(f"EU{left[2:]}", f"EU{right[2:]}") for (left, right), _ in SEGMENT_ROWS]
 
 
 def current(net, ma):
@@ -205,38 +210,58 @@ def gilbert_row(block):
             block.stub(out, row, q, "C", s * (a + right - 1.0), "up", width=2.0, pad=PAD)
             block.stub(base, row, q, "B", s * (a + (left + right) / 2), "down", current=BASE)
             block.stub("GND", row, q, "S", s * (a + strap_x(CORE_NX)[0]), "down")
-        block.reach("ES", row, "up", s * TRUNK_ES)
-        block.reach("EL", row, "up", s * TRUNK_ES)
         rl = resistor(block, row, s * load_x, height - resistor_height(3, 0.6), 3, 0.6)
         block.stub(out, row, rl, "B", s * load_x, "up", width=2.0, pad=PAD)
         block.stub("CM", row, rl, "A", s * load_x, "down", width=2.0, pad=PAD)
     return row
 
 
-def segment_row(block, index, bit):
-    """One Gilbert segment: Q1 left (BS, ES), Q2 right (BL, EL), its tail on the axis."""
+def segment_row(block, units, middle):
+    """Two units of one bit mirrored, each with Q2 outermost, Q1 and then its tail
+    toward the axis, and one device of XU0 (QT, Q1 or Q2) on the axis."""
     r_height = resistor_height(1, 1.085)
     height = r_height + GAP + HBT_HEIGHT
     row = block.row(height)
-    emitter = current(f"EU{index}", 0.6)
-    qt = npn(block, row, 0.0, r_height + GAP, SEGMENT_NX, 1)
-    rt = resistor(block, row, 0.0, 0.0, 1, 1.085)
-    emitter_strap(block, f"ETU{index}", qt, "E", rt, 0.3, 0.6, pad=PAD)
-    block.stub("GND", row, rt, "A", 0.0, "down", width=0.3, current=0.6, pad=PAD)
-    for dx in (-0.65, 0.65):
-        block.stub("VBG", row, qt, "B", dx, "down", width=0.5, current=BASE)
-    block.stub(emitter, row, qt, "C", 0.0, "up", pad=PAD)
-    for s, terminal in ((-1, "S"), (1, "S2")):
-        block.stub("GND", row, qt, terminal, s * strap_x(SEGMENT_NX)[1], "down")
-    a = 2 * HBT_HALF + GAP
+    pitch = 2 * HBT_HALF + GAP
     left, right = bars(SEGMENT_NX)
-    for s, base, collector in ((-1, f"BS{bit}", "ES"), (1, f"BL{bit}", "EL")):
-        q = npn(block, row, a, r_height + GAP, SEGMENT_NX, s)
-        block.stub(emitter, row, q, "E", s * (a + left + 0.35), "up", width=0.8)
-        block.stub(collector, row, q, "C", s * (a + right - 0.4), "up", width=0.8, current=0.6, pad=PAD)
-        block.stub(base, row, q, "B", s * a, "down", current=BASE)
-        block.stub("GND", row, q, "S", s * (a + strap_x(SEGMENT_NX)[0]), "down")
+    for s, unit in zip((-1, 1), units):
+        bit = unit[2]
+        emitter = current(f"EU{unit[2:]}", 0.6)
+        segment_tail(block, row, s * pitch, unit[2:])
+        for a, base, collector in ((2 * pitch, f"BS{bit}", "ES"), (3 * pitch, f"BL{bit}", "EL")):
+            q = npn(block, row, a, r_height + GAP, SEGMENT_NX, s)
+            block.stub(emitter, row, q, "E", s * (a + left + 0.35), "up", width=0.8)
+            block.stub(collector, row, q, "C", s * (a + right - 0.4), "up", width=0.8, current=0.6, pad=PAD)
+            block.stub(base, row, q, "B", s * a, "down", current=BASE)
+            block.stub("GND", row, q, "S", s * (a + strap_x(SEGMENT_NX)[0]), "down")
+
+    # XU0 on the axis
+    current("EU0", 0.6)
+    if middle == "QT":
+        segment_tail(block, row, 0.0, "0")
+        return row
+    base, collector = ("BS0", "ES") if middle == "Q1" else ("BL0", "EL")
+    q = npn(block, row, 0.0, r_height + GAP, SEGMENT_NX, 1)
+    block.stub(collector, row, q, "C", 0.0, "up", width=0.8, current=0.6, pad=PAD)
+    block.stub(base, row, q, "B", 0.0, "down", current=BASE)
+    for s, terminal in ((-1, "S"), (1, "S2")):
+        block.stub("EU0", row, q, "E", s * 0.75, "down", width=0.5)
+        block.stub("GND", row, q, terminal, s * strap_x(SEGMENT_NX)[1], "down")
     return row
+
+
+def segment_tail(block, row, x, unit):
+    """A segment's tail on x over its 350 ohm resistor."""
+    r_height = resistor_height(1, 1.085)
+    qt = npn(block, row, x, r_height + GAP, SEGMENT_NX, 1)
+    rt = resistor(block, row, x, 0.0, 1, 1.085)
+    emitter_strap(block, f"ETU{unit}", qt, "E", rt, 0.3, 0.6, pad=PAD)
+    block.stub("GND", row, rt, "A", x, "down", width=0.3, current=0.6, pad=PAD)
+    for dx in (-0.65, 0.65):
+        block.stub("VBG", row, qt, "B", x + dx, "down", width=0.5, current=BASE)
+    block.stub(f"EU{unit}", row, qt, "C", x, "up", pad=PAD)
+    for s, terminal in ((-1, "S"), (1, "S2")):
+        block.stub("GND", row, qt, terminal, x + s * strap_x(SEGMENT_NX)[1], "down")
 
 
 # CODE
@@ -401,18 +426,29 @@ def build():
     follower_row(block, {-1: ("LP", "FLP"), 1: ("LN", "FLN")}, (6, 0.6), "VCFL", "VBT", 2.815)
     gilbert_row(block)
     follower_row(block, {-1: ("GN", "OUTN"), 1: ("GP", "OUTP")}, (2, 1.66), "VCO", "VBO", 0.885)
-    for index, bit in enumerate((0, 1, 1, 2, 2, 2, 2)):
-        segment_row(block, index, bit)
+    segments = [segment_row(block, units, middle) for units, middle in SEGMENT_ROWS]
     switch_row(block)
-    divider_row(block)
+    divider = divider_row(block)
     top_row(block, {"inv_x1": inverter})
 
     # TRUNKS (x on the right half; pairs and self-symmetric nets mirror)
-    # ES and EL each cross the axis at the Gilbert pairs, where their tracks reach
-    # both trunks so that each track is its own mirror image.
     for left, right, x in TRUNKS:
         block.trunk(left, -x)
         block.trunk(right, x)
+    block.trunk("EU0", 0.0)
+
+    # The dividers of BS and BL are a mirror pair, while in the segment rows each
+    # base net is its own mirror image. The two parts of each base net are kept
+    # apart inside the symmetry window and join in the channel under the top row.
+    join = divider.index + 1
+    for left, right, x in DIVIDER_TRUNKS:
+        block.trunk(left, -x, channels=(divider.index, join))
+        block.trunk(right, x, channels=(divider.index, join))
+    rows = {row.index for row in segments}
+    for net, x in BASE_TRUNKS.items():
+        channels = {block.channel_of(stub) for stub in block.stubs if stub.net == net and stub.row in rows}
+        for side in (-1, 1):
+            block.trunk(net, side * x, channels=channels | {join})
     for net, side, x in PINS:
         block.pin(net, side, x)
     bottom, top = block.draw()
@@ -442,16 +478,16 @@ def wires(block):
 
 
 HALF_WIDTH = 26.0
-TRUNK_ES = 24.0
 STRAP = 3.0
 STRAP_GAP = 2.0           # TM1.b is 1.64
 OUTER = HALF_WIDTH + 0.5 + 2 * STRAP + STRAP_GAP + 0.5
 TRUNKS = [
-    ("VBG", "VBG", 1.0), ("VBT", "VBT", 2.1), ("VBO", "VBO", 3.2),
-    ("BS0", "BL0", 4.3), ("BS1", "BL1", 5.3), ("BS2", "BL2", 6.3),
+    ("VBG", "VBG", 1.05), ("VBT", "VBT", 2.1), ("VBO", "VBO", 3.2),
     ("C0", "CB0", 7.3), ("C1", "CB1", 8.3), ("C2", "CB2", 9.3),
-    ("AN", "AP", 13.5), ("FSP", "FSN", 12.2), ("LP", "LN", 20.5), ("ES", "EL", TRUNK_ES),
+    ("AN", "AP", 13.5), ("FSP", "FSN", 12.2), ("LP", "LN", 20.5), ("EL", "EL", 21.5), ("ES", "ES", 24.0),
 ]
+DIVIDER_TRUNKS = [("BS0", "BL0", 4.3), ("BS1", "BL1", 5.3), ("BS2", "BL2", 6.3)]
+BASE_TRUNKS = {"BS0": 10.3, "BL0": 11.3, "BS1": 12.3, "BL1": 13.3, "BS2": 14.3, "BL2": 15.3}
 PINS = [("INP", "bottom", -9.0), ("INN", "bottom", 9.0), ("OUTN", "left", None), ("OUTP", "right", None),
         ("C0", "top", -7.3), ("C1", "top", -8.3), ("C2", "top", -9.3), ("VDDL", "top", 12.0)]
 

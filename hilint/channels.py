@@ -85,6 +85,7 @@ class Trunk:
     x: float
     width: float
     partner: str = None     # a mirror partner whose tracks the trunk spans too
+    channels: tuple = None  # the only channels whose tracks it joins
 
 
 @dataclass
@@ -153,9 +154,19 @@ class Block:
             current = 0.0 if net in self.power else self.currents.get(net, 0.0)
         self.stubs.append(Stub(net, row.index, terminal, item, x, direction, width, current, pad))
 
-    def trunk(self, net, x, width=None):
+    def trunk(self, net, x, width=None, channels=None):
         """A vertical Metal4 trunk at x through every track of net. A net of a mirror pair
-        gets a trunk as long as its partner's, so that the two are mirror images."""
+        gets a trunk as long as its partner's, so that the two are mirror images.
+
+        Given channels, the trunk joins net's tracks in those channels alone, with a
+        track in each, and passes the others without a cut. Such a trunk takes no
+        length from its partner."""
+        if channels is not None:
+            channels = tuple(sorted(set(channels)))
+            if len(channels) < 2:
+                raise RouteError(f"trunk of {net} at x {x} is given {len(channels)} channel(s)")
+            self.trunks.append(Trunk(net, x, width or self.width(net), None, channels))
+            return
         partner = self.mirror.get(net)
         self.trunks.append(Trunk(net, x, width or self.width(net), partner))
 
@@ -187,6 +198,12 @@ class Block:
                 raise RouteError(f"{net} has no track in channel {channel} to widen")
             self._extend(spans[channel], net, x - self.width(net) / 2, x + self.width(net) / 2)
         for trunk in self.trunks:
+            if trunk.channels is not None:
+                for c in trunk.channels:
+                    if not 0 <= c < count:
+                        raise RouteError(f"trunk of {trunk.net} names channel {c}, of {count}")
+                    self._extend(spans[c], trunk.net, trunk.x - trunk.width / 2, trunk.x + trunk.width / 2)
+                continue
             channels = [c for c in range(count) if trunk.net in spans[c]]
             if len(channels) < 1:
                 raise RouteError(f"trunk of {trunk.net} meets no channel")
@@ -408,7 +425,8 @@ class Block:
             self.shortfalls.append((stub.net, "Via1", stub.x, need, got))
 
     def _draw_trunk(self, trunk):
-        boxes = [box for (c, net), box in self.tracks.items() if net == trunk.net]
+        boxes = [box for (c, net), box in self.tracks.items()
+                 if net == trunk.net and (trunk.channels is None or c in trunk.channels)]
         ys = [(b[1], b[3]) for b in boxes if b[0] - 1e-6 <= trunk.x - trunk.width / 2 and trunk.x + trunk.width / 2 <= b[2] + 1e-6]
         if len(ys) < 2:
             raise RouteError(f"trunk of {trunk.net} at x {trunk.x} meets {len(ys)} track(s)")

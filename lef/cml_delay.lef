@@ -7,15 +7,15 @@ MACRO cml_delay
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_delay 0 0 ;
-  SIZE 70 BY 432.28 ;
+  SIZE 70 BY 376.12 ;
   SYMMETRY X Y ;
   PIN VCC
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER TopMetal1 ;
-        RECT 0.5 0 3.5 432.28 ;
-        RECT 66.5 0 69.5 432.28 ;
+        RECT 0.5 0 3.5 376.12 ;
+        RECT 66.5 0 69.5 376.12 ;
     END
   END VCC
   PIN VDDL
@@ -23,7 +23,7 @@ MACRO cml_delay
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 46.75 425.38 47.25 432.28 ;
+        RECT 46.75 369.22 47.25 376.12 ;
     END
   END VDDL
   PIN GND
@@ -31,8 +31,8 @@ MACRO cml_delay
     USE GROUND ;
     PORT
       LAYER TopMetal1 ;
-        RECT 5.5 0 8.5 432.28 ;
-        RECT 61.5 0 64.5 432.28 ;
+        RECT 5.5 0 8.5 376.12 ;
+        RECT 61.5 0 64.5 376.12 ;
     END
   END GND
   PIN INP
@@ -56,7 +56,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 27.45 368.24 27.95 432.28 ;
+        RECT 27.45 306.08 27.95 376.12 ;
     END
   END C0
   PIN C1
@@ -64,7 +64,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 26.45 367.24 26.95 432.28 ;
+        RECT 26.45 305.08 26.95 376.12 ;
     END
   END C1
   PIN C2
@@ -72,7 +72,7 @@ MACRO cml_delay
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 25.45 368.24 25.95 432.28 ;
+        RECT 25.45 306.08 25.95 376.12 ;
     END
   END C2
   PIN OUTP
@@ -93,9 +93,9 @@ MACRO cml_delay
   END OUTN
   OBS
     LAYER Metal1 ;
-      RECT 0 0 70 432.28 ;
+      RECT 0 0 70 376.12 ;
     LAYER Metal2 ;
-      RECT 0 0 70 432.28 ;
+      RECT 0 0 70 376.12 ;
     LAYER Metal3 ;
       RECT 32.5 0.6 37.5 1.4 ;
       RECT 24.835 1.9 26.25 2.4 ;
@@ -149,7 +149,7 @@ MACRO cml_delay
       RECT 40.425 176.92 47.85 178.22 ;
       RECT 12.2 178.72 57.8 180.72 ;
       RECT 5.5 181.22 64.5 183.22 ;
-      RECT 10 191.53 60 193.53 ;
+      RECT 12.5 191.53 57.5 193.53 ;
       RECT 10 194.03 60 196.03 ;
       RECT 12.2 196.53 29.075 198.53 ;
       RECT 40.925 196.53 57.8 198.53 ;
@@ -157,99 +157,84 @@ MACRO cml_delay
       RECT 26.61 201.53 43.39 202.33 ;
       RECT 5.5 202.83 64.5 204.83 ;
       RECT 16.395 217.435 53.605 219.435 ;
-      RECT 33.6 221.735 36.4 222.535 ;
-      RECT 27.45 223.035 30.95 223.535 ;
-      RECT 39.05 223.035 42.55 223.535 ;
-      RECT 5.5 224.035 64.5 226.035 ;
-      RECT 27.875 237.25 42.125 238.05 ;
-      RECT 10 238.55 27.575 240.55 ;
-      RECT 42.425 238.55 60 240.55 ;
-      RECT 33.6 241.05 36.4 241.85 ;
-      RECT 27.45 242.35 29.95 242.85 ;
-      RECT 40.05 242.35 42.55 242.85 ;
-      RECT 5.5 243.35 64.5 245.35 ;
-      RECT 27.875 256.565 42.125 257.365 ;
-      RECT 10 257.865 27.575 259.865 ;
-      RECT 42.425 257.865 60 259.865 ;
-      RECT 33.6 260.365 36.4 261.165 ;
-      RECT 27.45 261.665 29.95 262.165 ;
-      RECT 40.05 261.665 42.55 262.165 ;
-      RECT 5.5 262.665 64.5 264.665 ;
-      RECT 27.875 275.88 42.125 276.68 ;
-      RECT 10 277.18 27.575 279.18 ;
-      RECT 42.425 277.18 60 279.18 ;
-      RECT 33.6 279.68 36.4 280.48 ;
-      RECT 27.45 280.98 28.95 281.48 ;
-      RECT 41.05 280.98 42.55 281.48 ;
-      RECT 5.5 281.98 64.5 283.98 ;
-      RECT 27.875 295.195 42.125 295.995 ;
-      RECT 10 296.495 27.575 298.495 ;
-      RECT 42.425 296.495 60 298.495 ;
-      RECT 33.6 298.995 36.4 299.795 ;
-      RECT 27.45 300.295 28.95 300.795 ;
-      RECT 41.05 300.295 42.55 300.795 ;
-      RECT 5.5 301.295 64.5 303.295 ;
-      RECT 27.875 314.51 42.125 315.31 ;
-      RECT 10 315.81 27.575 317.81 ;
-      RECT 42.425 315.81 60 317.81 ;
-      RECT 33.6 318.31 36.4 319.11 ;
-      RECT 27.45 319.61 28.95 320.11 ;
-      RECT 41.05 319.61 42.55 320.11 ;
-      RECT 5.5 320.61 64.5 322.61 ;
-      RECT 27.875 333.825 42.125 334.625 ;
-      RECT 10 335.125 27.575 337.125 ;
-      RECT 42.425 335.125 60 337.125 ;
-      RECT 33.6 337.625 36.4 338.425 ;
-      RECT 27.45 338.925 28.95 339.425 ;
-      RECT 41.05 338.925 42.55 339.425 ;
-      RECT 5.5 339.925 64.5 341.925 ;
-      RECT 27.875 353.14 42.125 353.94 ;
-      RECT 10 354.44 27.575 356.44 ;
-      RECT 42.425 354.44 60 356.44 ;
-      RECT 5.5 356.94 64.5 358.94 ;
-      RECT 19.64 367.24 26.95 367.74 ;
-      RECT 43.05 367.24 50.36 367.74 ;
-      RECT 11.24 368.24 25.95 368.74 ;
-      RECT 27.45 368.24 28.44 368.74 ;
-      RECT 41.56 368.24 42.55 368.74 ;
-      RECT 44.05 368.24 58.76 368.74 ;
-      RECT 9.95 369.24 10.47 369.74 ;
-      RECT 18.35 369.24 18.87 369.74 ;
-      RECT 26.75 369.24 27.27 369.74 ;
-      RECT 42.73 369.24 43.25 369.74 ;
-      RECT 51.13 369.24 51.65 369.74 ;
-      RECT 59.53 369.24 60.05 369.74 ;
-      RECT 28.75 370.24 33.25 370.74 ;
-      RECT 36.75 370.24 41.25 370.74 ;
-      RECT 20.35 371.24 29.95 371.74 ;
-      RECT 40.05 371.24 49.65 371.74 ;
-      RECT 11.95 372.24 28.95 372.74 ;
-      RECT 41.05 372.24 58.05 372.74 ;
-      RECT 9.95 394.95 12.45 395.45 ;
-      RECT 18.35 394.95 20.85 395.45 ;
-      RECT 26.75 394.95 29.25 395.45 ;
-      RECT 40.75 394.95 43.25 395.45 ;
-      RECT 49.15 394.95 51.65 395.45 ;
-      RECT 57.55 394.95 60.05 395.45 ;
-      RECT 0.5 395.95 69.5 397.95 ;
-      RECT 5.5 398.45 64.5 400.45 ;
-      RECT 40.05 400.95 42.55 401.45 ;
-      RECT 43.05 400.95 43.55 401.45 ;
-      RECT 44.05 400.95 46.75 401.45 ;
-      RECT 32.5 401.95 58.44 402.75 ;
-      RECT 24.6 403.25 36.4 404.05 ;
-      RECT 12.96 404.55 38.6 405.35 ;
-      RECT 32.5 422.78 53.62 423.58 ;
-      RECT 29.6 424.08 36.4 424.88 ;
-      RECT 27.45 425.38 39.885 425.88 ;
-      RECT 40.4 425.38 47.25 425.88 ;
-      RECT 26.45 426.38 43.085 426.88 ;
-      RECT 25.45 427.38 46.285 427.88 ;
-      RECT 18.48 428.38 38.6 429.18 ;
-      RECT 0.5 429.68 69.5 431.68 ;
+      RECT 26.8 221.735 43.2 222.535 ;
+      RECT 20.15 223.035 49.85 223.535 ;
+      RECT 12.85 224.035 57.15 224.535 ;
+      RECT 5.5 225.035 64.5 227.035 ;
+      RECT 13.275 238.25 28.1 239.05 ;
+      RECT 41.9 238.25 56.725 239.05 ;
+      RECT 12.175 239.55 57.825 241.55 ;
+      RECT 10 242.05 60 244.05 ;
+      RECT 34 244.55 36 245.35 ;
+      RECT 26.8 245.85 43.2 246.65 ;
+      RECT 24.45 247.15 45.55 247.65 ;
+      RECT 20.15 248.15 49.85 248.65 ;
+      RECT 12.85 249.15 57.15 249.65 ;
+      RECT 5.5 250.15 64.5 252.15 ;
+      RECT 13.275 263.365 28.1 264.165 ;
+      RECT 41.9 263.365 56.725 264.165 ;
+      RECT 12.175 264.665 57.825 266.665 ;
+      RECT 10 267.165 60 269.165 ;
+      RECT 34 269.665 36 270.465 ;
+      RECT 26.8 270.965 43.2 271.765 ;
+      RECT 23.45 272.265 46.55 272.765 ;
+      RECT 20.15 273.265 49.85 273.765 ;
+      RECT 12.85 274.265 57.15 274.765 ;
+      RECT 5.5 275.265 64.5 277.265 ;
+      RECT 13.275 288.48 28.1 289.28 ;
+      RECT 41.9 288.48 56.725 289.28 ;
+      RECT 12.175 289.78 57.825 291.78 ;
+      RECT 10 292.28 60 294.28 ;
+      RECT 5.5 294.78 64.5 296.78 ;
+      RECT 19.64 305.08 26.95 305.58 ;
+      RECT 43.05 305.08 50.36 305.58 ;
+      RECT 11.24 306.08 25.95 306.58 ;
+      RECT 27.45 306.08 28.44 306.58 ;
+      RECT 41.56 306.08 42.55 306.58 ;
+      RECT 44.05 306.08 58.76 306.58 ;
+      RECT 9.95 307.08 10.47 307.58 ;
+      RECT 18.35 307.08 18.87 307.58 ;
+      RECT 26.75 307.08 27.27 307.58 ;
+      RECT 42.73 307.08 43.25 307.58 ;
+      RECT 51.13 307.08 51.65 307.58 ;
+      RECT 59.53 307.08 60.05 307.58 ;
+      RECT 28.75 308.08 33.25 308.58 ;
+      RECT 36.75 308.08 41.25 308.58 ;
+      RECT 20.35 309.08 29.95 309.58 ;
+      RECT 40.05 309.08 49.65 309.58 ;
+      RECT 11.95 310.08 28.95 310.58 ;
+      RECT 41.05 310.08 58.05 310.58 ;
+      RECT 9.95 332.79 12.45 333.29 ;
+      RECT 18.35 332.79 20.85 333.29 ;
+      RECT 26.75 332.79 29.25 333.29 ;
+      RECT 40.75 332.79 43.25 333.29 ;
+      RECT 49.15 332.79 51.65 333.29 ;
+      RECT 57.55 332.79 60.05 333.29 ;
+      RECT 0.5 333.79 69.5 335.79 ;
+      RECT 24.45 336.29 45.55 336.79 ;
+      RECT 23.45 337.29 46.55 337.79 ;
+      RECT 22.45 338.29 47.55 338.79 ;
+      RECT 21.45 339.29 48.55 339.79 ;
+      RECT 20.45 340.29 49.55 340.79 ;
+      RECT 19.45 341.29 50.55 341.79 ;
+      RECT 5.5 342.29 64.5 344.29 ;
+      RECT 40.05 344.79 42.55 345.29 ;
+      RECT 43.05 344.79 43.55 345.29 ;
+      RECT 44.05 344.79 46.75 345.29 ;
+      RECT 32.5 345.79 58.44 346.59 ;
+      RECT 24.6 347.09 36.45 347.89 ;
+      RECT 12.96 348.39 38.6 349.19 ;
+      RECT 32.5 366.62 53.62 367.42 ;
+      RECT 29.6 367.92 36.45 368.72 ;
+      RECT 27.45 369.22 39.885 369.72 ;
+      RECT 40.4 369.22 47.25 369.72 ;
+      RECT 26.45 370.22 43.085 370.72 ;
+      RECT 25.45 371.22 46.285 371.72 ;
+      RECT 18.48 372.22 38.6 373.02 ;
+      RECT 0.5 373.52 69.5 375.52 ;
     LAYER Metal4 ;
-      RECT 32.5 0.6 33.3 423.58 ;
-      RECT 36.7 0.6 37.5 423.58 ;
+      RECT 32.5 0.6 33.3 367.42 ;
+      RECT 36.7 0.6 37.5 367.42 ;
       RECT 0.5 2.9 3.5 4.9 ;
       RECT 66.5 2.9 69.5 4.9 ;
       RECT 5.5 5.4 8.5 7.4 ;
@@ -286,47 +271,54 @@ MACRO cml_delay
       RECT 61.5 156.085 64.5 158.085 ;
       RECT 5.5 181.22 8.5 183.22 ;
       RECT 61.5 181.22 64.5 183.22 ;
-      RECT 10 191.53 12 356.44 ;
-      RECT 58 191.53 60 356.44 ;
+      RECT 12.5 191.53 14.5 291.78 ;
+      RECT 55.5 191.53 57.5 291.78 ;
+      RECT 10 194.03 12 294.28 ;
+      RECT 58 194.03 60 294.28 ;
       RECT 0.5 199.03 3.5 201.03 ;
       RECT 66.5 199.03 69.5 201.03 ;
-      RECT 31.4 201.53 32.2 429.18 ;
-      RECT 37.8 201.53 38.6 429.18 ;
+      RECT 31.4 201.53 32.2 373.02 ;
+      RECT 37.8 201.53 38.6 373.02 ;
       RECT 5.5 202.83 8.5 204.83 ;
       RECT 61.5 202.83 64.5 204.83 ;
-      RECT 33.6 221.735 34.4 424.88 ;
-      RECT 35.6 221.735 36.4 424.88 ;
-      RECT 30.45 223.035 30.95 370.74 ;
-      RECT 39.05 223.035 39.55 370.74 ;
-      RECT 5.5 224.035 8.5 226.035 ;
-      RECT 61.5 224.035 64.5 226.035 ;
-      RECT 29.45 242.35 29.95 371.74 ;
-      RECT 40.05 242.35 40.55 371.74 ;
-      RECT 5.5 243.35 8.5 245.35 ;
-      RECT 61.5 243.35 64.5 245.35 ;
-      RECT 5.5 262.665 8.5 264.665 ;
-      RECT 61.5 262.665 64.5 264.665 ;
-      RECT 28.45 280.98 28.95 372.74 ;
-      RECT 41.05 280.98 41.55 372.74 ;
-      RECT 5.5 281.98 8.5 283.98 ;
-      RECT 61.5 281.98 64.5 283.98 ;
-      RECT 5.5 301.295 8.5 303.295 ;
-      RECT 61.5 301.295 64.5 303.295 ;
-      RECT 5.5 320.61 8.5 322.61 ;
-      RECT 61.5 320.61 64.5 322.61 ;
-      RECT 5.5 339.925 8.5 341.925 ;
-      RECT 61.5 339.925 64.5 341.925 ;
-      RECT 5.5 356.94 8.5 358.94 ;
-      RECT 61.5 356.94 64.5 358.94 ;
-      RECT 43.05 367.24 43.55 426.88 ;
-      RECT 42.05 368.24 42.55 425.88 ;
-      RECT 44.05 368.24 44.55 427.88 ;
-      RECT 0.5 395.95 3.5 397.95 ;
-      RECT 66.5 395.95 69.5 397.95 ;
-      RECT 5.5 398.45 8.5 400.45 ;
-      RECT 61.5 398.45 64.5 400.45 ;
-      RECT 0.5 429.68 3.5 431.68 ;
-      RECT 66.5 429.68 69.5 431.68 ;
+      RECT 33.55 221.735 34.35 368.72 ;
+      RECT 35.65 221.735 36.45 368.72 ;
+      RECT 20.45 223.035 20.95 340.79 ;
+      RECT 49.05 223.035 49.55 340.79 ;
+      RECT 19.45 224.035 19.95 341.79 ;
+      RECT 50.05 224.035 50.55 341.79 ;
+      RECT 5.5 225.035 8.5 227.035 ;
+      RECT 61.5 225.035 64.5 227.035 ;
+      RECT 34.6 244.55 35.4 270.465 ;
+      RECT 24.45 247.15 24.95 336.79 ;
+      RECT 45.05 247.15 45.55 336.79 ;
+      RECT 22.45 248.15 22.95 338.79 ;
+      RECT 47.05 248.15 47.55 338.79 ;
+      RECT 21.45 249.15 21.95 339.79 ;
+      RECT 48.05 249.15 48.55 339.79 ;
+      RECT 5.5 250.15 8.5 252.15 ;
+      RECT 61.5 250.15 64.5 252.15 ;
+      RECT 23.45 272.265 23.95 337.79 ;
+      RECT 46.05 272.265 46.55 337.79 ;
+      RECT 5.5 275.265 8.5 277.265 ;
+      RECT 61.5 275.265 64.5 277.265 ;
+      RECT 5.5 294.78 8.5 296.78 ;
+      RECT 61.5 294.78 64.5 296.78 ;
+      RECT 43.05 305.08 43.55 370.72 ;
+      RECT 42.05 306.08 42.55 369.72 ;
+      RECT 44.05 306.08 44.55 371.72 ;
+      RECT 30.45 308.08 30.95 336.79 ;
+      RECT 39.05 308.08 39.55 337.79 ;
+      RECT 29.45 309.08 29.95 338.79 ;
+      RECT 40.05 309.08 40.55 339.79 ;
+      RECT 28.45 310.08 28.95 340.79 ;
+      RECT 41.05 310.08 41.55 341.79 ;
+      RECT 0.5 333.79 3.5 335.79 ;
+      RECT 66.5 333.79 69.5 335.79 ;
+      RECT 5.5 342.29 8.5 344.29 ;
+      RECT 61.5 342.29 64.5 344.29 ;
+      RECT 0.5 373.52 3.5 375.52 ;
+      RECT 66.5 373.52 69.5 375.52 ;
     LAYER Metal5 ;
       RECT 0.5 2.9 3.5 4.9 ;
       RECT 66.5 2.9 69.5 4.9 ;
@@ -362,28 +354,20 @@ MACRO cml_delay
       RECT 66.5 199.03 69.5 201.03 ;
       RECT 5.5 202.83 8.5 204.83 ;
       RECT 61.5 202.83 64.5 204.83 ;
-      RECT 5.5 224.035 8.5 226.035 ;
-      RECT 61.5 224.035 64.5 226.035 ;
-      RECT 5.5 243.35 8.5 245.35 ;
-      RECT 61.5 243.35 64.5 245.35 ;
-      RECT 5.5 262.665 8.5 264.665 ;
-      RECT 61.5 262.665 64.5 264.665 ;
-      RECT 5.5 281.98 8.5 283.98 ;
-      RECT 61.5 281.98 64.5 283.98 ;
-      RECT 5.5 301.295 8.5 303.295 ;
-      RECT 61.5 301.295 64.5 303.295 ;
-      RECT 5.5 320.61 8.5 322.61 ;
-      RECT 61.5 320.61 64.5 322.61 ;
-      RECT 5.5 339.925 8.5 341.925 ;
-      RECT 61.5 339.925 64.5 341.925 ;
-      RECT 5.5 356.94 8.5 358.94 ;
-      RECT 61.5 356.94 64.5 358.94 ;
-      RECT 0.5 395.95 3.5 397.95 ;
-      RECT 66.5 395.95 69.5 397.95 ;
-      RECT 5.5 398.45 8.5 400.45 ;
-      RECT 61.5 398.45 64.5 400.45 ;
-      RECT 0.5 429.68 3.5 431.68 ;
-      RECT 66.5 429.68 69.5 431.68 ;
+      RECT 5.5 225.035 8.5 227.035 ;
+      RECT 61.5 225.035 64.5 227.035 ;
+      RECT 5.5 250.15 8.5 252.15 ;
+      RECT 61.5 250.15 64.5 252.15 ;
+      RECT 5.5 275.265 8.5 277.265 ;
+      RECT 61.5 275.265 64.5 277.265 ;
+      RECT 5.5 294.78 8.5 296.78 ;
+      RECT 61.5 294.78 64.5 296.78 ;
+      RECT 0.5 333.79 3.5 335.79 ;
+      RECT 66.5 333.79 69.5 335.79 ;
+      RECT 5.5 342.29 8.5 344.29 ;
+      RECT 61.5 342.29 64.5 344.29 ;
+      RECT 0.5 373.52 3.5 375.52 ;
+      RECT 66.5 373.52 69.5 375.52 ;
   END
 END cml_delay
 

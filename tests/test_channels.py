@@ -250,6 +250,32 @@ def test_two_row_block_with_mirrored_trunks():
     assert left.bottom * 0.001 == pytest.approx(block.tracks[(0, "B")][1])
 
 
+# A's stubs reach channels 0 and 1. The trunk limited to channels 0 and 2 passes
+# channel 1 without a cut and draws a track in channel 2, where A had none.
+def test_trunk_limited_to_channels():
+    block = Block(drawing(), {"A": 0.4}, [])
+    lower, upper = block.row(2.0), block.row(2.0)
+    for row in (lower, upper):
+        block.stub("A", row, block.item(row, device(-1, 1)), "T", 0.0, "down")
+    block.trunk("A", 3.0, channels=(0, 2))
+    block.draw()
+
+    assert sorted(block.tracks) == [(0, "A"), (1, "A"), (2, "A")]
+    assert block.tracks[(1, "A")][2] == pytest.approx(0.25)
+    assert block.tracks[(2, "A")][0] == pytest.approx(2.75)
+    cuts = boxes(block.drawing, "Via3")
+    assert len(cuts) == 2 and all(2.75 < x0 and x1 < 3.25 for x0, _, x1, _ in cuts)
+    trunk = block.shapes[("Metal4", "A")].bbox()
+    assert trunk.bottom * 0.001 == pytest.approx(block.tracks[(0, "A")][1])
+    assert trunk.top * 0.001 == pytest.approx(block.tracks[(2, "A")][3])
+
+
+def test_trunk_limited_to_one_channel_refused():
+    block = one_stub({"A": 0.4}, (-1, 1), 0.0, "down")
+    with pytest.raises(RouteError, match="trunk of A at x 3.0 is given 1 channel"):
+        block.trunk("A", 3.0, channels=(1, 1))
+
+
 # SHORTS
 @pytest.mark.parametrize("gap, shorted", [(0.21, False), (0.205, True), (0.0, True), (-0.1, True)])
 @pytest.mark.parametrize("first", ["A", "B"])

@@ -103,7 +103,7 @@ is within 7.5 Gb/s and never above 152.5 Gb/s.
 
 ![cml_delay, drawn by cells/cml_delay.py](cml_delay.png)
 
-The block is 70.0 um wide and 432.28 um tall (30,260 um2). It is a stack of 19 rows of devices from the input
+The block is 70.0 um wide and 376.12 um tall (26,328 um2). It is a stack of 15 rows of devices from the input
 stage at the bottom to the code inverters and bias references at the top, with a routing channel
 between each two rows and at both ends. Signals go upward, so a stage's collectors and the next
 stage's bases meet in the channel between them.
@@ -114,19 +114,31 @@ stage's bases meet in the channel between them.
 | 5, 6 | core followers of the short path and of the long path, with RFS and RFL on the axis |
 | 7 | Gilbert upper pairs, short inside and long outside, RCM on the axis |
 | 8 | output followers, RCO on the axis |
-| 9 to 15 | the seven segments XU0, XU1A, XU1B, XU2A to XU2D, one a row |
-| 16 | thick-oxide switches |
-| 17 | dividers |
-| 18 | code inverters and bias references |
+| 9 | XU2A and XU2B, the tail of XU0 on the axis |
+| 10 | XU1A and XU1B, Q1 of XU0 on the axis |
+| 11 | XU2C and XU2D, Q2 of XU0 on the axis |
+| 12 | thick-oxide switches |
+| 13 | dividers |
+| 14 | code inverters and bias references |
 
-Rows 0 to 17 are mirrored about the vertical axis at x = 35 um. The left half carries INP and the
+Rows 0 to 13 are mirrored about the vertical axis at x = 35 um. The left half carries INP and the
 nets that it drives (AN, SP, L1P, L2N, LP, FSP, FLP, GN, OUTN), the right half their partners.
 Each stage's pair sits on both sides of its tail, and the tails, their resistors and the
 top-level resistors sit on the axis. Because a stage's left device takes the left net of the
 stage below as its base, the devices that carry the Q1 name alternate sides from stage to stage
-and no net crosses the axis. A segment's Q1 (BS) is on the left and its Q2 (BL) on the right, and
-the dividers and switches of the short side are the mirror image of the long side's. Row 18 has
-no partner for either its inverters or its references and lies outside the symmetry window.
+and no net crosses the axis. The dividers and switches of the short side are the mirror image of
+the long side's. Row 14 has no partner for either its inverters or its references and lies
+outside the symmetry window.
+
+The segment rows cannot follow the same rule. QSP and QSN are mirror images and share ES, so ES
+must be its own mirror image, while a segment's Q1 (collector ES) and Q2 (collector EL) would be
+each other's. Each segment row therefore holds two units of one bit as mirror images of each
+other, in the order Q2, Q1, tail from the left edge to the axis and back out on the right. A
+device's mirror partner then has its own collector, base and kind of emitter net: ES, EL, VBG
+and the base nets BS0 to BL2 each map onto themselves, and the two emitter nodes of a row form a
+mirror pair. XU0 has no second unit, so its tail, Q1 and Q2 each sit on the axis of one row. A
+single-emitter npn13G2 is its own mirror image, and its emitter node (EU0) joins rows 9 to 11
+through a trunk on the axis.
 
 The devices are the kit's own PCells for the npn13G2V, rppd and sg13_hv_nmos, our generator
 (hilint/hbt.py) for every npn13G2, and the library's inv_x1 for the code inverters. The npn13G2V
@@ -135,8 +147,12 @@ ties them to GND. R3 of each divider is drawn as two series halves of 19.79 um, 
 
 A Metal2 stub takes each terminal to its net's Metal3 track in the channel above or below, and a
 net that is in several channels joins its tracks through Metal4 trunks. Nets of a mirror pair take
-one track slot, so their wiring is mirrored as well. ES and EL both cross the axis at the Gilbert
-pairs, so there each reaches both trunk positions and is its own mirror image. Every top-level
+one track slot, so their wiring is mirrored as well. A net that is its own mirror image has its
+tracks centred on the axis and a trunk on each side (ES 24 um from the axis, EL 21.5 um, VBG
+1.05 um), or one on the axis (EU0). Each divider base node is on one side, and each segment base net is on
+both, so a base net has two parts that are not joined inside the window. The divider part climbs
+on one trunk (BS on the left, BL on the right) and the segment part on a pair of trunks, and
+both meet on one track in the channel under row 14. Every top-level
 net that is not a port carries a label on its track. KLayout's netlist compare (0.30.8) stopped on
 an internal error (dbNetlistCompareCore.cc, bt_count != failed_match) on this block while only the
 ports were labelled, in the kit's LVS deck and in our symmetry deck alike. With the labels the
@@ -176,23 +192,28 @@ our npn13G2 and inv_x1) is the devices' own and is not sized here.
 
 ## Symmetry
 
-cells/cml_delay.symmetry.json names the axis (x = 35 um), the window (rows 0 to 17 and the
-channels between them, x from 0.5 to 69.5 um, y up to 394.35 um, where the channel below row 18
-begins), ten layers for the mirror XOR
-(Activ, GatPoly, Cont, pSD, EmWind, Metal1 to Metal4 and TopMetal1), 23 device pairs (each stage
-pair, the core and output followers and their sinks, both Gilbert pairs, the seven segments and
-the three switch pairs), the four core followers against the Gilbert devices that they drive, and
-ten net pairs from INP and INN to OUTN and OUTP with a tolerance of 0.5 um or 2 %. `make
-cml-check` runs the symmetry deck on the block (`hilint check --deck symmetry`).
+cells/cml_delay.symmetry.json names the axis (x = 35 um) and the window (rows 0 to 13 and the
+channels between them, x from 0.5 to 69.5 um, y up to 332.19 um, where the channel below row 14
+begins). It lists the 26 layers that are drawn in the window, every one of them for the mirror
+XOR: Activ, Activ.mask, GatPoly, Cont, nSD.block, pSD, TRANS, SalBlock, PolyRes, HeatTrans,
+HeatRes, ThickGateOx, EmWind, EmWiHV, EXTBlock, Metal1 to Metal5, TopMetal1, Via1 to Via4 and
+TopVia1. It also names 32 device pairs (each stage pair, the core and output followers and their
+sinks, both Gilbert pairs, Q1, Q2 and the tail of each pair of segments against their mirror
+images, Q1 against Q2 of each of the seven segments, and the three switch pairs), the four core
+followers against the Gilbert devices that they drive, and ten net pairs from INP and INN to OUTN
+and OUTP with a tolerance of 0.5 um or 2 %. The devices of XU0 lie on the axis and have no
+mirror image, so the XOR judges them on their own and the pair rules compare its Q1 with its Q2. `make cml-check` runs the symmetry deck on the block (`hilint check
+--deck symmetry`).
 
-The deck's first run found 6 XOR differences on Metal3 and Metal4 where ES and EL reached their
-single trunks at different heights in the Gilbert channel, and, once both reached both trunk
-positions, 14 on Metal2 where the segment collectors climbed to ES and EL in different slots.
-Both were mended in the layout by making ES and EL a mirror pair whose trunks span each other's
-tracks. The deck now reports no violation of any of its rules on the block, and every paired net
-has exactly its partner's length, from 22.6 um (INP) to 147.6 um (AN). The deck takes 9.5 s.
-The generator refuses to draw the block when the sidecar's window no longer ends where the
-channel below row 18 begins.
+The deck's first run, on ten layers, found 6 XOR differences on Metal3 and Metal4 and then 14 on
+Metal2, where ES and EL reached their trunks and the segment collectors their tracks at different
+places. Both were mended by routing alone. With the vias in the XOR as well, 64 Via3 cuts differed
+where ES landed on its left trunk and EL on its right one, which no routing can mend while a
+segment's Q1 and Q2 are mirror images. The segment rows were placed again as above. The
+deck now reports no violation of any of its rules on the block, and every paired net has exactly
+its partner's length, from 22.6 um (INP) to 147.6 um (AN). The deck takes about 8 s. The generator
+refuses to draw the block when the sidecar's window no longer ends where the channel below row 14
+begins.
 
 Two faults are planted by sign-off in copies of the project. tests/faults/follower_nx.patch draws
 XFSP.Q1 with three emitters, and the deck must print sym.device.Nx for the block.
@@ -209,8 +230,8 @@ every labelled net a port, so hilint.pex keeps only the schematic's ports, in th
 order, and renames kpex's unnamed nets and elements (\$11 to kpex_11), because ngspice reads a
 dollar sign as a variable. signoff/cml_delay.toml sets `extracted = "build/pex/cml_delay.spice"`.
 Sign-off's pex check takes it when it matches the schematic and holds at least half of Magic's
-capacitance. It holds 1,035 fF against Magic's 1,359 fF. The extraction took 48.5 s with eight
-threads (build/pex/summary.json of the run on commit 8724714).
+capacitance. It holds 1,114 fF against Magic's 1,480 fF. The extraction took 48.6 s with eight
+threads (build/pex/summary.json).
 
 `python -m hilint.pex compare` gives the total capacitance of eight named nets, counting each
 capacitor at both of its ends. Magic's figure comes from `signoff extract` on a configuration
@@ -221,11 +242,11 @@ generator writes for each net and layer (build/cml/wires.json) and the kit's tec
 
 | net | klayout-pex (fF) | Magic (fF) | routed wires to substrate, LEF estimate (fF) |
 | --- | --- | --- | --- |
-| OUTN, OUTP | 9.2 | 10.9 | 5.2 |
+| OUTN, OUTP | 9.7 | 11.5 | 5.2 |
 | AN, AP | 19.1 | 20.3 | 15.9 |
-| GN, GP | 14.8 | 17.6 | 9.0 |
+| GN, GP | 15.2 | 18.0 | 9.0 |
 | CM | 14.7 | 17.2 | 10.8 |
-| VBT | 197.5 | 293.5 | 121.3 |
+| VBT | 182.1 | 264.6 | 110.4 |
 
 For OUTN the estimate is 1.469 um2 and 4.86 um of edge on Metal1 (0.05 + 0.15 fF), 19.08
 um2 and 34.56 um on Metal2 (0.35 + 1.54 fF) and 37.45 um2 and 60.22 um on Metal3 (0.45 + 2.70
@@ -245,26 +266,33 @@ corner and 125 C (1.212 V against 1.3 V). The highest rate is 115 Gb/s at the sl
 
 ## Results after extraction
 
-`signoff run signoff/cml_delay.toml` on commit 8724714 gave SIGNOFF PASS: drc, lvs (125
-devices), lef, pex (klayout-pex's netlist, 1,035 fF of wiring) and every row at every corner on
-that netlist, and both faults were caught. doc/reports/cml_delay.md, written by `make
-cml-layout-report` from that run, has every row at every corner, the delay of each code at each
-corner with its step marked met or missed, the highest VCE of each HBT type at -40, 25 and 125
-C, a plot of delay against code and the eye at the highest rate that opens at tt.
+`signoff run signoff/cml_delay.toml` on the layout with three segment rows gave SIGNOFF PASS:
+drc, lvs (125 devices), lef, pex (klayout-pex's netlist, 1,114 fF of wiring) and every row at
+every corner on that netlist, and both faults were caught. The whole run took 3 min 16 s.
+doc/reports/cml_delay.md, written by `make cml-layout-report` from that run, has every row at
+every corner, the delay of each code at each corner with its step marked met or missed, the
+highest VCE of each HBT type at -40, 25 and 125 C, a plot of delay against code and the eye at
+the highest rate that opens at tt.
 
-Every step is met at every corner. The least is 0.417 ps (code 1, fast) and the largest 1.381 ps
-(code 4, slow), and the range is 5.60 ps at tt, 7.48 ps at slow and 4.36 ps at fast. Code 0
-takes 12.07 ps (rise) and 11.34 ps (fall) at tt and code 7 takes 18.09 and 16.94 ps. The highest
+Every step is met at every corner. The least is 0.462 ps (code 7, fast) and the largest 1.346 ps
+(code 4, slow), and the range is 5.59 ps at tt, 7.47 ps at slow and 4.34 ps at fast. Code 0
+takes 12.15 ps (rise) and 11.41 ps (fall) at tt and code 7 takes 18.14 and 17.00 ps. The highest
 rate that opens is 115 Gb/s at tt, 85 Gb/s at slow and 145 Gb/s at fast. The slow corner meets
-the 40 Gb/s row but misses the 100 Gb/s stretch row (signoff/pending). The highest VCE is 1.210 V
-for npn13G2 and 1.787 V for npn13G2V, both at the fast corner and 125 C.
+the 40 Gb/s row but misses the 100 Gb/s stretch row (signoff/pending). The highest VCE is 1.213 V
+for npn13G2, in the delay bench at the fast corner (-40 C), and 1.787 V for npn13G2V, in the dc
+bench at the fast corner and 125 C.
+
+With one segment a row (commit 8724714, 1,035 fF of wiring) the least step was 0.417 ps, at code
+1 at the fast corner. The step to code 1, which switches XU0 alone, is now 0.661 ps at tt against
+0.514 ps then. The range moved by less than 0.3 %, and the rates and the DC rows did not move.
 
 Against the schematic, the wiring slows the block: the rate at the slow corner falls from 115 to
-85 Gb/s and code 0 at tt from 8.9 to 12.1 ps (rise). The DC rows do not move. The closest rows
+85 Gb/s and code 0 at tt from 8.9 to 12.15 ps (rise). The DC rows do not move. The closest rows
 after extraction are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail
-at the fast corner (4.634 mA against 4.8 mA), the npn13G2 VCE at the fast corner and 125 C (1.210
-V against 1.3 V) and the supply current at the fast corner (42.43 mA against 45 mA).
+at the fast corner (4.634 mA against 4.8 mA), the npn13G2 VCE in the delay bench at the fast
+corner (1.213 V against 1.3 V) and the supply current at the fast corner (42.43 mA against 45 mA).
 
-On Magic's netlist, which sign-off extracted itself before `extracted =` was set (run on commit
-b9b9e15, 1,359 fF of wiring), the steps, range and rates were within 4 % of these and every row
-was met as well. Mismatch was not simulated.
+On Magic's netlist of the layout with one segment a row, which sign-off extracted itself before
+`extracted =` was set (run on commit b9b9e15, 1,359 fF of wiring), the steps, range and rates were
+within 4 % of that layout's figures and every row was met as well. The benches have not been run
+on Magic's netlist of the present layout. Mismatch was not simulated.
