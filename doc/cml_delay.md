@@ -266,9 +266,10 @@ corner and 125 C (1.212 V against 1.3 V). The highest rate is 115 Gb/s at the sl
 
 ## Results after extraction
 
-`signoff run signoff/cml_delay.toml` on the layout with three segment rows gave SIGNOFF PASS:
-drc, lvs (125 devices), lef, pex (klayout-pex's netlist, 1,114 fF of wiring) and every row at
-every corner on that netlist, and both faults were caught. The whole run took 3 min 16 s.
+`signoff run signoff/cml_delay.toml` on commit 9704104, the layout with three segment rows, gave
+SIGNOFF PASS: drc, lvs (125 devices), lef, pex (klayout-pex's netlist, 1,114 fF of wiring) and
+every row at every corner on that netlist, and both faults were caught. The whole run took 3 min
+26 s on eight cores.
 doc/reports/cml_delay.md, written by `make cml-layout-report` from that run, has every row at
 every corner, the delay of each code at each corner with its step marked met or missed, the
 highest VCE of each HBT type at -40, 25 and 125 C, a plot of delay against code and the eye at

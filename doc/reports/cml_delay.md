@@ -1,7 +1,7 @@
 # CML delay after extraction
 
 Written by `python -m hilint.cml_report layout` (`make cml-layout-report`) from the bench logs
-of the last `signoff run signoff/cml_delay.toml` (commit 25e6a04 with uncommitted changes, 2026-12-21). That run judged
+of the last `signoff run signoff/cml_delay.toml` (commit 9704104, 2026-12-21). That run judged
 build/cml/cml_delay.gds (sha256 01b99947f881) against the schematic (sha256 db7235e2a124),
 and its benches ran on the netlist of klayout-pex (sha256 7951fe15de3c), with
 1114 fF of wiring capacitance, coupling included, and no wire
