@@ -71,6 +71,8 @@ CASE_LIST = [
     ("sym.device.stripes", "fail", "stripes_one_sided"),
     ("sym.device.L", "fail", "l_one_stripe"),
     ("sym.device.W", "pass", "l_one_stripe"),
+    ("sym.device.W", "pass", "w_stripes_equal"),
+    ("sym.device.W", "fail", "w_stripes_uneven"),
     # schematics that call subcircuits
     ("sym.device.W", "fail", "hier_pair"),
     ("sym.net.length", "pass", "hier_pair"),
@@ -138,6 +140,8 @@ MEASURED = {
     "hbt_we_step": ["sym.device.W Q1 0.07 (left), Q2 0.07/0.075 (right)",
                     "sym.device.Nx Q1 2.0 (left), Q2 1.0 (right)"],
     "hbt_le_step": ["sym.device.L Q1 1.0 (left), Q2 1.005 (right)"],
+    "w_stripes_uneven": ["sym.device.W MN1 2.0 (left), MN2 2.0 (0.995/1.005) (right)",
+                         "sym.device.stripes MN1 2 (left), MN2 2 (right)"],
     "joined_rail_step": ["sym.device.W MN1 1.0 (left), MN2 1.005 (right)"],
     "axis_y_step": ["sym.device.W MN1 1.0 (below), MN2 1.005 (above)"],
 }

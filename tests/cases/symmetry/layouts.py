@@ -715,3 +715,33 @@ def tail_axis_equal(spec, path):
 def tail_axis_step(spec, path):
     name = axis_tail(spec, path, "tail_axis_step")
     return extend(path, name, "EmWiHV", lambda box: (box[0], box[3], box[2], box[3] + STEP))
+
+
+# UNEVEN STRIPES
+# Two NMOS of two 1.0 um stripes each. In the uneven case the right device's
+# Activ is one grid step short over its first stripe and one step long over
+# its second, split in the middle of the shared drain, so its stripes are
+# 0.995 and 1.005 um and its sum is unchanged.
+def w_stripes_equal(spec, path):
+    return mos_pair(spec, path, "w_stripes_equal", (2.0, 0.13, 2), (2.0, 0.13, 2))
+
+
+def w_stripes_uneven(spec, path):
+    name = mos_pair(spec, path, "w_stripes_uneven", (2.0, 0.13, 2), (2.0, 0.13, 2))
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    activ, poly = (layout.layer(*layers()[layer]) for layer in ("Activ", "GatPoly"))
+    right = max(cell.shapes(activ).each(), key=lambda shape: shape.bbox().right)
+    box = right.bbox()
+    gates = sorted((shape.bbox() for shape in cell.shapes(poly).each()
+                    if box.left < shape.bbox().left and shape.bbox().right < box.right
+                    and shape.bbox().top > box.top), key=lambda gate: gate.left)
+    step = round(STEP / layout.dbu)
+    middle = (gates[0].right + gates[-1].left) // 2
+    region = kdb.Region(box) - kdb.Region(kdb.Box(box.left, box.top - step, middle, box.top))
+    region += kdb.Region(kdb.Box(middle, box.top, box.right, box.top + step))
+    cell.shapes(activ).erase(right)
+    cell.shapes(activ).insert(region.merged())
+    layout.write(str(path))
+    return name

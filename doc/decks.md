@@ -248,6 +248,7 @@ either side of its limit:
 | sym.xor.EmWiHV | two npn13G2V, and one npn13G2V of two emitters on the axis | the right device's emitter one step longer (emwihv_step), or one emitter of the device on the axis (tail_axis_step) |
 | sym.xor.Via2 | two gates, each run down to Metal3 through 2 by 2 Via1 and Via2 arrays | one Via2 cut of the right stack deleted, which must fire that rule alone |
 | sym.device.W, .L | two NMOS of 1.0/0.13 um | one of 1.005 um, or of 0.135 um |
+| sym.device.W (stripes) | two NMOS of two 1.0 um stripes | stripes of 0.995 and 1.005 um, whose sum is still 2.0 um (read as 2.0 (0.995/1.005)) |
 | sym.device.W (HBT) | two npn13G2 with Nx = 2 | the right device's second emitter 0.075 um wide, read as 0.07/0.075 (the kit's Nx reads 1 there) |
 | sym.device.L (HBT) | two npn13G2V of le 1.0 um, with Nx = 1 and with Nx = 2 | le 1.005 um, and only the second emitter 1.005 um long, which the kit's extractor does not read (1.0/1.005) |
 | sym.device.stripes | two NMOS of two stripes (also named through a device joined in parallel) | two stripes against one of the same total width |
