@@ -49,12 +49,7 @@ raise Hilint::DeckError, "#{sidecar.path}: window #{[x0, y0, x1, y1].join(', ')}
 residues = judged.to_h { |layer_name| [layer_name, (shapes_of[layer_name] ^ shapes_of[layer_name].transformed(mirror)).merged] }
 turned = judged.all? { |layer_name| (shapes_of[layer_name] ^ shapes_of[layer_name].transformed(half_turn)).is_empty? }
 point_symmetric = turned && residues.values.any? { |residue| !residue.is_empty? }
-if point_symmetric
-  text = "point-symmetric: the residue of #{judged.join(', ')} vanishes under a half turn about " \
-         "(#{centre.join(', ')}), so the mirror rules do not apply"
-  findings.point_symmetric(centre)
-  findings.note(text)
-end
+findings.point_symmetric(centre) if point_symmetric
 
 Hilint::MIRRORED_LAYERS.each do |layer_name|
   rule = "sym.xor.#{layer_name}"

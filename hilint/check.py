@@ -280,8 +280,9 @@ def write_report(out, spec_path, results, counts, failed=(), layouts=()):
     measured = [f"- {cell}: {text}" for result in results for cell, texts in result.measured.items() for text in texts]
     if measured:
         lines += ["", "## Measured pairs", ""] + measured
-    points = [f"- {cell}: point-symmetric about ({centre[0]}, {centre[1]}) um. Its residue vanishes under a half "
-              f"turn, so the mirror rules do not apply to it." for cell, centre, _ in point_symmetric(results)]
+    points = [f"- {cell}: point-symmetric about ({centre[0]}, {centre[1]}) um. The residue of every judged layer "
+              f"vanishes under a half turn, so the mirror rules do not apply to it."
+              for cell, centre, _ in point_symmetric(results)]
     if points:
         lines += ["", "## Point symmetry", ""] + points
     notes = [f"- {cell}: {text}" for result in results for cell, texts in result.notes.items() for text in texts]

@@ -6,7 +6,8 @@ template conformance, guard-ring integrity and differential symmetry. The cells 
 gdsfactory in a guard-ringed template of 11 tracks (4.62 um), described in doc/template.md. A CML
 programmable delay built from npn13G2 (doc/cml_delay.md) is the proof block of the symmetry
 deck. Its layout (cells/cml_delay.py) is clean in the kit's DRC and in sign-off's LVS, is
-mirrored about one axis by our symmetry deck, and meets every row of its specification in
+an exact mirror image about one axis on every layer that it draws, vias included, in our
+symmetry deck, and meets every row of its specification in
 sign-off's benches on the netlist extracted from it.
 
 ## Commands
