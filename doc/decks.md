@@ -135,16 +135,17 @@ image.
 decks/symmetry.lvs includes the kit LVS deck's own derivations, connections and
 device extraction from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks` (and sets the
 resistor switches to the kit's defaults, as its run script does) and reads the CDL with the kit's
-reader. Nets named in `joined` are passed to `connect_implicit` before extraction, so that a kit
-cell whose rail is drawn in labelled pieces (the SRAM bit-line driver's VDD) matches its
-schematic.
+reader. Nets named in `joined` are passed to `connect_implicit` before extraction, each also with
+a trailing "!" (the SRAM cells label VDD!), so that a kit cell whose rail is drawn in labelled
+pieces (the SRAM bit-line driver's VDD) matches its schematic.
 
 - Each sidecar path is resolved through the schematic's hierarchy first, because KLayout's
   flattened names drop the X and the element letter (Q1 and R1 inside XSHORT both become
   SHORT.1) and a port net takes its parent's name. A device is then known by its flattened name
   and class, and a port net by the parent net that its pin connects to. A path that names no
   device, or two, is exit 2.
-- The schematic is then flattened below its top subcircuit, as the kit's deck does.
+- The schematic is then flattened below its top subcircuit, as the kit's deck does, and every
+  other circuit of the schematic is dropped.
 - Parallel MOS and HBT stripes are joined whatever their parameters, in both netlists, and each
   stripe's own values are kept. KLayout's own combiner joins MOS stripes only at equal L
   and the kit's joins HBTs only at equal we, le and Nx, so a one-sided change of one stripe
