@@ -330,15 +330,15 @@ def test_broken_sidecar_exits_2(folder, message, pair_gds, tmp_path, capsys):
     assert message in err
 
 
-def run_drawn(capsys, tmp_path, drawer, folder):
-    """Draws a case and runs the symmetry deck with a sidecar from the broken cases."""
+def run_drawn(capsys, tmp_path, drawer, sidecars):
+    """Draws a case and runs the symmetry deck with the sidecars of a folder."""
     gds = tmp_path / f"{drawer.__name__}.gds"
     drawer(spec_module.load(TEMPLATE), gds)
-    return run(capsys, gds, "--deck", "symmetry", "--sidecars", BROKEN / folder, "--out", tmp_path / "out")
+    return run(capsys, gds, "--deck", "symmetry", "--sidecars", sidecars, "--out", tmp_path / "out")
 
 
 def test_two_names_of_one_parallel_group_exit_2(tmp_path, capsys):
-    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.stripes_parallel_names, "parallel_pair")
+    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.stripes_parallel_names, BROKEN / "parallel_pair")
     assert status == check.BROKEN
     assert "MN1 and MN3 are one device after parallel devices are joined" in err
 
@@ -383,7 +383,7 @@ def test_unlabelled_followers_name_the_wider_one_by_its_side(tmp_path):
 
 
 def test_a_failed_compare_exits_2_and_the_mirror_findings_are_still_reported(tmp_path, capsys):
-    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.w_step, "miswired")
+    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.w_step, BROKEN / "miswired")
     assert status == check.BROKEN
     assert "the layout and w_step.cdl do not match in connectivity: device" in err
     report = (tmp_path / "out" / "report.md").read_text()
@@ -393,26 +393,20 @@ def test_a_failed_compare_exits_2_and_the_mirror_findings_are_still_reported(tmp
 
 
 def test_a_rail_in_pieces_needs_joined(tmp_path, capsys):
-    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.joined_rail, "unjoined")
+    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.joined_rail, BROKEN / "unjoined")
     assert status == check.BROKEN
     assert "do not match in connectivity" in err and "net layout VSS" in err
 
 
-def run_with(capsys, tmp_path, drawer, sidecars):
-    gds = tmp_path / f"{drawer.__name__}.gds"
-    drawer(spec_module.load(TEMPLATE), gds)
-    return run(capsys, gds, "--deck", "symmetry", "--sidecars", sidecars, "--out", tmp_path / "out")
-
-
 def test_point_symmetric_cell_with_pairs_exits_2(tmp_path, capsys):
-    status, _, err = run_with(capsys, tmp_path, LAYOUTS.point_symmetric, CASES)
+    status, _, err = run_drawn(capsys, tmp_path, LAYOUTS.point_symmetric, CASES)
     assert status == check.BROKEN
     assert "point_symmetric is point-symmetric about (5.0, 0.5) um, not a mirror image" in err
     assert "## Point symmetry" in (tmp_path / "out" / "report.md").read_text()
 
 
 def test_point_symmetric_cell_without_pairs_is_reported(tmp_path, capsys):
-    status, out, _ = run_with(capsys, tmp_path, LAYOUTS.point_symmetric, CASES / "point_only")
+    status, out, _ = run_drawn(capsys, tmp_path, LAYOUTS.point_symmetric, CASES / "point_only")
     assert status == check.CLEAN
     report = (tmp_path / "out" / "report.md").read_text()
     assert "- point_symmetric: point-symmetric about (5.0, 0.5) um." in report
@@ -421,7 +415,7 @@ def test_point_symmetric_cell_without_pairs_is_reported(tmp_path, capsys):
 
 @pytest.mark.parametrize("folder, status", [("", check.VIOLATIONS), ("point_only", check.VIOLATIONS)])
 def test_a_cell_one_step_off_point_symmetry_gets_mirror_residues(folder, status, tmp_path, capsys):
-    found, out, _ = run_with(capsys, tmp_path, LAYOUTS.point_near, CASES / folder)
+    found, out, _ = run_drawn(capsys, tmp_path, LAYOUTS.point_near, CASES / folder)
     assert found == status
     assert "Point symmetry" not in (tmp_path / "out" / "report.md").read_text()
     assert re.search(r"rule sym.xor.Metal1: [1-9]", out), out

@@ -51,13 +51,15 @@ def width_of(length, fingers):
     return 2 * END_SD + fingers * length + (fingers - 1) * SHARED_SD
 
 
-def mos_pair(spec, path, name, left, right, follower=False):
+def mos_pair(spec, path, name, left, right, follower=False, source=None):
     """Two NMOS about the axis; left and right are (width, length, fingers). A follower pair
-    joins the left source to the right gate on Metal2, as net F."""
+    joins the left source to the right gate on Metal2, as net F. A source net given here
+    labels both sources, which the layout leaves apart."""
     drawing = Drawing(name, spec)
     terminals = []
     for side, (width, length, fingers), nets in (
-            (-1, left, ("DL", "GL", "F" if follower else "SL")), (1, right, ("DR", "F" if follower else "GR", "SR"))):
+            (-1, left, ("DL", "GL", "F" if follower else source or "SL")),
+            (1, right, ("DR", "F" if follower else "GR", source or "SR"))):
         size = width_of(length, fingers)
         x0 = AXIS - GAP / 2 - size if side < 0 else AXIS + GAP / 2
         terminals.append(transistor(drawing, drawing.on_grid(x0), 0, width / fingers, length, fingers, nets))
@@ -607,21 +609,13 @@ def via_one_deleted(spec, path):
 # JOINED RAIL
 # Each source is a Metal1 strip of its own labelled VSS; nothing joins the two
 # in the layout, while the schematic has one VSS port.
-def rail_pair(spec, path, name):
-    drawing = Drawing(name, spec)
-    size = width_of(0.13, 1)
-    transistor(drawing, drawing.on_grid(AXIS - GAP / 2 - size), 0, 1.0, 0.13, 1, ("DL", "GL", "VSS"))
-    transistor(drawing, AXIS + GAP / 2, 0, 1.0, 0.13, 1, ("DR", "GR", "VSS"))
-    return finish(drawing, path)
-
-
 def joined_rail(spec, path):
-    return rail_pair(spec, path, "joined_rail")
+    return mos_pair(spec, path, "joined_rail", (1.0, 0.13, 1), (1.0, 0.13, 1), source="VSS")
 
 
 def joined_rail_step(spec, path):
     """The right Activ one grid step taller, under the gate's end cap, so W is 1.005 um."""
-    name = rail_pair(spec, path, "joined_rail_step")
+    name = mos_pair(spec, path, "joined_rail_step", (1.0, 0.13, 1), (1.0, 0.13, 1), source="VSS")
     return extend(path, name, "Activ", lambda box: (box[0], box[3], box[2], box[3] + STEP))
 
 
