@@ -48,7 +48,7 @@ $VERBOSE = nil
 $VERBOSE = false
 derived = {
   'ptap' => ptap_all, 'ntap' => ntap, 'ntap1' => ntap1_tie, 'ngate' => ngate, 'pgate' => pgate,
-  'activ' => activ, 'cont' => cont_drw, 'metal1' => metal1_con, 'gate' => tgate
+  'activ' => activ, 'cont' => cont_drw, 'metal1' => metal1_con, 'gate' => tgate, 'diode' => recog_diode
 }.transform_values { |kit_layer| kit_layer.data.merged }
 
 names.each do |name|
@@ -62,21 +62,25 @@ names.each do |name|
   frame = Hilint.frame(outline, cell_box)
   own = derived.transform_values { |region| Hilint.in_slot(region, slots[name]) }
   kit_tap = { 'ptap' => own['ptap'], 'ntap' => own['ntap'] + own['ntap1'] }
-  gates = { 'ptap' => own['ngate'], 'ntap' => own['pgate'] }
   diffusion = own['activ']
   contacts = own['cont']
   metal = own['metal1']
   all_gates = own['gate']
 
   # RING AND DEVICE DIFFUSION
-  # A ring is Activ that holds no gate, or any Activ loop, unless it lies in
-  # the hole of another ring (a diode or a well tie inside the ring). The
-  # NWell edge of the spec splits the cell into the ptap and the ntap half.
-  candidates = RBA::Region.new
-  diffusion.each do |polygon|
-    piece = RBA::Region.new(polygon)
-    candidates.insert(polygon) if polygon.holes.positive? || piece.interacting(all_gates).is_empty?
-  end
+  # Device diffusion is Activ that holds a transistor gate (one with source or
+  # drain diffusion beside it that is no tap), Activ under the kit's diode
+  # recognition layer, and an island with no tap in it (a diode that the kit
+  # does not recognise). Every other Activ is a ring, unless it lies in the
+  # hole of another ring (a well tie inside the ring). Poly over a ring makes
+  # no transistor, so that ring stays a ring and fails ring.*.tap, as does a
+  # loop with no tap in it. The NWell edge of the spec splits the cell into
+  # the ptap and the ntap half.
+  all_taps = kit_tap['ptap'] + kit_tap['ntap']
+  transistor_gates = all_gates.interacting(diffusion - all_gates - all_taps)
+  gates = { 'ptap' => own['ngate'] & transistor_gates, 'ntap' => own['pgate'] & transistor_gates }
+  free = diffusion.not_interacting(transistor_gates).not_overlapping(own['diode'])
+  candidates = free.overlapping(all_taps) | free.with_holes(1, nil)
   candidates -= candidates.inside(candidates.holes)
   devices = diffusion - candidates
   edge = um.(nwell_edge)
@@ -119,6 +123,15 @@ names.each do |name|
       end
     end
 
+    # A half with no ring is reported once, by ring.*.closed.
+    if ring.is_empty?
+      reason = "no #{kind} ring was found, which ring.#{kind}.closed reports"
+      %w[tap contact width space].each do |rule|
+        findings.not_applicable("ring.#{kind}.#{rule}", spans.nil? && %w[width space].include?(rule) ? NO_RING : reason)
+      end
+      next
+    end
+
     # TAP
     not_tap = (ring - kit_tap[kind]).merged
     if not_tap.is_empty?
@@ -133,10 +146,10 @@ names.each do |name|
     rail_metal = metal.interacting(Hilint.box_region(0, y - half, frame.width, y + half))
     tied = contacts.inside(ring).inside(rail_metal)
     loose = ring.not_interacting(tied)
-    if loose.is_empty? && !ring.is_empty?
+    if loose.is_empty?
       findings.pass("ring.#{kind}.contact")
     else
-      findings.add("ring.#{kind}.contact", ring.is_empty? ? halves[kind] & RBA::Region.new(frame) : loose)
+      findings.add("ring.#{kind}.contact", loose)
     end
 
     # WIDTH AND SPACE

@@ -4,7 +4,7 @@ RULES = {
   'template.boundary' => 'exactly one outline shape, a rectangle at the origin',
   'template.site' => 'width a whole number of sites',
   'template.height' => 'height equal to the track count times the pitch',
-  'template.rail.width' => 'each rail meets both side boundaries at the stated width',
+  'template.rail.width' => 'each rail meets both side boundaries at the stated width, and Metal1 that leaves a rail edge runs on for the strap run',
   'template.rail.position' => 'each rail covers its stated band over the full width',
   'template.nwell.edge' => 'NWell lower edge at the stated y over the full width',
   'template.psd.edge' => 'every horizontal pSD edge at a stated y',
@@ -27,6 +27,7 @@ track_x_pitch = spec['vertical_tracks.pitch']
 track_x_offset = spec['vertical_tracks.offset']
 rail_layer = Hilint.layer(spec['rails.layer'])
 rail_width = spec['rails.width']
+strap_run = spec['rails.strap_run']
 rail_ys = [spec['rails.vss_y'], spec['rails.vdd_y']]
 nwell_edge = spec['nwell.lower_edge_y']
 psd_edges = spec['psd.edges_y']
@@ -74,9 +75,12 @@ names.each do |name|
 
   # RAILS
   # The rail cross-section is taken in a one-grid-step strip inside each side
-  # boundary, where the neighbouring cell's rail must meet it.
+  # boundary, where the neighbouring cell's rail must meet it. Inside the cell
+  # Metal1 may leave a rail edge only as a strap, which runs on for at least
+  # the strap run; a shorter step off the edge widens the rail.
   metal = input(*rail_layer).data.merged
   half = um.(rail_width) / 2
+  run = um.(strap_run)
   findings.pass('template.rail.position')
   findings.pass('template.rail.width')
   rail_ys.each do |rail_y|
@@ -85,13 +89,22 @@ names.each do |name|
     missing = band - metal
     findings.add('template.rail.position', missing) unless missing.is_empty?
 
+    wrong = RBA::Region.new
     [[0, step], [width - step, width]].each do |left, right|
       strip = Hilint.box_region(left, cell_box.bottom - step, right, cell_box.top + step)
       centre = Hilint.box_region(left, y, right, y + 1)
       piece = (metal & strip).merged.interacting(centre)
-      wrong = piece ^ (band & strip)
-      findings.add('template.rail.width', wrong.merged) unless wrong.is_empty?
+      wrong += piece ^ (band & strip)
     end
+
+    [[y + half, y + half + run], [y - half - run, y - half]].each do |bottom, top|
+      zone = Hilint.box_region(0, bottom, width, top)
+      # A column of the zone that Metal1 does not fill from edge to edge holds no
+      # strap. The mode is given because sized(0, run) would take run for the mode.
+      short_columns = (zone - metal).sized(0, run, 2) & zone
+      wrong += (metal & short_columns).interacting(band)
+    end
+    findings.add('template.rail.width', wrong.merged) unless wrong.is_empty?
   end
 
   # NWELL

@@ -53,6 +53,7 @@ FALLBACK = {
     "Vmim": (129, 0),
     "TopVia2": (133, 0),
     "EmWiHV": (156, 0),
+    "Recog.diode": (99, 31),
     "prBoundary": (189, 4),
 }
 
@@ -108,6 +109,7 @@ KIT_NAMES = {
     "Vmim": "Vmimdrawing",
     "TopVia2": "TopVia2drawing",
     "EmWiHV": "EmWiHVdrawing",
+    "Recog.diode": "Recogdiode",
     "prBoundary": "prBoundaryboundary",
 }
 

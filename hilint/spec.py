@@ -60,6 +60,7 @@ REQUIRED = [
     ("rails.width", "positive"),
     ("rails.vss_y", "length"),
     ("rails.vdd_y", "length"),
+    ("rails.strap_run", "positive"),
     ("nwell.lower_edge_y", "length"),
     ("psd.edges_y", "lengths"),
     ("pins.layers", "texts"),

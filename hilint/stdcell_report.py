@@ -29,6 +29,57 @@ class ReportError(RuntimeError):
     pass
 
 
+# READINGS
+# One finding of each rule that fires, opened in the layout and described.
+# The report gives the marker that its own run finds for the named cell, and
+# stops where a rule fires with no reading, or a reading names a cell where
+# its rule found nothing.
+TRUE = "true"
+NOT_ASKED = "not asked for: the kit's template has no guard ring"
+READINGS = {
+    "template.rail.width": (
+        "sg13g2_inv_16", TRUE,
+        "Between the straps that end at x = 7.725 and 8.535 um, the VDD rail's lower edge lies one "
+        "grid step low (3.555 against 3.56 um), so the rail is 0.445 um wide over 0.81 um. It does no "
+        "harm, but it is not the stated 0.44 um."),
+    "template.nwell.edge": (
+        "sg13g2_dfrbp_1", TRUE,
+        "NWell's lower edge rises to 1.85 and 2.215 um over x = 0.935 to 5.22 um and to 1.835 um over "
+        "7.315 to 10.655 um, and drops to 1.74 um between them, where the spec states 1.75 um across "
+        "the cell."),
+    "template.psd.edge": (
+        "sg13g2_dfrbp_1", TRUE,
+        "pSD has horizontal edges at 1.66, 1.75, 1.835 and 2.225 um, where the spec lists -0.18, 0.18, "
+        "1.76 and 3.6 um."),
+    "template.pin.m1_track": (
+        "sg13g2_a21o_1", TRUE,
+        "Pin A2 is a Metal1 box of 0.35 by 0.56 um. Its nearest track crossing (2.88, 0.84 um) lies "
+        "0.125 um below its top edge, short of the 0.145 um that half a Via1 room takes, and no other "
+        "crossing fits either way round."),
+    "template.pin.m2_track": (
+        "sg13g2_sdfbbp_1", TRUE,
+        "Pin D on Metal2 spans x = 1.645 to 2.205 um, so its centre lies at 1.925 um, one grid step "
+        "right of the track at 1.92 um."),
+    "ring.ptap.closed": (
+        "sg13g2_a21o_1", NOT_ASKED,
+        "The VSS tap is a plain stripe under the rail with the NMOS devices above it. The marker is "
+        "the stripe, a ring with no hole in a cell that has NMOS gates."),
+    "ring.ntap.closed": (
+        "sg13g2_a21o_1", NOT_ASKED,
+        "The VDD tap is a plain stripe under the rail with the PMOS devices below it, marked as the "
+        "VSS stripe is."),
+    "ring.ptap.tap": (
+        "sg13g2_fill_1", TRUE,
+        "An Activ finger 0.16 um wide rises from the VSS stripe to 1.03 um, past the stripe's pSD, "
+        "which ends at 0.18 um. That part is n-type and the kit's LVS derives no tap there. It is "
+        "joined to the stripe, so it sits at VSS and does no harm."),
+    "ring.device.enclosed": (
+        "sg13g2_a21o_1", NOT_ASKED,
+        "The NMOS gate at x = 1.265 um stands above the VSS stripe with no ring around it, as every "
+        "gate of the kit's cells does."),
+}
+
+
 # MEASURES
 
 class Stopwatch:
@@ -86,6 +137,33 @@ def markers_by_cell(lyrdb):
             raise ReportError(f"{lyrdb}: marker {number} names no cell")
         counts[cell] += 1
     return dict(counts)
+
+
+def merged_findings(results):
+    """Each cell's entries over both decks."""
+    found = {}
+    for result in results:
+        for cell, entries in result.findings.items():
+            found.setdefault(cell, {}).update(entries)
+    return found
+
+
+def opened(counts, findings, readings):
+    """(rule, cell, first marker, verdict, text) for every rule that fired."""
+    rows = []
+    for rule, entry in counts.items():
+        if not entry["count"]:
+            if rule in readings:
+                raise ReportError(f"{rule}: found nothing in this run, but a reading of it is given")
+            continue
+        if rule not in readings:
+            raise ReportError(f"{rule}: {entry['count']} findings and none of them opened")
+        cell, verdict, text = readings[rule]
+        markers = findings.get(cell, {}).get(rule, {}).get("at", [])
+        if not markers:
+            raise ReportError(f"{rule}: the reading opens {cell}, where this run found nothing")
+        rows.append((rule, cell, markers[0], verdict, text))
+    return rows
 
 
 # ONE TOP CELL
@@ -158,7 +236,7 @@ def marker_line(markers, cells):
     return line
 
 
-def write(path, run, counts, totals, markers, times, cells):
+def write(path, run, counts, totals, readings, markers, times, cells):
     decks_wall = sum(stopwatch.wall for stopwatch in times["decks"].values())
     decks_cpu = sum(stopwatch.cpu for stopwatch in times["decks"].values())
     kit_time = times["kit"]
@@ -177,14 +255,31 @@ def write(path, run, counts, totals, markers, times, cells):
         "",
         "## Counts by rule",
         "",
-        "| rule | violations | cells with violations |",
-        "| --- | --- | --- |",
+        "A rule is not applicable to a cell where the spec gives it nothing to judge (ring width and "
+        "spacing) or where no ring was found in that half of the cell, which ring.*.closed reports.",
+        "",
+        "| rule | violations | cells with violations | cells judged |",
+        "| --- | --- | --- | --- |",
     ]
     for rule, entry in counts.items():
         if entry["not_applicable"] and not entry["cells"]:
-            lines.append(f"| {rule} | not applicable | |")
+            lines.append(f"| {rule} | not applicable | | 0 |")
         else:
-            lines.append(f"| {rule} | {entry['count']} | {entry['with']} |")
+            lines.append(f"| {rule} | {entry['count']} | {entry['with']} | {entry['cells']} |")
+    lines += [
+        "",
+        "## One finding of each rule, opened",
+        "",
+        "Each rule that fired has one finding opened in the layout. It is true where the layout differs "
+        "from the kit's template as template/sg13g2_stdcell.yaml states it, and not asked for where the "
+        "deck reads the layout right but the kit's template has no guard ring to hold it to. The box is "
+        "the first marker of the rule in that cell in this run, in um.",
+        "",
+        "| rule | cell | marker | finding | what the layout shows |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for rule, cell, box, verdict, text in readings:
+        lines.append(f"| {rule} | {cell} | {' '.join(f'{value:.3f}' for value in box)} | {verdict} | {text} |")
     lines += ["", "## Worst cells", "", "| cell | template deck | guard-ring deck | total |", "| --- | --- | --- | --- |"]
     for cell, total in worst_cells(totals, WORST):
         lines.append(f"| {cell} | {totals[cell]['template']} | {totals[cell]['guardring']} | {total} |")
@@ -227,12 +322,13 @@ def main(argv=None):
         run = (f"{gitstate.describe([args.report])}, {klayout_version()}, "
                f"{os.cpu_count()} cores, {datetime.date.today().isoformat()}")
         results, counts, deck_times = run_decks(gds, out / "decks")
+        readings = opened(counts, merged_findings(results), READINGS)
         with Stopwatch() as kit_time:
             markers = kit_drc(out / "all_cells.gds", top, out / "kit_drc")
     except (check.CheckError, kit.KitError, spec_module.SpecError, ReportError) as error:
         print(f"stdcell report: {error}", file=sys.stderr)
         return 2
-    write(args.report, run, counts, by_cell(results), markers, {"decks": deck_times, "kit": kit_time}, cells)
+    write(args.report, run, counts, by_cell(results), readings, markers, {"decks": deck_times, "kit": kit_time}, cells)
     print(f"wrote {args.report}: decks {sum(t.cpu for t in deck_times.values()):.1f} s CPU, kit DRC {kit_time.cpu:.1f} s CPU")
     return 0
 

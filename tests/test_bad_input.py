@@ -243,9 +243,16 @@ def test_a_cell_name_with_a_comma_exits_2(inverter, tmp_path, capsys):
 
 
 def test_the_kit_run_summary_names_every_rule_that_fired():
-    text = (ROOT / "doc" / "decks.md").read_text()
-    assert "template.pin.m2_track: 1 Metal2 pin, in sg13g2_sdfbbp_1" in text
-    assert "ring.ntap.tap: 5 markers in 3 cells" in text
+    report = (ROOT / "doc" / "reports" / "sg13g2_stdcell.md").read_text()
+    table = report.split("## Counts by rule")[1].split("\n## ")[0]
+    rows = [line.split("|")[1:3] for line in table.splitlines() if line.startswith(("| template.", "| ring."))]
+    fired = [rule.strip() for rule, count in rows if count.strip() not in ("0", "not applicable")]
+    assert fired, "no counts in the stdcell report"
+    summary = (ROOT / "doc" / "decks.md").read_text().split("## Run on the kit's library")[1]
+    for rule in fired:
+        parts = rule.split(".")
+        either = rule.replace(f"ring.{parts[1]}.", "ring.*.") if parts[0] == "ring" else rule
+        assert rule in summary or either in summary, f"doc/decks.md does not name {rule}"
 
 
 def test_a_json_input_that_is_not_text_is_refused():

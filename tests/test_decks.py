@@ -1,24 +1,22 @@
+import importlib
 import importlib.util
 import os
 
 import klayout.db as kdb
 import pytest
 
-from hilint import check, spec as spec_module
+from hilint import check, layers, spec as spec_module
+from hilint.library import CELLS
 from conftest import ROOT
 
 TEMPLATE = ROOT / "template" / "hilint11t.yaml"
 KIT_TEMPLATE = ROOT / "template" / "sg13g2_stdcell.yaml"
 CASES = ROOT / "tests" / "cases" / "decks" / "layouts.py"
+LAYER_MAP = layers.FALLBACK
 
 # Cases whose deck gives the wrong answer stay in the list, marked here with
 # the reason; they are reported as expected failures and do not fail CI.
-MISSES = {
-    "rail_wide_in_middle": "template.rail.width reads the rail at the side boundaries only; a rail "
-                           "widened inside the cell cannot be told from a strap to a source",
-    "kit_antenna_diode": "a diode diffusion with no gate and no ring around it is taken for a ring, "
-                         "so the ring deck asks it for a contact to the rail",
-}
+MISSES = {}
 
 
 def layouts():
@@ -87,3 +85,43 @@ def test_ring_cases_in_one_file(tmp_path):
     for cell, rule, outcome in expected:
         count = result.findings[cell][rule]["count"]
         assert (count > 0) == (outcome == "fail"), f"{rule} gave {count} in {cell} among the other cases"
+
+
+# RAILS WIDENED INSIDE EVERY ROW CELL
+# Each row cell gets a rail edge moved out by one grid step over the middle
+# half of its width, touching neither side, on each edge of each rail.
+def widenings(spec):
+    half = spec["rails"]["width"] / 2
+    for rail, y in (("vss", spec["rails"]["vss_y"]), ("vdd", spec["rails"]["vdd_y"])):
+        yield f"{rail}_up", y + half, y + half + spec["grid"]
+        yield f"{rail}_down", y - half - spec["grid"], y - half
+
+
+def test_rail_widened_in_every_row_cell(tmp_path):
+    spec = spec_module.load(TEMPLATE)
+    metal = kdb.LayerInfo(*LAYER_MAP["Metal1"])
+    combined = kdb.Layout()
+    combined.dbu = 0.001
+    widened = []
+    for name in CELLS:
+        path = tmp_path / f"{name}.gds"
+        importlib.import_module(f"cells.{name}").draw(spec).write(path)
+        single = kdb.Layout()
+        single.read(str(path))
+        width = single.cell(name).bbox().width()
+        for suffix, bottom, top in widenings(spec):
+            cell = combined.create_cell(f"{name}_{suffix}")
+            cell.copy_tree(single.cell(name))
+            layer = combined.layer(metal)
+            x0 = round(width / 4 / 5) * 5
+            box = kdb.Box(x0, round(bottom * 1000), width - x0, round(top * 1000))
+            assert not (kdb.Region(box) - kdb.Region(cell.begin_shapes_rec(layer))).is_empty(), cell.name
+            cell.shapes(layer).insert(box)
+            widened.append(cell.name)
+    gds = tmp_path / "widened.gds"
+    combined.write(str(gds))
+
+    results, _counts = check.check(TEMPLATE, [gds], widened, ["template"], tmp_path / "check", jobs=1)
+    (result,) = results
+    missed = [cell for cell in widened if result.findings[cell]["template.rail.width"]["count"] == 0]
+    assert not missed, f"template.rail.width found nothing in {missed}"

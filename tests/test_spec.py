@@ -51,6 +51,9 @@ FAILING = [
     ({"psd.edges_y": [0.18, 0.18]}, "psd.edges_y: values must rise"),
     ({"site": DELETE}, "site.name: missing"),
     ({"rings.ntap.space": DELETE}, "rings.ntap.space: missing"),
+    ({"rails.strap_run": DELETE}, "rails.strap_run: missing"),
+    ({"rails.strap_run": 0}, "rails.strap_run: must be above zero"),
+    ({"rails.strap_run": 0.162}, "rails.strap_run: 0.162 is off the 0.005 um grid"),
 ]
 
 PASSING = [
@@ -60,6 +63,7 @@ PASSING = [
     {"vertical_tracks.offset": 0.245},
     {"rails.width": 0.005},
     {"rings.ptap.width": 0.15},
+    {"rails.strap_run": 0.005},
 ]
 
 

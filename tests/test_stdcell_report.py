@@ -105,7 +105,7 @@ class Times:
 def test_time_table_puts_both_decks_over_the_kit(tmp_path):
     times = {"decks": {"template": Times(4.0, 3.0), "guardring": Times(6.0, 7.0)}, "kit": Times(80.0, 100.0)}
     counts = {"template.height": {"count": 0, "cells": 1, "with": 0, "not_applicable": set()}}
-    report.write(tmp_path / "report.md", "commit abc", counts, {}, {}, times, ["sg13g2_a"])
+    report.write(tmp_path / "report.md", "commit abc", counts, {}, [], {}, times, ["sg13g2_a"])
     text = (tmp_path / "report.md").read_text()
     # (4 + 6) / 80 = 0.125 wall and (3 + 7) / 100 = 0.1 CPU
     assert "| both decks | 10.0 | 10.0 |" in text
@@ -138,3 +138,41 @@ def test_report_without_the_kit_fails(tmp_path, monkeypatch, capsys):
     assert report.main(["--out", str(tmp_path / "out"), "--report", str(tmp_path / "report.md")]) == 2
     assert "PDK_ROOT is not set" in capsys.readouterr().err
     assert not (tmp_path / "report.md").exists()
+
+
+# READINGS
+def counts_of(**rules):
+    return {rule.replace("_", "."): {"count": count} for rule, count in rules.items()}
+
+
+READ = {"template.height": ("sg13g2_a", report.TRUE, "one track tall")}
+FOUND = {"sg13g2_a": {"template.height": {"count": 1, "at": [[0.0, 0.0, 1.0, 4.0]]}}}
+
+
+def test_reading_gives_the_first_marker_of_its_cell():
+    rows = report.opened(counts_of(template_height=1), FOUND, READ)
+    assert rows == [("template.height", "sg13g2_a", [0.0, 0.0, 1.0, 4.0], report.TRUE, "one track tall")]
+
+
+def test_rule_that_fired_unopened_fails():
+    with pytest.raises(report.ReportError, match="template.site: 2 findings and none of them opened"):
+        report.opened(counts_of(template_height=1, template_site=2), FOUND, READ)
+
+
+def test_reading_of_a_cell_without_the_finding_fails():
+    moved = {"template.height": ("sg13g2_b", report.TRUE, "one track tall")}
+    with pytest.raises(report.ReportError, match="opens sg13g2_b, where this run found nothing"):
+        report.opened(counts_of(template_height=1), FOUND, moved)
+
+
+def test_reading_of_a_rule_that_found_nothing_fails():
+    with pytest.raises(report.ReportError, match="found nothing in this run, but a reading"):
+        report.opened(counts_of(template_height=0), {}, READ)
+
+
+def test_findings_of_both_decks_are_merged():
+    template = {"x": {"template.height": {"count": 1, "at": [[0, 0, 1, 1]]}}}
+    ring = {"x": {"ring.ptap.closed": {"count": 0, "at": []}}}
+    results = [check.Result(check.Run(deck, f"{deck}.drc", None, [], {}), findings, {}, None)
+               for deck, findings in (("template", template), ("guardring", ring))]
+    assert set(report.merged_findings(results)["x"]) == {"template.height", "ring.ptap.closed"}

@@ -50,6 +50,31 @@ def boundary_off_origin(spec, path):
     return finish(cell, path)
 
 
+def boundary_one_step_up(spec, path):
+    cell = frame(spec, "boundary_one_step_up")
+    cut(cell, "prBoundary", -1, -1, 3, 6)
+    cell.box("prBoundary", 0, STEP, 1.92, 4.62 + STEP)
+    return finish(cell, path)
+
+
+def boundary_missing(spec, path):
+    cell = frame(spec, "boundary_missing")
+    cut(cell, "prBoundary", -1, -1, 3, 6)
+    return finish(cell, path)
+
+
+def boundary_twice(spec, path):
+    cell = frame(spec, "boundary_twice")
+    cell.box("prBoundary", 2.4, 0, 4.32, 4.62)
+    return finish(cell, path)
+
+
+def boundary_notched(spec, path):
+    cell = frame(spec, "boundary_notched")
+    cut(cell, "prBoundary", 1.92 - STEP, 4.62 - STEP, 1.92, 4.62)
+    return finish(cell, path)
+
+
 def boundary_at_origin(spec, path):
     return finish(frame(spec, "boundary_at_origin"), path)
 
@@ -93,6 +118,45 @@ def rail_wide_in_middle(spec, path):
     cell = frame(spec, "rail_wide_in_middle")
     cell.box("Metal1", 0.48, 0.22, 1.44, 0.22 + STEP)
     return finish(cell, path)
+
+
+def rail_wide_outward_in_middle(spec, path):
+    cell = frame(spec, "rail_wide_outward_in_middle")
+    cell.box("Metal1", 0.48, -0.22 - STEP, 1.44, -0.22)
+    return finish(cell, path)
+
+
+def vdd_rail_one_step_narrow_at_left(spec, path):
+    cell = frame(spec, "vdd_rail_one_step_narrow_at_left")
+    cut(cell, "Metal1", 0, 4.4, 0.2, 4.4 + STEP)
+    return finish(cell, path)
+
+
+def vdd_rail_wide_in_middle(spec, path):
+    cell = frame(spec, "vdd_rail_wide_in_middle")
+    cell.box("Metal1", 0.48, 4.4 - STEP, 1.44, 4.4)
+    return finish(cell, path)
+
+
+# A strap leaves the rail edge and runs on for at least strap_run (0.16 um).
+def strap(spec, name, run, ledge=False):
+    cell = frame(spec, name)
+    cell.box("Metal1", 0.64, 0.22, 0.8, 0.22 + run)
+    if ledge:
+        cell.box("Metal1", 0.8, 0.22, 1.2, 0.22 + STEP)
+    return cell
+
+
+def strap_one_step_short(spec, path):
+    return finish(strap(spec, "strap_one_step_short", 0.16 - STEP), path)
+
+
+def strap_with_ledge(spec, path):
+    return finish(strap(spec, "strap_with_ledge", 0.16, ledge=True), path)
+
+
+def strap_at_run(spec, path):
+    return finish(strap(spec, "strap_at_run", 0.16), path)
 
 
 def rail_stated_width(spec, path):
@@ -141,6 +205,12 @@ def nwell_at_edge(spec, path):
 def psd_one_step_high(spec, path):
     cell = frame(spec, "psd_one_step_high")
     cell.box("pSD", 0.18, 4.44, 1.92 - 0.18, 4.44 + STEP)
+    return finish(cell, path)
+
+
+def psd_lower_edge_one_step_low(spec, path):
+    cell = frame(spec, "psd_lower_edge_one_step_low")
+    cell.box("pSD", 0.18, -0.18 - STEP, 1.92 - 0.18, -0.18)
     return finish(cell, path)
 
 
@@ -274,6 +344,10 @@ def ntap_inner_edge_one_step_thin(spec, path):
     return inverter_cut(spec, path, "ntap_inner_edge_one_step_thin", "Activ", (0.2, 2.35, 1.72, 2.35 + STEP))
 
 
+def ntap_outer_edge_one_step_thin(spec, path):
+    return inverter_cut(spec, path, "ntap_outer_edge_one_step_thin", "Activ", (-0.1, 4.77 - STEP, 2.0, 4.77))
+
+
 def rings_as_drawn(spec, path):
     return finish(inverter(spec, "rings_as_drawn"), path)
 
@@ -320,6 +394,14 @@ def ptap_poly_one_step_over(spec, path):
 def ptap_poly_one_step_short(spec, path):
     cell = frame(spec, "ptap_poly_one_step_short")
     cell.box("GatPoly", 1.0, 1.5, 1.13, 1.72 - STEP)
+    return finish(cell, path)
+
+
+# Poly right across the ring's inner stripe makes no transistor: the ring
+# stays one loop and the stripe under the poly is no tap.
+def ptap_poly_across(spec, path):
+    cell = frame(spec, "ptap_poly_across")
+    cell.box("GatPoly", 1.0, 1.6, 1.13, 1.99)
     return finish(cell, path)
 
 
@@ -394,20 +476,63 @@ def nmos_one_step_inside_ring(spec, path):
 # KIT TEMPLATE
 # Drawn to template/sg13g2_stdcell.yaml: tap stripes under the rails and no ring.
 
-def kit_antenna_diode(spec, path):
-    cell = Drawing("kit_antenna_diode", spec)
-    cell.box("prBoundary", 0, 0, 1.44, 3.78)
+def kit_frame(name, spec, width):
+    cell = Drawing(name, spec)
+    cell.box("prBoundary", 0, 0, width, 3.78)
     for net, y in (("VSS", 0.0), ("VDD", 3.78)):
-        cell.box("Metal1", 0, y - 0.22, 1.44, y + 0.22)
-        cell.pin("Metal1", net, 0, y - 0.22, 1.44, y + 0.22, at=(0.72, y))
-        cell.box("Activ", 0, y - 0.15, 1.44, y + 0.15)
+        cell.box("Metal1", 0, y - 0.22, width, y + 0.22)
+        cell.pin("Metal1", net, 0, y - 0.22, width, y + 0.22, at=(width / 2, y))
+        cell.box("Activ", 0, y - 0.15, width, y + 0.15)
         cell.box("Cont", 0.64, y - 0.08, 0.8, y + 0.08)
-    cell.box("pSD", -0.07, -0.18, 1.51, 0.18)
-    cell.box("NWell", -0.24, 1.75, 1.68, 4.17)
+    cell.box("pSD", -0.07, -0.18, width + 0.07, 0.18)
+    cell.box("NWell", -0.24, 1.75, width + 0.24, 4.17)
+    return cell
+
+
+def antenna_diode(name, spec, recognised):
+    cell = kit_frame(name, spec, 1.44)
     cell.box("Activ", 0.35, 0.49, 1.13, 1.27)
     cell.box("Cont", 0.66, 0.8, 0.82, 0.96)
     cell.box("Metal1", 0.61, 0.75, 0.87, 1.01)
     cell.pin("Metal1", "A", 0.61, 0.75, 0.87, 1.01)
+    if recognised:
+        cell.box("Recog.diode", 0.33, 0.47, 1.15, 1.29)
+        cell.box("pSD", -0.07, 1.76, 1.51, 3.6)
+        cell.box("Activ", 0.215, 2.06, 1.265, 3.4)
+        cell.box("Recog.diode", 0.215, 2.06, 1.265, 3.4)
+        cell.box("Cont", 0.66, 2.65, 0.82, 2.81)
+        cell.box("Metal1", 0.61, 1.01, 0.87, 2.86)
+    return cell
+
+
+def kit_antenna_diode(spec, path):
+    return finish(antenna_diode("kit_antenna_diode", spec, recognised=False), path)
+
+
+# Both diodes of sg13g2_antennanp, n+ below and p+ above, under the kit's
+# diode recognition layer.
+def kit_antenna_diodes_recognised(spec, path):
+    return finish(antenna_diode("kit_antenna_diodes_recognised", spec, recognised=True), path)
+
+
+# A tie cell's NMOS whose source diffusion runs into the VSS stripe, which
+# has its contacts: there is no ring, and nothing else is wrong with it.
+def kit_tie_source_in_stripe(spec, path):
+    cell = kit_frame("kit_tie_source_in_stripe", spec, 1.92)
+    cell.box("Activ", 0.5, 0.0, 1.2, 1.2)
+    cell.box("GatPoly", 0.4, 0.5, 1.3, 0.63)
+    return finish(cell, path)
+
+
+# A flip-flop's p+ source and drain diffusion drawn as one loop that joins
+# the VDD stripe, with two gates across its lower leg.
+def kit_pmos_loop_in_stripe(spec, path):
+    cell = kit_frame("kit_pmos_loop_in_stripe", spec, 2.88)
+    cell.box("pSD", -0.07, 1.76, 2.95, 3.6)
+    cell.polygon("Activ", [(0.3, 2.2), (2.5, 2.2), (2.5, 3.7), (0.3, 3.7), (0.3, 2.6), (0.8, 2.6),
+                           (0.8, 3.3), (2.0, 3.3), (2.0, 2.6), (0.3, 2.6)])
+    for x in (1.0, 1.6):
+        cell.box("GatPoly", x, 2.0, x + 0.13, 2.8)
     return finish(cell, path)
 
 
@@ -415,6 +540,10 @@ def kit_antenna_diode(spec, path):
 # (rule, expected, drawer): "fail" must give the rule a marker, "pass" none.
 TEMPLATE = [
     ("template.boundary", "fail", boundary_off_origin),
+    ("template.boundary", "fail", boundary_one_step_up),
+    ("template.boundary", "fail", boundary_missing),
+    ("template.boundary", "fail", boundary_twice),
+    ("template.boundary", "fail", boundary_notched),
     ("template.boundary", "pass", boundary_at_origin),
     ("template.site", "fail", site_one_step_wide),
     ("template.site", "pass", site_whole),
@@ -424,6 +553,12 @@ TEMPLATE = [
     ("template.rail.width", "fail", rail_one_step_wide),
     ("template.rail.width", "fail", rail_one_step_narrow_at_right),
     ("template.rail.width", "fail", rail_wide_in_middle),
+    ("template.rail.width", "fail", rail_wide_outward_in_middle),
+    ("template.rail.width", "fail", vdd_rail_one_step_narrow_at_left),
+    ("template.rail.width", "fail", vdd_rail_wide_in_middle),
+    ("template.rail.width", "fail", strap_one_step_short),
+    ("template.rail.width", "fail", strap_with_ledge),
+    ("template.rail.width", "pass", strap_at_run),
     ("template.rail.width", "pass", rail_stated_width),
     ("template.rail.position", "fail", rail_one_step_up),
     ("template.rail.position", "fail", rail_one_step_gap),
@@ -433,6 +568,7 @@ TEMPLATE = [
     ("template.nwell.edge", "fail", nwell_one_step_low_outside),
     ("template.nwell.edge", "pass", nwell_at_edge),
     ("template.psd.edge", "fail", psd_one_step_high),
+    ("template.psd.edge", "fail", psd_lower_edge_one_step_low),
     ("template.psd.edge", "pass", psd_at_edges),
     ("template.pin.m1_track", "fail", m1_pin_one_step_narrow),
     ("template.pin.m1_track", "fail", m1_pin_one_step_off_crossing),
@@ -458,6 +594,7 @@ GUARDRING = [
     ("ring.ptap.width", "fail", ptap_outer_edge_one_step_thin),
     ("ring.ptap.width", "pass", rings_as_drawn),
     ("ring.ntap.width", "fail", ntap_inner_edge_one_step_thin),
+    ("ring.ntap.width", "fail", ntap_outer_edge_one_step_thin),
     ("ring.ntap.width", "pass", rings_as_drawn),
     ("ring.ptap.space", "fail", ptap_space_one_step_short),
     ("ring.ptap.space", "pass", ptap_space_stated),
@@ -465,6 +602,8 @@ GUARDRING = [
     ("ring.ntap.space", "pass", ntap_space_stated),
     ("ring.ptap.tap", "fail", ptap_poly_one_step_over),
     ("ring.ptap.tap", "pass", ptap_poly_one_step_short),
+    ("ring.ptap.tap", "fail", ptap_poly_across),
+    ("ring.ptap.closed", "pass", ptap_poly_across),
     ("ring.ntap.tap", "fail", ntap_psd_one_step_over),
     ("ring.ntap.tap", "pass", ntap_psd_one_step_short),
     ("ring.ptap.contact", "fail", ptap_contact_one_step_off_rail),
@@ -479,4 +618,18 @@ GUARDRING = [
 
 KIT_TEMPLATE = [
     ("ring.ptap.contact", "pass", kit_antenna_diode),
+    ("ring.ptap.closed", "pass", kit_antenna_diode),
+    ("ring.ptap.tap", "pass", kit_antenna_diode),
+    ("ring.ptap.closed", "pass", kit_antenna_diodes_recognised),
+    ("ring.ptap.tap", "pass", kit_antenna_diodes_recognised),
+    ("ring.ptap.contact", "pass", kit_antenna_diodes_recognised),
+    ("ring.ntap.closed", "pass", kit_antenna_diodes_recognised),
+    ("ring.ntap.tap", "pass", kit_antenna_diodes_recognised),
+    ("ring.ntap.contact", "pass", kit_antenna_diodes_recognised),
+    ("ring.ptap.closed", "fail", kit_tie_source_in_stripe),
+    ("ring.ptap.contact", "pass", kit_tie_source_in_stripe),
+    ("ring.ptap.tap", "pass", kit_tie_source_in_stripe),
+    ("ring.ntap.closed", "fail", kit_pmos_loop_in_stripe),
+    ("ring.ntap.tap", "pass", kit_pmos_loop_in_stripe),
+    ("ring.ntap.contact", "pass", kit_pmos_loop_in_stripe),
 ]

@@ -7,7 +7,7 @@ track_pitch: 0.42
 height_tracks: 9
 site: {name: CoreSite, width: 0.48}
 vertical_tracks: {pitch: 0.48, offset: 0.24}
-rails: {layer: Metal1, width: 0.44, vss_y: 0.0, vdd_y: 3.78}
+rails: {layer: Metal1, width: 0.44, vss_y: 0.0, vdd_y: 3.78, strap_run: 0.16}
 nwell: {lower_edge_y: 1.75}
 psd: {edges_y: [-0.18, 0.18, 1.76, 3.6]}
 pins:

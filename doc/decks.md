@@ -43,7 +43,7 @@ All lengths come from the spec and are compared on the layout's database grid.
 | template.site | an outline width that is not a whole number of site widths |
 | template.height | an outline height other than height_tracks times track_pitch |
 | template.rail.position | any part of a rail band (the stated width about the stated centre line, over the outline width) that has no Metal1 |
-| template.rail.width | a rail whose Metal1, cut one grid step inside either side boundary, does not span exactly its band |
+| template.rail.width | a rail whose Metal1, cut one grid step inside either side boundary, does not span exactly its band, or Metal1 that steps off a rail edge inside the cell and stops short of the strap run |
 | template.nwell.edge | a gap in NWell just above the stated lower edge within the outline width, or NWell below that edge anywhere, side extensions included |
 | template.psd.edge | a horizontal pSD edge at a y that the spec does not list |
 | template.pin.m1_track | a Metal1 pin shape that covers no track crossing with Via1 room (0.21 by 0.29 um either way round) |
@@ -51,8 +51,11 @@ All lengths come from the spec and are compared on the layout's database grid.
 | template.pin.label | a pin shape with no label of its layer in the top cell, or such a label on no pin shape |
 
 Rail width is read at the side boundaries because that is where a neighbour's rail must meet it.
-Inside the cell a wider rail cannot be told from a strap to a source, so it is not judged there
-(see the misses below).
+Inside the cell, Metal1 may leave a rail edge only as a strap, which runs on away from the rail for
+at least rails.strap_run (0.16 um in both specs, the Metal1 least width M1.a). The deck looks at
+a band of that depth beside each edge of each rail: a column of the band that Metal1 attached to
+the rail does not fill from edge to edge is a step that widens the rail. A strap of any width
+passes, and so does a wire that runs beside the rail without touching it.
 
 ## Guard-ring rules
 
@@ -63,8 +66,14 @@ second a run, so they run once per deck run and not once per cell. The deck plac
 that it checks in a slot of its own, 10 um from the next, under one new top cell, runs the
 derivations over that cell, and takes each cell's shapes back from its slot.
 
-A ring is Activ that holds no gate, or any Activ loop. Rings below the spec's NWell edge are
-ptap rings and rings above it ntap rings. Device diffusion is every other Activ.
+Device diffusion is Activ that holds a transistor gate, that is a gate with source or drain
+diffusion beside it that the kit does not derive as a tap, together with any Activ joined to it.
+Activ under the kit's diode recognition layer (Recog.diode, 99/31) and an island of Activ with
+no tap in it (a diode that is not recognised) are device diffusion too. Every other Activ is a
+ring, unless it lies in the hole of another ring (a well tie inside the ring). Poly over a ring
+makes no transistor, because the diffusion on both sides of it is tap, so that ring stays a ring
+and fails ring.*.tap, as does a ring loop with no tap in it at all. Rings below the spec's NWell
+edge are ptap rings and rings above it ntap rings.
 
 | rule | a violation is |
 | --- | --- |
@@ -73,7 +82,12 @@ ptap rings and rings above it ntap rings. Device diffusion is every other Activ.
 | ring.ptap.space, ring.ntap.space | device diffusion closer than the stated space |
 | ring.ptap.tap, ring.ntap.tap | any part of the ring that the kit does not derive as a tap (ptap: p-Activ outside NWell, not under poly; ntap: n-Activ in NWell, not under poly) |
 | ring.ptap.contact, ring.ntap.contact | a ring with no contact that lies inside it and inside Metal1 joined to its rail (VSS for ptap, VDD for ntap) |
-| ring.device.enclosed | an NMOS gate outside the holes of the ptap ring, or a PMOS gate outside the holes of the ntap ring |
+| ring.device.enclosed | an NMOS transistor gate outside the holes of the ptap ring, or a PMOS transistor gate outside the holes of the ntap ring |
+
+A half of the cell where no ring is found is reported once, by ring.*.closed over the whole
+half. The tap, contact, width and space rules of that half are not applicable there, with that
+reason, so a cell whose tap stripe is joined to a transistor's source (the kit's tie cells) is not
+also asked for a contact that it has.
 
 A gap of one grid step leaves a ring with no hole, and the marker is put on the mouth of the gap.
 Vertical ring edges are half-stripes on the side boundaries, so a lone cell's ring is 0.15 um wide
@@ -221,21 +235,35 @@ the shapes with a square of each width shows where that width fits.
 ## Cases
 
 tests/cases/decks/layouts.py draws every case from our own cells or a bare frame and changes one
-feature by one grid step (5 nm). One case is drawn to the kit's template instead. Every rule has
-a case that must fail it and one that must pass it, on either side of its limit (ring.device.enclosed
-on both of its sides, an NMOS gate one step into the ptap ring and one step inside its hole as
-well as the PMOS pair), and tests/test_decks.py runs each through the driver in its own
-folder. Some rules have further failing cases on the other side (one step tall and one step short,
-for example). One more test puts every ring case in one GDS at the same origin and runs the
-ring deck once over all of them, so a case that took shapes from its neighbour's slot would fail.
+feature by one grid step (5 nm). Every rule has a case that must fail it and one that must pass
+it, on either side of its limit (ring.device.enclosed on both of its sides, an NMOS gate one step
+into the ptap ring and one step inside its hole as well as the PMOS pair), and
+tests/test_decks.py runs each through the driver in its own folder. Some rules have further
+failing cases on the other side (one step tall and one step short, for example), and
+template.boundary has one for each way an outline can be wrong (one step right, one step up,
+missing, drawn twice, notched). template.rail.width has cases on both edges of both rails, at a
+side boundary and in the middle, and a strap one step short of the strap run, a strap with a
+one-step ledge beside it and a strap at the run. One more test puts every ring case in one GDS at
+the same origin and runs the ring deck once over all of them, so a case that took shapes from its
+neighbour's slot would fail. Another widens a rail edge by one step over the middle half of each
+of the ten row cells, on each edge of each rail (40 cells in one run), and template.rail.width
+must mark every one.
+
+The ring deck's reading of cells without rings has cases drawn to the kit's template:
+
+| case | what it shows |
+| --- | --- |
+| kit_tie_source_in_stripe | a tie cell's NMOS source runs into the contacted VSS stripe: ring.ptap.closed marks the half, and tap and contact are not applicable |
+| kit_pmos_loop_in_stripe | p+ source and drain diffusion in one loop that joins the VDD stripe, two gates across it: ring.ntap.closed marks the half, and it is not read as an ntap ring |
+| kit_antenna_diodes_recognised | the two diodes of sg13g2_antennanp under Recog.diode: each half passes closed, tap and contact |
+| kit_antenna_diode | the n+ diode alone, with no Recog.diode: an island with no tap, so it is no ring piece and the ptap half passes |
+| ptap_poly_across (our template) | poly right across the ptap ring's inner edge: the ring stays one loop and fails ring.ptap.tap alone |
 
 A case that the deck gets wrong stays in the list as an expected failure, with its reason, and is
 named in signoff/pending:
 
 | case | rule | why it is missed |
 | --- | --- | --- |
-| rail_wide_in_middle | template.rail.width | the rail is read at the side boundaries only |
-| kit_antenna_diode | ring.ptap.contact | drawn to the kit's template: a diode with no gate and no ring around it is taken for a ring |
 | length_diagonal | sym.net.length | a 45 degree wire reads 1.41 times too long |
 
 tests/cases/symmetry/ holds the symmetry cases, each a drawer in layouts.py with its sidecar
@@ -330,25 +358,29 @@ the same run, so their CPU times can be compared. The file gives the counts by r
 cells and the times of each deck and of the kit's DRC. It takes about two minutes and is not part
 of CI, and `make` runs the decks part alone.
 
-The run recorded there (commit 28c6b84, 2026-12-20) found no outline, site, height, rail or label violation on
-any of the 84 cells, so the kit's template spec describes its cells. What it did find:
+The run recorded there (RUN_COMMIT, RUN_DATE) found no outline, site, height, rail position or label
+violation on any of the 84 cells. The report opens one finding of each rule that fired and says
+whether it is true or a reading that the kit's template does not ask for. What the run found:
 
 - template.pin.m1_track: 41 Metal1 pins in 19 cells cover no crossing of the kit's own tracks
   (x = 0.48 k, y = 0.42 k) with room for a Via1, for example 6 in sg13g2_sdfbbp_1 and the rails
   of the one-site sg13g2_fill_1, whose only crossings lie on its side boundaries.
 - template.nwell.edge and template.psd.edge: 14 cells, the flip-flops, latches, clock gates and
   sg13g2_mux4_1, draw NWell or pSD edges at other heights than the rest of the library.
-- ring.*.closed and ring.device.enclosed: nearly every cell, because the kit's taps are stripes
-  under the rails and not rings. ring.*.contact marks 17 and 18 cells. In most of them the tap
-  diffusion is merged with a transistor's, so no ring is found at all and the whole half of the
-  cell is marked. In sg13g2_antennanp the diode diffusions, which hold no gate and lie in no
-  ring's hole, are taken as rings without a contact, which is a false finding of the deck.
-- ring.ptap.tap: sg13g2_fill_1 to sg13g2_fill_8 and sg13g2_antennanp have n-type Activ joined to
-  the ptap stripe, which the kit's LVS does not derive as a tap.
-- ring.ntap.tap: 5 markers in 3 cells, where the kit's LVS does not derive part of the ntap
-  stripe as a tap.
-- template.pin.m2_track: 1 Metal2 pin, in sg13g2_sdfbbp_1, whose centre is off the vertical
-  tracks.
+- template.rail.width: sg13g2_inv_16, whose VDD rail edge lies one grid step low over 0.81 um
+  between two straps.
+- template.pin.m2_track: 1 Metal2 pin, in sg13g2_sdfbbp_1, one grid step off its track.
+- ring.*.closed and ring.device.enclosed: 79 cells each, because the kit's taps are stripes under
+  the rails and not rings. A stripe that stands alone is marked as a ring with no hole. Where the
+  stripe is joined to a transistor's source or drain (the tie cells, latches and flip-flops), no
+  ring is found and the whole half of the cell is marked. The tap and contact rules are not
+  applicable to such a half, so ring.*.contact is judged only where a stripe stands alone, and
+  there it finds every stripe contacted under its rail.
+- ring.ptap.tap: sg13g2_fill_1 to sg13g2_fill_8 have an n-type Activ finger joined to the ptap
+  stripe, which the kit's LVS does not derive as a tap.
 
-The kit's own DRC found one marker (pSD.k in sg13g2_fill_1). The report gives the times of
-its run.
+The two diodes of sg13g2_antennanp lie under the kit's diode recognition layer and are device
+diffusion, so the cell has no ring finding. sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2 join their PMOS
+source and drain diffusion to the VDD stripe in one loop, which is device diffusion and no ntap
+ring, so ring.ntap.closed marks that half. The kit's own DRC found one marker (pSD.k in
+sg13g2_fill_1). The report gives the times of its run.

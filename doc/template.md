@@ -26,6 +26,10 @@ The stack below is read from the spec. Every y is from the cell's lower boundary
 | 4.47 to 4.77 | ntap1 ring, outer edge, contacted to VDD | as the ptap edge |
 | 4.40 to 4.84 | VDD rail, Metal1 0.44 wide | shared with the flipped row above |
 
+Metal1 leaves a rail only as a strap that runs on for at least 0.16 um (M1.a), which the spec
+states as rails.strap_run. A shorter step off the rail edge would make the rail wider there than
+its neighbour's, and the template deck reports it as template.rail.width.
+
 Gates never cross the rings on poly, because poly over a ring would form a device and break the
 tap. Each gate ends in a contacted pad inside its own ring, and the NMOS and PMOS pads are joined
 on Metal1 across the inner ring edges. The fixed part of the stack is therefore 2.62 um, 0.22 um
