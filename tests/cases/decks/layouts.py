@@ -41,6 +41,20 @@ def finish(cell, path):
     return cell.write_and_free(path)
 
 
+def frame_box(spec, path, name, layer, *box):
+    """A bare frame with one box added."""
+    cell = frame(spec, name)
+    cell.box(layer, *box)
+    return finish(cell, path)
+
+
+def frame_cut(spec, path, name, layer, *box):
+    """A bare frame with one box cut away."""
+    cell = frame(spec, name)
+    cut(cell, layer, *box)
+    return finish(cell, path)
+
+
 # TEMPLATE DECK
 
 def boundary_off_origin(spec, path):
@@ -58,21 +72,15 @@ def boundary_one_step_up(spec, path):
 
 
 def boundary_missing(spec, path):
-    cell = frame(spec, "boundary_missing")
-    cut(cell, "prBoundary", -1, -1, 3, 6)
-    return finish(cell, path)
+    return frame_cut(spec, path, "boundary_missing", "prBoundary", -1, -1, 3, 6)
 
 
 def boundary_twice(spec, path):
-    cell = frame(spec, "boundary_twice")
-    cell.box("prBoundary", 2.4, 0, 4.32, 4.62)
-    return finish(cell, path)
+    return frame_box(spec, path, "boundary_twice", "prBoundary", 2.4, 0, 4.32, 4.62)
 
 
 def boundary_notched(spec, path):
-    cell = frame(spec, "boundary_notched")
-    cut(cell, "prBoundary", 1.92 - STEP, 4.62 - STEP, 1.92, 4.62)
-    return finish(cell, path)
+    return frame_cut(spec, path, "boundary_notched", "prBoundary", 1.92 - STEP, 4.62 - STEP, 1.92, 4.62)
 
 
 def boundary_at_origin(spec, path):
@@ -103,39 +111,27 @@ def height_eleven_tracks(spec, path):
 
 
 def rail_one_step_wide(spec, path):
-    cell = frame(spec, "rail_one_step_wide")
-    cell.box("Metal1", 0, 0.22, 1.92, 0.22 + STEP)
-    return finish(cell, path)
+    return frame_box(spec, path, "rail_one_step_wide", "Metal1", 0, 0.22, 1.92, 0.22 + STEP)
 
 
 def rail_one_step_narrow_at_right(spec, path):
-    cell = frame(spec, "rail_one_step_narrow_at_right")
-    cut(cell, "Metal1", 1.72, 0.22 - STEP, 1.92, 0.22)
-    return finish(cell, path)
+    return frame_cut(spec, path, "rail_one_step_narrow_at_right", "Metal1", 1.72, 0.22 - STEP, 1.92, 0.22)
 
 
 def rail_wide_in_middle(spec, path):
-    cell = frame(spec, "rail_wide_in_middle")
-    cell.box("Metal1", 0.48, 0.22, 1.44, 0.22 + STEP)
-    return finish(cell, path)
+    return frame_box(spec, path, "rail_wide_in_middle", "Metal1", 0.48, 0.22, 1.44, 0.22 + STEP)
 
 
 def rail_wide_outward_in_middle(spec, path):
-    cell = frame(spec, "rail_wide_outward_in_middle")
-    cell.box("Metal1", 0.48, -0.22 - STEP, 1.44, -0.22)
-    return finish(cell, path)
+    return frame_box(spec, path, "rail_wide_outward_in_middle", "Metal1", 0.48, -0.22 - STEP, 1.44, -0.22)
 
 
 def vdd_rail_one_step_narrow_at_left(spec, path):
-    cell = frame(spec, "vdd_rail_one_step_narrow_at_left")
-    cut(cell, "Metal1", 0, 4.4, 0.2, 4.4 + STEP)
-    return finish(cell, path)
+    return frame_cut(spec, path, "vdd_rail_one_step_narrow_at_left", "Metal1", 0, 4.4, 0.2, 4.4 + STEP)
 
 
 def vdd_rail_wide_in_middle(spec, path):
-    cell = frame(spec, "vdd_rail_wide_in_middle")
-    cell.box("Metal1", 0.48, 4.4 - STEP, 1.44, 4.4)
-    return finish(cell, path)
+    return frame_box(spec, path, "vdd_rail_wide_in_middle", "Metal1", 0.48, 4.4 - STEP, 1.44, 4.4)
 
 
 # A strap leaves the rail edge and runs on for at least strap_run (0.16 um).
@@ -164,9 +160,7 @@ def rail_stated_width(spec, path):
 
 
 def rail_one_step_gap(spec, path):
-    cell = frame(spec, "rail_one_step_gap")
-    cut(cell, "Metal1", 0.9, 4.3, 0.9 + STEP, 5.0)
-    return finish(cell, path)
+    return frame_cut(spec, path, "rail_one_step_gap", "Metal1", 0.9, 4.3, 0.9 + STEP, 5.0)
 
 
 def rail_one_step_up(spec, path):
@@ -181,21 +175,15 @@ def rail_at_position(spec, path):
 
 
 def nwell_one_step_low(spec, path):
-    cell = frame(spec, "nwell_one_step_low")
-    cell.box("NWell", -0.24, 2.11 - STEP, 1.92 + 0.24, 2.11)
-    return finish(cell, path)
+    return frame_box(spec, path, "nwell_one_step_low", "NWell", -0.24, 2.11 - STEP, 1.92 + 0.24, 2.11)
 
 
 def nwell_one_step_high(spec, path):
-    cell = frame(spec, "nwell_one_step_high")
-    cut(cell, "NWell", -1, 2.11, 3, 2.11 + STEP)
-    return finish(cell, path)
+    return frame_cut(spec, path, "nwell_one_step_high", "NWell", -1, 2.11, 3, 2.11 + STEP)
 
 
 def nwell_one_step_low_outside(spec, path):
-    cell = frame(spec, "nwell_one_step_low_outside")
-    cell.box("NWell", -0.24, 2.11 - STEP, 0, 2.11)
-    return finish(cell, path)
+    return frame_box(spec, path, "nwell_one_step_low_outside", "NWell", -0.24, 2.11 - STEP, 0, 2.11)
 
 
 def nwell_at_edge(spec, path):
@@ -203,15 +191,11 @@ def nwell_at_edge(spec, path):
 
 
 def psd_one_step_high(spec, path):
-    cell = frame(spec, "psd_one_step_high")
-    cell.box("pSD", 0.18, 4.44, 1.92 - 0.18, 4.44 + STEP)
-    return finish(cell, path)
+    return frame_box(spec, path, "psd_one_step_high", "pSD", 0.18, 4.44, 1.92 - 0.18, 4.44 + STEP)
 
 
 def psd_lower_edge_one_step_low(spec, path):
-    cell = frame(spec, "psd_lower_edge_one_step_low")
-    cell.box("pSD", 0.18, -0.18 - STEP, 1.92 - 0.18, -0.18)
-    return finish(cell, path)
+    return frame_box(spec, path, "psd_lower_edge_one_step_low", "pSD", 0.18, -0.18 - STEP, 1.92 - 0.18, -0.18)
 
 
 def psd_at_edges(spec, path):
@@ -327,9 +311,7 @@ def solid_column(spec, path):
 
 # An n+ diffusion with no gate (an antenna diode) inside the ptap ring is no ring.
 def diode_inside_ptap_ring(spec, path):
-    cell = frame(spec, "diode_inside_ptap_ring")
-    cell.box("Activ", 0.8, 0.8, 1.2, 1.2)
-    return finish(cell, path)
+    return frame_box(spec, path, "diode_inside_ptap_ring", "Activ", 0.8, 0.8, 1.2, 1.2)
 
 
 def ptap_inner_edge_one_step_thin(spec, path):
@@ -386,35 +368,25 @@ def ntap_space_stated(spec, path):
 
 
 def ptap_poly_one_step_over(spec, path):
-    cell = frame(spec, "ptap_poly_one_step_over")
-    cell.box("GatPoly", 1.0, 1.5, 1.13, 1.72 + STEP)
-    return finish(cell, path)
+    return frame_box(spec, path, "ptap_poly_one_step_over", "GatPoly", 1.0, 1.5, 1.13, 1.72 + STEP)
 
 
 def ptap_poly_one_step_short(spec, path):
-    cell = frame(spec, "ptap_poly_one_step_short")
-    cell.box("GatPoly", 1.0, 1.5, 1.13, 1.72 - STEP)
-    return finish(cell, path)
+    return frame_box(spec, path, "ptap_poly_one_step_short", "GatPoly", 1.0, 1.5, 1.13, 1.72 - STEP)
 
 
 # Poly right across the ring's inner stripe makes no transistor: the ring
 # stays one loop and the stripe under the poly is no tap.
 def ptap_poly_across(spec, path):
-    cell = frame(spec, "ptap_poly_across")
-    cell.box("GatPoly", 1.0, 1.6, 1.13, 1.99)
-    return finish(cell, path)
+    return frame_box(spec, path, "ptap_poly_across", "GatPoly", 1.0, 1.6, 1.13, 1.99)
 
 
 def ntap_psd_one_step_over(spec, path):
-    cell = frame(spec, "ntap_psd_one_step_over")
-    cell.box("pSD", 0.18, 2.5 - STEP, 1.74, 2.53)
-    return finish(cell, path)
+    return frame_box(spec, path, "ntap_psd_one_step_over", "pSD", 0.18, 2.5 - STEP, 1.74, 2.53)
 
 
 def ntap_psd_one_step_short(spec, path):
-    cell = frame(spec, "ntap_psd_one_step_short")
-    cell.box("pSD", 0.18, 2.5 + STEP, 1.74, 2.53)
-    return finish(cell, path)
+    return frame_box(spec, path, "ntap_psd_one_step_short", "pSD", 0.18, 2.5 + STEP, 1.74, 2.53)
 
 
 # fill_x1 has one ring contact under each rail, at x 0.16 to 0.32.
