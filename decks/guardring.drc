@@ -74,13 +74,16 @@ names.each do |name|
   # does not recognise). Every other Activ is a ring, unless it lies in the
   # hole of another ring (a well tie inside the ring). Poly over a ring makes
   # no transistor, so that ring stays a ring and fails ring.*.tap, as does a
-  # loop with no tap in it. The NWell edge of the spec splits the cell into
-  # the ptap and the ntap half.
+  # loop with no tap in it. Where device diffusion runs into a ring, the tap
+  # part of the piece is still a loop, and it is the ring, so the join fails
+  # ring.*.space. The NWell edge of the spec splits the cell into the ptap and
+  # the ntap half.
   all_taps = kit_tap['ptap'] + kit_tap['ntap']
   transistor_gates = all_gates.interacting(diffusion - all_gates - all_taps)
   gates = { 'ptap' => own['ngate'] & transistor_gates, 'ntap' => own['pgate'] & transistor_gates }
   free = diffusion.not_interacting(transistor_gates).not_overlapping(own['diode'])
-  candidates = free.overlapping(all_taps) | free.with_holes(1, nil)
+  joined_loops = (diffusion.interacting(transistor_gates) & all_taps).merged.with_holes(1, nil)
+  candidates = free.overlapping(all_taps) | free.with_holes(1, nil) | joined_loops
   candidates -= candidates.inside(candidates.holes)
   devices = diffusion - candidates
   edge = um.(nwell_edge)
@@ -179,8 +182,10 @@ names.each do |name|
   end
 
   # ENCLOSED
+  # The holes are taken of the Activ that holds the ring, so a device joined to
+  # the ring is not inside them.
   stray = RBA::Region.new
-  gates.each { |kind, kind_gates| stray += kind_gates.not_inside(ring_of[kind].holes) }
+  gates.each { |kind, kind_gates| stray += kind_gates.not_inside(diffusion.overlapping(ring_of[kind]).holes) }
   if stray.is_empty?
     findings.pass('ring.device.enclosed')
   else

@@ -14,8 +14,9 @@ KIT_TEMPLATE = ROOT / "template" / "sg13g2_stdcell.yaml"
 CASES = ROOT / "tests" / "cases" / "decks" / "layouts.py"
 LAYER_MAP = layers.FALLBACK
 
-# Cases whose deck gives the wrong answer stay in the list, marked here with
-# the reason; they are reported as expected failures and do not fail CI.
+# Cases whose deck gives the wrong answer stay in the list, marked here by rule
+# and drawer with the reason; they are reported as expected failures and do
+# not fail CI.
 MISSES = {}
 
 
@@ -34,7 +35,8 @@ ALL = ([("template", *case, TEMPLATE) for case in LAYOUTS.TEMPLATE]
 
 def params():
     for deck, rule, expected, drawer, spec_path in ALL:
-        marks = [pytest.mark.xfail(reason=MISSES[drawer.__name__], strict=True)] if drawer.__name__ in MISSES else []
+        miss = MISSES.get((rule, drawer.__name__))
+        marks = [pytest.mark.xfail(reason=miss, strict=True)] if miss else []
         yield pytest.param(deck, rule, expected, drawer, spec_path, id=f"{rule}-{expected}-{drawer.__name__}",
                            marks=marks)
 
@@ -76,7 +78,9 @@ def test_ring_cases_in_one_file(tmp_path):
             single = kdb.Layout()
             single.read(str(path))
             combined.create_cell(cells[drawer]).copy_tree(single.cell(cells[drawer]))
-        expected.append((cells[drawer], rule, outcome))
+        # a listed miss is judged in its own case, as an expected failure
+        if (rule, drawer.__name__) not in MISSES:
+            expected.append((cells[drawer], rule, outcome))
     gds = tmp_path / "ring_cases.gds"
     combined.write(str(gds))
 

@@ -583,8 +583,10 @@ GUARDRING = [
     ("ring.ntap.contact", "fail", ntap_contact_one_step_off_rail),
     ("ring.ntap.contact", "pass", ntap_contact_under_rail),
     ("ring.device.enclosed", "fail", pmos_one_step_into_ring),
+    ("ring.ntap.space", "fail", pmos_one_step_into_ring),
     ("ring.device.enclosed", "pass", pmos_one_step_inside_ring),
     ("ring.device.enclosed", "fail", nmos_one_step_into_ring),
+    ("ring.ptap.space", "fail", nmos_one_step_into_ring),
     ("ring.device.enclosed", "pass", nmos_one_step_inside_ring),
 ]
 

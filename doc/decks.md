@@ -72,8 +72,10 @@ Activ under the kit's diode recognition layer (Recog.diode, 99/31) and an island
 no tap in it (a diode that is not recognised) are device diffusion too. Every other Activ is a
 ring, unless it lies in the hole of another ring (a well tie inside the ring). Poly over a ring
 makes no transistor, because the diffusion on both sides of it is tap, so that ring stays a ring
-and fails ring.*.tap, as does a ring loop with no tap in it at all. Rings below the spec's NWell
-edge are ptap rings and rings above it ntap rings.
+and fails ring.*.tap, as does a ring loop with no tap in it at all. Where device diffusion runs
+into a ring, the tap part of the joined piece still forms a loop of its own, and that loop is
+the ring, so the join is ring.*.space. A tap stripe joined to a transistor forms no loop and is
+no ring. Rings below the spec's NWell edge are ptap rings and rings above it ntap rings.
 
 | rule | a violation is |
 | --- | --- |
@@ -258,6 +260,7 @@ The ring deck's reading of cells without rings has cases drawn to the kit's temp
 | kit_antenna_diodes_recognised | the two diodes of sg13g2_antennanp under Recog.diode: each half passes closed, tap and contact |
 | kit_antenna_diode | the n+ diode alone, with no Recog.diode: an island with no tap, so it is no ring piece and the ptap half passes |
 | ptap_poly_across (our template) | poly right across the ptap ring's inner edge: the ring stays one loop and fails ring.ptap.tap alone |
+| nmos_one_step_into_ring, pmos_one_step_into_ring (our template) | a device whose diffusion runs one step into its ring: the ring's tap is still a loop, so ring.*.space marks the join and ring.device.enclosed the gate |
 
 A case that the deck gets wrong stays in the list as an expected failure, with its reason, and is
 named in signoff/pending:
