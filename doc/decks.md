@@ -361,7 +361,7 @@ the same run, so their CPU times can be compared. The file gives the counts by r
 cells and the times of each deck and of the kit's DRC. It takes about two minutes and is not part
 of CI, and `make` runs the decks part alone.
 
-The run recorded there (commit 9e3e18b, 2026-12-21) found no outline, site, height, rail position or label
+The run recorded there (commit 56169c6, 2026-12-21) found no outline, site, height, rail position or label
 violation on any of the 84 cells. The report opens one finding of each rule that fired and says
 whether it is true or a reading that the kit's template does not ask for. What the run found:
 

@@ -2,7 +2,7 @@
 
 We ran the template and guard-ring decks on every cell of the kit's sg13g2_stdcell GDS (84 cells), read where the kit installs it, with template/sg13g2_stdcell.yaml. That spec states the kit's own 9-track template and no guard ring, so the ring width and spacing rules have nothing to hold the kit's cells to and are reported as not applicable. The other ring rules still look for a closed ring around each cell's devices. The kit's cells have plain tap stripes under their rails, so ring.*.closed and ring.device.enclosed mark nearly every cell.
 
-Made by `python -m hilint.stdcell_report` at commit 9e3e18b, KLayout 0.30.8, 8 cores, 2026-12-21.
+Made by `python -m hilint.stdcell_report` at commit 56169c6, KLayout 0.30.8, 8 cores, 2026-12-21.
 
 ## Counts by rule
 
@@ -69,10 +69,10 @@ Both sides did the same work on the same machine in this one run, one process ea
 
 | run | wall (s) | CPU (s) |
 | --- | --- | --- |
-| template deck | 4.0 | 3.9 |
-| guard-ring deck | 4.6 | 4.6 |
-| both decks | 8.6 | 8.5 |
-| kit run_drc.py | 94.2 | 102.5 |
-| both decks over the kit's DRC | 0.091 | 0.083 |
+| template deck | 3.7 | 3.7 |
+| guard-ring deck | 4.7 | 4.6 |
+| both decks | 8.4 | 8.3 |
+| kit run_drc.py | 87.6 | 95.1 |
+| both decks over the kit's DRC | 0.096 | 0.088 |
 
 Markers from the kit's DRC: 1, in 1 of the 84 cells (sg13g2_fill_1 1).
