@@ -81,8 +81,9 @@ names.each do |name|
   all_taps = kit_tap['ptap'] + kit_tap['ntap']
   transistor_gates = all_gates.interacting(diffusion - all_gates - all_taps)
   gates = { 'ptap' => own['ngate'] & transistor_gates, 'ntap' => own['pgate'] & transistor_gates }
-  free = diffusion.not_interacting(transistor_gates).not_overlapping(own['diode'])
-  joined_loops = (diffusion.interacting(transistor_gates) & all_taps).merged.with_holes(1, nil)
+  holding, free = diffusion.split_interacting(transistor_gates)
+  free = free.not_overlapping(own['diode'])
+  joined_loops = (holding & all_taps).merged.with_holes(1, nil)
   candidates = free.overlapping(all_taps) | free.with_holes(1, nil) | joined_loops
   candidates -= candidates.inside(candidates.holes)
   devices = diffusion - candidates

@@ -1,10 +1,9 @@
 import json
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import netlist, textfile
+from hilint import kit, netlist, textfile
 from hilint.spec import NM
 
 # Layers that decks/symmetry.drc can mirror (MIRRORED_LAYERS in decks/hilint.rb).
@@ -190,10 +189,11 @@ def load(path, cell):
 
 def kit_path(schematic, path):
     """A schematic read in place from the kit, named from $PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SidecarError(f"{path}: schematic: {schematic} names $PDK_ROOT, which is not set")
-    return Path(root) / schematic[len(KIT_PREFIX):]
+    try:
+        root = kit.pdk_root().parent
+    except kit.KitError:
+        raise SidecarError(f"{path}: schematic: {schematic} names $PDK_ROOT, which is not set") from None
+    return root / schematic[len(KIT_PREFIX):]
 
 
 def check_names(sidecar):

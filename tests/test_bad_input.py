@@ -250,8 +250,7 @@ def test_the_kit_run_summary_names_every_rule_that_fired():
     assert fired, "no counts in the stdcell report"
     summary = (ROOT / "doc" / "decks.md").read_text().split("## Run on the kit's library")[1]
     for rule in fired:
-        parts = rule.split(".")
-        either = rule.replace(f"ring.{parts[1]}.", "ring.*.") if parts[0] == "ring" else rule
+        either = re.sub(r"^ring\.(ptap|ntap)\.", "ring.*.", rule)
         assert rule in summary or either in summary, f"doc/decks.md does not name {rule}"
 
 

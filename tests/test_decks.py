@@ -112,13 +112,14 @@ def test_rail_widened_in_every_row_cell(tmp_path):
         importlib.import_module(f"cells.{name}").draw(spec).write(path)
         single = kdb.Layout()
         single.read(str(path))
-        width = single.cell(name).bbox().width()
+        outline = kdb.Region(single.cell(name).begin_shapes_rec(single.layer(*spec["outline_layer"]))).bbox()
+        step = round(spec["grid"] * 1000)
+        quarter = round(outline.width() / 4 / step) * step
         for suffix, bottom, top in widenings(spec):
             cell = combined.create_cell(f"{name}_{suffix}")
             cell.copy_tree(single.cell(name))
             layer = combined.layer(metal)
-            x0 = round(width / 4 / 5) * 5
-            box = kdb.Box(x0, round(bottom * 1000), width - x0, round(top * 1000))
+            box = kdb.Box(outline.left + quarter, round(bottom * 1000), outline.right - quarter, round(top * 1000))
             assert not (kdb.Region(box) - kdb.Region(cell.begin_shapes_rec(layer))).is_empty(), cell.name
             cell.shapes(layer).insert(box)
             widened.append(cell.name)
