@@ -488,6 +488,8 @@ TRUNKS = [
 ]
 DIVIDER_TRUNKS = [("BS0", "BL0", 4.3), ("BS1", "BL1", 5.3), ("BS2", "BL2", 6.3)]
 BASE_TRUNKS = {"BS0": 10.3, "BL0": 11.3, "BS1": 12.3, "BL1": 13.3, "BS2": 14.3, "BL2": 15.3}
+FEED = ["VCC and GND must be fed at both ends of their TopMetal1 straps, top and bottom edge.",
+        "The bias references sit in the top row, and the straps' resistance lies between them and the tails."]
 PINS = [("INP", "bottom", -9.0), ("INN", "bottom", 9.0), ("OUTN", "left", None), ("OUTP", "right", None),
         ("C0", "top", -7.3), ("C1", "top", -8.3), ("C2", "top", -9.3), ("VDDL", "top", 12.0)]
 
@@ -569,7 +571,8 @@ def main(argv=None):
         if args.lef:
             from hilint.draw import layers
             Path(args.lef).parent.mkdir(parents=True, exist_ok=True)
-            lef.write_block(args.gds, NAME, ROOT / "cells" / "cdl" / f"{NAME}.cdl", args.lef, layers=layers())
+            lef.write_block(args.gds, NAME, ROOT / "cells" / "cdl" / f"{NAME}.cdl", args.lef, layers=layers(),
+                            notes=FEED)
             print(f"cml_delay: {args.lef}")
     except (RouteError, lef.LefError, ValueError) as error:
         print(f"cml_delay: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from hilint import netlist, spice
+from hilint import netlist, spice, textfile
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "bench" / "cml_delay"
@@ -27,7 +27,8 @@ RATE_LOW, RATE_HIGH = 10.0, 160.0     # the bisection never leaves these
 RATE_STEPS = 4
 LEAD_BITS = 8
 EYE_SPAN = 50e-12                     # latest sampling point after a bit starts, beyond one UI
-SAMPLES_PER_UI = 50
+SAMPLES_PER_UI = 50                   # sampling phases of the eye
+STEPS_PER_UI = 20                     # the rate bench's largest transient step is one UI over this
 
 
 class BenchError(RuntimeError):
@@ -209,7 +210,10 @@ def corner_from_environment(environ=os.environ):
     try:
         vdd, vddl = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_VDDL"])
     except ValueError:
-        raise BenchError(f"supplies not numbers: {environ['SIGNOFF_VDD']!r}, {environ['SIGNOFF_VDDL']!r}") from None
+        vdd = vddl = math.nan
+    if not (math.isfinite(vdd) and math.isfinite(vddl)):
+        raise BenchError(f"supplies not numbers: SIGNOFF_VDD {environ['SIGNOFF_VDD']!r}, "
+                         f"SIGNOFF_VDDL {environ['SIGNOFF_VDDL']!r}")
     corner = Corner(environ["SIGNOFF_CORNER"], vdd, vddl, environ["SIGNOFF_TEMP"],
                     Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]))
     for path in (corner.header, corner.netlist):
@@ -258,7 +262,7 @@ def _sections(text, count):
             continue
         match = VALUE.match(line)
         if match and current is not None:
-            states[current][match.group(1).lower()] = float(match.group(2))
+            states[current][match.group(1).lower().removesuffix("[last]")] = float(match.group(2))
     if sorted(states) != list(range(count)):
         raise BenchError(f"ngspice printed states {sorted(states)}, the bench asked for {count}")
     return states
@@ -266,26 +270,52 @@ def _sections(text, count):
 
 # DC
 
+CONDUCTING = 1e-4                     # A, least collector current of a device whose lowest VCE is printed
+SWEEP_STEPS = 12                      # VDDL steps down to 0 V in the states with the logic off
 DC_STATES = [(0, True, True), (0, True, False), (7, True, True), (7, True, False), (0, False, True), (0, False, False)]
 
 
+def _state_lines(index, state, corner, probes):
+    """Control lines of one DC state, ending in its printout.
+
+    With VDDL and the code at 0 V the state is the last point of a sweep of VDDL down
+    from its corner value, because a cold start there failed to converge on one
+    extraction of the block (fast corner, 125 C), while the sweep reaches the same
+    operating point."""
+    code, logic, high = state
+    if logic:
+        lines = [f"alter vddl dc={corner.vddl:g}", _code_lines(code, corner.vddl), _input_lines(high), "op",
+                 f"echo state {index}"]
+        last = ""
+    else:
+        lines = [f"alter vddl dc={corner.vddl:g}", _code_lines(code, 0.0), _input_lines(high),
+                 f"dc vddl {corner.vddl:g} 0 {-corner.vddl / SWEEP_STEPS:g}", "let last = length(v(vddl)) - 1",
+                 f"echo state {index}"]
+        last = "[last]"
+    voltages = ["v(vddl)", "v(outp)", "v(outn)", "i(vcc)"] + probes
+    lines += [f"print {' '.join(name if name.startswith('@') else name + last for name in voltages[start:start + 20])}"
+              for start in range(0, len(voltages), 20)]
+    return lines
+
+
 def dc(corner):
-    text = corner.netlist.read_text()
+    text = textfile.read(corner.netlist, BenchError, "netlist")
     devices = hbts(text)
     path_tails, gilbert_tails = tails(devices)
     probes = []
     for device in devices:
         probes += [_voltage(device.collector), _voltage(device.emitter)]
-    probes += [f"{device.probe}[ic]" for device in path_tails + gilbert_tails]
+    probes += [f"{device.probe}[ic]" for device in devices]
     probes = list(dict.fromkeys(probe for probe in probes if probe != "0"))
     steps = []
-    for index, (code, logic, high) in enumerate(DC_STATES):
-        vddl = corner.vddl if logic else 0.0
-        steps += [f"alter vddl dc={vddl:g}", _code_lines(code, vddl), _input_lines(high), "op",
-                  f"echo state {index}", "print v(outp) v(outn) i(vcc)"]
-        steps += [f"print {' '.join(probes[start:start + 20])}" for start in range(0, len(probes), 20)]
+    for index, state in enumerate(DC_STATES):
+        steps += _state_lines(index, state, corner, probes)
     deck = _deck("dc.sp", corner, control="\n".join(steps))
     states = _sections(spice.run(corner.folder / "dc", deck, f"dc at {corner.name}"), len(DC_STATES))
+    for index, (_, logic, _) in enumerate(DC_STATES):
+        wanted = corner.vddl if logic else 0.0
+        if not abs(states[index].get("v(vddl)", math.nan) - wanted) < 1e-6:
+            raise BenchError(f"dc: state {index} ran at VDDL {states[index].get('v(vddl)')}, not {wanted:g} V")
     return dc_figures(states, devices, path_tails, gilbert_tails)
 
 
@@ -301,10 +331,16 @@ def dc_figures(states, devices, path_tails, gilbert_tails):
 
     if len(states) != len(DC_STATES):
         raise BenchError(f"dc: {len(states)} states, the bench runs {len(DC_STATES)}")
-    vce = {}
+    highest, lowest = {}, {}
     for kind in HBT_TYPES.values():
-        vce[kind] = max(value(state, _voltage(device.collector)) - value(state, _voltage(device.emitter))
-                        for state in states.values() for device in devices if device.kind == kind)
+        vce = [(value(state, _voltage(device.collector)) - value(state, _voltage(device.emitter)),
+                value(state, f"{device.probe}[ic]"))
+               for state in states.values() for device in devices if device.kind == kind]
+        highest[kind] = max(voltage for voltage, _ in vce)
+        conducting = [voltage for voltage, current in vce if current >= CONDUCTING]
+        if not conducting:
+            raise BenchError(f"dc: no {kind} carries {CONDUCTING * 1e3:g} mA in any state")
+        lowest[kind] = min(conducting)
     swings = []
     for code in (0, 7):
         high, low = (states[index] for index, state in enumerate(DC_STATES) if state[0] == code and state[1])
@@ -313,7 +349,8 @@ def dc_figures(states, devices, path_tails, gilbert_tails):
     path = [value(state, f"{device.probe}[ic]") for state in states.values() for device in path_tails]
     gilbert = [sum(value(state, f"{device.probe}[ic]") for device in gilbert_tails) for state in states.values()]
     supply = [-value(state, "i(vcc)") for state in states.values()]
-    return [("vce_npn13g2_v", vce["npn13G2"]), ("vce_npn13g2v_v", vce["npn13G2V"]),
+    return [("vce_npn13g2_v", highest["npn13G2"]), ("vce_npn13g2v_v", highest["npn13G2V"]),
+            ("vce_least_npn13g2_v", lowest["npn13G2"]), ("vce_least_npn13g2v_v", lowest["npn13G2V"]),
             ("swing_mv", min(swings) * 1e3), ("swing_mv", max(swings) * 1e3),
             ("tail_path_ma", min(path) * 1e3), ("tail_path_ma", max(path) * 1e3),
             ("tail_gilbert_ma", min(gilbert) * 1e3), ("tail_gilbert_ma", max(gilbert) * 1e3),
@@ -391,14 +428,15 @@ def delay_figures(runs):
 
 
 def delay(corner, workers):
-    devices = hbts(corner.netlist.read_text())
+    devices = hbts(textfile.read(corner.netlist, BenchError, "netlist"))
     jobs = [lambda code=code: (code, delay_run(corner, code, devices)) for code in CODES]
     return delay_figures(dict(_run_all(jobs, workers)))
 
 
 # RATE
 
-def rate_run(corner, code, rate):
+def rate_run(corner, code, rate, levels=False, steps_per_ui=STEPS_PER_UI):
+    """Eye opening of one PRBS7 run, and with levels the DC differential swing at the code."""
     unit = 1e-9 / rate
     bits = prbs7(LEAD_BITS + 127)
     ramp = unit / 4
@@ -411,17 +449,21 @@ def rate_run(corner, code, rate):
     stop = len(bits) * unit + EYE_SPAN + unit
     inn = [(time, INPUT_SWING - value) for time, value in points]
     folder = corner.folder / f"rate_code{code}_{rate:g}"
-    control = "\n".join([_code_lines(code, corner.vddl), f"tran {unit / SAMPLES_PER_UI:.4g} {stop:.6g} 0 {unit / SAMPLES_PER_UI:.4g}",
-                         f"wrdata {folder / 'wave.txt'} v(outp)-v(outn)", _input_lines(True), "op",
-                         "echo state 0", "print v(outp)-v(outn)", _input_lines(False), "op", "echo state 1",
-                         "print v(outp)-v(outn)"])
-    deck = _deck("transient.sp", corner, inp_drop=_pwl(points), inn_drop=_pwl(inn), control=control)
+    step = unit / steps_per_ui
+    control = [_code_lines(code, corner.vddl), f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+               f"wrdata {folder / 'wave.txt'} v(outp)-v(outn)"]
+    if levels:
+        control += [_input_lines(True), "op", "echo state 0", "print v(outp)-v(outn)",
+                    _input_lines(False), "op", "echo state 1", "print v(outp)-v(outn)"]
+    deck = _deck("transient.sp", corner, inp_drop=_pwl(points), inn_drop=_pwl(inn), control="\n".join(control))
     text = spice.run(folder, deck, f"rate at {corner.name}, code {code}, {rate:g} Gb/s")
-    states = _sections(text, 2)
-    levels = [state.get("v(outp)-v(outn)") for state in states.values()]
-    if None in levels:
-        raise BenchError(f"rate: ngspice printed no DC level at code {code}")
-    swing = levels[0] - levels[1]
+    swing = None
+    if levels:
+        states = _sections(text, 2)
+        high, low = (state.get("v(outp)-v(outn)") for state in states.values())
+        if high is None or low is None:
+            raise BenchError(f"rate: ngspice printed no DC level at code {code}")
+        swing = high - low
     time, (value,) = read_columns(folder / "wave.txt", 1)
     opening = eye_opening(time, value, bits[LEAD_BITS:], LEAD_BITS * unit, unit)
     return opening, swing
@@ -434,43 +476,60 @@ def eye_opens(opening, swing):
     return opening >= swing / 2
 
 
-def rate_opens(corner, rate, workers):
-    results = _run_all([lambda code=code: rate_run(corner, code, rate) for code in (0, 7)], workers)
-    return all(eye_opens(opening, swing) for opening, swing in results), results
+def search_rates(opens, codes, first=RATE_FIRST, low=RATE_LOW, high=RATE_HIGH, steps=RATE_STEPS):
+    """Each code's highest rate that opens, from a fixed count of bisection steps.
 
-
-def rate_search(opens, first=RATE_FIRST, low=RATE_LOW, high=RATE_HIGH, steps=RATE_STEPS):
-    """Highest rate that opens, from a fixed count of bisection steps; every rate tried, in order."""
-    tried = [(first, opens(first))]
-    if tried[0][1]:
-        best, low = first, first
-    else:
-        best, high = None, first
-    for _ in range(steps):
-        middle = (low + high) / 2
-        result = opens(middle)
-        tried.append((middle, result))
-        if result:
-            best, low = middle, middle
-        else:
-            high = middle
+    opens takes {code: rate} and gives {code: opened}, so that the codes of one
+    step can run together. Returns {code: rate or None} and {code: [(rate, opened)]}."""
+    bounds = {code: [low, high] for code in codes}
+    best = {code: None for code in codes}
+    tried = {code: [] for code in codes}
+    asked = {code: first for code in codes}
+    for _ in range(steps + 1):
+        results = opens(asked)
+        if set(results) != set(asked):
+            raise BenchError(f"rate: results for codes {sorted(results)}, asked for {sorted(asked)}")
+        for code, value in asked.items():
+            tried[code].append((value, results[code]))
+            if results[code]:
+                best[code], bounds[code][0] = value, value
+            else:
+                bounds[code][1] = value
+        asked = {code: (bounds[code][0] + bounds[code][1]) / 2 for code in codes}
     return best, tried
 
 
+def rate_figures(best, swings):
+    """Each code's highest rate and DC swing, and the least rate over the codes with the lowest code at it."""
+    closed = [code for code, value in sorted(best.items()) if value is None]
+    if closed:
+        raise BenchError(f"rate: no eye opened at code {', '.join(map(str, closed))} down to {RATE_LOW:g} Gb/s")
+    if set(swings) != set(best):
+        raise BenchError(f"rate: DC swings for codes {sorted(swings)}, rates for {sorted(best)}")
+    least = min(best.values())
+    figures = [(f"dc_diff{code}_mv", swings[code] * 1e3) for code in sorted(swings)]
+    figures += [(f"rate{code}_gbps", best[code]) for code in sorted(best)]
+    return figures + [("max_gbps", least), ("max_code", min(code for code, value in best.items() if value == least))]
+
+
 def rate(corner, workers):
-    figures = []
+    """Every code's search, the codes of one step in parallel; the first step also takes the DC levels."""
+    eyes, swings = [], {}
 
-    def opens(value):
-        result, runs = rate_opens(corner, value, workers)
-        for code, (opening, swing) in zip((0, 7), runs):
-            figures.append((f"eye{code}_mv_at_{value:g}".replace(".", "p"), opening * 1e3))
-            figures.append((f"dc_diff{code}_mv_at_{value:g}".replace(".", "p"), swing * 1e3))
-        return result
+    def opens(asked):
+        levels = not swings
+        jobs = [lambda code=code, value=value: (code, value, rate_run(corner, code, value, levels))
+                for code, value in asked.items()]
+        results = {}
+        for code, value, (opening, swing) in _run_all(jobs, workers):
+            if levels:
+                swings[code] = swing
+            eyes.append((f"eye{code}_mv_at_{value:g}".replace(".", "p"), opening * 1e3))
+            results[code] = eye_opens(opening, swings[code])
+        return results
 
-    best, tried = rate_search(opens)
-    if best is None:
-        raise BenchError(f"rate: no eye opened down to {min(value for value, _ in tried):g} Gb/s")
-    return figures + [("max_gbps", best)]
+    best, _ = search_rates(opens, CODES)
+    return eyes + rate_figures(best, swings)
 
 
 # COMMAND
@@ -491,7 +550,7 @@ def main(argv=None):
             figures = rate(corner, args.jobs)
     except (BenchError, spice.SpiceError) as error:
         print(f"cml_bench {args.bench}: {error}", file=sys.stderr)
-        return 1
+        return 2
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -8,7 +8,7 @@ import tomllib
 from datetime import date
 from pathlib import Path
 
-from hilint import gitstate
+from hilint import cml_bench, gitstate
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cml_delay.limits.toml"
@@ -24,6 +24,8 @@ EXTRACTED = ROOT / "build" / "pex" / "cml_delay.spice"
 PEX_SUMMARY = ROOT / "build" / "pex" / "summary.json"
 STEP_LIMIT = 0.05          # ps, the locked rows step1 to step7
 EYE_CORNER = "tt"
+STEP_RUNS = ROOT / "build" / "cml_step"
+FINE_STEPS = 50            # time steps per bit of the step check
 BENCHES = ("dc", "delay", "rate")
 PATHS = ROOT / "doc" / "reports" / "cml_path_length.md"
 STUDY = ROOT / "build" / "cml_study"
@@ -222,8 +224,10 @@ def code_table(run, corners):
 
 
 def vce_table(run, corners):
-    """Highest VCE of each HBT type at each temperature of the dc bench."""
-    lines = ["| corner | temperature (C) | npn13G2 (V) | npn13G2V (V) |", "|---|---|---|---|"]
+    """Highest and lowest VCE of each HBT type at each temperature of the dc bench."""
+    names = ("vce_npn13g2_v", "vce_npn13g2v_v", "vce_least_npn13g2_v", "vce_least_npn13g2v_v")
+    lines = ["| corner | temperature (C) | highest npn13G2 (V) | highest npn13G2V (V) | lowest npn13G2 (V) | "
+             "lowest npn13G2V (V) |", "|---|---|---|---|---|---|"]
     folder = bench_folder(run, "dc") / "dc"
     for corner in corners:
         temps = sorted((path.name.split("_temp_")[1] for path in folder.glob(f"{corner}_temp_*")), key=float)
@@ -232,10 +236,62 @@ def vce_table(run, corners):
         for temp in temps:
             figures = read_log(folder / f"{corner}_temp_{temp}" / "command.log")
             try:
-                values = [max(figures[name]) for name in ("vce_npn13g2_v", "vce_npn13g2v_v")]
+                values = [max(figures[name]) for name in names[:2]] + [min(figures[name]) for name in names[2:]]
             except KeyError as error:
                 raise ReportError(f"dc log at {corner}, {temp} C has no {error}") from None
-            lines.append(f"| {corner} | {temp} | {values[0]:.3f} | {values[1]:.3f} |")
+            lines.append(f"| {corner} | {temp} | " + " | ".join(f"{value:.3f}" for value in values) + " |")
+    return lines
+
+
+def rate_logs(run, corners):
+    """Each corner's rate log, which must give every code's rate, the least and its code."""
+    logs = {}
+    for corner in corners:
+        path = bench_folder(run, "rate") / "rate" / corner / "command.log"
+        figures = read_log(path)
+        wanted = [f"rate{code}_gbps" for code in range(8)] + ["max_gbps", "max_code"]
+        missing = [name for name in wanted if name not in figures]
+        if missing:
+            raise ReportError(f"{path}: no {', '.join(missing)}")
+        logs[corner] = {name: figures[name][0] for name in wanted}
+    return logs
+
+
+def step_rows(run, corner_rows, logs, out=STEP_RUNS, steps_per_ui=FINE_STEPS):
+    """At each corner, the code that sets the least rate run again at that rate with a finer
+    time step, on the netlist and header that the sign-off run handed to the bench."""
+    jobs = []
+    for row in corner_rows:
+        name = row["name"]
+        code, rate = int(logs[name]["max_code"]), logs[name]["max_gbps"]
+        folder = bench_folder(run, "rate") / "rate" / name
+        figures = read_log(folder / "command.log")
+        key = f"eye{code}_mv_at_{rate:g}".replace(".", "p")
+        if key not in figures or f"dc_diff{code}_mv" not in figures:
+            raise ReportError(f"{folder / 'command.log'}: no {key} or dc_diff{code}_mv")
+        corner = cml_bench.Corner(name, float(row["vdd"]), float(row["params"]["vddl"]), str(row["temp"]),
+                                  folder / "header.spice", folder / "cells.spice", out / name)
+        jobs.append((name, code, rate, figures[key][0], figures[f"dc_diff{code}_mv"][0],
+                     lambda corner=corner, code=code, rate=rate: cml_bench.rate_run(corner, code, rate,
+                                                                                  steps_per_ui=steps_per_ui)))
+    results = cml_bench._run_all([job[-1] for job in jobs], len(jobs))
+    lines = [f"| corner | code | rate (Gb/s) | eye, bench (mV) | eye, 1/{steps_per_ui} bit (mV) | difference (% of swing) |",
+             "|---|---|---|---|---|---|"]
+    for (name, code, rate, eye, swing, _), (opening, _) in zip(jobs, results):
+        difference = (eye - opening * 1e3) / swing * 100
+        lines.append(f"| {name} | {code} | {rate:g} | {eye:.1f} | {opening * 1e3:.1f} | {difference:+.2f} |")
+    return lines
+
+
+def rate_table(logs):
+    """Highest opening rate of each code at each corner, and the least over the codes."""
+    corners = list(logs)
+    lines = ["| code | " + " | ".join(f"{corner} (Gb/s)" for corner in corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    for code in range(8):
+        lines.append(f"| {code} | " + " | ".join(f"{logs[corner][f'rate{code}_gbps']:g}" for corner in corners) + " |")
+    lines.append("| least | " + " | ".join(f"{logs[corner]['max_gbps']:g} (code {logs[corner]['max_code']:.0f})"
+                                           for corner in corners) + " |")
     return lines
 
 
@@ -258,16 +314,15 @@ def plot_codes(run, corners, out):
     pyplot.close(figure)
 
 
-def plot_eye(run, corner, rate, out):
-    """Both codes' differential output at the highest rate that opens, folded over two bit times."""
+def plot_eye(run, corner, rates, out):
+    """Each given code's differential output at its highest rate that opens, folded over two bit times."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     import numpy
-    from hilint import cml_bench
-    unit = 1e-9 / rate
-    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
-    for axis, code in zip(axes, (0, 7)):
+    figure, axes = pyplot.subplots(1, len(rates), figsize=(4 * len(rates), 3.2), dpi=100, sharey=True)
+    for axis, (code, rate) in zip(axes, sorted(rates.items())):
+        unit = 1e-9 / rate
         wave = bench_folder(run, "rate") / "rate" / corner / f"rate_code{code}_{rate:g}" / "wave.txt"
         if not wave.is_file():
             raise ReportError(f"no waveform {wave}")
@@ -303,15 +358,17 @@ def write_layout(out=POST_LAYOUT, run=RUN, picture=PICTURE):
         pex_seconds = pex["seconds"]
     except (OSError, ValueError, KeyError) as error:
         raise ReportError(f"cannot read {PEX_SUMMARY}: {error}") from None
-    corners = [corner["name"] for corner in limits()[0]]
+    corner_rows = limits()[0]
+    corners = [corner["name"] for corner in corner_rows]
     table, _ = results(run)
     codes, misses = code_table(run, corners)
     vces = vce_table(run, corners)
-    rate = read_log(bench_folder(run, "rate") / "rate" / EYE_CORNER / "command.log").get("max_gbps")
-    if not rate:
-        raise ReportError(f"the rate log at {EYE_CORNER} has no max_gbps")
+    rates = rate_logs(run, corners)
+    eye = rates[EYE_CORNER]
+    shown = {code: eye[f"rate{code}_gbps"] for code in sorted({0, 7, int(eye["max_code"])})}
+    steps = step_rows(run, corner_rows, rates)
     plot_codes(run, corners, CODE_PLOT)
-    plot_eye(run, EYE_CORNER, rate[0], EYE_PLOT)
+    plot_eye(run, EYE_CORNER, shown, EYE_PLOT)
     from hilint import block, block_report
     try:
         block_report.render(LAYOUT, picture, pixels=(PICTURE_WIDTH, PICTURE_HEIGHT))
@@ -342,18 +399,34 @@ def write_layout(out=POST_LAYOUT, run=RUN, picture=PICTURE):
         "",
         *codes,
         "",
-        "## Highest VCE at each temperature",
+        "## VCE at each temperature",
         "",
-        "The dc bench at codes 0 and 7, each input state, and with VDDL and the code at 0 V.",
+        "Highest VCE over the devices of each type in the dc bench, at codes 0 and 7, each input state,",
+        f"and with VDDL and the code at 0 V, and lowest over the devices that carry at least {cml_bench.CONDUCTING * 1e3:g} mA.",
+        "No limit applies to the lowest, which shows a device near saturation.",
         "",
         *vces,
         "",
-        "## Eye at the highest rate",
+        "## Rate per code",
         "",
-        f"The rate bench's PRBS7 at {rate[0]:g} Gb/s at {EYE_CORNER}, the highest rate whose eye opens to half the",
-        "DC differential swing at both codes, folded over two bit times after the lead bits.",
+        "The highest PRBS7 rate at which each code's eye opens to half the DC differential swing, from",
+        f"{cml_bench.RATE_STEPS + 1} fixed steps of a bisection that starts at {cml_bench.RATE_FIRST:g} Gb/s. The max_rate",
+        "rows take the least over the codes.",
+        "",
+        *rate_table(rates),
         "",
         f"![Eye diagram]({EYE_PLOT.name})",
+        "",
+        f"The eyes above are codes {', '.join(str(code) for code in shown)} at {EYE_CORNER}, each at its own highest",
+        "rate, folded over two bit times after the lead bits.",
+        "",
+        "## Time step of the rate bench",
+        "",
+        f"The rate bench's largest time step is 1/{cml_bench.STEPS_PER_UI} of a bit. This report runs the code that sets",
+        f"the least rate at each corner again at that rate with a step of 1/{FINE_STEPS} of a bit, on the same",
+        "netlist and models, and compares the eye openings.",
+        "",
+        *steps,
     ])
     return out, misses
 

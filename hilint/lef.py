@@ -136,15 +136,15 @@ def write_cell(gds_path, cell_name, cdl_path, site, out_path, layers=None):
     _write(gds_path, cell_name, cdl_path, out_path, layers, site=site)
 
 
-def write_block(gds_path, cell_name, cdl_path, out_path, layers=None):
+def write_block(gds_path, cell_name, cdl_path, out_path, layers=None, notes=()):
     """A CLASS BLOCK macro: pins from the labelled metal on every layer, one OBS rectangle
     over the whole outline on Metal1 and Metal2, where the devices are, and the
     rest of the metal of the layers above as obstructions. Labels of inner nets
-    are passed over."""
-    _write(gds_path, cell_name, cdl_path, out_path, layers, site=None)
+    are passed over. Each note is a comment line under the first."""
+    _write(gds_path, cell_name, cdl_path, out_path, layers, site=None, notes=notes)
 
 
-def _write(gds_path, cell_name, cdl_path, out_path, layers, site):
+def _write(gds_path, cell_name, cdl_path, out_path, layers, site, notes=()):
     """A row cell's macro on its site, or with no site a block's."""
     layers = layers or layer_map.FALLBACK
     layout = gds.read(gds_path, LefError)
@@ -171,6 +171,7 @@ def _write(gds_path, cell_name, cdl_path, out_path, layers, site):
         pins, obstructions = _pins(cell, ports, index, gds_path, cell_name, routing)
     lines = [
         f"# Written by hilint.lef from {Path(gds_path).name} and {Path(cdl_path).name}; rebuilt by make.",
+        *(f"# {note}" for note in notes),
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

@@ -1,4 +1,6 @@
 # Written by hilint.lef from cml_delay.gds and cml_delay.cdl; rebuilt by make.
+# VCC and GND must be fed at both ends of their TopMetal1 straps, top and bottom edge.
+# The bias references sit in the top row, and the straps' resistance lies between them and the tails.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

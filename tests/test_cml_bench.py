@@ -211,7 +211,8 @@ def dc_states(outputs, currents=None):
     for index, (outp, outn) in enumerate(outputs):
         state = {"v(outp)": outp, "v(outn)": outn, "i(vcc)": -0.036,
                  "v(c1)": 2.5, "v(e1)": 1.4, "v(c2)": 3.0, "v(e2)": 1.2, "v(c3)": 2.0, "v(e3)": 0.5,
-                 "@q.t1.qnpn13g2v[ic]": 3e-3, "@q.t2.qnpn13g2[ic]": 1e-3, "@q.t3.qnpn13g2[ic]": 2e-3}
+                 "@q.t1.qnpn13g2v[ic]": 3e-3, "@q.t2.qnpn13g2[ic]": 1e-3, "@q.t3.qnpn13g2[ic]": 2e-3,
+                 "@q.q1.qnpn13g2[ic]": 1e-3, "@q.q2.qnpn13g2v[ic]": 2e-3}
         state.update((currents or {}).get(index, {}))
         states[index] = state
     return states
@@ -239,6 +240,30 @@ def test_dc_takes_the_highest_vce_of_each_type_and_ground_as_zero():
     assert figure(figures, "vce_npn13g2_v") == pytest.approx(1.4)      # t2 and t3, e1 to ground
     assert figure(figures, "vce_npn13g2v_v") == pytest.approx(1.8)
     assert figure(figures, "icc_ma") == pytest.approx(36)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.6), (0.6, 0.35)])
+def test_dc_takes_the_lowest_vce_of_each_type_over_states_and_devices(first, second):
+    # q1's collector drops in state 2, t2's emitter node (e1) rises in state 4
+    currents = {2: {"v(c1)": 1.4 + first}, 4: {"v(e1)": 2.5 - second, "v(c1)": 2.5}}
+    figures = cml_bench.dc_figures(dc_states(LEVELS, currents), DEVICES, PATH, GILBERT)
+    assert figure(figures, "vce_least_npn13g2_v") == pytest.approx(min(first, second))
+    assert figure(figures, "vce_least_npn13g2v_v") == pytest.approx(1.5)      # t1, c3 to e3
+    assert figure(figures, "vce_npn13g2_v") == pytest.approx(max(1.4, 2.5 - second))
+
+
+@pytest.mark.parametrize("current, lowest", [(0.99e-4, 1.1), (1e-4, 0.2)])
+def test_the_lowest_vce_takes_only_devices_that_conduct(current, lowest):
+    # q1 nearly off at a VCE of 0.2 V in state 3; it counts from 0.1 mA
+    currents = {3: {"v(c1)": 1.6, "@q.q1.qnpn13g2[ic]": current}}
+    figures = cml_bench.dc_figures(dc_states(LEVELS, currents), DEVICES, PATH, GILBERT)
+    assert figure(figures, "vce_least_npn13g2_v") == pytest.approx(lowest)
+
+
+def test_a_type_with_no_conducting_device_fails():
+    currents = {state: {"@q.t1.qnpn13g2v[ic]": 1e-6, "@q.q2.qnpn13g2v[ic]": 1e-6} for state in range(6)}
+    with pytest.raises(BenchError, match="no npn13G2V carries 0.1 mA in any state"):
+        cml_bench.dc_figures(dc_states(LEVELS, currents), DEVICES, PATH, GILBERT)
 
 
 @pytest.mark.parametrize("state", [1, 4])
@@ -339,23 +364,95 @@ def test_an_output_that_does_not_follow_the_input_fails(swing):
         cml_bench.eye_opens(0.3, swing)
 
 
+def search_one(limit):
+    best, tried = cml_bench.search_rates(lambda asked: {code: rate <= limit for code, rate in asked.items()}, [3])
+    return best[3], tried[3]
+
+
 @pytest.mark.parametrize("limit, best", [(100.0, 100.0), (99.9, 92.5), (47.5, 47.5), (47.4, 40.0)])
 def test_rate_search_on_each_side_of_a_limit(limit, best):
-    found, tried = cml_bench.rate_search(lambda rate: rate <= limit)
+    found, tried = search_one(limit)
     assert found == best
     assert [rate for rate, _ in tried][:2] == [40.0, 100.0]
     assert len(tried) == 1 + cml_bench.RATE_STEPS
 
 
 def test_rate_search_goes_down_when_the_floor_fails():
-    found, tried = cml_bench.rate_search(lambda rate: rate <= 30.0)
+    found, tried = search_one(30.0)
     assert found == 28.75
     assert [rate for rate, _ in tried] == [40.0, 25.0, 32.5, 28.75, 30.625]
 
 
 def test_rate_search_with_nothing_open_gives_none():
-    found, _ = cml_bench.rate_search(lambda rate: False)
+    found, _ = search_one(0.0)
     assert found is None
+
+
+def test_each_code_is_searched_on_its_own_and_a_step_asks_every_code_at_once():
+    limits = {0: 150.0, 3: 99.0, 7: 30.0}
+    steps = []
+
+    def opens(asked):
+        steps.append(dict(asked))
+        return {code: rate <= limits[code] for code, rate in asked.items()}
+
+    best, tried = cml_bench.search_rates(opens, sorted(limits))
+    assert best == {0: 145.0, 3: 92.5, 7: 28.75}
+    assert len(steps) == 1 + cml_bench.RATE_STEPS
+    assert steps[0] == {0: 40.0, 3: 40.0, 7: 40.0}
+    assert steps[1] == {0: 100.0, 3: 100.0, 7: 25.0}
+    assert [rate for rate, _ in tried[3]] == [40.0, 100.0, 70.0, 85.0, 92.5]
+
+
+def test_a_step_that_leaves_out_a_code_fails():
+    with pytest.raises(BenchError, match="results for codes \\[0\\], asked for \\[0, 1\\]"):
+        cml_bench.search_rates(lambda asked: {0: True}, [0, 1])
+
+
+@pytest.mark.parametrize("low_code", [2, 5])
+def test_the_least_rate_over_codes_names_its_code(low_code):
+    best = {code: 115.0 for code in range(8)}
+    best[low_code] = 100.0
+    best[7 - low_code] = 107.5
+    figures = cml_bench.rate_figures(best, {code: 0.58 for code in range(8)})
+    assert figure(figures, "max_gbps") == 100.0
+    assert figure(figures, "max_code") == low_code
+    assert figure(figures, f"rate{7 - low_code}_gbps") == 107.5
+    assert figure(figures, "dc_diff4_mv") == pytest.approx(580)
+
+
+def test_codes_tied_at_the_least_rate_give_the_lowest_code():
+    best = {code: 130.0 if code in (0, 7) else 115.0 for code in range(8)}
+    figures = cml_bench.rate_figures(best, {code: 0.58 for code in range(8)})
+    assert (figure(figures, "max_gbps"), figure(figures, "max_code")) == (115.0, 1)
+
+
+def test_a_code_whose_eye_never_opens_fails():
+    best = {code: 115.0 for code in range(8)}
+    best[6] = None
+    with pytest.raises(BenchError, match="no eye opened at code 6"):
+        cml_bench.rate_figures(best, {code: 0.58 for code in range(8)})
+
+
+def test_a_code_without_a_dc_swing_fails():
+    with pytest.raises(BenchError, match="DC swings for codes \\[0\\], rates for \\[0, 1\\]"):
+        cml_bench.rate_figures({0: 100.0, 1: 100.0}, {0: 0.58})
+
+
+def test_the_rate_bench_takes_the_dc_levels_in_its_first_step_only(monkeypatch):
+    calls = []
+
+    def fake_run(corner, code, rate, levels=False):
+        calls.append((code, rate, levels))
+        return (0.3 if rate <= 60 + 10 * code else 0.2), (0.58 if levels else None)
+
+    monkeypatch.setattr(cml_bench, "rate_run", fake_run)
+    figures = dict(cml_bench.rate(corner=None, workers=3))
+    assert sorted((code, rate) for code, rate, levels in calls if levels) == [(code, 40.0) for code in range(8)]
+    assert len(calls) == 8 * (1 + cml_bench.RATE_STEPS)
+    assert figures["max_gbps"] == 55.0 and figures["max_code"] == 0
+    assert figures["rate7_gbps"] == 130.0
+    assert figures["eye7_mv_at_130"] == pytest.approx(300)
 
 
 # ENVIRONMENT AND FILES
@@ -377,12 +474,26 @@ def test_corner_from_the_environment(tmp_path):
 
 @pytest.mark.parametrize("changes, message", [
     ({"SIGNOFF_VDDL": None}, "did not set SIGNOFF_VDDL"),
-    ({"SIGNOFF_VDD": "3.3V"}, "supplies not numbers"),
+    ({"SIGNOFF_VDD": "3.3V"}, "supplies not numbers: SIGNOFF_VDD '3.3V'"),
+    ({"SIGNOFF_VDD": "nan"}, "supplies not numbers: SIGNOFF_VDD 'nan'"),
+    ({"SIGNOFF_VDDL": "inf"}, "supplies not numbers: SIGNOFF_VDD '3.3', SIGNOFF_VDDL 'inf'"),
     ({"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "no file /nonexistent/cells.spice"),
 ])
 def test_a_missing_or_garbled_environment_fails(tmp_path, changes, message):
     with pytest.raises(BenchError, match=message):
         cml_bench.corner_from_environment(environment(tmp_path, **changes))
+
+
+@pytest.mark.parametrize("bench", ["dc", "delay"])
+def test_a_netlist_that_is_not_text_exits_2(tmp_path, monkeypatch, capsys, bench):
+    values = environment(tmp_path)
+    (tmp_path / "cells.spice").write_bytes(b"* cells\n\xff\xfe\x00\n")
+    for key, value in values.items():
+        monkeypatch.setenv(key, value)
+    assert cml_bench.main([bench]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"cml_bench {bench}: {tmp_path / 'cells.spice'}: netlist is not text (byte 8")
+    assert "Traceback" not in err
 
 
 def test_wrdata_columns_are_read_and_checked(tmp_path):
@@ -406,6 +517,7 @@ def test_wrdata_columns_are_read_and_checked(tmp_path):
 
 def typical(tmp_path, case):
     """The tt corner with the kit's HBT and resistor models, for a case netlist."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
     models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
     header = tmp_path / "header.spice"
     header.write_text("\n".join([f".lib {models / 'cornerHBT.lib'} hbt_typ", f".lib {models / 'cornerRES.lib'} res_typ",
@@ -453,3 +565,58 @@ def test_delay_of_the_bench_against_ngspice_measure(tmp_path):
     assert run["fall"] == pytest.approx(found["out_fall"] - found["in_fall"], abs=0.02e-12)
     assert abs(run["rise"] - run["fall"]) > 0.2e-12       # the edges differ, so a swap would show
     assert run["crossings"] == 1
+
+
+def test_the_rate_bench_step_against_a_finer_step(tmp_path):
+    # The rate bench's largest step is one UI over STEPS_PER_UI (20). On this case at
+    # 100 Gb/s it gives the eye of a run at 50 steps per UI within 0.5 % of the DC swing,
+    # where 10 steps per UI would be 1.3 % off.
+    coarse = typical(tmp_path / "coarse", "slow_buffer_cml.spice")
+    fine = typical(tmp_path / "fine", "slow_buffer_cml.spice")
+    opening, swing = cml_bench.rate_run(coarse, 0, 100.0, levels=True)
+    reference, _ = cml_bench.rate_run(fine, 0, 100.0, steps_per_ui=50)
+    assert 0.3 < opening / swing < 0.6          # a partly closed eye, where the step matters
+    assert opening == pytest.approx(reference, abs=0.005 * swing)
+
+
+def test_a_state_with_the_logic_off_is_the_end_of_a_vddl_sweep():
+    corner = cml_bench.Corner("fast", 3.465, 1.32, "125", None, None, None)
+    on = cml_bench._state_lines(2, (7, True, True), corner, ["v(a)", "@q.x.q[ic]"])
+    off = cml_bench._state_lines(5, (0, False, False), corner, ["v(a)", "@q.x.q[ic]"])
+    assert "op" in on and not any(line.startswith("dc ") for line in on)
+    assert on[-1] == "print v(vddl) v(outp) v(outn) i(vcc) v(a) @q.x.q[ic]"
+    assert "dc vddl 1.32 0 -0.11" in off and "op" not in off
+    assert off[-1] == "print v(vddl)[last] v(outp)[last] v(outn)[last] i(vcc)[last] v(a)[last] @q.x.q[ic]"
+    assert cml_bench._sections("state 0\nv(outp)[last] = 1.5\n", 1) == {0: {"v(outp)": 1.5}}
+
+
+def test_lowest_vce_of_the_dc_bench_against_a_hand_figure(tmp_path):
+    corner = typical(tmp_path, "small_cml.spice")
+    lowest = figure(cml_bench.dc(corner), "vce_least_npn13g2v_v")
+
+    # The diode-connected npn13G2V is the only one that conducts, so its VCE is its VBE
+    # at about 1 mA, 0.7 to 1.0 V by hand, and its own node in one more operating point.
+    deck = (tmp_path / "run" / "dc" / "run.sp").read_text()
+    deck = deck.replace(".endc", "op\nprint v(xdut.d2) @q.xdut.xqd2.qnpn13g2v[ic]\n.endc")
+    text = spice.run(tmp_path / "node", deck, "node")
+    node = float(re.findall(r"^v\(xdut.d2\) = (\S+)", text, re.M)[-1])
+    current = float(re.findall(r"^@q.xdut.xqd2.qnpn13g2v\[ic\] = (\S+)", text, re.M)[-1])
+    assert 0.5e-3 < current < 2e-3
+    assert 0.7 < lowest < 1.0
+    assert lowest == pytest.approx(node, abs=1e-4)
+
+
+def test_the_vddl_sweep_reaches_the_operating_point_of_a_cold_start(tmp_path, monkeypatch):
+    swept = cml_bench.dc(typical(tmp_path / "sweep", "small_cml.spice"))
+
+    def cold_start(index, state, corner, probes):
+        code, logic, high = state
+        vddl = corner.vddl if logic else 0.0
+        return [f"alter vddl dc={vddl:g}", cml_bench._code_lines(code, vddl), cml_bench._input_lines(high), "op",
+                f"echo state {index}", "print " + " ".join(["v(vddl)", "v(outp)", "v(outn)", "i(vcc)"] + probes)]
+
+    monkeypatch.setattr(cml_bench, "_state_lines", cold_start)
+    cold = cml_bench.dc(typical(tmp_path / "cold", "small_cml.spice"))
+    assert [name for name, _ in swept] == [name for name, _ in cold]
+    for (name, value), (_, reference) in zip(swept, cold):
+        assert value == pytest.approx(reference, rel=1e-6, abs=1e-9), name

@@ -145,12 +145,13 @@ def test_a_delay_log_without_a_code_fails(tmp_path):
 
 
 @pytest.mark.parametrize("first, second", [(1.1, 1.2), (1.2, 1.1)])
-def test_the_vce_table_takes_the_greatest_at_each_temperature(tmp_path, first, second):
+def test_the_vce_table_takes_the_greatest_and_least_at_each_temperature(tmp_path, first, second):
     for temp in ("-40", "125", "25"):
         log(tmp_path, "dc", f"tt_temp_{temp}",
-            f"vce_npn13g2_v = {first}\nvce_npn13g2_v = {second}\nvce_npn13g2v_v = 1.7\n")
+            f"vce_npn13g2_v = {first}\nvce_npn13g2_v = {second}\nvce_npn13g2v_v = 1.7\n"
+            f"vce_least_npn13g2_v = {first - 0.7}\nvce_least_npn13g2_v = {second - 0.7}\nvce_least_npn13g2v_v = 0.9\n")
     lines = cml_report.vce_table(tmp_path, ["tt"])
-    assert lines[2:] == ["| tt | -40 | 1.200 | 1.700 |", "| tt | 25 | 1.200 | 1.700 |", "| tt | 125 | 1.200 | 1.700 |"]
+    assert lines[2:] == [f"| tt | {temp} | 1.200 | 1.700 | 0.400 | 0.900 |" for temp in ("-40", "25", "125")]
 
 
 def test_a_vce_table_without_runs_or_figures_fails(tmp_path):
@@ -159,3 +160,54 @@ def test_a_vce_table_without_runs_or_figures_fails(tmp_path):
     log(tmp_path, "dc", "tt_temp_25", "vce_npn13g2_v = 1.1\n")
     with pytest.raises(ReportError, match="no 'vce_npn13g2v_v'"):
         cml_report.vce_table(tmp_path, ["tt"])
+
+
+# RATE PER CODE
+
+def rate_log(tmp_path, corner, rates, least, code):
+    text = "".join(f"rate{index}_gbps = {rate}\n" for index, rate in enumerate(rates))
+    log(tmp_path, "rate", corner, text + f"max_gbps = {least}\nmax_code = {code}\n")
+
+
+def test_the_rate_table_gives_each_code_and_the_least(tmp_path):
+    rate_log(tmp_path, "tt", [130, 122.5, 115, 100, 107.5, 115, 122.5, 130], 100, 3)
+    rate_log(tmp_path, "slow", [85, 85, 70, 77.5, 70, 85, 85, 85], 70, 2)
+    lines = cml_report.rate_table(cml_report.rate_logs(tmp_path, ["tt", "slow"]))
+    assert lines[0] == "| code | tt (Gb/s) | slow (Gb/s) |"
+    assert lines[2] == "| 0 | 130 | 85 |"
+    assert lines[5] == "| 3 | 100 | 77.5 |"
+    assert lines[-1] == "| least | 100 (code 3) | 70 (code 2) |"
+
+
+def test_a_rate_log_without_a_code_fails(tmp_path):
+    log(tmp_path, "rate", "tt", "rate0_gbps = 100\nmax_gbps = 100\n")
+    with pytest.raises(ReportError, match="no rate1_gbps, .*rate7_gbps, max_code"):
+        cml_report.rate_logs(tmp_path, ["tt"])
+
+
+# STEP CHECK
+
+STEP_CORNERS = [{"name": "tt", "vdd": 3.3, "temp": 25, "params": {"vddl": 1.2}},
+                {"name": "slow", "vdd": 3.135, "temp": 125, "params": {"vddl": 1.08}}]
+
+
+def test_the_step_check_reruns_the_code_that_sets_the_least_rate(tmp_path, monkeypatch):
+    log(tmp_path, "rate", "tt", "eye3_mv_at_100 = 300\ndc_diff3_mv = 600\n")
+    log(tmp_path, "rate", "slow", "eye2_mv_at_77p5 = 250\ndc_diff2_mv = 500\n")
+    calls = []
+
+    def fake_run(corner, code, rate, steps_per_ui):
+        calls.append((corner.name, corner.vdd, corner.vddl, code, rate, steps_per_ui, corner.netlist.name))
+        return (0.294 if corner.name == "tt" else 0.2525), None
+
+    monkeypatch.setattr(cml_bench, "rate_run", fake_run)
+    logs = {"tt": {"max_code": 3, "max_gbps": 100.0}, "slow": {"max_code": 2, "max_gbps": 77.5}}
+    lines = cml_report.step_rows(tmp_path, STEP_CORNERS, logs, out=tmp_path / "out")
+    assert sorted(calls) == [("slow", 3.135, 1.08, 2, 77.5, 50, "cells.spice"), ("tt", 3.3, 1.2, 3, 100.0, 50, "cells.spice")]
+    assert lines[2:] == ["| tt | 3 | 100 | 300.0 | 294.0 | +1.00 |", "| slow | 2 | 77.5 | 250.0 | 252.5 | -0.50 |"]
+
+
+def test_a_step_check_without_the_eye_in_the_log_fails(tmp_path):
+    log(tmp_path, "rate", "tt", "eye3_mv_at_107p5 = 300\ndc_diff3_mv = 600\n")
+    with pytest.raises(ReportError, match="no eye3_mv_at_100 or dc_diff3_mv"):
+        cml_report.step_rows(tmp_path, STEP_CORNERS[:1], {"tt": {"max_code": 3, "max_gbps": 100.0}})

@@ -86,22 +86,40 @@ lowest device of a stack whose collector takes the emitters of two npn13G2.
 
 | bench | runs | prints |
 | --- | --- | --- |
-| dc | operating points at codes 0 and 7, each input state, and with VDDL and the code at 0 V; sign-off runs it at -40, 25 and 125 C for the VCE rows | highest VCE of each type, least and greatest swing, path tail and Gilbert tail, supply current |
+| dc | operating points at codes 0 and 7, each input state, and with VDDL and the code at 0 V; sign-off runs it at -40, 25 and 125 C for the VCE rows | highest VCE of each type, lowest VCE of each type over the devices that carry at least 0.1 mA, least and greatest swing, path tail and Gilbert tail, supply current |
 | delay | one transient per code, a 10 ps differential input edge each way, 10 fF per output | delay per code and edge, step1 to step7, range, most crossings, highest VCE of each type over every time point |
-| rate | PRBS7 (x^7 + x^6 + 1) after 8 lead bits, codes 0 and 7, a ramp of a quarter bit at the input | eye opening and DC differential swing at each rate tried, max_gbps |
+| rate | PRBS7 (x^7 + x^6 + 1) after 8 lead bits at every code, a ramp of a quarter bit at the input, a largest time step of a twentieth of a bit | DC differential swing of each code, eye opening at each rate tried, each code's highest rate, max_gbps, the least over the codes, and max_code, the lowest code at it |
 
 Each delay is the last crossing of the differential output between one input edge and the next,
 less the input's crossing, and every crossing in that window is counted. A step is the lesser of
 the rising and the falling edge's steps. The eye opening is the least sampled one less the
 greatest sampled zero at the best sampling phase, over phases up to one bit time plus 50 ps after each bit
-starts, so the block's delay need not be known. A rate opens when the opening at both codes is at
-least half the DC differential swing. The rate search tries 40 Gb/s and then bisects four times,
-between 40 and 160 Gb/s when 40 opens and between 10 and 40 Gb/s when it does not, so the figure
-is within 7.5 Gb/s and never above 152.5 Gb/s.
+starts, so the block's delay need not be known. A code's eye opens when its opening is at least
+half that code's DC differential swing. Each code has its own search, which tries 40 Gb/s and
+then bisects four times, between 40 and 160 Gb/s when 40 opens and between 10 and 40 Gb/s when it
+does not, so each code's figure is within 7.5 Gb/s and never above 152.5 Gb/s. The eight codes of
+one step run in parallel, and the first step also takes each code's DC levels. At the middle
+codes the output sums the short path's and the long path's edges, so those codes close first.
+
+The lowest VCE is printed beside the highest, with no limit, so that a tail near saturation shows
+in doc/reports/cml_delay.md. It is taken over the devices that carry at least 0.1 mA, because a
+pair of the Gilbert cell without tail current has its emitters drawn up to its bases and reads
+a low VCE while it carries next to no current. The states with VDDL and the code at 0 V are the
+last point of a DC sweep of VDDL down from its corner value. A cold start there failed to
+converge on one extraction of the block at the fast corner and 125 C. klayout-pex numbers the
+unnamed nets differently from run to run, even on one thread, so the order of ngspice's matrix
+and with it such a failure can change from one CI run to the next. tests/test_cml_bench.py
+compares the sweep with a cold start on a small case.
+
+The rate bench's largest time step is a twentieth of a bit, chosen to keep CI short.
+`make cml-layout-report` runs the code that sets the least rate at each corner
+again with a fiftieth of a bit and gives both eyes in doc/reports/cml_delay.md, and
+tests/test_cml_bench.py compares the two steps on a small buffer at 100 Gb/s, within 0.5 % of
+its swing.
 
 ## Layout
 
-![cml_delay, drawn by cells/cml_delay.py](cml_delay.png)
+![cml_delay, rendered by hilint/cml_report.py (`make cml-layout-report`) from the GDS that cells/cml_delay.py draws](cml_delay.png)
 
 The block is 70.0 um wide and 376.12 um tall (26,328 um2). It is a stack of 15 rows of devices from the input
 stage at the bottom to the code inverters and bias references at the top, with a routing channel
@@ -170,6 +188,17 @@ kit's LVS deck (run_lvs.py, run once outside CI on the GDS of commit b9b9e15, sh
 lef/cml_delay.lef is written from the layout by hilint.lef (`make cml`). It is a macro of CLASS
 BLOCK with these pins, one obstruction over the whole outline on Metal1 and Metal2, and the rest
 of the metal above as obstructions.
+
+VCC and GND must be fed at both ends of their straps, at the top edge (y = 376.12 um) and at the
+bottom edge, and the LEF says so in a comment under its first line. The three bias references
+(VBG, VBO, VBT) sit in the top row, and every tail takes its current from the VBE of a reference,
+so the strap resistance between a reference and its tails moves the tail currents. A strap has
+125 squares (376.12 um by 3 um); at the 18 mOhm per square that the kit's Magic extraction deck
+gives TopMetal1 (libs.tech/magic/ihp-sg13g2-extract.tech, metal6), that is 2.26 ohm end to end,
+or 1.13 ohm for a net's two straps together. For a strap loaded evenly along its length, a feed at
+both ends leaves a quarter of the largest drop of a feed at one end (I R / 8 against I R / 2), and
+it holds the top row, where the references are, at the feed potential. The benches run on
+klayout-pex's netlist without wire resistance, so no feed has been simulated.
 
 ### Current density
 
