@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import kit, lef, merge, spec
+from hilint import kit, lef, merge, outpath, spec
 from hilint.library import CELLS, FILLS, TAP, TIES
 
 GENERATOR = "hilint.block"
@@ -33,6 +33,11 @@ LEAF_LENGTH = 3
 
 class BlockError(ValueError):
     pass
+
+
+class OutputError(BlockError):
+    """An output folder or file that cannot be made or written, which exits 2 where a failed
+    flow exits 1."""
 
 
 @dataclass
@@ -233,9 +238,7 @@ def check_uses(text, cells):
 def write_netlist(out_path, cells=CELLS, cdl=CDL):
     text = build(stages(cells, cdl), ties(cells, cdl), joins(cells, cdl))
     check_uses(text, cells)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
+    outpath.write_text(out_path, text, OutputError)
     return text
 
 
@@ -289,10 +292,10 @@ def route(flow):
     """Runs flow/block.tcl and the GDS merge, judges the log, and returns the run's figures."""
     if shutil.which("openroad") is None:
         raise BlockError("openroad is not on PATH")
-    flow.out.mkdir(parents=True, exist_ok=True)
+    outpath.make_folder(flow.out, OutputError)
     log_path = flow.out / "flow.log"
     start = time.monotonic()
-    with open(log_path, "w") as log:
+    with outpath.open_for_writing(log_path, OutputError) as log:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_TCL)],
                                 stdout=log, stderr=subprocess.STDOUT, env=environment(flow))
     seconds = time.monotonic() - start
@@ -307,7 +310,7 @@ def route(flow):
         raise BlockError(f"GDS merge failed: {error}") from None
     figures["seconds"] = round(time.monotonic() - start, 1)
     figures["openroad_seconds"] = round(seconds, 1)
-    (flow.out / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    outpath.write_text(flow.out / "figures.json", json.dumps(figures, indent=1) + "\n", OutputError)
     return figures
 
 
@@ -472,7 +475,7 @@ def main(argv=None):
             print(f"hilint block: {summary(route(flow))}")
     except BlockError as error:
         print(f"hilint block: {error}", file=sys.stderr)
-        return 1
+        return 2 if isinstance(error, OutputError) else 1
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from hilint import gitstate, jsonfile, kit
+from hilint import gitstate, jsonfile, kit, outpath
 from hilint.block import TOP, BlockError
 from hilint.library import FILLS, TIES
 
@@ -176,7 +176,7 @@ def write(figures, run, routed, out_path):
         f"of which OpenROAD took {figures['openroad_seconds']:g} s.",
         "",
     ]
-    Path(out_path).write_text("\n".join(lines))
+    outpath.write_text(out_path, "\n".join(lines), BlockError)
 
 
 def describe_run():
@@ -195,12 +195,12 @@ def main(argv=None):
         figures = read_figures(block / "figures.json")
         gds = block / f"{TOP}.gds"
         run = describe_run()
-        out.mkdir(parents=True, exist_ok=True)
+        outpath.make_folder(out, BlockError)
         render(gds, out / "routed_block.png")
         write(figures, run, sign_off(args.signoff, gds), out / "routed_block.md")
     except BlockError as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
-        return 1
+        return 2
     print(f"{GENERATOR}: wrote {out / 'routed_block.md'} and {out / 'routed_block.png'}")
     return 0
 

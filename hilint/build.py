@@ -3,19 +3,24 @@ import importlib
 import sys
 from pathlib import Path
 
-from hilint import lef, spec as spec_module
+from hilint import lef, outpath, spec as spec_module
 from hilint.library import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
+class BuildError(RuntimeError):
+    pass
+
+
 def build(spec_path, out, cells):
     spec = spec_module.load(spec_path)
-    from hilint import draw
-
     gds_dir, lef_dir = out / "gds", out / "lef"
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    lef_dir.mkdir(parents=True, exist_ok=True)
+    outpath.make_folder(gds_dir, BuildError)
+    outpath.make_folder(lef_dir, BuildError)
+
+    # gdsfactory takes seconds to import, so a folder that cannot be made stops the build first
+    from hilint import draw
     sys.path.insert(0, str(ROOT))
     for name in cells:
         module = importlib.import_module(f"cells.{name}")
@@ -36,7 +41,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         build(args.spec, Path(args.out), args.cells)
-    except (spec_module.SpecError, lef.LefError, ValueError) as error:
+    except (BuildError, spec_module.SpecError, lef.LefError, ValueError) as error:
         print(f"hilint-build: {error}", file=sys.stderr)
         return 2
     return 0

@@ -8,7 +8,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import kit, lef, liberty, spice
+from hilint import kit, lef, liberty, outpath, spice
 from hilint.library import CELLS, CONDITIONS, FUNCTIONS, INDEX_PEERS, KIT_PEERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -392,6 +392,7 @@ def characterise(cells, corner, out, workers):
 def collect(cells, corner, template, indices, plan, jobs, measured):
     vdd = corner["vdd"]
     results = {
+        "generator": "hilint.characterise",
         "library": library_name(corner),
         "corner": {key: corner[key] for key in ("name", "process", "vdd", "temp") if key in corner},
         "index_1": template[0],
@@ -534,11 +535,11 @@ def main(argv=None):
         cells = [load_cell(name, args.extracted, args.lef) for name in args.cells]
         out = Path(args.out) / corner["name"]
         results = characterise(cells, corner, out, args.jobs)
+        path = out / "results.json"
+        outpath.write_text(path, json.dumps(results, indent=1) + "\n", CharacteriseError)
     except (CharacteriseError, kit.KitError, lef.LefError, liberty.LibertyError) as error:
         print(f"hilint-characterise: {error}", file=sys.stderr)
         return 2
-    path = out / "results.json"
-    path.write_text(json.dumps(results, indent=1) + "\n")
     print(f"hilint-characterise: {len(cells)} cells at {corner['name']}, results in {path}")
     return 0
 

@@ -74,6 +74,10 @@ def plan(spec_path, gds_files, cells, decks, jobs, sidecars):
     for layout_path in gds_files:
         tops, every = top_cells(layout_path)
         wanted = list(cells) if cells else tops
+        commas = [name for name in wanted if "," in name]
+        if commas:
+            raise CheckError(f"{layout_path}: top cell name with a comma: {', '.join(commas)} (name the other cells "
+                             f"with --cell)")
         missing = [name for name in wanted if name not in every]
         if missing:
             raise CheckError(f"{layout_path}: cell not found: {', '.join(missing)}")
@@ -134,11 +138,16 @@ def needs(decks):
 # RUNS
 
 def run_deck(klayout, run, folder):
-    folder.mkdir(parents=True, exist_ok=True)
     summary = folder / "summary.json"
     report = folder / f"{Path(run.script).stem}.lyrdb"
-    for stale in (summary, report):
-        stale.unlink(missing_ok=True)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in (summary, report):
+            stale.unlink(missing_ok=True)
+        log = open(folder / "deck.log", "w")
+    except OSError as error:
+        raise CheckError(f"cannot use output folder {folder.parent}: run folder {folder.name}: "
+                         f"{error.strerror or error}") from None
     command = [klayout, "-b", "-r", str(DECK_DIR / run.script)]
     for key, value in run.inputs.items():
         command += ["-rd", f"{key}={value}"]
@@ -146,7 +155,7 @@ def run_deck(klayout, run, folder):
         "-rd", f"gds={run.layout}", "-rd", f"cells={','.join(run.cells)}",
         "-rd", f"report={report}", "-rd", f"summary={summary}",
     ]
-    with open(folder / "deck.log", "w") as log:
+    with log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, text=True)
     return result.returncode, summary, report, folder / "deck.log"
 

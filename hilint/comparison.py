@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from hilint import characterise, kit, liberty
+from hilint import characterise, gitstate, kit, liberty
 from hilint.library import AREA_PEERS, CONDITIONS, KIT_PEERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,11 +42,12 @@ def worst(arcs, slew, load):
 
 def delays(cell, path, slew, load):
     """(area, rise, fall, on_grid) of a cell, delays in ps; the slowest arc's where there are several."""
+    area = liberty.number(cell, "area", path)
     arcs = liberty.delay_tables(cell, path)
     if not arcs:
         raise liberty.LibertyError(f"{path}:{cell.line}: {cell.args[0]} has no timing arc")
     found, on_grid = worst(arcs, slew, load)
-    return float(cell.attributes["area"]), found["cell_rise"] * 1000, found["cell_fall"] * 1000, on_grid
+    return area, found["cell_rise"] * 1000, found["cell_fall"] * 1000, on_grid
 
 
 # UNITS
@@ -94,13 +95,17 @@ def power(cell, path, scale, slew, load):
             on_grid)
 
 
+def sources(lib_dir):
+    """(corner, our Liberty file, the kit's) for every corner of the locked limits."""
+    return [(corner, Path(lib_dir) / Path(corner["lib"][0]).name, kit.stdcell_liberty(corner))
+            for corner in kit.corners()]
+
+
 def rows(lib_dir, slew, load):
     """The delay table's rows, a pair of cells to a row, the power table's, a cell to a row,
     and the rows of the cells without arcs, area and leakage beside the kit's."""
     delay_lines, power_lines, plain_lines = [], [], []
-    for corner in kit.corners():
-        ours_path = Path(lib_dir) / Path(corner["lib"][0]).name
-        kit_path = kit.stdcell_liberty(corner)
+    for corner, ours_path, kit_path in sources(lib_dir):
         ours, theirs = liberty.parse(ours_path), liberty.parse(kit_path)
         scales = units(ours, ours_path), units(theirs, kit_path)
         for name, peer in KIT_PEERS.items():
@@ -124,19 +129,30 @@ def rows(lib_dir, slew, load):
                 raise liberty.LibertyError(f"no {name} in {ours_path} or no {peer} in {kit_path}")
             figures = []
             for group, path, scale in ((cell, ours_path, scales[0]), (kit_cell, kit_path, scales[1])):
-                figures.append((float(group.attributes["area"]),
+                figures.append((liberty.number(group, "area", path),
                                 liberty.number(group, "cell_leakage_power", path) * scale["leakage"]))
             plain_lines.append(f"| {name} | {corner['name']} | {figures[0][0]:.4f} | {figures[0][1]:.1f} "
                                f"| {peer} | {figures[1][0]:.4f} | {figures[1][1]:.1f} |")
     return delay_lines, power_lines, plain_lines
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def render(lib_dir):
-    kit_path = kit.stdcell_liberty(kit.corners()[0])
+    found = sources(lib_dir)
+    kit_path = found[0][2]
     index_1, index_2 = liberty.template_indices(liberty.parse(kit_path), characterise.DELAY_TEMPLATE, kit_path)
     slew, load = index_1[characterise.DATASHEET_POINT[0]], index_2[characterise.DATASHEET_POINT[1]]
+    ours = ", ".join(shown(path) for _, path, _ in found)
+    theirs = ", ".join(path.name for _, _, path in found)
+    # The report itself is left out of the tree's state, so writing it again does not mark the
+    # next run as made from uncommitted changes.
+    project = gitstate.describe([str(OUT.relative_to(ROOT))])
     lines = [
-        "<!-- Written by hilint.comparison from lib/*.lib and the kit's sg13g2_stdcell Liberty files; "
+        f"<!-- Written by hilint.comparison from {ours} and the kit's {theirs} at {project}; "
         "`make kit-comparison` writes it again. -->",
         "# Our cells beside the kit's",
         "",

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from hilint import characterise, datasheet, gitstate, kit, liberty, spice, textfile
+from hilint import characterise, datasheet, gitstate, kit, liberty, outpath, spice, textfile
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "hidly_hold_x1"
@@ -134,9 +134,9 @@ def run(extracted, out):
     extracted = Path(extracted)
     if not extracted.is_file():
         raise DriverCheckError(f"no extracted netlist {extracted}; run signoff extract signoff/hilint.toml first")
-    out.mkdir(parents=True, exist_ok=True)
     netlist = out / f"{BENCH}.spice"
-    netlist.write_text(bench_netlist(kit.pdk_root() / KIT_NETLIST, extracted.resolve(), point.load_ff * 1e-15))
+    bench_text = bench_netlist(kit.pdk_root() / KIT_NETLIST, extracted.resolve(), point.load_ff * 1e-15)
+    outpath.write_text(netlist, bench_text, DriverCheckError)
 
     # The bench's X carries our cell's input and nothing else, so the deck's own load is 0 F,
     # which also gives the shortest window after the edge (2 ns).

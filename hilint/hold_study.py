@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from hilint import characterise, datasheet, kit, liberty, spec as spec_module
+from hilint import characterise, datasheet, kit, liberty, outpath, spec as spec_module
 from hilint.characterise import CharacteriseError, Job
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -300,11 +300,10 @@ def write_study(prog, study, args, lines):
     and prints a line per candidate; 2 when the study fails."""
     try:
         data = study(args.corner, args.jobs)
+        outpath.write_text(args.out, json.dumps(data, indent=1) + "\n", CharacteriseError)
     except (CharacteriseError, kit.KitError, liberty.LibertyError, spec_module.SpecError, ValueError) as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 2
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
     for line in lines(data):
         print(line)
     print(f"{prog}: wrote {args.out}")

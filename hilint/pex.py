@@ -49,11 +49,18 @@ def value(text, where):
 
 
 def capacitances(text, where):
-    """Total capacitance of each net in fF, lower case, every C element counted at both ends."""
+    """Total capacitance of each net in fF, lower case, every C element counted at both ends.
+    A .SUBCKT without its .ENDS is a netlist cut short, and fails."""
     totals = {}
+    opened = None
     for line in netlist.logical_lines(text, PexError, where):
         words = line.split()
-        if not words[0].lower().startswith("c"):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            opened = " ".join(words[:2])
+        elif keyword == ".ends":
+            opened = None
+        if not keyword.startswith("c"):
             continue
         if len(words) < 4:
             raise PexError(f"{where}: cannot read {line!r}")
@@ -61,6 +68,8 @@ def capacitances(text, where):
         for net in words[1:3]:
             net = net.lower()
             totals[net] = totals.get(net, 0.0) + farads * 1e15
+    if opened:
+        raise PexError(f"{where}: {opened} has no .ENDS: the netlist is cut short")
     if not totals:
         raise PexError(f"{where}: no capacitor")
     return totals
@@ -160,8 +169,8 @@ def magic_netlist(out=OUT):
 
 
 def compare(kpex=NETLIST, magic=None, wires=WIRES):
-    magic = magic or magic_netlist()
     ours = capacitances(textfile.read(kpex, PexError), str(kpex))
+    magic = magic or magic_netlist()
     theirs = capacitances(textfile.read(magic, PexError), str(magic))
     rows = ["| net | klayout-pex (fF) | Magic, signoff extract (fF) | wires to substrate, LEF estimate (fF) |",
             "|---|---|---|---|"]
@@ -178,6 +187,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hilint.pex")
     parser.add_argument("step", choices=["extract", "compare"])
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--kpex", type=Path, default=NETLIST,
+                        help=f"klayout-pex's netlist (default: {NETLIST.relative_to(ROOT)})")
     parser.add_argument("--magic", type=Path, help="Magic's netlist (default: signoff extract, without extracted =)")
     args = parser.parse_args(argv)
     try:
@@ -185,7 +196,7 @@ def main(argv=None):
             path, summary = extract(args.jobs)
             print(f"pex: {path.relative_to(ROOT)}, {summary['total_fF']} fF in {summary['seconds']} s")
         else:
-            print("\n".join(compare(magic=args.magic)))
+            print("\n".join(compare(args.kpex, args.magic)))
     except PexError as error:
         print(f"pex: {error}", file=sys.stderr)
         return 2

@@ -1,10 +1,9 @@
 import argparse
 import importlib
-import json
 import sys
 from pathlib import Path
 
-from hilint import characterise, hold_study, kit, spec as spec_module
+from hilint import characterise, hold_study, jsonfile, kit, spec as spec_module
 from hilint.characterise import CharacteriseError, Job
 from hilint.library import CONDITIONS
 
@@ -182,6 +181,46 @@ def run(corner_name, workers):
     }
 
 
+# FIELDS THAT THE TABLE READS
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+KINDS = {
+    "text": ("a string", lambda value: isinstance(value, str)),
+    "flag": ("true or false", lambda value: isinstance(value, bool)),
+    "number": ("a number", _number),
+    "numbers": ("a list of numbers", lambda value: isinstance(value, list) and all(map(_number, value))),
+    "pairs": ("a list of [rise, fall]", lambda value: isinstance(value, list) and all(
+        isinstance(pair, list) and len(pair) == 2 and all(map(_number, pair)) for pair in value)),
+}
+ROW_FIELDS = {"name": "text", "drawn": "flag", "devices": "text", "delay_ps": "pairs", "least_step_ps": "number",
+              "energy_fj": "numbers", "input_ff": "number", "chosen": "flag"}
+DRAWN_FIELDS = {"sites": "number", "area_um2": "number"}    # read for drawn candidates only
+
+
+def read_study(path):
+    """The study written at path; a file that is not one, or a row whose field the table
+    reads is missing or of the wrong kind, raises CharacteriseError naming the path."""
+    data = jsonfile.read(path, CharacteriseError)
+    if not isinstance(data, dict):
+        raise CharacteriseError(f"{path}: expected a mapping at the top, got {type(data).__name__}")
+    if not isinstance(data.get("candidates"), list):
+        raise CharacteriseError(f"{path}: candidates: expected a list of rows, got {data.get('candidates')!r}")
+    for index, row in enumerate(data["candidates"]):
+        where = f"{path}: candidates[{index}]"
+        if not isinstance(row, dict):
+            raise CharacteriseError(f"{where}: expected a mapping, got {row!r}")
+        fields = {**ROW_FIELDS, **(DRAWN_FIELDS if row.get("drawn") is True else {})}
+        for key, kind in fields.items():
+            if key not in row:
+                raise CharacteriseError(f"{where}: no {key}")
+            description, fits = KINDS[kind]
+            if not fits(row[key]):
+                raise CharacteriseError(f"{where}.{key}: expected {description}, got {row[key]!r}")
+    return data
+
+
 def table(data):
     """The candidates as a Markdown table, for doc/cells.md."""
     lines = ["| candidate | sites | area (um2) | devices, W/L (um) | delay per code, rise/fall (ps) | "
@@ -206,9 +245,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.table:
         try:
-            print(table(json.loads(Path(args.out).read_text())), end="")
-        except (OSError, ValueError, KeyError) as error:
-            print(f"hilint-prog-study: cannot read {args.out}: {error}", file=sys.stderr)
+            print(table(read_study(args.out)), end="")
+        except CharacteriseError as error:
+            print(f"hilint-prog-study: {error}", file=sys.stderr)
             return 2
         return 0
     return hold_study.write_study("hilint-prog-study", run, args, summary)

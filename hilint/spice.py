@@ -18,9 +18,12 @@ def init_text(seed=SEED):
 
 def run(folder, deck, where, init=None):
     """Runs one deck in batch mode in its own folder and returns what ngspice printed."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init or init_text())
-    (folder / "run.sp").write_text(deck)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(init or init_text())
+        (folder / "run.sp").write_text(deck)
+    except OSError as error:
+        raise SpiceError(f"{where}: cannot use run folder {folder}: {error.strerror or error}") from None
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     except OSError as error:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hilint import check, gds as gds_module, gitstate, kit, spec as spec_module
+from hilint import check, gds as gds_module, gitstate, kit, outpath, spec as spec_module
 
 ROOT = check.ROOT
 SPEC = ROOT / "template" / "sg13g2_stdcell.yaml"
@@ -184,7 +184,7 @@ def place_all(gds, cells, path):
         box = cell.bbox()
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(cursor - box.left, 0))))
         cursor += box.width() + gap
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    outpath.make_folder(Path(path).parent, ReportError)
     layout.write(str(path))
     return ALL_CELLS
 
@@ -205,9 +205,9 @@ def run_decks(gds, out):
 def kit_drc(gds, top, out):
     python = os.environ.get("PYTHON_EXE", "python3")
     deck = kit.pdk_root() / KIT_DRC
-    out.mkdir(parents=True, exist_ok=True)
+    outpath.make_folder(out, ReportError)
     command = [python, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={out}", "--no_density", "--mp=1"]
-    with open(out / "run.log", "w") as log:
+    with outpath.open_for_writing(out / "run.log", ReportError) as log:
         status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
     reports = list(out.glob("*_full.lyrdb"))
     # run_drc.py also exits 1 when it finished and found violations
@@ -305,7 +305,7 @@ def write(path, run, counts, totals, readings, markers, times, cells):
         "",
         marker_line(markers, cells),
     ]
-    Path(path).write_text("\n".join(lines) + "\n")
+    outpath.write_text(path, "\n".join(lines) + "\n", ReportError)
 
 
 def main(argv=None):
@@ -325,10 +325,11 @@ def main(argv=None):
         readings = opened(counts, merged_findings(results), READINGS)
         with Stopwatch() as kit_time:
             markers = kit_drc(out / "all_cells.gds", top, out / "kit_drc")
+        write(args.report, run, counts, by_cell(results), readings, markers, {"decks": deck_times, "kit": kit_time},
+              cells)
     except (check.CheckError, kit.KitError, spec_module.SpecError, ReportError) as error:
         print(f"stdcell report: {error}", file=sys.stderr)
         return 2
-    write(args.report, run, counts, by_cell(results), readings, markers, {"decks": deck_times, "kit": kit_time}, cells)
     print(f"wrote {args.report}: decks {sum(t.cpu for t in deck_times.values()):.1f} s CPU, kit DRC {kit_time.cpu:.1f} s CPU")
     return 0
 

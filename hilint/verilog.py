@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hilint import liberty
+from hilint import liberty, outpath
 
 GENERATOR = "hilint.verilog"
 POINT = (1, 1)      # kit's second slew and second load index, the datasheet point
@@ -91,11 +91,11 @@ def render(cell, path):
 def write(lib_path, out_dir):
     library = liberty.parse(lib_path)
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
+    outpath.make_folder(out_dir, liberty.LibertyError)
     written = []
     for cell in library.all("cell"):
         target = out_dir / f"{cell.args[0]}.v"
-        target.write_text(render(cell, lib_path))
+        outpath.write_text(target, render(cell, lib_path), liberty.LibertyError)
         written.append(target)
     if not written:
         raise liberty.LibertyError(f"{lib_path}: no cell")

@@ -1,11 +1,14 @@
 import json
 import re
 import shutil
+import subprocess
+from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from hilint import __main__ as hilint_main, check, comparison, datasheet, liberty, sidecar as sidecar_module
-from hilint import spec as spec_module
+from hilint import __main__ as hilint_main, check, comparison, datasheet, kit, liberty, pex, prog_study
+from hilint import sidecar as sidecar_module, spec as spec_module
 from conftest import ROOT
 from test_decks import LAYOUTS, TEMPLATE
 
@@ -23,6 +26,10 @@ def run(capsys, main, *argv):
     status = main([str(arg) for arg in argv])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
+
+
+def one_line(err):
+    return err.count("\n") == 1 and "Traceback" not in err
 
 
 def spec_with(tmp_path, edit):
@@ -107,6 +114,28 @@ def test_check_into_a_file_exits_2(inverter, tmp_path, capsys):
     assert f"cannot use output folder {blocked}" in err
 
 
+def test_check_under_a_file_exits_2(inverter, tmp_path, capsys):
+    # the parent of --out is a regular file, which stops root as well as anyone else
+    gds, _ = inverter
+    (tmp_path / "file").write_text("a file where a folder should be")
+    out = tmp_path / "file" / "out"
+    status, _, err = run(capsys, hilint_main.main, "check", gds, "--deck", "template", "--out", out)
+    assert status == check.BROKEN and one_line(err)
+    assert f"cannot use output folder {out}" in err
+
+
+def test_check_into_a_folder_whose_run_folder_cannot_be_made_exits_2(inverter, tmp_path, capsys):
+    # Root writes into a folder of mode 0o500, so the run folder is blocked by a file of its
+    # name instead: --out exists, and the clearing of an earlier run takes away folders only.
+    gds, _ = inverter
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "run000_template_inv").write_text("a file where the run folder should be")
+    status, _, err = run(capsys, hilint_main.main, "check", gds, "--deck", "template", "--out", out)
+    assert status == check.BROKEN and one_line(err)
+    assert f"cannot use output folder {out}: run folder run000_template_inv" in err
+
+
 def test_comparison_into_a_missing_folder_exits_2(tmp_path, capsys):
     status, _, err = run(capsys, comparison.main, "--out", tmp_path / "no" / "such" / "comparison.md")
     assert status == 2
@@ -159,6 +188,70 @@ def test_a_cell_and_a_layout_named_twice_are_checked_once(jobs, tmp_path, capsys
     assert status == check.VIOLATIONS
     assert "rule template.height: 1" in out
     assert "| template.height | 1 | 1 | 1 |" in (tmp_path / "out" / "report.md").read_text()
+
+
+def test_a_spec_key_given_twice_exits_2(inverter, tmp_path, capsys):
+    gds, _ = inverter
+    status, _, err = run(capsys, check.main, gds, "--spec", CASES / "duplicate_key.yaml", "--out", tmp_path / "out")
+    assert status == check.BROKEN and one_line(err)
+    assert "duplicate_key.yaml: line 6 garbled YAML: key width given twice (first at line 5)" in err
+
+
+def test_a_top_cell_name_with_a_comma_exits_2(inverter, tmp_path, capsys):
+    # written here, as the repository keeps no GDS: the inverter with its top cell renamed
+    gds, _ = inverter
+    drawing = db.Layout()
+    drawing.read(str(gds))
+    drawing.top_cell().name = "inv,tap"
+    layout = tmp_path / "comma.gds"
+    drawing.write(str(layout))
+    status, _, err = run(capsys, check.main, layout, "--deck", "template", "--out", tmp_path / "out")
+    assert status == check.BROKEN and one_line(err)
+    assert f"{layout}: top cell name with a comma: inv,tap" in err
+    assert not list((tmp_path / "out").glob("run*"))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("study_list.json", "study_list.json: expected a mapping at the top, got list"),
+    ("study_number.json", "study_number.json: candidates: expected a list of rows, got 3"),
+    ("study_delay_number.json", "study_delay_number.json: candidates[0].delay_ps: expected a list of [rise, fall], "
+                                "got 224.4"),
+])
+def test_a_study_table_of_the_wrong_shape_exits_2(name, message, capsys):
+    status, out, err = run(capsys, prog_study.main, "--table", "--out", CASES / name)
+    assert status == 2 and one_line(err) and not out
+    assert message in err
+
+
+def test_a_garbled_liberty_area_exits_2(tmp_path, capsys):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for corner in kit.corners():
+        shutil.copy(CASES / "garbled_area.lib", folder / Path(corner["lib"][0]).name)
+    status, _, err = run(capsys, comparison.main, "--lib", folder, "--out", tmp_path / "comparison.md")
+    assert status == 2 and one_line(err)
+    assert re.search(r"/lib/hilint_\w+\.lib:6: area '1\.2\.3' is no number", err)
+    assert not (tmp_path / "comparison.md").exists()
+
+
+def test_a_kpex_netlist_cut_short_exits_2(capsys):
+    cut = CASES / "kpex_cut_short.spice"
+    status, out, err = run(capsys, pex.main, "compare", "--kpex", cut,
+                           "--magic", ROOT / "tests" / "cases" / "pex" / "kpex_like.spice")
+    assert status == 2 and one_line(err) and not out
+    assert f"{cut}: .SUBCKT cml_delay has no .ENDS: the netlist is cut short" in err
+
+
+def test_the_report_names_the_projects_commit_from_another_folder(inverter, tmp_path, capsys, monkeypatch):
+    gds, _ = inverter
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    assert commit, f"{ROOT} is not a git work tree"
+    monkeypatch.chdir(tmp_path)
+    status, _, _ = run(capsys, check.main, gds, "--deck", "template", "--out", tmp_path / "out")
+    assert status == check.CLEAN
+    assert f"Project at commit {commit}" in (tmp_path / "out" / "report.md").read_text()
+    assert json.loads((tmp_path / "out" / "report.json").read_text())["project"].startswith(f"commit {commit}")
 
 
 def test_the_docs_offer_no_direct_deck_run():

@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from hilint import comparison, kit, liberty
+from hilint import comparison, gitstate, kit, liberty
 from conftest import ROOT
 
 
@@ -143,3 +145,16 @@ def test_select_pins_are_left_out_of_the_input_capacitance():
     scale = {"capacitance": 1e3, "leakage": 1.0, "energy": 1e3}
     capacitance, *_ = comparison.power(cell, "case.lib", scale, 0.1, 0.01)
     assert capacitance == pytest.approx(3.0)
+
+
+# THE RUN THAT MADE THE REPORT
+def test_the_report_names_its_generator_inputs_and_commit(tmp_path, capsys):
+    out = tmp_path / "kit_comparison.md"
+    assert comparison.main(["--out", str(out)]) == 0
+    first = out.read_text().splitlines()[0]
+    ours = ", ".join(f"lib/{Path(corner['lib'][0]).name}" for corner in kit.corners())
+    theirs = ", ".join(kit.stdcell_liberty(corner).name for corner in kit.corners())
+    project = gitstate.describe(["doc/reports/kit_comparison.md"])
+    assert first == (f"<!-- Written by hilint.comparison from {ours} and the kit's {theirs} at {project}; "
+                     "`make kit-comparison` writes it again. -->")
+    assert project.startswith("commit ") and "unknown" not in project

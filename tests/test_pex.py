@@ -98,3 +98,18 @@ def test_a_schematic_without_the_cell_fails(tmp_path):
     path.write_text(".SUBCKT other A B\n.ENDS\n")
     with pytest.raises(PexError, match="no .SUBCKT cml_delay"):
         pex.schematic_ports(path)
+
+
+def test_a_netlist_cut_short_fails_and_the_same_netlist_whole_passes(tmp_path):
+    cut = ROOT / "tests" / "cases" / "bad_input" / "kpex_cut_short.spice"
+    with pytest.raises(PexError, match="kpex_cut_short.spice: .SUBCKT cml_delay has no .ENDS"):
+        pex.capacitances(cut.read_text(), str(cut))
+    whole = tmp_path / "whole.spice"
+    whole.write_text(cut.read_text() + ".ENDS cml_delay\n")
+    wires = tmp_path / "wires.json"
+    wires.write_text(json.dumps({net: {"Metal3": [1.0, 4.0]} for net in pex.NAMED}))
+    assert len(pex.compare(whole, whole, wires)) == 2 + len(pex.NAMED)
+    with pytest.raises(PexError, match="has no .ENDS"):
+        pex.compare(cut, whole, wires)
+    with pytest.raises(PexError, match="has no .ENDS"):
+        pex.compare(whole, cut, wires)

@@ -1,3 +1,6 @@
+import json
+import re
+
 import pytest
 
 from cells import hidly_prog4, prog4
@@ -134,4 +137,22 @@ def test_table_of_a_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / "candidates.json"
     path.write_text('{"candidates": [{"name": "x"}]}')
     assert prog_study.main(["--table", "--out", str(path)]) == 2
-    assert "cannot read" in capsys.readouterr().err
+    assert f"{path}: candidates[0]: no drawn" in capsys.readouterr().err
+
+
+def test_the_committed_study_has_the_shape_of_a_table():
+    assert prog_study.read_study(prog_study.OUT)["candidates"]
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("area_um2", None, "candidates[0].area_um2: expected a number, got None"),
+    ("chosen", "yes", "candidates[0].chosen: expected true or false, got 'yes'"),
+    ("energy_fj", [1.0, "2"], "candidates[0].energy_fj: expected a list of numbers"),
+])
+def test_a_field_of_the_wrong_kind_fails(field, value, message, tmp_path):
+    data = json.loads(prog_study.OUT.read_text())
+    data["candidates"][0][field] = value
+    path = tmp_path / "candidates.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        prog_study.read_study(path)

@@ -104,3 +104,21 @@ def test_missing_key_is_named():
 def test_not_a_mapping():
     with pytest.raises(spec.SpecError, match="expected a mapping"):
         spec.validate(["grid", 0.005], "case")
+
+
+@pytest.mark.parametrize("key, copied", [("track_pitch", "track_pitch:"), ("site.width", "  width:")])
+def test_a_key_given_twice_is_named_with_its_line(key, copied, tmp_path):
+    lines = TEMPLATE.read_text().splitlines()
+    first = next(number for number, line in enumerate(lines) if line.startswith(copied))
+    lines.insert(first + 1, lines[first])
+    path = tmp_path / "twice.yaml"
+    path.write_text("\n".join(lines) + "\n")
+    name = key.split(".")[-1]
+    with pytest.raises(spec.SpecError, match=rf"twice.yaml: line {first + 2} garbled YAML: key {name} given twice "
+                                             rf"\(first at line {first + 1}\)"):
+        spec.load(path)
+
+
+def test_the_same_key_in_two_mappings_is_no_repeat():
+    loaded = spec.load(TEMPLATE)
+    assert loaded["rings"]["ptap"]["width"] and loaded["rings"]["ntap"]["width"]
