@@ -7,6 +7,10 @@ of the proof block. Each is a concrete case worked through the plan and shown to
 carries every fix, and no limit of the specification was eased. Rows whose test belongs to a part
 that is not built yet name that part, and the part has a row in signoff/pending.
 
+The failing cases keep the review's conditions but not the voltages and delays that the reviewers
+simulated, because no run of this project made them. A figure in the last column names the run of
+ours that gave it.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -17,9 +21,9 @@ that is not built yet name that part, and the part has a row in signoff/pending.
      - Fix
      - Test or run
    * - R1
-     - At a 2.5 V supply a direct-coupled CML stage puts 1.32 V (tail) and 1.37 V (follower
-       sink) across npn13G2 devices at the typical corner, and up to 1.56 V at the fast
-       supply, against a limit of 1.3 V under BVCEO of 1.4 V.
+     - At a 2.5 V supply a direct-coupled CML stage puts more than the limit of 1.3 V (under
+       BVCEO of 1.4 V) across its npn13G2 tail and follower sink at the typical corner, and
+       more again at the fast supply.
      - high
      - VCC of 3.3 V; current sources are npn13G2V (BVCEO 2.2 V) with emitter degeneration;
        loads and output followers hang 0.7 V under VCC. Each device type has its own VCE
@@ -27,8 +31,8 @@ that is not built yet name that part, and the part has a row in signoff/pending.
      - The CML delay's dc bench at -40, 25 and 125 C at every corner, rows vce_npn13g2_dc
        and vce_npn13g2v_dc, on the netlist extracted from the layout. See C1.
    * - R2
-     - With a fixed 1.4 V reference, a Gilbert lower segment at code 0 saturates its tail
-       (0.3 V VCE) and its off devices see 1.39 to 1.51 V.
+     - With a fixed 1.4 V reference, a Gilbert lower segment at code 0 saturates its tail, and
+       its off devices see more than the 1.3 V limit.
      - high
      - Each code bit switches a divider that gives its segment complementary levels, so the
        conducting base is always the high one.
@@ -70,7 +74,8 @@ that is not built yet name that part, and the part has a row in signoff/pending.
        more track and template.height names it. Caught by sign-off's faults check in CI.
    * - R7
      - The datasheet compared sg13g2_dlygate4sd3_1 at the first table point with our cells
-       at the second, which flatters ours by 1.34 times.
+       at the second, which flatters ours by 1.34 times (345.1 against 463.6 ps on the rise
+       in the kit's tt Liberty).
      - medium
      - One point for both cells, the kit's figure read from the kit's Liberty file.
      - Test of the datasheet writer at that point. Comes with the hold cells.
@@ -86,7 +91,8 @@ that is not built yet name that part, and the part has a row in signoff/pending.
        The run on sg13g2_stdcell exits 1 in every ``make``.
    * - R9
      - The guard rings set an area floor. A four-stage hold chain with the kit cell's device
-       sizes needs about 10 sites, 1.48 times the kit cell's 16.33 um2.
+       sizes needs about 10 sites, which at the plan's 12 tracks is 1.48 times the kit cell's
+       16.33 um2.
      - medium
      - Single long gates, the least template height that closes (11 tracks, see
        doc/template.md), and least area for the delay as the goal.
@@ -100,21 +106,23 @@ that is not built yet name that part, and the part has a row in signoff/pending.
      - medium
      - sym.net.length splits each net into pieces of one width and sums each piece's area
        over its own width. Cases with two widths in one net on each side of the tolerance.
-     - tests/test_symmetry.py runs the S1 case (length_narrow_in_series), which the deck reads
-       as 20.26 against 22.26 um with the gate pads and fails, and a mixed-width pair within
-       the tolerance (length_mixed_widths), which passes. Both run in CI.
+     - tests/test_symmetry.py runs the S1 case (length_narrow_in_series), which the deck read
+       as 20.26 against 22.26 um with the gate pads in the CI run of 410cce7 and failed, and a
+       mixed-width pair within the tolerance (length_mixed_widths), which passes. Both run in
+       CI.
 
    * - S2
-     - A 0.2 by 10 um wire reads 10.0 um, but 19.995 um with a 5 nm notch at one end, because
+     - A 0.2 by 10 um wire with a 5 nm notch at one end reads nearly twice its length, because
        the trapezoid cut splits it lengthwise and each sliver is divided by its own width.
-       Mirror nets of the kit's sense amplifier read 8.398 and 8.296 um.
+       Mirror nets of the kit's sense amplifier, exact mirror images, read different lengths.
      - high
      - sym.net.length measures along the centre line: the width at a point is the largest
        square that holds it, and the length is the area over that width.
      - tests/test_symmetry.py, length_feature (notch at an end and in the middle, ten shapes,
        an L, a stub, a via pad, each against its worked figure within one grid step) and
-       length_mirrored (a net drawn once and mirrored reads the same). The notch-end wire read
-       19.90 um with the deck of 274d047 and reads 10.00 um.
+       length_mirrored (a net drawn once and mirrored reads the same). The notch-end wire,
+       drawn by layouts.length_feature and run through each deck by klayout, read 19.90 um
+       with the deck of 274d047 and 10.00 um with the deck of 2a98398.
    * - S3
      - With the symmetric schematic that was meant, a layout device one grid step wider is
        left unpaired by the compare and the deck stops, although the XOR half found the fault.
@@ -161,9 +169,9 @@ that is not built yet name that part, and the part has a row in signoff/pending.
        joins MOS stripes only at equal L and the kit joins HBTs only at equal we, le and Nx.
      - high
      - The deck joins stripes whatever their parameters and reads each stripe back.
-     - Case l_one_stripe reads 0.5/0.505 against 0.5 and fails sym.device.L. Case
-       hbt_parallel joins two npn13G2 of Nx 2 and 1 against two of Nx 2 and fails sym.device.Nx
-       (3 against 4) with equal stripes.
+     - In the CI run of dc26777, case l_one_stripe read 0.5/0.505 against 0.5 and failed
+       sym.device.L, and case hbt_parallel joined two npn13G2 of Nx 2 and 1 against two of
+       Nx 2 and failed sym.device.Nx (3 against 4) with equal stripes.
    * - S9
      - An unlabelled symmetric circuit matches with its sides swapped, so the report names the
        other side's devices.
@@ -175,39 +183,41 @@ that is not built yet name that part, and the part has a row in signoff/pending.
        follower is named right whichever schematic names it gets.
    * - C1
      - A follower sink's VCE is VCC less the follower's VBE less its emitter drop. With 0.5 V
-       of degeneration the model's VBE of 0.88 V at 2 mA gives 1.94 V at tt and 25 C and
-       2.18 V at 3.465 V and 125 C, against 2.0 V for npn13G2V. Path tails reach 2.0 V at the
-       fast supply when hot.
+       of degeneration and the model's VBE at 2 mA, it exceeds the 2.0 V limit of npn13G2V at
+       3.465 V and 125 C, and path tails reach the limit at the fast supply when hot.
      - high
      - 0.8 V over the emitter resistors of the path tails and the core-follower sinks.
      - The dc bench at -40, 25 and 125 C at every corner, row vce_npn13g2v_dc: at most
-       1.787 V (fast, 125 C) on the schematic, doc/reports/cml_delay_schematic.md.
+       1.787 V (fast, 125 C) on the schematic in `signoff run signoff/cml_delay.toml` at
+       3d87fad (doc/reports/cml_delay_schematic.md).
    * - C2
-     - The idle upper pair's emitter settles about 0.42 V above the active one, so an off
-       lower segment sees the follower's high level less the low code level, 1.374 V at
-       3.465 V and 125 C with a low level of 1.2 V.
+     - The idle upper pair's emitter settles above the active one, so an off lower segment
+       sees the follower's high level less the low code level. With a low level of 1.2 V
+       that exceeds the 1.3 V limit at 3.465 V and 125 C.
      - high
      - A low code level of 1.35 V, scaled with VCC by the divider.
      - The dc bench at codes 0 and 7, row vce_npn13g2_dc: at most 1.212 V (fast, 125 C) on the
-       schematic.
+       schematic in the same run of 3d87fad.
    * - C3
-     - With a long path four stages longer, the two edges are 7.9 ps apart against a 2.8 ps
-       edge, the middle codes sit on a plateau, code 4 crosses three times and a
-       first-crossing measure gives -188.9 ps.
+     - With a long path four stages longer, the two paths' edges lie several edge times apart,
+       so the middle codes sit on a plateau near the crossing, an output crosses zero more than
+       once and a first-crossing measure gives a negative delay.
      - high
      - A long path one or two stages longer, chosen by the delay bench. Each delay is the last
        crossing in a window, and the crossings are counted.
      - The delay bench, rows step1 to step7, range and single_crossing. Two extra stages were
-       chosen (doc/reports/cml_path_length.md): the least step is 0.26 ps at fast, against
-       0.09 ps with one.
+       chosen by `make cml-paths` at 3d87fad (doc/reports/cml_path_length.md): the least step
+       is 0.26 ps at fast, against 0.09 ps with one.
    * - C4
      - At code 0, 3.465 V and -40 C the upper pair's shared emitter dips at each input
-       crossing while its collector is still high, which adds 0.13 V to a DC VCE of 1.164 V.
+       crossing while its collector is still high, which brings its VCE to the 1.3 V limit,
+       and past it with resistors 10 % low.
      - high
      - A common-mode drop of 0.85 V under the Gilbert loads.
      - The delay bench over its whole transient, row vce_npn13g2_tran. The highest VCE on the
-       schematic was the output follower's, 1.295 V at fast with its collector on the
-       common-mode node. Its collector now sits 1.0 V under VCC, and the row reads 1.166 V.
+       schematic was the output follower's while its collector sat on the common-mode node.
+       Its collector now sits 1.0 V under VCC, and the row read 1.166 V at fast in
+       `signoff run signoff/cml_delay.toml` on the schematic at fd4800b.
    * - C5
      - A switch to ground in a resistor network can only lower node voltages, so one NMOS per
        bit cannot swap which base of a segment is higher.
@@ -216,8 +226,9 @@ that is not built yet name that part, and the part has a row in signoff/pending.
      - The dc bench with VDDL and the code at 0 V, where both switches are open. Its VCE,
        swing, tail and supply figures enter every row of the dc bench.
    * - H1
-     - hidly_hold_x1 reached 28.8 ps/um2 through a long input gate whose gate-to-drain
-       coupling slowed n1, and so had 15.5 fF at A against 1.50 fF for sg13g2_dlygate4sd3_1.
+     - hidly_hold_x1 as first drawn (candidate x1_l105_p110 of `make hold-study` at 75bc209)
+       reached 28.8 ps/um2 through a long input gate whose gate-to-drain coupling slowed n1,
+       and so had 15.5 fF at A against 1.50 fF for sg13g2_dlygate4sd3_1.
        From the kit's tt tables at 96.6 ps, sg13g2_buf_1 is 41 ps slower into 15.5 fF than
        into 1.5 fF (125.9 against 84.5 ps on the rise), with a 3.7 times longer output slew.
      - high
@@ -228,7 +239,7 @@ that is not built yet name that part, and the part has a row in signoff/pending.
        doc/characterisation.md.
    * - H2
      - Sign-off's liberty check compares the Liberty capacitance with ngspice and bounds it
-       nowhere, and in this template the layout adds about 1 fF to a schematic figure.
+       nowhere, and in this template the layout adds capacitance to a schematic figure.
      - medium
      - A [[spec]] row with a max of 3.0 fF on our own bench, and an input stage sized for
        about 2 fF of gate.
@@ -241,8 +252,8 @@ simulation:
 - The Gilbert upper pair and the output followers were said to reach 1.4 V and 1.35 V of VCE at
   -40 C, taking VBE as 1.05 V there. bench/review/vbe_cold.sp runs a core-sized follower (Nx=2,
   2 mA) on the high path level driving an upper device (Nx=2, 4 mA) with the idle collector at
-  VCC - 0.7 V, on ideal sources, with the kit's npn13G2 model. At -40 C it gives a VBE of 0.91 to
-  0.99 V over hbt_bcs, hbt_typ and hbt_wcs, about 0.05 V above 25 C. The worst VCE, at hbt_wcs,
-  is 1.23 V for the idle upper device and 0.30 + 0.94 = 1.24 V for the output follower, both
-  under 1.3 V. The margin is only 0.06 V, so the dc bench of the proof block runs at -40 C at
-  every corner (row vce_npn13g2_dc).
+  VCC - 0.7 V, on ideal sources, with the kit's npn13G2 model. Run in ngspice at dcef985, once
+  for each of hbt_bcs, hbt_typ and hbt_wcs, at -40 C it gives a VBE of 0.91 to 0.99 V, about
+  0.05 V above 25 C. The worst VCE, at hbt_wcs, is 1.23 V for the idle upper device and
+  0.30 + 0.94 = 1.24 V for the output follower, both under 1.3 V. The margin is only 0.06 V, so
+  the dc bench of the proof block runs at -40 C at every corner (row vce_npn13g2_dc).

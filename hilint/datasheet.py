@@ -1,10 +1,11 @@
 import argparse
+import hashlib
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilint import block_report, characterise, comparison, jsonfile, kit, liberty
+from hilint import block_report, characterise, comparison, gitstate, jsonfile, kit, liberty
 from hilint.library import CELLS, CONDITIONS, FUNCTIONS, KIT_PEERS, TIES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -250,12 +251,35 @@ def least_steps(codes, kind):
 
 # SIGN-OFF AND STUDY FILES
 
-def read_figures(path):
+def read_report(path):
     data = jsonfile.read(path, DatasheetError)
-    figures = data.get("figures") if isinstance(data, dict) else None
-    if not isinstance(figures, dict):
+    if not isinstance(data, dict) or not isinstance(data.get("figures"), dict):
         raise DatasheetError(f"{path}: no figures table")
-    return figures
+    return data
+
+
+def read_figures(path):
+    return read_report(path)["figures"]
+
+
+def unchanged_inputs(data, path):
+    """The number of files that the sign-off run read, each of which must still hash as it did
+    then, or None where the report lists no inputs and so is not tied to the tree."""
+    inputs = data.get("inputs")
+    if not inputs:
+        return None
+    if not isinstance(inputs, dict) or not all(isinstance(digest, str) for digest in inputs.values()):
+        raise DatasheetError(f"{path}: inputs is not a table of file hashes")
+    for name, digest in inputs.items():
+        try:
+            now = hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
+        except OSError:
+            now = None
+        if now != digest:
+            raise DatasheetError(f"{path}: sign-off read {name} with sha256 {digest[:12]}, which is now "
+                                 f"{'missing' if now is None else now[:12]}, so its run is not of this tree; "
+                                 "run sign-off again")
+    return len(inputs)
 
 
 def area(figures, name, path):
@@ -306,14 +330,22 @@ class Sources:
     figures: dict
     report: Path
     candidates: Path
+    project: str                      # gitstate.describe() of the tree read
+    inputs: int                       # sign-off's input files, unchanged since its run; None if not listed
 
 
-def gather(lib_dir, report, candidates):
+def gather(lib_dir, report, candidates, out=OUT):
     corners = []
     for corner in kit.corners():
         ours = read_library(Path(lib_dir) / Path(corner["lib"][0]).name)
         corners.append((corner, ours, read_library(kit.stdcell_liberty(corner))))
-    return Sources(corners, datasheet_point(corners[0][2]), read_figures(report), Path(report), Path(candidates))
+    data = read_report(report)
+    # The datasheets themselves are left out of the tree's state, so writing them again does not
+    # mark the next run as made from uncommitted changes.
+    own = shown(out)
+    project = gitstate.describe([] if Path(own).is_absolute() else [own])
+    return Sources(corners, datasheet_point(corners[0][2]), data["figures"], Path(report), Path(candidates),
+                   project, unchanged_inputs(data, report))
 
 
 def marked(value, on_grid):
@@ -605,15 +637,18 @@ def render(name, sources, gds=GDS):
     outputs = functions(name, sources)
     cell_area = area(sources.figures, name, sources.report)
     layout = shown(Path(gds) / f"{name}.gds")
-    files = [ours.label for _, ours, _ in sources.corners]
-    inputs = ", ".join(files + [shown(sources.report)] + ([shown(sources.candidates)] if hold else []) + [layout])
+    files = " and ".join(ours.label for _, ours, _ in sources.corners)
+    report = shown(sources.report)
+    run = (f"its sign-off run ({report}, whose {sources.inputs} input files are unchanged since the run)"
+           if sources.inputs else f"sign-off's {report}, which lists no input files and so is not tied to that tree")
+    others = ", ".join(([shown(sources.candidates)] if hold else []) + [layout])
     corners = " and ".join(corner["name"] for corner, _, _ in sources.corners)
     drives = ", ".join(f"output {pin} is {function}" for pin, function in outputs.items())
     point = sources.point
 
     lines = [
-        f"<!-- Written by hilint.datasheet from {inputs} and the kit's sg13g2_stdcell Liberty files; "
-        "`make datasheets` writes it again. -->",
+        f"<!-- Written by hilint.datasheet at {sources.project} from that tree's Liberty files {files}, with "
+        f"{others} and the kit's sg13g2_stdcell Liberty files, and from {run}; `make datasheets` writes it again. -->",
         f"# {name}",
         "",
         f"In {name}, {drives}, as the Liberty function of the output gives it at {corners}.",
@@ -725,7 +760,7 @@ def render(name, sources, gds=GDS):
 
 
 def write(names, lib_dir, report, candidates, out, gds=GDS):
-    sources = gather(lib_dir, report, candidates)
+    sources = gather(lib_dir, report, candidates, out)
     texts = {name: render(name, sources, gds) for name in names}
     out = Path(out)
     try:

@@ -1,3 +1,5 @@
+import dataclasses
+import hashlib
 import json
 
 import pytest
@@ -169,8 +171,9 @@ def test_delay_plot_into_a_missing_folder_fails(sources, tmp_path):
 
 def test_hold_cell_datasheet(sources):
     text = datasheet.render("hidly_hold_x9", sources)
-    assert text.startswith("<!-- Written by hilint.datasheet from tests/cases/datasheet/hilint_tt_1p20V_25C.lib")
+    assert text.startswith("<!-- Written by hilint.datasheet at commit ")
     assert "`make datasheets` writes it again. -->\n# hidly_hold_x9\n" in text
+    assert "written by a test case in the shape of hilint.hold_study's output" in text
     assert "| tt | 23.4 | hidly_hold_x9 | 20.0000 | 1.50 | 500.0 | 400.0 | 25.0 | 20.0 |" in text
     # 463.611 / 16.3296 = 28.39 and 480.173 / 16.3296 = 29.40
     assert "| tt | 23.4 | sg13g2_dlygate4sd3_1 | 16.3296 | 1.50 | 463.6 | 480.2 | 28.4 | 29.4 |" in text
@@ -215,13 +218,82 @@ def one_box_gds(path):
     layout.write(str(path))
 
 
-def test_write_gives_the_pictures_and_the_text(tmp_path):
+def test_write_gives_the_pictures_and_the_text(tmp_path, described):
     one_box_gds(tmp_path / "hidly_hold_x9.gds")
     paths = datasheet.write(["hidly_hold_x9"], CASES, CASES / "report.json", CASES / "candidates.json",
                             tmp_path / "out", gds=tmp_path)
     assert [path.name for path in paths] == ["hidly_hold_x9.md", "hidly_hold_x9_layout.png", "hidly_hold_x9_delay.png"]
     for path in paths[1:]:
         assert path.read_bytes().startswith(b"\x89PNG")
+    # an output folder outside the project leaves nothing out of the tree's state
+    assert described == [[]]
+    assert paths[0].read_text().startswith("<!-- Written by hilint.datasheet at commit 1234567 from ")
+
+
+# THE RUN NAMED
+
+LIBS = ["tests/cases/datasheet/hilint_tt_1p20V_25C.lib", "tests/cases/datasheet/hilint_ss_1p08V_125C.lib"]
+
+
+@pytest.fixture
+def described(monkeypatch):
+    """gitstate.describe as a fixed commit; the excluded paths of each call."""
+    calls = []
+    monkeypatch.setattr(datasheet.gitstate, "describe",
+                        lambda excluded=(): calls.append(list(excluded)) or "commit 1234567")
+    return calls
+
+
+def signoff_report(tmp_path, inputs):
+    """The case report with an inputs table, as sign-off writes it."""
+    data = json.loads((CASES / "report.json").read_text()) | {"inputs": inputs}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def digest(name):
+    return hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
+
+
+def test_comment_names_the_commit_and_the_signoff_run(tmp_path, described):
+    report = signoff_report(tmp_path, {name: digest(name) for name in LIBS})
+    text = datasheet.render("hidly_hold_x9", datasheet.gather(CASES, report, CASES / "candidates.json"))
+    assert text.splitlines()[0] == (
+        "<!-- Written by hilint.datasheet at commit 1234567 from that tree's Liberty files "
+        "tests/cases/datasheet/hilint_tt_1p20V_25C.lib and tests/cases/datasheet/hilint_ss_1p08V_125C.lib, "
+        "with tests/cases/datasheet/candidates.json, build/gds/hidly_hold_x9.gds and the kit's sg13g2_stdcell "
+        f"Liberty files, and from its sign-off run ({report}, whose 2 input files are unchanged since the run); "
+        "`make datasheets` writes it again. -->")
+    # the datasheets' own folder is left out of the tree's state
+    assert described == [["doc/datasheets"]]
+
+
+def test_report_without_inputs_is_named_as_not_tied(described):
+    text = datasheet.render("hidly_hold_x9", datasheet.gather(CASES, CASES / "report.json", CASES / "candidates.json"))
+    assert ("and from sign-off's tests/cases/datasheet/report.json, which lists no input files and so is not tied "
+            "to that tree; `make datasheets` writes it again. -->\n") in text
+
+
+def test_input_changed_since_the_signoff_run_fails(tmp_path):
+    report = signoff_report(tmp_path, {LIBS[0]: digest(LIBS[0]), LIBS[1]: "0" * 64})
+    with pytest.raises(datasheet.DatasheetError, match=(
+            f"report.json: sign-off read {LIBS[1]} with sha256 000000000000, which is now {digest(LIBS[1])[:12]}, "
+            "so its run is not of this tree")):
+        datasheet.gather(CASES, report, CASES / "candidates.json")
+
+
+def test_input_missing_since_the_signoff_run_fails(tmp_path):
+    report = signoff_report(tmp_path, {LIBS[0]: digest(LIBS[0]), "tests/cases/datasheet/none.lib": digest(LIBS[0])})
+    with pytest.raises(datasheet.DatasheetError, match="sign-off read tests/cases/datasheet/none.lib with sha256 "
+                                                       r"\w{12}, which is now missing"):
+        datasheet.gather(CASES, report, CASES / "candidates.json")
+
+
+@pytest.mark.parametrize("inputs", [[LIBS[0]], {LIBS[0]: 1}])
+def test_garbled_inputs_fail(tmp_path, inputs):
+    with pytest.raises(datasheet.DatasheetError, match="report.json: inputs is not a table of file hashes"):
+        datasheet.gather(CASES, signoff_report(tmp_path, inputs), CASES / "candidates.json")
 
 
 # FAILURES
@@ -275,8 +347,7 @@ def test_garbled_report_fails():
 def test_hold_cell_without_candidates_fails(sources, tmp_path):
     with pytest.raises(datasheet.DatasheetError, match=r"candidates\.json: no candidates for hidly_hold_x8"):
         datasheet.render("hidly_hold_x8", sources)
-    sources = datasheet.Sources(sources.corners, sources.point, sources.figures, sources.report,
-                                tmp_path / "candidates.json")
+    sources = dataclasses.replace(sources, candidates=tmp_path / "candidates.json")
     with pytest.raises(datasheet.DatasheetError, match="candidates.json: cannot read"):
         datasheet.render("hidly_hold_x9", sources)
 
@@ -296,8 +367,7 @@ def test_exactly_one_candidate_is_chosen(tmp_path, chosen):
 # gives 500 ps on the rise, which is that figure at 17.6114 um2.
 
 def with_area(sources, value):
-    return datasheet.Sources(sources.corners, sources.point, {"hidly_hold_x9.area_um2": value},
-                             sources.report, sources.candidates)
+    return dataclasses.replace(sources, figures={"hidly_hold_x9.area_um2": value})
 
 
 def test_just_inside_the_aim(sources):

@@ -1,20 +1,21 @@
 # Cells
 
 Every cell is drawn by its generator in cells/ on the template of doc/template.md, and has a CDL
-schematic in cells/cdl/ written apart from the layout. Areas come from sign-off's lvs figures.
+schematic in cells/cdl/ written apart from the layout. Each area is the lvs figure of `signoff run
+signoff/hilint.toml` on the commit in the last column.
 
-| cell | function | sites | area (um2) | devices |
-| --- | --- | --- | --- | --- |
-| inv_x1 | Y = !A | 4 | 8.8704 | NMOS 0.74/0.13, PMOS 1.12/0.13 |
-| buf_x4 | X = A | 9 | 19.9584 | input stage as inv_x1, output stage 4 x (0.74 and 1.12)/0.13 |
-| hidly_hold_x1 | X = A | 6 | 13.3056 | input stage NMOS 0.15/0.30, PMOS 0.15/0.25; output stage 0.80 and 1.20/0.40 |
-| hidly_hold_x2 | X = A | 7 | 15.5232 | input stage NMOS 0.15/0.40, PMOS 0.15/0.25; output stage 2 x (0.80 and 1.20)/0.20 |
-| hidly_prog4 | X = A, four delays by S1, S0 | 13 | 28.8288 | input stage NMOS 0.30/0.50, PMOS 0.30/0.15; PMOS varactors 0.60/0.50 on S0 and 1.20/0.50 on S1; output stage as inv_x1 |
-| tie_hi | Y = 1 | 4 | 8.8704 | NMOS 0.74/0.13 diode-connected, PMOS 1.12/0.13 drives Y |
-| tie_lo | Y = 0 | 4 | 8.8704 | PMOS 1.12/0.13 diode-connected, NMOS 0.74/0.13 drives Y |
-| tap | none | 1 | 2.2176 | contacted ring columns |
-| fill_x1 | none | 1 | 2.2176 | rings only |
-| fill_x2 | none | 2 | 4.4352 | rings only, with a hole |
+| cell | function | sites | area (um2) | devices | area from the run of |
+| --- | --- | --- | --- | --- | --- |
+| inv_x1 | Y = !A | 4 | 8.8704 | NMOS 0.74/0.13, PMOS 1.12/0.13 | f2bd397 |
+| buf_x4 | X = A | 9 | 19.9584 | input stage as inv_x1, output stage 4 x (0.74 and 1.12)/0.13 | 939d382 |
+| hidly_hold_x1 | X = A | 6 | 13.3056 | input stage NMOS 0.15/0.30, PMOS 0.15/0.25; output stage 0.80 and 1.20/0.40 | 75bc209 |
+| hidly_hold_x2 | X = A | 7 | 15.5232 | input stage NMOS 0.15/0.40, PMOS 0.15/0.25; output stage 2 x (0.80 and 1.20)/0.20 | 75bc209 |
+| hidly_prog4 | X = A, four delays by S1, S0 | 13 | 28.8288 | input stage NMOS 0.30/0.50, PMOS 0.30/0.15; PMOS varactors 0.60/0.50 on S0 and 1.20/0.50 on S1; output stage as inv_x1 | 436cc37 |
+| tie_hi | Y = 1 | 4 | 8.8704 | NMOS 0.74/0.13 diode-connected, PMOS 1.12/0.13 drives Y | 95a6d57 |
+| tie_lo | Y = 0 | 4 | 8.8704 | PMOS 1.12/0.13 diode-connected, NMOS 0.74/0.13 drives Y | 95a6d57 |
+| tap | none | 1 | 2.2176 | contacted ring columns | f2bd397 |
+| fill_x1 | none | 1 | 2.2176 | rings only | f2bd397 |
+| fill_x2 | none | 2 | 4.4352 | rings only, with a hole | 95a6d57 |
 
 ## buf_x4
 
@@ -60,18 +61,21 @@ where most of the delay comes from. The NMOS length sets the rise at X and the P
 fall. The cells of the previous study put one long gate at the input instead (NMOS 0.30/1.05 and
 PMOS 1.10/1.05 um in seven sites), and its gate-to-drain coupling gave 15.5 fF at A. A sg13g2_buf_1
 driving that is 41 ps slower than driving the kit cell (the kit's tt Liberty at 96.6 ps). The
-narrow input stage gives 2.10 fF and more delay per area, in one site fewer.
+narrow input stage gives 2.10 fF and more delay per area, in one site fewer. The 15.5 fF is
+candidate x1_l105_p110 of the hold study that `make hold-study` ran at 75bc209
+(bench/hold/candidates.json), and the 2.10 fF is pin A in the tt Liberty that `make update-views`
+wrote at 75bc209.
 
 The long output gates cost output slew. At the datasheet point hidly_hold_x1's X rises in 286 ps
-and falls in 178 ps (20 % to 80 %, tt Liberty), against 113 ps and 100 ps for sg13g2_dlygate4sd3_1,
-so the cell that it drives is slower than after the kit cell. Nothing in the study bounds the
-output slew.
+and falls in 178 ps (20 % to 80 %, the same Liberty of 75bc209), against 113 ps and 100 ps for
+sg13g2_dlygate4sd3_1 in the kit's tt Liberty, so the cell that it drives is slower than after the
+kit cell. Nothing in the study bounds the output slew.
 
-The study tried 48 sizes, of which 30 meet the input limit (bench/hold/candidates.json, `make
-hold-study`). Two stages still give the most delay per area. A least inverter ahead of a long
-stage, or four stages of narrow gates, take ten or eleven sites for the same delay. hidly_hold_x1
-cannot drop to five sites (2.40 um). The pad, both drains, the shared column and the rings take
-2.16 um before any gate is drawn, and two gates of the least length (0.13 um) bring it to 2.42 um.
+The study of 75bc209 tried 48 sizes, of which 30 meet the input limit. Two stages still give the
+most delay per area. A least inverter ahead of a long stage, or four stages of narrow gates, take
+ten or eleven sites for the same delay. hidly_hold_x1 cannot drop to five sites (2.40 um). The pad,
+both drains, the shared column and the rings take 2.16 um before any gate is drawn, and two gates of
+the least length (0.13 um) bring it to 2.42 um.
 
 From left to right, a cell holds the A pad, the input stage's drain, its gates, a source column
 shared with the output stage, the output gate and the output drain. The A pad sits between the
@@ -107,9 +111,10 @@ their Liberty pin capacitance and internal power give. n1 is the only inner net,
 left floating in any code.
 
 The input inverter sets how far n1 is slowed by each unit. Its NMOS (0.30/0.50 um) is weaker than
-its PMOS (0.30/0.15 um), because a varactor loads n1 only below about 0.8 V. On a falling n1 (X
-rising) that covers less of the swing to the 50 % point than on a rising n1. The weaker NMOS
-brings the rise steps up to 20 ps, where the fall steps are about twice that.
+its PMOS (0.30/0.15 um), because a varactor loads n1 only while n1 is below VDD - |Vth|. On a
+falling n1 (X rising) that covers less of the swing to the 50 % point than on a rising n1. The
+weaker NMOS lifts the rise steps at the datasheet point to between 21.0 and 23.5 ps, where the fall
+steps are 40.0 to 41.3 ps, in the tt Liberty that `make update-views` wrote at 436cc37.
 
 ### Choice of structure
 
@@ -126,9 +131,9 @@ simulated as schematics only, with the same decks (bench/prog4/):
 - tapped_chain: three buffers give four taps and a two-level transmission-gate selector picks one.
   It has 32 transistors against six, and its least step is one buffer's delay.
 
-The table is bench/prog4/candidates.json as `python -m hilint.prog_study --table` prints it. Delays
-are rise/fall at X for codes 0 to 3, and energy is each code's supply energy for one rise and one
-fall, less leakage and the load's C VDD^2.
+The table is bench/prog4/candidates.json, written by `make prog-study` at 436cc37, as
+`python -m hilint.prog_study --table` prints it. Delays are rise/fall at X for codes 0 to 3, and
+energy is each code's supply energy for one rise and one fall, less leakage and the load's C VDD^2.
 
 | candidate | sites | area (um2) | devices, W/L (um) | delay per code, rise/fall (ps) | least step (ps) | energy per code (fJ) | input (fF) | chosen |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -183,8 +188,9 @@ other half-stripe, 1.77 um in all. Three sites give 1.44 um.
 
 fill_x2 is two sites wide, which leaves room for the rings' two half-stripes with a hole between
 them, so it is drawn like every wider cell and not as fill_x1's solid column. It is clean in the
-kit's DRC alone and abutted in every flip (sign-off's drc and abutment checks). The routed block's
-filler_placement takes fill_x2 wherever two sites are free and fill_x1 in the single sites left.
+kit's DRC alone and abutted in every flip (sign-off's drc and abutment checks in the run of
+95a6d57). The routed block's filler_placement takes fill_x2 wherever two sites are free and fill_x1
+in the single sites left.
 
 ## npn13G2 generator
 
@@ -195,7 +201,7 @@ device's dimensions. The generator adds a contacted ptap ring around TRANS, whic
 needs to find the device. `mirror=True` draws the exact mirror image about the first emitter's
 vertical line, and the function returns the C, B, E and substrate metal for wiring.
 
-The kit's LVS deck reads Nx = 1, 2 and 4 as npn13G2 with we = 0.07 um, le = 0.9 um and the drawn
-Nx, mirrored or not. The kit's DRC, run through `signoff run --only drc,lvs` on a scratch
-configuration of these seven test cells, found nothing. The CDL form is
+In runs at 410cce7 the kit's LVS deck read Nx = 1, 2 and 4 as npn13G2 with we = 0.07 um, le = 0.9 um
+and the drawn Nx, mirrored or not. The kit's DRC, run through `signoff run --only drc,lvs` on a
+scratch configuration of these seven test cells at 410cce7, found nothing. The CDL form is
 `Q1 C B E SUB npn13G2 Nx=2 le=0.9u we=0.07u`.

@@ -107,8 +107,11 @@ passive_energy_7, input_transition_time). Sign-off's arcs check compares the sum
 fall energy of each pin within a factor of 1.35.
 
 In hidly_prog4 the net charge drawn from VDD over a rising select's window is negative, so
-rise_power is negative and fall_power nearly its opposite. We have not split that charge by path. On the netlist written from the CDL (tests/cases/prog4) at tt we
-measured, at every slew (the state of the other select changes nothing):
+rise_power is negative and fall_power nearly its opposite. We have not split that charge by path.
+A run of hilint.characterise at tt at 436cc37 on the netlist written from the CDL
+(tests/cases/prog4/hidly_prog4.spice), from which hilint.liberty wrote
+tests/cases/prog4/characterised/hilint_tt_1p20V_25C.lib, gave at every slew (the state of the other
+select changes nothing):
 
 | pin | A | rise_power (fJ) | fall_power (fJ) | capacitance (fF), mean of the states |
 | --- | --- | --- | --- | --- |
@@ -118,8 +121,8 @@ measured, at every slew (the state of the other select changes nothing):
 | S1 | high | -1.79 | 1.80 | |
 
 A select's charge depends on the state of n1. With A high the varactors' channels invert and the
-charge over the swing is about three times that with A low, so the capacitance is a mean over
-unlike states rather than a bound.
+charge over the swing is larger than with A low, so the capacitance is a mean over unlike states
+rather than a bound.
 
 ## Verilog
 
@@ -140,8 +143,9 @@ tests/test_characterise.py runs these in CI:
 - The energy arithmetic against a hand calculation, and the slowest side state picked in both
   orders.
 - tests/cases/characterise/inv_x1_point.sp, written apart from the characteriser, simulates inv_x1
-  at 96.6 ps and 23.4 fF at tt. It must agree with the committed Liberty within 2 %, while rise and
-  fall differ by about 12 %, so a swapped edge or a factor of 2 fails.
+  at 96.6 ps and 23.4 fF at tt. It must agree with the committed Liberty within 2 %. Rise and fall
+  differ by about 12 % there (116.7 against 104.0 ps in the Liberty that `make update-views` wrote
+  at 939d382), so a swapped edge or a factor of 2 fails.
 - The Verilog delays are the Liberty entries at the second index, and the writers fail on a missing
   or garbled input with the file and line.
 
@@ -160,12 +164,13 @@ hidly_prog4 has a second simulation written apart from the characteriser. bench/
 is a plain deck that sets code 1 and prints its delays at 96.6 ps and 23.4 fF.
 `python -m hilint.code_delay` runs it at tt on build/extracted/hidly_prog4.spice and compares them
 with the typical Liberty's cell_rise and cell_fall of that code. It fails beyond 5 % or 2 ps,
-whichever is larger, as sign-off's arcs check does. Neighbouring codes differ by 20 ps to 45 ps
-there, so a swapped select fails. tests/test_code_delay.py runs it on the case netlist against
-tests/cases/prog4/characterised/hilint_tt_1p20V_25C.lib, and on the extracted netlist against lib/
-as well. On the case netlist ngspice gave 259.9 ps on the rise and 303.7 ps on the fall, as its
-Liberty does. `make code-delay` on the extracted netlist of commit 436cc37 gave 267.1 ps and
-310.1 ps, as lib/hilint_tt_1p20V_25C.lib does.
+whichever is larger, as sign-off's arcs check does. At that point neighbouring codes differ by
+21.0 ps to 41.3 ps in the tt Liberty that `make update-views` wrote at 436cc37, so a swapped select
+fails. tests/test_code_delay.py runs it on the case netlist against
+tests/cases/prog4/characterised/hilint_tt_1p20V_25C.lib, written from the run of 436cc37 above,
+whose code 1 takes 259.9 ps on the rise and 303.7 ps on the fall there, and on the extracted
+netlist against lib/ as well. `make code-delay` on the extracted netlist of commit 436cc37 gave
+267.1 ps and 310.1 ps, as lib/hilint_tt_1p20V_25C.lib does.
 
 Sign-off's arcs check simulates delays, slews, pin capacitance, leakage and energy again at its
 own points. Its liberty check reads both files with OpenSTA and Yosys.
@@ -203,9 +208,6 @@ We ran it on commit 75bc209, on hidly_hold_x1 with 2.10 fF on A at tt, with ngsp
 
 The simulated delays are 7 % to 9 % shorter than the Liberty figures, and the slews 17 % to 21 %
 shorter. Most of this is the kit's netlist, which carries no wiring: with a capacitor in place of
-the cell it is faster than the kit's own tables too, by less than 10 % as the test checks.
-
-The same run on the hold cell of commit 0423789, with 15.52 fF on A, gave delays 14 % to 16 % and
-slews 22 % to 24 % shorter than the Liberty (107.8 against 125.9 ps on the rise). There the cell's
-input adds to the gap. Its Liberty capacitance is the charge over the whole edge, which need not be
-the load that the driver sees before its output crosses 50 %.
+the cell it is faster than the kit's own tables too, by less than 10 % as the test checks. Note
+that the cell's Liberty capacitance is the charge over the whole edge, which need not be the load
+that the driver sees before its output crosses 50 %.

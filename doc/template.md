@@ -58,9 +58,10 @@ in all.
 
 At 10 tracks inv_x1 would need a smaller drive than x1, which we do not want for the cell that
 OpenROAD buffers with. The 10-track row follows from the stack above by calculation and was not
-drawn. The 11-track row was run through `signoff run signoff/hilint.toml -v` by `make test` in CI, whose drc check
-found no violation on inv_x1, tap and fill_x1 alone and whose abutment check found none on 21
-side-by-side junctions in 7 rows in every flip. The same run gave these areas:
+drawn. The 11-track row was run through `signoff run signoff/hilint.toml -v` by `make test` in the
+CI run of f2bd397, whose drc check found no violation on inv_x1, tap and fill_x1 alone and whose
+abutment check found none on 21 side-by-side junctions in 7 rows in every flip. The same run gave
+these areas:
 
 | cell | sites | area (um2) |
 | --- | --- | --- |
