@@ -245,6 +245,16 @@ ours that gave it.
        about 2 fF of gate.
      - tests/test_input_cap_bench.py, with capacitors of 2.97 and 3.03 fF in place of the
        cells, and the hold study's table in bench/hold/candidates.json.
+   * - M1
+     - The rate bench searched codes 0 and 7 only. At the middle codes the output sums the
+       short path's and the long path's edges, so their eyes close at a lower rate than
+       either end's, and the reported rate was not the block's.
+     - high
+     - The rate bench searches every code on its own, the eight codes of a step in parallel,
+       and max_gbps is the least over the codes, printed with the code that sets it.
+     - Rows max_rate and max_rate_stretch of signoff/cml_delay.limits.toml on klayout-pex's
+       netlist. doc/reports/cml_delay.md gives each code's rate at each corner, and
+       tests/test_cml_bench.py checks the search and the least over the codes in both orders.
 
 Two more cases came from a second reading of the plan. S1 above held. The other did not hold in
 simulation:

@@ -182,6 +182,7 @@ def write_results(out=RESULTS):
     if hashlib.sha256(SCHEMATIC.read_bytes()).hexdigest() != before:
         raise ReportError(f"{SCHEMATIC.relative_to(ROOT)} changed while its benches ran")
     table, delays = results(run)
+    rates = rate_table(rate_logs(run, [corner["name"] for corner in limits()[0]]))
     made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
     return _write(out, [
         "# CML delay on its schematic",
@@ -197,6 +198,12 @@ def write_results(out=RESULTS):
         "## Delay per code (ps)",
         "",
         *delays,
+        "",
+        "## Rate per code",
+        "",
+        "The highest PRBS7 rate at which each code's eye opens to half its DC differential swing.",
+        "",
+        *rates,
     ])
 
 

@@ -52,11 +52,11 @@ build/lef/cml_delay.lef, and `make cml-check` runs the symmetry deck on it. Sign
 delay's benches, `python -m hilint.cml_bench dc|delay|rate`, once per corner through `make
 cml-bench`. `make pex` extracts the block with klayout-pex into build/pex/cml_delay.spice, the
 netlist that sign-off judges. `make cml-layout-report` writes doc/reports/cml_delay.md, every row
-at every corner from the last sign-off run, the delay of each code with its plot and the eye at
-the highest rate, and the picture doc/cml_delay.png. `make cml-report` runs the
-benches on the schematic alone and writes doc/reports/cml_delay_schematic.md, and `make
-cml-paths` writes doc/reports/cml_path_length.md, the delay bench on a long path one and two
-stages longer.
+at every corner from the last sign-off run, the delay of each code with its plot, the highest
+rate of each code with eye diagrams, a check of the rate bench's time step, and the picture
+doc/cml_delay.png. `make cml-report` runs the benches on the schematic alone and writes
+doc/reports/cml_delay_schematic.md, and `make cml-paths` writes doc/reports/cml_path_length.md,
+the delay bench on a long path one and two stages longer.
 
 The decks are run by the driver, `hilint check GDS ...` in the venv (or `python -m hilint check`),
 described in doc/decks.md. It runs the symmetry deck on every cell that has a sidecar
