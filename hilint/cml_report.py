@@ -354,6 +354,8 @@ def plot_eye(run, corner, rates, out):
 def write_layout(out=POST_LAYOUT, run=RUN, picture=PICTURE):
     """The tables of the last full sign-off run, which must have judged the present layout and
     klayout-pex netlist, with the delay and eye plots and the picture of the layout."""
+    # the tree's state before this report writes its plots and picture
+    made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
     schematic = hash_in_run(run, SCHEMATIC)
     layout = hash_in_run(run, LAYOUT)
     extracted = hash_in_run(run, EXTRACTED)
@@ -381,7 +383,6 @@ def write_layout(out=POST_LAYOUT, run=RUN, picture=PICTURE):
         block_report.render(LAYOUT, picture, pixels=(PICTURE_WIDTH, PICTURE_HEIGHT))
     except block.BlockError as error:
         raise ReportError(str(error)) from None
-    made = f"{gitstate.describe([str(out.relative_to(ROOT))])}, {date.today().isoformat()}"
     missed = ", ".join(f"code {code} at {corner} ({step:.3f} ps)" for corner, code, step in misses) or "none"
     _write(out, [
         "# CML delay after extraction",

@@ -16,7 +16,7 @@ cells/cml_delay.py, klayout-pex extracts it, and sign-off runs every bench on th
 | GND | supply | 0 V, also the substrate |
 | INP, INN | input | CML, VCC to VCC - 0.3 V |
 | C0, C1, C2 | input | static CMOS on VDDL, C2 the most significant |
-| OUTP, OUTN | output | about 1.25 V to 1.55 V, 10 fF per side |
+| OUTP, OUTN | output | CML from the output followers, 10 fF per side (swing in doc/reports/cml_delay.md) |
 
 ## Circuit
 
@@ -45,19 +45,19 @@ VCC to VCC - 0.3 V. Three nodes below VCC hold the VCE of every device under its
 | VCO | 1.0 V | collectors of the output followers |
 
 An output follower's VCE is its VBE plus the swing below its collector node. With the collector on
-CM, as in the plan, the delay bench found 1.295 V at the fast corner, 5 mV under the 1.3 V limit
-(`signoff sim signoff/cml_delay.toml delay --schematic --corner fast`, before VCO was added). On
+CM, as in the plan, the delay bench put the output followers within a few millivolts of the 1.3 V
+limit at the fast corner, in a run on the schematic before VCO was added that no commit holds. On
 VCO the base sits up to 0.15 V above the collector at the high level, which is still far from
-saturation, and the row reads 1.166 V (doc/reports/cml_delay_schematic.md).
+saturation, and the vce_npn13g2_tran row is in doc/reports/cml_delay_schematic.md.
 
 ## Bias and code
 
 The path tails and the core-follower sinks mirror one reference with 0.8 V over its emitter
 resistor (VBT), the output sinks one with 0.3 V (VBO) and the Gilbert segments one with 0.2 V
 (VBG). Each reference is fed from VCC through an rppd resistor, so the currents follow VCC and the
-resistor corner, about 17 % low at the slow corner and 18 % high at the fast one. The swing is the
-tail current times a load of the same material, so it moves less, from 258 mV (slow) to 325 mV
-(fast).
+resistor corner. In the CI run of 9bb328e a path tail carries 2.47 mA at the slow corner and
+3.51 mA at the fast one, against 2.98 mA at tt. The swing is the tail current times a load of the
+same material, so it moves less, from 258 mV (slow) to 325 mV (fast) in that run.
 
 Each segment's two bases have their own dividers from VCC, 1.6 V with the switch open and 1.35 V
 with it closed (at 3.3 V, and in proportion to VCC). The bit closes the short side's switch and
@@ -69,7 +69,7 @@ current. The weight of the long path is k/7 for code k.
 ## Length of the long path
 
 The long path is two stages longer than the short one. The delay bench ran both choices at every
-corner (doc/reports/cml_path_length.md, `make cml-paths`). Both give one crossing per edge at
+corner (doc/reports/cml_path_length.md, `make cml-paths` at 3d87fad). Both give one crossing per edge at
 every code. With one extra stage the least step is 0.091 ps and the range 1.63 ps at the fast
 corner, against 0.261 ps and 3.26 ps with two, so two extra stages keep every step five times over
 its 0.05 ps floor and the range three times over 1 ps. A third extra stage was not tried, because
@@ -202,7 +202,7 @@ klayout-pex's netlist without wire resistance, so no feed has been simulated.
 
 ### Current density
 
-The block draws 30.2 mA (slow) to 42.4 mA (fast) from VCC. Every wire that the generator draws is
+The block draws 30.2 mA (slow) to 42.4 mA (fast) from VCC in the CI run of 9bb328e. Every wire that the generator draws is
 sized by the kit's DC current density, as the kit's technology LEF gives it (sg13g2_tech.lef,
 DCCURRENTDENSITY): 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1, 0.4 mA per Via1 to
 Via4 cut and 1.4 mA per TopVia1 cut.
@@ -210,7 +210,7 @@ Via4 cut and 1.4 mA per TopVia1 cut.
 | wire | width or cuts | holds | carries |
 | --- | --- | --- | --- |
 | VCC and GND straps, TopMetal1 | 3.0 um each, one each side | 45 mA each | 42.4 mA in all at the fast corner |
-| VCC and GND tracks, Metal3 | 2.0 um, fed from both sides | 4 mA each side | at most 4.7 mA a channel (a follower row's RFS or RFL at the fast corner) |
+| VCC and GND tracks, Metal3 | 2.0 um, fed from both sides | 4 mA each side | at most 4.7 mA a channel (a follower row's RFS or RFL, 4 mA by design, times 3.51 over 2.98 mA, the path tail at the fast corner against tt) |
 | track end to strap | 24 Via3, 24 Via4, 3 TopVia1 | 9.6 mA, 4.2 mA | half of a channel's current |
 | signal wires (stubs, tracks, trunks) | 0.5 to 2.0 um, by the net's current | 2 mA per um, and a square junction of two such wires holds the cuts that the current needs | 4 mA on the Gilbert outputs and emitters, CM, VCFS, VCFL and VCO, 3 mA on path collectors and emitters, 2 mA on follower outputs |
 | Via1 onto device terminals | Metal1 grown by up to 1.2 um toward the stub | 0.4 mA per cut | the terminal's current |
@@ -234,15 +234,15 @@ and OUTP with a tolerance of 0.5 um or 2 %. The devices of XU0 lie on the axis a
 mirror image, so the XOR judges them on their own and the pair rules compare its Q1 with its Q2. `make cml-check` runs the symmetry deck on the block (`hilint check
 --deck symmetry`).
 
-The deck's first run, on ten layers, found 6 XOR differences on Metal3 and Metal4 and then 14 on
-Metal2, where ES and EL reached their trunks and the segment collectors their tracks at different
-places. Both were mended by routing alone. With the vias in the XOR as well, 64 Via3 cuts differed
-where ES landed on its left trunk and EL on its right one, which no routing can mend while a
-segment's Q1 and Q2 are mirror images. The segment rows were placed again as above. The
-deck now reports no violation of any of its rules on the block, and every paired net has exactly
-its partner's length, from 22.6 um (INP) to 147.6 um (AN). The deck takes about 8 s. The generator
-refuses to draw the block when the sidecar's window no longer ends where the channel below row 14
-begins.
+The deck's first run, on ten layers (`make cml-check` during the work that became b9b9e15), found
+6 XOR differences on Metal3 and Metal4 and then 14 on Metal2, where ES and EL reached their trunks
+and the segment collectors their tracks at different places. Both were mended by routing alone.
+With the vias in the XOR as well (in the work that became 9704104), 64 Via3 cuts differed where ES
+landed on its left trunk and EL on its right one, which no routing can mend while a segment's Q1
+and Q2 are mirror images. The segment rows were placed again as above. In `make cml-check` of the
+CI run of 9bb328e the deck reports no violation of any of its rules on the block, and every paired
+net has exactly its partner's length, from 22.6 um (INP) to 147.6 um (AN). The generator refuses
+to draw the block when the sidecar's window no longer ends where the channel below row 14 begins.
 
 Two faults are planted by sign-off in copies of the project. tests/faults/follower_nx.patch draws
 XFSP.Q1 with three emitters, and the deck must print sym.device.Nx for the block.
@@ -259,8 +259,10 @@ every labelled net a port, so hilint.pex keeps only the schematic's ports, in th
 order, and renames kpex's unnamed nets and elements (\$11 to kpex_11), because ngspice reads a
 dollar sign as a variable. signoff/cml_delay.toml sets `extracted = "build/pex/cml_delay.spice"`.
 Sign-off's pex check takes it when it matches the schematic and holds at least half of Magic's
-capacitance. It holds 1,114 fF against Magic's 1,480 fF. The extraction took 48.6 s with eight
-threads (build/pex/summary.json).
+capacitance. In `python -m hilint.pex compare` at 9704104, whose layout is the one drawn now
+(sha256 01b99947f881), it held 1,114 fF against Magic's 1,480 fF. klayout-pex numbers the unnamed
+nets of its netlist differently from one run to the next, even on one thread, while the totals
+stay the same.
 
 `python -m hilint.pex compare` gives the total capacitance of eight named nets, counting each
 capacitor at both of its ends. Magic's figure comes from `signoff extract` on a configuration
@@ -268,6 +270,8 @@ without `extracted =`. The last column is an estimate from a formula: the plate 
 capacitance to the substrate of the net's own routed wires, from the area and perimeter that the
 generator writes for each net and layer (build/cml/wires.json) and the kit's technology LEF
 (CPERSQDIST and EDGECAPACITANCE).
+
+The table is that run of 9704104.
 
 | net | klayout-pex (fF) | Magic (fF) | routed wires to substrate, LEF estimate (fF) |
 | --- | --- | --- | --- |
@@ -287,40 +291,62 @@ Magic.
 ## Results on the schematic
 
 Every row is met on the schematic at every corner. The table per corner is
-doc/reports/cml_delay_schematic.md, written by `make cml-report` from the benches run on the
-schematic alone. The closest rows are the path tail at the slow corner (2.472 mA against 2.4 mA),
-the Gilbert tail at the fast corner (4.634 mA against 4.8 mA) and the npn13G2 VCE at the fast
-corner and 125 C (1.212 V against 1.3 V). The highest rate is 115 Gb/s at the slow corner and
-152.5 Gb/s, the top of the search, at the others. Mismatch was not simulated.
+doc/reports/cml_delay_schematic.md, written by `make cml-report` at 788fd96 from the benches run
+on the schematic alone. The closest rows are the path tail at the slow corner (2.472 mA against
+2.4 mA), the Gilbert tail at the fast corner (4.634 mA against 4.8 mA) and the npn13G2 VCE at the
+fast corner and 125 C (1.212 V against 1.3 V). Over every code the least rate is 145 Gb/s at tt
+and 100 Gb/s at the slow corner, both set by code 3, and 152.5 Gb/s, the top of the search, at
+the fast corner. At the slow corner code 0 reaches 122.5 Gb/s and code 7 115 Gb/s, so the two
+end codes alone, which the rate bench searched before, would have given 115. Mismatch was not
+simulated.
 
 ## Results after extraction
 
-`signoff run signoff/cml_delay.toml` on commit 9704104, the layout with three segment rows, gave
-SIGNOFF PASS: drc, lvs (125 devices), lef, pex (klayout-pex's netlist, 1,114 fF of wiring) and
-every row at every corner on that netlist, and both faults were caught. The whole run took 3 min
-26 s on eight cores.
-doc/reports/cml_delay.md, written by `make cml-layout-report` from that run, has every row at
-every corner, the delay of each code at each corner with its step marked met or missed, the
-highest VCE of each HBT type at -40, 25 and 125 C, a plot of delay against code and the eye at
-the highest rate that opens at tt.
+`signoff run signoff/cml_delay.toml` in the CI run of 9bb328e, on two cores, gave SIGNOFF PASS:
+drc, lvs (125 devices), lef, pex (klayout-pex's netlist, 1,114 fF of wiring) and every row at
+every corner on that netlist, and both faults were caught. Its spec check took 1,140 s, most of it
+in the rate bench's 120 transient runs. doc/reports/cml_delay.md, written by `make
+cml-layout-report` from the sign-off run that its first lines name, has every row at every
+corner, the delay of each code at each corner with its step marked met or missed, the highest VCE
+and the lowest VCE of a conducting device of each type at -40, 25 and 125 C, each code's highest
+rate at each corner, the eyes at tt and the check of the rate bench's time step.
 
-Every step is met at every corner. The least is 0.462 ps (code 7, fast) and the largest 1.346 ps
-(code 4, slow), and the range is 5.59 ps at tt, 7.47 ps at slow and 4.34 ps at fast. Code 0
-takes 12.15 ps (rise) and 11.41 ps (fall) at tt and code 7 takes 18.14 and 17.00 ps. The highest
-rate that opens is 115 Gb/s at tt, 85 Gb/s at slow and 145 Gb/s at fast. The slow corner meets
-the 40 Gb/s row but misses the 100 Gb/s stretch row (signoff/pending). The highest VCE is 1.213 V
-for npn13G2, in the delay bench at the fast corner (-40 C), and 1.787 V for npn13G2V, in the dc
-bench at the fast corner and 125 C.
+The figures below are those of the CI run of 9bb328e. Every step is met at every corner. The
+least is 0.462 ps (code 7, fast) and the largest 1.346 ps (code 4, slow), and the range is
+5.59 ps at tt, 7.47 ps at slow and 4.34 ps at fast. Code 0 takes 12.15 ps (rise) and 11.41 ps
+(fall) at tt and code 7 takes 18.14 and 17.00 ps.
 
-With one segment a row (commit 8724714, 1,035 fF of wiring) the least step was 0.417 ps, at code
-1 at the fast corner. The step to code 1, which switches XU0 alone, is now 0.661 ps at tt against
-0.514 ps then. The range moved by less than 0.3 %, and the rates and the DC rows did not move.
+| corner | least rate over the codes | code that sets it | code 0 | code 7 |
+| --- | --- | --- | --- | --- |
+| tt | 100 Gb/s | 3 | 122.5 Gb/s | 115 Gb/s |
+| slow | 70 Gb/s | 3 | 92.5 Gb/s | 85 Gb/s |
+| fast | 122.5 Gb/s | 3 | 152.5 Gb/s | 145 Gb/s |
 
-Against the schematic, the wiring slows the block: the rate at the slow corner falls from 115 to
-85 Gb/s and code 0 at tt from 8.9 to 12.15 ps (rise). The DC rows do not move. The closest rows
-after extraction are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail
-at the fast corner (4.634 mA against 4.8 mA), the npn13G2 VCE in the delay bench at the fast
-corner (1.213 V against 1.3 V) and the supply current at the fast corner (42.43 mA against 45 mA).
+The middle codes close first, because there the output sums the short path's and the long path's
+edges. The slow corner meets the 40 Gb/s row but misses the 100 Gb/s stretch row
+(signoff/pending). The end codes alone, which the rate bench searched before, would have given
+115, 85 and 145 Gb/s.
+
+The highest VCE is 1.213 V for npn13G2, in the delay bench at the fast corner (-40 C), and
+1.787 V for npn13G2V, in the dc bench at the fast corner and 125 C. The lowest VCE of a
+conducting npn13G2 is 0.429 V at the slow corner and -40 C, and 0.344 V at the fast corner and
+125 C. Read from the dc bench's printout in that run, the first is at the segment tails
+(0.47 mA each) and the second at the Gilbert upper devices, which carry 2.4 mA each with the
+logic off and sit at 0.40 V while carrying 4.7 mA at codes 0 and 7. No limit applies, and the
+transient benches run the fast corner at -40 C only, so the delay and rate of the block at the
+fast corner and 125 C have not been simulated.
+
+With one segment a row (the sign-off run of commit 8724714, 1,035 fF of wiring) the least step
+was 0.417 ps, at code 1 at the fast corner. The step to code 1, which switches XU0 alone, is now
+0.661 ps at tt against 0.514 ps then. The range moved by less than 0.3 %, and the DC rows and the
+rates of codes 0 and 7 did not move.
+
+Against the schematic (doc/reports/cml_delay_schematic.md, at 788fd96), the wiring slows the
+block: the least rate at the slow corner falls from 100 to 70 Gb/s and code 0 at tt from 8.91 to
+12.15 ps (rise). The DC rows do not move. The closest rows after extraction in the CI run of
+9bb328e are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail at the
+fast corner (4.634 mA against 4.8 mA), the npn13G2 VCE in the delay bench at the fast corner
+(1.213 V against 1.3 V) and the supply current at the fast corner (42.43 mA against 45 mA).
 
 On Magic's netlist of the layout with one segment a row, which sign-off extracted itself before
 `extracted =` was set (run on commit b9b9e15, 1,359 fF of wiring), the steps, range and rates were

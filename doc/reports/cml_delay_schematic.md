@@ -2,7 +2,7 @@
 
 Written by `python -m hilint.cml_report results`, which runs each bench on the schematic
 alone (`signoff sim signoff/cml_delay.toml BENCH --schematic`), sha256 db7235e2a124, at
-commit 465638c with uncommitted changes, 2026-12-20. A DC row that asks for three
+commit 788fd96, 2026-12-21. A DC row that asks for three
 temperatures gives its worst one in brackets. Two values are the least and the greatest that
 the bench printed at that corner.
 
@@ -25,8 +25,8 @@ the bench printed at that corner.
 | step7 | at least 0.05 ps | 0.5103 | 0.7334 | 0.3951 |
 | range | at least 1 ps | 4.365 | 6.077 | 3.263 |
 | single_crossing | at most 1 | 1 | 1 | 1 |
-| max_rate | at least 40 Gb/s | 152.5 | 115 | 152.5 |
-| max_rate_stretch (stretch) | at least 100 Gb/s | 152.5 | 115 | 152.5 |
+| max_rate | at least 40 Gb/s | 145 | 100 | 152.5 |
+| max_rate_stretch (stretch) | at least 100 Gb/s | 145 | 100 | 152.5 |
 
 ## Delay per code (ps)
 
@@ -40,3 +40,19 @@ the bench printed at that corner.
 | 5 | 12.32 | 11.53 | 16.84 | 15.86 | 9.35 | 8.64 |
 | 6 | 13.02 | 12.15 | 17.85 | 16.74 | 9.87 | 9.12 |
 | 7 | 13.59 | 12.66 | 18.69 | 17.48 | 10.31 | 9.51 |
+
+## Rate per code
+
+The highest PRBS7 rate at which each code's eye opens to half its DC differential swing.
+
+| code | tt (Gb/s) | slow (Gb/s) | fast (Gb/s) |
+|---|---|---|---|
+| 0 | 152.5 | 122.5 | 152.5 |
+| 1 | 152.5 | 115 | 152.5 |
+| 2 | 152.5 | 107.5 | 152.5 |
+| 3 | 145 | 100 | 152.5 |
+| 4 | 145 | 100 | 152.5 |
+| 5 | 152.5 | 100 | 152.5 |
+| 6 | 152.5 | 107.5 | 152.5 |
+| 7 | 152.5 | 115 | 152.5 |
+| least | 145 (code 3) | 100 (code 3) | 152.5 (code 0) |
