@@ -1,11 +1,11 @@
 # CML delay after extraction
 
 Written by `python -m hilint.cml_report layout` (`make cml-layout-report`) from the bench logs
-of the last `signoff run signoff/cml_delay.toml` (commit 9704104, 2026-12-21). That run judged
+of the last `signoff run signoff/cml_delay.toml` (commit 21d8fb3, 2026-12-21). That run judged
 build/cml/cml_delay.gds (sha256 01b99947f881) against the schematic (sha256 db7235e2a124),
-and its benches ran on the netlist of klayout-pex (sha256 7951fe15de3c), with
+and its benches ran on the netlist of klayout-pex (sha256 f9031b96d76b), with
 1114 fF of wiring capacitance, coupling included, and no wire
-resistance. The extraction took 49 s (`make pex`). A DC row that asks for three
+resistance. The extraction took 55 s (`make pex`). A DC row that asks for three
 temperatures gives its worst one in brackets. Two values are the least and the greatest that
 the bench printed at that corner.
 
@@ -28,8 +28,8 @@ the bench printed at that corner.
 | step7 | at least 0.05 ps | 0.5782 | 0.7995 | 0.4615 |
 | range | at least 1 ps | 5.59 | 7.468 | 4.343 |
 | single_crossing | at most 1 | 1 | 1 | 1 |
-| max_rate | at least 40 Gb/s | 115 | 85 | 145 |
-| max_rate_stretch (stretch) | at least 100 Gb/s | 115 | 85 | 145 |
+| max_rate | at least 40 Gb/s | 100 | 70 | 122.5 |
+| max_rate_stretch (stretch) | at least 100 Gb/s | 100 | 70 | 122.5 |
 
 ## Delay per code
 
@@ -65,25 +65,55 @@ Codes whose step misses: none.
 | fast | 6 | 13.76 | 12.88 | 0.602 | met |
 | fast | 7 | 14.33 | 13.34 | 0.462 | met |
 
-## Highest VCE at each temperature
+## VCE at each temperature
 
-The dc bench at codes 0 and 7, each input state, and with VDDL and the code at 0 V.
+Highest VCE over the devices of each type in the dc bench, at codes 0 and 7, each input state,
+and with VDDL and the code at 0 V, and lowest over the devices that carry at least 0.1 mA.
+No limit applies to the lowest, which shows a device near saturation.
 
-| corner | temperature (C) | npn13G2 (V) | npn13G2V (V) |
+| corner | temperature (C) | highest npn13G2 (V) | highest npn13G2V (V) | lowest npn13G2 (V) | lowest npn13G2V (V) |
+|---|---|---|---|---|---|
+| tt | -40 | 1.074 | 1.582 | 0.498 | 0.885 |
+| tt | 25 | 1.044 | 1.625 | 0.545 | 0.835 |
+| tt | 125 | 1.110 | 1.695 | 0.461 | 0.752 |
+| slow | -40 | 1.156 | 1.476 | 0.429 | 0.888 |
+| slow | 25 | 1.059 | 1.525 | 0.474 | 0.839 |
+| slow | 125 | 1.002 | 1.605 | 0.550 | 0.754 |
+| fast | -40 | 1.110 | 1.688 | 0.565 | 0.883 |
+| fast | 25 | 1.148 | 1.725 | 0.514 | 0.835 |
+| fast | 125 | 1.210 | 1.787 | 0.344 | 0.753 |
+
+## Rate per code
+
+The highest PRBS7 rate at which each code's eye opens to half the DC differential swing, from
+5 fixed steps of a bisection that starts at 40 Gb/s. The max_rate
+rows take the least over the codes.
+
+| code | tt (Gb/s) | slow (Gb/s) | fast (Gb/s) |
 |---|---|---|---|
-| tt | -40 | 1.074 | 1.582 |
-| tt | 25 | 1.044 | 1.625 |
-| tt | 125 | 1.110 | 1.695 |
-| slow | -40 | 1.156 | 1.476 |
-| slow | 25 | 1.059 | 1.525 |
-| slow | 125 | 1.002 | 1.605 |
-| fast | -40 | 1.110 | 1.688 |
-| fast | 25 | 1.148 | 1.725 |
-| fast | 125 | 1.210 | 1.787 |
-
-## Eye at the highest rate
-
-The rate bench's PRBS7 at 115 Gb/s at tt, the highest rate whose eye opens to half the
-DC differential swing at both codes, folded over two bit times after the lead bits.
+| 0 | 122.5 | 92.5 | 152.5 |
+| 1 | 115 | 85 | 145 |
+| 2 | 107.5 | 77.5 | 130 |
+| 3 | 100 | 70 | 122.5 |
+| 4 | 100 | 70 | 130 |
+| 5 | 107.5 | 77.5 | 137.5 |
+| 6 | 115 | 77.5 | 145 |
+| 7 | 115 | 85 | 145 |
+| least | 100 (code 3) | 70 (code 3) | 122.5 (code 3) |
 
 ![Eye diagram](cml_delay_eye.png)
+
+The eyes above are codes 0, 3, 7 at tt, each at its own highest
+rate, folded over two bit times after the lead bits.
+
+## Time step of the rate bench
+
+The rate bench's largest time step is 1/20 of a bit. This report runs the code that sets
+the least rate at each corner again at that rate with a step of 1/50 of a bit, on the same
+netlist and models, and compares the eye openings.
+
+| corner | code | rate (Gb/s) | eye, bench (mV) | eye, 1/50 bit (mV) | difference (% of swing) |
+|---|---|---|---|---|---|
+| tt | 3 | 100 | 330.6 | 331.0 | -0.08 |
+| slow | 3 | 70 | 342.0 | 342.8 | -0.15 |
+| fast | 3 | 122.5 | 396.3 | 397.4 | -0.17 |
