@@ -248,6 +248,7 @@ def _vce(device):
     return f"{_voltage(device.collector)}-{_voltage(device.emitter)}"
 
 
+LAST = "[last]"                       # index of a sweep's last point, taken off the printed names
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$", re.I)
 
 
@@ -262,7 +263,7 @@ def _sections(text, count):
             continue
         match = VALUE.match(line)
         if match and current is not None:
-            states[current][match.group(1).lower().removesuffix("[last]")] = float(match.group(2))
+            states[current][match.group(1).lower().removesuffix(LAST)] = float(match.group(2))
     if sorted(states) != list(range(count)):
         raise BenchError(f"ngspice printed states {sorted(states)}, the bench asked for {count}")
     return states
@@ -291,7 +292,7 @@ def _state_lines(index, state, corner, probes):
         lines = [f"alter vddl dc={corner.vddl:g}", _code_lines(code, 0.0), _input_lines(high),
                  f"dc vddl {corner.vddl:g} 0 {-corner.vddl / SWEEP_STEPS:g}", "let last = length(v(vddl)) - 1",
                  f"echo state {index}"]
-        last = "[last]"
+        last = LAST
     voltages = ["v(vddl)", "v(outp)", "v(outn)", "i(vcc)"] + probes
     lines += [f"print {' '.join(name if name.startswith('@') else name + last for name in voltages[start:start + 20])}"
               for start in range(0, len(voltages), 20)]
@@ -378,7 +379,7 @@ def _pwl(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def _run_all(jobs, workers):
+def run_all(jobs, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: job(), jobs))
 
@@ -430,7 +431,7 @@ def delay_figures(runs):
 def delay(corner, workers):
     devices = hbts(textfile.read(corner.netlist, BenchError, "netlist"))
     jobs = [lambda code=code: (code, delay_run(corner, code, devices)) for code in CODES]
-    return delay_figures(dict(_run_all(jobs, workers)))
+    return delay_figures(dict(run_all(jobs, workers)))
 
 
 # RATE
@@ -467,6 +468,11 @@ def rate_run(corner, code, rate, levels=False, steps_per_ui=STEPS_PER_UI):
     time, (value,) = read_columns(folder / "wave.txt", 1)
     opening = eye_opening(time, value, bits[LEAD_BITS:], LEAD_BITS * unit, unit)
     return opening, swing
+
+
+def eye_name(code, rate):
+    """The printed name of a code's eye opening at a rate, with p for the decimal point."""
+    return f"eye{code}_mv_at_{rate:g}".replace(".", "p")
 
 
 def eye_opens(opening, swing):
@@ -521,10 +527,10 @@ def rate(corner, workers):
         jobs = [lambda code=code, value=value: (code, value, rate_run(corner, code, value, levels))
                 for code, value in asked.items()]
         results = {}
-        for code, value, (opening, swing) in _run_all(jobs, workers):
+        for code, value, (opening, swing) in run_all(jobs, workers):
             if levels:
                 swings[code] = swing
-            eyes.append((f"eye{code}_mv_at_{value:g}".replace(".", "p"), opening * 1e3))
+            eyes.append((eye_name(code, value), opening * 1e3))
             results[code] = eye_opens(opening, swings[code])
         return results
 

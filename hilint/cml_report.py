@@ -251,7 +251,8 @@ def vce_table(run, corners):
 
 
 def rate_logs(run, corners):
-    """Each corner's rate log, which must give every code's rate, the least and its code."""
+    """Each corner's rate log as name -> first value, which must give every code's rate, the
+    least and its code."""
     logs = {}
     for corner in corners:
         path = bench_folder(run, "rate") / "rate" / corner / "command.log"
@@ -260,7 +261,7 @@ def rate_logs(run, corners):
         missing = [name for name in wanted if name not in figures]
         if missing:
             raise ReportError(f"{path}: no {', '.join(missing)}")
-        logs[corner] = {name: figures[name][0] for name in wanted}
+        logs[corner] = {name: values[0] for name, values in figures.items()}
     return logs
 
 
@@ -270,18 +271,18 @@ def step_rows(run, corner_rows, logs, out=STEP_RUNS, steps_per_ui=FINE_STEPS):
     jobs = []
     for row in corner_rows:
         name = row["name"]
-        code, rate = int(logs[name]["max_code"]), logs[name]["max_gbps"]
+        figures = logs[name]
+        code, rate = int(figures["max_code"]), figures["max_gbps"]
         folder = bench_folder(run, "rate") / "rate" / name
-        figures = read_log(folder / "command.log")
-        key = f"eye{code}_mv_at_{rate:g}".replace(".", "p")
+        key = cml_bench.eye_name(code, rate)
         if key not in figures or f"dc_diff{code}_mv" not in figures:
             raise ReportError(f"{folder / 'command.log'}: no {key} or dc_diff{code}_mv")
         corner = cml_bench.Corner(name, float(row["vdd"]), float(row["params"]["vddl"]), str(row["temp"]),
                                   folder / "header.spice", folder / "cells.spice", out / name)
-        jobs.append((name, code, rate, figures[key][0], figures[f"dc_diff{code}_mv"][0],
+        jobs.append((name, code, rate, figures[key], figures[f"dc_diff{code}_mv"],
                      lambda corner=corner, code=code, rate=rate: cml_bench.rate_run(corner, code, rate,
                                                                                   steps_per_ui=steps_per_ui)))
-    results = cml_bench._run_all([job[-1] for job in jobs], len(jobs))
+    results = cml_bench.run_all([job[-1] for job in jobs], len(jobs))
     lines = [f"| corner | code | rate (Gb/s) | eye, bench (mV) | eye, 1/{steps_per_ui} bit (mV) | difference (% of swing) |",
              "|---|---|---|---|---|---|"]
     for (name, code, rate, eye, swing, _), (opening, _) in zip(jobs, results):

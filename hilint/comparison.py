@@ -6,6 +6,7 @@ from pathlib import Path
 
 from hilint import characterise, gitstate, kit, liberty
 from hilint.library import AREA_PEERS, CONDITIONS, KIT_PEERS
+from hilint.outpath import shown
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "reports" / "kit_comparison.md"
@@ -117,10 +118,10 @@ def rows(lib_dir, slew, load):
             mark, kit_mark = ("" if exact else " *"), ("" if kit_exact else " *")
             delay_lines.append(f"| {name} | {corner['name']} | {area:.4f} | {rise:.1f}{mark} | {fall:.1f}{mark} "
                                f"| {peer} | {kit_area:.4f} | {kit_rise:.1f}{kit_mark} | {kit_fall:.1f}{kit_mark} |")
-            for shown, group, path, scale in ((name, cell, ours_path, scales[0]), (peer, kit_cell, kit_path, scales[1])):
+            for label, group, path, scale in ((name, cell, ours_path, scales[0]), (peer, kit_cell, kit_path, scales[1])):
                 capacitance, leakage, energy_rise, energy_fall, exact = power(group, path, scale, slew, load)
                 mark = "" if exact else " *"
-                power_lines.append(f"| {shown} | {corner['name']} | {capacitance:.2f} | {leakage:.1f} "
+                power_lines.append(f"| {label} | {corner['name']} | {capacitance:.2f} | {leakage:.1f} "
                                    f"| {energy_rise:.2f}{mark} | {energy_fall:.2f}{mark} "
                                    f"| {energy_rise + energy_fall:.2f}{mark} |")
         for name, peer in AREA_PEERS.items():
@@ -134,11 +135,6 @@ def rows(lib_dir, slew, load):
             plain_lines.append(f"| {name} | {corner['name']} | {figures[0][0]:.4f} | {figures[0][1]:.1f} "
                                f"| {peer} | {figures[1][0]:.4f} | {figures[1][1]:.1f} |")
     return delay_lines, power_lines, plain_lines
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def render(lib_dir):

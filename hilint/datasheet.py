@@ -7,6 +7,7 @@ from pathlib import Path
 
 from hilint import block_report, characterise, comparison, gitstate, jsonfile, kit, liberty
 from hilint.library import CELLS, CONDITIONS, FUNCTIONS, KIT_PEERS, TIES
+from hilint.outpath import shown
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "datasheets"
@@ -35,14 +36,6 @@ CANDIDATE_NUMBERS = ("stages", "sites", "area_um2", "load_ff", "rise_ps", "fall_
 
 class DatasheetError(ValueError):
     pass
-
-
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def is_number(value):

@@ -1,5 +1,16 @@
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def shown(path):
+    """The path from the project's root where it lies below it, else as given."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
 
 def make_folder(path, error):
     """Makes the folder and its parents; one that cannot be made raises error naming it."""

@@ -594,8 +594,9 @@ def test_lowest_vce_of_the_dc_bench_against_a_hand_figure(tmp_path):
     corner = typical(tmp_path, "small_cml.spice")
     lowest = figure(cml_bench.dc(corner), "vce_least_npn13g2v_v")
 
-    # The diode-connected npn13G2V is the only one that conducts, so its VCE is its VBE
-    # at about 1 mA, 0.7 to 1.0 V by hand, and its own node in one more operating point.
+    # The diode-connected npn13G2V is the only one that conducts, so its VCE is its VBE at
+    # about 1 mA, which a hand estimate puts at 0.7 to 1.0 V. It is also compared with its
+    # own node, printed in one more operating point.
     deck = (tmp_path / "run" / "dc" / "run.sp").read_text()
     deck = deck.replace(".endc", "op\nprint v(xdut.d2) @q.xdut.xqd2.qnpn13g2v[ic]\n.endc")
     text = spice.run(tmp_path / "node", deck, "node")

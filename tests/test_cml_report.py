@@ -191,9 +191,14 @@ STEP_CORNERS = [{"name": "tt", "vdd": 3.3, "temp": 25, "params": {"vddl": 1.2}},
                 {"name": "slow", "vdd": 3.135, "temp": 125, "params": {"vddl": 1.08}}]
 
 
+def step_log(tmp_path, corner, code, least, extra):
+    rates = "".join(f"rate{index}_gbps = {least if index == code else 130}\n" for index in range(8))
+    log(tmp_path, "rate", corner, rates + f"max_gbps = {least}\nmax_code = {code}\n" + extra)
+
+
 def test_the_step_check_reruns_the_code_that_sets_the_least_rate(tmp_path, monkeypatch):
-    log(tmp_path, "rate", "tt", "eye3_mv_at_100 = 300\ndc_diff3_mv = 600\n")
-    log(tmp_path, "rate", "slow", "eye2_mv_at_77p5 = 250\ndc_diff2_mv = 500\n")
+    step_log(tmp_path, "tt", 3, 100, "eye3_mv_at_100 = 300\ndc_diff3_mv = 600\n")
+    step_log(tmp_path, "slow", 2, 77.5, "eye2_mv_at_77p5 = 250\ndc_diff2_mv = 500\n")
     calls = []
 
     def fake_run(corner, code, rate, steps_per_ui):
@@ -201,13 +206,13 @@ def test_the_step_check_reruns_the_code_that_sets_the_least_rate(tmp_path, monke
         return (0.294 if corner.name == "tt" else 0.2525), None
 
     monkeypatch.setattr(cml_bench, "rate_run", fake_run)
-    logs = {"tt": {"max_code": 3, "max_gbps": 100.0}, "slow": {"max_code": 2, "max_gbps": 77.5}}
+    logs = cml_report.rate_logs(tmp_path, ["tt", "slow"])
     lines = cml_report.step_rows(tmp_path, STEP_CORNERS, logs, out=tmp_path / "out")
     assert sorted(calls) == [("slow", 3.135, 1.08, 2, 77.5, 50, "cells.spice"), ("tt", 3.3, 1.2, 3, 100.0, 50, "cells.spice")]
     assert lines[2:] == ["| tt | 3 | 100 | 300.0 | 294.0 | +1.00 |", "| slow | 2 | 77.5 | 250.0 | 252.5 | -0.50 |"]
 
 
 def test_a_step_check_without_the_eye_in_the_log_fails(tmp_path):
-    log(tmp_path, "rate", "tt", "eye3_mv_at_107p5 = 300\ndc_diff3_mv = 600\n")
+    step_log(tmp_path, "tt", 3, 100, "eye3_mv_at_107p5 = 300\ndc_diff3_mv = 600\n")
     with pytest.raises(ReportError, match="no eye3_mv_at_100 or dc_diff3_mv"):
-        cml_report.step_rows(tmp_path, STEP_CORNERS[:1], {"tt": {"max_code": 3, "max_gbps": 100.0}})
+        cml_report.step_rows(tmp_path, STEP_CORNERS[:1], cml_report.rate_logs(tmp_path, ["tt"]))
