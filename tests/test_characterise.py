@@ -9,6 +9,7 @@ from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "characterise"
 TYPICAL = ROOT / "lib" / "hilint_tt_1p20V_25C.lib"
+SLOW = ROOT / "lib" / "hilint_ss_1p08V_125C.lib"
 
 
 # INPUT RAMP
@@ -213,16 +214,21 @@ def test_committed_verilog_delays_are_liberty_entries():
 
 # SECOND SIMULATION
 
-def test_inv_x1_point_against_a_deck_written_apart(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "inv_x1.spice"
-    assert netlist.is_file(), "run make first: no extracted inv_x1"
+def point_run(tmp_path, case, cell):
+    """What ngspice prints for a case deck on a cell's extracted netlist."""
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"run make first: no extracted {cell}"
     models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
-    deck = (CASES / "inv_x1_point.sp").read_text().replace("MODELS", str(models)).replace("NETLIST", str(netlist))
+    deck = (CASES / case).read_text().replace("MODELS", str(models)).replace("NETLIST", str(netlist))
     (tmp_path / "point.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(characterise.spiceinit())
     result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = dict(re.findall(r"(\w+_delay)\s*=\s*(\S+)", result.stdout))
-    assert set(found) == {"fall_delay", "rise_delay"}, result.stdout[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def test_inv_x1_point_against_a_deck_written_apart(tmp_path):
+    found = point_run(tmp_path, "inv_x1_point.sp", "inv_x1")
+    assert {"fall_delay", "rise_delay"} <= set(found), found
 
     cell = liberty.parse(TYPICAL).one("cell", "inv_x1")
     timing = cell.one("pin", "Y").one("timing")
@@ -230,8 +236,24 @@ def test_inv_x1_point_against_a_deck_written_apart(tmp_path):
     table_fall = liberty.table(timing.one("cell_fall"), TYPICAL)[2][1][1]
     # rise and fall differ by about 12 % here, so 2 % catches a swapped edge
     assert abs(table_rise - table_fall) / table_fall > 0.05
-    assert float(found["rise_delay"]) * 1e9 == pytest.approx(table_rise, rel=0.02)
-    assert float(found["fall_delay"]) * 1e9 == pytest.approx(table_fall, rel=0.02)
+    assert found["rise_delay"] * 1e9 == pytest.approx(table_rise, rel=0.02)
+    assert found["fall_delay"] * 1e9 == pytest.approx(table_fall, rel=0.02)
+
+
+def test_hold_x1_rise_energy_at_ss_and_the_largest_load_against_a_settled_run(tmp_path):
+    found = point_run(tmp_path, "hold_x1_ss_energy.sp", "hidly_hold_x1")
+    assert {"rise_energy", "idd_end", "idd_leak"} <= set(found), found
+    # the run's VDD current has fallen to the leakage of the final state, A high
+    assert found["idd_end"] == pytest.approx(found["idd_leak"], rel=0.01)
+
+    cell = liberty.parse(SLOW).one("cell", "hidly_hold_x1")
+    [(related, pin, tables)] = liberty.energy_tables(cell, SLOW)
+    index_1, index_2, rise = tables["rise_power"]
+    fall = tables["fall_power"][2]
+    # the deck's slew and load are the second slew and the largest load of the table
+    assert (related, pin, index_1[1], index_2[-1]) == ("A", "X", 0.0966, 0.3)
+    larger = max(abs(rise[1][-1]), abs(fall[1][-1]))
+    assert found["rise_energy"] * 1e12 == pytest.approx(rise[1][-1], abs=0.02 * larger)
 
 
 # CORNERS
