@@ -1,9 +1,10 @@
 Design review
 =============
 
-The findings below are taken from the Design review of the architecture and phrased afresh,
-R, S and H rows from the review of the plan (H for the hold cells) and C rows from the review
-of the proof block. Each is a concrete case worked through the plan and shown to fail. The plan
+The R, S, H and C rows below are taken from the Design review of the architecture and phrased
+afresh, R, S and H rows from the review of the plan (H for the hold cells) and C rows from the
+review of the proof block. M1 and E1 are faults found later in our own benches and
+characteriser. Each is a concrete case worked through the plan and shown to fail. The plan
 carries every fix, and no limit of the specification was eased. Rows whose test belongs to a part
 that is not built yet name that part, and the part has a row in signoff/pending.
 
@@ -255,6 +256,12 @@ ours that gave it.
      - Rows max_rate and max_rate_stretch of signoff/cml_delay.limits.toml on klayout-pex's
        netlist. doc/reports/cml_delay.md gives each code's rate at each corner, and
        tests/test_cml_bench.py checks the search and the least over the codes in both orders.
+   * - E1
+     - hidly_hold_x1's ss rise_power was -9.1 fJ at 300 fF (lib/ at 6c0f991): current still
+       charging the load counted as leakage.
+     - medium
+     - Leakage from the final state's operating point; window doubled until VDD current settles.
+     - tests/test_characterise.py: a 60 ns run.
 
 Two more cases came from a second reading of the plan. S1 above held. The other did not hold in
 simulation:

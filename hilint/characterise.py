@@ -1,4 +1,5 @@
 import argparse
+import functools
 import itertools
 import json
 import re
@@ -20,9 +21,16 @@ SEED = 1
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 TIMED = ("tin", "tout", "tlow", "thigh", "qdd", "qin", "idd", "vend")   # measures of an arc's edge
 UNTIMED = ("qdd", "qin", "idd", "vend")                                # of a select's edge
+SETTLED_SHARE = 0.01      # VDD current left at the window's end over the leakage of the final
+SETTLED_FLOOR = 1e-17     # state, times VDD and the window: at most this share of the edge's energy, or this (J)
+STRETCHES = 3             # an edge not settled is run again with its window doubled, at most this many times
 
 
 CharacteriseError = spice.SpiceError
+
+
+class Unsettled(CharacteriseError):
+    """The VDD current has not fallen to the final state's leakage by the window's end."""
 
 
 # INPUT EDGE
@@ -144,29 +152,35 @@ def _instance(cell, ports, nodes):
     return f"xdut {' '.join(nodes[port] for port in ports)} {cell}"
 
 
-def transition_deck(cell, ports, corner, netlist, pin, output, side, slew, load, largest):
+def transition_deck(cell, ports, corner, netlist, pin, output, side, slew, load, largest, stretch=1):
     """One table point: the input rising, then falling, with the output loaded by load (F).
 
     The kit scales a cell's load index with its drive, so the output's time
     constant at the largest load is about the same for every cell; the window
-    after the input edge grows with the load's share of the largest.
+    after the input edge grows with the load's share of the largest, and
+    stretch times that for an edge that has not settled in it.
     """
     title = f"{cell} {pin} to {output} at {corner['name']}, slew {slew:.4g} s, load {load:.4g} F"
-    return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, TIMED)
+    if stretch != 1:
+        title += f", window x{stretch}"
+    return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, TIMED, stretch)
 
 
-def select_deck(cell, ports, corner, netlist, pin, output, side, slew, load, largest):
+def select_deck(cell, ports, corner, netlist, pin, output, side, slew, load, largest, stretch=1):
     """A select pin rising, then falling, with every other input held; the output stays."""
     title = f"{cell} {pin} alone at {corner['name']}, {when(side)}, slew {slew:.4g} s, load {load:.4g} F"
-    return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, UNTIMED)
+    if stretch != 1:
+        title += f", window x{stretch}"
+    return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, UNTIMED, stretch)
 
 
-def _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, measures):
+def _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, measures, stretch):
     vdd = corner["vdd"]
     full = ramp_duration(slew)
     settle = 2e-9 + 12e-9 * load / largest
-    stop = START + full + settle
-    step = min(full / 50, max(5e-12, stop / 4000))
+    # the time step is the first window's, so that a longer window repeats the edge
+    step = min(full / 50, max(5e-12, (START + full + settle) / 4000))
+    stop = START + full + settle * stretch
     end = stop - step           # last measured time, inside the simulated interval
     nodes = {port: port.lower() for port in ports}
     lines = _header(cell, corner, netlist, title)
@@ -222,10 +236,11 @@ def leakage_deck(cell, ports, corner, netlist, values):
     lines.append(".control")
     lines.append("op")
     lines.append(f"let leak = -({' + '.join(power)})")
-    lines.append("print leak")
+    lines.append("let idd = i(vvdd)")
+    lines.append("print leak idd")
     lines.append(".endc")
     lines.append(".end")
-    return "\n".join(lines) + "\n", ["leak"]
+    return "\n".join(lines) + "\n", ["leak", "idd"]
 
 
 # RUNS
@@ -266,34 +281,57 @@ def run_all(jobs, workers):
 
 # MEASUREMENTS
 
-def edge_figures(measures, prefix, vdd, load, output_rises, where):
-    """Delay, transition, internal energy and input charge of one edge."""
+def edge_timing(measures, prefix, vdd, output_rises, where):
+    """Delay, transition and input charge of one edge, whose output must end at its rail."""
     get = {name: measures[f"{prefix}_{name}"] for name in TIMED}
-    energy, charge = _supplied(measures, prefix, vdd, output_rises, where)
+    _at_rail(measures, prefix, vdd, output_rises, where)
     return {
         "delay": get["tout"] - get["tin"],
         "transition": abs(get["thigh"] - get["tlow"]),
-        "energy": energy - (load * vdd * vdd if output_rises else 0.0),
-        "charge": charge,
+        "charge": abs(get["qin"]),
     }
 
 
-def select_figures(measures, prefix, vdd, output_high, where):
+def edge_figures(measures, prefix, vdd, load, output_rises, leakage, where):
+    """Delay, transition, internal energy and input charge of one edge; leakage is the
+    final state's VDD current, i(vvdd) of its operating point."""
+    figures = edge_timing(measures, prefix, vdd, output_rises, where)
+    energy = _supplied(measures, prefix, vdd, leakage) - (load * vdd * vdd if output_rises else 0.0)
+    _settled(measures, prefix, vdd, leakage, energy, where)
+    return {**figures, "energy": energy}
+
+
+def select_figures(measures, prefix, vdd, output_high, leakage, where):
     """Energy from the supply and input charge of a select edge, which leaves the output at its rail."""
-    energy, charge = _supplied(measures, prefix, vdd, output_high, where)
-    return {"energy": energy, "charge": charge}
+    _at_rail(measures, prefix, vdd, output_high, where)
+    energy = _supplied(measures, prefix, vdd, leakage)
+    _settled(measures, prefix, vdd, leakage, energy, where)
+    return {"energy": energy, "charge": abs(measures[f"{prefix}_qin"])}
 
 
-def _supplied(measures, prefix, vdd, output_high, where):
-    """Energy drawn from VDD over the window less leakage, and the input's charge."""
+def _at_rail(measures, prefix, vdd, output_high, where):
     rail = vdd if output_high else 0.0
     vend = measures[f"{prefix}_vend"]
     if abs(vend - rail) > 0.01 * vdd:
         raise CharacteriseError(f"{where}: output at {vend:.4g} V, not settled at the {rail:g} V rail")
+
+
+def _supplied(measures, prefix, vdd, leakage):
+    """Energy drawn from VDD over the window less the final state's leakage over it."""
     window = measures["end"] - START
-    supplied = -vdd * measures[f"{prefix}_qdd"]
-    leakage = -vdd * measures[f"{prefix}_idd"] * window
-    return supplied - leakage, abs(measures[f"{prefix}_qin"])
+    return -vdd * measures[f"{prefix}_qdd"] + vdd * leakage * window
+
+
+def _settled(measures, prefix, vdd, leakage, energy, where):
+    """Fails with Unsettled where the VDD current at the window's end, less the final state's
+    leakage, times VDD and the window, exceeds SETTLED_SHARE of the energy and SETTLED_FLOOR."""
+    left = vdd * abs(measures[f"{prefix}_idd"] - leakage) * (measures["end"] - START)
+    limit = max(SETTLED_SHARE * abs(energy), SETTLED_FLOOR)
+    if left > limit:
+        edge = "rising" if prefix == "r" else "falling"
+        raise Unsettled(f"{where}: VDD current not settled after the {edge} input: "
+                        f"{measures[f'{prefix}_idd']:.4g} A at the window's end against {leakage:.4g} A "
+                        f"of leakage, {left * 1e15:.4g} fJ over the window, limit {limit * 1e15:.4g} fJ")
 
 
 @dataclass
@@ -347,7 +385,7 @@ def characterise(cells, corner, out, workers):
     kit_library = liberty.parse(kit_lib)
     template = liberty.template_indices(kit_library, DELAY_TEMPLATE, kit_lib)
     indices = {}
-    jobs, plan = [], []
+    jobs, plan, decks = [], [], {}
     for cell in cells:
         peer = KIT_PEERS.get(cell.name) or INDEX_PEERS.get(cell.name)
         indices[cell.name] = peer_indices(kit_library, peer, kit_lib) if peer else template
@@ -361,20 +399,22 @@ def characterise(cells, corner, out, workers):
                 for i, slew in enumerate(index_1):
                     for j, load in enumerate(index_2):
                         folder = out / cell.name / f"{pin}-{output}-{number}" / f"s{i}_l{j}"
-                        deck, names = transition_deck(cell.name, cell.ports, corner, cell.netlist, pin, output,
-                                                      side, slew * 1e-9, load * 1e-12, index_2[-1] * 1e-12)
+                        deck = functools.partial(transition_deck, cell.name, cell.ports, corner, cell.netlist, pin,
+                                                 output, side, slew * 1e-9, load * 1e-12, index_2[-1] * 1e-12)
                         where = f"{cell.name} at {corner['name']}, {pin} to {output}, side state {when(side) or 'none'}, slew {slew} ns, load {load} pF"
+                        decks[len(jobs)] = (deck, folder, where)
                         plan.append(("arc", cell.name, pin, output, sense, number, side, i, j))
-                        jobs.append(Job(cell.name, corner, folder, deck, names, where))
+                        jobs.append(edge_job(cell.name, corner, deck, folder, where, 1))
         load = index_2[DATASHEET_POINT[1]]
         for pin, output, side in select_states(cell.name, FUNCTIONS[cell.name], inputs, found):
             for i, slew in enumerate(index_1):
                 folder = out / cell.name / f"{pin}-alone-{''.join(map(str, side.values()))}" / f"s{i}"
-                deck, names = select_deck(cell.name, cell.ports, corner, cell.netlist, pin, output,
-                                          side, slew * 1e-9, load * 1e-12, index_2[-1] * 1e-12)
+                deck = functools.partial(select_deck, cell.name, cell.ports, corner, cell.netlist, pin, output,
+                                         side, slew * 1e-9, load * 1e-12, index_2[-1] * 1e-12)
                 where = f"{cell.name} at {corner['name']}, {pin} alone, {when(side)}, slew {slew} ns"
+                decks[len(jobs)] = (deck, folder, where)
                 plan.append(("select", cell.name, pin, output, side, i))
-                jobs.append(Job(cell.name, corner, folder, deck, names, where))
+                jobs.append(edge_job(cell.name, corner, deck, folder, where, 1))
         for bits in itertools.product((0, 1), repeat=len(inputs)):
             values = dict(zip(inputs, bits))
             folder = out / cell.name / f"leakage-{''.join(map(str, bits))}"
@@ -384,9 +424,77 @@ def characterise(cells, corner, out, workers):
 
     started = time.monotonic()
     measured = run_all(jobs, workers)
+    stretched = 0
+    for count in range(1, STRETCHES + 1):
+        again = unsettled(corner, indices, plan, jobs, measured)
+        if not again:
+            break
+        stretch = 2 ** count
+        rerun = [edge_job(jobs[index].cell, corner, *decks[index], stretch) for index in again]
+        found = run_all(rerun, workers)
+        for number, index in enumerate(again):
+            jobs[index], measured[index] = rerun[number], found[number]
+        stretched += len(again)
     print(f"hilint-characterise: {len(jobs)} ngspice runs at {corner['name']} on {workers} workers, "
-          f"{time.monotonic() - started:.1f} s")
+          f"{stretched} of them again with a longer window, {time.monotonic() - started:.1f} s")
     return collect(cells, corner, template, indices, plan, jobs, measured)
+
+
+def edge_job(cell, corner, deck, folder, where, stretch):
+    """The Job of an arc's or a select's run with its window stretched; stretch 1 is the first run."""
+    text, names = deck(stretch=stretch)
+    if stretch != 1:
+        folder = folder.with_name(f"{folder.name}-x{stretch}")
+        where = f"{where}, window x{stretch}"
+    return Job(cell, corner, folder, text, names, where)
+
+
+def state_key(values):
+    return tuple(sorted(values.items()))
+
+
+def leakage_currents(plan, measured):
+    """{(cell, state key): i(vvdd) of the state's operating point}."""
+    return {(item[1], state_key(item[2])): measured[index]["idd"]
+            for index, item in enumerate(plan) if item[0] == "leakage"}
+
+
+def edges(item, measures, corner, indices, currents, where):
+    """Each edge of an arc's or a select's run, as (input rises, output rises or stays high, figures)."""
+    vdd = corner["vdd"]
+    kind, name, pin, output = item[:4]
+    function = FUNCTIONS[name][output]
+    side = item[6] if kind == "arc" else item[4]
+    found = []
+    for prefix, input_rises in (("r", True), ("f", False)):
+        final = {**side, pin: int(input_rises)}
+        try:
+            leakage = currents[name, state_key(final)]
+        except KeyError:
+            raise CharacteriseError(f"{where}: no leakage run of the state {when(final)}") from None
+        if kind == "arc":
+            load = indices[name][1][item[8]] * 1e-12
+            output_rises = evaluate(function, final) == 1
+            found.append((input_rises, output_rises,
+                          edge_figures(measures, prefix, vdd, load, output_rises, leakage, where)))
+        else:
+            high = evaluate(function, {**side, pin: 0}) == 1
+            found.append((input_rises, high, select_figures(measures, prefix, vdd, high, leakage, where)))
+    return found
+
+
+def unsettled(corner, indices, plan, jobs, measured):
+    """Indices of the arc and select runs with an edge whose VDD current has not settled."""
+    currents = leakage_currents(plan, measured)
+    found = []
+    for index, item in enumerate(plan):
+        if item[0] == "leakage":
+            continue
+        try:
+            edges(item, measured[index], corner, indices, currents, jobs[index].where)
+        except Unsettled:
+            found.append(index)
+    return found
 
 
 def collect(cells, corner, template, indices, plan, jobs, measured):
@@ -410,6 +518,7 @@ def collect(cells, corner, template, indices, plan, jobs, measured):
         results["cells"][cell.name] = entry
 
     # per arc and table point: every side state's rising and falling edges
+    currents = leakage_currents(plan, measured)
     points = {}
     charges = {}
     selects = {}
@@ -419,21 +528,17 @@ def collect(cells, corner, template, indices, plan, jobs, measured):
             results["cells"][name].setdefault("leakage", []).append(
                 {"when": when(values), "value": measured[index]["leak"] * 1e12})
             continue
+        found = edges(item, measured[index], corner, indices, currents, jobs[index].where)
         if item[0] == "select":
             _, name, pin, output, side, i = item
-            high = evaluate(FUNCTIONS[name][output], {**side, pin: 0}) == 1
-            for prefix, edge in (("r", "rise"), ("f", "fall")):
-                figures = select_figures(measured[index], prefix, vdd, high, jobs[index].where)
+            for input_rises, _, figures in found:
+                edge = "rise" if input_rises else "fall"
                 selects.setdefault((name, pin), {}).setdefault(when(side), {}).setdefault(edge, {})[i] = figures["energy"]
                 if i == DATASHEET_POINT[0]:
                     charges.setdefault((name, pin, edge), []).append(figures["charge"])
             continue
         _, name, pin, output, sense, number, side, i, j = item
-        function = FUNCTIONS[name][output]
-        load = indices[name][1][j] * 1e-12
-        for prefix, input_rises in (("r", True), ("f", False)):
-            output_rises = evaluate(function, {**side, pin: int(input_rises)}) == 1
-            figures = edge_figures(measured[index], prefix, vdd, load, output_rises, jobs[index].where)
+        for input_rises, output_rises, figures in found:
             key = (name, pin, output, sense, "rise" if output_rises else "fall")
             points.setdefault(key, {}).setdefault((i, j), []).append((side, figures))
             if (i, j) == DATASHEET_POINT:

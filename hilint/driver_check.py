@@ -86,7 +86,7 @@ def figures(text, vdd, where):
         raise DriverCheckError(f"{where}: a measure is garbled ({error})") from None
     found = {}
     for prefix, (delay, slew, rising) in EDGES.items():
-        edge = characterise.edge_figures(measures, prefix, vdd, 0.0, rising, where)
+        edge = characterise.edge_timing(measures, prefix, vdd, rising, where)
         for kind, value in ((delay, edge["delay"]), (slew, edge["transition"])):
             if not value > 0:
                 raise DriverCheckError(f"{where}: {kind} is {value * 1e12:g} ps")

@@ -248,10 +248,8 @@ def run(corner_name, workers):
 
     rows = {}
     for index, (cell, name, units, factor) in enumerate(tried):
-        rise = characterise.edge_figures(measured[index], "r", corner["vdd"], factor * load * 1e-12, True,
-                                         jobs[index].where)
-        fall = characterise.edge_figures(measured[index], "f", corner["vdd"], factor * load * 1e-12, False,
-                                         jobs[index].where)
+        rise = characterise.edge_timing(measured[index], "r", corner["vdd"], True, jobs[index].where)
+        fall = characterise.edge_timing(measured[index], "f", corner["vdd"], False, jobs[index].where)
         count = sites(spec, units)
         rows.setdefault(cell, []).append({
             "name": name,

@@ -139,6 +139,15 @@ def run(corner_name, workers):
                                                        slew * 1e-9, load * 1e-12, 0.3e-12)
             jobs.append(Job(name, corner, RUN / corner_name / f"{name}_{code}", deck, names,
                             f"{name} code {code} at {corner_name}"))
+    # the leakage of each final state, which the energy of an edge leaves out
+    leakages = {}
+    for name, netlist, _ in entries:
+        for code in CODES:
+            for a in (0, 1):
+                deck, names = characterise.leakage_deck(name, PORTS, corner, netlist, {"A": a, **STATES[code]})
+                leakages[name, code, a] = len(jobs)
+                jobs.append(Job(name, corner, RUN / corner_name / f"{name}_{code}_leakage{a}", deck, names,
+                                f"{name} code {code} at {corner_name}, leakage with A at {a}"))
     measured = characterise.run_all(jobs, workers)
 
     rows = []
@@ -147,8 +156,11 @@ def run(corner_name, workers):
         delays, energies, charges = {}, [], []
         for code in CODES:
             index = number * len(CODES) + code
-            rise = characterise.edge_figures(measured[index], "r", corner["vdd"], load * 1e-12, True, jobs[index].where)
-            fall = characterise.edge_figures(measured[index], "f", corner["vdd"], load * 1e-12, False, jobs[index].where)
+            high, low = (measured[leakages[name, code, a]]["idd"] for a in (1, 0))
+            rise = characterise.edge_figures(measured[index], "r", corner["vdd"], load * 1e-12, True, high,
+                                             jobs[index].where)
+            fall = characterise.edge_figures(measured[index], "f", corner["vdd"], load * 1e-12, False, low,
+                                             jobs[index].where)
             delays[code] = (round(rise["delay"] * 1e12, 1), round(fall["delay"] * 1e12, 1))
             energies.append(round((rise["energy"] + fall["energy"]) * 1e15, 2))
             charges.append((rise["charge"] + fall["charge"]) / 2)

@@ -98,7 +98,7 @@ def measures(prefix="r", vend=1.2):
 def test_edge_figures_by_hand():
     # supplied 1.2 V x 40 fC = 48 fJ, leakage 1.2 V x 1 nA x 1 ns = 1.2e-18 J,
     # load 20 fF x 1.44 V2 = 28.8 fJ, so 48 - 0.0012 - 28.8 = 19.1988 fJ
-    figures = characterise.edge_figures(measures(), "r", 1.2, 20e-15, True, "case")
+    figures = characterise.edge_figures(measures(), "r", 1.2, 20e-15, True, -1e-9, "case")
     assert figures["delay"] == pytest.approx(120e-12)
     assert figures["transition"] == pytest.approx(100e-12)
     assert figures["energy"] == pytest.approx(19.1988e-15)
@@ -106,17 +106,103 @@ def test_edge_figures_by_hand():
 
 
 def test_falling_output_keeps_the_load_energy():
-    figures = characterise.edge_figures(measures(vend=0.0), "r", 1.2, 20e-15, False, "case")
+    figures = characterise.edge_figures(measures(vend=0.0), "r", 1.2, 20e-15, False, -1e-9, "case")
     assert figures["energy"] == pytest.approx(47.9988e-15)
 
 
 def test_unsettled_output_fails():
     with pytest.raises(characterise.CharacteriseError, match="case: output at 1.18 V, not settled"):
-        characterise.edge_figures(measures(vend=1.18), "r", 1.2, 20e-15, True, "case")
+        characterise.edge_figures(measures(vend=1.18), "r", 1.2, 20e-15, True, -1e-9, "case")
 
 
 def test_settled_just_inside_the_limit():
-    characterise.edge_figures(measures(vend=1.1881), "r", 1.2, 20e-15, True, "case")
+    characterise.edge_figures(measures(vend=1.1881), "r", 1.2, 20e-15, True, -1e-9, "case")
+
+
+# LEAKAGE AND THE WINDOW'S END
+
+def test_energy_takes_the_final_state_leakage_not_the_current_at_the_end():
+    # 100 nA flow at the window's end, the final state leaks 1 nA: 48 - 0.0012 - 28.8 = 19.1988 fJ,
+    # where the current at the end would give 48 - 0.12 - 28.8 = 19.08 fJ
+    found = {**measures(), "r_idd": -100e-9}
+    figures = characterise.edge_figures(found, "r", 1.2, 20e-15, True, -1e-9, "case")
+    assert figures["energy"] == pytest.approx(19.1988e-15)
+
+
+# 1 % of 19.1988 fJ over 1.2 V and 1 ns is 160 nA between the current at the end and the leakage
+@pytest.mark.parametrize("end", [-160e-9, 158e-9])
+def test_settled_just_inside_the_share(end):
+    characterise.edge_figures({**measures(), "r_idd": end}, "r", 1.2, 20e-15, True, -1e-9, "case")
+
+
+@pytest.mark.parametrize("end", [-162e-9, 160e-9])
+def test_unsettled_just_past_the_share_fails(end):
+    with pytest.raises(characterise.Unsettled, match="case: VDD current not settled after the rising input"):
+        characterise.edge_figures({**measures(), "r_idd": end}, "r", 1.2, 20e-15, True, -1e-9, "case")
+
+
+def test_an_edge_of_no_energy_is_held_to_the_floor():
+    # no charge and no leakage: the energy is 0, so the limit is the 0.01 fJ floor, 8.33 nA over 1.2 V and 1 ns
+    quiet = {**measures(vend=0.0), "r_qdd": 0.0, "r_idd": -8.3e-9}
+    assert characterise.edge_figures(quiet, "r", 1.2, 0.0, False, 0.0, "case")["energy"] == 0.0
+    with pytest.raises(characterise.Unsettled, match="limit 0.01 fJ"):
+        characterise.edge_figures({**quiet, "r_idd": -8.4e-9}, "r", 1.2, 0.0, False, 0.0, "case")
+
+
+def test_leakage_deck_gives_the_vdd_current_alone():
+    deck, names = characterise.leakage_deck("inv_x1", ["A", "Y", "VDD", "VSS"], kit.corner("tt"),
+                                            CASES / "broken_inv_x1.spice", {"A": 1})
+    assert names == ["leak", "idd"]
+    assert "let idd = i(vvdd)\n" in deck and "let leak = -(1.2 * i(vvdd) + 1.2 * i(va))\n" in deck
+
+
+def test_an_edge_without_a_leakage_run_of_its_final_state_fails():
+    item = ("arc", "inv_x1", "A", "Y", "negative_unate", 0, {}, 0, 0)
+    currents = {("inv_x1", (("A", 0),)): -1e-9}
+    with pytest.raises(characterise.CharacteriseError, match="case: no leakage run of the state A$"):
+        characterise.edges(item, measures(), kit.corner("tt"), {"inv_x1": ([0.1], [0.02])}, currents, "case")
+
+
+def test_a_longer_window_repeats_the_edge_at_the_same_step():
+    args = ("inv_x1", ["A", "Y", "VDD", "VSS"], kit.corner("tt"), CASES / "broken_inv_x1.spice", "A", "Y", {},
+            96.6e-12, 23.4e-15, 300e-15)
+    first, _ = characterise.transition_deck(*args)
+    longer, _ = characterise.transition_deck(*args, stretch=4)
+    tran = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+    (step, stop, most), (step4, stop4, most4) = tran.findall(first)[0], tran.findall(longer)[0]
+    assert (step, most) == (step4, most4)
+    # the window after the ramp, 2 ns + 12 ns x 23.4 / 300, is four times as long
+    ramp = characterise.START + characterise.ramp_duration(96.6e-12)
+    assert float(stop4) - ramp == pytest.approx(4 * (float(stop) - ramp))
+    assert "window x4" in longer.splitlines()[0]
+
+
+# A stand-in netlist with a 1 ns tail on a 2 x 2 index; the window at the smaller load is
+# 2 ns + 12 ns x 23.4 / 300 past the ramp, about three time constants.
+TAIL_CELL = ("hidly_hold_x1", ["A", "X", "VDD", "VSS"], {"A": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
+
+
+def test_an_unsettled_edge_is_run_again_with_a_longer_window(tmp_path, monkeypatch):
+    cell = characterise.Cell(*TAIL_CELL, CASES / "tail_hold_x1.spice", 1.0)
+    monkeypatch.setattr(characterise, "peer_indices", lambda *_: ([0.0186, 0.0966], [0.0234, 0.3]))
+    results = characterise.characterise([cell], kit.corner("tt"), tmp_path, 2)
+    runs = tmp_path / "hidly_hold_x1" / "A-X-0"
+    assert sorted(path.name for path in runs.iterdir()) == [
+        "s0_l0", "s0_l0-x2", "s0_l0-x4", "s0_l1", "s1_l0", "s1_l0-x2", "s1_l0-x4", "s1_l1"]
+    [arc] = results["cells"]["hidly_hold_x1"]["arcs"]
+    # by hand: 10 fF x 1.44 V2 = 14.4 fJ from VDD, less the load's 23.4 fF x 1.44 V2 = 33.696 fJ
+    # at the smaller load and 432 fJ at the larger; a falling edge draws nothing from VDD
+    for row in arc["rise_power"]:
+        assert row == pytest.approx([(14.4 - 33.696) * 1e-3, (14.4 - 432) * 1e-3], abs=2e-5)
+    for row in arc["fall_power"]:
+        assert row == pytest.approx([0.0, 0.0], abs=2e-5)
+
+
+def test_an_edge_that_never_settles_fails(tmp_path, monkeypatch):
+    cell = characterise.Cell(*TAIL_CELL, CASES / "long_tail_hold_x1.spice", 1.0)
+    monkeypatch.setattr(characterise, "peer_indices", lambda *_: ([0.0186, 0.0966], [0.0234, 0.3]))
+    with pytest.raises(characterise.Unsettled, match=r"hidly_hold_x1 at tt, A to X, .* window x8: VDD current not settled"):
+        characterise.characterise([cell], kit.corner("tt"), tmp_path, 2)
 
 
 def test_missing_measure_names_the_point():

@@ -109,16 +109,16 @@ def select_measures(vend=0.0):
 
 def test_select_energy_by_hand():
     # rise: -1.2 V x 1.1 fC = -1.32 fJ, less leakage 1.2 V x 1 nA x 1 ns = 1.2e-18 J
-    figures = characterise.select_figures(select_measures(), "r", 1.2, False, "case")
+    figures = characterise.select_figures(select_measures(), "r", 1.2, False, -1e-9, "case")
     assert figures["energy"] == pytest.approx(-1.3212e-15)
     assert figures["charge"] == pytest.approx(2.2e-15)
-    assert characterise.select_figures(select_measures(), "f", 1.2, False, "case")["energy"] == pytest.approx(1.4388e-15)
+    assert characterise.select_figures(select_measures(), "f", 1.2, False, -1e-9, "case")["energy"] == pytest.approx(1.4388e-15)
 
 
 def test_select_that_disturbs_the_output_fails():
-    characterise.select_figures(select_measures(vend=0.0119), "r", 1.2, False, "case")
+    characterise.select_figures(select_measures(vend=0.0119), "r", 1.2, False, -1e-9, "case")
     with pytest.raises(characterise.CharacteriseError, match="case: output at 0.0121 V, not settled at the 0 V rail"):
-        characterise.select_figures(select_measures(vend=0.0121), "r", 1.2, False, "case")
+        characterise.select_figures(select_measures(vend=0.0121), "r", 1.2, False, -1e-9, "case")
 
 
 def test_select_power_is_each_state_then_the_mean():

@@ -39,7 +39,7 @@ template. No index is typed into our code.
 
 Each table point is one ngspice run in its own folder, build/characterise/CORNER/CELL/ARC/sI_lJ,
 with its deck, log and a .spiceinit that loads the kit's PSP models and sets one thread and a
-fixed seed. The runs are spread over `--jobs` workers. A run first sees the input rise, then fall:
+fixed seed; a run repeated with its window N times as long has the folder sI_lJ-xN beside it. The runs are spread over `--jobs` workers. A run first sees the input rise, then fall:
 
 - The input is a straight ramp between the rails, 0 % to 100 % in slew / 0.6, so that its 20 %
   to 80 % time equals the table's slew.
@@ -47,9 +47,12 @@ fixed seed. The runs are spread over `--jobs` workers. A run first sees the inpu
   20 % to 80 % time.
 - The window after the edge is 2 ns plus 12 ns times the load's share of the cell's largest load.
   The output must end within 1 % of VDD of its rail, or the run fails.
-- Internal energy is the charge drawn from VDD times VDD over the window, less the final static
-  current's share (leakage) and, on a rising output, less the load's C VDD^2. rise_power holds it
-  for a rising output, fall_power for a falling one.
+- Internal energy is the energy drawn from VDD over the window, less the final input state's
+  leakage (the VDD current of its operating point) over the window and, on a rising output, less
+  the load's C VDD^2, where a run is repeated with its window doubled, at most three times, until
+  the VDD current at the window's end differs from that leakage by no more than 1 % of the
+  edge's energy (or 0.01 fJ) taken over the whole window. rise_power holds it for a rising
+  output, fall_power for a falling one.
 
 Where another input can hold the output (a side state), every side state that lets the output
 follow the input is run, and each table point keeps the slowest one. Of our cells only hidly_prog4
@@ -60,8 +63,9 @@ cell's tables, from the rising edge (rise_capacitance) and the falling edge (fal
 Leakage is an operating point for every input state, summed over all sources, and cell_leakage_power is the
 mean of the states, as the kit's Liberty gives it.
 
-A run that ngspice fails, a measure it does not print, or an output that has not settled stops
-the characterisation with an error that names the cell, corner, arc, slew and load.
+A run that ngspice fails, a measure it does not print, an output that has not settled, or a VDD
+current that has not settled in a window eight times the first stops the characterisation with an
+error that names the cell, corner, arc, slew and load.
 
 ## Conditional arcs
 
@@ -97,8 +101,9 @@ its rail. From each edge we take:
 
 - the select's charge, whose mean over the states at the second slew, over VDD, is the pin's
   rise_capacitance or fall_capacitance, as for A;
-- the energy drawn from VDD over the window, less the final static current's share, which is the
-  edge's rise_power or fall_power.
+- the energy drawn from VDD over the window, less the final state's leakage over it, with the
+  window doubled as for an arc until the VDD current has settled, which is the edge's rise_power
+  or fall_power.
 
 The Liberty gives the energies as the kit gives a mux's select pin: an internal_power group on the
 pin for each state, whose when names the other inputs (such as "!A&S1"), and one without a condition
@@ -140,8 +145,16 @@ tests/test_characterise.py runs these in CI:
 
 - The ramp's 20 % to 80 % time equals the slew, in the PWL points and in an ngspice run of the
   source, and its 0 % to 100 % time is slew / 0.6 (161 ps for 96.6 ps).
-- The energy arithmetic against a hand calculation, and the slowest side state picked in both
-  orders.
+- The energy arithmetic against a hand calculation, the final state's leakage taken in place of
+  the current at the window's end, the settle limit just inside and just past in both signs and
+  at its floor, and the slowest side state picked in both orders.
+- A stand-in netlist (tests/cases/characterise/tail_hold_x1.spice) whose VDD current falls with
+  a 1 ns time constant is run again with the window doubled twice and gives the hand figure,
+  C VDD^2 of its capacitor less the load's; one of 100 ns fails after the third doubling.
+- tests/cases/characterise/hold_x1_ss_energy.sp, written apart from the characteriser, simulates
+  hidly_hold_x1 at ss, 96.6 ps and 300 fF for 60 ns, until its VDD current has fallen to that of
+  a second copy held in the final state. The committed ss Liberty's rise_power there must agree
+  within 2 % of the larger of the point's rise and fall energy.
 - tests/cases/characterise/inv_x1_point.sp, written apart from the characteriser, simulates inv_x1
   at 96.6 ps and 23.4 fF at tt. It must agree with the committed Liberty within 2 %. Rise and fall
   differ by about 12 % there (116.7 against 104.0 ps in the Liberty that `make update-views` wrote
