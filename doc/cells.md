@@ -131,9 +131,10 @@ simulated as schematics only, with the same decks (bench/prog4/):
 - tapped_chain: three buffers give four taps and a two-level transmission-gate selector picks one.
   It has 32 transistors against six, and its least step is one buffer's delay.
 
-The table is bench/prog4/candidates.json, written by `make prog-study` at 436cc37, as
-`python -m hilint.prog_study --table` prints it. Delays are rise/fall at X for codes 0 to 3, and
-energy is each code's supply energy for one rise and one fall, less leakage and the load's C VDD^2.
+The table is bench/prog4/candidates.json, written by `python -m hilint.prog_study --jobs 6` (the
+command of `make prog-study`) at ea18c44, as `python -m hilint.prog_study --table` prints it.
+Delays are rise/fall at X for codes 0 to 3, and energy is each code's supply energy for one rise
+and one fall, less the final state's leakage and the load's C VDD^2.
 
 | candidate | sites | area (um2) | devices, W/L (um) | delay per code, rise/fall (ps) | least step (ps) | energy per code (fJ) | input (fF) | chosen |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -156,7 +157,7 @@ energy is each code's supply energy for one rise and one fall, less leakage and 
 | v_n080_p015_w060_l040 | 14 | 31.0464 | N 0.30/0.80 P 0.30/0.15; varactors 0.60/0.40 on S0, 1.20/0.40 on S1; N 0.74/0.13 P 1.12/0.13 | 294.9/269.6, 318.1/300.8, 340.7/332.4, 361.6/362.8 | 20.9 | 15.5, 17.4, 19.4, 21.3 | 4.22 |  |
 | v_n050_p015_w060_l050 | 13 | 28.8288 | N 0.30/0.50 P 0.30/0.15; varactors 0.60/0.50 on S0, 1.20/0.50 on S1; N 0.74/0.13 P 1.12/0.13 | 243.6/269.4, 267.1/310.1, 289.8/351.4, 310.8/391.4 | 21.0 | 15.6, 18.1, 20.6, 23.2 | 3.24 | yes |
 | v_n060_p020_w060_l045 | 13 | 28.8288 | N 0.30/0.60 P 0.30/0.20; varactors 0.60/0.45 on S0, 1.20/0.45 on S1; N 0.74/0.13 P 1.12/0.13 | 260.7/311.6, 283.6/357.7, 305.7/404.2, 326.2/449.2 | 20.5 | 15.5, 17.7, 20.0, 22.2 | 3.71 |  |
-| switched_load | not drawn |  | 8 transistors, see bench/prog4/switched_load.sp | 165.7/166.8, 184.3/187.8, 204.0/209.9, 222.9/231.9 | 18.6 | 11.6, 15.1, 18.7, 22.2 | 1.51 |  |
+| switched_load | not drawn |  | 8 transistors, see bench/prog4/switched_load.sp | 165.7/166.8, 184.3/187.8, 204.0/209.9, 222.9/231.9 | 18.6 | 11.6, 15.1, 18.8, 22.3 | 1.51 |  |
 | tapped_chain | not drawn |  | 32 transistors, see bench/prog4/tapped_chain.sp | 224.4/214.7, 345.9/315.9, 406.3/377.9, 471.1/437.9 | 60.0 | 35.2, 43.0, 39.6, 43.1 | 7.56 |  |
 
 Every drawn candidate takes 13 or 14 sites. The study picks the least area whose least step is at
