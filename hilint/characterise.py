@@ -21,8 +21,10 @@ SEED = 1
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 TIMED = ("tin", "tout", "tlow", "thigh", "qdd", "qin", "idd", "vend")   # measures of an arc's edge
 UNTIMED = ("qdd", "qin", "idd", "vend")                                # of a select's edge
-SETTLED_SHARE = 0.01      # VDD current left at the window's end over the leakage of the final
-SETTLED_FLOOR = 1e-17     # state, times VDD and the window: at most this share of the edge's energy, or this (J)
+# An edge has settled where its VDD current at the window's end, less the final state's leakage,
+# times VDD and the window, is at most SETTLED_SHARE of the edge's energy or SETTLED_FLOOR (J).
+SETTLED_SHARE = 0.01
+SETTLED_FLOOR = 1e-17
 STRETCHES = 3             # an edge not settled is run again with its window doubled, at most this many times
 
 
