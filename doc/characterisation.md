@@ -50,9 +50,9 @@ fixed seed; a run repeated with its window N times as long has the folder sI_lJ-
 - Internal energy is the energy drawn from VDD over the window, less the final input state's
   leakage (the VDD current of its operating point) over the window and, on a rising output, less
   the load's C VDD^2, where a run is repeated with its window doubled, at most three times, until
-  the VDD current at the window's end differs from that leakage by no more than 1 % of the
-  edge's energy (or 0.01 fJ) taken over the whole window. rise_power holds it for a rising
-  output, fall_power for a falling one.
+  the VDD current at the window's end less that leakage, times VDD and the window, is at most
+  1 % of the edge's energy or 0.01 fJ. rise_power holds it for a rising output, fall_power for a
+  falling one.
 
 Where another input can hold the output (a side state), every side state that lets the output
 follow the input is run, and each table point keeps the slowest one. Of our cells only hidly_prog4
