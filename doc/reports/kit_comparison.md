@@ -1,4 +1,4 @@
-<!-- Written by hilint.comparison from lib/hilint_tt_1p20V_25C.lib, lib/hilint_ss_1p08V_125C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib at commit 21d8fb3; `make kit-comparison` writes it again. -->
+<!-- Written by hilint.comparison from lib/hilint_tt_1p20V_25C.lib, lib/hilint_ss_1p08V_125C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib at commit ea18c44; `make kit-comparison` writes it again. -->
 # Our cells beside the kit's
 
 Delays are cell_rise and cell_fall at an input slew of 96.6 ps and a load of 23.4 fF,
