@@ -300,8 +300,8 @@ def test_committed_verilog_delays_are_liberty_entries():
 
 # SECOND SIMULATION
 
-def point_run(tmp_path, case, cell):
-    """What ngspice prints for a case deck on a cell's extracted netlist."""
+def point_run(tmp_path, case, cell, names):
+    """The figures that a case deck prints on a cell's extracted netlist, which must hold names."""
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert netlist.is_file(), f"run make first: no extracted {cell}"
     models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
@@ -309,12 +309,13 @@ def point_run(tmp_path, case, cell):
     (tmp_path / "point.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(characterise.spiceinit())
     result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    assert set(names) <= set(found), result.stdout[-2000:] + result.stderr[-2000:]
+    return found
 
 
 def test_inv_x1_point_against_a_deck_written_apart(tmp_path):
-    found = point_run(tmp_path, "inv_x1_point.sp", "inv_x1")
-    assert {"fall_delay", "rise_delay"} <= set(found), found
+    found = point_run(tmp_path, "inv_x1_point.sp", "inv_x1", ["fall_delay", "rise_delay"])
 
     cell = liberty.parse(TYPICAL).one("cell", "inv_x1")
     timing = cell.one("pin", "Y").one("timing")
@@ -327,8 +328,7 @@ def test_inv_x1_point_against_a_deck_written_apart(tmp_path):
 
 
 def test_hold_x1_rise_energy_at_ss_and_the_largest_load_against_a_settled_run(tmp_path):
-    found = point_run(tmp_path, "hold_x1_ss_energy.sp", "hidly_hold_x1")
-    assert {"rise_energy", "idd_end", "idd_leak"} <= set(found), found
+    found = point_run(tmp_path, "hold_x1_ss_energy.sp", "hidly_hold_x1", ["rise_energy", "idd_end", "idd_leak"])
     # the run's VDD current has fallen to the leakage of the final state, A high
     assert found["idd_end"] == pytest.approx(found["idd_leak"], rel=0.01)
 
