@@ -39,7 +39,8 @@ template. No index is typed into our code.
 
 Each table point is one ngspice run in its own folder, build/characterise/CORNER/CELL/ARC/sI_lJ,
 with its deck, log and a .spiceinit that loads the kit's PSP models and sets one thread and a
-fixed seed; a run repeated with its window N times as long has the folder sI_lJ-xN beside it. The runs are spread over `--jobs` workers. A run first sees the input rise, then fall:
+fixed seed; a run repeated with its window N times as long has the folder sI_lJ-xN beside it.
+The runs are spread over `--jobs` workers. A run first sees the input rise, then fall:
 
 - The input is a straight ramp between the rails, 0 % to 100 % in slew / 0.6, so that its 20 %
   to 80 % time equals the table's slew.
@@ -154,7 +155,9 @@ tests/test_characterise.py runs these in CI:
 - tests/cases/characterise/hold_x1_ss_energy.sp, written apart from the characteriser, simulates
   hidly_hold_x1 at ss, 96.6 ps and 300 fF for 60 ns, until its VDD current has fallen to that of
   a second copy held in the final state. The committed ss Liberty's rise_power there must agree
-  within 2 % of the larger of the point's rise and fall energy.
+  within 2 % of the larger of the point's rise and fall energy. The Liberty that
+  `make update-views` wrote for ea18c44 gives 7.749 fJ, and the deck gave 7.747 fJ when the test
+  was added at b4f0a80, where the Liberty before the change failed it with -9.115 fJ.
 - tests/cases/characterise/inv_x1_point.sp, written apart from the characteriser, simulates inv_x1
   at 96.6 ps and 23.4 fF at tt. It must agree with the committed Liberty within 2 %. Rise and fall
   differ by about 12 % there (116.7 against 104.0 ps in the Liberty that `make update-views` wrote
