@@ -163,16 +163,12 @@ def transition_deck(cell, ports, corner, netlist, pin, output, side, slew, load,
     stretch times that for an edge that has not settled in it.
     """
     title = f"{cell} {pin} to {output} at {corner['name']}, slew {slew:.4g} s, load {load:.4g} F"
-    if stretch != 1:
-        title += f", window x{stretch}"
     return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, TIMED, stretch)
 
 
 def select_deck(cell, ports, corner, netlist, pin, output, side, slew, load, largest, stretch=1):
     """A select pin rising, then falling, with every other input held; the output stays."""
     title = f"{cell} {pin} alone at {corner['name']}, {when(side)}, slew {slew:.4g} s, load {load:.4g} F"
-    if stretch != 1:
-        title += f", window x{stretch}"
     return _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, load, largest, UNTIMED, stretch)
 
 
@@ -184,6 +180,8 @@ def _edge_deck(title, cell, ports, corner, netlist, pin, output, side, slew, loa
     step = min(full / 50, max(5e-12, (START + full + settle) / 4000))
     stop = START + full + settle * stretch
     end = stop - step           # last measured time, inside the simulated interval
+    if stretch != 1:
+        title += f", window x{stretch}"
     nodes = {port: port.lower() for port in ports}
     lines = _header(cell, corner, netlist, title)
     lines.append(_instance(cell, ports, nodes))

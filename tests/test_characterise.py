@@ -199,10 +199,14 @@ def test_an_unsettled_edge_is_run_again_with_a_longer_window(tmp_path, monkeypat
 
 
 def test_an_edge_that_never_settles_fails(tmp_path, monkeypatch):
-    cell = characterise.Cell(*TAIL_CELL, CASES / "long_tail_hold_x1.spice", 1.0)
+    # the same stand-in with 10 MOhm in place of 100 kOhm: a 100 ns tail, too slow for any window
+    text = (CASES / "tail_hold_x1.spice").read_text()
+    assert "\nr1 t c 100k\n" in text
+    (tmp_path / "long_tail.spice").write_text(text.replace("\nr1 t c 100k\n", "\nr1 t c 10meg\n"))
+    cell = characterise.Cell(*TAIL_CELL, tmp_path / "long_tail.spice", 1.0)
     monkeypatch.setattr(characterise, "peer_indices", lambda *_: ([0.0186, 0.0966], [0.0234, 0.3]))
     with pytest.raises(characterise.Unsettled, match=r"hidly_hold_x1 at tt, A to X, .* window x8: VDD current not settled"):
-        characterise.characterise([cell], kit.corner("tt"), tmp_path, 2)
+        characterise.characterise([cell], kit.corner("tt"), tmp_path / "runs", 2)
 
 
 def test_missing_measure_names_the_point():
