@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from hilint import hbt, kitpcell, lef
-from hilint.channels import Block, RouteError, cuts_needed, fill_cuts, top_via_stack
+from hilint.channels import Block, RouteError, crowded, cuts_needed, fill_cuts, top_via_stack
 from hilint.draw import Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -465,6 +465,10 @@ def build():
 
     # the outline's lower left corner to the origin, so the axis lies on x = OUTER
     drawing.component.kdb_cell.transform(db.DTrans(OUTER, -bottom))
+    places = crowded(drawing)
+    if places:
+        raise RouteError(f"{len(places)} places too close beside a wide line: " + "; ".join(
+            f"{rule} {apart} um at ({x}, {y})" for rule, apart, x, y in places[:12]))
     return drawing, block
 
 

@@ -12,6 +12,7 @@ import klayout.db as db
 CUT = 0.19               # V1.a to V4.a
 CUT_SPACE = 0.29         # the LEF's spacing for three adjacent cuts, above V1.b's 0.22
 CUT_ENCLOSURE = 0.05     # V*.c1 endcap, kept on every side
+M2_ENCLOSURE = 0.005     # M2.c, beside a Via1 whose two other sides keep M2.c1's 0.05
 MIN_WIDTH = 0.5
 TRACK_SPACE = 0.5        # over M3.e's 0.24
 CHANNEL_MARGIN = 0.6     # first track to the channel's edge
@@ -49,6 +50,12 @@ def cut_counts(box, size=CUT, space=CUT_SPACE, enclosure=CUT_ENCLOSURE):
 
 def fill_cuts(drawing, cut_layer, box, size=CUT, space=CUT_SPACE, enclosure=CUT_ENCLOSURE):
     """As many cuts as fit inside box less the enclosure; returns their count (at least one, or an error)."""
+    nx, ny, _ = _cut_array(drawing, cut_layer, box, size, space, enclosure)
+    return nx * ny
+
+
+def _cut_array(drawing, cut_layer, box, size, space, enclosure):
+    """Draws the cuts of fill_cuts; returns their columns, rows and outline."""
     x0, y0, x1, y1 = box
     counts = cut_counts(box, size, space, enclosure)
     if min(counts) < 1:
@@ -63,7 +70,7 @@ def fill_cuts(drawing, cut_layer, box, size=CUT, space=CUT_SPACE, enclosure=CUT_
         for j in range(ny):
             cx, cy = left + i * (size + space), bottom + j * (size + space)
             drawing.box(cut_layer, cx, cy, cx + size, cy + size)
-    return nx * ny
+    return nx, ny, tuple(round(v, 6) for v in (left, bottom, left + span_x, bottom + span_y))
 
 
 @dataclass
@@ -399,17 +406,27 @@ class Block:
             y0, y1 = track[1], (ty1 if terminal.layer == "Metal1" else (ty0 + ty1) / 2)
         if y1 <= y0:
             raise RouteError(f"stub of {stub.net} runs backwards")
-        self._shape("Metal2", stub.net, (x0, y0, x1, y1))
         if terminal.layer == "Metal1":
             overlap = (max(x0, tx0), ty0, min(x1, tx1), ty1)
-            self._landing(stub, overlap, overlap[2] - overlap[0] >= overlap[3] - overlap[1])
+            cuts = self._landing(stub, overlap, overlap[2] - overlap[0] >= overlap[3] - overlap[1])
+
+            # Metal2 stops just past the cuts rather than at the terminal's far edge, so that
+            # it keeps M2.e's 0.24 um from the device's Metal2 beyond (an npn13G2's emitter bar).
+            sides = min(cuts[0] - x0, x1 - cuts[2])
+            endcap = M2_ENCLOSURE if sides >= CUT_ENCLOSURE - 1e-6 else CUT_ENCLOSURE
+            if stub.direction == "up":
+                y0 = max(y0, round(math.floor((cuts[1] - endcap) / grid + 1e-6) * grid, 6))
+            else:
+                y1 = min(y1, round(math.ceil((cuts[3] + endcap) / grid - 1e-6) * grid, 6))
         elif terminal.layer != "Metal2":
             raise RouteError(f"a stub cannot start on {terminal.layer}")
+        self._shape("Metal2", stub.net, (x0, y0, x1, y1))
         self.landings.setdefault(("Via2", stub.net), []).append(((x0, track[1], x1, track[3]), stub.current))
 
     def _landing(self, stub, box, horizontal):
-        """Via1 onto a Metal1 terminal. Where the terminal holds fewer cuts than the stub's
-        current needs, Metal1 grows toward the stub, by whole rows of cuts, up to stub.pad."""
+        """Via1 onto a Metal1 terminal; returns the cuts' outline. Where the terminal holds fewer
+        cuts than the stub's current needs, Metal1 grows toward the stub, by whole rows of cuts,
+        up to stub.pad."""
         along = (0.05, 0.01) if horizontal else (0.01, 0.05)      # V1.c1, V1.c
         need = cuts_needed(stub.current)
         x0, y0, x1, y1 = box
@@ -420,9 +437,10 @@ class Block:
             along = CUT_ENCLOSURE
         if grown:
             self._shape("Metal1", stub.net, box)
-        got = fill_cuts(self.drawing, "Via1", box, enclosure=along)
-        if got < need:
-            self.shortfalls.append((stub.net, "Via1", stub.x, need, got))
+        nx, ny, outline = _cut_array(self.drawing, "Via1", box, CUT, CUT_SPACE, along)
+        if nx * ny < need:
+            self.shortfalls.append((stub.net, "Via1", stub.x, need, nx * ny))
+        return outline
 
     def _draw_trunk(self, trunk):
         boxes = [box for (c, net), box in self.tracks.items()
@@ -465,6 +483,56 @@ class Block:
                 if not (a & b).is_empty() or not a.separation_check(b, round(space / DBU)).is_empty():
                     found.append((layer, net, other))
         return found
+
+
+# WIDE LINES
+# SG13G2 layout rules 5.16 and 5.17: (layer, space, width, run) in um. Beside a line wider
+# than width, other metal keeps space where the two run side by side for more than run.
+# The kit's deck measures each rule as the separation of a layer from its own wide part,
+# which KLayout (0.30.8) pairs nowhere that both lines are wide, so the generator checks
+# its own layout as well.
+WIDE_SPACE = {"M1.e": ("Metal1", 0.22, 0.3, 1.0), "M1.f": ("Metal1", 0.6, 10.0, 10.0)}
+for _level in range(2, 6):
+    WIDE_SPACE[f"M{_level}.e"] = (f"Metal{_level}", 0.24, 0.39, 1.0)
+    WIDE_SPACE[f"M{_level}.f"] = (f"Metal{_level}", 0.6, 10.0, 10.0)
+
+
+def wide_space(region, space, width, run):
+    """Facing edges of region closer than space over more than run, one of the two on a part
+    wider than width; the region is in nm, the limits in um. Returns a list of db.EdgePair."""
+    steps = []
+    for name, value in (("space", space), ("width", width), ("run", run)):
+        step = round(value / DBU)
+        if value <= 0 or abs(step * DBU - value) > 1e-9:
+            raise ValueError(f"wide-line {name} {value} um is not a positive whole number of nm")
+        steps.append(step)
+    space, width, run = steps
+    if width % 2:
+        raise ValueError(f"wide-line width {width * DBU} um has no whole-nm half")
+    merged = region.merged()
+    wide = merged.sized(-width // 2).sized(width // 2).edges()
+    pairs = merged.space_check(space, False, db.Metrics.Projection, None, run + 1, None)
+    return [pair for pair in pairs.each()
+            if not (db.Edges([pair.first]) & wide).is_empty() or not (db.Edges([pair.second]) & wide).is_empty()]
+
+
+def crowded(drawing, rules=None):
+    """Every place in the drawing that breaks a rule of WIDE_SPACE, as (rule, um apart, x, y)."""
+    layout = drawing.component.kcl.layout
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise RouteError(f"wide-line check: database unit {layout.dbu} um, not {DBU}")
+    found = []
+    for rule, (layer, space, width, run) in (rules or WIDE_SPACE).items():
+        if layer not in drawing.layers:
+            raise RouteError(f"wide-line check {rule}: no layer {layer} in the layer map")
+        index = layout.find_layer(*drawing.layers[layer])
+        region = db.Region() if index is None else db.Region(drawing.component.kdb_cell.begin_shapes_rec(index))
+        if region.is_empty():
+            raise RouteError(f"wide-line check {rule}: the layout has no {layer}")
+        for pair in wide_space(region, space, width, run):
+            centre = pair.bbox().to_dtype(DBU).center()
+            found.append((rule, round(pair.distance() * DBU, 3), round(centre.x, 4), round(centre.y, 4)))
+    return found
 
 
 # SUPPLY STRAPS

@@ -3,7 +3,7 @@ import itertools
 import klayout.db as db
 import pytest
 
-from hilint.channels import Block, RouteError, cuts_needed, fill_cuts, width_for
+from hilint.channels import WIDE_SPACE, Block, RouteError, crowded, cuts_needed, fill_cuts, wide_space, width_for
 from hilint.draw import Drawing
 from hilint.kitpcell import Terminal
 
@@ -295,3 +295,99 @@ def test_shorts_only_within_one_layer_and_between_nets():
     block.local("A", "Metal2", (1, 0, 2, 1))
     assert block.shorts() == []
     assert block.shorts(space=5.0) == []
+
+
+# WIDE LINES
+# M2.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um. A 3 um
+# line of the given width lies under a second line, 0.2 um (narrow) or 1.5 um (wide) tall,
+# run long and gap above it, or the two change places.
+M2E = WIDE_SPACE["M2.e"][1:]
+
+
+def um(*values):
+    return [round(value * 1000) for value in values]
+
+
+@pytest.mark.parametrize("gap, width, other, run, found", [
+    (0.235, 0.4, 0.2, 2.0, 1),
+    (0.24, 0.4, 0.2, 2.0, 0),
+    (0.235, 0.39, 0.2, 2.0, 0),
+    (0.235, 0.395, 0.2, 2.0, 1),
+    (0.235, 0.4, 0.2, 1.0, 0),
+    (0.235, 0.4, 0.2, 1.005, 1),
+    (0.22, 1.56, 1.5, 1.5, 1),
+    (0.24, 1.56, 1.5, 1.5, 0),
+])
+@pytest.mark.parametrize("wide_below", [True, False])
+def test_wide_space_limits(gap, width, other, run, found, wide_below):
+    wide = (0.0, 0.0, 3.0, width)
+    beside = (0.0, width + gap, run, width + gap + other)
+    if not wide_below:
+        wide, beside = (0.0, other + gap, 3.0, other + gap + width), (0.0, 0.0, run, other)
+    region = db.Region([db.Box(*um(*wide)), db.Box(*um(*beside))])
+    pairs = wide_space(region, *M2E)
+    assert len(pairs) == found
+    if found:
+        assert pairs[0].distance() == round(gap * 1000)
+
+
+@pytest.mark.parametrize("limits, message", [
+    ((0.24, 0.3905, 1.0), "width 0.3905 um is not a positive whole number of nm"),
+    ((0.24, 0.391, 1.0), "width 0.391 um has no whole-nm half"),
+    ((-0.24, 0.39, 1.0), "space -0.24 um is not a positive"),
+    ((0.24, 0.39, 0.0), "run 0.0 um is not a positive"),
+])
+def test_wide_space_refuses_garbled_limits(limits, message):
+    with pytest.raises(ValueError, match=message):
+        wide_space(db.Region(db.Box(0, 0, 1000, 1000)), *limits)
+
+
+def test_crowded_names_rule_and_place():
+    target = drawing()
+    target.box("Metal2", 0, 0, 3.0, 0.4)
+    target.box("Metal2", 0, 0.635, 2.0, 0.835)
+    assert crowded(target, {"M2.e": WIDE_SPACE["M2.e"]}) == [("M2.e", 0.235, 1.0, 0.5175)]
+
+
+@pytest.mark.parametrize("rule, message", [
+    (("Metal5", 0.24, 0.39, 1.0), "M5.e: the layout has no Metal5"),
+    (("Metal9", 0.24, 0.39, 1.0), "M5.e: no layer Metal9 in the layer map"),
+])
+def test_crowded_fails_on_a_layer_it_cannot_judge(rule, message):
+    target = drawing()
+    target.box("Metal2", 0, 0, 3.0, 0.4)
+    with pytest.raises(RouteError, match=message):
+        crowded(target, {"M2.e": WIDE_SPACE["M2.e"], "M5.e": rule})
+
+
+# A row item like an npn13G2: a 0.26 um Metal1 terminal T gap from a 1.56 um Metal2 bar,
+# above it (up) or below it (down). A 1.5 um stub leaves T away from the bar.
+def bar_and_terminal(terminal_above, gap):
+    def draw(drawing, y):
+        bar = (0, y, 3.7, y + 1.56) if terminal_above else (0, y + 0.26 + gap, 3.7, y + 1.82 + gap)
+        t_y = y + 1.56 + gap if terminal_above else y
+        drawing.box("Metal2", *bar)
+        drawing.box("Metal1", 0, t_y, 3.7, t_y + 0.26)
+        return {"T": Terminal("Metal1", (0, t_y, 3.7, t_y + 0.26))}
+    return draw
+
+
+@pytest.mark.parametrize("direction, gap, current, pad", [("up", 0.22, 3.0, 1.2), ("down", 0.23, 0.1, 0.0)])
+def test_stub_keeps_wide_space_from_device_metal2(direction, gap, current, pad):
+    block = Block(drawing(), {"A": current}, [])
+    row = block.row(3.0)
+    item = block.item(row, bar_and_terminal(direction == "up", gap))
+    block.stub("A", row, item, "T", 1.0, direction, width=1.5, current=current, pad=pad)
+    block.draw()
+    assert block.shortfalls == []
+    assert crowded(block.drawing, {"M2.e": WIDE_SPACE["M2.e"]}) == []
+
+    # the stub still covers its cuts, 0.05 um on both sides and 0.005 um at its end
+    cuts = boxes(block.drawing, "Via1")
+    stub = block.shapes[("Metal2", "A")].bbox()
+    x0, x1 = stub.left * 0.001, stub.right * 0.001
+    assert min(c[0] for c in cuts) - x0 >= 0.05 - 1e-9 and x1 - max(c[2] for c in cuts) >= 0.05 - 1e-9
+    if direction == "up":
+        assert stub.bottom * 0.001 == pytest.approx(min(c[1] for c in cuts) - 0.005)
+    else:
+        assert stub.top * 0.001 == pytest.approx(max(c[3] for c in cuts) + 0.005)
