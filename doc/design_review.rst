@@ -3,9 +3,10 @@ Design review
 
 The R, S, H and C rows below are taken from the Design review of the architecture and phrased
 afresh, R, S and H rows from the review of the plan (H for the hold cells) and C rows from the
-review of the proof block. M1 and E1 are faults found later in our own benches and
-characteriser. Each is a concrete case worked through the plan and shown to fail. The plan
-carries every fix, and no limit of the specification was eased. Rows whose test belongs to a part
+review of the proof block. Each is a concrete case worked through the plan and shown to fail,
+and the plan carries every fix. M1 and E1 are faults found later in our own benches and
+characteriser. D1 is a layout rule that the proof block broke while sign-off's DRC passed it.
+No limit of the specification was eased. Rows whose test belongs to a part
 that is not built yet name that part, and the part has a row in signoff/pending.
 
 The failing cases keep the review's conditions but not the voltages and delays that the reviewers
@@ -262,6 +263,12 @@ ours that gave it.
      - medium
      - Leakage from the final state's operating point; window doubled until VDD current settles.
      - tests/test_characterise.py: a 60 ns run.
+   * - D1
+     - The proof block's collector and base stubs ended at their Metal1 terminal's edge, 0.22
+       and 0.23 um from the npn13G2's emitter bar (38 places at bdf9848): under M2.e's 0.24 um.
+     - medium
+     - Stubs end at their Via1 cuts; the generator checks the wide-line rules itself.
+     - tests/test_channels.py, and every `make cml`.
 
 Two more cases came from a second reading of the plan. S1 above held. The other did not hold in
 simulation:

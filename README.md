@@ -8,7 +8,8 @@ programmable delay built from npn13G2 (doc/cml_delay.md) is the proof block of t
 deck. Its layout (cells/cml_delay.py) is clean in the kit's DRC and in sign-off's LVS, is
 an exact mirror image about one axis on every layer that it draws, vias included, in our
 symmetry deck, and meets every row of its specification in
-sign-off's benches on the netlist extracted from it.
+sign-off's benches on the netlist extracted from it. The kit's deck misses the wide-line spacing
+rules (M1.e to M5.f) wherever both lines are wide, so the generator checks those itself.
 
 ## Commands
 

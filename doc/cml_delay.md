@@ -177,6 +177,16 @@ ports were labelled, in the kit's LVS deck and in our symmetry deck alike. With 
 kit's LVS deck (run_lvs.py, run once outside CI on the GDS of commit b9b9e15, sha256
 417f02552e74) gives "netlists match".
 
+On a Metal1 terminal a stub's Metal2 ends 0.005 um past its Via1 cuts (M2.c, with M2.c1's 0.05
+um on the two sides), not at the terminal's far edge. An npn13G2's emitter bar lies 0.22 um
+beyond its collector and 0.23 um beyond its base, so a stub that ended at the edge broke M2.e
+(0.24 um beside a line wider than 0.39 um over a run of more than 1 um). The kit's deck measures
+the wide-line rules (M1.e, M1.f, M2.e to M5.f) as the space between a layer and its own wide
+part, which KLayout 0.30.8 pairs nowhere that both lines are wide. Run once by hand on the GDS of
+bdf9848 (run_drc.py with its default tables, outside CI), it reported none of the 38 places where
+stubs ended so. The generator therefore checks these rules on its own layout
+(hilint.channels.crowded) and refuses to draw a block that breaks one.
+
 | port | layer | place |
 | --- | --- | --- |
 | VCC, GND | TopMetal1 | full-height straps, 3 um wide, one of each on either side |
@@ -239,9 +249,9 @@ The deck's first run, on ten layers (`make cml-check` during the work that becam
 and the segment collectors their tracks at different places. Both were mended by routing alone.
 With the vias in the XOR as well (in the work that became 9704104), 64 Via3 cuts differed where ES
 landed on its left trunk and EL on its right one, which no routing can mend while a segment's Q1
-and Q2 are mirror images. The segment rows were placed again as above. In `make cml-check` of the
-CI run of 9bb328e the deck reports no violation of any of its rules on the block, and every paired
-net has exactly its partner's length, from 22.6 um (INP) to 147.6 um (AN). The generator refuses
+and Q2 are mirror images. The segment rows were placed again as above. In `make cml-check` at
+5cd027b the deck reports no violation of any of its rules on the block, and every paired net has
+exactly its partner's length, from 22.6 um (INP) to 147.3 um (AN). The generator refuses
 to draw the block when the sidecar's window no longer ends where the channel below row 14 begins.
 
 Two faults are planted by sign-off in copies of the project. tests/faults/follower_nx.patch draws
@@ -259,8 +269,8 @@ every labelled net a port, so hilint.pex keeps only the schematic's ports, in th
 order, and renames kpex's unnamed nets and elements (\$11 to kpex_11), because ngspice reads a
 dollar sign as a variable. signoff/cml_delay.toml sets `extracted = "build/pex/cml_delay.spice"`.
 Sign-off's pex check takes it when it matches the schematic and holds at least half of Magic's
-capacitance. In `python -m hilint.pex compare` at 9704104, whose layout is the one drawn now
-(sha256 01b99947f881), it held 1,114 fF against Magic's 1,480 fF. klayout-pex numbers the unnamed
+capacitance. At 5cd027b (GDS sha256 e5e901a6ee24) it held 1,110 fF in sign-off's pex check
+against 1,472 fF in Magic's netlist from `signoff extract`. klayout-pex numbers the unnamed
 nets of its netlist differently from one run to the next, even on one thread, while the totals
 stay the same.
 
@@ -271,18 +281,18 @@ capacitance to the substrate of the net's own routed wires, from the area and pe
 generator writes for each net and layer (build/cml/wires.json) and the kit's technology LEF
 (CPERSQDIST and EDGECAPACITANCE).
 
-The table is that run of 9704104.
+The table is `python -m hilint.pex compare` at 5cd027b.
 
 | net | klayout-pex (fF) | Magic (fF) | routed wires to substrate, LEF estimate (fF) |
 | --- | --- | --- | --- |
-| OUTN, OUTP | 9.7 | 11.5 | 5.2 |
-| AN, AP | 19.1 | 20.3 | 15.9 |
-| GN, GP | 15.2 | 18.0 | 9.0 |
+| OUTN, OUTP | 9.6 | 11.2 | 5.2 |
+| AN, AP | 19.0 | 20.1 | 15.8 |
+| GN, GP | 14.9 | 17.5 | 8.9 |
 | CM | 14.7 | 17.2 | 10.8 |
-| VBT | 182.1 | 264.6 | 110.4 |
+| VBT | 181.7 | 263.8 | 109.9 |
 
-For OUTN the estimate is 1.469 um2 and 4.86 um of edge on Metal1 (0.05 + 0.15 fF), 19.08
-um2 and 34.56 um on Metal2 (0.35 + 1.54 fF) and 37.45 um2 and 60.22 um on Metal3 (0.45 + 2.70
+For OUTN the estimate is 1.469 um2 and 4.86 um of edge on Metal1 (0.05 + 0.15 fF), 18.79
+um2 and 34.11 um on Metal2 (0.34 + 1.53 fF) and 37.45 um2 and 60.22 um on Metal3 (0.45 + 2.70
 fF), 5.2 fF in all. The two extractors agree within 16 % on every signal net, and both lie above
 the estimate, which leaves out coupling to the neighbouring tracks and the metal inside the
 devices. On VBT, a long net of many trunks beside other trunks, kpex finds a third less than
