@@ -55,7 +55,7 @@ saturation, and the vce_npn13g2_tran row is in doc/reports/cml_delay_schematic.m
 The path tails and the core-follower sinks mirror one reference with 0.8 V over its emitter
 resistor (VBT), the output sinks one with 0.3 V (VBO) and the Gilbert segments one with 0.2 V
 (VBG). Each reference is fed from VCC through an rppd resistor, so the currents follow VCC and the
-resistor corner. In the CI run of 9bb328e a path tail carries 2.47 mA at the slow corner and
+resistor corner. In the CI run of 631ba09 a path tail carries 2.47 mA at the slow corner and
 3.51 mA at the fast one, against 2.98 mA at tt. The swing is the tail current times a load of the
 same material, so it moves less, from 258 mV (slow) to 325 mV (fast) in that run.
 
@@ -212,7 +212,7 @@ klayout-pex's netlist without wire resistance, so no feed has been simulated.
 
 ### Current density
 
-The block draws 30.2 mA (slow) to 42.4 mA (fast) from VCC in the CI run of 9bb328e. Every wire that the generator draws is
+The block draws 30.2 mA (slow) to 42.4 mA (fast) from VCC in the CI run of 631ba09. Every wire that the generator draws is
 sized by the kit's DC current density, as the kit's technology LEF gives it (sg13g2_tech.lef,
 DCCURRENTDENSITY): 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1, 0.4 mA per Via1 to
 Via4 cut and 1.4 mA per TopVia1 cut.
@@ -312,19 +312,19 @@ simulated.
 
 ## Results after extraction
 
-`signoff run signoff/cml_delay.toml` in the CI run of 9bb328e, on two cores, gave SIGNOFF PASS:
-drc, lvs (125 devices), lef, pex (klayout-pex's netlist, 1,114 fF of wiring) and every row at
-every corner on that netlist, and both faults were caught. Its spec check took 1,140 s, most of it
+`signoff run signoff/cml_delay.toml` in the CI run of 631ba09, on two cores, gave SIGNOFF PASS:
+drc, lvs (125 devices), lef, pex (klayout-pex's netlist, 1,110 fF of wiring) and every row at
+every corner on that netlist, and both faults were caught. Its spec check took 562 s, most of it
 in the rate bench's 120 transient runs. doc/reports/cml_delay.md, written by `make
 cml-layout-report` from the sign-off run that its first lines name, has every row at every
 corner, the delay of each code at each corner with its step marked met or missed, the highest VCE
 and the lowest VCE of a conducting device of each type at -40, 25 and 125 C, each code's highest
 rate at each corner, the eyes at tt and the check of the rate bench's time step.
 
-The figures below are those of the CI run of 9bb328e. Every step is met at every corner. The
-least is 0.462 ps (code 7, fast) and the largest 1.346 ps (code 4, slow), and the range is
-5.59 ps at tt, 7.47 ps at slow and 4.34 ps at fast. Code 0 takes 12.15 ps (rise) and 11.41 ps
-(fall) at tt and code 7 takes 18.14 and 17.00 ps.
+The figures below are those of the CI run of 631ba09. Every step is met at every corner. The
+least is 0.460 ps (code 7, fast) and the largest 1.343 ps (code 4, slow), and the range is
+5.58 ps at tt, 7.46 ps at slow and 4.33 ps at fast. Code 0 takes 12.12 ps (rise) and 11.38 ps
+(fall) at tt and code 7 takes 18.10 and 16.96 ps.
 
 | corner | least rate over the codes | code that sets it | code 0 | code 7 |
 | --- | --- | --- | --- | --- |
@@ -353,8 +353,8 @@ rates of codes 0 and 7 did not move.
 
 Against the schematic (doc/reports/cml_delay_schematic.md, at 788fd96), the wiring slows the
 block: the least rate at the slow corner falls from 100 to 70 Gb/s and code 0 at tt from 8.91 to
-12.15 ps (rise). The DC rows do not move. The closest rows after extraction in the CI run of
-9bb328e are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail at the
+12.12 ps (rise). The DC rows do not move. The closest rows after extraction in the CI run of
+631ba09 are the path tail at the slow corner (2.472 mA against 2.4 mA), the Gilbert tail at the
 fast corner (4.634 mA against 4.8 mA), the npn13G2 VCE in the delay bench at the fast corner
 (1.213 V against 1.3 V) and the supply current at the fast corner (42.43 mA against 45 mA).
 

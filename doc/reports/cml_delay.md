@@ -1,11 +1,11 @@
 # CML delay after extraction
 
 Written by `python -m hilint.cml_report layout` (`make cml-layout-report`) from the bench logs
-of the last `signoff run signoff/cml_delay.toml` (commit 21d8fb3, 2026-12-21). That run judged
-build/cml/cml_delay.gds (sha256 01b99947f881) against the schematic (sha256 db7235e2a124),
-and its benches ran on the netlist of klayout-pex (sha256 f9031b96d76b), with
-1114 fF of wiring capacitance, coupling included, and no wire
-resistance. The extraction took 55 s (`make pex`). A DC row that asks for three
+of the last `signoff run signoff/cml_delay.toml` (commit 631ba09, 2026-12-24). That run judged
+build/cml/cml_delay.gds (sha256 e5e901a6ee24) against the schematic (sha256 db7235e2a124),
+and its benches ran on the netlist of klayout-pex (sha256 d5df75e29809), with
+1110 fF of wiring capacitance, coupling included, and no wire
+resistance. The extraction took 30 s (`make pex`). A DC row that asks for three
 temperatures gives its worst one in brackets. Two values are the least and the greatest that
 the bench printed at that corner.
 
@@ -19,14 +19,14 @@ the bench printed at that corner.
 | tail_path | at least 2.4, at most 3.6 mA | 2.98 | 2.472 | 3.509 |
 | tail_gilbert | at least 3.2, at most 4.8 mA | 3.943 to 3.945 | 3.351 to 3.354 | 4.632 to 4.634 |
 | supply_current | at most 45 mA | 36.04 | 30.2 | 42.43 |
-| step1 | at least 0.05 ps | 0.6606 | 0.8119 | 0.5706 |
-| step2 | at least 0.05 ps | 0.7318 | 0.9582 | 0.5672 |
-| step3 | at least 0.05 ps | 0.8956 | 1.209 | 0.6601 |
-| step4 | at least 0.05 ps | 1.004 | 1.346 | 0.742 |
-| step5 | at least 0.05 ps | 0.9491 | 1.277 | 0.7397 |
-| step6 | at least 0.05 ps | 0.7709 | 1.067 | 0.6023 |
-| step7 | at least 0.05 ps | 0.5782 | 0.7995 | 0.4615 |
-| range | at least 1 ps | 5.59 | 7.468 | 4.343 |
+| step1 | at least 0.05 ps | 0.6609 | 0.8114 | 0.5715 |
+| step2 | at least 0.05 ps | 0.7309 | 0.9567 | 0.5664 |
+| step3 | at least 0.05 ps | 0.8938 | 1.206 | 0.6586 |
+| step4 | at least 0.05 ps | 1.001 | 1.343 | 0.7395 |
+| step5 | at least 0.05 ps | 0.9468 | 1.274 | 0.7374 |
+| step6 | at least 0.05 ps | 0.7688 | 1.065 | 0.6003 |
+| step7 | at least 0.05 ps | 0.5764 | 0.7979 | 0.4595 |
+| range | at least 1 ps | 5.579 | 7.455 | 4.333 |
 | single_crossing | at most 1 | 1 | 1 | 1 |
 | max_rate | at least 40 Gb/s | 100 | 70 | 122.5 |
 | max_rate_stretch (stretch) | at least 100 Gb/s | 100 | 70 | 122.5 |
@@ -40,30 +40,30 @@ Codes whose step misses: none.
 
 | corner | code | rise (ps) | fall (ps) | step (ps) | step at least 0.05 ps |
 |---|---|---|---|---|---|
-| tt | 0 | 12.15 | 11.41 | | |
-| tt | 1 | 12.82 | 12.07 | 0.661 | met |
-| tt | 2 | 13.57 | 12.80 | 0.732 | met |
-| tt | 3 | 14.50 | 13.70 | 0.896 | met |
-| tt | 4 | 15.56 | 14.70 | 1.004 | met |
-| tt | 5 | 16.60 | 15.65 | 0.949 | met |
-| tt | 6 | 17.45 | 16.42 | 0.771 | met |
-| tt | 7 | 18.14 | 17.00 | 0.578 | met |
-| slow | 0 | 15.88 | 15.05 | | |
-| slow | 1 | 16.70 | 15.86 | 0.812 | met |
-| slow | 2 | 17.67 | 16.82 | 0.958 | met |
-| slow | 3 | 18.93 | 18.02 | 1.209 | met |
-| slow | 4 | 20.39 | 19.37 | 1.346 | met |
-| slow | 5 | 21.83 | 20.65 | 1.277 | met |
-| slow | 6 | 23.04 | 21.71 | 1.067 | met |
-| slow | 7 | 23.99 | 22.51 | 0.800 | met |
-| fast | 0 | 9.69 | 9.00 | | |
-| fast | 1 | 10.28 | 9.57 | 0.571 | met |
-| fast | 2 | 10.85 | 10.14 | 0.567 | met |
-| fast | 3 | 11.53 | 10.80 | 0.660 | met |
-| fast | 4 | 12.29 | 11.54 | 0.742 | met |
-| fast | 5 | 13.09 | 12.28 | 0.740 | met |
-| fast | 6 | 13.76 | 12.88 | 0.602 | met |
-| fast | 7 | 14.33 | 13.34 | 0.462 | met |
+| tt | 0 | 12.12 | 11.38 | | |
+| tt | 1 | 12.79 | 12.04 | 0.661 | met |
+| tt | 2 | 13.54 | 12.77 | 0.731 | met |
+| tt | 3 | 14.46 | 13.66 | 0.894 | met |
+| tt | 4 | 15.52 | 14.67 | 1.001 | met |
+| tt | 5 | 16.56 | 15.61 | 0.947 | met |
+| tt | 6 | 17.42 | 16.38 | 0.769 | met |
+| tt | 7 | 18.10 | 16.96 | 0.576 | met |
+| slow | 0 | 15.85 | 15.01 | | |
+| slow | 1 | 16.66 | 15.82 | 0.811 | met |
+| slow | 2 | 17.63 | 16.78 | 0.957 | met |
+| slow | 3 | 18.89 | 17.99 | 1.206 | met |
+| slow | 4 | 20.35 | 19.33 | 1.343 | met |
+| slow | 5 | 21.78 | 20.60 | 1.274 | met |
+| slow | 6 | 22.99 | 21.67 | 1.065 | met |
+| slow | 7 | 23.94 | 22.47 | 0.798 | met |
+| fast | 0 | 9.67 | 8.98 | | |
+| fast | 1 | 10.25 | 9.55 | 0.571 | met |
+| fast | 2 | 10.83 | 10.11 | 0.566 | met |
+| fast | 3 | 11.50 | 10.77 | 0.659 | met |
+| fast | 4 | 12.26 | 11.51 | 0.739 | met |
+| fast | 5 | 13.06 | 12.25 | 0.737 | met |
+| fast | 6 | 13.73 | 12.85 | 0.600 | met |
+| fast | 7 | 14.29 | 13.31 | 0.460 | met |
 
 ## VCE at each temperature
 
@@ -114,6 +114,6 @@ netlist and models, and compares the eye openings.
 
 | corner | code | rate (Gb/s) | eye, bench (mV) | eye, 1/50 bit (mV) | difference (% of swing) |
 |---|---|---|---|---|---|
-| tt | 3 | 100 | 330.6 | 331.0 | -0.08 |
-| slow | 3 | 70 | 342.0 | 342.8 | -0.15 |
-| fast | 3 | 122.5 | 396.3 | 397.4 | -0.17 |
+| tt | 3 | 100 | 333.3 | 333.8 | -0.08 |
+| slow | 3 | 70 | 344.1 | 344.9 | -0.15 |
+| fast | 3 | 122.5 | 399.6 | 400.7 | -0.15 |
