@@ -182,9 +182,9 @@ um on the two sides), not at the terminal's far edge. An npn13G2's emitter bar l
 beyond its collector and 0.23 um beyond its base, so a stub that ended at the edge broke M2.e
 (0.24 um beside a line wider than 0.39 um over a run of more than 1 um). The kit's deck measures
 the wide-line rules (M1.e, M1.f, M2.e to M5.f) as the space between a layer and its own wide
-part, which KLayout 0.30.8 pairs nowhere that both lines are wide. Run once by hand on the GDS of
-bdf9848 (run_drc.py with its default tables, outside CI), it reported none of the 38 places where
-stubs ended so. The generator therefore checks these rules on its own layout
+part, which KLayout 0.30.8 pairs nowhere that both lines are wide. Run once outside CI on the GDS
+of bdf9848 (run_drc.py with its default tables), it reported none of the 38 places where stubs
+ended so. The generator therefore checks these rules on its own layout
 (hilint.channels.crowded) and refuses to draw a block that breaks one.
 
 | port | layer | place |
