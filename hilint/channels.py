@@ -73,6 +73,14 @@ def _cut_array(drawing, cut_layer, box, size, space, enclosure):
     return nx, ny, tuple(round(v, 6) for v in (left, bottom, left + span_x, bottom + span_y))
 
 
+def _grid_below(value, grid):
+    return round(math.floor(value / grid + 1e-6) * grid, 6)
+
+
+def _grid_above(value, grid):
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
+
+
 @dataclass
 class Stub:
     net: str
@@ -398,8 +406,8 @@ class Block:
         if terminal.layer == "Metal1" and min(tx1, stub.x + half) - max(tx0, stub.x - half) < CUT + 0.02 - 1e-6:
             raise RouteError(f"stub of {stub.net} at x {stub.x} misses its terminal {tx0}..{tx1}")
         grid = self.drawing.spec["grid"]
-        x0 = round(math.floor((stub.x - half) / grid + 1e-6) * grid, 6)      # outward, so mirrored
-        x1 = round(math.ceil((stub.x + half) / grid - 1e-6) * grid, 6)       # stubs stay mirrored
+        x0 = _grid_below(stub.x - half, grid)      # outward, so mirrored
+        x1 = _grid_above(stub.x + half, grid)      # stubs stay mirrored
         if stub.direction == "up":
             y0, y1 = (ty0 if terminal.layer == "Metal1" else (ty0 + ty1) / 2), track[3]
         else:
@@ -415,9 +423,9 @@ class Block:
             sides = min(cuts[0] - x0, x1 - cuts[2])
             endcap = M2_ENCLOSURE if sides >= CUT_ENCLOSURE - 1e-6 else CUT_ENCLOSURE
             if stub.direction == "up":
-                y0 = max(y0, round(math.floor((cuts[1] - endcap) / grid + 1e-6) * grid, 6))
+                y0 = max(y0, _grid_below(cuts[1] - endcap, grid))
             else:
-                y1 = min(y1, round(math.ceil((cuts[3] + endcap) / grid - 1e-6) * grid, 6))
+                y1 = min(y1, _grid_above(cuts[3] + endcap, grid))
         elif terminal.layer != "Metal2":
             raise RouteError(f"a stub cannot start on {terminal.layer}")
         self._shape("Metal2", stub.net, (x0, y0, x1, y1))
